@@ -1,0 +1,41 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORNERS := tt ss ff
+PYTHON ?= python3
+
+.PHONY: all netlists corners test signoff lane-tt cell clean
+
+all: netlists corners
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit in $@"; exit 1)
+
+corners: $(CORNERS:%=build/corner/%.spice)
+
+build/corner/%.spice: signoff/wandqs.limits.toml wandqs/corner.py
+	$(PYTHON) -m wandqs.corner build/corner $(PDK_ROOT)
+
+# block testbench at one corner: make cell CELL=vcdl CORNER=ss
+CORNER ?= tt
+cell: netlists corners
+	@mkdir -p build/cells
+	sed 's/@CORNER@/$(CORNER)/g' benches/cells/$(CELL).sp > build/cells/$(CELL)_$(CORNER).sp
+	ngspice -b build/cells/$(CELL)_$(CORNER).sp > build/cells/$(CELL)_$(CORNER).log 2>&1; \
+	  status=$$?; grep -E '^[a-z_0-9]+ += ' build/cells/$(CELL)_$(CORNER).log; exit $$status
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/wandqs.toml -j 8
+
+# lane at the typical corner, and its eye plot
+lane-tt: all
+	signoff sim signoff/wandqs.toml lane --corner tt
+	$(PYTHON) -m wandqs.plots eye build/signoff/wandqs.sim.lane/spec/lane/tt doc/eye_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+* vcdl delay, swing and supply current against the line current
+.include build/corner/@CORNER@.spice
+.include build/xschem/vcdl.spice
+.include build/xschem/c2c.spice
+
+* GATE MULTIPLEXER COPY IN CAL MODE
+.subckt muxcal ck out out_b vdd vss
+XMi1p ceb vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMi1n ceb vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 m=1
+XMa1 n1 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMa2 n1 ceb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMa3 n1 vss xa vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMa4 xa ceb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMb1 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMb2 n2 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMb3 n2 ck xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMb4 xb vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMc1 m n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMc2 m n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMc3 m n1 xc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMc4 xc n2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMo1p out_b m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+XMo1n out_b m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMo2p out out_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
+XMo2n out out_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+.ends
+
+Vdd vdd 0 {vdd}
+Vck ckx 0 pulse(0 {vdd} 0.2n 50p 50p 575p 1.25n)
+Rck ckx ck 50
+Xmux ck in in_b vdd 0 muxcal
+Iline vdd vbn dc 40u
+Xline in in_b vbn out out_b vdd 0 vcdl
+Xc2c out out_b clk_e clk_o vdd 0 c2c
+Cle clk_e 0 60f
+Clo clk_o 0 40f
+
+.tran 2p 9n
+.control
+set num_threads=1
+foreach current 40u 60u 90u
+  alter iline dc = $current
+  run
+  meas tran tin when v(in)=0.5*vdd rise=4
+  meas tran tout when v(out)=v(out_b) rise=4
+  meas tran tinf when v(in)=0.5*vdd fall=4
+  meas tran toutf when v(out)=v(out_b) fall=4
+  meas tran high max v(out) from=5n to=9n
+  meas tran low min v(out) from=5n to=9n
+  meas tran iline avg i(vdd) from=5n to=9n
+  meas tran ec when v(clk_e)=0.5*vdd rise=1 from=tout
+  meas tran eo when v(clk_o)=0.5*vdd rise=1 from=ec
+  let line_current = $current*1e6
+  let line_delay = (tout - tin)*1e12
+  let line_delay_fall = (toutf - tinf)*1e12
+  let swing = high - low
+  let clk_spacing_error = (eo - ec - 625p)*1e12
+  let supply_current = -iline*1e6
+  print line_current
+  print line_delay
+  print line_delay_fall
+  print swing
+  print clk_spacing_error
+  print supply_current
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""wandqs read PHY: lane driver, measurements and channel tools."""

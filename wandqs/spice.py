@@ -1,0 +1,108 @@
+"""Deck writing and ngspice runs for the lane's benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = [ROOT / "spice" / name for name in ("dq_slice.spice", "dqs_path.spice", "lane.spice")]
+CHANNEL = ROOT / "channel" / "channel.spice"
+DRIVER = ROOT / "benches" / "models" / "dram_driver.spice"
+
+# ngspice log lines that void a run
+FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|no convergence|"
+                   r"could not find|unknown subckt|not found", re.IGNORECASE)
+MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Environment:
+    """The corner as signoff hands it to a command bench."""
+
+    NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+              "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_BITRATE", "SIGNOFF_VDRV")
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in self.NEEDED if not environ.get(name)]
+        if missing:
+            raise SystemExit("missing environment: " + " ".join(missing))
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.bitrate = float(environ["SIGNOFF_BITRATE"])
+        self.vdrv = float(environ["SIGNOFF_VDRV"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"missing file: {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @property
+    def ui(self):
+        return 1.0 / self.bitrate
+
+
+def includes(env, levels=True, channel=False, driver=False):
+    # KLU and device bypass cut a lane run about threefold
+    lines = [f".include {env.header}", f".include {env.netlist}", ".option klu bypass=1"]
+    if levels:
+        lines += [f".include {path}" for path in LEVELS]
+    if channel:
+        lines.append(f".include {CHANNEL}")
+    if driver:
+        lines.append(f".include {DRIVER}")
+    return "\n".join(lines)
+
+
+def bus_sources(prefix, node, value, width, vdd, resistance=200):
+    """Static code bits behind a source resistance, MSB first in the node names."""
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines.append(f"v{prefix}{bit} {node}_s{bit} 0 {level:.4g}")
+        lines.append(f"r{prefix}{bit} {node}_s{bit} {node}{bit} {resistance}")
+    return "\n".join(lines)
+
+
+def bus_nodes(node, width):
+    return " ".join(f"{node}{bit}" for bit in reversed(range(width)))
+
+
+def pwl(times, levels, edge):
+    """A PWL source text from step times and the level after each step."""
+    points = [(0.0, levels[0])]
+    for time, level in zip(times[1:], levels[1:]):
+        previous = points[-1][1]
+        if level == previous:
+            continue
+        points.append((time, previous))
+        points.append((time + edge, level))
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def run(deck_text, name, folder, timeout_s=3600):
+    """Writes and runs one deck; returns the measured 'name = value' lines and the log."""
+    deck = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=folder, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    fatal = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+    if result.returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {log})")
+    values = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values, text

@@ -1,0 +1,62 @@
+# wandqs
+
+wandqs is the read side of an LPDDR4-style DRAM PHY in SKY130 at 1.8 V. A lane is one DQ bit and the
+DQS strobe at 1.6 Gb/s, built from transistors: pad and ODT, receivers against a trained VREF, a
+strobe gate trained on the preamble, a delay line of symmetric-load cells whose range is anchored to
+the controller's 800 MHz clock by a transistor phase comparator, per-bit deskew, two StrongARM
+slicers and a deserialiser. The logic and the bit-by-bit model for a byte of eight bits sharing one
+strobe are still to come (see `signoff/pending`).
+
+```
+DQ ─ pad_esd ─ odt ─ rx_dq ─ dq_match ─ deskew ─┬─ slicer_e (clk_e) ─┐
+            vref_dac ─┘                          └─ slicer_o (clk_o) ─┴─ deser ─ q[7:0] @ 200 MHz
+DQS_t/c ─ pad_esd ─ odt ─ rx_dqs ─ dqs_gate ─ vcdl ─ c2c ─ clk_e / clk_o ─ div4 (clk_o) ─ clk_div
+                       ck800 ─┘        └ idac (code, trim_base, trim_fs; i0 to dq_match)
+ck800 ─ replica of the gate multiplexer and c2c ─ phase_cmp (clk_e against it) ─ late
+bias ─ rx_dq, rx_dqs, idac
+```
+
+The range trim runs in a refresh window with the strobe gate in calibration mode, so the line carries
+ck800. A successive-approximation search of `trim_base` at code 63 lines `clk_e` up with the next
+rising edge of ck800, and a search of `trim_fs` at code 0 lines it up with the falling edge half a
+period earlier. The line then spans exactly one UI over its 64 codes at every corner, so a code is a
+fixed fraction of a UI.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Run the lane at the typical corner and write its eye plot (`doc/eye_tt.png`):
+
+    make lane-tt
+
+Run the tests (pytest, then the whole sign-off run):
+
+    make test
+
+`make cell CELL=<bench> CORNER=<tt|ss|ff>` runs one block testbench from `benches/cells/`.
+
+## Tools
+
+The project needs ngspice 45, xschem, the SKY130 PDK under `PDK_ROOT`, Python 3.11 with the
+packages in `pyproject.toml`, and `signoff`, the machine's tested sign-off command, which runs every
+bench at every corner and compares each figure with the locked limits. Only a run whose last line
+is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, the run ends SIGNOFF OPEN.
+
+CI (`.ci/run`) installs the Python packages, builds the netlists from the schematics and runs
+`make test`. CI_TIME
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one schematic each |
+| `spice/` | `dq_slice`, `dqs_path` and `lane`, the levels above the leaf cells |
+| `channel/` | the RLGC channel and its generator |
+| `benches/` | block testbenches and the DRAM driver model |
+| `wandqs/` | lane bench, measurements, plots |
+| `tests/` | pytest |
+| `signoff/` | configuration, locked limits, pending list |
+| `doc/` | design review, failures, plots |
