@@ -107,3 +107,21 @@ Sampling, deserialiser and gate
   state as charge, so the lane's DC operating point took 2300 to 4700 Newton iterations under gmin
   stepping (20 to 60 s a run). A clocked keeper on each latch makes them static and the operating
   point converges in 30 iterations for the gate alone.
+
+Lane
+----
+
+- **Gate opened after the first strobe edge.** The gate code added the gate's own latency to the
+  target instead of subtracting it, so at tt the gate opened 160 ps after the first rising strobe
+  edge. ``pre`` read 0, the first strobe cycle was lost and the words came out one bit late. The
+  code now opens the gate one tCK into the preamble as the gate sees it (``gate_pre = 1``).
+- **DQ path one word bit late.** With a 12-stage dq_match and the deskew's 464 ps insertion delay,
+  the DQ path at code 0 and deskew mid-code was 0.74 UI slower than the strobe path. The centring
+  still found the eye, but the odd slicer took bit 0, so every word was shifted by one bit and the
+  first word was lost (19 of 20 words). dq_match now has three cells, and d is −0.04 UI at tt with
+  20 of 20 words received.
+- **Lane run time.** A first full lane run at tt took 31 minutes of CPU. The strobe gate's dynamic
+  latches cost 20 to 60 s of gmin stepping in every operating point, ngspice limits its step to the
+  tran print step (2 ps), and the channel's 2500 unknowns made factorisation a third of the time.
+  The latches got keepers, the decks set a 30 ps maximum step apart from the 5 ps print grid, and
+  KLU with device bypass is used. The same run now takes about 12 minutes.

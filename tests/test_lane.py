@@ -45,16 +45,49 @@ def inverse_current_line(t0=625e-12):
     return t0 * 126 / (126 - np.arange(64))
 
 
-def test_centre_code_uses_the_delay_table_not_the_code_count():
-    line = inverse_current_line()
+LINEAR_SKEW = 600e-12 + 11e-12 * np.arange(64)
+
+
+def first_pass(offset, centre_shift=0.0):
+    """A first pass whose clk_e lands `offset` after bit 0 reaches the slicers."""
+    path = 2.0e-9
+    strobe = path + offset
+    return {"strobe": strobe, "path": path, "sample_phase": strobe % UI,
+            "centre": (path + UI / 2 + centre_shift) % UI}
+
+
+def test_centring_uses_the_delay_table_not_the_code_count():
+    code, skew, offset = lane.centring(first_pass(0.0), inverse_current_line(), LINEAR_SKEW, UI)
+    assert offset == pytest.approx(0.0)
     # half a UI beyond code 0 is 937.5 ps, code 42 on this table, not the code midpoint 31.5
-    assert lane.centre_code(line, 0, UI / 2, UI) == 42
+    assert (code, skew) == (42, 32)
 
 
-def test_centre_code_wraps_by_one_ui_both_ways():
+def test_centring_moves_a_late_dq_path_earlier_with_deskew():
     line = inverse_current_line()
-    assert lane.centre_code(line, 0, -UI / 4, UI) == int(np.argmin(abs(line - (line[0] + 0.75 * UI))))
-    assert lane.centre_code(line, 63, UI / 4, UI) == int(np.argmin(abs(line - (line[63] - 0.75 * UI))))
+    code, skew, offset = lane.centring(first_pass(-0.4 * UI), line, LINEAR_SKEW, UI)
+    assert offset == pytest.approx(-0.4 * UI)
+    earlier = LINEAR_SKEW[32] - LINEAR_SKEW[skew]
+    assert earlier == pytest.approx(0.4 * UI, abs=5.5e-12)
+    assert line[code] - line[0] + earlier == pytest.approx(0.9 * UI, abs=10e-12)
+
+
+def test_centring_moves_an_early_dq_path_later_with_deskew():
+    line = inverse_current_line()
+    code, skew, offset = lane.centring(first_pass(0.3 * UI), line, LINEAR_SKEW, UI)
+    earlier = LINEAR_SKEW[32] - LINEAR_SKEW[skew]
+    assert earlier < 0
+    assert line[code] - line[0] + earlier == pytest.approx(0.2 * UI, abs=10e-12)
+
+
+def test_centring_follows_an_eye_centre_off_the_nominal():
+    line = inverse_current_line()
+
+    def total(first):
+        code, skew, _ = lane.centring(first, line, LINEAR_SKEW, UI)
+        return line[code] - line[0] + LINEAR_SKEW[32] - LINEAR_SKEW[skew]
+
+    assert total(first_pass(0.0, centre_shift=60e-12)) - total(first_pass(0.0)) == pytest.approx(60e-12, abs=12e-12)
 
 
 def test_circular_mean_across_the_ui_boundary():

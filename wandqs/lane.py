@@ -127,6 +127,20 @@ def range_trim(env, codes):
 
 
 # LINE AND DESKEW SWEEPS
+def sweep_codes(env, prefix, body):
+    """Control lines that rerun the deck at every 6-bit code of the sources v<prefix>0..5."""
+    lines = []
+    for code in range(64):
+        # reset first, because reset drops earlier alterations
+        lines.append("reset")
+        for bit in range(6):
+            level = env.vdd if (code >> bit) & 1 else 0.0
+            lines.append(f"alter v{prefix}{bit} dc = {level:.4g}")
+        lines += body(code)
+        lines.append("destroy all")
+    return lines
+
+
 def line_delays(env, codes):
     """The line's own delay (input crossing to output crossing) for every code, one ngspice run."""
     period = 2 * env.ui
@@ -148,21 +162,15 @@ def line_delays(env, codes):
         code_sources(env, codes, ("code", "trim_base", "trim_fs")),
         ".control",
     ]
-    for code in range(64):
-        lines.append("reset")
-        for bit in range(6):
-            level = env.vdd if (code >> bit) & 1 else 0.0
-            lines.append(f"alter vcode{bit} dc = {level:.4g}")
-        lines += [
-            f"tran {LANE_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
-            "let line_in = v(in) - v(in_b)",
-            "let line_out = v(line_p) - v(line_n)",
-            f"meas tran t_in when line_in=0 rise={edge}",
-            f"meas tran t_out when line_out=0 rise={edge}",
-            "let line = t_out - t_in",
-            f"echo \"line_{code} = $&line\"",
-            "destroy all",
-        ]
+    lines += sweep_codes(env, "code", lambda code: [
+        f"tran {LANE_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
+        "let line_in = v(in) - v(in_b)",
+        "let line_out = v(line_p) - v(line_n)",
+        f"meas tran t_in when line_in=0 rise={edge}",
+        f"meas tran t_out when line_out=0 rise={edge}",
+        "let line = t_out - t_in",
+        f"echo \"line_{code} = $&line\"",
+    ])
     lines += [".endc", ".end"]
     values, _ = run("\n".join(lines) + "\n", "line_sweep", env.folder)
     return np.array([values[f"line_{code}"] for code in range(64)])
@@ -201,22 +209,16 @@ def deskew_delays(env):
         bus_sources("skw", "skw", 0, 6, env.vdd),
         ".control",
     ]
-    for code in range(64):
-        lines.append("reset")
-        for bit in range(6):
-            level = env.vdd if (code >> bit) & 1 else 0.0
-            lines.append(f"alter vskw{bit} dc = {level:.4g}")
-        lines += [
-            f"tran 5p {stop:.4e}",
-            f"meas tran in_r when v(in)={env.vdd / 2} rise=2",
-            "let out_d = v(out_p) - v(out_n)",
-            "meas tran out_r when out_d=0 rise=2",
-            f"meas tran in_f when v(in)={env.vdd / 2} fall=2",
-            "meas tran out_f when out_d=0 fall=2",
-            "let delay = (out_r - in_r + out_f - in_f) / 2",
-            f"echo \"skew_{code} = $&delay\"",
-            "destroy all",
-        ]
+    lines += sweep_codes(env, "skw", lambda code: [
+        f"tran 5p {stop:.4e}",
+        f"meas tran in_r when v(in)={env.vdd / 2} rise=2",
+        "let out_d = v(out_p) - v(out_n)",
+        "meas tran out_r when out_d=0 rise=2",
+        f"meas tran in_f when v(in)={env.vdd / 2} fall=2",
+        "meas tran out_f when out_d=0 fall=2",
+        "let delay = (out_r - in_r + out_f - in_f) / 2",
+        f"echo \"skew_{code} = $&delay\"",
+    ])
     lines += [".endc", ".end"]
     values, _ = run("\n".join(lines) + "\n", "deskew_sweep", env.folder)
     return np.array([values[f"skew_{code}"] for code in range(64)])
@@ -452,9 +454,12 @@ def eye(env, burst, waves):
     for clock in ("clk_e", "clk_o"):
         edges = measure.crossings(time, waves[clock], env.vdd / 2, edge="rising")
         samples += list(edges[(edges > start) & (edges < stop)])
-    if not samples:
+    strobe = measure.crossings(time, waves["clk_e"], env.vdd / 2, edge="rising")
+    strobe = strobe[strobe > burst.first_bit]
+    if not samples or not len(strobe):
         raise SimulationError("no strobe at the slicers during the burst")
     return {
+        "strobe": strobe[0] - burst.first_bit,
         "width": width,
         "centre": centre,
         "edge_phase": (centre + env.ui / 2) % env.ui,
@@ -496,14 +501,19 @@ def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def centre_code(line, code, shift, ui):
-    """Code whose line delay puts the sample at the eye centre, reached by table, not by code count."""
-    target = line[code] + shift
-    if target < line[0]:
-        target += ui
-    if target > line[-1]:
-        target -= ui
-    return int(np.argmin(np.abs(line - target)))
+def centring(first, line, skew, ui):
+    """Line and deskew codes that put clk_e's first sample on the centre of bit 0.
+
+    The sample must land half a UI after bit 0 reaches the slicers. Deskew takes what keeps the line
+    near mid-range, and the line takes the rest through its delay table, not by code count.
+    """
+    offset = first["strobe"] - first["path"]
+    shift = wrap(first["centre"] - first["sample_phase"], ui)
+    needed = shift + ui * round((ui / 2 - offset - shift) / ui)
+    earlier = skew[ZERO_SKEW] - skew
+    skew_code = int(np.argmin(np.abs(earlier - (needed - (line[-1] - line[0]) / 2))))
+    code = int(np.argmin(np.abs(line - (line[0] + needed - earlier[skew_code]))))
+    return code, skew_code, offset
 
 
 def main():
@@ -538,12 +548,11 @@ def main():
 
         line = line_job.result()
         offset_job = background.submit(path_offset, env, codes, line[-1])
-        skew_range, skew_step, skew_negative = steps(skew_job.result())
+        skew = skew_job.result()
+        skew_range, skew_step, skew_negative = steps(skew)
 
         codes["gate"] = gate_code(burst, arrival, latency)
-        shift = wrap(first["centre"] - first["sample_phase"], env.ui)
-        codes["code"] = centre_code(line, 0, shift, env.ui)
-        d_offset = wrap(first["sample_phase"] - first["edge_phase"], env.ui)
+        codes["code"], codes["skew"], d_offset = centring(first, line, skew, env.ui)
 
         # final run with the trained codes
         burst, waves, energy = run_lane(env, codes, burst_bits(), "lane")
@@ -562,7 +571,7 @@ def main():
              path=opening["path"], first_bit=burst.first_bit, bits=len(burst.bits),
              sample_phase=opening["sample_phase"])
     figures.update(
-        vcdl_code=codes["code"], gate_code=codes["gate"],
+        vcdl_code=codes["code"], deskew_code=codes["skew"], gate_code=codes["gate"],
         bit_errors=result["bit_errors"], bits_compared=result["bits_compared"],
         eye_width_ui=opening["width"] / env.ui,
         sample_error_ps=wrap(opening["sample_phase"] - opening["centre"], env.ui) * 1e12,

@@ -13,6 +13,7 @@ DRIVER = ROOT / "benches" / "models" / "dram_driver.spice"
 # ngspice log lines that void a run
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|no convergence|"
                    r"could not find|unknown subckt|not found", re.IGNORECASE)
+OPERATING_POINT = re.compile(r"operating point could not be simulated|op failed", re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
 
 
@@ -49,9 +50,14 @@ class Environment:
         return 1.0 / self.bitrate
 
 
+FAST_SOLVER = ".option klu bypass=1"
+SAFE_SOLVER = ".option bypass=1"
+
+
 def includes(env, levels=True, channel=False, driver=False):
-    # KLU and device bypass cut a lane run about threefold
-    lines = [f".include {env.header}", f".include {env.netlist}", ".option klu bypass=1"]
+    # KLU pays off on the channel's 2500 unknowns; device bypass everywhere
+    solver = FAST_SOLVER if channel else SAFE_SOLVER
+    lines = [f".include {env.header}", f".include {env.netlist}", solver]
     if levels:
         lines += [f".include {path}" for path in LEVELS]
     if channel:
@@ -89,6 +95,19 @@ def pwl(times, levels, edge):
 
 def run(deck_text, name, folder, timeout_s=3600):
     """Writes and runs one deck; returns the measured 'name = value' lines and the log."""
+    try:
+        return run_once(deck_text, name, folder, timeout_s)
+    except SimulationError as error:
+        # KLU loses the operating point of some strobe decks at ff, so such a run is repeated once
+        # with the default solver; a second failure stands
+        if FAST_SOLVER not in deck_text or "operating point" not in str(error):
+            raise
+        log = Path(folder) / f"{name}.log"
+        log.rename(log.with_name(f"{name}.klu.log"))
+        return run_once(deck_text.replace(FAST_SOLVER, SAFE_SOLVER), name, folder, timeout_s)
+
+
+def run_once(deck_text, name, folder, timeout_s):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
@@ -99,6 +118,8 @@ def run(deck_text, name, folder, timeout_s=3600):
     fatal = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit {result.returncode}"
+        if OPERATING_POINT.search(text):
+            detail = "operating point failed: " + detail
         raise SimulationError(f"{name}: {detail} (see {log})")
     values = {}
     for line in text.splitlines():
