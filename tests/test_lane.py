@@ -53,7 +53,7 @@ def first_pass(offset, centre_shift=0.0):
     path = 2.0e-9
     strobe = path + offset
     return {"strobe": strobe, "path": path, "sample_phase": strobe % UI,
-            "centre": (path + UI / 2 + centre_shift) % UI}
+            "centre": (path + UI / 2 + centre_shift) % UI, "edge_phase": (path + centre_shift) % UI}
 
 
 def test_centring_uses_the_delay_table_not_the_code_count():

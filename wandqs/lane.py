@@ -195,7 +195,7 @@ def path_offset(env, codes, line_delay):
 def deskew_delays(env):
     """Deskew delay from its input to the slicers' differential input, every code, both edges."""
     period = 2 * env.ui
-    stop = 3 * period
+    stop = 4 * period
     lines = [
         "* deskew sweep",
         includes(env, levels=False),
@@ -366,7 +366,7 @@ def gate_delays(env, burst, waves, code):
     return strobe[0] - burst.first_bit, opened[0] - launch
 
 
-def lane_deck(env, codes, burst, probes):
+def lane_deck(env, codes, burst, probes, nodeset=None):
     tck = burst.tck
     read_high = (len(burst.bits) / 2 + PREAMBLE_TCK) * tck
     read_times = [0.0, T_COMMAND + 0.1e-9, T_COMMAND + 0.1e-9 + read_high]
@@ -400,7 +400,11 @@ def lane_deck(env, codes, burst, probes):
         "xch near0 near1 near2 neart nearc far0 dq far2 dqs_t dqs_c 0 channel",
         "rfar0 far0 0 60\ncfar0 far0 0 200f\nrfar2 far2 0 60\ncfar2 far2 0 200f",
         loads(),
+        f".include {nodeset}" if nodeset else "",
         ".control",
+        "set width=1000",
+        "op",
+        "print all > operating_point.txt",
         f"tran {LANE_STEP:.1e} {burst.stop:.4e} 0 {MAX_STEP:.1e}",
         f"meas tran charge integ i(vdd) from={window[0]:.4e} to={window[1]:.4e}",
         "linearize " + " ".join(probes),
@@ -427,9 +431,9 @@ PROBES = {
 }
 
 
-def run_lane(env, codes, bits, name):
+def run_lane(env, codes, bits, name, nodeset=None):
     burst = Burst(env, bits)
-    deck, window = lane_deck(env, codes, burst, list(PROBES.values()))
+    deck, window = lane_deck(env, codes, burst, list(PROBES.values()), nodeset)
     values, _ = run(deck, name, env.folder)
     (env.folder / "lane.txt").rename(env.folder / f"{name}.txt")
     waves = measure.read_wrdata(env.folder / f"{name}.txt", list(PROBES.values()))
@@ -437,6 +441,21 @@ def run_lane(env, codes, bits, name):
     waves["slice"] = waves["slice_p"] - waves["slice_n"]
     energy = -env.vdd * values["charge"] / ((window[1] - window[0]) * env.bitrate)
     return burst, waves, energy
+
+
+def write_nodeset(env, name):
+    """Node voltages of a lane run's operating point, as the starting guess of the next run."""
+    lines = []
+    for line in (env.folder / "operating_point.txt").read_text().splitlines():
+        node, _, value = line.partition(" = ")
+        node = node.strip()
+        if value and "#" not in node and not node.startswith(("i(", "@")):
+            lines.append(f".nodeset v({node})={float(value):.6g}")
+    if not lines:
+        raise SimulationError("the lane's operating point was not written")
+    path = env.folder / f"{name}.nodeset"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def eye(env, burst, waves):
@@ -507,7 +526,9 @@ def centring(first, line, skew, ui):
     The sample must land half a UI after bit 0 reaches the slicers. Deskew takes what keeps the line
     near mid-range, and the line takes the rest through its delay table, not by code count.
     """
-    offset = first["strobe"] - first["path"]
+    # phases give d to the picosecond, the first strobe edge and bit 0 give its whole UIs
+    fraction = wrap(first["sample_phase"] - first["edge_phase"], ui)
+    offset = fraction + ui * round((first["strobe"] - first["path"] - fraction) / ui)
     shift = wrap(first["centre"] - first["sample_phase"], ui)
     needed = shift + ui * round((ui / 2 - offset - shift) / ui)
     earlier = skew[ZERO_SKEW] - skew
@@ -542,6 +563,7 @@ def main():
         probe_burst = Burst(env, probe_bits)
         codes["gate"] = gate_code(probe_burst, ARRIVAL_GUESS, GATE_LATENCY_GUESS)
         burst, waves, _ = run_lane(env, codes, probe_bits, "lane_centring")
+        nodeset = write_nodeset(env, "lane_centring")
         first = eye(env, burst, waves)
         arrival, latency = gate_delays(env, burst, waves, codes["gate"])
         figures.update(strobe_arrival_ps=arrival * 1e12, gate_latency_ps=latency * 1e12)
@@ -555,7 +577,8 @@ def main():
         codes["code"], codes["skew"], d_offset = centring(first, line, skew, env.ui)
 
         # final run with the trained codes
-        burst, waves, energy = run_lane(env, codes, burst_bits(), "lane")
+        # the first pass's operating point starts the final one, whose own search can fail at ff
+        burst, waves, energy = run_lane(env, codes, burst_bits(), "lane", nodeset)
         span, max_step, negative = steps(line)
         figures.update(trim_base=trim_base, trim_fs=trim_fs,
                        vcdl_t0_ps=line[0] * 1e12, vcdl_t63_ps=line[-1] * 1e12,
