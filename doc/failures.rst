@@ -125,3 +125,15 @@ Lane
   tran print step (2 ps), and the channel's 2500 unknowns made factorisation a third of the time.
   The latches got keepers, the decks set a 30 ps maximum step apart from the 5 ps print grid, and
   KLU with device bypass is used. The same run now takes about 12 minutes.
+- **Words shifted at ss.** With the deskew left at mid-code, the DQ path at ss ran 0.5 UI behind
+  the strobe path (d = −0.50 UI against the plan's ±0.1 UI), so the slicers took the right bits but
+  the words came out two bits late and one word was lost. The deskew's mid-code delay moves from
+  488 ps at ff to 970 ps at ss and the gate's latency from 474 to 939 ps, and neither follows the
+  range trim. The lane's centring now moves the deskew by the measured d and leaves the line near
+  mid-range, which gives 20 of 20 words at tt and ss. The d budget itself is still missed and is
+  carried in the design review.
+- **Operating point lost at ff.** The final lane run at ff failed its DC operating point under both
+  solvers (gmin and source stepping failed), while the first pass with other codes converged. The
+  final run now starts from the first pass's operating point as a node set.
+- **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
+  output edge past a three-period window. The sweep runs four periods.

@@ -179,3 +179,17 @@ def test_pwl_holds_each_level_until_the_next_edge():
     text = pwl([0.0, 1e-9, 2e-9], [0, 1, 0], 50e-12)
     points = [float(value) for value in text[4:-1].split()]
     assert points == pytest.approx([0, 0, 1e-9, 0, 1.05e-9, 1, 2e-9, 1, 2.05e-9, 0])
+
+
+# SOLVER ATTEMPTS
+def test_attempts_drop_bypass_then_start_from_the_node_set():
+    from wandqs import spice
+
+    deck = f"* deck\n{spice.FAST_SOLVER}\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
+    texts = spice.attempts(deck, "first.nodeset")
+    assert len(texts) == 3
+    assert ".option klu\n" in texts[1] and "bypass" not in texts[1]
+    assert spice.SAFE_SOLVER in texts[2] and "klu" not in texts[2]
+    assert ".include first.nodeset\n.control" in texts[2]
+    assert spice.attempts(deck.replace(spice.FAST_SOLVER, spice.SAFE_SOLVER)) == [
+        deck.replace(spice.FAST_SOLVER, spice.SAFE_SOLVER)]

@@ -104,7 +104,7 @@ def late_decision(env, codes, sel_fall, name):
     def measures(stop):
         return [f"meas tran late_v find v(late) at={stop - 0.05e-9:.4e}"]
 
-    values, _ = run(strobe_deck(env, codes, sel_fall, 5, measures), name, env.folder)
+    values, _, _ = run(strobe_deck(env, codes, sel_fall, 5, measures), name, env.folder)
     return values["late_v"] > env.vdd / 2
 
 
@@ -172,7 +172,7 @@ def line_delays(env, codes):
         f"echo \"line_{code} = $&line\"",
     ])
     lines += [".endc", ".end"]
-    values, _ = run("\n".join(lines) + "\n", "line_sweep", env.folder)
+    values, _, _ = run("\n".join(lines) + "\n", "line_sweep", env.folder)
     return np.array([values[f"line_{code}"] for code in range(64)])
 
 
@@ -188,7 +188,7 @@ def path_offset(env, codes, line_delay):
             "echo \"anchor = $&offset\"",
         ]
 
-    values, _ = run(strobe_deck(env, dict(codes, code=63), False, 5, measures), "path_offset", env.folder)
+    values, _, _ = run(strobe_deck(env, dict(codes, code=63), False, 5, measures), "path_offset", env.folder)
     return values["anchor"] - line_delay
 
 
@@ -220,7 +220,7 @@ def deskew_delays(env):
         f"echo \"skew_{code} = $&delay\"",
     ])
     lines += [".endc", ".end"]
-    values, _ = run("\n".join(lines) + "\n", "deskew_sweep", env.folder)
+    values, _, _ = run("\n".join(lines) + "\n", "deskew_sweep", env.folder)
     return np.array([values[f"skew_{code}"] for code in range(64)])
 
 
@@ -245,7 +245,7 @@ def pad_high(env):
         "r0 far0 0 60\nr2 far2 0 60\nrt fart 0 60\nrc farc 0 60",
         ".control", "op", "echo \"pad_high = $&v(far1)\"", ".endc", ".end",
     ])
-    values, _ = run(text + "\n", "pad_high", env.folder)
+    values, _, _ = run(text + "\n", "pad_high", env.folder)
     return values["pad_high"]
 
 
@@ -259,7 +259,7 @@ def vref_level(env, code):
         bus_sources("vrc", "vrc", code, 6, env.vdd),
         ".control", "op", "echo \"vref = $&v(vref)\"", ".endc", ".end",
     ])
-    values, _ = run(text + "\n", f"vref_{code}", env.folder)
+    values, _, _ = run(text + "\n", f"vref_{code}", env.folder)
     return values["vref"]
 
 
@@ -303,7 +303,7 @@ def rx_gain(env, vref, trim):
         "echo \"rx_gain = $&peak\"",
         ".endc", ".end",
     ])
-    values, _ = run(text + "\n", "rx_gain", env.folder)
+    values, _, _ = run(text + "\n", "rx_gain", env.folder)
     return values["rx_gain"]
 
 
@@ -366,7 +366,7 @@ def gate_delays(env, burst, waves, code):
     return strobe[0] - burst.first_bit, opened[0] - launch
 
 
-def lane_deck(env, codes, burst, probes, nodeset=None):
+def lane_deck(env, codes, burst, probes):
     tck = burst.tck
     read_high = (len(burst.bits) / 2 + PREAMBLE_TCK) * tck
     read_times = [0.0, T_COMMAND + 0.1e-9, T_COMMAND + 0.1e-9 + read_high]
@@ -400,7 +400,6 @@ def lane_deck(env, codes, burst, probes, nodeset=None):
         "xch near0 near1 near2 neart nearc far0 dq far2 dqs_t dqs_c 0 channel",
         "rfar0 far0 0 60\ncfar0 far0 0 200f\nrfar2 far2 0 60\ncfar2 far2 0 200f",
         loads(),
-        f".include {nodeset}" if nodeset else "",
         ".control",
         "set width=1000",
         "op",
@@ -431,16 +430,17 @@ PROBES = {
 }
 
 
-def run_lane(env, codes, bits, name, nodeset=None):
+def run_lane(env, codes, bits, name, nodeset=None, first=0):
+    """One lane run; also returns the solver attempt that served, where the next run starts."""
     burst = Burst(env, bits)
-    deck, window = lane_deck(env, codes, burst, list(PROBES.values()), nodeset)
-    values, _ = run(deck, name, env.folder)
+    deck, window = lane_deck(env, codes, burst, list(PROBES.values()))
+    values, _, attempt = run(deck, name, env.folder, nodeset=nodeset, first=first)
     (env.folder / "lane.txt").rename(env.folder / f"{name}.txt")
     waves = measure.read_wrdata(env.folder / f"{name}.txt", list(PROBES.values()))
     waves = {key: waves[probe] for key, probe in PROBES.items()} | {"time": waves["time"]}
     waves["slice"] = waves["slice_p"] - waves["slice_n"]
     energy = -env.vdd * values["charge"] / ((window[1] - window[0]) * env.bitrate)
-    return burst, waves, energy
+    return burst, waves, energy, attempt
 
 
 def write_nodeset(env, name):
@@ -562,7 +562,7 @@ def main():
         probe_bits = burst_bits()[:len(LEAD_IN) + 32]
         probe_burst = Burst(env, probe_bits)
         codes["gate"] = gate_code(probe_burst, ARRIVAL_GUESS, GATE_LATENCY_GUESS)
-        burst, waves, _ = run_lane(env, codes, probe_bits, "lane_centring")
+        burst, waves, _, attempt = run_lane(env, codes, probe_bits, "lane_centring")
         nodeset = write_nodeset(env, "lane_centring")
         first = eye(env, burst, waves)
         arrival, latency = gate_delays(env, burst, waves, codes["gate"])
@@ -578,7 +578,7 @@ def main():
 
         # final run with the trained codes
         # the first pass's operating point starts the final one, whose own search can fail at ff
-        burst, waves, energy = run_lane(env, codes, burst_bits(), "lane", nodeset)
+        burst, waves, energy, _ = run_lane(env, codes, burst_bits(), "lane", nodeset, first=attempt)
         span, max_step, negative = steps(line)
         figures.update(trim_base=trim_base, trim_fs=trim_fs,
                        vcdl_t0_ps=line[0] * 1e12, vcdl_t63_ps=line[-1] * 1e12,

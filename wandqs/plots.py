@@ -24,13 +24,13 @@ def eye(folder, output):
     values = wave[inside]
     breaks = np.where(np.diff(phase) < 0)[0] + 1
 
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
     for piece_time, piece_value in zip(np.split(phase, breaks), np.split(values, breaks)):
         axes.plot((piece_time - ui) * 1e12, piece_value, color="tab:blue", linewidth=0.5, alpha=0.5)
     axes.axvline(0, color="tab:red", linewidth=1, label="sampling instant (clk_e, clk_o)")
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("out_p - out_n (V)")
-    axes.set_title(Path(folder).name + ": slicer input, schematic, PRBS7 lane run")
+    axes.set_title(f"{Path(folder).name}: deskew output (slicer input), schematic lane run, {int(data['bits'])} bits")
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()

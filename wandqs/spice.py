@@ -93,18 +93,34 @@ def pwl(times, levels, edge):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def run(deck_text, name, folder, timeout_s=3600):
-    """Writes and runs one deck; returns the measured 'name = value' lines and the log."""
-    try:
-        return run_once(deck_text, name, folder, timeout_s)
-    except SimulationError as error:
-        # KLU loses the operating point of some strobe decks at ff, so such a run is repeated once
-        # with the default solver; a second failure stands
-        if FAST_SOLVER not in deck_text or "operating point" not in str(error):
-            raise
-        log = Path(folder) / f"{name}.log"
-        log.rename(log.with_name(f"{name}.klu.log"))
-        return run_once(deck_text.replace(FAST_SOLVER, SAFE_SOLVER), name, folder, timeout_s)
+def attempts(deck_text, nodeset=None):
+    """The ways to run a deck, fastest first.
+
+    Device bypass loses the lane's operating point at ff under both solvers, so the second try drops
+    it, and the last starts from a node set where one is given (KLU cannot take a node set).
+    """
+    texts = [deck_text]
+    if FAST_SOLVER in deck_text:
+        texts.append(deck_text.replace(FAST_SOLVER, ".option klu"))
+    if nodeset:
+        safe = deck_text.replace(FAST_SOLVER, SAFE_SOLVER)
+        texts.append(safe.replace("\n.control\n", f"\n.include {nodeset}\n.control\n", 1))
+    return texts
+
+
+def run(deck_text, name, folder, timeout_s=3600, nodeset=None, first=0):
+    """Writes and runs one deck; returns the measured 'name = value' lines, the log and the attempt
+    that served. Only a failed operating point moves on to the next attempt."""
+    texts = attempts(deck_text, nodeset)
+    for number in range(min(first, len(texts) - 1), len(texts)):
+        try:
+            values, log = run_once(texts[number], name, folder, timeout_s)
+            return values, log, number
+        except SimulationError as error:
+            if number == len(texts) - 1 or "operating point" not in str(error):
+                raise
+            failed = Path(folder) / f"{name}.log"
+            failed.rename(failed.with_name(f"{name}.try{number}.log"))
 
 
 def run_once(deck_text, name, folder, timeout_s):
