@@ -366,7 +366,7 @@ def gate_delays(env, burst, waves, code):
     return strobe[0] - burst.first_bit, opened[0] - launch
 
 
-def lane_deck(env, codes, burst, probes):
+def lane_deck(env, codes, burst, probes, save_op=False):
     tck = burst.tck
     read_high = (len(burst.bits) / 2 + PREAMBLE_TCK) * tck
     read_times = [0.0, T_COMMAND + 0.1e-9, T_COMMAND + 0.1e-9 + read_high]
@@ -401,9 +401,7 @@ def lane_deck(env, codes, burst, probes):
         "rfar0 far0 0 60\ncfar0 far0 0 200f\nrfar2 far2 0 60\ncfar2 far2 0 200f",
         loads(),
         ".control",
-        "set width=1000",
-        "op",
-        "print all > operating_point.txt",
+        *(["set width=1000", "op", "print all > operating_point.txt"] if save_op else []),
         f"tran {LANE_STEP:.1e} {burst.stop:.4e} 0 {MAX_STEP:.1e}",
         f"meas tran charge integ i(vdd) from={window[0]:.4e} to={window[1]:.4e}",
         "linearize " + " ".join(probes),
@@ -433,7 +431,7 @@ PROBES = {
 def run_lane(env, codes, bits, name, nodeset=None, first=0):
     """One lane run; also returns the solver attempt that served, where the next run starts."""
     burst = Burst(env, bits)
-    deck, window = lane_deck(env, codes, burst, list(PROBES.values()))
+    deck, window = lane_deck(env, codes, burst, list(PROBES.values()), save_op=nodeset is None)
     values, _, attempt = run(deck, name, env.folder, nodeset=nodeset, first=first)
     (env.folder / "lane.txt").rename(env.folder / f"{name}.txt")
     waves = measure.read_wrdata(env.folder / f"{name}.txt", list(PROBES.values()))
