@@ -182,14 +182,14 @@ def test_pwl_holds_each_level_until_the_next_edge():
 
 
 # SOLVER ATTEMPTS
-def test_attempts_drop_bypass_then_start_from_the_node_set():
+def test_attempts_drop_the_fast_options_then_start_from_the_node_set():
     from wandqs import spice
 
     deck = f"* deck\n{spice.FAST_SOLVER}\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
     texts = spice.attempts(deck, "first.nodeset")
     assert len(texts) == 3
-    assert ".option klu\n" in texts[1] and "bypass" not in texts[1]
-    assert spice.SAFE_SOLVER in texts[2] and "klu" not in texts[2]
-    assert ".include first.nodeset\n.control" in texts[2]
-    assert spice.attempts(deck.replace(spice.FAST_SOLVER, spice.SAFE_SOLVER)) == [
-        deck.replace(spice.FAST_SOLVER, spice.SAFE_SOLVER)]
+    assert texts[0] == deck
+    assert ".option" not in texts[1]
+    assert ".include first.nodeset\n.control" in texts[2] and ".option" not in texts[2]
+    small = deck.replace(spice.FAST_SOLVER, spice.BYPASS)
+    assert [(spice.BYPASS in text) for text in spice.attempts(small)] == [True, False]

@@ -50,13 +50,15 @@ class Environment:
         return 1.0 / self.bitrate
 
 
-FAST_SOLVER = ".option klu bypass=1"
-SAFE_SOLVER = ".option bypass=1"
+FAST_SOLVER = ".option klu"
+BYPASS = ".option bypass=1"
+PLAIN = "* default solver, no device bypass"
 
 
 def includes(env, levels=True, channel=False, driver=False):
-    # KLU pays off on the channel's 2500 unknowns; device bypass everywhere
-    solver = FAST_SOLVER if channel else SAFE_SOLVER
+    # KLU pays off on the channel's 2500 unknowns. Device bypass speeds the small decks but loses the
+    # lane's operating point at ff, so the lane decks run without it.
+    solver = FAST_SOLVER if channel else BYPASS
     lines = [f".include {env.header}", f".include {env.netlist}", solver]
     if levels:
         lines += [f".include {path}" for path in LEVELS]
@@ -94,17 +96,14 @@ def pwl(times, levels, edge):
 
 
 def attempts(deck_text, nodeset=None):
-    """The ways to run a deck, fastest first.
-
-    Device bypass loses the lane's operating point at ff under both solvers, so the second try drops
-    it, and the last starts from a node set where one is given (KLU cannot take a node set).
-    """
+    """The ways to run a deck, fastest first: then the default solver without device bypass, and
+    last from a node set where one is given (KLU cannot take a node set)."""
+    plain = deck_text.replace(FAST_SOLVER, PLAIN).replace(BYPASS, PLAIN)
     texts = [deck_text]
-    if FAST_SOLVER in deck_text:
-        texts.append(deck_text.replace(FAST_SOLVER, ".option klu"))
+    if plain != deck_text:
+        texts.append(plain)
     if nodeset:
-        safe = deck_text.replace(FAST_SOLVER, SAFE_SOLVER)
-        texts.append(safe.replace("\n.control\n", f"\n.include {nodeset}\n.control\n", 1))
+        texts.append(plain.replace("\n.control\n", f"\n.include {nodeset}\n.control\n", 1))
     return texts
 
 

@@ -53,14 +53,15 @@ set num_threads=1
 option noinit
 
 * GATE CODE 8
+* the static chain can start open until read_en low flushes it, so the last edges are taken
 alterparam code = 8
 reset
 tran 5p 24000p
 let half = mean(v(vdd))/2
 meas tran tre when v(read_en)=half rise=1
 meas tran tref when v(read_en)=half fall=1
-meas tran topen when v(x1.gate_open)=half rise=1
-meas tran tclose when v(x1.gate_open)=half fall=1
+meas tran topen when v(x1.gate_open)=half rise=last
+meas tran tclose when v(x1.gate_open)=half fall=last
 meas tran prev find v(pre) at=23900p
 let open_half_cycles = (topen - tre)/625p
 let close_half_cycles = (tclose - tref)/625p
@@ -100,8 +101,8 @@ tran 5p 24000p
 let half = mean(v(vdd))/2
 meas tran tre when v(read_en)=half rise=1
 meas tran tref when v(read_en)=half fall=1
-meas tran topen when v(x1.gate_open)=half rise=1
-meas tran tclose when v(x1.gate_open)=half fall=1
+meas tran topen when v(x1.gate_open)=half rise=last
+meas tran tclose when v(x1.gate_open)=half fall=last
 meas tran prev find v(pre) at=23900p
 let open_half_cycles = (topen - tre)/625p
 let close_half_cycles = (tclose - tref)/625p
