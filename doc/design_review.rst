@@ -108,3 +108,16 @@ not built yet.
      - Extract vcdl in CI and use that netlist in the blocks, lane and recal benches; fail when it
        is missing.
      - row ``prbs_errors`` pending until then; pending item ``extracted_line_in_lane``
+
+Figures against the plan
+------------------------
+
+The lane bench prints the figures that stand for R1, R3, R7 and R9 at every corner, and the
+README's results table gives them from the last CI run, on the schematics. Two budgets of the plan
+are missed there:
+
+- d (R3) is within ±0.1 UI at tt but not at ss and ff, because the deskew's insertion delay and the
+  gate latency do not follow the range trim. The lane's centring moves the deskew by the measured d,
+  so every word still arrives in order, but the logic's centring will need the same step.
+- The path offset that the replicas leave (R1) reaches −85 ps at ss, so t0 and t63 there sit about
+  62 and 86 ps above their targets while the span and the largest step stay within their limits.

@@ -115,7 +115,7 @@ Lane
   target instead of subtracting it, so at tt the gate opened 160 ps after the first rising strobe
   edge. ``pre`` read 0, the first strobe cycle was lost and the words came out one bit late. The
   code now opens the gate one tCK into the preamble as the gate sees it (``gate_pre = 1``).
-- **DQ path one word bit late.** With a 12-stage dq_match and the deskew's 464 ps insertion delay,
+- **DQ path one bit late.** With a 12-stage dq_match and the deskew's 464 ps insertion delay,
   the DQ path at code 0 and deskew mid-code was 0.74 UI slower than the strobe path. The centring
   still found the eye, but the odd slicer took bit 0, so every word was shifted by one bit and the
   first word was lost (19 of 20 words). dq_match now has three cells, and d is −0.04 UI at tt with
@@ -124,7 +124,7 @@ Lane
   latches cost 20 to 60 s of gmin stepping in every operating point, ngspice limits its step to the
   tran print step (2 ps), and the channel's 2500 unknowns made factorisation a third of the time.
   The latches got keepers, the decks set a 30 ps maximum step apart from the 5 ps print grid, and
-  KLU with device bypass is used. The same run now takes about 12 minutes.
+  the lane decks use KLU.
 - **Words shifted at ss.** With the deskew left at mid-code, the DQ path at ss ran 0.5 UI behind
   the strobe path (d = −0.50 UI against the plan's ±0.1 UI), so the slicers took the right bits but
   the words came out two bits late and one word was lost. The deskew's mid-code delay moves from
@@ -132,8 +132,10 @@ Lane
   range trim. The lane's centring now moves the deskew by the measured d and leaves the line near
   mid-range, which gives 20 of 20 words at tt and ss. The d budget itself is still missed and is
   carried in the design review.
-- **Operating point lost at ff.** The final lane run at ff failed its DC operating point under both
-  solvers (gmin and source stepping failed), while the first pass with other codes converged. The
-  final run now starts from the first pass's operating point as a node set.
+- **Operating point lost at ff.** With KLU and device bypass the lane's DC operating point failed at
+  ff after up to ten minutes of gmin and source stepping. With bypass and the default solver it
+  converged into a state in which the bias start-up stayed on, and the line only started 26 ns into
+  the run. Device bypass is now used on the small decks only. The lane decks run KLU without it,
+  and fall back to the default solver and then to the first pass's operating point as a node set.
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.

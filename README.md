@@ -24,30 +24,32 @@ fixed fraction of a UI.
 
 ## Results
 
-Figures from the lane bench on the schematics (no layout yet), run by
-`signoff sim signoff/wandqs.toml lane --corner tt,ss,ff` on the commit that added this table; the
-ff column comes from a repeat of that run at ff after the final run was made to start from the first
-pass's operating point. CI repeats every run on each landing (`build/signoff/wandqs/report.json`).
-Each lane run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word (160 bits) through the
-channel, so 128 bits compared say nothing about a low error rate.
+Figures from the CI run of commit `c019d0b` (`signoff run signoff/wandqs.toml -j 8` in `.ci/run`,
+clean clone), lane bench on the schematics: no block is drawn yet, so nothing here comes from an
+extracted layout. Each lane run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word
+(160 bits) through the channel, so 128 error-free bits say nothing about a low error rate. The
+figures below the first four rows are the bench's own diagnostics.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | FF_ERRORS | 0 (at least 127) |
-| Eye width at the slicer input (UI) | 0.815 | 0.702 | FF_EYE | at least 0.5 |
-| Deserialiser words received of 20 | 20 | 20 | FF_WORDS | |
-| Energy, DQ bit and strobe path (pJ/b) | 6.92 | 6.18 | FF_ENERGY | at most 12 at tt (stretch) |
-| PRBS7 bit errors at 1.866 Gb/s, tt (bits compared) | 0 (128) | | | 0 (stretch) |
-| Line delay t0 / t63 after range trim (ps) | 607 / 1228 | 687 / 1336 | FF_T | 625 ±10 % span |
-| Largest line step (ps) | 22.3 | 20.8 | FF_STEP | at most 25 |
-| Path offset left by the replica (ps) | 20 | −85 | FF_OFFSET | |
-| Deskew range / largest step (ps) | 418 / 6.9 | 703 / 11.7 | FF_SKEW | at least 200 / at most 20 |
-| d, strobe minus DQ path at code 0 and deskew mid-code (UI) | −0.17 | −0.50 | FF_D | ±0.1 in the plan (missed) |
-| rx_dq peak gain | 129 | 4265 | FF_GAIN | at least 40 in the plan |
+| PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) |
+| Eye width at the slicer input (UI) | 0.813 | 0.700 | 0.815 | at least 0.5 |
+| Deserialiser words received of 20 | 20 | 20 | 20 |  |
+| Energy, DQ bit and strobe path (pJ/b) | 6.92 | 6.18 | 7.98 | at most 12 at tt (stretch) |
+| Line delay t0 / t63 after range trim (ps) | 607 / 1228 | 687 / 1336 | 587 / 1208 | span 562.5 to 687.5 |
+| Largest line step (ps) | 22.3 | 20.8 | 19.8 | at most 25 |
+| Trims found (trim_base, trim_fs) | 108, 143 | 65, 136 | 81, 115 |  |
+| Path offset left by the replica (ps) | 20 | -85 | 37 |  |
+| Deskew range / largest step (ps) | 418 / 6.9 | 703 / 11.7 | 246 / 4.0 | at least 200 / at most 20 |
+| d at code 0 and deskew mid-code (UI) | -0.04 | -0.40 | +0.18 | ±0.1 in the plan |
+| Codes used (line, deskew, gate) | 42, 28, 6 | 42, 11, 5 | 42, 61, 6 |  |
+| rx_dq peak gain | 129 | 4265 | 95 | at least 40 in the plan |
 
-The channel's loss plot (`doc/channel_loss.png`) is computed from the channel model by
-`channel/make_channel.py`. The eye plot (`doc/eye_tt.png`) is the slicer input of the tt run above.
-
+At 1.866 Gb/s and tt (stretch) the same bench found 0 errors in 128 bits, an
+eye of 0.771 UI and 6.45 pJ/b. The plan's ±0.1 UI for d is missed at ss and ff
+(see `doc/failures.rst`). The channel's loss plot (`doc/channel_loss.png`) is computed from the
+channel model by `channel/make_channel.py`. The eye plot (`doc/eye_tt.png`) is the slicer input of
+the tt lane run of that CI, drawn by `python3 -m wandqs.plots eye` from its run folder.
 
 ## Commands
 
@@ -69,7 +71,7 @@ bench at every corner and compares each figure with the locked limits. Only a ru
 is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 CI (`.ci/run`) installs the Python packages, builds the netlists from the schematics and runs
-`make test`. CI_TIME
+`make test`. The last CI run took 22 minutes (1294 s) of wall time on 8 cores.
 
 ## Layout
 
