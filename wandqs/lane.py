@@ -467,12 +467,9 @@ def eye(env, burst, waves):
     stop = burst.last_edge + path
     inside = crossings[(crossings > start) & (crossings < stop)]
     width, centre = measure.eye_width(inside, env.ui)
-    samples = []
-    for clock in ("clk_e", "clk_o"):
-        edges = measure.crossings(time, waves[clock], env.vdd / 2, edge="rising")
-        samples += list(edges[(edges > start) & (edges < stop)])
-    strobe = measure.crossings(time, waves["clk_e"], env.vdd / 2, edge="rising")
-    strobe = strobe[strobe > burst.first_bit]
+    edges = {clock: measure.crossings(time, waves[clock], env.vdd / 2, edge="rising") for clock in ("clk_e", "clk_o")}
+    samples = [edge for clock in edges.values() for edge in clock[(clock > start) & (clock < stop)]]
+    strobe = edges["clk_e"][edges["clk_e"] > burst.first_bit]
     if not samples or not len(strobe):
         raise SimulationError("no strobe at the slicers during the burst")
     return {
@@ -483,7 +480,6 @@ def eye(env, burst, waves):
         "sample_phase": circular_mean(np.array(samples), env.ui),
         "path": path,
         "stop": stop,
-        "crossings": inside,
     }
 
 
