@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNERS := tt ss ff
 PYTHON ?= python3
 
-.PHONY: all netlists corners test signoff lane-tt cell clean
+.PHONY: all netlists corners test signoff lane-tt cell rtl logic crossings clean
 
 all: netlists corners
 
@@ -31,6 +31,18 @@ cell: netlists corners
 test: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/wandqs.toml -j 8
+
+RTL_SOURCES := $(wildcard rtl/*.sv)
+
+# synthesis of the byte's logic; fails on a latch
+rtl:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL_SOURCES); synth -top wandqs_byte; tee -q -o build/rtl/stat.txt stat'
+	@! grep -qi latch build/rtl/stat.txt || (echo "latch in the synthesised logic"; exit 1)
+
+# cocotb cases around the model, the Icarus reset test and synthesis
+logic:
+	$(PYTHON) -m wandqs.logic build/logic
 
 # lane at the typical corner, and its eye plot
 lane-tt: all

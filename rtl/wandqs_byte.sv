@@ -1,0 +1,221 @@
+// Read logic of one byte: eight DQ bits sharing one strobe.
+`timescale 1ns / 1ps
+
+module wandqs_byte #(parameter int BITS = 8) (
+  input  logic                clk_word,        // 100 MHz controller word clock
+  input  logic                rst_n,
+
+  // divided strobe side
+  input  logic                clk_div_late,    // clk_div delayed past deser clock to q
+  input  logic                gate_open,       // pulse at each gate opening
+  input  logic [8*BITS-1:0]   deser_q,         // bit b in [8b+7:8b], [8b] first in time
+
+  // asynchronous decisions
+  input  logic                late,            // phase comparator, 1 = line late
+  input  logic                pre,             // preamble seen at gate opening
+
+  // controller
+  input  logic                read_cmd,        // one cycle a BL16 in read mode
+  input  logic                refresh_window,  // strobe idle for a recalibration window
+  input  logic                read_pop,
+  output logic                read_valid,
+  output logic [16*BITS-1:0]  read_data,       // bit b in [16b+15:16b], [16b] first in time
+  output logic                busy,
+  output logic                fail,
+
+  // register bus
+  input  logic [7:0]          reg_address,
+  input  logic [15:0]         reg_write_data,
+  input  logic                reg_write,
+  input  logic                reg_read,
+  output logic [15:0]         reg_read_data,
+
+  // analog controls
+  output logic                read_en,
+  output logic                cal_en,
+  output logic                rx_cal,
+  output logic                sel_fall,
+  output logic [5:0]          vcdl_code,
+  output logic [7:0]          trim_base,
+  output logic [7:0]          trim_fs,
+  output logic [4:0]          gate_code,
+  output logic [5:0]          vref_code,
+  output logic [6*BITS-1:0]   skew_code,
+  output logic [5*BITS-1:0]   rx_trim
+);
+  // MODES AND SETTINGS
+  logic              mode_read, mode_recal, mode_check;
+  logic              command_train, command_window, command_restart;
+  logic [6:0]        step_enable;
+  logic [11:0]       ui_ps;
+  logic [7:0]        recal_interval, refresh_count;
+  logic              window_request;
+
+  // SEQUENCER SIDE
+  logic              seq_busy, trained, window_busy;
+  logic [3:0]        step, stop_step;
+  logic [6:0]        seq_flags;
+  logic              seq_read_en, seq_cal_en, seq_pop, capture, checker_restart;
+  logic              first_word, last_word;
+  logic [5:0]        line_index, skew_index;
+  logic [11:0]       line_ps, skew_ps;
+  logic [5:0]        trained_vcdl_code, trained_vref_code;
+  logic [7:0]        trained_trim_base, trained_trim_fs;
+  logic [4:0]        trained_gate_code;
+  logic [6*BITS-1:0] trained_skew_code;
+  logic [5*BITS-1:0] trained_rx_trim;
+  logic [12*BITS-1:0] eye_width;
+  logic [8*BITS-1:0] left_edge, right_edge;
+  logic [31:0]       train_cycles;
+  logic [15:0]       window_count;
+  logic [5:0]        window_move;
+
+  // DATA PATH
+  logic              widen_enable, fifo_write, fifo_pop, fifo_valid, overflow, underflow;
+  logic [16*BITS-1:0] fifo_data;
+  logic [16*BITS-1:0] widen_word;
+  logic [BITS-1:0]   error_now, error_next, error_previous;
+  logic [16*BITS-1:0] error_count;
+  logic [31:0]       bits_checked [BITS];
+
+  // OFFSET CALIBRATION
+  logic              offset_start;
+  logic [BITS-1:0]   offset_busy, offset_done, offset_fail;
+  logic [BITS-1:0]   decision_capture, decision_sync1, decision_sync2;
+
+  // SYNCHRONISERS
+  logic [1:0]        late_sync, pre_sync;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      late_sync      <= '0;
+      pre_sync       <= '0;
+      decision_sync1 <= '0;
+      decision_sync2 <= '0;
+    end else begin
+      late_sync      <= {late_sync[0], late};
+      pre_sync       <= {pre_sync[0], pre};
+      decision_sync1 <= decision_capture;
+      decision_sync2 <= decision_sync1;
+    end
+
+  // Slicer decisions in calibration come through the deserialiser on the divided ck800.
+  always_ff @(posedge clk_div_late or negedge rst_n)
+    if (!rst_n)
+      decision_capture <= '0;
+    else
+      for (int b = 0; b < BITS; b++)
+        decision_capture[b] <= deser_q[8*b];
+
+  // REFRESH WINDOWS
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      refresh_count  <= '0;
+      window_request <= 1'b0;
+    end else begin
+      window_request <= command_window;
+      if (mode_recal && refresh_window) begin
+        if (refresh_count + 1'b1 >= recal_interval) begin
+          refresh_count  <= '0;
+          window_request <= 1'b1;
+        end else
+          refresh_count <= refresh_count + 1'b1;
+      end
+    end
+
+  // CONTROLLER SIDE
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      read_en      <= 1'b0;
+      widen_enable <= 1'b0;
+    end else begin
+      read_en      <= seq_busy ? seq_read_en : (mode_read && read_cmd);
+      widen_enable <= seq_busy ? capture : (mode_read && !cal_en);
+    end
+
+  assign cal_en    = seq_cal_en;
+  assign fifo_pop  = seq_busy ? seq_pop : read_pop;
+  assign busy      = seq_busy;
+  assign read_valid = seq_busy ? 1'b0 : fifo_valid;
+  assign read_data  = seq_busy ? '0 : fifo_data;
+
+  // BLOCKS
+  wandqs_regs #(.BITS(BITS), .FLAGS(9)) regs (
+    .clk(clk_word), .rst_n,
+    .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read(reg_read),
+    .read_data(reg_read_data),
+    .mode_read, .mode_recal, .mode_check, .command_train, .command_window, .command_restart,
+    .step_enable, .ui_ps, .recal_interval,
+    .trained_vcdl_code, .trained_trim_base, .trained_trim_fs, .trained_gate_code,
+    .trained_vref_code, .trained_skew_code, .trained_rx_trim,
+    .vcdl_code, .trim_base, .trim_fs, .gate_code, .vref_code, .skew_code, .rx_trim,
+    .line_index, .line_ps, .skew_index, .skew_ps,
+    .busy(seq_busy), .trained, .window_busy, .step, .stop_step,
+    .flag_set({underflow, overflow, seq_flags}),
+    .cal_fail_bits(offset_fail),
+    .train_cycles, .window_count, .window_move, .eye_width, .left_edge, .right_edge,
+    .error_count, .bits_checked(bits_checked[0]),
+    .any_flag(fail)
+  );
+
+  wandqs_sequencer #(.BITS(BITS)) sequencer (
+    .clk(clk_word), .rst_n,
+    .start(command_train), .window(window_request), .step_enable, .ui_ps,
+    .late(late_sync[1]), .pre(pre_sync[1]),
+    .offset_start, .offset_busy, .offset_fail,
+    .read_en(seq_read_en), .capture, .word_valid(fifo_valid), .pop(seq_pop), .checker_restart,
+    .first_word, .last_word, .error_now, .error_next, .error_previous,
+    .line_index, .line_ps, .skew_index, .skew_ps,
+    .cal_en(seq_cal_en), .rx_cal, .sel_fall,
+    .vcdl_code(trained_vcdl_code), .trim_base(trained_trim_base), .trim_fs(trained_trim_fs),
+    .gate_code(trained_gate_code), .vref_code(trained_vref_code), .skew_code(trained_skew_code),
+    .busy(seq_busy), .trained, .window_busy, .step, .stop_step, .flag_set(seq_flags),
+    .eye_width, .left_edge_code(left_edge), .right_edge_code(right_edge),
+    .train_cycles, .window_count, .window_move,
+    .clear_stats(command_restart)
+  );
+
+  wandqs_widen #(.BITS(BITS)) widen (
+    .clk_div_late, .rst_n, .gate_open, .enable(widen_enable), .deser_q,
+    .write(fifo_write), .word(widen_word)
+  );
+
+  wandqs_fifo #(.WIDTH(16 * BITS), .DEPTH_LOG2(2)) fifo (
+    .rst_n,
+    .write_clk(clk_div_late), .write(fifo_write), .write_data(widen_word),
+    .read_clk(clk_word), .read(fifo_pop), .read_valid(fifo_valid), .read_data(fifo_data),
+    .overflow, .underflow
+  );
+
+  // Every bit has its own PRBS7 phase, so neighbours never carry the same pattern.
+  function automatic logic [6:0] seed(input int index);
+    case (index % 8)
+      0: return 7'h7F;
+      1: return 7'h35;
+      2: return 7'h4B;
+      3: return 7'h11;
+      4: return 7'h5A;
+      5: return 7'h27;
+      6: return 7'h63;
+      default: return 7'h0F;
+    endcase
+  endfunction
+
+  for (genvar b = 0; b < BITS; b++) begin : bit_logic
+    wandqs_prbs #(.SEED(seed(b))) prbs (
+      .clk(clk_word), .rst_n,
+      .restart(command_restart), .training(seq_busy), .training_restart(checker_restart),
+      .word_valid(fifo_valid && fifo_pop), .word(fifo_data[16*b +: 16]),
+      .first_word(seq_busy && first_word), .last_word(seq_busy && last_word),
+      .count_enable(!seq_busy && mode_check),
+      .error_now(error_now[b]), .error_next(error_next[b]), .error_previous(error_previous[b]),
+      .error_count(error_count[16*b +: 16]), .bits_checked(bits_checked[b])
+    );
+
+    wandqs_offset_cal offset (
+      .clk(clk_word), .rst_n, .start(offset_start), .decision(decision_sync2[b]),
+      .trim(trained_rx_trim[5*b +: 5]), .busy(offset_busy[b]), .done(offset_done[b]),
+      .fail(offset_fail[b])
+    );
+  end
+endmodule

@@ -1,0 +1,539 @@
+import functools
+import json
+import os
+import traceback
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ClockCycles, FallingEdge
+
+from wandqs import model as bytemodel
+from wandqs import training
+from wandqs.offset_cal import OffsetCal
+from wandqs.training import (BITS, CAL_FAIL_BITS, COMMAND, COMMAND_CLEAR, COMMAND_WINDOW, ERROR_COUNT,
+                             FLAG, Harness, LINE_TABLE, MODE, MODE_CHECK, MODE_READ, MODE_RECAL, OVERRIDE,
+                             RECAL_INTERVAL, RX_TRIM, SKEW_CODE, SKEW_TABLE, STEP_ENABLE, TRIM_BASE, TRIM_FS,
+                             UI, VCDL_CODE, VREF_CODE)
+
+UI_S = 625e-12
+RESULTS = os.environ.get("LOGIC_RESULTS")
+BENCHES = []
+
+
+class Checks:
+    def __init__(self, name):
+        self.name = name
+        self.items = []
+
+    def __call__(self, condition, what):
+        self.items.append({"pass": bool(condition), "what": what})
+        if not condition:
+            cocotb.log.warning(f"{self.name}: failed: {what}")
+        return bool(condition)
+
+
+def record(name, items, error=None):
+    if not RESULTS:
+        return
+    path = Path(RESULTS)
+    cases = json.loads(path.read_text()) if path.exists() else []
+    cases.append({"case": name, "checks": items, "error": error})
+    path.write_text(json.dumps(cases, indent=1))
+
+
+def case(function):
+    """A bench case: its checks are recorded one by one, and a crash counts as one failed check."""
+    @cocotb.test()
+    @functools.wraps(function)
+    async def wrapper(dut):
+        checks = Checks(function.__name__)
+        error = None
+        BENCHES.clear()
+        try:
+            await function(dut, checks)
+        except Exception:
+            error = traceback.format_exc()
+            checks(False, "the case ran to its end")
+            cocotb.log.error(error)
+        faults = [fault for bench in BENCHES for fault in bench.errors]
+        checks(not faults, f"the testbench saw the logic behave as agreed ({faults})")
+        record(function.__name__, checks.items, error)
+        failed = [item["what"] for item in checks.items if not item["pass"]]
+        assert not failed, f"{len(failed)} checks failed: {failed}"
+    return wrapper
+
+
+async def harness(dut, params, seed=1, **options):
+    model = bytemodel.ByteModel(params, seed=seed, skew=options.pop("skew", None),
+                                offsets=options.pop("offsets", None))
+    for previous in BENCHES:
+        previous.stop()
+    bench = Harness(dut, model, seed=seed, **options)
+    BENCHES.append(bench)
+    await bench.start()
+    return bench
+
+
+def centring_error(model, bit):
+    """Mean of the even and odd slicers' distance from the eye centre, and the worse margin."""
+    eye = model.sampling(bit)
+    errors = [eye[name]["error"] + eye[name]["slip"] * model.params.ui for name in ("even", "odd")]
+    return float(np.mean(errors)), float(eye["margin"]), [eye[name]["slip"] for name in ("even", "odd")]
+
+
+def check_centring(checks, bench, tolerance_codes=1.0, label=""):
+    bench.sync_codes()
+    model = bench.model
+    delays = model.line_delay(np.arange(64))
+    code = model.codes["vcdl_code"]
+    step = delays[min(code, 62) + 1] - delays[max(code, 1) - 1]
+    step = step / 2
+    errors, margins, slips = zip(*(centring_error(model, bit) for bit in range(BITS)))
+    mean = float(np.mean(errors))
+    checks(abs(mean) <= tolerance_codes * step,
+           f"{label}strobe within {tolerance_codes} code of the byte's eye centre "
+           f"({mean * 1e12:.1f} ps, step {step * 1e12:.1f} ps)")
+    checks(all(slip == [0, 0] for slip in slips), f"{label}no bit sampled a neighbouring bit ({slips})")
+    checks(min(margins) > 100e-12, f"{label}every bit keeps 100 ps of margin ({min(margins) * 1e12:.0f} ps)")
+    return mean
+
+
+def check_trained(checks, result, label=""):
+    checks(result["finished"], f"{label}training ended")
+    checks(result["trained"], f"{label}training reported done")
+    raised = [name for name in training.FLAGS if result[name]]
+    checks(not raised, f"{label}no flag raised ({raised})")
+
+
+def check_clean(checks, traffic, label=""):
+    checks(sum(traffic["errors"]) == 0, f"{label}PRBS checker counted no error ({traffic['errors']})")
+    checks(traffic["bits"] == 16 * traffic["sent"] * BITS, f"{label}checker counted every bit ({traffic['bits']})")
+    checks(traffic["received"] == traffic["sent"], f"{label}every word reached the controller "
+           f"({traffic['received']} of {traffic['sent']})")
+    checks(traffic["bit_errors"] == 0, f"{label}words equal those sent ({traffic['bit_errors']} bits differ)")
+
+
+# TRAINING
+@case
+async def training_then_prbs(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    result = await bench.train()
+    check_trained(checks, result)
+    checks(result["training_time_us"] < 100, f"training within 100 us ({result['training_time_us']:.1f} us)")
+    checks(all(400 < width < 625 for width in result["eye_width_ps"]),
+           f"eye widths in ps plausible ({result['eye_width_ps']})")
+    check_centring(checks, bench)
+    traffic = await bench.prbs_reads(16, words=8)
+    check_clean(checks, traffic)
+
+
+async def gate_case(dut, checks, tdqsck):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"), tdqsck=tdqsck)
+    result = await bench.train()
+    check_trained(checks, result)
+    model = bench.model
+    opened = model.gate_open()
+    start = model.preamble_start(tdqsck)
+    first_edge = start + 2 * bytemodel.PREAMBLE_TCK * model.params.ui
+    checks(start + 0.5 * UI_S <= opened <= first_edge - 0.5 * UI_S,
+           f"gate opens inside the preamble with half a UI to spare ({(opened - start) * 1e12:.0f} ps "
+           f"after its start, {(first_edge - opened) * 1e12:.0f} ps before the first edge)")
+    traffic = await bench.prbs_reads(6, words=4)
+    check_clean(checks, traffic)
+
+
+@case
+async def gate_tdqsck_short(dut, checks):
+    await gate_case(dut, checks, 1.5e-9)
+
+
+@case
+async def gate_tdqsck_long(dut, checks):
+    await gate_case(dut, checks, 3.5e-9)
+
+
+# READ PATH
+@case
+async def isolated_bl16(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    check_trained(checks, await bench.train())
+    await bench.write(MODE, MODE_READ | MODE_CHECK)
+    await bench.restart_checker()
+    for index in range(5):
+        before = len(bench.words)
+        await bench.issue(1)
+        await bench.drain()
+        checks(len(bench.words) == before + 1, f"isolated BL16 read {index} delivered its one word "
+               f"({len(bench.words) - before})")
+    errors, bits = await bench.checked()
+    traffic = {"errors": errors, "bits": bits, **bench.word_errors()}
+    check_clean(checks, traffic)
+    flags = await bench.flags()
+    checks(not flags["fifo_overflow"] and not flags["fifo_underflow"], "no FIFO flag")
+
+
+@case
+async def back_to_back(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    check_trained(checks, await bench.train())
+    await bench.write(MODE, MODE_READ | MODE_CHECK)
+    await bench.restart_checker()
+
+    # seamless pairs, one-cycle gaps, and a long stream
+    for words, gap in ((2, 0), (2, 1), (1, 1), (1, 0), (3, 2), (1, 1)):
+        await bench.issue(words, gap)
+    await bench.issue(48)
+    await bench.drain()
+    first = dict(bench.word_errors())
+
+    # a range trim in a refresh window clocks the FIFO side with ck800
+    words_before = len(bench.words)
+    await bench.write(COMMAND, COMMAND_WINDOW)
+    await bench.wait_idle()
+    checks(len(bench.words) == words_before, "no word written during the range trim window")
+
+    for words, gap in ((1, 0), (2, 3), (1, 1)):
+        await bench.issue(words, gap)
+    await bench.drain()
+    errors, bits = await bench.checked()
+    traffic = {"errors": errors, "bits": bits, **bench.word_errors()}
+    checks(first["received"] == first["sent"], f"no word lost before the window ({first})")
+    check_clean(checks, traffic)
+    flags = await bench.flags()
+    checks(not flags["fifo_overflow"] and not flags["fifo_underflow"], f"no FIFO flag ({flags})")
+
+
+@case
+async def stream_at_every_phase(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    check_trained(checks, await bench.train())
+    await bench.write(MODE, MODE_READ | MODE_CHECK)
+    await bench.restart_checker()
+    for step in range(20):
+        bench.phase_ps = 500 * step
+        await bench.issue(40)
+        await bench.drain()
+    errors, bits = await bench.checked()
+    check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()}, "40-word streams, 20 phases: ")
+    flags = await bench.flags()
+    checks(not flags["fifo_overflow"] and not flags["fifo_underflow"], f"no FIFO flag ({flags})")
+
+
+# CENTRING
+@case
+async def edge_outside_sweep(dut, checks):
+    base = bytemodel.Parameters.nominal("tt")
+    for label, shift, side in (("late data: ", 0.2, "right"), ("early data: ", -0.22, "left")):
+        params = base.copy(rx_delay_rise=base.rx_delay_rise + shift * UI_S,
+                           rx_delay_fall=base.rx_delay_fall + shift * UI_S)
+        bench = await harness(dut, params)
+        result = await bench.train()
+        check_trained(checks, result, label)
+        if side == "right":
+            checks(min(result["right_edge"]) > 63,
+                   f"{label}right edges found beyond code 63 ({result['right_edge']})")
+        else:
+            checks(max(result["left_edge"]) < 0, f"{label}left edges found before code 0 ({result['left_edge']})")
+        check_centring(checks, bench, label=label)
+        check_clean(checks, await bench.prbs_reads(4, words=4), label)
+
+
+@case
+async def nonlinear_table(dut, checks):
+    base = bytemodel.Parameters.nominal("tt")
+    reference = 20
+    scale = base.line_delay[reference] * base.line_current[reference] ** 1.6
+    params = base.copy(line_delay=scale * base.line_current ** -1.6)
+    bench = await harness(dut, params)
+    result = await bench.train()
+    check_trained(checks, result)
+    table = bench.model.line_delay(np.arange(64))
+    steps = np.diff(table)
+    checks(steps.max() / steps.min() > 2.2, f"the line is strongly nonlinear (steps {steps.min() * 1e12:.1f} "
+           f"to {steps.max() * 1e12:.1f} ps)")
+    check_centring(checks, bench)
+
+    # the same edges averaged in codes would sit further off
+    left = np.mean([table[code] for code in result["left_edge"] if 0 <= code < 64])
+    right = np.mean([table[code] for code in result["right_edge"] if 0 <= code < 64])
+    middle_code = int(round(np.mean(result["left_edge"] + result["right_edge"])))
+    by_delay = int(np.argmin(np.abs(table - (left + right) / 2)))
+    checks(abs(by_delay - result["code"]) <= 1, f"code from the table's delays ({result['code']} against {by_delay})")
+    checks(middle_code != result["code"], f"averaging codes would give another code ({middle_code})")
+
+
+@case
+async def skew_on_ff(dut, checks):
+    skew = np.array([0.09, -0.09, 0.05, -0.05, 0.0, 0.09, -0.09, 0.02]) * UI_S
+    bench = await harness(dut, bytemodel.Parameters.nominal("ff"), skew=skew)
+    result = await bench.train()
+    check_trained(checks, result)
+    codes = np.array(result["skew"])
+    order = np.argsort(skew)
+    checks(np.all(np.diff(codes[order]) <= 1), f"later bits get less deskew ({codes.tolist()})")
+    spread = (codes[1] - codes[0]) * (bench.model.params.deskew_delay[1] - bench.model.params.deskew_delay[0])
+    checks(abs(spread - 0.18 * UI_S) < 20e-12, f"deskew apart by the skew ({spread * 1e12:.0f} ps for 112 ps)")
+    check_centring(checks, bench)
+    check_clean(checks, await bench.prbs_reads(6, words=4))
+
+
+# RECALIBRATION
+@case
+async def recal_follows_drift(dut, checks):
+    params = bytemodel.Parameters.nominal("tt")
+    bench = await harness(dut, params)
+    result = await bench.train()
+    check_trained(checks, result)
+    start_code = result["code"]
+    await bench.write(MODE, MODE_READ)
+    windows = 15
+    for index in range(windows):
+        drift = 45e-12 * (index + 1) / windows
+        bench.model.params = params.copy(rx_delay_rise=params.rx_delay_rise + drift,
+                                         rx_delay_fall=params.rx_delay_fall + drift)
+        await bench.write(COMMAND, COMMAND_WINDOW)
+        await bench.wait_idle()
+    final = await bench.snapshot()
+    checks(final["windows"] == windows, f"{windows} windows run ({final['windows']})")
+    table = bench.model.line_delay(np.arange(64))
+    moved = table[final["code"]] - table[start_code]
+    checks(abs(moved - 45e-12) <= 12e-12, f"line moved with the 45 ps drift ({moved * 1e12:.0f} ps)")
+    check_centring(checks, bench)
+    check_clean(checks, await bench.prbs_reads(4, words=4))
+
+
+def dither(pattern):
+    return lambda cycle: pattern[cycle % len(pattern)]
+
+
+@case
+async def tracking_holds_on_dither(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    check_trained(checks, await bench.train())
+    trims = (await bench.read(TRIM_BASE), await bench.read(TRIM_FS))
+    await bench.write(RECAL_INTERVAL, 1)
+    await bench.write(MODE, MODE_READ | MODE_RECAL)
+    rng = np.random.default_rng(5)
+    moved = []
+    for window in range(20):
+        late = int(rng.integers(5, 12))           # 5 to 11 of 16 late, never 12 either way
+        pattern = [1] * late + [0] * (16 - late)
+        bench.late_source = dither(list(rng.permutation(pattern)))
+        ran = await bench.refresh()
+        now = (await bench.read(TRIM_BASE), await bench.read(TRIM_FS))
+        if not ran or now != trims:
+            moved.append((window, ran, now))
+    checks(not moved, f"no trim moved over 20 refresh windows of dithering decisions ({moved})")
+
+    # twelve of sixteen either way moves each anchor by exactly one step
+    for late, sign in ((12, 1), (4, -1)):
+        pattern = [1] * late + [0] * (16 - late)
+        bench.late_source = dither(pattern)
+        before = (await bench.read(TRIM_BASE), await bench.read(TRIM_FS))
+        await bench.refresh()
+        after = (await bench.read(TRIM_BASE), await bench.read(TRIM_FS))
+        checks(after == (before[0] + sign, before[1] + sign),
+               f"{late} of 16 late steps both trims by {sign:+d} ({before} to {after})")
+
+
+@case
+async def tracking_ramp(dut, checks):
+    start = bytemodel.Parameters.nominal("tt")
+    warm = bytemodel.interpolate(start, bytemodel.Parameters.nominal("ss"), 5 / 80)
+    end = warm.copy(temp=30.0, vdd=start.vdd * 0.99)
+    bench = await harness(dut, start)
+    check_trained(checks, await bench.train())
+    ramp = await bench.ramp(start, end, interval=64, traffic_bits=60000)
+    checks(ramp["windows_run"] == ramp["refreshes"] // 64,
+           f"a window every 64 refreshes ({ramp['windows_run']} of {ramp['refreshes']})")
+    checks(sum(ramp["errors"]) == 0, f"no error while tracking ({ramp['errors']})")
+    checks(ramp["bits"] >= 60000, f"bits checked by the logic ({ramp['bits']})")
+    checks(ramp["received"] == ramp["sent"] and ramp["bit_errors"] == 0, f"every word arrived intact ({ramp})")
+    check_centring(checks, bench)
+
+
+# FAILURES THAT MUST END
+@case
+async def short_line_range_fail(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt").short_line())
+    result = await bench.train()
+    checks(result["finished"], "training ended")
+    checks(result["range_fail"], "range_fail raised")
+    checks(result["stopped_in"] == "trim", f"stopped in the range trim ({result['stopped_in']})")
+    checks(not result["trained"], "training not reported done")
+    checks(result["cycles"] < 2000, f"ended within the range trim ({result['cycles']} cycles)")
+
+
+@case
+async def offset_beyond_trim(dut, checks):
+    offsets = np.array([0.004, -0.01, 0.09, 0.0, 0.02, -0.02, 0.01, -0.005])
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"), offsets=offsets)
+    result = await bench.train()
+    checks(result["finished"], "training ended")
+    checks(result["cal_fail"], "cal_fail raised")
+    checks(result["cal_fail_bits"] == 1 << 2, f"only bit 2 failed ({result['cal_fail_bits']:#04x})")
+    checks(result["stopped_in"] == "offset", f"stopped in offset calibration ({result['stopped_in']})")
+    checks(not result["trained"], "training not reported done")
+
+
+@case
+async def offset_trim_and_mirror(dut, checks):
+    offsets = np.array([0.04, -0.04, 0.025, -0.03, 0.0, 0.035, -0.015, 0.01])
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"), offsets=offsets)
+    bench.offset_log = []
+    result = await bench.train()
+    check_trained(checks, result)
+    params = bench.model.params
+    residual = bench.model.threshold() - params.vref_levels[result["vref"]]
+    checks(np.all(np.abs(residual) <= 1.5 * params.rx_trim_step),
+           f"offsets of up to 40 mV trimmed to one step ({np.round(residual * 1e3, 1).tolist()} mV)")
+
+    # the Python mirror on the same decisions
+    mirrors = [OffsetCal() for _ in range(BITS)]
+    for start, decisions in bench.offset_log:
+        for bit, mirror in enumerate(mirrors):
+            mirror.clock(start, (decisions >> bit) & 1)
+    checks([mirror.trim for mirror in mirrors] == result["trim"],
+           f"mirror trims equal the RTL's ({[mirror.trim for mirror in mirrors]} against {result['trim']})")
+    fails = sum(int(mirror.fail) << bit for bit, mirror in enumerate(mirrors))
+    checks(fails == result["cal_fail_bits"], "mirror fail flags equal the RTL's")
+
+
+@case
+async def no_strobe_times_out(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"), tdqsck=None)
+    result = await bench.train()
+    checks(result["finished"], "training ended")
+    checks(result["gate_timeout"], "gate_timeout raised")
+    checks(result["stopped_in"] == "gate", f"stopped in gate training ({result['stopped_in']})")
+    checks(not result["trained"], "training not reported done")
+
+    # with the gate taken from an override, the first centring read times out instead
+    await bench.write(COMMAND, COMMAND_CLEAR)
+    await bench.write(OVERRIDE, 1 << 3)
+    await bench.write(training.GATE_CODE, 7)
+    finished = await bench.run_steps(1 << 3)
+    flags = await bench.flags()
+    checks(finished and flags["read_timeout"], f"a read with no strobe timed out ({flags})")
+
+
+# CHECKER
+@case
+async def prbs_errors_counted(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    check_trained(checks, await bench.train())
+    await bench.write(MODE, MODE_READ | MODE_CHECK)
+    await bench.restart_checker()
+    rng = np.random.default_rng(11)
+    planted = []
+    for lane in range(BITS):
+        positions = list(rng.choice(np.arange(8, 16 * 40), lane + 1, replace=False))
+        positions += [16 * 5 + 15] if lane == 0 else []
+        planted += [(lane, int(position)) for position in positions]
+    bench.injections = list(planted)
+    for _ in range(5):
+        await bench.issue(8, gap=2)
+    await bench.drain()
+    errors, bits = await bench.checked()
+    expected = [sum(1 for lane, _ in planted if lane == bit) for bit in range(BITS)]
+    checks(errors == expected, f"checker counted every injected error ({errors} against {expected})")
+    checks(bits == 5 * 8 * 16 * BITS, f"checker counted the bits ({bits})")
+    checks(bench.word_errors()["bit_errors"] == sum(expected), "controller saw the same errors")
+
+
+# REGISTERS AND MODES
+RESET_VALUES = {MODE: 0, STEP_ENABLE: 0x7F, OVERRIDE: 0, UI: 625, RECAL_INTERVAL: 64, VCDL_CODE: 32,
+                TRIM_BASE: 128, TRIM_FS: 128, training.GATE_CODE: 0, VREF_CODE: 30, FLAG: 0,
+                CAL_FAIL_BITS: 0, SKEW_CODE: 32, RX_TRIM: 16, ERROR_COUNT: 0, LINE_TABLE: 625,
+                LINE_TABLE + 63: 1250, SKEW_TABLE + 10: 50}
+
+
+@case
+async def registers_and_modes(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    values = {address: await bench.read(address) for address in RESET_VALUES}
+    wrong = {hex(address): value for address, value in values.items() if value != RESET_VALUES[address]}
+    checks(not wrong, f"reset values ({wrong})")
+
+    for address, value in ((UI, 600), (RECAL_INTERVAL, 9), (LINE_TABLE + 5, 777), (SKEW_TABLE + 60, 333),
+                           (STEP_ENABLE, 0x15)):
+        await bench.write(address, value)
+        checks(await bench.read(address) == value, f"register {address:#04x} holds {value}")
+    await bench.write_many([(UI, 625), (STEP_ENABLE, 0x7F), (RECAL_INTERVAL, 64)])
+
+    # overrides drive the outputs and read back
+    await bench.write(VCDL_CODE, 17)
+    await bench.write(OVERRIDE, 1)
+    await FallingEdge(dut.clk_word)
+    output = bench.value("vcdl_code")
+    checks(output == 17 and await bench.read(VCDL_CODE) == 17, f"line code override ({output})")
+    await bench.write(OVERRIDE, 0)
+    await FallingEdge(dut.clk_word)
+    checks(bench.value("vcdl_code") == 32, "override released")
+
+    # a flag is sticky and clears on a written one
+    bench.force_pop = True
+    await ClockCycles(dut.clk_word, 3)
+    bench.force_pop = False
+    await ClockCycles(dut.clk_word, 3)
+    flags = await bench.flags()
+    checks(flags["fifo_underflow"], "a pop from the empty FIFO raised fifo_underflow")
+    await bench.write(FLAG, 1 << 8)
+    checks(not (await bench.flags())["fifo_underflow"], "fifo_underflow cleared by writing one")
+
+    # register traffic and checker switching while a stream runs
+    check_trained(checks, await bench.train())
+    await bench.write(MODE, MODE_READ | MODE_CHECK)
+    await bench.restart_checker()
+    stream = cocotb.start_soon(bench.issue(60))
+    await ClockCycles(dut.clk_word, 15)
+    await bench.write(MODE, MODE_READ)
+    await bench.write_many([(UI, 625), (RECAL_INTERVAL, 64), (SKEW_TABLE + 1, await bench.read(SKEW_TABLE + 1))])
+    checks(await bench.read(RX_TRIM + 3) == bench.value("rx_trim") >> 15 & 31, "read-back during traffic")
+    await bench.write(MODE, MODE_READ | MODE_CHECK)
+    await stream
+    await bench.drain()
+    traffic = bench.word_errors()
+    checks(traffic["received"] == traffic["sent"] and traffic["bit_errors"] == 0,
+           f"stream intact through register traffic ({traffic})")
+    errors, _ = await bench.checked()
+    checks(sum(errors) == 0, f"checker kept its place while switched off ({errors})")
+
+    # read mode off in the middle of a burst, then on again
+    stream = cocotb.start_soon(bench.issue(30))
+    await ClockCycles(dut.clk_word, 12)
+    await bench.write(MODE, 0)
+    await stream
+    await bench.drain()
+    stopped = len(bench.words)
+    checks(stopped < len(bench.expected_words), "read mode off stops the words")
+    cut = [fault for fault in bench.errors if fault.startswith("read_en stayed")]
+    checks(len(cut) == 1, f"read mode off cut the read enable short ({cut})")
+    bench.errors = [fault for fault in bench.errors if fault not in cut]
+    await bench.write(MODE, MODE_READ | MODE_CHECK)
+    await bench.restart_checker()
+    for _ in range(3):
+        await bench.issue(4, gap=1)
+    await bench.drain()
+    errors, bits = await bench.checked()
+    check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()}, "after read mode returns: ")
+
+
+@case
+async def reset_in_training(dut, checks):
+    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    await bench.write(COMMAND, 1)
+    await ClockCycles(dut.clk_word, 1500)
+    checks(bench.value("busy"), "training under way when reset comes")
+    await bench.reset()
+    outputs = {name: bench.value(name) for name in ("busy", "cal_en", "read_en", "rx_cal", "vcdl_code",
+                                                    "trim_base", "trim_fs", "gate_code", "vref_code")}
+    checks(outputs == {"busy": 0, "cal_en": 0, "read_en": 0, "rx_cal": 0, "vcdl_code": 32, "trim_base": 128,
+                       "trim_fs": 128, "gate_code": 0, "vref_code": 30}, f"reset values after reset ({outputs})")
+    known = all("x" not in str(getattr(dut, name).value).lower() for name in ("skew_code", "rx_trim", "read_data"))
+    checks(known, "no unknown output after reset")
+    result = await bench.train()
+    check_trained(checks, result)
+    check_centring(checks, bench)
+    check_clean(checks, await bench.prbs_reads(4, words=4))

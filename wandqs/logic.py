@@ -1,0 +1,131 @@
+"""The logic bench: cocotb cases around the model, the Icarus reset test and Yosys synthesis."""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from wandqs import training
+
+CASES = training.ROOT / "tests" / "logic"
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+# SYNTHESIS
+def synthesise(folder):
+    """Yosys synthesis of wandqs_byte: output port names, latch cells and all cells."""
+    files = " ".join(str(path) for path in training.sources())
+    script = (f"read_slang {files}; hierarchy -top {training.TOP}; "
+              f"tee -q -o ports.txt select -list {training.TOP}/o:*; "
+              f"synth -top {training.TOP}; tee -q -o stat.txt stat")
+    run = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-p", script], cwd=folder,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    if run.returncode != 0:
+        raise RuntimeError(f"yosys exited with {run.returncode}; see {folder / 'yosys.log'}")
+    return parse_ports(folder / "ports.txt"), parse_stat(folder / "stat.txt")
+
+
+def parse_ports(path):
+    names = [line.strip().split("/", 1)[1] for line in Path(path).read_text().splitlines()
+             if line.strip().startswith(training.TOP + "/")]
+    if not names:
+        raise ValueError(f"no output ports listed in {path}")
+    return names
+
+
+def parse_stat(path):
+    return parse_stat_text(Path(path).read_text())
+
+
+def parse_stat_text(text):
+    totals = re.findall(r"^\s*(\d+)\s+cells\s*$", text, re.MULTILINE)
+    if not totals:
+        raise ValueError("no cell count in the Yosys statistics")
+    latches = re.findall(r"^\s*(\d+)\s+\S*(?:LATCH|latch)\S*\s*$", text, re.MULTILINE)
+    return {"cells": int(totals[-1]), "latch_cells": sum(int(count) for count in latches)}
+
+
+# CASES
+def case_names(path=CASES / "cases.py"):
+    return re.findall(r"^@case\s*\nasync def (\w+)", Path(path).read_text(), re.MULTILINE)
+
+
+def tally(records, expected):
+    """Failed checks and cases run; a case that left no record counts as one failed check."""
+    seen = {record["case"]: record for record in records}
+    failures = 0
+    missed = []
+    for name in expected:
+        record = seen.get(name)
+        if record is None:
+            failures += 1
+            missed.append((name, "no record"))
+            continue
+        failed = [item["what"] for item in record["checks"] if not item["pass"]]
+        if not record["checks"]:
+            failed = ["no check ran"]
+        failures += len(failed)
+        if failed:
+            missed.append((name, f"{len(failed)} of {len(record['checks'])} checks"))
+    return failures, len([name for name in expected if name in seen]), missed
+
+
+def run_suite(folder):
+    runner = training.build(folder)
+    results = folder / "cases.json"
+    reset = folder / "reset.json"
+    for path in (results, reset):
+        if path.exists():
+            path.unlink()
+    paths = [str(CASES)]
+    training.simulate(runner, folder, "cases", {"LOGIC_RESULTS": str(results)}, paths=paths, log="cases.log")
+    if not results.exists():
+        raise RuntimeError(f"the cases wrote no result; see {folder / 'cases.log'}")
+    records = json.loads(results.read_text())
+    training.simulate(runner, folder, "reset", {"LOGIC_PORTS": str(folder / "ports.json"),
+                                                 "LOGIC_RESET": str(reset)}, paths=paths, log="reset.log")
+    if not reset.exists():
+        raise RuntimeError(f"the reset test wrote no result; see {folder / 'reset.log'}")
+    return records, json.loads(reset.read_text())
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or str(folder) == ".":
+        print("give a run folder or set SIGNOFF_DIR")
+        return 2
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    ports, stat = synthesise(folder)
+    (folder / "ports.json").write_text(json.dumps(ports))
+    records, reset = run_suite(folder)
+    failures, cases, missed = tally(records, case_names())
+    unknown = sum(reset["unknown_after_reset"].values())
+
+    for name, what in missed:
+        print(f"missed case {name}: {what}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknown_bits = {unknown}")
+    print(f"reset_output_bits = {reset['bits']}")
+    print(f"latch_cells = {stat['latch_cells']}")
+    print(f"cells = {stat['cells']}")
+    print(f"cpu_time_s = {cpu_seconds():.1f}")
+
+    # a latch is a synthesis failure, whatever the cases say
+    if stat["latch_cells"]:
+        print(f"synthesis left {stat['latch_cells']} latch cells")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
