@@ -44,6 +44,11 @@ rtl:
 logic:
 	$(PYTHON) -m wandqs.logic build/logic
 
+# block testbenches once at each crossing of the corner ranges, outside CI
+crossings: netlists corners
+	$(PYTHON) -m wandqs.crossings headers build/corner $(PDK_ROOT)
+	$(PYTHON) -m wandqs.crossings run build/crossings --jobs 2
+
 # lane at the typical corner, and its eye plot
 lane-tt: all
 	signoff sim signoff/wandqs.toml lane --corner tt
