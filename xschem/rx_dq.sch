@@ -30,12 +30,12 @@ C {devices/lab_pin.sym} 740 70 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 740 130 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l11 lab=vbp}
 C {devices/lab_pin.sym} 740 100 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 980 100 0 0 {name=M4 L=0.5 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 100 0 0 {name=M4 L=0.5 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l14 lab=tail}
 C {devices/lab_pin.sym} 960 100 0 0 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 1000 100 0 0 {name=l16 lab=vdd}
-T {tail 400 uA} 1020 40 0 0 0.2 0.2 {}
+T {tail 500 uA, for the small bit after a full one at ss} 1020 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=M5 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 70 0 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 1260 130 0 0 {name=l18 lab=left}
@@ -58,97 +58,65 @@ C {devices/lab_pin.sym} 2040 70 0 0 {name=l29 lab=right}
 C {devices/lab_pin.sym} 2040 130 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 2000 100 0 0 {name=l31 lab=right}
 C {devices/lab_pin.sym} 2040 100 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M9 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l33 lab=mirror_l}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l35 lab=left}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l36 lab=vss}
-T {1.5x into PMOS diodes} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M10 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 270 0 0 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 480 330 0 0 {name=l38 lab=mirror_l}
-C {devices/lab_pin.sym} 440 300 0 0 {name=l39 lab=mirror_l}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l40 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=M11 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l41 lab=mirror_r}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l43 lab=right}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l44 lab=vss}
+T {1.5x into the PMOS diode} 740 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 300 0 0 {name=M12 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l46 lab=mirror_r}
 C {devices/lab_pin.sym} 960 300 0 0 {name=l47 lab=mirror_r}
 C {devices/lab_pin.sym} 1000 300 0 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=M13 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=M13 L=0.2 W=3.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 270 0 0 {name=l49 lab=high}
 C {devices/lab_pin.sym} 1260 330 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l51 lab=left}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l52 lab=vss}
-T {0.75x both ways} 1280 240 0 0 0.2 0.2 {}
+T {W 3.65 against M14's 4: NMOS pull and PMOS push meet near mid-code over the corners} 1280 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M14 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l54 lab=high}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l55 lab=mirror_r}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 300 0 0 {name=M15 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 270 0 0 {name=l57 lab=low}
-C {devices/lab_pin.sym} 1780 330 0 0 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 1740 300 0 0 {name=l59 lab=right}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 300 0 0 {name=M16 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 270 0 0 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 2040 330 0 0 {name=l62 lab=low}
-C {devices/lab_pin.sym} 2000 300 0 0 {name=l63 lab=mirror_l}
-C {devices/lab_pin.sym} 2040 300 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l65 lab=high_b}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l67 lab=high}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l68 lab=vss}
-T {feedback holds high at the inverter trip point} 240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 500 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {R1 L 1.5 and a wider inverter clamp high, so it recovers within the UI} 240 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 500 0 0 {name=M18 L=0.15 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 470 0 0 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 480 530 0 0 {name=l70 lab=high_b}
 C {devices/lab_pin.sym} 440 500 0 0 {name=l71 lab=high}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po.sym} 720 500 0 0 {name=R1 W=0.35 L=3 model=res_xhigh_po spiceprefix=X mult=1}
+T {W 9 evens the rise and fall delays at ss} 500 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 720 500 0 0 {name=R1 W=0.35 L=1.5 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 470 0 0 {name=l73 lab=high_b}
 C {devices/lab_pin.sym} 720 530 0 0 {name=l74 lab=high}
 C {devices/lab_pin.sym} 700 500 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=M19 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l76 lab=out}
 C {devices/lab_pin.sym} 1000 530 0 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 960 500 0 0 {name=l78 lab=high_b}
 C {devices/lab_pin.sym} 1000 500 0 0 {name=l79 lab=vss}
-T {same ratio as M17/M18, so the trip points match} 1020 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 500 0 0 {name=M20 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives out, dq_match and the out_b inverter} 1020 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 500 0 0 {name=M20 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 470 0 0 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 1260 530 0 0 {name=l81 lab=out}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l82 lab=high_b}
 C {devices/lab_pin.sym} 1260 500 0 0 {name=l83 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 470 0 0 {name=l84 lab=low_b}
-C {devices/lab_pin.sym} 1520 530 0 0 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=low}
-C {devices/lab_pin.sym} 1520 500 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 500 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 470 0 0 {name=l88 lab=vdd}
-C {devices/lab_pin.sym} 1780 530 0 0 {name=l89 lab=low_b}
-C {devices/lab_pin.sym} 1740 500 0 0 {name=l90 lab=low}
-C {devices/lab_pin.sym} 1780 500 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po.sym} 2020 500 0 0 {name=R2 W=0.35 L=3 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2020 470 0 0 {name=l92 lab=low_b}
-C {devices/lab_pin.sym} 2020 530 0 0 {name=l93 lab=low}
-C {devices/lab_pin.sym} 2000 500 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M23 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 670 0 0 {name=l95 lab=out_b}
 C {devices/lab_pin.sym} 220 730 0 0 {name=l96 lab=vss}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l97 lab=low_b}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l97 lab=out}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l98 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 460 700 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {out_b is out inverted, so the outputs cross near mid-supply at balance} 240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 700 0 0 {name=M24 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 670 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 480 730 0 0 {name=l100 lab=out_b}
-C {devices/lab_pin.sym} 440 700 0 0 {name=l101 lab=low_b}
+C {devices/lab_pin.sym} 440 700 0 0 {name=l101 lab=out}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l102 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 700 0 0 {name=M25 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 670 0 0 {name=l103 lab=cal_b}
