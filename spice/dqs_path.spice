@@ -1,5 +1,7 @@
 * dqs_path: the strobe from its pads to the slicer clocks, with the delay line and its range trim
 
+.include byte_load.spice
+
 .subckt dqs_path dqs_t dqs_c vref ck800 read_en gate_code[4] gate_code[3] gate_code[2] gate_code[1]
 + gate_code[0] cal_en odt_en code[5] code[4] code[3] code[2] code[1] code[0]
 + trim_base[7] trim_base[6] trim_base[5] trim_base[4] trim_base[3] trim_base[2] trim_base[1] trim_base[0]
@@ -24,6 +26,9 @@ xdac code[5] code[4] code[3] code[2] code[1] code[0]
 + ibias_dac iline i0 vdd vss idac
 xline gate_p gate_n iline line_p line_n vdd vss vcdl
 xc2c line_p line_n clk_e clk_o vdd vss c2c
+
+* THE BYTE'S OTHER SEVEN BITS
+xbyte clk_e clk_o vdd vss byte_strobe_load
 
 * RANGE TRIM COMPARATOR
 xcmp ck800 clk_e sel_fall late vdd vss phase_cmp

@@ -93,262 +93,262 @@ C {devices/lab_pin.sym} 720 430 0 1 {name=l62 sel=true lab=node8}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l63 sel=true lab=node7}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l64 sel=true lab=vdd}
 T {LOADS OF CODE[5]} 1040 -300 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C5_1 model=cap_mim_m3_1 W=1.0 L=1.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C5_1 model=cap_mim_m3_1 W=1.25 L=1.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -230 0 1 {name=l65 sel=true lab=node1}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=l66 sel=true lab=bot5_1}
-T {MIM 1u x 1u, 4 per node. Lower bits use slightly longer units, because a unit of the upper bits, spread over all eight nodes, weighed about 1.5 % more and gave a large carry step at code 32. The capm minimum width is 1u} 1170 -270 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MS5_1 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MIM 1.25u x 1.25u, 4 per node, for 340 ps of range at ff. Lower bits use slightly longer units, because a unit of the upper bits, spread over all eight nodes, weighed about 1.5 % more and gave a large carry step at code 32} 1170 -270 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MS5_1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l67 sel=true lab=bot5_1}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l68 sel=true lab=vss}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l69 sel=true lab=code[5]}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l70 sel=true lab=vss}
-T {switch 1u per unit: off leaves only its junction in series} 1170 -70 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=C5_2 model=cap_mim_m3_1 W=1.0 L=1.0 MF=4 spiceprefix=X}
+T {switch 1.5u per unit: off leaves only its junction in series} 1170 -70 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=C5_2 model=cap_mim_m3_1 W=1.25 L=1.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 170 0 1 {name=l71 sel=true lab=node2}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l72 sel=true lab=bot5_2}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MS5_2 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MS5_2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 370 0 1 {name=l73 sel=true lab=bot5_2}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=l74 sel=true lab=vss}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l75 sel=true lab=code[5]}
 C {devices/lab_pin.sym} 1120 400 0 1 {name=l76 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C5_3 model=cap_mim_m3_1 W=1.0 L=1.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C5_3 model=cap_mim_m3_1 W=1.25 L=1.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 570 0 1 {name=l77 sel=true lab=node3}
 C {devices/lab_pin.sym} 1100 630 0 1 {name=l78 sel=true lab=bot5_3}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MS5_3 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MS5_3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 770 0 1 {name=l79 sel=true lab=bot5_3}
 C {devices/lab_pin.sym} 1120 830 0 1 {name=l80 sel=true lab=vss}
 C {devices/lab_pin.sym} 1080 800 0 0 {name=l81 sel=true lab=code[5]}
 C {devices/lab_pin.sym} 1120 800 0 1 {name=l82 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1000 0 0 {name=C5_4 model=cap_mim_m3_1 W=1.0 L=1.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1000 0 0 {name=C5_4 model=cap_mim_m3_1 W=1.25 L=1.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 970 0 1 {name=l83 sel=true lab=node4}
 C {devices/lab_pin.sym} 1100 1030 0 1 {name=l84 sel=true lab=bot5_4}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=MS5_4 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=MS5_4 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1170 0 1 {name=l85 sel=true lab=bot5_4}
 C {devices/lab_pin.sym} 1120 1230 0 1 {name=l86 sel=true lab=vss}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l87 sel=true lab=code[5]}
 C {devices/lab_pin.sym} 1120 1200 0 1 {name=l88 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1400 0 0 {name=C5_5 model=cap_mim_m3_1 W=1.0 L=1.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1400 0 0 {name=C5_5 model=cap_mim_m3_1 W=1.25 L=1.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1370 0 1 {name=l89 sel=true lab=node5}
 C {devices/lab_pin.sym} 1100 1430 0 1 {name=l90 sel=true lab=bot5_5}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1600 0 0 {name=MS5_5 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1600 0 0 {name=MS5_5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1570 0 1 {name=l91 sel=true lab=bot5_5}
 C {devices/lab_pin.sym} 1120 1630 0 1 {name=l92 sel=true lab=vss}
 C {devices/lab_pin.sym} 1080 1600 0 0 {name=l93 sel=true lab=code[5]}
 C {devices/lab_pin.sym} 1120 1600 0 1 {name=l94 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1800 0 0 {name=C5_6 model=cap_mim_m3_1 W=1.0 L=1.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1800 0 0 {name=C5_6 model=cap_mim_m3_1 W=1.25 L=1.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1770 0 1 {name=l95 sel=true lab=node6}
 C {devices/lab_pin.sym} 1100 1830 0 1 {name=l96 sel=true lab=bot5_6}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 2000 0 0 {name=MS5_6 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2000 0 0 {name=MS5_6 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1970 0 1 {name=l97 sel=true lab=bot5_6}
 C {devices/lab_pin.sym} 1120 2030 0 1 {name=l98 sel=true lab=vss}
 C {devices/lab_pin.sym} 1080 2000 0 0 {name=l99 sel=true lab=code[5]}
 C {devices/lab_pin.sym} 1120 2000 0 1 {name=l100 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -200 0 0 {name=C5_7 model=cap_mim_m3_1 W=1.0 L=1.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -200 0 0 {name=C5_7 model=cap_mim_m3_1 W=1.25 L=1.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -230 0 1 {name=l101 sel=true lab=node7}
 C {devices/lab_pin.sym} 1400 -170 0 1 {name=l102 sel=true lab=bot5_7}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MS5_7 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MS5_7 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l103 sel=true lab=bot5_7}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l104 sel=true lab=vss}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l105 sel=true lab=code[5]}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l106 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C5_8 model=cap_mim_m3_1 W=1.0 L=1.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C5_8 model=cap_mim_m3_1 W=1.25 L=1.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 170 0 1 {name=l107 sel=true lab=node8}
 C {devices/lab_pin.sym} 1400 230 0 1 {name=l108 sel=true lab=bot5_8}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MS5_8 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MS5_8 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l109 sel=true lab=bot5_8}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l110 sel=true lab=vss}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l111 sel=true lab=code[5]}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l112 sel=true lab=vss}
 T {LOADS OF CODE[4]} 1740 -300 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=C4_1 model=cap_mim_m3_1 W=1.0 L=1.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=C4_1 model=cap_mim_m3_1 W=1.25 L=1.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -230 0 1 {name=l113 sel=true lab=node1}
 C {devices/lab_pin.sym} 1800 -170 0 1 {name=l114 sel=true lab=bot4_1}
-T {MIM 1u x 1u, 2 per node} 1870 -270 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MS4_1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MIM 1.25u x 1.25u, 2 per node} 1870 -270 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MS4_1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l115 sel=true lab=bot4_1}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l116 sel=true lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l117 sel=true lab=code[4]}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l118 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=C4_2 model=cap_mim_m3_1 W=1.0 L=1.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=C4_2 model=cap_mim_m3_1 W=1.25 L=1.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 170 0 1 {name=l119 sel=true lab=node2}
 C {devices/lab_pin.sym} 1800 230 0 1 {name=l120 sel=true lab=bot4_2}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MS4_2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MS4_2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l121 sel=true lab=bot4_2}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l122 sel=true lab=vss}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l123 sel=true lab=code[4]}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l124 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C4_3 model=cap_mim_m3_1 W=1.0 L=1.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C4_3 model=cap_mim_m3_1 W=1.25 L=1.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 570 0 1 {name=l125 sel=true lab=node3}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l126 sel=true lab=bot4_3}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MS4_3 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MS4_3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l127 sel=true lab=bot4_3}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l128 sel=true lab=vss}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l129 sel=true lab=code[4]}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l130 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=C4_4 model=cap_mim_m3_1 W=1.0 L=1.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=C4_4 model=cap_mim_m3_1 W=1.25 L=1.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 970 0 1 {name=l131 sel=true lab=node4}
 C {devices/lab_pin.sym} 1800 1030 0 1 {name=l132 sel=true lab=bot4_4}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MS4_4 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MS4_4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l133 sel=true lab=bot4_4}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l134 sel=true lab=vss}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l135 sel=true lab=code[4]}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l136 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1400 0 0 {name=C4_5 model=cap_mim_m3_1 W=1.0 L=1.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1400 0 0 {name=C4_5 model=cap_mim_m3_1 W=1.25 L=1.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1370 0 1 {name=l137 sel=true lab=node5}
 C {devices/lab_pin.sym} 1800 1430 0 1 {name=l138 sel=true lab=bot4_5}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=MS4_5 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=MS4_5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1570 0 1 {name=l139 sel=true lab=bot4_5}
 C {devices/lab_pin.sym} 1820 1630 0 1 {name=l140 sel=true lab=vss}
 C {devices/lab_pin.sym} 1780 1600 0 0 {name=l141 sel=true lab=code[4]}
 C {devices/lab_pin.sym} 1820 1600 0 1 {name=l142 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1800 0 0 {name=C4_6 model=cap_mim_m3_1 W=1.0 L=1.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1800 0 0 {name=C4_6 model=cap_mim_m3_1 W=1.25 L=1.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1770 0 1 {name=l143 sel=true lab=node6}
 C {devices/lab_pin.sym} 1800 1830 0 1 {name=l144 sel=true lab=bot4_6}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=MS4_6 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=MS4_6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1970 0 1 {name=l145 sel=true lab=bot4_6}
 C {devices/lab_pin.sym} 1820 2030 0 1 {name=l146 sel=true lab=vss}
 C {devices/lab_pin.sym} 1780 2000 0 0 {name=l147 sel=true lab=code[4]}
 C {devices/lab_pin.sym} 1820 2000 0 1 {name=l148 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=C4_7 model=cap_mim_m3_1 W=1.0 L=1.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=C4_7 model=cap_mim_m3_1 W=1.25 L=1.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -230 0 1 {name=l149 sel=true lab=node7}
 C {devices/lab_pin.sym} 2100 -170 0 1 {name=l150 sel=true lab=bot4_7}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MS4_7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MS4_7 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l151 sel=true lab=bot4_7}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l152 sel=true lab=vss}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l153 sel=true lab=code[4]}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l154 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=C4_8 model=cap_mim_m3_1 W=1.0 L=1.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=C4_8 model=cap_mim_m3_1 W=1.25 L=1.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 170 0 1 {name=l155 sel=true lab=node8}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l156 sel=true lab=bot4_8}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MS4_8 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MS4_8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 370 0 1 {name=l157 sel=true lab=bot4_8}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l158 sel=true lab=vss}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l159 sel=true lab=code[4]}
 C {devices/lab_pin.sym} 2120 400 0 1 {name=l160 sel=true lab=vss}
 T {LOADS OF CODE[3]} 2440 -300 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -200 0 0 {name=C3_1 model=cap_mim_m3_1 W=1.0 L=1.005 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -200 0 0 {name=C3_1 model=cap_mim_m3_1 W=1.25 L=1.256 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -230 0 1 {name=l161 sel=true lab=node1}
 C {devices/lab_pin.sym} 2500 -170 0 1 {name=l162 sel=true lab=bot3_1}
-T {MIM 1u x 1.005u, 1 per node} 2570 -270 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MS3_1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MIM 1.25u x 1.256u, 1 per node} 2570 -270 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MS3_1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l163 sel=true lab=bot3_1}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l164 sel=true lab=vss}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l165 sel=true lab=code[3]}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l166 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 200 0 0 {name=C3_2 model=cap_mim_m3_1 W=1.0 L=1.005 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 200 0 0 {name=C3_2 model=cap_mim_m3_1 W=1.25 L=1.256 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 170 0 1 {name=l167 sel=true lab=node2}
 C {devices/lab_pin.sym} 2500 230 0 1 {name=l168 sel=true lab=bot3_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 400 0 0 {name=MS3_2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 400 0 0 {name=MS3_2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 370 0 1 {name=l169 sel=true lab=bot3_2}
 C {devices/lab_pin.sym} 2520 430 0 1 {name=l170 sel=true lab=vss}
 C {devices/lab_pin.sym} 2480 400 0 0 {name=l171 sel=true lab=code[3]}
 C {devices/lab_pin.sym} 2520 400 0 1 {name=l172 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 600 0 0 {name=C3_3 model=cap_mim_m3_1 W=1.0 L=1.005 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 600 0 0 {name=C3_3 model=cap_mim_m3_1 W=1.25 L=1.256 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 570 0 1 {name=l173 sel=true lab=node3}
 C {devices/lab_pin.sym} 2500 630 0 1 {name=l174 sel=true lab=bot3_3}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MS3_3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MS3_3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 770 0 1 {name=l175 sel=true lab=bot3_3}
 C {devices/lab_pin.sym} 2520 830 0 1 {name=l176 sel=true lab=vss}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l177 sel=true lab=code[3]}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l178 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1000 0 0 {name=C3_4 model=cap_mim_m3_1 W=1.0 L=1.005 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1000 0 0 {name=C3_4 model=cap_mim_m3_1 W=1.25 L=1.256 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 970 0 1 {name=l179 sel=true lab=node4}
 C {devices/lab_pin.sym} 2500 1030 0 1 {name=l180 sel=true lab=bot3_4}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1200 0 0 {name=MS3_4 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1200 0 0 {name=MS3_4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1170 0 1 {name=l181 sel=true lab=bot3_4}
 C {devices/lab_pin.sym} 2520 1230 0 1 {name=l182 sel=true lab=vss}
 C {devices/lab_pin.sym} 2480 1200 0 0 {name=l183 sel=true lab=code[3]}
 C {devices/lab_pin.sym} 2520 1200 0 1 {name=l184 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1400 0 0 {name=C3_5 model=cap_mim_m3_1 W=1.0 L=1.005 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1400 0 0 {name=C3_5 model=cap_mim_m3_1 W=1.25 L=1.256 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 1370 0 1 {name=l185 sel=true lab=node5}
 C {devices/lab_pin.sym} 2500 1430 0 1 {name=l186 sel=true lab=bot3_5}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1600 0 0 {name=MS3_5 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1600 0 0 {name=MS3_5 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1570 0 1 {name=l187 sel=true lab=bot3_5}
 C {devices/lab_pin.sym} 2520 1630 0 1 {name=l188 sel=true lab=vss}
 C {devices/lab_pin.sym} 2480 1600 0 0 {name=l189 sel=true lab=code[3]}
 C {devices/lab_pin.sym} 2520 1600 0 1 {name=l190 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1800 0 0 {name=C3_6 model=cap_mim_m3_1 W=1.0 L=1.005 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1800 0 0 {name=C3_6 model=cap_mim_m3_1 W=1.25 L=1.256 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 1770 0 1 {name=l191 sel=true lab=node6}
 C {devices/lab_pin.sym} 2500 1830 0 1 {name=l192 sel=true lab=bot3_6}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 2000 0 0 {name=MS3_6 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2000 0 0 {name=MS3_6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1970 0 1 {name=l193 sel=true lab=bot3_6}
 C {devices/lab_pin.sym} 2520 2030 0 1 {name=l194 sel=true lab=vss}
 C {devices/lab_pin.sym} 2480 2000 0 0 {name=l195 sel=true lab=code[3]}
 C {devices/lab_pin.sym} 2520 2000 0 1 {name=l196 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -200 0 0 {name=C3_7 model=cap_mim_m3_1 W=1.0 L=1.005 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -200 0 0 {name=C3_7 model=cap_mim_m3_1 W=1.25 L=1.256 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -230 0 1 {name=l197 sel=true lab=node7}
 C {devices/lab_pin.sym} 2800 -170 0 1 {name=l198 sel=true lab=bot3_7}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MS3_7 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MS3_7 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l199 sel=true lab=bot3_7}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l200 sel=true lab=vss}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l201 sel=true lab=code[3]}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l202 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=C3_8 model=cap_mim_m3_1 W=1.0 L=1.005 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=C3_8 model=cap_mim_m3_1 W=1.25 L=1.256 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 170 0 1 {name=l203 sel=true lab=node8}
 C {devices/lab_pin.sym} 2800 230 0 1 {name=l204 sel=true lab=bot3_8}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MS3_8 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MS3_8 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 370 0 1 {name=l205 sel=true lab=bot3_8}
 C {devices/lab_pin.sym} 2820 430 0 1 {name=l206 sel=true lab=vss}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l207 sel=true lab=code[3]}
 C {devices/lab_pin.sym} 2820 400 0 1 {name=l208 sel=true lab=vss}
 T {LOADS OF CODE[2]} 3140 -300 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=C2_1 model=cap_mim_m3_1 W=1.0 L=1.015 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=C2_1 model=cap_mim_m3_1 W=1.25 L=1.269 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -230 0 1 {name=l209 sel=true lab=node1}
 C {devices/lab_pin.sym} 3200 -170 0 1 {name=l210 sel=true lab=bot2_1}
-T {MIM 1u x 1.015u, 1 per node} 3270 -270 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MS2_1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MIM 1.25u x 1.269u, 1 per node} 3270 -270 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MS2_1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 1 {name=l211 sel=true lab=bot2_1}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l212 sel=true lab=vss}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l213 sel=true lab=code[2]}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l214 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=C2_2 model=cap_mim_m3_1 W=1.0 L=1.015 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=C2_2 model=cap_mim_m3_1 W=1.25 L=1.269 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 170 0 1 {name=l215 sel=true lab=node2}
 C {devices/lab_pin.sym} 3200 230 0 1 {name=l216 sel=true lab=bot2_2}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MS2_2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MS2_2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 370 0 1 {name=l217 sel=true lab=bot2_2}
 C {devices/lab_pin.sym} 3220 430 0 1 {name=l218 sel=true lab=vss}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l219 sel=true lab=code[2]}
 C {devices/lab_pin.sym} 3220 400 0 1 {name=l220 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=C2_5 model=cap_mim_m3_1 W=1.0 L=1.015 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=C2_5 model=cap_mim_m3_1 W=1.25 L=1.269 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 570 0 1 {name=l221 sel=true lab=node5}
 C {devices/lab_pin.sym} 3200 630 0 1 {name=l222 sel=true lab=bot2_5}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 800 0 0 {name=MS2_5 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 800 0 0 {name=MS2_5 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 770 0 1 {name=l223 sel=true lab=bot2_5}
 C {devices/lab_pin.sym} 3220 830 0 1 {name=l224 sel=true lab=vss}
 C {devices/lab_pin.sym} 3180 800 0 0 {name=l225 sel=true lab=code[2]}
 C {devices/lab_pin.sym} 3220 800 0 1 {name=l226 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1000 0 0 {name=C2_6 model=cap_mim_m3_1 W=1.0 L=1.015 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1000 0 0 {name=C2_6 model=cap_mim_m3_1 W=1.25 L=1.269 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 970 0 1 {name=l227 sel=true lab=node6}
 C {devices/lab_pin.sym} 3200 1030 0 1 {name=l228 sel=true lab=bot2_6}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=MS2_6 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=MS2_6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1170 0 1 {name=l229 sel=true lab=bot2_6}
 C {devices/lab_pin.sym} 3220 1230 0 1 {name=l230 sel=true lab=vss}
 C {devices/lab_pin.sym} 3180 1200 0 0 {name=l231 sel=true lab=code[2]}
 C {devices/lab_pin.sym} 3220 1200 0 1 {name=l232 sel=true lab=vss}
 T {LOADS OF CODE[1]} 3540 -300 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -200 0 0 {name=C1_3 model=cap_mim_m3_1 W=1.0 L=1.015 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -200 0 0 {name=C1_3 model=cap_mim_m3_1 W=1.25 L=1.269 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 -230 0 1 {name=l233 sel=true lab=node3}
 C {devices/lab_pin.sym} 3600 -170 0 1 {name=l234 sel=true lab=bot1_3}
-T {MIM 1u x 1.015u, 1 per node} 3670 -270 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MS1_3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MIM 1.25u x 1.269u, 1 per node} 3670 -270 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MS1_3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -30 0 1 {name=l235 sel=true lab=bot1_3}
 C {devices/lab_pin.sym} 3620 30 0 1 {name=l236 sel=true lab=vss}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l237 sel=true lab=code[1]}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l238 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 200 0 0 {name=C1_4 model=cap_mim_m3_1 W=1.0 L=1.015 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 200 0 0 {name=C1_4 model=cap_mim_m3_1 W=1.25 L=1.269 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 170 0 1 {name=l239 sel=true lab=node4}
 C {devices/lab_pin.sym} 3600 230 0 1 {name=l240 sel=true lab=bot1_4}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MS1_4 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MS1_4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l241 sel=true lab=bot1_4}
 C {devices/lab_pin.sym} 3620 430 0 1 {name=l242 sel=true lab=vss}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l243 sel=true lab=code[1]}
 C {devices/lab_pin.sym} 3620 400 0 1 {name=l244 sel=true lab=vss}
 T {LOADS OF CODE[0]} 3940 -300 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -200 0 0 {name=C0_7 model=cap_mim_m3_1 W=1.0 L=1.015 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -200 0 0 {name=C0_7 model=cap_mim_m3_1 W=1.25 L=1.269 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4000 -230 0 1 {name=l245 sel=true lab=node7}
 C {devices/lab_pin.sym} 4000 -170 0 1 {name=l246 sel=true lab=bot0_7}
-T {MIM 1u x 1.015u, 1 per node} 4070 -270 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MS0_7 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MIM 1.25u x 1.269u, 1 per node} 4070 -270 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MS0_7 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -30 0 1 {name=l247 sel=true lab=bot0_7}
 C {devices/lab_pin.sym} 4020 30 0 1 {name=l248 sel=true lab=vss}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l249 sel=true lab=code[0]}

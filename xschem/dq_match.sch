@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 20 1010 0 0 {name=l189 lab=vdd}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l190 lab=ye}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l191 lab=out}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l192 lab=vdd}
-T {drives 60 fF} -60 1100 0 0 0.2 0.2 {}
+T {drives the deskew input and its route, about 11 fF} -60 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1040 0 0 {name=Mben L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1010 0 0 {name=l193 lab=out}
 C {devices/lab_pin.sym} 180 1040 0 0 {name=l194 lab=ye}
@@ -280,3 +280,28 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p3 lab=i0}
 C {devices/opin.sym} -400 -140 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1040 0 0 {name=Mkep L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1010 0 0 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 780 1040 0 0 {name=l206 lab=out}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l207 lab=nc_o}
+C {devices/lab_pin.sym} 820 1040 0 0 {name=l208 lab=vdd}
+T {interlock, 3/4 of the output stage: out rises through a mirror and falls directly, nc_o the other way round, and the pair pulls both edges to the mean} 740 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=Mken L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1010 0 0 {name=l209 lab=nc_o}
+C {devices/lab_pin.sym} 980 1040 0 0 {name=l210 lab=out}
+C {devices/lab_pin.sym} 1020 1070 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 1020 1040 0 0 {name=l212 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=Mkop L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1010 0 0 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 1180 1040 0 0 {name=l214 lab=nc_o}
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=l215 lab=out}
+C {devices/lab_pin.sym} 1220 1040 0 0 {name=l216 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1040 0 0 {name=Mkon L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1010 0 0 {name=l217 lab=out}
+C {devices/lab_pin.sym} 1380 1040 0 0 {name=l218 lab=nc_o}
+C {devices/lab_pin.sym} 1420 1070 0 0 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 1420 1040 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1040 0 0 {name=Cbal model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1010 0 0 {name=l221 lab=nc_o}
+C {devices/lab_pin.sym} 1600 1070 0 0 {name=l222 lab=vss}
+T {10 fF: the deskew input and route that out drives} 1540 1100 0 0 0.2 0.2 {}

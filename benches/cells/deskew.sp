@@ -51,7 +51,7 @@ while code < 64
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
   reset
-  tran 1p 4.5n
+  tran 1p 6.5n
   let half = mean(v(vdd))/2
   let diff = v(out_p) - v(out_n)
   meas tran tin1 when v(in)=half rise=2

@@ -128,6 +128,40 @@ while k le 12
 end
 echo "gate_code4_out_pulses = $pulses"
 
+* GATE CODE 7
+alterparam code = 7
+reset
+tran 5p 24000p
+let half = mean(v(vdd))/2
+meas tran tre when v(read_en)=half rise=1
+meas tran tref when v(read_en)=half fall=1
+meas tran topen when v(x1.gate_open)=half rise=last
+meas tran tclose when v(x1.gate_open)=half fall=last
+meas tran prev find v(pre) at=23900p
+let open_half_cycles = (topen - tre)/625p
+let close_half_cycles = (tclose - tref)/625p
+let open_ns = topen*1e9
+let close_ns = tclose*1e9
+let pre_bit = prev gt half
+echo "gate_code7_open_ns = $&open_ns"
+echo "gate_code7_close_ns = $&close_ns"
+echo "gate_code7_open_half_cycles = $&open_half_cycles"
+echo "gate_code7_close_half_cycles = $&close_half_cycles"
+echo "gate_code7_pre = $&pre_bit"
+* strobe pulses passed, counted up to 12
+set pulses = 0
+let k = 1
+while k le 12
+  let found = 0
+  set k = $&k
+  meas tran found when v(out)=half rise=$k
+  if found gt 0
+    set pulses = $k
+  end
+  let k = k + 1
+end
+echo "gate_code7_out_pulses = $pulses"
+
 * CAL_EN PASSES CK800
 alterparam code = 8
 alterparam cal = 1

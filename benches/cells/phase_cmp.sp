@@ -10,12 +10,13 @@ Vref refx 0 pulse(0 {vdd} 0.4n 50p 50p {period/2-50p} {period})
 Rref refx ref 50
 Vin inx 0 pulse(0 {vdd} {tedge+dly} 50p 50p {period/2-50p} {period})
 
-* in is driven like clk_e out of c2c
-XMap ina inx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
-XMan ina inx 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 m=1
-XMbp in ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
-XMbn in ina 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-Cin in 0 60f
+* in is driven like clk_e out of c2c's last two stages
+XMap ina inx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=2 ad=2.03 as=4.06 pd=15.58 ps=31.16 nrd=0.02 nrs=0.02 sa=0 sb=0 sd=0 m=1
+XMan ina inx 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04 nrs=0.04 sa=0 sb=0 sd=0 m=1
+XMbp in ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=56 nf=8 ad=8.12 as=10.15 pd=60.64 ps=75.8 nrd=0.005 nrs=0.005 sa=0 sb=0 sd=0 m=1
+XMbn in ina 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=34 nf=4 ad=4.93 as=7.4 pd=36.3 ps=54.4 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 m=1
+* clk_e's load with the byte
+Cin in 0 340f
 Vsel sels 0 {vdd*self}
 Rsel sels sel 200
 Xpc ref in sel late vdd 0 phase_cmp

@@ -50,7 +50,8 @@ def main(corners):
         print(f'{corner}_step_min = {min(steps):.1f}')
         print(f'{corner}_steps = ' + ' '.join(f'{step:.1f}' for step in steps))
         print(f'{corner}_path_offset_rise = {delays[63]["path_offset_rise"]:.1f}')
-        print(f'{corner}_path_offset_fall = {delays[0]["path_offset_fall"]:.1f}')
+        # only the replica copy that sel_fall picks runs
+        print(f'{corner}_path_offset_fall = {trial(corner, tb, tf, 0, 1)["path_offset_fall"]:.1f}')
         print(f'{corner}_supply_current_code0 = {delays[0]["supply_current"]:.0f}')
         print(f'{corner}_supply_current_code63 = {delays[63]["supply_current"]:.0f}')
         print(f'{corner}_line_power_code0 = {delays[0]["line_power"]:.2f}')

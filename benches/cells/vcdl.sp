@@ -2,6 +2,9 @@
 .include build/corner/@CORNER@.spice
 .include build/xschem/vcdl.spice
 .include build/xschem/c2c.spice
+.include build/xschem/slicer.spice
+.include build/xschem/div4.spice
+.include spice/byte_load.spice
 
 * GATE MULTIPLEXER COPY IN CAL MODE
 .subckt muxcal ck out out_b vdd vss
@@ -21,8 +24,8 @@ XMc3 m n1 xc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58
 XMc4 xc n2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
 XMo1p out_b m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
 XMo1n out_b m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
-XMo2p out out_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
-XMo2n out out_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+XMo2p out out_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
+XMo2n out out_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
 .ends
 
 Vdd vdd 0 {vdd}
@@ -32,8 +35,19 @@ Xmux ck in in_b vdd 0 muxcal
 Iline vdd vbn dc 40u
 Xline in in_b vbn out out_b vdd 0 vcdl
 Xc2c out out_b clk_e clk_o vdd 0 c2c
-Cle clk_e 0 60f
-Clo clk_o 0 40f
+* OWN BIT AND DIV4
+xslice_e 0 vdd clk_e d_e d_e_b vdd 0 slicer
+xslice_o 0 vdd clk_o d_o d_o_b vdd 0 slicer
+xdeser clk_e vdd 0 deser_clock_input
+xdiv clk_o 0 clk_div vdd 0 div4
+cw_clk_e clk_e 0 40f
+cw_clk_o clk_o 0 30f
+cw_d_e d_e 0 8f
+cw_d_o d_o 0 8f
+cw_clk_div clk_div 0 20f
+
+* SEVEN MORE BITS
+xbyte clk_e clk_o vdd 0 byte_strobe_load
 
 .tran 2p 9n
 .control

@@ -1,0 +1,99 @@
+* c2c edges and duty cycle on the line's output, with one bit's and the byte's clock load
+.include build/corner/@CORNER@.spice
+.include build/xschem/vcdl.spice
+.include build/xschem/c2c.spice
+.include build/xschem/slicer.spice
+.include build/xschem/div4.spice
+.include build/xschem/phase_cmp.spice
+.include spice/byte_load.spice
+
+* GATE MULTIPLEXER COPY IN CAL MODE
+.subckt muxcal ck out out_b vdd vss
+XMi1p ceb vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMi1n ceb vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 m=1
+XMa1 n1 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMa2 n1 ceb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMa3 n1 vss xa vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMa4 xa ceb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMb1 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMb2 n2 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMb3 n2 ck xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMb4 xb vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMc1 m n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMc2 m n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMc3 m n1 xc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMc4 xc n2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMo1p out_b m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+XMo1n out_b m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+XMo2p out out_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
+XMo2n out out_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+.ends
+
+Vdd vdd 0 {vdd}
+Vck ckx 0 pulse(0 {vdd} 0.2n 50p 50p 575p 1.25n)
+Rck ckx ck 50
+Xmux ck in in_b vdd 0 muxcal
+Iline vdd vbn dc 40u
+Xline in in_b vbn out out_b vdd 0 vcdl
+Xc2c out out_b clk_e clk_o vdd 0 c2c
+
+* OWN BIT, DIV4 AND THE RANGE TRIM COMPARATOR
+xslice_e 0 vdd clk_e d_e d_e_b vdd 0 slicer
+xslice_o 0 vdd clk_o d_o d_o_b vdd 0 slicer
+xdeser clk_e vdd 0 deser_clock_input
+xdiv clk_o 0 clk_div vdd 0 div4
+xcmp ck clk_e 0 late vdd 0 phase_cmp
+cw_clk_e clk_e 0 40f
+cw_clk_o clk_o 0 30f
+cw_d_e d_e 0 8f
+cw_d_o d_o 0 8f
+cw_clk_div clk_div 0 20f
+
+* SEVEN MORE BITS
+xbyte clk_e clk_o vdd 0 byte_strobe_load
+
+.tran 2p 9n
+.control
+set num_threads=1
+let worst_duty = 0
+let worst_spacing = 0
+let worst_edge = 0
+foreach current 40u 60u 90u
+  alter iline dc = $current
+  run
+  let half = 0.5*mean(v(vdd))
+  let level20 = 0.2*mean(v(vdd))
+  let level80 = 0.8*mean(v(vdd))
+  set level20 = "$&level20"
+  set level80 = "$&level80"
+  meas tran tlr when v(out)=v(out_b) rise=4
+  meas tran tlf when v(out)=v(out_b) fall=1 from=tlr
+  meas tran ter when v(clk_e)=half rise=1 from=tlr
+  meas tran tef when v(clk_e)=half fall=1 from=tlf
+  meas tran tor when v(clk_o)=half rise=1 from=tlf
+  meas tran tof when v(clk_o)=half fall=1 from=tlr
+  meas tran e_rise_time trig v(clk_e) val=$level20 rise=1 from=tlr targ v(clk_e) val=$level80 rise=1 from=tlr
+  meas tran e_fall_time trig v(clk_e) val=$level80 fall=1 from=tlf targ v(clk_e) val=$level20 fall=1 from=tlf
+  meas tran o_rise_time trig v(clk_o) val=$level20 rise=1 from=tlf targ v(clk_o) val=$level80 rise=1 from=tlf
+  meas tran o_fall_time trig v(clk_o) val=$level80 fall=1 from=tlr targ v(clk_o) val=$level20 fall=1 from=tlr
+  meas tran idd avg i(vdd) from=4n to=9n
+  let line_current = $current*1e6
+  let delay_e_rise = (ter - tlr)*1e12
+  let delay_e_fall = (tef - tlf)*1e12
+  let delay_o_rise = (tor - tlf)*1e12
+  let delay_o_fall = (tof - tlr)*1e12
+  let duty_e = delay_e_fall - delay_e_rise
+  let duty_o = delay_o_fall - delay_o_rise
+  let spacing = delay_o_rise - delay_e_rise
+  let edge = max(max(e_rise_time, e_fall_time), max(o_rise_time, o_fall_time))*1e12
+  let supply_current = -idd*1e6
+  echo "current $&line_current uA: clk_e $&delay_e_rise / $&delay_e_fall ps, clk_o $&delay_o_rise / $&delay_o_fall ps, duty $&duty_e / $&duty_o ps, spacing $&spacing ps, edge $&edge ps, supply $&supply_current uA"
+  let worst_duty = max(worst_duty, max(abs(duty_e), abs(duty_o)))
+  let worst_spacing = max(worst_spacing, abs(spacing))
+  let worst_edge = max(worst_edge, edge)
+end
+echo "c2c_duty_error_ps = $&worst_duty"
+echo "c2c_spacing_error_ps = $&worst_spacing"
+echo "c2c_edge_20_80_ps = $&worst_edge"
+.endc
+.end
