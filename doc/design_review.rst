@@ -23,46 +23,47 @@ not built yet.
      - serious
      - phase_cmp's reference passes through replicas of the gate multiplexer and c2c, so only the
        line's own delay is anchored (t0 = 1 UI, t63 = 2 UI). Trim windows bounded at every corner.
-     - lane bench prints ``path_offset_ps``, ``vcdl_t0_ps``, ``vcdl_t63_ps`` and
-       ``vcdl_max_step_ps`` after the transistor SAR; row ``vcdl_step`` pending (blocks bench)
+     - blocks bench prints ``path_offset_ps``, ``vcdl_t0_ps`` and ``vcdl_t63_ps`` after the
+       transistor SAR; row ``vcdl_step``; model tests of the SAR anchoring the line and of the
+       comparator wrapping beyond half a period
    * - R2
      - 6-bit trims must cover a 2.3:1 spread of bias and load, so a step is 13 to 26 ps of t63 and
        tracking dither takes the whole drift budget.
      - serious
      - 8-bit trims (at most 5 ps a step); tracking moves only when 12 of 16 decisions agree.
-     - idac has 8-bit trims; row ``vcdl_span`` and the dither case pending (blocks bench, logic)
+     - row ``vcdl_span``; logic case ``tracking_holds_on_dither``
    * - R3
      - dq_match on the code-32 current: code 32 is not mid-range, the sweep sees one edge and
        centres 47 to 97 ps early or on the neighbouring bit.
      - serious
      - dq_match on the code-0 current; d at deskew mid-code within ±0.1 UI at every corner.
-     - lane bench prints ``d_offset_ui``; rows ``eye_width`` and ``prbs_errors``
+     - blocks bench prints ``d_offset_ui``; rows ``eye_width`` and ``prbs_errors``
    * - R4
      - A gate that closes a fixed time after the command cannot fit tDQSCK from 1.5 to 3.5 ns; it
        either cuts the last bits or stays open into high impedance, where rx_dqs chatters.
      - serious
      - Open and close both follow ``gate_code``; gate training reads ``pre``.
-     - lane burst starts and ends in high impedance and prints ``gate_pre``; tDQSCK cases
-       pending (logic bench)
+     - lane burst starts and ends in high impedance and prints ``gate_pre``; logic cases
+       ``gate_tdqsck_short``, ``gate_tdqsck_long`` and ``no_strobe_times_out``
    * - R5
      - div4 held in reset while the gate is closed loses the delayed last edges, so the last word
        never loads and the next burst shifts by 8 bits.
      - serious
      - div4 and deser reset by a pulse at gate opening only; 1.5 tCK postamble; widen writes on the
        completing edge and only in read and training modes.
-     - lane bench prints ``words_expected`` and ``words_received``; BL16 cases pending (logic)
+     - lane bench prints ``words_expected`` and ``words_received``; logic cases
+       ``isolated_bl16`` and ``back_to_back``
    * - R6
      - A re-centre that probes c ± 3 never moves while the DQ side drifts 45 to 70 ps with
        temperature.
      - serious
      - The re-centre probes ±3 codes around each recorded eye edge.
-     - row ``recal_centre_error`` pending (recal bench)
+     - row ``recal_centre_error``; logic case ``recal_follows_drift``
    * - R7
      - A 5-bit deskew needs 7.7 ps steps at ff and reaches 16.5 to 21 ps at ss before the carry.
      - serious
      - 6-bit deskew, range at least 240 ps at ff, step at most 12 ps at ss.
-     - lane bench prints ``deskew_range_ps`` and ``deskew_max_step_ps``; rows ``deskew_range`` and
-       ``deskew_step`` pending (blocks bench)
+     - rows ``deskew_range`` and ``deskew_step`` (blocks bench)
    * - R8
      - CI cost about 190 CPU minutes against 30 minutes on 8 cores.
      - serious (CI)
@@ -73,34 +74,33 @@ not built yet.
        dq_match.
      - minor
      - Gain at least 40 and complementary outputs.
-     - lane bench prints ``rx_gain``; row ``offset_resolve`` pending (offset bench)
+     - blocks bench prints ``rx_gain``; row ``offset_resolve`` (offset bench)
    * - R10
      - The VREF search spends 6.4 µs of the 7 µs allowed for it.
      - minor
      - Training budget recounted at 51 µs.
-     - row ``training_time`` pending (model)
+     - row ``training_time`` (logic on the model, blocks bench)
    * - S1
      - An isolated BL16 read loads bits 8 to 15 on the last clk_div edge, where wandqs_widen still
        sees bits 0 to 7, so the FIFO gets a stale byte.
      - serious
      - widen and the FIFO write side run on a copy of clk_div delayed past deser's clock-to-q,
        constrained at both timing corners, with deser's register in the logic bench's model.
-     - pending item ``widen_last_word`` (logic not built)
+     - logic case ``isolated_bl16``; the timing corners come with the flow script
    * - S2
      - With the inverse-current DAC, the midpoint of the eye edges in codes lies 40 to 66 ps from
        the eye centre.
      - serious
      - Edge codes are turned into delays by a table of the final DAC shape, averaged, and the
        nearest code is chosen; eye width is reported in delay.
-     - the lane's centring already converts through the measured delay table; pending item
-       ``centring_by_delay_table`` for the logic
+     - logic case ``nonlinear_table`` (centre within one code)
    * - S3
      - An eye wider than 0.62 UI with 0.19 UI of offset has its left edge before code 0, so no
        edge is found and the centre lands 36 ps late.
      - serious
      - When an end code still passes, compare against data shifted by one bit and move the
        neighbouring bit's edge by one UI.
-     - pending item ``centring_edge_outside_sweep`` (logic not built)
+     - logic case ``edge_outside_sweep``
    * - S4
      - Once vcdl is drawn, nothing puts its extracted netlist back into the lane, which would keep
        passing on a schematic line.
@@ -108,6 +108,101 @@ not built yet.
      - Extract vcdl in CI and use that netlist in the blocks, lane and recal benches; fail when it
        is missing.
      - row ``prbs_errors`` pending until then; pending item ``extracted_line_in_lane``
+
+Review of the first lane
+------------------------
+
+The first lane, on transistors at tt, ss and ff with codes from its own searches, was reviewed
+against the plan by reading its cells, levels and bench and by two lane runs on other seeds and
+tDQSCK. The changes that followed are U1 to U6, from a second reading of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ``clk_e`` and ``clk_o`` carried one bit's slicers and 70 fF of route, while a byte hangs
+       about five times that load on them. Strobe delay, duty error, path offset and energy were
+       those of one bit.
+     - serious
+     - ``byte_strobe_load`` (seven more slicers on each clock, seven deser clock buffers and the
+       byte's route) sits inside ``dqs_path`` and in the line sweep; c2c is resized for it.
+     - lane figures ``strobe_duty_ps`` and ``energy_pj_per_bit``, blocks figures
+       ``path_offset_ps`` and ``vcdl_max_step_ps``, every corner
+   * - T2
+     - The sampling point at ss lay 28 ps from the eye centre after centring, leaving 12 ps of the
+       40 ps recalibration limit.
+     - serious
+     - The logic centres through the line's delay table, and each slicer's point is its clock
+       crossing plus the aperture centre.
+     - lane figure ``sample_error_ps``; row ``recal_centre_error``
+   * - T3
+     - d = +0.18 UI at ff and a 246 ps deskew leave no room for a bit's own ±0.09 UI of skew.
+     - serious
+     - Deskew units enlarged for at least 340 ps of range at ff; d printed at every corner.
+     - blocks figures ``d_offset_ui`` and ``deskew_range_ps``; logic case ``skew_on_ff``
+   * - T4
+     - At ss and 1.866 Gb/s the ``trim_base`` search ended at 0 with no flip and the bench stopped
+       on a failed measurement instead of reporting it.
+     - minor
+     - The logic raises ``range_fail`` at either end of a trim without a flip.
+     - logic case ``short_line_range_fail``; row ``short_line_flagged``
+   * - T5
+     - The lane alone took 1294 s of CI; the transistor range trim cost about 14 minutes at ff.
+     - serious (CI)
+     - Codes come from the logic on the model, so the lane runs one transistor burst; the range
+       trim decisions share one ngspice session; every bench prints its CPU time.
+     - CI wall time and bench CPU times in the README
+   * - T6
+     - dq_match's rise and fall differ by 106 ps at ss and the strobe duty error reaches 65 ps at
+       ss near code 63.
+     - minor
+     - dq_match's output interlocked; the gate's output inverter skewed against the line's slow
+       falling edges.
+     - row ``eye_width`` at ss; lane figure ``strobe_duty_ps``
+   * - U1
+     - The lane's sampling point was the mean of the two clocks, so a duty error hid one slicer
+       up to 43 ps from the centre at ss.
+     - serious
+     - Each slicer is judged at its own point and ``sample_error_ps`` is the worse of the two; the
+       model carries the duty error.
+     - lane figures ``sample_error_ps`` and ``strobe_duty_ps``
+   * - U2
+     - Driving the line with exactly complementary edges makes its duty row read zero by symmetry.
+     - serious
+     - The drawn line's row drives it through a copy of the gate's output stage.
+     - row ``line_duty_error`` of the drawn line (pending with the layout)
+   * - U3
+     - Absorbing d in the line code puts an eye edge past a line end and a one-bit slip leaves the
+       last bits of a BL16 read unloaded; a best-offset compare hides the slip.
+     - serious
+     - d within ±0.1 UI or a deskew of at least 340 ps at ff; the lane compares at the alignment
+       the codes predict.
+     - lane figures ``words_received`` and ``predicted_slip``; row ``prbs_errors``
+   * - U4
+     - A recalibration bench that steps from 25 to 105 °C moves an eye edge 7 to 10 codes, past the
+       ±3-code re-centre, a case the 1 °C/ms ramp never produces.
+     - serious
+     - The recal bench ramps the model's figures at 1 °C/ms with 1 % droop through the logic's
+       windows.
+     - row ``recal_centre_error``; recal figures ``windows`` and ``largest_move_codes``
+   * - U5
+     - 90 offset samples with the RTL in ``d_cosim`` cost 90 to 150 CPU minutes.
+     - serious (CI)
+     - A Python mirror of the calibration searches each sample; the RTL runs on the first sample
+       of each corner and must agree.
+     - offset bench, first sample of each corner (``cosim_trim``); logic case
+       ``offset_trim_and_mirror``
+   * - U6
+     - An unloaded replica leaves about 240 ps of path offset with the byte on c2c.
+     - minor
+     - phase_cmp's replica c2c carries the byte's clock load.
+     - blocks figure ``path_offset_ps``
 
 Figures against the plan
 ------------------------

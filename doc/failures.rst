@@ -74,13 +74,15 @@ Strobe delay line and range trim
   64 ps without reducing the spread over corners. Removed.
 - **Strobe duty-cycle error at ss.** Near code 63 at ss, clk_o lands 65 ps late against a 25 ps
   budget, because the line delays falling edges 30 to 100 ps more than rising edges at low current.
-  Open; a first stage driven against a mid-rail reference is the candidate fix.
+  Three attempts are recorded under "Strobe load, gate retiming and path matching" below; the
+  error near code 63 at ss is still open.
 - **dq_match rise and fall differ.** The single-ended output rises through a mirror and falls
-  directly, 49 ps apart at tt and 106 ps at ss. Open; a push-pull output from both amplifiers is
-  the candidate fix.
+  directly, 49 ps apart at tt and 106 ps at ss. An interlock between the two outputs brought it
+  to 19, 34 and 13 ps at tt, ss and ff (see "Strobe load, gate retiming and path matching").
 - **Anchor error at ss.** The c2c copy in phase_cmp is driven by CMOS levels while the real c2c
   sees the line's CML edges, so the anchors miss by +79 ps (t0) and +39 ps (t63) at ss in the trim
-  testbench. Open.
+  testbench. With the replica carrying the byte's clock load and copying the new c2c, the rising
+  anchor's path offset is 39, 16 and 22 ps at tt, ss and ff in the trim testbench.
 - **Trim range against a 2.3:1 spread.** A linear 8-bit trim_base gives 3.3 ps a step at the found
   codes but cannot cover the full bias spread at 5 ps a step. Open.
 
@@ -99,10 +101,10 @@ Sampling, deserialiser and gate
 - **Deskew power.** 1 × 1.5 µm units with 1.95 µm drivers drew 0.37 mW. 1 × 1 µm units and
   1.27/2.54 µm drivers draw 0.26 mW with the range and step still met.
 - **Gate close at ss.** At ss the gate closed 190 ps after the strobe lines went undriven and passed
-  one chatter pulse, because the gate's own latency spreads 465 ps from ff to ss. The lane bench now
-  measures the strobe arrival and the gate latency and picks the gate code that opens one tCK into
-  the preamble, which centres the close in its window. A retiming latch on ck800 is the design fix
-  and is open.
+  one chatter pulse, because the gate's own latency spreads 465 ps from ff to ss. The gate code was
+  first picked to open one tCK into the preamble, which centres the close in its window. A retiming
+  flip-flop on ck800 now follows the gate's tap (see "Strobe load, gate retiming and path
+  matching").
 - **Dynamic latches broke the operating point.** The gate's 31 half-cycle C2MOS latches held their
   state as charge, so the lane's DC operating point took 2300 to 4700 Newton iterations under gmin
   stepping (20 to 60 s a run). A clocked keeper on each latch makes them static and the operating

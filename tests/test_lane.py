@@ -39,57 +39,7 @@ def test_environment_reads_the_corner(tmp_path):
     assert env.vdrv == 0.633
 
 
-# CENTRING
-def inverse_current_line(t0=625e-12):
-    """Line delay of the anchored DAC: t(c) = t0 * 126 / (126 - c), so t63 = 2 t0."""
-    return t0 * 126 / (126 - np.arange(64))
-
-
-LINEAR_SKEW = 600e-12 + 11e-12 * np.arange(64)
-
-
-def first_pass(offset, centre_shift=0.0):
-    """A first pass whose clk_e lands `offset` after bit 0 reaches the slicers."""
-    path = 2.0e-9
-    strobe = path + offset
-    return {"strobe": strobe, "path": path, "sample_phase": strobe % UI,
-            "centre": (path + UI / 2 + centre_shift) % UI, "edge_phase": (path + centre_shift) % UI}
-
-
-def test_centring_uses_the_delay_table_not_the_code_count():
-    code, skew, offset = lane.centring(first_pass(0.0), inverse_current_line(), LINEAR_SKEW, UI)
-    assert offset == pytest.approx(0.0)
-    # half a UI beyond code 0 is 937.5 ps, code 42 on this table, not the code midpoint 31.5
-    assert (code, skew) == (42, 32)
-
-
-def test_centring_moves_a_late_dq_path_earlier_with_deskew():
-    line = inverse_current_line()
-    code, skew, offset = lane.centring(first_pass(-0.4 * UI), line, LINEAR_SKEW, UI)
-    assert offset == pytest.approx(-0.4 * UI)
-    earlier = LINEAR_SKEW[32] - LINEAR_SKEW[skew]
-    assert earlier == pytest.approx(0.4 * UI, abs=5.5e-12)
-    assert line[code] - line[0] + earlier == pytest.approx(0.9 * UI, abs=10e-12)
-
-
-def test_centring_moves_an_early_dq_path_later_with_deskew():
-    line = inverse_current_line()
-    code, skew, offset = lane.centring(first_pass(0.3 * UI), line, LINEAR_SKEW, UI)
-    earlier = LINEAR_SKEW[32] - LINEAR_SKEW[skew]
-    assert earlier < 0
-    assert line[code] - line[0] + earlier == pytest.approx(0.2 * UI, abs=10e-12)
-
-
-def test_centring_follows_an_eye_centre_off_the_nominal():
-    line = inverse_current_line()
-
-    def total(first):
-        code, skew, _ = lane.centring(first, line, LINEAR_SKEW, UI)
-        return line[code] - line[0] + LINEAR_SKEW[32] - LINEAR_SKEW[skew]
-
-    assert total(first_pass(0.0, centre_shift=60e-12)) - total(first_pass(0.0)) == pytest.approx(60e-12, abs=12e-12)
-
-
+# SAMPLING
 def test_circular_mean_across_the_ui_boundary():
     times = np.array([10 * UI - 10e-12, 20 * UI + 30e-12])
     assert lane.circular_mean(times, UI) == pytest.approx(10e-12, abs=1e-15)
@@ -102,33 +52,77 @@ def test_wrap_keeps_sign():
     assert lane.wrap(-0.6 * UI, UI) == pytest.approx(0.4 * UI)
 
 
-# GATE
-class FakeBurst:
-    tck = 2 * UI
-    preamble = 5e-9
+class EyeBurst:
+    first_bit = 5e-9
+    bits = list(range(64))
+
+    def bit_time(self, index):
+        return self.first_bit + index * UI
+
+    @property
+    def last_edge(self):
+        return self.bit_time(len(self.bits))
 
 
-def test_gate_code_subtracts_the_gate_latency():
-    early = lane.gate_code(FakeBurst, arrival=0.6e-9, latency=0.2e-9)
-    late = lane.gate_code(FakeBurst, arrival=0.6e-9, latency=0.8e-9)
-    assert early - late == round(0.6e-9 / UI)
-    opening = lane.T_COMMAND + late * UI + 0.8e-9
-    assert FakeBurst.preamble + 0.6e-9 < opening < FakeBurst.preamble + 0.6e-9 + 2 * FakeBurst.tck
+def eye_waves(early_even, late_odd, centre=UI / 2, aperture=0.0):
+    """Slicer input crossing at every bit boundary, and clocks whose sampling points sit early_even
+    and late_odd from the eye centre."""
+    time = np.arange(0, 60e-9, 2e-12)
+    burst = EyeBurst()
+    path = 1.0e-9
+    slice_wave = np.where(time < burst.first_bit + path, -1.0, np.sign(np.sin(np.pi * (time - burst.first_bit - path) / UI)))
+    even = burst.first_bit + path + centre - aperture - early_even
+    odd = burst.first_bit + path + centre - aperture + UI + late_odd
+    clock = lambda first: 1.8 * ((np.mod(time - first, 2 * UI) < UI) & (time >= first))
+    return burst, {"time": time, "slice": slice_wave, "clk_e": clock(even), "clk_o": clock(odd)}
+
+
+@pytest.mark.parametrize("even, odd", [(10e-12, 30e-12), (30e-12, 10e-12)])
+def test_eye_takes_the_worse_slicer(even, odd):
+    burst, waves = eye_waves(even, odd, aperture=20e-12)
+    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
+    opening = lane.eye(env, burst, waves, aperture_centre=20e-12)
+    assert opening["clk_e"] == pytest.approx(-even, abs=2e-12)
+    assert opening["clk_o"] == pytest.approx(odd, abs=2e-12)
+    assert abs(opening["error"]) == pytest.approx(max(even, odd), abs=2e-12)
+    assert opening["duty"] == pytest.approx(even + odd, abs=2e-12)
+    assert opening["margin"] == pytest.approx(opening["width"] / 2 - max(even, odd), abs=2e-12)
+
+
+def test_eye_without_data_fails():
+    burst, waves = eye_waves(0.0, 0.0)
+    waves["slice"] = np.full_like(waves["time"], -1.0)
+    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
+    with pytest.raises(Exception):
+        lane.eye(env, burst, waves, 0.0)
+
+
+def test_trained_codes_take_the_lane_bit():
+    result = {"vref": 27, "trim": [16, 17] + [0] * 6, "skew": [30, 33] + [0] * 6, "gate": 7, "code": 41,
+              "trim_base": 108, "trim_fs": 146}
+    assert lane.trained_codes(result, bit=1) == {"vref": 27, "trim": 17, "skew": 33, "gate": 7, "code": 41,
+                                                 "trim_base": 108, "trim_fs": 146}
 
 
 # WORDS
-def deserialiser_waves(bits, skip):
-    """Words of eight bits on q0..q7, each presented after a clk_div rising edge."""
-    period = 8 * UI
+def deserialiser_waves(bits, skip, start=1e-9):
+    """Strobe edges from start, and words of eight bits on q0..q7, each loaded by the clk_div edge
+    after the eighth strobe edge; one junk word is loaded before the burst."""
     stream = np.concatenate([[0] * skip, bits, [0] * 8])
     words = [stream[i:i + 8] for i in range(0, len(stream) - 7, 8)]
-    time = np.arange(0, (len(words) + 1) * period, 5e-12)
-    clock = 1.8 * (np.mod(time - 0.5e-9, period) < period / 2)
-    waves = {"time": time, "clk_div": clock}
+    loads = [start - 2 * UI] + [start + (8 * index + 7) * UI + 150e-12 for index in range(len(words))]
+    words = [np.ones(8, dtype=int)] + words
+    stop = loads[-1] + 16 * UI
+    time = np.arange(0, stop, 5e-12)
+    clock = lambda first, period: 1.8 * ((np.mod(time - first, period) < period / 2) & (time >= first))
+    waves = {"time": time, "clk_e": clock(start, 2 * UI) * (time < loads[-1]),
+             "clk_o": clock(start + UI, 2 * UI) * (time < loads[-1]), "clk_div": np.zeros_like(time)}
+    for load in loads:
+        waves["clk_div"][(time >= load) & (time < load + 4 * UI)] = 1.8
     for bit in range(8):
         level = np.zeros_like(time)
         for index, word in enumerate(words):
-            level[(time >= index * period + 100e-12) & (time < (index + 1) * period + 100e-12)] = 1.8 * word[bit]
+            level[time >= loads[index] + 100e-12] = 1.8 * word[bit]
         waves[f"q{bit}"] = level
     return waves
 
@@ -137,34 +131,51 @@ class WordBurst:
     def __init__(self, bits):
         self.bits = bits
         self.tck = 2 * UI
+        self.first_bit = 0.9e-9
+
+
+ENV = type("Env", (), {"vdd": 1.8})()
 
 
 def test_words_counts_every_word_when_aligned():
     bits = lane.burst_bits()
-    env = type("Env", (), {"vdd": 1.8})()
-    result = lane.words(env, WordBurst(bits), deserialiser_waves(bits, 0))
+    result = lane.words(ENV, WordBurst(bits), deserialiser_waves(bits, 0))
     assert result["bit_errors"] == 0
-    assert result["word_offset"] == 0
+    assert result["bits_compared"] == 128
     assert result["words_received"] == result["words_expected"] == 20
 
 
-def test_words_shifted_by_one_bit_lose_a_word():
+def test_words_shifted_by_one_bit_show_as_errors():
     bits = lane.burst_bits()
-    env = type("Env", (), {"vdd": 1.8})()
-    result = lane.words(env, WordBurst(bits), deserialiser_waves(bits, 1))
-    assert result["word_offset"] == 1
-    assert result["words_received"] == 19
+    result = lane.words(ENV, WordBurst(bits), deserialiser_waves(bits, 1))
+    assert result["bit_errors"] > 20
+    assert result["words_received"] < 3
+
+
+def test_words_at_the_predicted_slip_match():
+    bits = lane.burst_bits()
+    result = lane.words(ENV, WordBurst(bits), deserialiser_waves(bits, 1), slip=-1)
     assert result["bit_errors"] == 0
+    assert result["words_received"] == 20
 
 
 def test_words_count_an_injected_error():
     bits = lane.burst_bits()
     damaged = bits.copy()
     damaged[40] ^= 1
-    env = type("Env", (), {"vdd": 1.8})()
-    result = lane.words(env, WordBurst(bits), deserialiser_waves(damaged, 0))
+    result = lane.words(ENV, WordBurst(bits), deserialiser_waves(damaged, 0))
     assert result["bit_errors"] == 1
     assert result["words_received"] == 19
+
+
+def test_compare_at_refuses_a_short_stream():
+    with pytest.raises(ValueError):
+        lane.compare_at([0, 1, 1, 0], [0, 1], range(4))
+
+
+def test_first_word_edge_needs_the_eighth_strobe_edge():
+    with pytest.raises(ValueError):
+        lane.first_word_edge(np.array([1e-9]), np.array([1.6e-9, 2.9e-9]), np.array([3e-9]), 0.0)
 
 
 # STIMULUS
@@ -193,3 +204,12 @@ def test_attempts_drop_the_fast_options_then_start_from_the_node_set():
     assert ".include first.nodeset\n.control" in texts[2] and ".option" not in texts[2]
     small = deck.replace(spice.FAST_SOLVER, spice.BYPASS)
     assert [(spice.BYPASS in text) for text in spice.attempts(small)] == [True, False]
+
+
+def test_recal_burst_is_short_and_whole_words():
+    from wandqs import recal
+
+    bits = recal.short_burst()
+    assert len(bits) % 16 == 0
+    assert len(bits) < len(lane.burst_bits())
+    assert list(bits[:16]) == lane.LEAD_IN

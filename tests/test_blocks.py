@@ -1,0 +1,346 @@
+import types
+
+import numpy as np
+import pytest
+
+from wandqs import blocks
+from wandqs.spice import SimulationError
+
+UI = 625e-12
+VDD = 1.8
+
+
+def clock(time, first, period, high=None, vdd=VDD, edge=20e-12):
+    """Square wave with linear edges, rising at first + k period, high for `high`."""
+    high = period / 2 if high is None else high
+    phase = np.mod(time - first, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - high) / edge, 0, 1)
+    level = np.where(time < first, 0.0, rising - falling)
+    return vdd * level
+
+
+# PAIRING
+def test_paired_delays_takes_the_start_nearest_the_expected_delay():
+    starts = np.arange(10) * 1.25e-9
+    ends = starts[3:6] + 1.30e-9
+    # a 1.3 ns delay is more than one period, and the expected delay picks the right edge
+    assert blocks.paired_delays(starts, ends, 1.25e-9) == pytest.approx(np.full(3, 1.30e-9))
+    assert blocks.paired_delays(starts, ends, 0.0) == pytest.approx(np.full(3, 0.05e-9))
+
+
+def test_paired_delays_without_edges_fails():
+    with pytest.raises(ValueError):
+        blocks.paired_delays([], [1e-9], 0.0)
+
+
+def test_steps_of_a_line_with_one_backward_step():
+    delays = np.array([0.0, 10.0, 30.0, 25.0, 40.0]) * 1e-12
+    span, largest, negative = blocks.steps(delays)
+    assert span == pytest.approx(40e-12)
+    assert largest == pytest.approx(20e-12)
+    assert negative == 1
+
+
+# RANGE TRIM
+def test_sar_result_keeps_a_bit_while_the_line_is_late():
+    late = {7: 0, 6: 1, 5: 1, 4: 0, 3: 1, 2: 1, 1: 0, 0: 0}
+    values = {f"trim_base_{bit}": VDD * level for bit, level in late.items()}
+    values.update({f"trim_fs_{bit}": 0.0 for bit in range(8)})
+    found, decisions = blocks.sar_result(values, VDD / 2)
+    assert found == {"trim_base": 0b01101100, "trim_fs": 0}
+    assert decisions[:8] == [0, 1, 1, 0, 1, 1, 0, 0]
+
+
+def test_sar_result_with_a_missing_decision_fails():
+    values = {f"trim_base_{bit}": 0.0 for bit in range(8)}
+    with pytest.raises(SimulationError, match="trim_fs_7"):
+        blocks.sar_result(values, VDD / 2)
+
+
+def test_anchor_offset_is_what_lies_beyond_the_line():
+    time = np.arange(0, 12e-9, 2e-12)
+    period = 2 * UI
+    line = 1.2e-9
+    offset = 40e-12
+    reference = clock(time, 0.5e-9 + 0.15e-9, period)
+    clk_e = clock(time, 0.5e-9 + 0.15e-9 + line + offset, period)
+    waves = {"time": time, "clk_e": clk_e, "reference": reference}
+    assert blocks.anchor_offset(types.SimpleNamespace(vdd=VDD), waves, line, 3e-9) == pytest.approx(offset, abs=1e-12)
+    # the sign follows the clock, not the order of the arguments
+    late_reference = {"time": time, "clk_e": clk_e, "reference": clock(time, 0.5e-9 + 0.15e-9 + 2 * offset, period)}
+    assert blocks.anchor_offset(types.SimpleNamespace(vdd=VDD), late_reference, line, 3e-9) == pytest.approx(-offset, abs=1e-12)
+
+
+# RECEIVER PATH
+def receiver_record(rise, fall, vref=0.2):
+    time = np.arange(0, 40e-9, 2e-12)
+    run = 8 * UI
+    pad = 0.4 * (np.mod(time - 1e-9, 2 * run) < run) * (time > 1e-9)
+    crossings = 1e-9 + np.arange(0, 40e-9, run)
+    slicer = -np.ones_like(time)
+    for index, edge in enumerate(crossings):
+        delay = rise if index % 2 == 0 else fall
+        slicer[time >= edge + delay] = 1.0 if index % 2 == 0 else -1.0
+    return {"time": time, "dq": pad, "slice": slicer}
+
+
+def test_edge_delays_gives_rise_and_fall_apart():
+    rise, fall = blocks.edge_delays(receiver_record(1.30e-9, 1.42e-9), 0.2, 12e-9, 1e-9, UI)
+    assert rise == pytest.approx(1.30e-9, abs=3e-12)
+    assert fall == pytest.approx(1.42e-9, abs=3e-12)
+    rise, fall = blocks.edge_delays(receiver_record(1.42e-9, 1.30e-9), 0.2, 12e-9, 1e-9, UI)
+    assert (rise, fall) == pytest.approx((1.42e-9, 1.30e-9), abs=3e-12)
+
+
+def test_edge_delays_without_slicer_edges_fails():
+    record = receiver_record(1.3e-9, 1.3e-9)
+    record["slice"] = np.ones_like(record["time"])
+    with pytest.raises(SimulationError):
+        blocks.edge_delays(record, 0.2, 12e-9, 1e-9, UI)
+
+
+# CHANNEL
+def test_pulse_record_starts_at_the_launch_and_drops_the_baseline():
+    time = np.arange(0, 10e-9, 1e-12)
+    level = 0.01 + 0.3 * ((time > 1.4e-9) & (time < 2.0e-9))
+    step, length = 5e-12, 6e-9
+    pulse = blocks.pulse_record({"time": time, "dq": level}, 1e-9, length, step)
+    assert pulse.size == round(length / step)
+    assert pulse[0] == pytest.approx(0.0)
+    assert np.argmax(pulse > 0.15) * step == pytest.approx(0.4e-9, abs=step)
+
+
+def test_pulse_record_shorter_than_its_window_fails():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(SimulationError):
+        blocks.pulse_record({"time": time, "dq": np.zeros_like(time)}, 1e-9, 6e-9, 5e-12)
+
+
+# DAC AND LINE
+def test_dac_fit_leaves_out_the_second_solution():
+    codes = np.arange(0, 256, 5)
+    currents = 33e-6 + 0.12e-6 * codes
+    currents[[3, 17]] = 1.99e-3
+    offset, slope = blocks.dac_fit(codes, currents)
+    assert offset == pytest.approx(33e-6, rel=1e-6)
+    assert slope == pytest.approx(0.12e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("currents", [
+    33e-6 - 0.12e-6 * np.arange(0, 256, 5),                      # falls with the trim
+    33e-6 + 1e-9 * np.arange(0, 256, 5) ** 2,                     # bent
+    np.where(np.arange(0, 256, 5) % 3 == 0, 33e-6, 1.99e-3),      # mostly the wrong solution
+])
+def test_dac_fit_refuses_a_bad_table(currents):
+    with pytest.raises(SimulationError):
+        blocks.dac_fit(np.arange(0, 256, 5), currents)
+
+
+def test_dc_table_garbled_fails(tmp_path):
+    (tmp_path / "dac_base.txt").write_text(" v-sweep i(vmeter)\n 0 1e-5\n 5 oops\n")
+    with pytest.raises(SimulationError):
+        blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_base")
+
+
+def test_dc_table_missing_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_base")
+
+
+def test_anchor_trims_put_the_codes_on_one_and_two_ui():
+    base = np.array([30e-6, 0.2e-6])
+    lsb = np.array([0.3e-6, 4e-9])
+    currents = np.geomspace(20e-6, 400e-6, 30)
+    constant = 1250e-12 * 60e-6          # 1/I line: 2 UI at 60 uA
+    trim_base, trim_fs = blocks.anchor_trims(base, lsb, currents, constant / currents, UI)
+    assert trim_base == 150             # 30 + 0.2 * 150 = 60 uA
+    full = 30e-6 + 0.2e-6 * trim_base + 63 * (0.3e-6 + 4e-9 * trim_fs)
+    assert constant / full == pytest.approx(UI, rel=0.01)
+
+
+def test_line_table_with_a_slipped_edge_fails():
+    currents = np.geomspace(30e-6, 150e-6, 8)
+    delays = 75e-15 / currents
+    blocks.check_line_table(currents, delays)
+    delays[2] += 2 * UI
+    with pytest.raises(SimulationError):
+        blocks.check_line_table(currents, delays)
+
+
+def test_pick_delays_follows_the_line_across_a_slipped_edge():
+    period = 2 * UI
+    currents = np.geomspace(30e-6, 150e-6, 8)
+    delays = 50e-15 / currents
+    # the slow end slipped by one edge, so its middle candidate is a period short
+    candidates = np.stack([delays - period, delays, delays + period], axis=1)
+    candidates[:2] = np.stack([delays[:2] - 2 * period, delays[:2] - period, delays[:2]], axis=1)
+    assert blocks.pick_delays(currents, candidates, period) == pytest.approx(delays)
+    assert blocks.pick_delays(currents[::-1], candidates[::-1], period) == pytest.approx(delays[::-1])
+
+
+def test_switching_point_of_a_receiver_sweep():
+    vin = np.arange(0.05, 0.35, 0.0005)
+    out = 1.8 / (1 + np.exp(-(vin - 0.2131) / 0.003))
+    threshold, gain = blocks.switching_point(np.stack([vin, out, 1.8 - out], axis=1))
+    assert threshold == pytest.approx(0.2131, abs=1e-4)
+    assert gain == pytest.approx(1.8 / (4 * 0.003), rel=0.05)
+
+
+def test_switching_point_takes_chatter_at_one_level():
+    vin = np.arange(0.05, 0.35, 0.0005)
+    out = np.where(vin > 0.2, 1.8, 0.0)
+    out[(vin > 0.2002) & (vin < 0.2008)] = 0.0
+    threshold, _ = blocks.switching_point(np.stack([vin, out, 1.8 - out], axis=1))
+    assert threshold == pytest.approx(0.2005, abs=1e-3)
+
+
+@pytest.mark.parametrize("out", [np.zeros(600), np.where(np.arange(600) % 200 < 100, 1.8, 0.0)])
+def test_switching_point_without_one_crossing_fails(out):
+    vin = np.linspace(0.05, 0.35, 600)
+    with pytest.raises(SimulationError):
+        blocks.switching_point(np.stack([vin, out, 1.8 - out], axis=1))
+
+
+def test_trim_fit_sign_and_offset():
+    trims = np.array(blocks.RX_TRIMS)
+    thresholds = 0.203 - 3.9e-3 * (trims - 16)
+    step, offset = blocks.trim_fit(trims, thresholds, 0.2)
+    assert step == pytest.approx(3.9e-3)
+    assert offset == pytest.approx(3e-3)
+    step, _ = blocks.trim_fit(trims, 0.2 + 3.9e-3 * (trims - 16), 0.2)
+    assert step == pytest.approx(-3.9e-3)
+
+
+# STROBE TIMING
+def strobe_record(env, schedule, delays):
+    """Edges of every stage of the strobe path, each the stage before plus its delay."""
+    time = np.arange(0, schedule.stop, 2e-12)
+    period = 2 * UI
+    record = {"time": time}
+    # clock() crosses mid-rail half its 20 ps edge after it starts
+    moment = schedule.first_bit + delays["flight"] - 10e-12
+    pad = clock(time, moment, period) * (time > moment - 1e-12)
+    record["dqs_t"], record["dqs_c"] = pad, VDD - pad
+    for stage, delay in (("rx", delays["arrival"]), ("gate", delays["to_line"] - delays["arrival"]),
+                         ("line", delays["line"])):
+        moment += delay
+        wave = clock(time, moment, period)
+        record[f"{stage}_p"], record[f"{stage}_n"] = wave, VDD - wave
+    moment += delays["c2c"]
+    record["clk_e"] = clock(time, moment, period)
+    record["clk_o"] = clock(time, moment + UI + delays["duty"], period)
+    # calibration: reference replica edges and clk_e behind them by the line and the offset
+    calibration = time < schedule.cal_end
+    reference = clock(time, 0.2e-9, period)
+    record["reference"] = np.where(calibration, reference, 0.0)
+    record["clk_e"] = np.where(calibration, clock(time, 0.2e-9 + delays["line_63"] + delays["offset"], period),
+                               np.where(time < schedule.first_bit, 0.0, record["clk_e"]))
+    opened = schedule.command + blocks.STROBE_GATE_CODE * UI + delays["latency"]
+    record["gate_open"] = VDD * (time > opened)
+    record["pre"] = VDD * (time > opened)
+    return record
+
+
+def test_strobe_figures_recover_every_delay():
+    env = types.SimpleNamespace(ui=UI, vdd=VDD)
+    schedule = blocks.StrobeSchedule(env)
+    delays = {"flight": 0.40e-9, "arrival": 0.2e-9, "to_line": 0.42e-9, "line": 0.83e-9, "c2c": 0.35e-9,
+              "duty": -40e-12, "line_63": 1.25e-9, "offset": 25e-12, "latency": 0.7e-9}
+    record = strobe_record(env, schedule, delays)
+    # the DQ edge 70 ps behind the pair's own flight adds to nothing but the strobe delays from the pad
+    figures = blocks.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, edge_delay=0.47e-9)
+    assert figures["dqs_flight"] == pytest.approx(0.40e-9, abs=2e-12)
+    assert figures["strobe_arrival"] == pytest.approx(0.2e-9 - 70e-12, abs=2e-12)
+    assert figures["strobe_to_line"] == pytest.approx(0.42e-9 - 70e-12, abs=2e-12)
+    assert figures["line_in_situ"] == pytest.approx(0.83e-9, abs=2e-12)
+    assert figures["c2c_delay"] == pytest.approx(0.35e-9, abs=2e-12)
+    assert figures["duty_error"] == pytest.approx(-40e-12, abs=2e-12)
+    assert figures["path_offset"] == pytest.approx(25e-12, abs=2e-12)
+    assert figures["gate_latency"] == pytest.approx(0.7e-9, abs=2e-12)
+    assert figures["gate_pre"] == 1
+
+
+def test_strobe_figures_with_a_gate_that_never_opens_fails():
+    env = types.SimpleNamespace(ui=UI, vdd=VDD)
+    schedule = blocks.StrobeSchedule(env)
+    delays = {"flight": 0.40e-9, "arrival": 0.2e-9, "to_line": 0.42e-9, "line": 0.83e-9, "c2c": 0.35e-9,
+              "duty": 0.0, "line_63": 1.25e-9, "offset": 0.0, "latency": 0.7e-9}
+    record = strobe_record(env, schedule, delays)
+    record["gate_open"] = np.zeros_like(record["time"])
+    with pytest.raises(SimulationError, match="gate"):
+        blocks.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, 0.47e-9)
+
+
+# PARAMETERS
+def synthetic_figures():
+    victim = np.concatenate([np.zeros(50), np.full(125, 0.3), np.zeros(300)])
+    return {
+        "temp": 25.0, "pulse": (5e-12, victim, np.zeros_like(victim)), "pad_low": 0.0, "pad_high": 0.39,
+        "vref_levels": 0.08 + 0.004 * np.arange(64),
+        "receiver": {"thresholds": 0.2 - 3.9e-3 * (np.array(blocks.RX_TRIMS) - 16), "vref": 0.2, "gain": 100.0},
+        "slicer": (-8e-12, 38e-12), "comparator": (-2e-12, -1e-12),
+        "deskew": 0.6e-9 + 7e-12 * np.arange(64), "rx_delay_rise": 1.39e-9, "rx_delay_fall": 1.41e-9,
+        "line_current": np.geomspace(33e-6, 150e-6, 16), "dac_base": np.array([33e-6, 0.12e-6]),
+        "dac_lsb": np.array([0.32e-6, 4e-9]),
+        "strobe": {"strobe_to_line": 0.42e-9, "c2c_delay": 0.35e-9, "duty_error": -50e-12, "path_offset": 15e-12,
+                   "gate_latency": 0.7e-9, "strobe_arrival": 0.2e-9},
+    }
+
+
+def test_parameters_map_the_block_figures():
+    pytest.importorskip("wandqs.model")
+    figures = synthetic_figures()
+    figures["line_delay"] = 53e-15 / figures["line_current"]
+    env = types.SimpleNamespace(ui=UI, vdd=VDD)
+    params = blocks.parameters(env, figures)
+    assert params.aperture_centre == pytest.approx(23e-12)
+    assert params.aperture_width == pytest.approx(30e-12)
+    assert params.rx_trim_step == pytest.approx(3.9e-3)
+    assert params.slicer_offset == pytest.approx(0.0, abs=1e-9)
+    assert params.cmp_offset == pytest.approx(-1.5e-12)
+    assert params.duty_error == pytest.approx(-50e-12)
+    assert params.temp == 25.0
+
+
+def test_parameters_with_a_missing_figure_fail():
+    figures = synthetic_figures()
+    with pytest.raises(KeyError):
+        blocks.parameters(types.SimpleNamespace(ui=UI, vdd=VDD), figures)
+
+
+def test_second_temperature_stays_inside_the_range():
+    assert blocks.second_temperature(25) == 35
+    assert blocks.second_temperature(105) == 95
+    assert blocks.second_temperature(-20) == -10
+
+
+def test_d_offset_is_strobe_less_dq():
+    from wandqs import blocks_bench
+
+    params = types.SimpleNamespace(strobe_to_line=0.35e-9, c2c_delay=0.35e-9, rx_delay_rise=1.38e-9,
+                                   rx_delay_fall=1.42e-9)
+    assert blocks_bench.d_offset(params, 0.6e-9) == pytest.approx(-0.1e-9)
+    late = types.SimpleNamespace(**{**vars(params), "strobe_to_line": 0.55e-9})
+    assert blocks_bench.d_offset(late, 0.6e-9) == pytest.approx(0.1e-9)
+
+
+def test_dc_table_reads_each_step_end(tmp_path):
+    # each trim code's current is 1 uA a code above 30 uA, and 0 before the second table starts
+    start = blocks.dac_step_ends(1)[0] + blocks.DAC_STEP_TIME / 8 - blocks.DAC_STEP_TIME
+    time = np.linspace(0, start + blocks.DAC_TABLE_TIME + 10e-9, 40001)
+    index = np.floor((time - start) / blocks.DAC_STEP_TIME).astype(int)
+    codes = blocks.DAC_CODES[np.clip(index, 0, blocks.DAC_CODES.size - 1)]
+    current = np.where(index >= 0, 30e-6 + 1e-6 * codes, 0.0)
+    rows = "\n".join(f"{t:.9e} {i:.6e}" for t, i in zip(time, current))
+    (tmp_path / "dac_currents.txt").write_text("time current\n" + rows + "\n")
+    codes_read, currents = blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_currents", 1)
+    assert np.array_equal(codes_read, blocks.DAC_CODES)
+    assert currents == pytest.approx(30e-6 + 1e-6 * blocks.DAC_CODES, rel=1e-9)
+
+
+def test_dc_table_short_transient_fails(tmp_path):
+    rows = "\n".join(f"{t:.9e} 3e-05" for t in np.linspace(0, 100e-9, 11))
+    (tmp_path / "dac_currents.txt").write_text("time current\n" + rows + "\n")
+    with pytest.raises(SimulationError):
+        blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_currents", 0)

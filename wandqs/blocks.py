@@ -1,0 +1,1097 @@
+import copy
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from wandqs import measure, spice
+from wandqs.spice import SimulationError, bus_nodes, bus_sources, includes, pwl
+
+EDGE = 50e-12
+PRINT_STEP = 5e-12
+MAX_STEP = 30e-12
+MID_CODE = 32               # deskew mid-code
+RX_TRIM_MID = 16
+T_COMMAND = 2.5e-9          # read command, on a ck800 rising edge
+PARALLEL = 3                # ngspice runs at a time
+SLOTS = threading.BoundedSemaphore(PARALLEL)
+
+# STATED RANDOM TERMS
+# ngspice's devices are silent in transient and these decks carry no mismatch, so the model's random
+# terms are stated here rather than measured. They are the values the model documents as its own.
+JITTER_RMS = 3e-12
+NOISE_RMS = 2e-3
+CMP_SIGMA = 2e-12
+RX_OFFSET_SIGMA = 10e-3
+
+WIDTHS = {"vref": 6, "trim": 5, "skew": 6, "gate": 5, "code": 6, "trim_base": 8, "trim_fs": 8}
+PREFIXES = {"vref": "vrc", "trim": "trm", "skew": "skw", "gate": "gc", "code": "code", "trim_base": "tb",
+            "trim_fs": "tf"}
+
+
+# DECK PIECES
+def run(text, name, folder, **options):
+    """spice.run, holding one of the PARALLEL slots that every thread of the bench shares."""
+    with SLOTS:
+        return spice.run(text, name, folder, **options)
+
+
+def moved(env, folder=None, vdd=None):
+    """A copy of the corner's environment with its own run folder or supply."""
+    other = copy.copy(env)
+    if folder is not None:
+        other.folder = env.folder / folder
+        other.folder.mkdir(parents=True, exist_ok=True)
+    if vdd is not None:
+        other.vdd = vdd
+    return other
+
+
+def header(env, temp=None, **options):
+    text = includes(env, **options)
+    if temp is not None:
+        # the corner header carries its own .temp, and the last card wins
+        text += f"\n.temp {temp:g}"
+    return text
+
+
+def code_sources(env, codes, keys=None):
+    keys = WIDTHS if keys is None else keys
+    return "\n".join(bus_sources(PREFIXES[key], PREFIXES[key], codes[key], WIDTHS[key], env.vdd) for key in keys)
+
+
+def clock_source(env, start):
+    period = 2 * env.ui
+    return (f"vck ck800_s 0 pulse(0 {env.vdd} {start:.4e} {EDGE:.3e} {EDGE:.3e} "
+            f"{period / 2 - EDGE:.4e} {period:.4e})\nrck ck800_s ck800 50")
+
+
+def alter_bus(env, key, value):
+    """Control lines that set a code bus to a number or to a control variable ($name)."""
+    lines = []
+    for bit in range(WIDTHS[key]):
+        if isinstance(value, str):
+            lines.append(f"let level = {env.vdd} * (floor({value} / {2 ** bit}) - 2 * floor({value} / {2 ** (bit + 1)}))")
+            lines.append(f"alter v{PREFIXES[key]}{bit} dc = $&level")
+        else:
+            lines.append(f"alter v{PREFIXES[key]}{bit} dc = {env.vdd if (value >> bit) & 1 else 0.0:.4g}")
+    return lines
+
+
+def sweep_codes(env, prefix, body):
+    """Control lines that rerun the deck at every 6-bit code of the sources v<prefix>0..5.
+
+    No reset between runs, because ngspice's reset parses the whole deck again, and for the strobe
+    path that costs more than a transient. Each transient starts from its own operating point.
+    """
+    lines = []
+    for code in range(64):
+        for bit in range(6):
+            level = env.vdd if (code >> bit) & 1 else 0.0
+            lines.append(f"alter v{prefix}{bit} dc = {level:.4g}")
+        lines += body(code)
+        lines.append("destroy all")
+    return lines
+
+
+def deck(title, body, control):
+    return "\n".join([f"* {title}", *body, ".control", *control, ".endc", ".end"]) + "\n"
+
+
+def waves(env, name, probes, names=None):
+    """Vectors that a deck wrote with wrdata to <name>.txt, under the names given."""
+    names = probes if names is None else names
+    try:
+        table = measure.read_wrdata(env.folder / f"{name}.txt", probes)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    return {"time": table["time"]} | {key: table[probe] for key, probe in zip(names, probes)}
+
+
+def wrdata_lines(name, probes):
+    return ["linearize " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt " + " ".join(probes)]
+
+
+def strobe_loads():
+    """The bit's blocks that the strobe path drives or feeds, with static data."""
+    return [
+        "xmatch 0 vdd i0 match vdd 0 dq_match",
+        "xslice_e 0 vdd clk_e d_e d_e_b vdd 0 slicer",
+        "xslice_o 0 vdd clk_o d_o d_o_b vdd 0 slicer",
+        "xdiv clk_o rst clk_div vdd 0 div4",
+        # deser's clk_e buffer input, which is the only part of deser on the strobe
+        "cdeser_clk clk_e 0 12f",
+        "cdiv clk_div 0 20f",
+    ]
+
+
+def strobe_instance():
+    return (f"xdqs dqs_t dqs_c vref ck800 read_en {bus_nodes('gc', 5)} cal_en odt_en {bus_nodes('code', 6)} "
+            f"{bus_nodes('tb', 8)} {bus_nodes('tf', 8)} sel_fall ib1 ib2 i0 clk_e clk_o pre late vdd 0 dqs_path")
+
+
+def steps(delays):
+    difference = np.diff(delays)
+    return float(delays[-1] - delays[0]), float(difference.max()), int((difference < 0).sum())
+
+
+# RANGE TRIM
+def range_trim(env, codes, temp=None):
+    """The logic's range trim on the transistor strobe path: two 8-bit SARs decided by phase_cmp.
+
+    All 17 transients run in one ngspice session without a reset, because expanding the strobe
+    path's subcircuits costs about 30 CPU s, more than a decision's own transient. The last run measures the
+    anchor (clk_e against the comparator's reference replica) at code 63 and the trims found.
+    """
+    period = 2 * env.ui
+    start = 1e-9
+    stop = start + 5 * period
+    threshold = env.vdd / 2
+    body = [
+        header(env, temp),
+        f"vdd vdd 0 {env.vdd}",
+        "xbias ib2 ib1 ib0 vdd 0 bias",
+        strobe_instance(),
+        *strobe_loads(),
+        "vvref vref_s 0 0.2\nrvref vref_s vref 1k",
+        code_sources(env, dict(codes, code=63, trim_base=128, trim_fs=128), ("gate", "code", "trim_base", "trim_fs")),
+        clock_source(env, start),
+        f"vcal_en cal_en_s 0 {env.vdd}\nrcal_en cal_en_s cal_en 200",
+        "vsel sel_s 0 0\nrsel sel_s sel_fall 200",
+        "vread read_s 0 0\nrread read_s read_en 200",
+        "vrst rst_s 0 0\nrrst rst_s rst 200",
+        f"vodt odt_s 0 {env.vdd}\nrodt odt_s odt_en 200",
+        "cpre pre 0 5f\nclate late 0 5f",
+    ]
+    transient = f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}"
+    control = []
+    for key, code, sel_fall in (("trim_base", 63, 0), ("trim_fs", 0, 1)):
+        control.append("set found = 0")
+        for bit in reversed(range(8)):
+            control += [
+                f"* {key} bit {bit}",
+                f"let trial = $found + {1 << bit}",
+                "set trial = \"$&trial\"",
+                *alter_bus(env, "code", code),
+                f"alter vsel dc = {env.vdd * sel_fall:.4g}",
+                *alter_bus(env, "trim_base", "$trial" if key == "trim_base" else "$base"),
+                *alter_bus(env, "trim_fs", "$trial" if key == "trim_fs" else 128),
+                transient,
+                f"meas tran late_v find v(late) at={stop - 0.05e-9:.4e}",
+                f"echo \"{key}_{bit} = $&late_v\"",
+                f"if late_v > {threshold:.4g}",
+                "set found = \"$trial\"",
+                "end",
+                "destroy all",
+            ]
+        if key == "trim_base":
+            control.append("set base = \"$found\"")
+    control += [
+        "* anchor at the trims found",
+        *alter_bus(env, "code", 63),
+        "alter vsel dc = 0",
+        *alter_bus(env, "trim_base", "$base"),
+        *alter_bus(env, "trim_fs", "$found"),
+        transient,
+        *wrdata_lines("range_trim_anchor", ["clk_e", "xdqs.xcmp.ck_rise"]),
+    ]
+    values, _, _ = run(deck("range trim on the strobe path", body, control), "range_trim", env.folder)
+
+    found, decisions = sar_result(values, threshold)
+    anchor_waves = waves(env, "range_trim_anchor", ["clk_e", "xdqs.xcmp.ck_rise"], ["clk_e", "reference"])
+    return {**found, "decisions": decisions, "anchor_waves": anchor_waves, "start": start,
+            "range_fail": int(found["trim_base"] in (0, 255) or found["trim_fs"] in (0, 255))}
+
+
+def sar_result(values, threshold):
+    """Trims from the comparator levels the session echoed: a bit is kept when the line read late,
+    because more current means less delay."""
+    found = {}
+    decisions = []
+    for key in ("trim_base", "trim_fs"):
+        value = 0
+        for bit in reversed(range(8)):
+            name = f"{key}_{bit}"
+            if name not in values:
+                raise SimulationError(f"range trim: no decision {name}")
+            late = values[name] > threshold
+            decisions.append(int(late))
+            if late:
+                value |= 1 << bit
+        found[key] = value
+    return found, decisions
+
+
+def paired_delays(starts, ends, expected):
+    """Each end crossing less the start crossing nearest to it minus the expected delay."""
+    starts = np.sort(np.asarray(starts, dtype=float))
+    ends = np.asarray(ends, dtype=float)
+    if starts.size == 0 or ends.size == 0:
+        raise ValueError("no crossings to pair")
+    delays = []
+    for end in ends:
+        index = int(np.argmin(np.abs(starts - (end - expected))))
+        delays.append(end - starts[index])
+    return np.array(delays)
+
+
+def anchor_offset(env, anchor_waves, line_delay, after):
+    """What phase_cmp sees beyond the line's own delay: clk_e against the reference replica."""
+    time = anchor_waves["time"]
+    clock = measure.crossings(time, anchor_waves["clk_e"], env.vdd / 2, edge="rising")
+    reference = measure.crossings(time, anchor_waves["reference"], env.vdd / 2, edge="rising")
+    clock = clock[clock > after]
+    if clock.size < 2:
+        raise SimulationError("anchor: clk_e does not run in calibration mode")
+    return float(np.median(paired_delays(reference, clock, line_delay))) - line_delay
+
+
+# LINE AND DESKEW SWEEPS
+def line_inputs(env):
+    period = 2 * env.ui
+    return [
+        f"vin in_s 0 pulse(0 {env.vdd} 1n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+        f"vin_b in_b_s 0 pulse({env.vdd} 0 1n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+        "rin in_s in 100\nrin_b in_b_s in_b 100",
+        "xc2c line_p line_n clk_e clk_o vdd 0 c2c",
+        # this bit's slicers and route, then the byte's other seven bits
+        "cclk_e clk_e 0 60f\ncclk_o clk_o 0 40f",
+        "xbyte clk_e clk_o vdd 0 byte_strobe_load",
+    ]
+
+
+LINE_EDGE = 4               # rising input edge whose delay is taken
+
+
+def line_measures():
+    return [
+        "let line_in = v(in) - v(in_b)",
+        "let line_out = v(line_p) - v(line_n)",
+        f"meas tran t_in when line_in=0 rise={LINE_EDGE}",
+        f"meas tran t_out when line_out=0 rise={LINE_EDGE}",
+        "let line = t_out - t_in",
+    ]
+
+
+def line_sweep(env, codes, temp=None):
+    """The line's own delay (input crossing to output crossing) for every code, one ngspice run."""
+    stop = 1e-9 + 6 * 2 * env.ui
+    body = [
+        header(env, temp),
+        f"vdd vdd 0 {env.vdd}",
+        "xbias ib2 ib1 ib0 vdd 0 bias",
+        f"xdac {bus_nodes('code', 6)} {bus_nodes('tb', 8)} {bus_nodes('tf', 8)} ib2 iline i0 vdd 0 idac",
+        "xmatch 0 vdd i0 match vdd 0 dq_match",
+        "xline in in_b iline line_p line_n vdd 0 vcdl",
+        *line_inputs(env),
+        code_sources(env, codes, ("code", "trim_base", "trim_fs")),
+    ]
+    control = sweep_codes(env, "code", lambda code: [
+        f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
+        *line_measures(),
+        f"echo \"line_{code} = $&line\"",
+    ])
+    values, _, _ = run(deck("line delay over the codes", body, control), "line_sweep", env.folder)
+    return np.array([values[f"line_{code}"] for code in range(64)])
+
+
+def deskew_sweep(env, temp=None):
+    """Deskew delay from its input to the slicers' differential input, every code, both edges."""
+    period = 2 * env.ui
+    stop = 4 * period
+    body = [
+        header(env, temp, levels=False),
+        f"vdd vdd 0 {env.vdd}",
+        f"vin in_s 0 pulse(0 {env.vdd} 0.5n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+        "rin in_s in 500",
+        f"xskew in {bus_nodes('skw', 6)} out_p out_n vdd 0 deskew",
+        "xload_e out_p out_n 0 d_e d_e_b vdd 0 slicer",
+        "xload_o out_p out_n 0 d_o d_o_b vdd 0 slicer",
+        "cw_p out_p 0 12f\ncw_n out_n 0 12f",
+        bus_sources("skw", "skw", 0, 6, env.vdd),
+    ]
+    control = sweep_codes(env, "skw", lambda code: [
+        f"tran 5p {stop:.4e}",
+        f"meas tran in_r when v(in)={env.vdd / 2} rise=2",
+        "let out_d = v(out_p) - v(out_n)",
+        "meas tran out_r when out_d=0 rise=2",
+        f"meas tran in_f when v(in)={env.vdd / 2} fall=2",
+        "meas tran out_f when out_d=0 fall=2",
+        "let delay = (out_r - in_r + out_f - in_f) / 2",
+        f"echo \"skew_{code} = $&delay\"",
+    ])
+    values, _, _ = run(deck("deskew sweep", body, control), "deskew_sweep", env.folder)
+    return np.array([values[f"skew_{code}"] for code in range(64)])
+
+
+# CHANNEL
+def far_ends(victim_load):
+    """Far ends of the channel: the victim as given, neighbours as in the lane, DQS on our pads."""
+    return [
+        "xch near0 near1 near2 neart nearc far0 dq far2 dqs_t dqs_c 0 channel",
+        *victim_load,
+        "rfar0 far0 0 60\ncfar0 far0 0 200f\nrfar2 far2 0 60\ncfar2 far2 0 200f",
+        "xpad_t dqs_t core_t vdd 0 pad_esd\nxpad_c dqs_c core_c vdd 0 pad_esd",
+        "xodt_t dqs_t odt_en 0 odt\nxodt_c dqs_c odt_en 0 odt",
+    ]
+
+
+def dq_front_end():
+    """Our DQ pad with ODT and the receiver as the pad's load."""
+    return [
+        "xpad dq core vdd 0 pad_esd\nxodt dq odt_en 0 odt\ncw_core core 0 10f",
+        f"xrx core vref {bus_nodes('trm', 5)} cal rx_p rx_n ib0 vdd 0 rx_dq",
+        "cw_rx_p rx_p 0 16f\ncw_rx_n rx_n 0 16f",
+        "vcal cal 0 0",
+    ]
+
+
+def pad_levels(env, temp=None):
+    """DC levels at our pad with the driver low and high, ODT enabled."""
+    body = [
+        header(env, temp, levels=False, channel=True, driver=True),
+        f"vdd vdd 0 {env.vdd}",
+        f"vodt odt_en 0 {env.vdd}",
+        "vdata data 0 0\nven en 0 1\nvoff off 0 0",
+        "xdrv1 data en near1 dram_drv",
+        "xdrv0 off en near0 dram_drv\nxdrv2 off en near2 dram_drv",
+        "xdrvt off en neart dram_drv\nxdrvc off en nearc dram_drv",
+        *far_ends(["xpad dq core vdd 0 pad_esd\nxodt dq odt_en 0 odt"]),
+    ]
+    control = ["op", "echo \"pad_low = $&v(dq)\"", "alter vdata dc = 1", "op", "echo \"pad_high = $&v(dq)\""]
+    values, _, _ = run(deck("pad DC levels", body, control), "pad_levels", env.folder)
+    return values["pad_low"], values["pad_high"]
+
+
+PULSE_LENGTH = 40e-9        # the skin-effect tail still holds 3 mV 8 ns after the pulse
+PULSE_START = 1e-9
+
+
+def pulse_response(env, neighbour, temp=None):
+    """Victim pad response to a one-UI pulse of the victim, or of one neighbour, from the instant the
+    pulse leaves the DRAM pins, less the level before it."""
+    name = "pulse_neighbour" if neighbour else "pulse_victim"
+    pulse = pwl([0.0, PULSE_START, PULSE_START + env.ui], [0, 1, 0], EDGE)
+    body = [
+        header(env, temp, levels=False, channel=True, driver=True),
+        f"vdd vdd 0 {env.vdd}",
+        f"vodt odt_en 0 {env.vdd}",
+        "xbias ib2 ib1 ib0 vdd 0 bias",
+        "vvref vref_s 0 0.2\nrvref vref_s vref 1k",
+        bus_sources("trm", "trm", RX_TRIM_MID, 5, env.vdd),
+        f"vpulse pulse 0 {pulse}",
+        "ven en 0 1\nvoff off 0 0",
+        f"xdrv1 {'off' if neighbour else 'pulse'} en near1 dram_drv",
+        f"xdrv0 {'pulse' if neighbour else 'off'} en near0 dram_drv\nxdrv2 off en near2 dram_drv",
+        "xdrvt off en neart dram_drv\nxdrvc off en nearc dram_drv",
+        *far_ends(dq_front_end()),
+    ]
+    stop = PULSE_START + PULSE_LENGTH
+    control = [f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}", *wrdata_lines(name, ["dq"])]
+    run(deck("pulse response at the victim pad", body, control), name, env.folder)
+    return pulse_record(waves(env, name, ["dq"]), PULSE_START, PULSE_LENGTH, PRINT_STEP)
+
+
+def pulse_record(record, start, length, step):
+    """The pad record from start on a grid of step, less the level at start."""
+    time = record["time"]
+    grid = np.arange(0.0, length, step)
+    if time[0] > start or time[-1] < start + grid[-1]:
+        raise SimulationError("pulse record does not cover its window")
+    return np.interp(start + grid, time, record["dq"]) - np.interp(start, time, record["dq"])
+
+
+# VREF AND RECEIVER
+def vref_levels(env, temp=None):
+    """The VREF DAC's 64 levels into the byte's receiver load."""
+    body = [
+        header(env, temp, levels=False),
+        f"vdd vdd 0 {env.vdd}",
+        f"xvref {bus_nodes('vrc', 6)} vref vdd 0 vref_dac",
+        "cw_vref vref 0 60f\nc_byte_vref vref 0 140f",
+        bus_sources("vrc", "vrc", 0, 6, env.vdd),
+    ]
+    control = []
+    for code in range(64):
+        control += alter_bus(env, "vref", code) + ["op", f"echo \"vref_{code} = $&v(vref)\""]
+    values, _, _ = run(deck("vref DAC levels", body, control), "vref_levels", env.folder)
+    return np.array([values[f"vref_{code}"] for code in range(64)])
+
+
+RX_TRIMS = (0, 8, 16, 24, 31)
+
+
+def receiver_trim(env, vref, temp=None):
+    """rx_dq's switching point at several trim codes, and its peak gain at mid-trim.
+
+    The sweep spans VREF ± 150 mV in 0.5 mV steps. At ss and 105 C a ±80 mV sweep read a crossing
+    at its first point, and with the supply drooped by 1 % the DC solution jumps between states at
+    some trims, so crossings spread over more than CHATTER fail the deck.
+    """
+    span = 0.15
+    body = [
+        header(env, temp, levels=False),
+        f"vdd vdd 0 {env.vdd}",
+        f"vref vref 0 {vref:.4f}",
+        f"vin in 0 {vref:.4f}",
+        "xbias ib2 ib1 ib0 vdd 0 bias",
+        f"xrx in vref {bus_nodes('trm', 5)} cal out out_b ib0 vdd 0 rx_dq",
+        "vcal cal 0 0",
+        "cout out 0 20f\ncout_b out_b 0 20f",
+        bus_sources("trm", "trm", RX_TRIM_MID, 5, env.vdd),
+    ]
+    control = ["set wr_singlescale"]
+    for trim in RX_TRIMS:
+        control += alter_bus(env, "trim", trim) + [f"dc vin {vref - span:.4f} {vref + span:.4f} 0.0005",
+                                                   f"wrdata receiver_trim_{trim}.txt v(out) v(out_b)"]
+    run(deck("rx_dq threshold against trim", body, control), "receiver_trim", env.folder)
+    thresholds = []
+    for trim in RX_TRIMS:
+        try:
+            table = np.loadtxt(env.folder / f"receiver_trim_{trim}.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"receiver trim {trim}: {error}") from None
+        threshold, gain = switching_point(table)
+        thresholds.append(threshold)
+        if trim == RX_TRIM_MID:
+            peak = gain
+    return {"thresholds": np.array(thresholds), "gain": peak, "vref": vref}
+
+
+CHATTER = 2e-3             # V, spread of crossings taken as one switching point
+
+
+def switching_point(table):
+    """Input where out crosses out_b in a DC sweep [vin, out, out_b], and the peak gain of out.
+    Crossings spread over more than CHATTER fail."""
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 3:
+        raise SimulationError(f"receiver trim: expected columns vin, out, out_b, got {table.shape}")
+    vin, out, out_b = table.T
+    difference = out - out_b
+    flips = np.flatnonzero(np.signbit(difference[1:]) != np.signbit(difference[:-1]))
+    if flips.size == 0:
+        raise SimulationError("receiver trim: out and out_b never cross in the sweep")
+    crossings = vin[flips] + (vin[flips + 1] - vin[flips]) * difference[flips] / (difference[flips] - difference[flips + 1])
+    if np.ptp(crossings) > CHATTER:
+        raise SimulationError(f"receiver trim: {flips.size} crossings of out and out_b from "
+                              f"{crossings.min():.4f} to {crossings.max():.4f} V")
+    return float(np.mean(crossings)), float(np.max(np.abs(np.gradient(out, vin))))
+
+
+def trim_fit(trims, thresholds, vref):
+    """Step (V a code, positive when a larger code lowers the threshold) and offset at mid-trim."""
+    slope, intercept = np.polyfit(np.asarray(trims, dtype=float), np.asarray(thresholds, dtype=float), 1)
+    return float(-slope), float(intercept + slope * RX_TRIM_MID - vref)
+
+
+def receiver_delays(env, vref, trims, temp=None):
+    """Pad crossing VREF to slicer input crossing, through rx_dq, dq_match on idac's code-0 current
+    and the deskew at mid-code, driven through the channel with runs of eight bits."""
+    run_bits = 8
+    start = 1e-9
+    periods = 3
+    times = [0.0] + [start + index * run_bits * env.ui for index in range(2 * periods)]
+    levels = [0] + [1 - index % 2 for index in range(2 * periods)]
+    stop = times[-1] + run_bits * env.ui
+    body = [
+        header(env, temp, channel=True, driver=True),
+        f"vdd vdd 0 {env.vdd}",
+        f"vodt odt_en 0 {env.vdd}",
+        "xbias ib2 ib1 ib0 vdd 0 bias",
+        f"vvref vref_s 0 {vref:.4f}\nrvref vref_s vref 1k\ncvref vref 0 200f",
+        code_sources(env, dict(trims, code=0, trim=RX_TRIM_MID, skew=MID_CODE), ("trim", "skew", "code", "trim_base", "trim_fs")),
+        f"vdata data 0 {pwl(times, levels, EDGE)}",
+        "ven en 0 1\nvoff off 0 0",
+        "xdrv1 data en near1 dram_drv",
+        "xdrv0 off en near0 dram_drv\nxdrv2 off en near2 dram_drv",
+        "xdrvt off en neart dram_drv\nxdrvc off en nearc dram_drv",
+        *far_ends(dq_front_end()),
+        # dq_match on the code-0 current, with the line as the DAC's own load
+        f"xdac {bus_nodes('code', 6)} {bus_nodes('tb', 8)} {bus_nodes('tf', 8)} ib2 iline i0 vdd 0 idac",
+        "xline 0 vdd iline line_p line_n vdd 0 vcdl\ncw_i0 i0 0 20f",
+        "xmatch rx_p rx_n i0 match vdd 0 dq_match\ncw_match match 0 6f",
+        f"xskew match {bus_nodes('skw', 6)} slice_p slice_n vdd 0 deskew",
+        "cw_slice_p slice_p 0 12f\ncw_slice_n slice_n 0 12f",
+        "xslice_e slice_p slice_n 0 d_e d_e_b vdd 0 slicer",
+        "xslice_o slice_p slice_n 0 d_o d_o_b vdd 0 slicer",
+    ]
+    control = [f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
+               "let slice = v(slice_p) - v(slice_n)",
+               *wrdata_lines("receiver_delays", ["dq", "slice"])]
+    run(deck("receiver path delay", body, control), "receiver_delays", env.folder)
+    record = waves(env, "receiver_delays", ["dq", "slice"])
+    return edge_delays(record, vref, after=start + 2 * run_bits * env.ui, expected=1e-9, ui=env.ui)
+
+
+def edge_delays(record, vref, after, expected, ui):
+    """Median rising and falling delay from the pad crossing VREF to the slicer input crossing zero."""
+    time = record["time"]
+    result = []
+    for edge in ("rising", "falling"):
+        pad = measure.crossings(time, record["dq"], vref, edge=edge)
+        slicer = measure.crossings(time, record["slice"], 0.0, edge=edge)
+        slicer = slicer[slicer > after]
+        if pad.size == 0 or slicer.size == 0:
+            raise SimulationError(f"receiver path: no {edge} edge")
+        delays = paired_delays(pad, slicer, expected)
+        if np.any(delays <= 0) or np.ptp(delays) > ui / 4:
+            raise SimulationError(f"receiver path: {edge} delays do not agree ({delays})")
+        result.append(float(np.median(delays)))
+    return tuple(result)
+
+
+# DAC AND LINE
+DAC_SWEEP_STEP = 5
+DAC_CODES = np.arange(0, 256, DAC_SWEEP_STEP)
+POWER_UP = 50e-9            # supply ramp
+DAC_SETTLE = 150e-9         # bias start-up, and the pause between the two tables
+DAC_STEP_TIME = 8e-9        # each trim code
+DAC_TABLE_TIME = DAC_CODES.size * DAC_STEP_TIME
+
+
+def dac_step_ends(table):
+    """Instants near the end of each trim code's step in table 0 (trim_base) or 1 (trim_fs)."""
+    start = DAC_SETTLE + table * (DAC_TABLE_TIME + DAC_SETTLE)
+    return start + (np.arange(DAC_CODES.size) + 1) * DAC_STEP_TIME - DAC_STEP_TIME / 8
+
+
+def steps_source(name, node, start, rest):
+    """A control level that rests, then steps through DAC_CODES from start, then rests again."""
+    points = [(0.0, rest)]
+    for index, code in enumerate(DAC_CODES):
+        time = start + index * DAC_STEP_TIME
+        points += [(time, points[-1][1]), (time + 0.1e-9, int(code))]
+    end = start + DAC_TABLE_TIME
+    points += [(end, points[-1][1]), (end + 0.1e-9, rest)]
+    return f"v{name} {node} 0 pwl(" + " ".join(f"{time:.5e} {level}" for time, level in points) + ")"
+
+
+def dac_currents(env, temp=None):
+    """Line current from idac into the line's bias input, at every fifth trim_base with code 63 and
+    every fifth trim_fs with code 0, as [offset, slope a code] of a straight fit. The LSB is the
+    code-0 current less the code-63 current, over 63.
+
+    Both tables come from one transient: the supply ramps up, then trim_base and later trim_fs
+    step through their codes. A DC sweep of this circuit lands at some codes (42 of 52 at ff) on a
+    second solution in which the bias cell's start-up stays on and about 2 mA flows into the line's
+    bias input. The transient starts from the supply ramp as the chip does, and never reaches it.
+    """
+    second = DAC_SETTLE + DAC_TABLE_TIME + DAC_SETTLE
+    stop = second + DAC_TABLE_TIME
+    body = [
+        header(env, temp, levels=False),
+        f"vdd vdd 0 pwl(0 0 {POWER_UP:.3e} {env.vdd})",
+        "xbias ib2 ib1 ib0 vdd 0 bias",
+        f"xdac {bus_nodes('code', 6)} {bus_nodes('tb', 8)} {bus_nodes('tf', 8)} ib2 iline i0 vdd 0 idac",
+        "vmeter iline vbn 0",
+        "xline 0 vdd vbn line_p line_n vdd 0 vcdl",
+        "xmatch 0 vdd i0 match vdd 0 dq_match",
+        steps_source("base", "base", DAC_SETTLE, 128),
+        steps_source("full", "full", second, 128),
+        # code 63 for the trim_base table, code 0 for the trim_fs table
+        f"vcode code_level 0 pwl(0 1 {second - DAC_SETTLE / 2:.5e} 1 {second - DAC_SETTLE / 2 + 0.1e-9:.5e} 0)",
+    ]
+    for bit in range(6):
+        body.append(f"bcode{bit} code_s{bit} 0 v = v(vdd) * v(code_level)")
+        body.append(f"rcode{bit} code_s{bit} code{bit} 200")
+    for prefix, control in (("tb", "base"), ("tf", "full")):
+        for bit in range(8):
+            body.append(f"b{prefix}{bit} {prefix}_s{bit} 0 v = v(vdd) * (floor(v({control}) / {2 ** bit} + 1e-6)"
+                        f" - 2 * floor(v({control}) / {2 ** (bit + 1)} + 1e-6))")
+            body.append(f"r{prefix}{bit} {prefix}_s{bit} {prefix}{bit} 200")
+    control = [f"tran 0.1n {stop:.4e} 0 0.2n", "let current = i(vmeter)",
+               "set wr_singlescale", "set wr_vecnames", "wrdata dac_currents.txt current"]
+    run(deck("idac currents against the trims", body, control), "dac_currents", env.folder)
+    base = dac_fit(*dc_table(env, "dac_currents", 0))
+    full = dac_fit(*dc_table(env, "dac_currents", 1))
+    return base, (full - np.array([base[0] + 128 * base[1], 0.0])) / 63
+
+
+def dc_table(env, name, table=0):
+    """Trim codes and the line current near the end of each code's step."""
+    record = waves(env, name, ["current"])
+    ends = dac_step_ends(table)
+    if record["time"][-1] < ends[-1]:
+        raise SimulationError(f"{name}: the transient stops before the last trim code")
+    return DAC_CODES, np.interp(ends, record["time"], record["current"])
+
+
+def dac_fit(codes, currents, spread=0.1):
+    """[offset, slope] of a straight fit over the points below 1 mA, each within spread of the
+    full scale from the fit; fails on a bent or sparse table. A point above 1 mA is the solver's
+    second solution."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    valid = (currents > 0) & (currents < 1e-3)
+    if valid.sum() < max(20, currents.size // 2):
+        raise SimulationError(f"idac: only {int(valid.sum())} of {currents.size} points are usable")
+    slope, offset = np.polyfit(codes[valid], currents[valid], 1)
+    error = np.max(np.abs(currents[valid] - (offset + slope * codes[valid])))
+    if slope <= 0 or offset <= 0 or error > spread * (offset + slope * 255):
+        raise SimulationError(f"idac: not a rising straight line (offset {offset:.3e}, slope {slope:.3e}, "
+                              f"error {error:.3e})")
+    return np.array([offset, slope])
+
+
+def line_table(env, currents, temp=None):
+    """The line's own delay against its bias current, fed from a bench current source.
+
+    Each run gives three candidate delays, the output edges around the input edge, because a delay
+    beyond 1.5 periods (the slow end at 1.866 Gb/s) makes the output's edge count slip. The table
+    is read from the fastest point down, each point taking the candidate nearest 1/I scaling of
+    the one before. Eight periods leave room for the output edge after the input's fourth when the
+    delay is near two periods (ss at 25 C).
+    """
+    stop = 1e-9 + 8 * 2 * env.ui
+    body = [
+        header(env, temp),
+        f"vdd vdd 0 {env.vdd}",
+        f"iline vdd iline dc {currents[0]:.4e}",
+        "cw_iline iline 0 20f",
+        "xline in in_b iline line_p line_n vdd 0 vcdl",
+        *line_inputs(env),
+    ]
+    control = []
+    for index, current in enumerate(currents):
+        control += [f"alter iline dc = {current:.4e}", f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
+                    "let line_in = v(in) - v(in_b)", "let line_out = v(line_p) - v(line_n)",
+                    f"meas tran t_in when line_in=0 rise={LINE_EDGE}"]
+        for shift in (-1, 0, 1):
+            control += [f"meas tran t_out when line_out=0 rise={LINE_EDGE + shift}", "let line = t_out - t_in",
+                        f"echo \"line_{index}_{shift + 1} = $&line\""]
+        control.append("destroy all")
+    values, _, _ = run(deck("line delay against bias current", body, control), "line_table", env.folder)
+    try:
+        candidates = np.array([[values[f"line_{index}_{slot}"] for slot in range(3)] for index in range(len(currents))])
+    except KeyError as error:
+        raise SimulationError(f"line table: no delay {error}") from None
+    delays = pick_delays(currents, candidates, 2 * env.ui)
+    check_line_table(currents, delays)
+    return delays
+
+
+def pick_delays(currents, candidates, period):
+    """One delay a current from candidates a period apart: the smallest above a tenth of a period at
+    the largest current, then the one nearest 1/I scaling of its neighbour."""
+    order = np.argsort(currents)[::-1]
+    delays = np.empty(len(currents))
+    previous = None
+    for index in order:
+        options = np.asarray(candidates[index], dtype=float)
+        if previous is None:
+            positive = options[options > period / 10]
+            if not positive.size:
+                raise SimulationError("line table: no positive delay at the largest current")
+            chosen = positive.min()
+        else:
+            expected = previous[1] * previous[0] / currents[index]
+            chosen = options[np.argmin(np.abs(options - expected))]
+        delays[index] = chosen
+        previous = (currents[index], chosen)
+    return delays
+
+
+def check_line_table(currents, delays):
+    """Delay must fall with current at a slope near 1/I; a slipped edge count shows as a jump."""
+    if np.any(delays <= 0):
+        raise SimulationError(f"line table: delay not positive ({delays})")
+    slopes = np.diff(np.log(delays)) / np.diff(np.log(currents))
+    if np.any(slopes > -0.2) or np.any(slopes < -2.0):
+        raise SimulationError(f"line table: log-log slopes {np.round(slopes, 2)} are not those of a line")
+
+
+def dac_codes(coefficients):
+    return coefficients[0] + coefficients[1] * np.arange(256)
+
+
+def table_currents(base, lsb, points=16):
+    """Currents spanning what the DAC can give, evenly in log."""
+    low = float(np.min(dac_codes(base)))
+    high = float(np.max(dac_codes(base)) + 63 * np.max(dac_codes(lsb)))
+    return np.geomspace(low, high, points)
+
+
+def anchor_trims(base, lsb, currents, delays, ui):
+    """Trims that put code 63 at 2 UI and code 0 at 1 UI on the line table, as the range trim will."""
+    log_current = np.log(currents)
+    log_delay = np.log(delays)
+    base = dac_codes(base)
+    lsb = dac_codes(lsb)
+
+    def delay(current):
+        return np.exp(np.interp(np.log(current), log_current, log_delay))
+
+    trim_base = int(np.argmin(np.abs(delay(base) - 2 * ui)))
+    trim_fs = int(np.argmin(np.abs(delay(base[trim_base] + 63 * lsb) - ui)))
+    return trim_base, trim_fs
+
+
+# PHASE COMPARATOR
+def comparator_offset(env, temp=None):
+    """phase_cmp's flip point against its replica edge, for the rising and the falling anchor.
+
+    Both are given as the model's cmp_offset sign: positive when the comparator reads late early.
+    """
+    period = 2 * env.ui
+    first = 0.4e-9
+
+    def input_pulse(delay):
+        return f"[ 0 {env.vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]"
+
+    body = [
+        header(env, temp, levels=False),
+        f"vdd vdd 0 {env.vdd}",
+        f"vref refx 0 pulse(0 {env.vdd} {first:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+        "rref refx ref 50",
+        f"vin inx 0 pulse(0 {env.vdd} {first:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+        # in is driven like clk_e out of c2c
+        "xmap ina inx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xman ina inx 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xmbp in ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xmbn in ina 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "cin in 0 60f",
+        "vsel sels 0 0\nrsel sels sel 200",
+        "xpc ref in sel late vdd 0 phase_cmp",
+    ]
+    stop = 5e-9
+    transient = f"tran 2p {stop:.4e} 0 20p"
+    control = []
+    for edge, name, reference in ((0, "rise", "ck_rise"), (1, "fall", "ck_fall")):
+        start = first + edge * period / 2
+        control += [
+            f"alter vsel dc = {env.vdd * edge:.4g}", f"alter @vin[pulse] = {input_pulse(start)}", transient,
+            f"meas tran tref when v(ref)={env.vdd / 2} {'rise' if edge == 0 else 'fall'}=2",
+            f"meas tran trep when v(xpc.{reference})={env.vdd / 2} rise=1 from=tref",
+            f"meas tran tin when v(in)={env.vdd / 2} rise=2",
+            f"meas tran tsource when v(inx)={env.vdd / 2} rise=2",
+            "let replica = trep - tref - (tin - tsource)",
+            "let low = replica - 150p", "let high = replica + 150p",
+            "set replica = \"$&replica\"", "set low = \"$&low\"", "set high = \"$&high\"",
+            "destroy all",
+            # bisection carried in variables, because each run opens a new plot
+            "repeat 8",
+            "let middle = ($low + $high) / 2", "set middle = \"$&middle\"",
+            f"let edge = {start:.6e} + $middle", "set edge = \"$&edge\"",
+            f"alter @vin[pulse] = [ 0 {env.vdd} $edge {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]",
+            transient,
+            f"meas tran level find v(late) at={stop - 0.1e-9:.4e}",
+            f"if level > {env.vdd / 2:.4g}", "set high = \"$middle\"", "else", "set low = \"$middle\"", "end",
+            "destroy all",
+            "end",
+            "let flip = ($low + $high) / 2 - $replica",
+            f"echo \"cmp_{name} = $&flip\"",
+        ]
+    values, _, _ = run(deck("phase_cmp flip point", body, control), "comparator", env.folder)
+    return -values["cmp_rise"], -values["cmp_fall"]
+
+
+# SLICER
+def slicer_aperture(env, temp=None):
+    """Setup and hold of a slicer by bisection on the data edge, as the slicer testbench does."""
+    body = [
+        header(env, temp, levels=False),
+        ".param tck=2.8n setup=200p hold=300p tr=60p",
+        f"vdd vdd 0 {env.vdd}",
+        f"vclk clk_s 0 pulse(0 {env.vdd} 0.3n {EDGE:.3e} {EDGE:.3e} {env.ui - EDGE:.4e} {2 * env.ui:.4e})",
+        "rclk clk_s clk 200",
+        f"vp in_p_s 0 pwl(0 0 {{tck-setup}} 0 {{tck-setup+tr}} {env.vdd} {{tck+hold}} {env.vdd} {{tck+hold+tr}} 0)",
+        f"vn in_n_s 0 pwl(0 {env.vdd} {{tck-setup}} {env.vdd} {{tck-setup+tr}} 0 {{tck+hold}} 0 {{tck+hold+tr}} {env.vdd})",
+        "rp in_p_s in_p 300\nrn in_n_s in_n 300\ncp in_p 0 15f\ncn in_n 0 15f",
+        "x1 in_p in_n clk q q_b vdd 0 slicer",
+        "cq q 0 3f\ncqb q_b 0 3f",
+    ]
+    decide = [
+        "reset", "tran 2p 3.45n",
+        "meas tran qv find v(q) at=3.4n",
+        f"meas tran tclk when v(clk)={env.vdd / 2} rise=3",
+        "let diff = v(in_p) - v(in_n)",
+    ]
+    control = [
+        "* setup: the data edge that is still taken, read 575 ps after the test edge",
+        "set lo = 0", "set hi = 150e-12", "set edge = 0", "alterparam hold = 300p",
+        "repeat 12",
+        "let mid = ($lo + $hi) / 2", "set mid = \"$&mid\"", "alterparam setup = $mid",
+        *decide, "meas tran tx when diff=0 cross=1", "let lead = tclk - tx",
+        f"if qv > {env.vdd / 2:.4g}", "set hi = \"$mid\"", "set edge = \"$&lead\"", "else", "set lo = \"$mid\"", "end",
+        "destroy all",
+        "end",
+        "echo \"slicer_setup = $edge\"",
+        "* hold",
+        "set lo = -150e-12", "set hi = 150e-12", "alterparam setup = 200p",
+        "repeat 12",
+        "let mid = ($lo + $hi) / 2", "set mid = \"$&mid\"", "alterparam hold = $mid",
+        *decide, "meas tran tx when diff=0 cross=2", "let lag = tx - tclk",
+        f"if qv > {env.vdd / 2:.4g}", "set hi = \"$mid\"", "set edge = \"$&lag\"", "else", "set lo = \"$mid\"", "end",
+        "destroy all",
+        "end",
+        "echo \"slicer_hold = $edge\"",
+    ]
+    values, _, _ = run(deck("slicer aperture", body, control), "slicer_aperture", env.folder)
+    setup, hold = values["slicer_setup"], values["slicer_hold"]
+    if setup + hold <= 0:
+        raise SimulationError(f"slicer aperture is not positive (setup {setup}, hold {hold})")
+    return setup, hold
+
+
+# STROBE TIMING
+STROBE_CAL_PERIODS = 6      # ck800 periods in calibration mode before the read
+STROBE_PREAMBLE_TCK = 3     # long static preamble, so one gate code opens inside it at every corner
+STROBE_GATE_CODE = 7
+STROBE_CODE = 32
+STROBE_TDQSCK = 2.5e-9
+STROBE_BITS = 48
+STROBE_SETTLE_BITS = 8      # the strobe's duty at the pad wanders for the first bits after the preamble
+STROBE_PROBES = {
+    "dqs_t": "dqs_t", "dqs_c": "dqs_c", "rx_p": "xdqs.rx_p", "rx_n": "xdqs.rx_n",
+    "gate_p": "xdqs.gate_p", "gate_n": "xdqs.gate_n", "line_p": "xdqs.line_p", "line_n": "xdqs.line_n",
+    "clk_e": "clk_e", "clk_o": "clk_o", "reference": "xdqs.xcmp.ck_rise", "gate_open": "xdqs.xgate.gate_open",
+    "pre": "pre",
+}
+
+
+class StrobeSchedule:
+    """Calibration mode with code 63 first, so the anchor is seen, then one read with DQS through the
+    channel at STROBE_CODE."""
+
+    def __init__(self, env):
+        self.ui = env.ui
+        self.tck = 2 * env.ui
+        self.cal_end = STROBE_CAL_PERIODS * self.tck
+        self.command = self.cal_end + 2 * self.tck
+        self.preamble = self.command + STROBE_TDQSCK
+        self.first_bit = self.preamble + STROBE_PREAMBLE_TCK * self.tck
+        self.last_edge = self.first_bit + STROBE_BITS * self.ui
+        self.release = self.last_edge + 1.5 * self.tck
+        self.stop = self.last_edge + 1e-9
+
+    def strobe(self):
+        edges = [0.0, self.preamble] + [self.first_bit + index * self.ui for index in range(STROBE_BITS + 2)]
+        true = [0, 0] + [1 - index % 2 for index in range(STROBE_BITS + 2)]
+        complement = [0, 1] + [index % 2 for index in range(STROBE_BITS + 2)]
+        return (f"vdqs_t_data dqs_t_data 0 {pwl(edges, true, EDGE)}\n"
+                f"vdqs_c_data dqs_c_data 0 {pwl(edges, complement, EDGE)}")
+
+
+def strobe_timing(env, vref, trims, temp=None):
+    """Strobe path delays from the DQS pad, the gate's latency and the anchor, one transient."""
+    schedule = StrobeSchedule(env)
+    vdd = env.vdd
+    switch = lambda time, before, after: pwl([0.0, time], [before, after], EDGE)
+    read_high = (STROBE_BITS / 2 + STROBE_PREAMBLE_TCK) * schedule.tck
+    read_start = schedule.command + 0.1e-9
+    code_bits = []
+    for bit in range(6):
+        before = vdd if (63 >> bit) & 1 else 0.0
+        after = vdd if (STROBE_CODE >> bit) & 1 else 0.0
+        code_bits.append(f"vcode{bit} code_s{bit} 0 {switch(schedule.cal_end, before, after)}\n"
+                         f"rcode{bit} code_s{bit} code{bit} 200")
+    body = [
+        header(env, temp, channel=True, driver=True),
+        f"vdd vdd 0 {vdd}",
+        "xbias ib2 ib1 ib0 vdd 0 bias",
+        strobe_instance(),
+        *strobe_loads(),
+        f"vvref vref_s 0 {vref:.4f}\nrvref vref_s vref 1k\ncvref vref 0 200f",
+        code_sources(env, dict(trims, gate=STROBE_GATE_CODE), ("gate", "trim_base", "trim_fs")),
+        *code_bits,
+        clock_source(env, 0.0),
+        f"vcal_en cal_en_s 0 {switch(schedule.cal_end, vdd, 0.0)}\nrcal_en cal_en_s cal_en 200",
+        "vsel sel_s 0 0\nrsel sel_s sel_fall 200",
+        f"vread read_s 0 {pwl([0.0, read_start, read_start + read_high], [0, vdd, 0], EDGE)}",
+        "rread read_s read_en 200",
+        f"vrst rst_s 0 {pwl([0.0, schedule.preamble + schedule.tck, schedule.preamble + schedule.tck + 0.5e-9], [0, vdd, 0], EDGE)}",
+        "rrst rst_s rst 200",
+        f"vodt odt_s 0 {vdd}\nrodt odt_s odt_en 200",
+        "cpre pre 0 5f\nclate late 0 5f",
+        schedule.strobe(),
+        f"ven en 0 {pwl([0.0, schedule.preamble, schedule.release], [0, 1, 0], EDGE)}",
+        "voff off 0 0",
+        "xdrv0 off en near0 dram_drv\nxdrv1 off en near1 dram_drv\nxdrv2 off en near2 dram_drv",
+        "xdrvt dqs_t_data en neart dram_drv\nxdrvc dqs_c_data en nearc dram_drv",
+        "xch near0 near1 near2 neart nearc far0 far1 far2 dqs_t dqs_c 0 channel",
+        "rfar0 far0 0 60\ncfar0 far0 0 200f\nrfar1 far1 0 60\ncfar1 far1 0 200f\nrfar2 far2 0 60\ncfar2 far2 0 200f",
+    ]
+    control = [f"tran {PRINT_STEP:.1e} {schedule.stop:.4e} 0 {MAX_STEP:.1e}",
+               *wrdata_lines("strobe_timing", list(STROBE_PROBES.values()))]
+    run(deck("strobe path timing", body, control), "strobe_timing", env.folder)
+    record = waves(env, "strobe_timing", list(STROBE_PROBES.values()), list(STROBE_PROBES))
+    return record, schedule
+
+
+def strobe_figures(env, record, schedule, line_delay_63, line_delay_code, edge_delay):
+    """Delays from the strobe record. Line delays from the table pair the edges across the line.
+
+    The model places the DQS pad edge at the DQ victim's own edge delay (edge_delay, from the
+    launch at the DRAM). Our DQS pair crosses about 70 ps earlier than that at tt, so the strobe
+    delays are taken from the launch at the DRAM less edge_delay, and the pair's own flight is kept
+    as a figure.
+    """
+    time = record["time"]
+    vdd = env.vdd
+    ui = env.ui
+
+    def differential(positive, negative, edge="rising"):
+        return measure.crossings(time, record[positive] - record[negative], 0.0, edge=edge)
+
+    def rising(name):
+        return measure.crossings(time, record[name], vdd / 2, edge="rising")
+
+    def inside(times, start, stop):
+        return times[(times > start) & (times < stop)]
+
+    # anchor in calibration mode, on the last four periods before the switch
+    clock = inside(rising("clk_e"), schedule.cal_end - 4 * schedule.tck, schedule.cal_end)
+    reference = inside(rising("reference"), 0.0, schedule.cal_end)
+    if clock.size < 2 or reference.size < 2:
+        raise SimulationError("strobe timing: no clock in calibration mode")
+    anchor = float(np.median(paired_delays(reference, clock, line_delay_63)))
+    figures = {"anchor": anchor, "path_offset": anchor - line_delay_63}
+
+    # read: edges of the burst after the first bits, each stage's window moved by the delay found so far
+    start, stop = schedule.first_bit + STROBE_SETTLE_BITS * ui, schedule.last_edge - 2 * ui
+    launch = schedule.first_bit + 2 * ui * np.arange(STROBE_BITS // 2 + 1)
+    stages = [
+        ("dqs_flight", launch, differential("dqs_t", "dqs_c"), edge_delay, False),
+        ("strobe_arrival", launch, differential("rx_p", "rx_n"), edge_delay + 0.2e-9, False),
+        ("strobe_to_line", launch, differential("gate_p", "gate_n"), edge_delay + 0.3e-9, True),
+        ("line_in_situ", differential("gate_p", "gate_n"), differential("line_p", "line_n"), line_delay_code, True),
+        ("c2c_delay", differential("line_p", "line_n"), rising("clk_e"), 0.3e-9, True),
+    ]
+    shift = 0.0
+    try:
+        for name, starts, ends, expected, chained in stages:
+            ends = inside(ends, start + shift, stop + shift + expected)
+            if ends.size < 2:
+                raise ValueError(f"fewer than two edges for {name}")
+            figures[name] = float(np.median(paired_delays(starts, ends, expected)))
+            if chained:
+                shift += figures[name]
+        odd = inside(rising("clk_o"), start + shift + ui, stop + shift + ui)
+        figures["duty_error"] = float(np.median(paired_delays(rising("clk_e"), odd, ui))) - ui
+    except ValueError as error:
+        raise SimulationError(f"strobe timing: {error}") from None
+
+    for name in ("strobe_arrival", "strobe_to_line"):
+        figures[name] -= edge_delay
+    command = schedule.command + STROBE_GATE_CODE * ui
+    opened = inside(rising("gate_open"), schedule.command, schedule.first_bit + schedule.tck)
+    if opened.size == 0:
+        raise SimulationError("strobe timing: the gate never opened")
+    figures["gate_latency"] = float(opened[0] - command)
+    figures["gate_pre"] = int(float(np.interp(schedule.last_edge, time, record["pre"])) > vdd / 2)
+    return figures
+
+
+# MODEL PARAMETERS
+def second_temperature(temp):
+    """A nearby temperature inside -20 to 105 C, for the model's temperature coefficients."""
+    return temp + 10 if temp + 10 <= 105 else temp - 10
+
+
+def measure_blocks(env, temp=None, deskew=None, reference=None):
+    """Every block figure the model needs at one temperature, three decks at a time.
+
+    deskew may be a table, or a future of one, that the caller measures itself. reference is an
+    earlier result of this function in the same run; with it, the channel, pad levels and receiver
+    trim figures are taken from it, and everything else is measured again.
+    """
+    temp = env.temp if temp is None else temp
+    figures = {"temp": temp}
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        dac_job = pool.submit(dac_currents, env, temp)
+        vref_job = pool.submit(vref_levels, env, temp)
+        comparator_job = pool.submit(comparator_offset, env, temp)
+        slicer_job = pool.submit(slicer_aperture, env, temp)
+        if reference is None:
+            pad_job = pool.submit(pad_levels, env, temp)
+            victim_job = pool.submit(pulse_response, env, False, temp)
+            neighbour_job = pool.submit(pulse_response, env, True, temp)
+        if deskew is None:
+            deskew_job = pool.submit(deskew_sweep, env, temp)
+
+        base, lsb = dac_job.result()
+        currents = table_currents(base, lsb)
+        delays = line_table(env, currents, temp)
+        trims = dict(zip(("trim_base", "trim_fs"), anchor_trims(base, lsb, currents, delays, env.ui)))
+        figures.update(dac_base=base, dac_lsb=lsb, line_current=currents, line_delay=delays, trims=trims)
+
+        figures["vref_levels"] = vref_job.result()
+        if reference is None:
+            figures["pad_low"], figures["pad_high"] = pad_job.result()
+        else:
+            for name in ("pad_low", "pad_high", "pulse", "receiver"):
+                figures[name] = reference[name]
+        vref_code = int(np.argmin(np.abs(figures["vref_levels"] - (figures["pad_low"] + figures["pad_high"]) / 2)))
+        vref = float(figures["vref_levels"][vref_code])
+        figures["vref_code"] = vref_code
+
+        strobe_job = pool.submit(strobe_timing, env, vref, trims, temp)
+        receiver_delay_job = pool.submit(receiver_delays, env, vref, trims, temp)
+        if reference is None:
+            receiver_job = pool.submit(receiver_trim, env, vref, temp)
+            figures["pulse"] = (PRINT_STEP, victim_job.result(), neighbour_job.result())
+            figures["receiver"] = receiver_job.result()
+        figures["comparator"] = comparator_job.result()
+        figures["slicer"] = slicer_job.result()
+        if deskew is None:
+            deskew = deskew_job.result()
+        elif hasattr(deskew, "result"):
+            deskew = deskew.result()
+        figures["deskew"] = np.asarray(deskew)
+        figures["rx_delay_rise"], figures["rx_delay_fall"] = receiver_delay_job.result()
+        record, schedule = strobe_job.result()
+
+    current_63 = dac_codes(base)[trims["trim_base"]]
+    current_code = current_63 + (63 - STROBE_CODE) * dac_codes(lsb)[trims["trim_fs"]]
+    figures["edge_delay"] = dq_edge_delay(env, figures)
+    figures["strobe"] = strobe_figures(env, record, schedule, table_delay(currents, delays, current_63),
+                                       table_delay(currents, delays, current_code), figures["edge_delay"])
+    return figures
+
+
+def dq_edge_delay(env, figures):
+    """The model's DQS pad edge: the DQ victim's step response crossing mid-swing."""
+    from wandqs import model
+
+    step, victim, _ = figures["pulse"]
+    shape = type("Pulse", (), {"ui": env.ui, "pulse_dt": step, "pulse_victim": victim,
+                               "pad_high": figures["pad_high"], "pad_low": figures["pad_low"]})
+    return model.edge_delay(shape)
+
+
+def table_delay(currents, delays, current):
+    return float(np.exp(np.interp(np.log(current), np.log(currents), np.log(delays))))
+
+
+def parameters(env, figures):
+    """The model's Parameters from one temperature's block figures."""
+    from wandqs import model
+
+    step, victim, aggressor = figures["pulse"]
+    trim_step, systematic = trim_fit(RX_TRIMS, figures["receiver"]["thresholds"], figures["receiver"]["vref"])
+    setup, hold = figures["slicer"]
+    strobe = figures["strobe"]
+    return model.Parameters(
+        ui=env.ui, vdd=env.vdd, temp=figures["temp"],
+        pulse_dt=step, pulse_victim=victim, pulse_aggressor=aggressor,
+        pad_low=figures["pad_low"], pad_high=figures["pad_high"],
+        vref_levels=figures["vref_levels"],
+        rx_delay_rise=figures["rx_delay_rise"], rx_delay_fall=figures["rx_delay_fall"],
+        deskew_delay=figures["deskew"],
+        rx_trim_step=abs(trim_step), rx_offset_sigma=RX_OFFSET_SIGMA,
+        strobe_to_line=strobe["strobe_to_line"], c2c_delay=strobe["c2c_delay"], duty_error=strobe["duty_error"],
+        line_current=figures["line_current"], line_delay=figures["line_delay"],
+        dac_base=figures["dac_base"], dac_lsb=figures["dac_lsb"],
+        path_offset=strobe["path_offset"], cmp_offset=float(np.mean(figures["comparator"])), cmp_sigma=CMP_SIGMA,
+        gate_latency=strobe["gate_latency"], strobe_arrival=strobe["strobe_arrival"],
+        aperture_centre=(hold - setup) / 2, aperture_width=setup + hold,
+        slicer_offset=systematic,
+        jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS,
+    )
+
+
+def model_parameters(env, temp=None):
+    """The model's Parameters from block decks run now at the corner, or at temp on its process and
+    supply."""
+    return parameters(env, measure_blocks(env, temp))

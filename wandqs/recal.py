@@ -1,0 +1,67 @@
+import json
+import sys
+
+from wandqs import blocks, lane
+from wandqs.spice import Environment, SimulationError
+
+TRAIN_TEMP = 25.0
+DROOP = 0.01
+RECAL_BITS = 64             # PRBS7 bits of the short burst, behind the lead-in
+
+
+def short_burst():
+    bits = lane.burst_bits()
+    return bits[:len(lane.LEAD_IN) + RECAL_BITS + lane.SPARE_BITS]
+
+
+def main():
+    from wandqs import training
+
+    env = Environment()
+
+    # block figures at 25 C, and at the corner's temperature with the supply drooped
+    # The channel and receiver trim figures of 25 C serve at the corner too, because the receiver's
+    # DC sweep with the drooped supply at ss jumps between states.
+    drooped = blocks.moved(env, "corner", vdd=env.vdd * (1 - DROOP))
+    trained = blocks.measure_blocks(blocks.moved(env, "train"), TRAIN_TEMP)
+    start = blocks.parameters(env, trained)
+    end = blocks.parameters(drooped, blocks.measure_blocks(drooped, env.temp, reference=trained))
+    start.to_json(env.folder / "params_train.json")
+    end.to_json(env.folder / "params_end.json")
+
+    # training at 25 C and the logic's windows through the ramp
+    result = training.recalibrate(start, end, env.folder / "recalibrate")
+    if "final" not in result:
+        raise RuntimeError("recalibration on the model did not train")
+    final = result["final"]
+    flags = [name for name in training.FLAGS if final.get(name)]
+    if flags:
+        raise RuntimeError(f"recalibration raised {flags}")
+    codes = lane.trained_codes(final)
+    (env.folder / "codes.json").write_text(json.dumps(codes, indent=1))
+
+    # the final codes on the transistor lane at the corner, short burst
+    burst, waves, _ = lane.run_lane(env, codes, short_burst(), "lane_recal")
+    opening = lane.eye(env, burst, waves, end.aperture_centre)
+    figures = {
+        "centre_error_ps": abs(opening["error"]) * 1e12,
+        "centre_error_even_ps": opening["clk_e"] * 1e12,
+        "centre_error_odd_ps": opening["clk_o"] * 1e12,
+        "eye_width_ui": opening["width"] / env.ui,
+        "windows": int(result["windows"]),
+        "largest_move_codes": int(result["largest_move"]),
+        "vcdl_code": codes["code"], "trim_base": codes["trim_base"], "trim_fs": codes["trim_fs"],
+        "bits_simulated": len(burst.bits),
+        "cpu_time_s": lane.cpu_time(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, RuntimeError, ValueError, FileNotFoundError) as error:
+        print(f"recal bench failed: {error}", file=sys.stderr)
+        print(f"cpu_time_s = {lane.cpu_time():.6g}", file=sys.stderr)
+        sys.exit(1)
