@@ -141,3 +141,314 @@ Lane
   and fall back to the default solver and then to the first pass's operating point as a node set.
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.
+
+Model
+-----
+
+- **Nominal eye too open.** The first nominal pulse, a single pole of 150 ps behind 250 ps of flight,
+  gave eyes of 0.90, 0.77 and 0.94 UI at tt, ss and ff against the lane's 0.813, 0.700 and 0.815.
+  With the receiver path's rise and fall difference taken from the failure notes (49, 106 and
+  40 ps) the pattern jitter of a single pole only grows with a much longer time constant. It was
+  sized by bisection on the model to 310, 277 and 385 ps, which gives the lane's eyes within
+  0.001 UI at VREF code 30 and zero offset. The pulse is a stand-in and not the channel's response.
+- **Model too slow for the harness.** ``read_burst`` for 8 bits of 2048 took 95 to 130 ms, because
+  every decision interpolated both pulses at each of about ten bit lags, six times (three aperture
+  points through the rise and the fall delay). The decision instants now repeat every two bits
+  apart from jitter, so the pulse is sampled once per slicer phase and the sum becomes a matrix
+  product with the shifted patterns, with jitter taken to first order through the pad's slope. A
+  first version built every shifted pattern at once and grew faster than linear (380 ms for
+  16384 bits). Blocks of 256 bit slots give 6 to 10 ms for 2048 bits and 0.42 s for 131072.
+
+Logic
+-----
+
+- **Recalibration window cleared the traffic checker.** The PRBS checker was reseeded for each
+  training read, and a window's re-centre reads reseeded it in the middle of read traffic, so the
+  back-to-back case counted 28 to 36 errors a bit and the tracking ramp 194 a bit. Each checker now
+  keeps two pattern states, one for training reads and one for traffic, and only the controller's
+  restart clears the counters.
+- **Harness read stale codes.** The first logic bench run judged the centring with the model's codes
+  from the last training read (code 63 of the sweep), so five cases reported a whole-bit slip that the
+  PRBS traffic did not show. The harness now copies the logic's outputs into the model before every
+  judgement.
+- **Two testbench harnesses on one design.** A case that trained twice left the first harness's
+  monitor running, and it reported read enables that it had not issued. Each harness now stops its
+  own clock, monitor and strobe tasks before the next one starts.
+- **Read FIFO depth of four is close to full under streaming.** With two-stage synchronisers on both
+  pointers and a pop one cycle after the word shows, a word stays about four word times in the FIFO
+  at the worst phase of the divided strobe against the word clock. The bench streams 40-word bursts
+  at 20 strobe phases across the word clock period with no overflow, and back-to-back bursts of up to
+  48 words, but only the ideal clocks of the testbench were run. A depth of eight would give a full
+  word of margin.
+- **Icarus limits met while writing the RTL.** Unpacked array parameters, ``automatic`` variables
+  inside ``always`` blocks and an instance named ``checker`` are not accepted by Icarus 13. The
+  checker seeds come from a function, and the sequencer's temporaries, first written as static
+  block variables in the clocked process (Yosys warned that they had no reset value), were moved
+  into combinational logic ahead of it.
+- **Dithering comparator and the tracking rule.** A comparator that is exactly at its anchor with
+  random noise still gives 12 of 16 equal decisions in 3.8 % of the votes for each direction, so the
+  12-of-16 rule alone cannot hold a noisy anchor still over many windows. The bench's dither case
+  therefore feeds decision patterns with at most 11 of 16 agreeing, and a second case shows that 12
+  of 16 either way steps each trim by exactly one code.
+- **Simulation time of the recalibration ramp.** The first full ramp from 25 to 105 °C (320 windows
+  at one window every 64 refresh windows) took 138 CPU s. Letting the monitor sleep while no strobe,
+  comparator or FIFO is active, the word clock on the simulator's own clock, and two strobe events a
+  parallel load cut it to 110 CPU s.
+
+Offset calibration
+------------------
+
+- **Trim polarity checked.** On the transistor rx_dq a larger trim code moves sink current from the
+  ``right`` to the ``left`` mirror node, which pushes ``out`` high against ``out_b`` for the same
+  input (seed 1 at tt: code 16 reads high at VREF, code 8 reads low). The rule of
+  ``wandqs_offset_cal`` (keep a trial bit while the receiver reads low) is right as written, and the
+  search ends on the largest code that still reads low.
+- **offset_resolve missed at tt and ss.** With six samples a corner (seeds 1 to 6), sample 5 reads
+  1 of 8 decisions wrong at tt and 4 of 8 at ss. Both ended the search at trim 15 with a residual
+  offset of −10.6 mV (tt) and −10.2 mV (ss). ff reads none wrong, but sample 5 there ends at trim 7
+  with +20.0 mV. The cause is the next note; it was mended in rx_dq (see "Receiver and offset bench").
+- **Slicer holds its last decision near the receiver's balance point.** Within about ±10 mV of
+  balance both rx_dq outputs sit low (0.03 to 0.4 V), because each output is taken from its own
+  mirror and inverter. The slicer's NMOS pair is then nearly off, does not finish within the
+  625 ps clock phase, and its output latch keeps the previous decision. The search in cal mode
+  therefore depends on history and can stop several codes from balance (tt seed 5: trim 15 against
+  an untrimmed offset of −17.9 mV). In the lane dq_match, whose input pair is also NMOS, sees the
+  same outputs. rx_dq now has one decision chain with ``out_b`` inverted from ``out``.
+- **Trim MSB step.** In several samples the step between codes 15 and 16 is 3 to 6 mV against a
+  mean of about 2 mV a code (one MSB sink against fifteen unit sinks, each with its own mismatch).
+  It came with the dead band above and was not measured again after the receiver change.
+- **Small-signal recovery at ss.** After a full-swing bit, a bit at VREF ∓25 mV reaches the rx_dq
+  output crossing only near the end of the UI at ss (about 0.95 UI after the bit starts). With the
+  slicer at a fixed 200 ps behind the bit centre, ss seed 3 read 9 of 10 decisions wrong at a
+  residual of 2 mV. The slicer now samples the measured full-swing delay (287 to 296 ps at ss) behind
+  the bit centre, where the lane's centring puts it, and seed 3 passes, but the margin at ss is thin.
+- **DC sweep of rx_dq unusable under the HSPICE compatibility mode.** With ``ngbehavior=hsa`` (set
+  by the sign-off start-up file) every point of a DC sweep of the pad fell back to gmin stepping
+  (25 to 30 s a sweep of 201 points), and single operating points gave a second solution with both
+  outputs high. The residual offset is now taken from a transient ramp of the pad up and back down
+  through VREF, averaging the two crossings so that the receiver's delay cancels.
+- **Separate ngspice runs per trial.** The sample circuit costs about 2 s to read with its
+  mismatch, and a trial in its own run also started the slicer from a fresh operating point, so the
+  RTL in d_cosim (one continuous transient) and the mirror disagreed (trim 16 against 13 on seed 1).
+  One ngspice process per sample now runs the whole search in one transient, stopped after each
+  trial's votes while the Python mirror sets the next trim. The two then agreed on every sample
+  where both ran (first sample at tt, ss and ff, and six samples with the trim fault).
+
+Receiver and offset bench
+-------------------------
+
+- **Dead zone between the receiver outputs.** rx_dq took ``out`` and ``out_b`` from two separate
+  chains (own mirror, feedback inverter and output inverter each). Each chain trips where its NMOS
+  pull and PMOS push meet, and the two trip points sat about 11 mV either side of balance (front-end
+  bench at tt: ``out`` at +11.1 mV, ``out_b`` at −11.1 mV), so both outputs were low over 22 mV and
+  the slicer and dq_match saw no differential signal there. Balancing the two chains does not hold:
+  moving M13 and M15 from W 4 to 3.45 µm turned the dead zone into a 34 mV overlap (both outputs
+  high), about 5 mV per 0.1 µm, so mirror mismatch alone moves each chain by several mV. Fixed by
+  one decision chain, with ``out_b`` inverted from ``out``. The two outputs now trip within 0.2 to
+  2 mV of each other at tt, ss and ff, which is the inverter's own crossing.
+- **Single chain too slow at first.** Attempts, figures from a pad-to-output deck at ss with 24 fF
+  loads (the original cell reads 262 and 271 ps there):
+
+  1. Low chain removed, ``out_b`` inverter on ``out``, sizes kept: 311 and 316 ps, and a 25 mV bit
+     after a full-swing bit crossed 0.9 to 1.0 UI after its start. The summing node ``high`` swings
+     1.3 V on about 150 µA, and the feedback inverter (W 1/2 µm) cannot hold it.
+  2. M13 and M14 doubled with R1 at L 1 µm: no faster (330 to 350 ps), because the drains add as
+     much capacitance as current, and the trip moved to +28 mV.
+  3. R1 at L 1.5 µm with the feedback inverter at W 3/6 µm and the output inverters at W 4/8 µm:
+     243 and 264 ps, the small bit crossing at 0.70 UI.
+  4. Tail raised from 400 to 500 µA with the current freed by the low chain: 233 and 250 ps, the
+     small bit at 0.71 to 0.72 UI, rx_dq at 1.01 mA.
+  5. Rise and fall differed by 21 ps at ss in the front-end bench. M18 at W 9 µm and M13 at
+     3.65 µm: duty-cycle error 5.1, 9.7 and 11.7 ps at tt, ss and ff, offset at mid-code 0.4, 0.3
+     and 4.4 mV.
+
+  The front-end bench now reads a differential delay of 199, 237 and 160 ps (254 ps at ss before),
+  gain 77, 100 and 54, and 1.01 to 1.14 mA.
+- **Trim MSB step left as drawn.** The kit scales mismatch by 1/sqrt(W·L·mult), so M36 (mult 16)
+  carries the spread of sixteen unit sinks and its nominal weight is exactly 16 units. The 3 to
+  6 mV step seen before came with the dead zone. We did not measure the step again on the new
+  circuit; the residual offsets after the change stay within one code and a half.
+- **Offset bench with the lane's path.** In the lane the decision is taken after dq_match and the
+  deskew, so a version of the bench drove rx_dq into dq_match on idac's code-0 current, the deskew
+  at code 32 and the slicer. With the new rx_dq it read no wrong decision in 10 samples at tt
+  (residual offset 0.3 to 4.8 mV), 30 at ss (−0.8 to 4.6 mV) and 10 at ff (1.0 to 4.8 mV), the
+  RTL in d_cosim agreeing with the mirror on the first sample of each corner. It cost 31 to 52 CPU
+  s a sample (up to 77 s with d_cosim) against about 20 s, and had to run without device bypass
+  because ff sample 2 started with VREF at 0 V. The bench in CI keeps rx_dq straight into the
+  slicer, as the plan's bench table gives, at 12 to 19 CPU s a sample.
+- **Before and after.** The old bench on the old rx_dq read 1 of 8 decisions wrong (tt sample 5,
+  six samples, residual −10.6 to +9.1 mV). The old bench on the new rx_dq read none wrong in six
+  samples at each corner (residual 1.0 to 5.5 mV, 12 to 19 CPU s a sample), so the receiver change
+  alone meets the row, and the lane's path in the bench costs the CPU noted above.
+- **Lane at tt with the new rx_dq.** 0 errors in 128 bits at 1.6 Gb/s and at 1.866 Gb/s, an eye
+  of 0.820 UI (0.813 before), 6.83 pJ/b, d of −0.004 UI at deskew code 31.
+
+Strobe load, gate retiming and path matching
+--------------------------------------------
+
+Figures come from the cell testbenches in ``benches/cells`` on the schematics unless a note says
+otherwise.
+
+- **c2c against the byte's clock load.** With seven more bits on ``clk_e`` and ``clk_o`` (about 340
+  and 270 fF in all, ``byte_strobe_load`` in ``spice/byte_load.spice``), the old c2c (one 4/2
+  inverter after each amplifier) took 650 ps to raise ``clk_e`` at tt and left up to 358 ps of
+  duty-cycle error in its own testbench. The output now tapers through four inverters (1/0.5, 4/2,
+  14/7, then 56/34 on ``clk_e`` and 38/23 on ``clk_o``).
+- **c2c duty error from its amplifiers.** Each amplifier rises through its mirror and falls
+  directly. With the taper alone, ``clk_e`` held its high time 36 ps longer than the line at ss, and
+  the first interlock (2/1 after stage 2) left 49 ps between the two phases. Interlocks after stages
+  2 and 3 and a stronger final NMOS (34u) give at most 1.7 ps of duty error and 7.2 ps of spacing
+  error at tt, 2.4 and 5.3 ps at ff, and 7.5 and 9.2 ps at ss from 60 µA up. At 40 µA and ss,
+  ``clk_e`` still shows 11 ps, because the line's own output is distorted there. The old c2c, at its
+  one-bit load, showed 35, 103 and 23 ps of duty error at tt, ss and ff in the same testbench.
+- **Replica clock power.** A first replica load of eight dummy slicers and eight full deser clock
+  buffers (with their flip-flops' gates) cost 4.2 mA at tt in the c2c testbench, about 4.7 pJ/b. The
+  flip-flops sit behind the buffer and leave the 7.5 fF that ``clk_e`` sees unchanged, so the byte
+  load and the replica keep only the two buffer inverters. The replica's slicer inputs are MOS gates
+  sized to the measured 10.8 fF of a slicer, and only the copy that ``sel_fall`` selects runs.
+- **Gate close at ss.** The retiming flip-flop first took its clock from ``ck`` and ``ck_b``, which
+  carry the 31 chain latches; the open instant still spread 180 ps from tt to ss. An own ck800
+  buffer and transmission-gate picks without restoring inverters bring the spread from ff to ss to
+  234 ps for the opening edge and 144 ps for the closing edge (about 465 ps before), and code 7
+  closes the testbench's burst 300 to 425 ps before the first chatter pulse at every corner.
+- **dq_match rise and fall.** Attempt 1: an interlock of 2/1 between ``out`` and the unused
+  amplifier's output, with 10 fF on that side to balance the deskew input, gave 26, 53 and 17 ps at
+  tt, ss and ff (47, 102 and 31 ps before). Attempt 2: the same interlock at 3/1.5 gives 19, 34 and
+  13 ps, which is kept. Attempt 3 was not run. The rest at ss is thought to come from the CML cells,
+  which show the same low-current asymmetry as the line.
+- **Strobe duty error at ss.** The line, driven through a copy of the gate's output stage, holds
+  ``clk_o`` 87 ps late at 40 µA and ss (near code 63) with the new c2c. Tracing the stages shows
+  46 ps added by the first stage, which sees CMOS levels, and 3 to 4 ps more in each of the next
+  eleven stages, which no longer settle at that current. Attempt 1: the new c2c removes its own share
+  (103 ps at ss before). Attempt 2: cross-coupled inverters between ``out`` and ``out_b`` made it
+  worse (210 ps), because they sped up the rising edges only; at 2/1 they latched. Attempt 3: the
+  gate's last output inverter at P 2u and N 3u gives 47 and -21 ps at ss for 40 and 90 µA, 31, 8
+  and -7 ps at tt and 8, 5 and -2 ps at ff for 40, 60 and 90 µA. The 25 ps budget is met from about
+  mid-range at every corner but not near code 63 at ss and tt; the current-dependent part grows
+  along the line and a fixed skew cannot follow it.
+- **Common offset d.** The deskew's mid-code delay moves 482 ps from ff to ss, while the strobe path
+  is anchored, so d spreads about 360 ps over the corners whatever is done to its mean. The new c2c
+  adds 96 to 159 ps to the strobe path and the flat path offset removes the old 122 ps spread of t0,
+  which nearly cancel in the spread. Estimates from the cell figures before the widening were
+  +0.12, -0.31 and +0.34 UI at tt, ss and ff. Two more dq_match cells (52 ps each, tracking the
+  range trim) were tried first and dropped, because the widened deskew's own delay then put d at
+  ss near -0.87 UI. Deskew units of 1.25 x 1.25 µm with 1.5x switches give 380 ps of range at ff and
+  a largest step of 16.9 ps at ss, with a mid-code delay of 602, 843 and 1216 ps at ff, tt and ss.
+  The estimated d is then -0.14, -0.68 and +0.16 UI at tt, ss and ff, which the deskew's half-range
+  still covers with 0.09 UI of per-bit skew (17 ps to spare at ss, 35 ps at ff). The real fix is a
+  deskew biased from the code-0 current like dq_match, so that its delay follows the range trim;
+  it needs an ``i0`` port on deskew and was not attempted.
+- **Lane at ss with the byte load.** The lane at ss (commit ``927ff1e``, before the gate's output
+  skew) read 0 errors in 128 bits, an eye of 0.809 UI (0.700 before), 20 of 20 words, a path offset
+  of -9.7 ps (-85 before), t0 and t63 of 627 and 1262 ps, a largest line step of 24.6 ps (limit 25,
+  20.8 before), a deskew range of 992 ps with a 16.9 ps step, d of -0.60 UI and 9.81 pJ/b (6.18
+  before). The line's largest step at ss has almost no margin left with the byte load.
+- **Gate latency at 1.866 Gb/s and ss.** The same signoff run also ran the lane at 1.866 Gb/s and
+  ss, outside the rows. The retimed gate opened 2.2 ns after its launch edge, past the lane bench's
+  window of two clock periods, and the bench stopped with "no strobe at the gate, or the gate never
+  opened". The bench's window and its first-pass latency guess (0.7 ns) predate the retiming
+  flip-flop; at 1.6 Gb/s the gate latency at ss is 1.72 ns.
+- **Lane at tt with the byte load.** The lane at tt and 1.6 Gb/s (commit ``9b62da3``) read 0 errors
+  in 128 bits, an eye of 0.779 UI (0.813 before), 20 of 20 words, a sampling error of 3.7 ps, a path
+  offset of 30.3 ps (20 before), a largest line step of 19.9 ps (22.3 before), d of -0.15 UI and
+  10.68 pJ/b (6.92 before, limit 12). The energy now counts the clock inputs of seven more bits, the
+  larger c2c and the replica's byte load, so about 3.8 pJ/b of it belongs to the byte rather than to
+  one bit. The 1.866 Gb/s point was not run.
+
+Block measurements
+------------------
+
+- **Range trim decisions cost 40 to 75 CPU s each.** Each decision was its own deck, and ngspice's
+  subcircuit and parameter expansion of the strobe path (dqs_path with the gate's 31 latches,
+  phase_cmp, idac and the line, plus dq_match, two slicers and div4 as loads) took about 31 CPU s
+  of a 48 CPU s decision at tt. The operating point took about 3 s and the 7 ns transient about
+  14 s. A first single-session version still paid the expansion every decision, because ngspice's
+  ``reset`` parses the deck again. The 16 decisions and the anchor run now share one ngspice
+  session that only alters the code sources between transients, with no reset, and the loads stay
+  in the deck. The same change was made to the line and deskew sweeps and the line table.
+- **Second DC solution with the bias start-up on.** A DC operating point of bias, idac and the
+  line's bias input lands at some trim codes on a solution in which the bias cell's start-up
+  (``kick``) stays on, ``vbp`` sits at 0.28 V and about 2 mA flows into the line's bias input
+  instead of 33 to 64 µA. This looks like the state recorded for the lane at ff (the start-up left
+  on after the operating point). Attempts: (1) a fresh operating point at each code: 4 of 256 codes
+  wrong at tt; (2) a DC sweep of the trims from one control voltage: 10 wrong, and 17 of 52 wrong at
+  35 °C with 1 % droop, because the bench had loaded the unused bias outputs with 10 kΩ to ground;
+  (3) a transient stepping the trims every 4 ns: no wrong state, but the currents had not settled
+  (5 % scatter); (4) a node set on the bias core did not move the solution. The DC sweep is kept
+  with the unused bias outputs open, as in the lane, which leaves 2 wrong points of 52 at 35 °C,
+  and the fit leaves out every point above 1 mA. At ff (−20 °C, 1.89 V) 42 of 52 points landed on
+  the second solution and the blocks bench failed there (its transistor range trim had found
+  trim_base 81 and trim_fs 115 before). Fix (attempt 5): both DAC tables now come from one
+  transient that ramps the supply up from 0 V, as at power-up, and then steps each trim every 8 ns;
+  it gives every point on the right solution at tt and ff, within 5 % of the DC sweep's good
+  points at tt, for 31 CPU s. Whether the bias cell can hold the second state on silicon was not
+  examined.
+- **Pulse response tail.** The victim's one-UI pulse still holds 3 mV 8 ns after the pulse, from the
+  channel's skin-effect tail, and the sum of an 8 ns record reaches only 0.358 V of the 0.394 V DC
+  high at tt. The records are 40 ns long, whose sum is 0.3925 V. A first version ran the
+  neighbour's pulse in the same transient after the victim's and picked up the victim's tail as a
+  false DC crosstalk of −12 mV; the two pulses now run in separate decks.
+- **Strobe duty wanders at the start of a burst.** In the strobe timing deck the DQS crossings at
+  our pad alternate 665 and 589 ps after the static preamble and approach 625 ps only slowly, with
+  the channel's low-frequency tail, so clk_o came 144 ps early on the first cycle and 39 ps early
+  on the eighth, and a 16-bit burst gave a duty error of −57 ps at tt. The deck now carries 48 bits
+  and takes its delays from bit 8 on. The model holds one duty figure for the whole burst, so the
+  wander at the start of every burst is not in the model.
+- **Model's strobe 70 ps late against the transistor lane.** The first tt parameters had the
+  strobe delays counted from the DQS pad crossing, while the model places that crossing at the DQ
+  victim's step response crossing mid-swing (472 ps after launch at tt). Our DQS pair crosses at
+  402 ps, so the model sampled about 68 ps later than the transistors. A diagnostic lane run with
+  the model's own centring codes (line 36, deskew 33) gave −67 and −77 ps of sample error on
+  transistors against +9 and −12 ps in the model, and training on the model ended in
+  ``centre_fail`` because the eye's left edge fell before code 0. The strobe delays are now
+  counted from the launch at the DRAM less the model's DQ edge delay; with them the logic trains
+  at tt (line code 41, deskew 33, gate 6).
+- **d outside ±0.1 UI at tt by the launch-referred count.** Counted from the launch at the DRAM
+  pins, the strobe path at code 0 (355 ps to the line input beyond the DQ edge delay, 607 ps of
+  line, 355 ps of c2c) less the DQ path at deskew mid-code (1399 ps mean of rise and fall) gives
+  d = −82 ps, −0.13 UI. The first lane gave −0.04 UI at tt from a different count (the sampling
+  phase against the phase of the eye's edges at the slicer input, through the same channel); the
+  two counts were not reconciled. The logic still trains at tt with the left eye edges at codes 6
+  to 12. Open; ss and ff were not run with this count.
+- **Line table edge count at ss.** At ss and 25 °C the slowest line point (27 µA) delays by about
+  1.7 ns, and its output ran one edge ahead of the input's count, so a fixed edge count read 3.0 ns.
+  The table now takes three candidate edges around the input's and follows the 1/I trend from the
+  fast end; its first version also ran out of simulated time for the later candidate, which ended
+  the recal bench at ss. The transient is eight periods long.
+- **Receiver threshold sweep at ss.** At ss and 105 °C a DC sweep of ±80 mV about VREF read the
+  threshold at trim 0 as 0.122 V (the sweep's first point) and found no crossing at trim 16. A
+  ±150 mV sweep in 0.5 mV steps crosses once at every trim (0.274 to 0.129 V, 3.6 to 4.6 mV a
+  code). With the supply drooped by 1 % (1.693 V) at ss and 105 °C the same sweep jumped between
+  DC states at trims 0, 8 and 16 (up to 31 crossings, the first at 0.121 V for trim 0), so the
+  recal bench failed there. The bench now takes crossings within 2 mV of each other as one
+  switching point and fails otherwise, and the recal bench carries the receiver trim figures of
+  25 °C to the corner's temperature. Whether the receiver has two DC states there, or only the
+  solver, was not examined.
+- **Recalibration at ss within 0.6 ps of its limit.** The recal bench at ss (trained at 25 °C,
+  ramped to 105 °C with 1 % droop over 320 windows, largest move one code) put the final codes
+  (line 60 and trims 183 and 244 after training at 25 °C, line 54 and trims 66 and 124 at the end
+  of the ramp) on the transistor lane at 105 °C: the
+  even slicer sat 39.4 ps early and the odd one 8.0 ps late (limit 40 ps), with an eye of
+  0.544 UI over a 96-bit burst. The model's duty error at 105 °C is −13.5 ps against the 47 ps
+  spread between the two slicers on transistors. The transistor lane takes bit 0's receiver trim
+  (17), which the logic set against a random offset that the model drew for bit 0, because
+  training.recalibrate took no offsets, while the transistor receiver has no such offset.
+  recalibrate now takes the receiver offsets, and the recal bench runs the model with zero offsets
+  as the lane does. This run predates the byte load and the other cell changes above.
+
+Corner crossings
+----------------
+
+The block testbenches ran once at six crossings of the corner ranges on the cells of commit
+``1808752``, before the byte load and the receiver change (the corner crossings note holds the
+figures). What failed there:
+
+- **Line span short and clk_o lost at ss_cold** (ss, 1.71 V, −20 °C). The span is 512 ps, because
+  the replica's c2c copy saw CMOS levels while the real c2c sees the line's CML swing, and
+  ``clk_o`` stops switching above about code 56. The replica now copies the new c2c with the byte
+  load; the crossing was not run again.
+- **Range trim runs away at sf.** A path offset of +134 ps drove trim_fs to 229, where c2c stops
+  switching, and no range failure was raised (t0 359 ps, span 766 ps). Not run again.
+- **Bias current at 105 °C with low resistors.** 28.7 µA at ff_hot_low and 30.0 µA at ss_rc_low
+  (at most 26 µA), because the bias follows its poly resistor. rx_dq then missed +25 mV there and
+  the rx_dqs duty error reached 28.5 ps. Open.

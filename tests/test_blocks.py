@@ -344,3 +344,25 @@ def test_dc_table_short_transient_fails(tmp_path):
     (tmp_path / "dac_currents.txt").write_text("time current\n" + rows + "\n")
     with pytest.raises(SimulationError):
         blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_currents", 0)
+
+
+def ramp_record(threshold, delay=2e-9, gain_width=0.003):
+    time = np.linspace(0, 320e-9, 32001)
+    up, fall, stop = 20e-9, 170e-9, 320e-9
+    pad = np.interp(time, [0, up, fall, stop], [0.05, 0.05, 0.35, 0.05])
+    seen = np.interp(time - delay, time, pad)
+    out = 1.8 / (1 + np.exp(-(seen - threshold) / gain_width))
+    return {"time": time, "pad_in": pad, "out": out, "out_b": 1.8 - out}, (up, fall), (fall, stop)
+
+
+def test_ramp_switching_point_cancels_the_delay():
+    record, up, down = ramp_record(0.2131)
+    threshold, gain = blocks.ramp_switching_point(record, 0.2, up, down)
+    assert threshold == pytest.approx(0.2131, abs=2e-4)
+    assert gain == pytest.approx(1.8 / (4 * 0.003), rel=0.05)
+
+
+def test_ramp_switching_point_without_a_crossing_fails():
+    record, up, down = ramp_record(0.5)
+    with pytest.raises(SimulationError):
+        blocks.ramp_switching_point(record, 0.2, up, down)

@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from wandqs import measure, spice
+from wandqs.offset import BenchError, ramp_offset
 from wandqs.spice import SimulationError, bus_nodes, bus_sources, includes, pwl
 
 EDGE = 50e-12
@@ -31,9 +32,19 @@ PREFIXES = {"vref": "vrc", "trim": "trm", "skew": "skw", "gate": "gc", "code": "
 
 # DECK PIECES
 def run(text, name, folder, **options):
-    """spice.run, holding one of the PARALLEL slots that every thread of the bench shares."""
+    """spice.run, holding one of the PARALLEL slots that every thread of the bench shares.
+
+    A transient that stops on a time step too small is run once more with Gear integration: the
+    strobe timing deck at ff and 25 C stopped in a pad diode with trapezoidal integration.
+    """
     with SLOTS:
-        return spice.run(text, name, folder, **options)
+        try:
+            return spice.run(text, name, folder, **options)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            gear = text.replace("\n.control\n", "\n.option method=gear\n.control\n", 1)
+            return spice.run(gear, f"{name}_gear", folder, **options)
 
 
 def moved(env, folder=None, vdd=None):
@@ -45,6 +56,11 @@ def moved(env, folder=None, vdd=None):
     if vdd is not None:
         other.vdd = vdd
     return other
+
+
+# Device bypass freezes the line's low-current states at ff: the line table read every point below
+# about 100 uA as a line that never switched.
+NO_BYPASS = ".option bypass=0"
 
 
 def header(env, temp=None, **options):
@@ -279,6 +295,7 @@ def line_sweep(env, codes, temp=None):
     stop = 1e-9 + 6 * 2 * env.ui
     body = [
         header(env, temp),
+        NO_BYPASS,
         f"vdd vdd 0 {env.vdd}",
         "xbias ib2 ib1 ib0 vdd 0 bias",
         f"xdac {bus_nodes('code', 6)} {bus_nodes('tb', 8)} {bus_nodes('tf', 8)} ib2 iline i0 vdd 0 idac",
@@ -422,41 +439,59 @@ def vref_levels(env, temp=None):
 RX_TRIMS = (0, 8, 16, 24, 31)
 
 
+RAMP_SETTLE = 20e-9
+RAMP_TIME = 150e-9          # each way, slow against the receiver's delay
+
+
 def receiver_trim(env, vref, temp=None):
     """rx_dq's switching point at several trim codes, and its peak gain at mid-trim.
 
-    The sweep spans VREF ± 150 mV in 0.5 mV steps. At ss and 105 C a ±80 mV sweep read a crossing
-    at its first point, and with the supply drooped by 1 % the DC solution jumps between states at
-    some trims, so crossings spread over more than CHATTER fail the deck.
+    Each trim takes one transient in which the input ramps from VREF - 150 mV to VREF + 150 mV and
+    back. The input levels where out crosses out_b on the two ramps are averaged, so the receiver's
+    delay cancels. DC sweeps of this receiver jumped between solutions at ss, 105 C and a 1 % droop,
+    and with its single-chain output stage they found up to three crossings 84 mV apart at tt.
     """
     span = 0.15
+    fall = RAMP_SETTLE + RAMP_TIME
+    stop = fall + RAMP_TIME
     body = [
         header(env, temp, levels=False),
         f"vdd vdd 0 {env.vdd}",
         f"vref vref 0 {vref:.4f}",
-        f"vin in 0 {vref:.4f}",
+        f"vin pad_in 0 pwl(0 {vref - span:.4f} {RAMP_SETTLE:.4e} {vref - span:.4f} {fall:.4e} {vref + span:.4f}"
+        f" {stop:.4e} {vref - span:.4f})",
         "xbias ib2 ib1 ib0 vdd 0 bias",
-        f"xrx in vref {bus_nodes('trm', 5)} cal out out_b ib0 vdd 0 rx_dq",
+        f"xrx pad_in vref {bus_nodes('trm', 5)} cal out out_b ib0 vdd 0 rx_dq",
         "vcal cal 0 0",
         "cout out 0 20f\ncout_b out_b 0 20f",
         bus_sources("trm", "trm", RX_TRIM_MID, 5, env.vdd),
     ]
-    control = ["set wr_singlescale"]
+    control = []
     for trim in RX_TRIMS:
-        control += alter_bus(env, "trim", trim) + [f"dc vin {vref - span:.4f} {vref + span:.4f} 0.0005",
-                                                   f"wrdata receiver_trim_{trim}.txt v(out) v(out_b)"]
+        control += alter_bus(env, "trim", trim) + [f"tran 0.1n {stop:.4e} 0 0.5n",
+                                                   *wrdata_lines(f"receiver_trim_{trim}", ["pad_in", "out", "out_b"])]
     run(deck("rx_dq threshold against trim", body, control), "receiver_trim", env.folder)
     thresholds = []
     for trim in RX_TRIMS:
-        try:
-            table = np.loadtxt(env.folder / f"receiver_trim_{trim}.txt", ndmin=2)
-        except (OSError, ValueError) as error:
-            raise SimulationError(f"receiver trim {trim}: {error}") from None
-        threshold, gain = switching_point(table)
+        record = waves(env, f"receiver_trim_{trim}", ["pad_in", "out", "out_b"])
+        threshold, gain = ramp_switching_point(record, vref, (RAMP_SETTLE, fall), (fall, stop))
         thresholds.append(threshold)
         if trim == RX_TRIM_MID:
             peak = gain
     return {"thresholds": np.array(thresholds), "gain": peak, "vref": vref}
+
+
+def ramp_switching_point(record, vref, up, down):
+    """Input level where out crosses out_b, the mean of a rising and a falling ramp, and the peak
+    gain of out on the rising ramp."""
+    time = record["time"]
+    try:
+        offset, _ = ramp_offset(time, record["pad_in"] - vref, record["out"] - record["out_b"], up, down)
+    except BenchError as error:
+        raise SimulationError(f"receiver trim: {error}") from None
+    rising = (time >= up[0]) & (time <= up[1])
+    slope = np.gradient(record["out"][rising], time[rising]) / np.gradient(record["pad_in"][rising], time[rising])
+    return vref + offset, float(np.max(np.abs(slope)))
 
 
 CHATTER = 2e-3             # V, spread of crossings taken as one switching point
@@ -646,6 +681,7 @@ def line_table(env, currents, temp=None):
     stop = 1e-9 + 8 * 2 * env.ui
     body = [
         header(env, temp),
+        NO_BYPASS,
         f"vdd vdd 0 {env.vdd}",
         f"iline vdd iline dc {currents[0]:.4e}",
         "cw_iline iline 0 20f",

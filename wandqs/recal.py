@@ -30,7 +30,8 @@ def main():
     end.to_json(env.folder / "params_end.json")
 
     # training at 25 C and the logic's windows through the ramp
-    result = training.recalibrate(start, end, env.folder / "recalibrate")
+    # the transistor lane carries no mismatch, so the model runs with zero receiver offsets
+    result = training.recalibrate(start, end, env.folder / "recalibrate", offsets=[0.0] * 8)
     if "final" not in result:
         raise RuntimeError("recalibration on the model did not train")
     final = result["final"]

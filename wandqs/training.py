@@ -688,12 +688,13 @@ def track(start, end, folder, seed=1, bits=1_000_000, interval=64, tdqsck=2.5e-9
     return result
 
 
-def recalibrate(start, end, folder, seed=1, interval=64, tdqsck=2.5e-9):
+def recalibrate(start, end, folder, seed=1, interval=64, tdqsck=2.5e-9, offsets=None):
     """Training at start (25 degC), then the ramp to end at 1 degC/ms with the logic's windows.
 
     Returns the final codes, the number of windows run and the largest line code move in one window.
     """
-    result = _run("recalibrate", start, folder, seed, end=end, interval=int(interval), tdqsck=tdqsck)
+    result = _run("recalibrate", start, folder, seed, end=end, interval=int(interval), tdqsck=tdqsck,
+                  offsets=offsets)
     if "final" in result:
         result["windows"] = result["final"]["windows"]
         result["largest_move"] = result["final"]["window_move"]
