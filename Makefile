@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNERS := tt ss ff
 PYTHON ?= python3
 
-.PHONY: all netlists corners test signoff lane-tt cell rtl logic crossings clean
+.PHONY: all netlists corners test signoff lane-tt cell rtl logic crossings plots clean
 
 all: netlists corners
 
@@ -48,6 +48,12 @@ logic:
 crossings: netlists corners
 	$(PYTHON) -m wandqs.crossings headers build/corner $(PDK_ROOT)
 	$(PYTHON) -m wandqs.crossings run build/crossings --jobs 2
+
+# margin scan and training trace from a sign-off run's blocks bench at tt (model, with the logic's codes)
+RUN ?= build/signoff/wandqs/spec
+plots:
+	$(PYTHON) -m wandqs.plots bathtub $(RUN)/blocks/tt/params.json doc/bathtub_tt.png --codes $(RUN)/blocks/tt/train/result.json --zero-offsets
+	$(PYTHON) -m wandqs.plots trace $(RUN)/blocks/tt/train/result.json doc/training_tt.png
 
 # lane at the typical corner, and its eye plot
 lane-tt: all

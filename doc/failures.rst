@@ -174,6 +174,11 @@ Logic
 - **Two testbench harnesses on one design.** A case that trained twice left the first harness's
   monitor running, and it reported read enables that it had not issued. Each harness now stops its
   own clock, monitor and strobe tasks before the next one starts.
+- **Eye edge on the last code.** In the lane bench at tt with the byte's clock load, four bits had
+  their right eye edge at code 63 or just past it (edges 61 to 66): code 63 passed, but no code
+  passed on the data shifted by one bit, so the sequencer took the edge as missing and raised
+  ``centre_fail``. An end code that passes while the shifted data never pass now counts as the
+  edge itself, which misplaces it by less than one code.
 - **Read FIFO depth of four is close to full under streaming.** With two-stage synchronisers on both
   pointers and a pop one cycle after the word shows, a word stays about four word times in the FIFO
   at the worst phase of the divided strobe against the word clock. The bench streams 40-word bursts

@@ -294,10 +294,12 @@ module wandqs_sequencer #(
                       && probe >= (probe_right ? right_edge[b] : left_edge[b]) - PROBE_CODE
                       && probe <= (probe_right ? right_edge[b] : left_edge[b]) + PROBE_CODE;
 
+  // An end code that passes while no code passes on the shifted data puts the edge between that
+  // end and the neighbouring bit's first code, so the end code itself is taken as the edge.
   always_comb begin
     edge_missing = 1'b0;
     for (int b = 0; b < BITS; b++)
-      if (!any_now[b] || (now_at_first[b] && !any_next[b]) || (now_at_last[b] && !any_previous[b]))
+      if (!any_now[b])
         edge_missing = 1'b1;
   end
 
@@ -701,11 +703,11 @@ module wandqs_sequencer #(
         // CENTRING
         EDGES: begin
           for (int b = 0; b < BITS; b++) begin
-            if (now_at_first[b]) begin
+            if (now_at_first[b] && any_next[b]) begin
               left_edge[b] <= $signed({3'b0, first_next[b]}) - 9'sd64;
             end else
               left_edge[b] <= $signed({3'b0, first_now[b]});
-            if (now_at_last[b]) begin
+            if (now_at_last[b] && any_previous[b]) begin
               right_edge[b] <= $signed({3'b0, last_previous[b]}) + 9'sd64;
             end else
               right_edge[b] <= $signed({3'b0, last_now[b]});

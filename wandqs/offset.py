@@ -323,8 +323,9 @@ class Sample:
             f"alter @vdrv[pwl] = [ {points} ]", f"tran {STEP} {stop:.6e} 0 {MAX_STEP}",
             f"meas tran pad_rise when v(pad)={self.vref:.6g} rise=1",
             f"meas tran pad_fall when v(pad)={self.vref:.6g} fall=1",
-            "meas tran out_rise when v(rx_p)=v(rx_n) rise=1",
-            "meas tran out_fall when v(rx_p)=v(rx_n) fall=1",
+            # outputs that settle through each other at the start of the run are not edges
+            f"meas tran out_rise when v(rx_p)=v(rx_n) rise=1 td={start:.6e}",
+            f"meas tran out_fall when v(rx_p)=v(rx_n) fall=1 td={start:.6e}",
         ], ["pad_rise", "pad_fall", "out_rise", "out_fall"])
         delay = (values["out_rise"] - values["pad_rise"] + values["out_fall"] - values["pad_fall"]) / 2
         if not 0 < delay < env.ui:

@@ -59,9 +59,11 @@ def model_codes(byte, path):
     byte.set_codes(**codes)
 
 
-def bathtub(source, output, bit=0, codes=None, bits=4096, seed=1):
+def bathtub(source, output, bit=0, codes=None, bits=4096, seed=1, zero_offsets=False):
     params = Parameters.nominal(source) if source in NOMINAL else Parameters.from_json(source)
     byte = ByteModel(params, seed)
+    if zero_offsets:
+        byte.set_offsets(np.zeros(8))
     byte.set_codes(gate_code=byte.gate_in_preamble(TDQSCK))
     if codes is None:
         byte.centre()
@@ -190,6 +192,7 @@ def main(arguments):
     command.add_argument("--codes", help="training result JSON with the logic's codes")
     command.add_argument("--bits", type=int, default=4096)
     command.add_argument("--seed", type=int, default=1, help="the training run's seed, which draws the offsets")
+    command.add_argument("--zero-offsets", action="store_true", help="receivers without offset, as the benches train")
     command = commands.add_parser("trace", help="training trace from the training harness")
     command.add_argument("trace")
     command.add_argument("output")
@@ -197,7 +200,8 @@ def main(arguments):
     if options.command == "eye":
         eye(options.folder, options.output)
     elif options.command == "bathtub":
-        bathtub(options.params, options.output, options.bit, options.codes, options.bits, options.seed)
+        bathtub(options.params, options.output, options.bit, options.codes, options.bits, options.seed,
+                options.zero_offsets)
     else:
         trace(options.trace, options.output)
 
