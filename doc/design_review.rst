@@ -207,12 +207,13 @@ tDQSCK. The changes that followed are U1 to U6, from a second reading of the cha
 Figures against the plan
 ------------------------
 
-The lane bench prints the figures that stand for R1, R3, R7 and R9 at every corner, and the
-README's results table gives them from the last CI run, on the schematics. Two budgets of the plan
-are missed there:
+The blocks bench prints the figures that stand for R1, R3, R7 and R9 at every corner, and the
+README's results table gives them, on the schematics. Two budgets of the plan stand as follows:
 
-- d (R3) is within ±0.1 UI at tt but not at ss and ff, because the deskew's insertion delay and the
-  gate latency do not follow the range trim. The lane's centring moves the deskew by the measured d,
-  so every word still arrives in order, but the logic's centring will need the same step.
-- The path offset that the replicas leave (R1) reaches −85 ps at ss, so t0 and t63 there sit about
-  62 and 86 ps above their targets while the span and the largest step stay within their limits.
+- d (R3, T3) is −0.22 UI at tt and −0.61 UI at ss with the byte's clock load, against ±0.1 UI. The
+  deskew now spans 380 ps at ff, the plan's alternative, but the logic centres with the line alone
+  and only then deskews each bit, so at ss the line runs to code 63 and the transistor lane takes
+  every bit one UI off the alignment that the model predicts (pending rows ``prbs_errors`` and
+  ``common_offset_d``).
+- The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
+  carrying the byte load (−85 ps at ss before).

@@ -4,12 +4,13 @@ wandqs is the read side of an LPDDR4-style DRAM PHY in SKY130 at 1.8 V. A lane i
 DQS strobe at 1.6 Gb/s, built from transistors: pad and ODT, receivers against a trained VREF, a
 strobe gate trained on the preamble, a delay line of symmetric-load cells whose range is anchored to
 the controller's 800 MHz clock by a transistor phase comparator, per-bit deskew, two StrongARM
-slicers and a deserialiser. The logic and the bit-by-bit model for a byte of eight bits sharing one
-strobe are still to come (see `signoff/pending`).
+slicers and a deserialiser. The strobe carries the clock load of a whole byte. The training logic
+is SystemVerilog for a byte of eight DQ bits sharing one strobe, and a bit-by-bit Python model of
+that byte stands in for the analog side when the logic is simulated.
 
 ```
 DQ ─ pad_esd ─ odt ─ rx_dq ─ dq_match ─ deskew ─┬─ slicer_e (clk_e) ─┐
-            vref_dac ─┘                          └─ slicer_o (clk_o) ─┴─ deser ─ q[7:0] @ 200 MHz
+            vref_dac ─┘                          └─ slicer_o (clk_o) ─┴─ deser ─ q[7:0] @ 200 MHz ─ wandqs_byte
 DQS_t/c ─ pad_esd ─ odt ─ rx_dqs ─ dqs_gate ─ vcdl ─ c2c ─ clk_e / clk_o ─ div4 (clk_o) ─ clk_div
                        ck800 ─┘        └ idac (code, trim_base, trim_fs; i0 to dq_match)
 ck800 ─ replica of the gate multiplexer and c2c ─ phase_cmp (clk_e against it) ─ late
@@ -19,37 +20,105 @@ bias ─ rx_dq, rx_dqs, idac
 The range trim runs in a refresh window with the strobe gate in calibration mode, so the line carries
 ck800. A successive-approximation search of `trim_base` at code 63 lines `clk_e` up with the next
 rising edge of ck800, and a search of `trim_fs` at code 0 lines it up with the falling edge half a
-period earlier. The line then spans exactly one UI over its 64 codes at every corner, so a code is a
-fixed fraction of a UI.
+period earlier. The line then spans one UI over its 64 codes at every corner, so a code is a fixed
+fraction of a UI.
+
+## Training
+
+The sequencer in `rtl/` trains the byte in this order: range trim, offset calibration of every
+receiver (5-bit trim, one successive approximation per bit on the slicer's decisions with the input
+tied to VREF), gate training on `pre`, strobe centring, VREF search on the PRBS7 checker, per-bit
+deskew and a second centring. Every step has a time-out counted in word-clock cycles and a flag in
+the registers. The centring turns the two eye edges into delays through the line's delay table,
+which the controller loads after the range trim, so the chosen code is the centre in time and not
+in codes. In refresh windows the logic tracks the range trim (a trim moves one step, and only when
+12 of 16 comparator decisions agree) and re-centres by probing ±3 codes around each recorded edge.
+
+The model (`wandqs/model.py`) sums shifted pulse responses of the channel for every bit, with
+crosstalk from its neighbours, and samples them at each slicer's instant through the line's delay
+against its DAC current, the deskew table, the receiver's rise and fall delays, the strobe's duty
+error and the slicer's aperture. It adds seeded random jitter of 3 ps rms on each sampling instant,
+2 mV rms of noise on each decision, 2 ps rms on each phase comparator decision and a 10 mV spread
+of receiver offsets, because the devices are silent in a transient simulation. Every error count
+from the model is an estimate under those terms. The blocks, lane and recal benches measure the
+model's parameters on the transistor blocks at their own corner, then run the real RTL in Icarus
+under cocotb with the model in the loop. The lane takes its codes from the logic's registers and
+runs once on transistors with them.
 
 ## Results
 
-Figures from the CI run of commit `c019d0b` (`signoff run signoff/wandqs.toml -j 8` in `.ci/run`,
-clean clone), lane bench on the schematics: no block is drawn yet, so nothing here comes from an
-extracted layout. Each lane run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word
-(160 bits) through the channel, so 128 error-free bits say nothing about a low error rate. The
-figures below the first four rows are the bench's own diagnostics.
+Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
+The tt lane figures come from `signoff sim signoff/wandqs.toml lane --corner tt --at bitrate=1.6e9`
+on commit `c79eae7`. Every other figure comes from the sign-off run in `.ci/run` on a clean clone
+of commit `b99aabe`, which differs from `c79eae7` in the centring's handling of an eye edge on the
+last code (the reason for the separate tt lane run) and in the offset bench's edge count at the
+start of a run. Each lane run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word through
+the channel, so 128 error-free bits say nothing about a low error rate. Model figures are estimates
+under the noise and jitter stated above, with parameters that the same bench measured at the same
+corner. The ff figures of the blocks bench and the ff training of the lane bench come from `signoff sim` on commit `c79eae7`, run on an otherwise idle machine, because in the sign-off run above those benches ran past their time-outs at ff. The ff lane's transistor run had not finished when these notes were written, so its rows read not measured.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) |
-| Eye width at the slicer input (UI) | 0.813 | 0.700 | 0.815 | at least 0.5 |
-| Deserialiser words received of 20 | 20 | 20 | 20 |  |
-| Energy, DQ bit and strobe path (pJ/b) | 6.92 | 6.18 | 7.98 | at most 12 at tt (stretch) |
-| Line delay t0 / t63 after range trim (ps) | 607 / 1228 | 687 / 1336 | 587 / 1208 | span 562.5 to 687.5 |
-| Largest line step (ps) | 22.3 | 20.8 | 19.8 | at most 25 |
-| Trims found (trim_base, trim_fs) | 108, 143 | 65, 136 | 81, 115 |  |
-| Path offset left by the replica (ps) | 20 | -85 | 37 |  |
-| Deskew range / largest step (ps) | 418 / 6.9 | 703 / 11.7 | 246 / 4.0 | at least 200 / at most 20 |
-| d at code 0 and deskew mid-code (UI) | -0.04 | -0.40 | +0.18 | ±0.1 in the plan |
-| Codes used (line, deskew, gate) | 42, 28, 6 | 42, 11, 5 | 42, 61, 6 |  |
-| rx_dq peak gain | 129 | 4265 | 95 | at least 40 in the plan |
+| Row | tt | ss | ff | Limit | From |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | **64** (128) | not measured (not measured) | 0 (at least 127) | schematic, lane |
+| Deserialiser words received of 20 | 20 | **1** | not measured |  | schematic, lane |
+| Eye width at the slicer input (UI) | 0.822 | 0.838 | not measured | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 8.4 | 19.8 | not measured | at most 20 | model and schematic, lane |
+| Line span after range trim (ps) | 619.5 | 601.5 | 637.3 | 562.5 to 687.5 | schematic, blocks |
+| Line steps that decrease / largest step (ps) | 0 / 22.7 | 0 / 20.2 | 0 / 22.5 | 0 / at most 25 | schematic, blocks |
+| Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
+| Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
+| Residual offset after trim, 30 samples (mV) | 0.8 to 4.2 | 1.0 to 5.6 | 0.8 to 4.7 |  | schematic, offset |
+| Training time (µs) | 36.7 | 36.7 | 36.7 | at most 100 | model and RTL, lane (tt), blocks |
+| Tracking errors (bits checked) | not run | 0 (1 003 520) | 0 (1 003 520) | 0 (at least 10^6) | model and RTL, blocks |
+| Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
+| Recalibration centre error (ps) |  | not measured | not measured | at most 40 | schematic, recal |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.55 | 9.51 | not measured | at most 12 at tt (stretch) | schematic, lane |
 
-At 1.866 Gb/s and tt (stretch) the same bench found 0 errors in 128 bits, an
-eye of 0.771 UI and 6.45 pJ/b. The plan's ±0.1 UI for d is missed at ss and ff
-(see `doc/failures.rst`). The channel's loss plot (`doc/channel_loss.png`) is computed from the
-channel model by `channel/make_channel.py`. The eye plot (`doc/eye_tt.png`) is the slicer input of
-the tt lane run of that CI, drawn by `python3 -m wandqs.plots eye` from its run folder.
+The logic bench (RTL in Icarus around the model, no corner) ran 19 cases with no failed check, and
+the reset test read 272 output bits with no X or Z. Yosys synthesises `wandqs_byte` into 27 046
+generic cells with no latch. At ss the logic put the line at code 63, the end of its range, because
+the common offset d is −0.61 UI there, and the transistor lane then took every bit one UI off the
+alignment that the model predicted, so 19 of 20 words were wrong although the sampling points sat
+213 ps inside the eye. At tt the blocks bench of that run stopped in the centring (an eye edge on
+the last code, mended in `c79eae7`), so its model rows at tt are taken from the tt lane run, and the
+tracking run at tt was not made. The recal bench at ss stopped because the model's range trim at
+25 °C on the ss process ran trim_fs to its end. The stretch row at 1.866 Gb/s stopped in the slicer
+aperture measurement. Each open row is in `signoff/pending`.
+
+Diagnostics from the same runs:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Line delay t0 / t63 after range trim (ps) | 604 / 1223 | 631 / 1232 | 600 / 1238 |
+| Trims found by the transistor range trim (trim_base, trim_fs) | 109, 145 | 104, 161 | 71, 111 |
+| Path offset left by the replica (ps) | 31 | 20 | 13 |
+| d at code 0 and deskew mid-code (UI) | −0.22 | −0.61 | +0.00 |
+| Codes from the logic (line, deskew, gate, VREF) | 48, 32, 5, 25 | 63, 29, 5, 28 | not measured, not measured, not measured, not measured |
+| Worse slicer's distance from the eye centre (ps) | 27.9 | 48.6 | not measured |
+| Strobe duty error, clk_o spacing less one UI (ps) | −13.2 | 0.6 | not measured |
+| rx_dq peak gain | 86 | 113 | 55 |
+
+`doc/eye_tt.png` is the slicer input of the tt lane run above, `doc/bathtub_tt.png` the model's
+margin scan and `doc/training_tt.png` the training trace of the logic in that run (`make plots` with
+`RUN` set to a run folder draws them again). `doc/channel_loss.png` is computed from the channel
+model by `channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
+
+### CPU time
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| blocks (s) | 1627 | 1550 | 3367 |
+| lane (s) | 1253 | 1344 | not measured |
+| recal (s) |  | stopped early | past its time-out |
+| offset, 30 samples (s) | 479 | 495 | 599 |
+| logic (s, no corner) | 120 |  |  |
+
+The last whole sign-off run, on a clean clone of `b99aabe`, took about 47 minutes of wall time on
+8 cores: 40 s of pytest, 2400 s for the rows and 458 s for the faults. The blocks and lane benches at
+ff ran past their time-outs of 30 and 40 minutes there, with nine such benches sharing the cores,
+so their ff figures above come from `signoff sim` on an idle machine. The time-outs are now 90
+minutes. This misses the aim of 30 minutes for CI, and the benches' block measurements (about 1550
+CPU s a corner for blocks) are where it must be won back.
 
 ## Commands
 
@@ -61,27 +130,31 @@ Run the tests (pytest, then the whole sign-off run):
 
     make test
 
-`make cell CELL=<bench> CORNER=<tt|ss|ff>` runs one block testbench from `benches/cells/`.
+`make cell CELL=<bench> CORNER=<tt|ss|ff>` runs one block testbench from `benches/cells/`,
+`make crossings` runs all of them once at the corner crossings (outside CI), `make rtl` synthesises
+the logic and fails on a latch, `make logic` runs the logic bench, and `make plots RUN=<folder>`
+draws the margin scan and the training trace from a sign-off run folder.
 
 ## Tools
 
-The project needs ngspice 45, xschem, the SKY130 PDK under `PDK_ROOT`, Python 3.11 with the
-packages in `pyproject.toml`, and `signoff`, the machine's tested sign-off command, which runs every
+The project needs ngspice 45, xschem, Icarus Verilog 13, Yosys with `read_slang`, the SKY130 PDK
+under `PDK_ROOT`, Python 3.11 with the packages in `pyproject.toml` (cocotb among them), and `signoff`, the machine's tested sign-off command, which runs every
 bench at every corner and compares each figure with the locked limits. Only a run whose last line
 is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 CI (`.ci/run`) installs the Python packages, builds the netlists from the schematics and runs
-`make test`. The last CI run took 22 minutes (1294 s) of wall time on 8 cores.
+`make test`. Its time is recorded under Results.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic each |
-| `spice/` | `dq_slice`, `dqs_path` and `lane`, the levels above the leaf cells |
+| `spice/` | `dq_slice`, `dqs_path`, `lane` and `byte_load`, the levels above the leaf cells |
 | `channel/` | the RLGC channel and its generator |
 | `benches/` | block testbenches and the DRAM driver model |
-| `wandqs/` | lane bench, measurements, plots |
-| `tests/` | pytest |
+| `rtl/` | the byte's logic, one SystemVerilog module a file |
+| `wandqs/` | benches (blocks, lane, recal, offset, logic), block measurements, model, training harness, plots |
+| `tests/` | pytest, the cocotb cases and reset test (`tests/logic/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review, failures, plots |
+| `doc/` | design review, failures, corner crossings, plots |
