@@ -139,6 +139,20 @@ Lane
   converged into a state in which the bias start-up stayed on, and the line only started 26 ns into
   the run. Device bypass is now used on the small decks only. The lane decks run KLU without it,
   and fall back to the default solver and then to the first pass's operating point as a node set.
+- **First strobe edge lost with the line at code 63 at ss.** Once the logic chose the codes, the
+  lane at ss (d = −0.61 UI) ran with the line at code 63, and 64 of 128 bits and 19 of 20 words came
+  out wrong, with the eye 0.84 UI open. The received stream was two bits late against the model's
+  alignment. Counting edges on the CI run of ``b99aabe`` showed why: 81 rising strobe edges
+  at rx_dqs after the gate opened and 80 on clk_e, with rx_dqs to clk_e at 2.07 ns on the last edge
+  as the model has it. A strobe-path run at code 63 and the lane's trims showed the cause. After
+  the static preamble the line's output sits at its full −0.56 V, while toggling at 800 MHz it
+  swings only ±0.3 V at code 63 on the ss process at 105 °C. The first
+  pulse, 35 ps narrower than the next ones at the gate output, leaves the line as a runt of +0.16 V for
+  0.3 ns, which the c2c interlock does not follow. The logic now puts the byte's common offset
+  into the deskew, aiming every bit's eye centre at the line's middle code (32), and the second
+  centring then leaves the line near mid-range (as the first lane's own centring did, see "Words
+  shifted at ss"). The line itself still drops the first edge at code 63 on the ss process; tracking
+  from mid-range reaches code 63 only after about 30 codes of drift.
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.
 
@@ -232,6 +246,18 @@ Offset calibration
   (25 to 30 s a sweep of 201 points), and single operating points gave a second solution with both
   outputs high. The residual offset is now taken from a transient ramp of the pad up and back down
   through VREF, averaging the two crossings so that the receiver's delay cancels.
+- **A test on a VREF still starting up, at ff sample 25.** The CI runs of commits ``b99aabe`` and
+  ``593aa79`` read 4 of 8 decisions wrong at ff sample 25, with a residual offset of −15.7 mV,
+  while the search had found trim 20 and a normal-mode search on a static pad at VREF agreed on
+  20. The test's transient began with the pad at 0 V, and there ngspice (``ngbehavior=hsa``) found
+  the operating point only by true gmin stepping, at a point that held VREF near 20 mV; VREF then
+  settled through the whole 25 ns test. Runs without the sign-off start-up file did not show it.
+  A pad idle at VREF before the pattern mended ff sample 25 but left the receiver stuck through
+  the delay run at tt sample 13, and a node set on VREF did not help. Each transient after the
+  search now runs in its own ngspice process on the same circuit and seed, with the driver's
+  pattern in the deck and the pad held high until the pattern starts, and the bench fails when
+  VREF at the first tested bit is more than 5 mV from its level at the end of the search or when
+  the receiver's output does not cross.
 - **Separate ngspice runs per trial.** The sample circuit costs about 2 s to read with its
   mismatch, and a trial in its own run also started the slicer from a fresh operating point, so the
   RTL in d_cosim (one continuous transient) and the mirror disagreed (trim 16 against 13 on seed 1).

@@ -33,6 +33,8 @@ LEAD_IN = [0, 1, 0, 1]
 GROUPS = 4                  # each: full low, VREF + 25 mV, full high, VREF - 25 mV
 RAMP = 80e-3                # slow ramp of the pad about VREF, each way, for the residual offset
 RAMP_TIME = 4e-9
+GMIN_STEPS = 50             # operating points of the tests after the search
+VREF_SETTLED = 5e-3         # VREF at the first tested bit against the search; the data kick VREF by about 1 mV
 
 
 class BenchError(RuntimeError):
@@ -225,11 +227,16 @@ def clock_source(env, name, node, first_rise):
             f"{period:.6e})\nr{name} {node}_s {node} {R_CLOCK}")
 
 
-def circuit(env, title, trim_drivers=None):
-    """The sample's circuit in cal mode at mid-scale trim. The RTL deck keeps the same kit instances
-    in the same order, so that it draws the same mismatch."""
+def circuit(env, title, trim_drivers=None, driver=None):
+    """The sample's circuit in cal mode at mid-scale trim, its driver idle at the pad's mid level unless PWL
+    points are given. Every deck keeps the same kit instances in the same order, so that it draws the
+    same mismatch."""
     idle = pad_high(env) / 2
     scale = (R_DRIVER + R_ODT) / R_ODT
+    if driver is None:
+        source = f"vdrv drive 0 dc {idle * scale:.6g} pwl(0 {idle * scale:.6g} 1e-9 {idle * scale:.6g})"
+    else:
+        source = f"vdrv drive 0 dc {driver.split()[1]} pwl({driver})"
     trims = trim_drivers or bus_sources("trm", "trm", MID_SCALE, WIDTH, env.vdd, R_CODE)
     return "\n".join([
         title,
@@ -248,7 +255,7 @@ def circuit(env, title, trim_drivers=None):
         bus_sources("vrc", "vrc", 0, 6, env.vdd, R_CODE),
         "",
         "* PAD",
-        f"vdrv drive 0 dc {idle * scale:.6g} pwl(0 {idle * scale:.6g} 1e-9 {idle * scale:.6g})",
+        source,
         f"rdrv drive pad {R_DRIVER}",
         f"cpad pad 0 {C_PAD:.3e}",
         f"rodt pad 0 {R_ODT}",
@@ -281,6 +288,29 @@ class Sample:
         self.session = Session(env.folder, circuit(env, "* offset sample") + "\n.end\n", "sample")
         self.trials = 0
         self.vref = None
+
+    def fresh(self, name, trim, points):
+        """A new ngspice process on the same circuit and seed, so the same mismatch, with the driver's PWL
+        points in the deck, at the chosen VREF code and this trim in normal mode.
+
+        Its operating point takes 50 gmin steps. With ngspice's default (ngbehavior=hsa), dynamic gmin
+        stepping failed and true gmin stepping ended at a point that held VREF near 20 mV at ff
+        samples 25 and 27, so those tests ran on a VREF still settling."""
+        self.session.close()
+        deck = circuit(self.env, f"* offset sample: {name}", driver=points)
+        self.session = Session(self.env.folder, deck + "\n.end\n", name)
+        vdd = self.env.vdd
+        self.session.command([f"option gminsteps={GMIN_STEPS}", *code_alters("vrc", self.vcode, 6, vdd),
+                              "alter vcal dc = 0",
+                              *code_alters("trm", trim, WIDTH, vdd)])
+
+    def check_vref(self, time):
+        """VREF at this time must be the level the search settled to: a test on a VREF still settling
+        would judge the start-up, not the receiver."""
+        level = self.session.command([f"meas tran vref_at find v(vref) at={time:.6e}"], ["vref_at"])["vref_at"]
+        if abs(level - self.vref) > VREF_SETTLED:
+            raise BenchError(f"VREF is {level * 1e3:.1f} mV at {time * 1e9:.2f} ns against {self.vref * 1e3:.1f} mV "
+                             "at the end of the search")
 
     def choose_vref(self):
         """VREF DAC code nearest the pad's mid level, from its two end levels in this circuit."""
@@ -316,17 +346,19 @@ class Sample:
         lane's centring puts it for full-swing data."""
         env = self.env
         start = FIRST_RISE
-        points = driver_values(env, [high * pad_high(env) for high in (0, 1, 0, 0)], start)
-        stop = start + 4 * env.ui
+        points = driver_values(env, [high * pad_high(env) for high in (0, 0, 1, 0, 0)], start)
+        stop = start + 5 * env.ui
+        # edges in the first bit, where the circuit leaves its operating point, are not measured
+        after = start + env.ui
+        self.fresh("delay", trim, points)
         values = self.session.command([
-            "delete all", "alter vcal dc = 0", *code_alters("trm", trim, WIDTH, env.vdd),
-            f"alter @vdrv[pwl] = [ {points} ]", f"tran {STEP} {stop:.6e} 0 {MAX_STEP}",
-            f"meas tran pad_rise when v(pad)={self.vref:.6g} rise=1",
-            f"meas tran pad_fall when v(pad)={self.vref:.6g} fall=1",
-            # outputs that settle through each other at the start of the run are not edges
-            f"meas tran out_rise when v(rx_p)=v(rx_n) rise=1 td={start:.6e}",
-            f"meas tran out_fall when v(rx_p)=v(rx_n) fall=1 td={start:.6e}",
+            f"tran {STEP} {stop:.6e} 0 {MAX_STEP}",
+            f"meas tran pad_rise when v(pad)={self.vref:.6g} rise=1 td={after:.6e}",
+            f"meas tran pad_fall when v(pad)={self.vref:.6g} fall=1 td={after:.6e}",
+            f"meas tran out_rise when v(rx_p)=v(rx_n) rise=1 td={after:.6e}",
+            f"meas tran out_fall when v(rx_p)=v(rx_n) fall=1 td={after:.6e}",
         ], ["pad_rise", "pad_fall", "out_rise", "out_fall"])
+        self.check_vref(start)
         delay = (values["out_rise"] - values["pad_rise"] + values["out_fall"] - values["pad_fall"]) / 2
         if not 0 < delay < env.ui:
             raise BenchError(f"receiver delay of {delay * 1e12:.0f} ps is outside one UI")
@@ -354,13 +386,14 @@ class Sample:
         ramp = [(ramp_start, low), (top, high), (fall, high), (fall + RAMP_TIME, low)]
         points += "".join(f" {time:.6e} {level:.6g}" for time, level in ramp)
 
-        lines = ["delete all", "alter vcal dc = 0", *code_alters("trm", trim, WIDTH, env.vdd),
-                 f"alter @vdrv[pwl] = [ {points} ]", f"tran {STEP} {stop:.6e} 0 {MAX_STEP}",
+        self.fresh("test", trim, points)
+        lines = [f"tran {STEP} {stop:.6e} 0 {MAX_STEP}",
                  "set wr_singlescale", "set wr_vecnames", "wrdata ramp.txt v(pad) v(rx_p) v(rx_n)"]
         for k, sample in enumerate(samples):
             read = sample + period / 2 - 50e-12
             lines += [f"meas tran d_{k} find v(d) at={read:.6e}", f"meas tran d_b_{k} find v(d_b) at={read:.6e}"]
         values = self.session.command(lines, [f"{name}_{k}" for k in range(len(samples)) for name in ("d", "d_b")])
+        self.check_vref(samples[0])
         got = [decision(values[f"d_{k}"], values[f"d_b_{k}"], env.vdd) for k in range(len(expected))]
 
         waves = read_columns(env.folder / "ramp.txt", ["time", "v(pad)", "v(rx_p)", "v(rx_n)"])
