@@ -253,11 +253,14 @@ Offset calibration
   the operating point only by true gmin stepping, at a point that held VREF near 20 mV; VREF then
   settled through the whole 25 ns test. Runs without the sign-off start-up file did not show it.
   A pad idle at VREF before the pattern mended ff sample 25 but left the receiver stuck through
-  the delay run at tt sample 13, and a node set on VREF did not help. Each transient after the
-  search now runs in its own ngspice process on the same circuit and seed, with the driver's
-  pattern in the deck and the pad held high until the pattern starts, and the bench fails when
-  VREF at the first tested bit is more than 5 mV from its level at the end of the search or when
-  the receiver's output does not cross.
+  the delay run at tt sample 13, a node set on VREF did not help, and a pad held high mended both
+  but not ff sample 27. Each transient after the search now runs in its own ngspice process on the
+  same circuit and seed, with the driver's pattern in the deck and 50 gmin steps for its operating
+  point, which mended all three with the pad low or high (not at VREF). The bench fails when VREF at
+  the first tested bit is more than 5 mV from its level at the end of the search or when the
+  receiver's output does not cross. ``signoff sim`` of the offset bench at tt, ss and ff then read
+  no wrong decision in 90 samples, with residual offsets of 0.8 to 4.3 mV at tt, 1.1 to 5.6 mV at
+  ss and 0.7 to 4.6 mV at ff.
 - **Separate ngspice runs per trial.** The sample circuit costs about 2 s to read with its
   mismatch, and a trial in its own run also started the slicer from a fresh operating point, so the
   RTL in d_cosim (one continuous transient) and the mirror disagreed (trim 16 against 13 on seed 1).
