@@ -179,29 +179,6 @@ def test_pick_delays_follows_the_line_across_a_slipped_edge():
     assert blocks.pick_delays(currents[::-1], candidates[::-1], period) == pytest.approx(delays[::-1])
 
 
-def test_switching_point_of_a_receiver_sweep():
-    vin = np.arange(0.05, 0.35, 0.0005)
-    out = 1.8 / (1 + np.exp(-(vin - 0.2131) / 0.003))
-    threshold, gain = blocks.switching_point(np.stack([vin, out, 1.8 - out], axis=1))
-    assert threshold == pytest.approx(0.2131, abs=1e-4)
-    assert gain == pytest.approx(1.8 / (4 * 0.003), rel=0.05)
-
-
-def test_switching_point_takes_chatter_at_one_level():
-    vin = np.arange(0.05, 0.35, 0.0005)
-    out = np.where(vin > 0.2, 1.8, 0.0)
-    out[(vin > 0.2002) & (vin < 0.2008)] = 0.0
-    threshold, _ = blocks.switching_point(np.stack([vin, out, 1.8 - out], axis=1))
-    assert threshold == pytest.approx(0.2005, abs=1e-3)
-
-
-@pytest.mark.parametrize("out", [np.zeros(600), np.where(np.arange(600) % 200 < 100, 1.8, 0.0)])
-def test_switching_point_without_one_crossing_fails(out):
-    vin = np.linspace(0.05, 0.35, 600)
-    with pytest.raises(SimulationError):
-        blocks.switching_point(np.stack([vin, out, 1.8 - out], axis=1))
-
-
 def test_trim_fit_sign_and_offset():
     trims = np.array(blocks.RX_TRIMS)
     thresholds = 0.203 - 3.9e-3 * (trims - 16)

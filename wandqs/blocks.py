@@ -494,26 +494,6 @@ def ramp_switching_point(record, vref, up, down):
     return vref + offset, float(np.max(np.abs(slope)))
 
 
-CHATTER = 2e-3             # V, spread of crossings taken as one switching point
-
-
-def switching_point(table):
-    """Input where out crosses out_b in a DC sweep [vin, out, out_b], and the peak gain of out.
-    Crossings spread over more than CHATTER fail."""
-    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 3:
-        raise SimulationError(f"receiver trim: expected columns vin, out, out_b, got {table.shape}")
-    vin, out, out_b = table.T
-    difference = out - out_b
-    flips = np.flatnonzero(np.signbit(difference[1:]) != np.signbit(difference[:-1]))
-    if flips.size == 0:
-        raise SimulationError("receiver trim: out and out_b never cross in the sweep")
-    crossings = vin[flips] + (vin[flips + 1] - vin[flips]) * difference[flips] / (difference[flips] - difference[flips + 1])
-    if np.ptp(crossings) > CHATTER:
-        raise SimulationError(f"receiver trim: {flips.size} crossings of out and out_b from "
-                              f"{crossings.min():.4f} to {crossings.max():.4f} V")
-    return float(np.mean(crossings)), float(np.max(np.abs(np.gradient(out, vin))))
-
-
 def trim_fit(trims, thresholds, vref):
     """Step (V a code, positive when a larger code lowers the threshold) and offset at mid-trim."""
     slope, intercept = np.polyfit(np.asarray(trims, dtype=float), np.asarray(thresholds, dtype=float), 1)

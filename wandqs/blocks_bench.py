@@ -1,18 +1,10 @@
-import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from wandqs import blocks
-from wandqs.spice import Environment, SimulationError
+from wandqs.spice import Environment, cpu_time, report, run_bench
 
 DROOP = 0.01                # supply droop over the tracking ramp
 TRACKING_BITS = 1_000_000
-
-
-def cpu_time():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def transistor_line(env):
@@ -122,15 +114,5 @@ def main():
     report({"cpu_time_s": cpu_time()})
 
 
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, RuntimeError, ValueError, FileNotFoundError) as error:
-        print(f"blocks bench failed: {error}", file=sys.stderr)
-        print(f"cpu_time_s = {cpu_time():.6g}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "blocks")

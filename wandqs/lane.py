@@ -1,11 +1,9 @@
 import json
-import resource
-import sys
 
 import numpy as np
 
 from wandqs import blocks, measure
-from wandqs.spice import Environment, SimulationError, bus_nodes, includes, pwl, run
+from wandqs.spice import Environment, SimulationError, bus_nodes, cpu_time, includes, pwl, report, run, run_bench
 
 # BURST
 LEAD_IN = [1, 0] * 8
@@ -282,12 +280,6 @@ def model_sampling(params, trained, bits):
     return byte.sampling(1, patterns)
 
 
-def cpu_time():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     from wandqs import training
 
@@ -338,14 +330,8 @@ def main():
         training_time_us=trained["training_time_us"],
         cpu_time_s=cpu_time(),
     )
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, RuntimeError, ValueError, FileNotFoundError) as error:
-        print(f"lane bench failed: {error}", file=sys.stderr)
-        print(f"cpu_time_s = {cpu_time():.6g}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "lane")

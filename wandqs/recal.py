@@ -1,8 +1,7 @@
 import json
-import sys
 
 from wandqs import blocks, lane
-from wandqs.spice import Environment, SimulationError
+from wandqs.spice import Environment, cpu_time, report, run_bench
 
 TRAIN_TEMP = 25.0
 DROOP = 0.01
@@ -53,16 +52,10 @@ def main():
         "largest_move_codes": int(result["largest_move"]),
         "vcdl_code": codes["code"], "trim_base": codes["trim_base"], "trim_fs": codes["trim_fs"],
         "bits_simulated": len(burst.bits),
-        "cpu_time_s": lane.cpu_time(),
+        "cpu_time_s": cpu_time(),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, RuntimeError, ValueError, FileNotFoundError) as error:
-        print(f"recal bench failed: {error}", file=sys.stderr)
-        print(f"cpu_time_s = {lane.cpu_time():.6g}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "recal")

@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,3 +144,27 @@ def run_once(deck_text, name, folder, timeout_s):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values, text
+
+
+# BENCH OUTPUT
+def cpu_time():
+    """CPU seconds of this process and of its children that have ended."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report(figures):
+    """Figures as name = value lines, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def run_bench(main, name):
+    """Runs a bench's main; a failure prints its reason and the CPU time so far, and exits 1."""
+    try:
+        main()
+    except (SimulationError, RuntimeError, ValueError, FileNotFoundError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        print(f"cpu_time_s = {cpu_time():.6g}", file=sys.stderr)
+        sys.exit(1)
