@@ -104,6 +104,7 @@ module wandqs_sequencer #(
 
   localparam int SHIFT = $clog2(2 * BITS);
   localparam logic signed [8:0] PROBE_CODE = 9'(PROBE);
+  localparam int MID_CODE = 32;
 
   phase_t             phase;
   logic [3:0]         following;
@@ -139,6 +140,7 @@ module wandqs_sequencer #(
   logic signed [15:0] centre_twice [BITS];
   logic signed [19:0] centre_sum;
   logic signed [15:0] best_ps;
+  logic signed [15:0] mid_ps;       // the line's delay at its middle code
   logic [15:0]        best_diff;
   logic [5:0]         best_code;
   logic signed [15:0] skew_base [BITS];
@@ -368,6 +370,7 @@ module wandqs_sequencer #(
       left_ps         <= '0;
       centre_sum      <= '0;
       best_ps         <= '0;
+      mid_ps          <= '0;
       best_diff       <= '1;
       best_code       <= '0;
       vref_first      <= '0;
@@ -763,14 +766,18 @@ module wandqs_sequencer #(
           for (int b = 0; b < BITS; b++)
             if (skew_code[6*b +: 6] == count[5:0])
               skew_base[b] <= $signed({4'd0, skew_ps});
+          if (count == 16'(MID_CODE))
+            mid_ps <= $signed({4'd0, line_ps});
           if (count == 16'd63)
             phase <= SKEW_TARGET;
         end
 
         SKEW_TARGET: begin
-          // a bit whose eye centre is early gets more delay
+          // Each bit's eye centre moves to the line's middle code: a bit whose centre is early gets
+          // more delay. The byte's common offset between data and strobe goes into the deskew, so
+          // the second centring leaves the line near mid-range, with room for tracking both ways.
           for (int b = 0; b < BITS; b++) begin
-            skew_target[b] <= skew_base[b] + best_ps - (centre_twice[b] >>> 1);
+            skew_target[b] <= skew_base[b] + mid_ps - (centre_twice[b] >>> 1);
             skew_diff[b]   <= '1;
           end
           count <= '0;

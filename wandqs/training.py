@@ -45,6 +45,7 @@ CODE_PORTS = ("vcdl_code", "trim_base", "trim_fs", "sel_fall", "cal_en", "gate_c
               "rx_trim", "rx_cal")
 CAL_STEPS = 0b0000011
 READ_STEPS = 0b1111100
+CENTRE_STEPS = 0b0011100        # gate, centring and VREF: the first centring's edges stay in the registers
 
 
 def signed8(value):
@@ -408,9 +409,10 @@ class Harness:
         value = await self.read(FLAG)
         return {name: bool(value >> index & 1) for index, name in enumerate(FLAGS)}
 
-    async def train(self, table=None):
+    async def train(self, table=None, read_steps=READ_STEPS):
         """Power-up training: range trim and offsets, the controller loads the line's delay table
-        at the trims found, then gate, centring, VREF, deskew and the second centring."""
+        at the trims found, then gate, centring, VREF, deskew and the second centring (read_steps
+        selects among these last five)."""
         first = self.cycle
         await self.write_many([(SKEW_TABLE + code, ps) for code, ps in enumerate(skew_table(self.model.params))]
                               + [(UI, UI_PS)])
@@ -421,7 +423,7 @@ class Harness:
             trim_fs = await self.read(TRIM_FS)
             entries = table(trim_base, trim_fs) if table else line_table(self.model, trim_base, trim_fs)
             await self.write_many([(LINE_TABLE + code, ps) for code, ps in enumerate(entries)])
-            finished = await self.run_steps(READ_STEPS)
+            finished = await self.run_steps(read_steps)
         cycles = self.cycle - first
         result = await self.snapshot()
         result["cycles"] = cycles

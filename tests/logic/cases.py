@@ -124,6 +124,8 @@ async def training_then_prbs(dut, checks):
     checks(all(400 < width < 625 for width in result["eye_width_ps"]),
            f"eye widths in ps plausible ({result['eye_width_ps']})")
     check_centring(checks, bench)
+    checks(abs(result["code"] - 32) <= 4, f"the deskew takes the byte's common offset, so the line ends near "
+           f"its middle code ({result['code']})")
     traffic = await bench.prbs_reads(16, words=8)
     check_clean(checks, traffic)
 
@@ -228,7 +230,9 @@ async def edge_outside_sweep(dut, checks):
         params = base.copy(rx_delay_rise=base.rx_delay_rise + shift * UI_S,
                            rx_delay_fall=base.rx_delay_fall + shift * UI_S)
         bench = await harness(dut, params)
-        result = await bench.train()
+        # without deskew, whose move to the line's middle code leaves the second centring's edges
+        # inside the sweep
+        result = await bench.train(read_steps=training.CENTRE_STEPS)
         check_trained(checks, result, label)
         if side == "right":
             checks(min(result["right_edge"]) > 63,
@@ -246,7 +250,8 @@ async def nonlinear_table(dut, checks):
     scale = base.line_delay[reference] * base.line_current[reference] ** 1.6
     params = base.copy(line_delay=scale * base.line_current ** -1.6)
     bench = await harness(dut, params)
-    result = await bench.train()
+    # the first centring's edges, without the deskew's move to the line's middle code
+    result = await bench.train(read_steps=training.CENTRE_STEPS)
     check_trained(checks, result)
     table = bench.model.line_delay(np.arange(64))
     steps = np.diff(table)

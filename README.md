@@ -28,8 +28,10 @@ fraction of a UI.
 The sequencer in `rtl/` trains the byte in this order: range trim, offset calibration of every
 receiver (5-bit trim, one successive approximation per bit on the slicer's decisions with the input
 tied to VREF), gate training on `pre`, strobe centring, VREF search on the PRBS7 checker, per-bit
-deskew and a second centring. Every step has a time-out counted in word-clock cycles and a flag in
-the registers. The centring turns the two eye edges into delays through the line's delay table,
+deskew and a second centring. The deskew aims every bit's eye centre at the line's middle code, so it
+takes the byte's common offset between data and strobe as well as each bit's own skew, and the
+second centring leaves the line near code 32 with room to track either way. Every step has a
+time-out counted in word-clock cycles and a flag in the registers. The centring turns the two eye edges into delays through the line's delay table,
 which the controller loads after the range trim, so the chosen code is the centre in time and not
 in codes. In refresh windows the logic tracks the range trim (a trim moves one step, and only when
 12 of 16 comparator decisions agree) and re-centres by probing ±3 codes around each recorded edge.
