@@ -211,9 +211,11 @@ The blocks bench prints the figures that stand for R1, R3, R7 and R9 at every co
 README's results table gives them, on the schematics. Two budgets of the plan stand as follows:
 
 - d (R3, T3) is −0.22 UI at tt and −0.61 UI at ss with the byte's clock load, against ±0.1 UI. The
-  deskew now spans 380 ps at ff, the plan's alternative, but the logic centres with the line alone
-  and only then deskews each bit, so at ss the line runs to code 63 and the transistor lane takes
-  every bit one UI off the alignment that the model predicts (pending rows ``prbs_errors`` and
-  ``common_offset_d``).
+  deskew spans 380 ps at ff, the plan's alternative, and the logic's deskew step now aims every
+  bit's eye centre at the line's middle code, so the deskew takes the common offset and the second
+  centring leaves the line near code 32. Before, the line ran to code 63 at ss, where it drops the
+  first strobe edge after the static preamble (design failures, "First strobe edge lost with the
+  line at code 63 at ss"), and the transistor lane took every bit two UI off the alignment the
+  model predicted.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
   carrying the byte load (−85 ps at ss before).
