@@ -216,6 +216,12 @@ README's results table gives them, on the schematics. Two budgets of the plan st
   centring leaves the line near code 32. Before, the line ran to code 63 at ss, where it drops the
   first strobe edge after the static preamble (design failures, "First strobe edge lost with the
   line at code 63 at ss"), and the transistor lane took every bit two UI off the alignment the
-  model predicted.
+  model predicted. With the change, the lane runs of ``signoff sim`` put the line at codes 32 (tt),
+  31 (ss) and 30 (ff) and the deskew at 14, 2 and 30. At ss the deskew then sits two codes (about
+  30 ps) above its end, so a bit that arrives later than the byte's mean by more than that cannot
+  be moved onto the mean; the target code of the line is not yet traded against the deskew's room.
+- The sampling points (T2, U1) are not within ±20 ps of the eye centre: in the same runs the worse
+  slicer sat 35 ps from the centre at tt and 47 ps at ss (the other 13 and 17 ps), and the strobe
+  duty error (T6) was −22 ps at tt and −28 ps at ss against ±25 ps. Both are listed as open.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
   carrying the byte load (−85 ps at ss before).

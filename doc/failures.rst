@@ -153,6 +153,12 @@ Lane
   centring then leaves the line near mid-range (as the first lane's own centring did, see "Words
   shifted at ss"). The line itself still drops the first edge at code 63 on the ss process; tracking
   from mid-range reaches code 63 only after about 30 codes of drift.
+- **Lane operating point at ff with the deskew at code 30.** In the CI run of ``3da9065`` the ff
+  lane's operating point failed under KLU: gmin stepping failed both ways and source stepping met a
+  singular matrix at the deskew's first inverter output. The run fell back to the default solver
+  and its transient took over an hour of CPU. The lane decks now hang 1 TΩ from every node to
+  ground (``.option rshunt``), and a 0.5 ns run of the same deck then found its operating point by
+  dynamic gmin stepping under KLU.
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.
 
@@ -172,6 +178,19 @@ Model
   product with the shifted patterns, with jitter taken to first order through the pad's slope. A
   first version built every shifted pattern at once and grew faster than linear (380 ms for
   16384 bits). Blocks of 256 bit slots give 6 to 10 ms for 2048 bits and 0.42 s for 131072.
+
+- **Sampling points late against the model (open).** In the lane runs of ``9126dd6`` the worse
+  slicer sat 35 ps (tt) and 47 ps (ss) after the eye centre, the other 13 and 17 ps. Pairing each
+  slicer-input crossing of the transistor lane with the model's nearest crossing on the same burst
+  puts the transistor data 20 ps (tt) and 21 ps (ss) earlier than the model's (medians, spread
+  about ±15 ps), so most of the common part is the model's data path. The model takes that path
+  from the receiver-delay deck, whose slicers are not clocked and whose DAC trims (100 and 130 at tt,
+  from the line table alone) are not the logic's (113 and 151, with the path offset). dq_match runs
+  on the DAC's code-0 current, which is 99 µA at the deck's trims and 106 µA at the logic's (line t0
+  625 against 588 ps). Which of these makes the 20 ps was not examined. The rest is
+  the strobe's duty error (−22 and −28 ps), which splits the two slicers. The first clk_e edge of a
+  burst comes 41 ps (tt) and 50 ps (ss) later than the steady ones would put it, which fits the
+  line's first-edge effect under Lane; it was not traced through the line here.
 
 Logic
 -----

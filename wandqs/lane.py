@@ -20,6 +20,7 @@ LANE_STEP = 5e-12           # output grid
 MAX_STEP = 30e-12
 LANE_BIT = 0                # the byte's bit whose codes the transistor lane takes
 WORD_BITS = 8
+R_SHUNT = 1e12              # ohm, every node to ground in the lane decks
 
 
 def burst_bits():
@@ -104,6 +105,9 @@ def lane_deck(env, codes, burst, probes):
     text = [
         "* lane: PRBS7 through the channel into the transistor lane",
         includes(env, channel=True, driver=True),
+        # 1 Tohm from every node to ground: with the deskew at code 30 at ff, KLU met a singular matrix
+        # in the operating point and the run fell back to the default solver
+        f".option rshunt={R_SHUNT:.0e}",
         f"vdd vdd 0 {env.vdd}",
         lane_instance(),
         blocks.code_sources(env, codes),

@@ -425,7 +425,8 @@ def cosim_deck(env, vcode, program):
         f".model to_logic adc_bridge(in_low={env.vdd / 2} in_high={env.vdd / 2} rise_delay=1p fall_delay=1p)",
         f".model to_analog dac_bridge(out_low=0 out_high={env.vdd} out_undef={env.vdd / 2} "
         f"t_rise={EDGE:.3e} t_fall={EDGE:.3e})",
-        f".model offset_cal d_cosim simulation=\"ivlng\" sim_args=[\"{program}\"] delay=10p",
+        # by name from the run folder: ngspice lowercases the string, so a path with capitals is not found
+        f".model offset_cal d_cosim simulation=\"ivlng\" sim_args=[\"{program.name}\"] delay=10p",
         "aenter [clk_logic rst_n start d] [clk_d rst_n_d start_d decision_d] to_logic",
         f"alogic [clk_d rst_n_d start_d decision_d] [{outputs} busy_d done_d fail_d] offset_cal",
         f"aleave [{outputs} busy_d done_d fail_d] [{analog} busy done fail] to_analog",
