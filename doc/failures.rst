@@ -280,6 +280,10 @@ Offset calibration
   receiver's output does not cross. ``signoff sim`` of the offset bench at tt, ss and ff then read
   no wrong decision in 90 samples, with residual offsets of 0.8 to 4.3 mV at tt, 1.1 to 5.6 mV at
   ss and 0.7 to 4.6 mV at ff.
+- **RTL program not found in a folder with capitals.** In the CI run of ``3da9065``, on a clone in a
+  folder named with capitals, every corner's first sample failed: ngspice lowercases the string
+  in the ``d_cosim`` model line, so Icarus could not open its program. The deck now names the
+  program by file name, relative to the run folder that ngspice runs in.
 - **Separate ngspice runs per trial.** The sample circuit costs about 2 s to read with its
   mismatch, and a trial in its own run also started the slicer from a fresh operating point, so the
   RTL in d_cosim (one continuous transient) and the mirror disagreed (trim 16 against 13 on seed 1).
