@@ -220,8 +220,10 @@ README's results table gives them, on the schematics. Two budgets of the plan st
   31 (ss) and 30 (ff) and the deskew at 14, 2 and 30. At ss the deskew then sits two codes (about
   30 ps) above its end, so a bit that arrives later than the byte's mean by more than that cannot
   be moved onto the mean; the target code of the line is not yet traded against the deskew's room.
-- The sampling points (T2, U1) are not within ±20 ps of the eye centre: in the same runs the worse
-  slicer sat 35 ps from the centre at tt and 47 ps at ss (the other 13 and 17 ps), and the strobe
-  duty error (T6) was −22 ps at tt and −28 ps at ss against ±25 ps. Both are listed as open.
+- The sampling points (T2, U1) are not within ±20 ps of the eye centre: in the CI run of
+  ``3da9065`` the worse slicer sat 35 ps after the centre at tt, 47 ps at ss and 27 ps at ff (the
+  other 13, 17 and 20 ps), and the strobe duty error (T6) was −22, −28 and −6 ps against ±25 ps.
+  About 20 ps of the common part is the model's data path (design failures, "Sampling points late
+  against the model"). Both are listed as open.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
   carrying the byte load (−85 ps at ss before).
