@@ -147,6 +147,10 @@ is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, the r
 CI (`.ci/run`) installs the Python packages, builds the netlists from the schematics and runs
 `make test`. Its time is recorded under Results.
 
+Run a bench through `signoff sim`, not by hand: signoff gives ngspice a start-up file with
+`ngbehavior=hsa`, and without it the offset bench found other operating points and other trims on
+the same sample (design failures, "A test on a VREF still starting up").
+
 ## Layout
 
 | Folder | Contents |
