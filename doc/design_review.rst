@@ -221,8 +221,8 @@ README's results table gives them, on the schematics. Two budgets of the plan st
   30 ps) above its end, so a bit that arrives later than the byte's mean by more than that cannot
   be moved onto the mean; the target code of the line is not yet traded against the deskew's room.
 - The sampling points (T2, U1) are not within ±20 ps of the eye centre: in the CI run of
-  ``3da9065`` the worse slicer sat 35 ps after the centre at tt, 47 ps at ss and 27 ps at ff (the
-  other 13, 17 and 20 ps), and the strobe duty error (T6) was −22, −28 and −6 ps against ±25 ps.
+  ``6a098a7`` the worse slicer sat 34 ps after the centre at tt, 47 ps at ss and 29 ps at ff (the
+  other 12, 17 and 22 ps), and the strobe duty error (T6) was −21, −28 and −6 ps against ±25 ps.
   About 20 ps of the common part is the model's data path (design failures, "Sampling points late
   against the model"). Both are listed as open.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica

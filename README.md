@@ -50,21 +50,18 @@ runs once on transistors with them.
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-The lane, blocks and recal figures come from the sign-off run in `.ci/run` on a clean clone of
-commit `3da9065`. The offset figures come from `signoff sim signoff/wandqs.toml offset --corner C`
-at tt, ss and ff on the offset bench of commit `9b459d3`, because in that sign-off run the RTL's
-cosimulation on each corner's first sample could not open its program (ngspice lowercased a path
-with capitals, mended in `6a098a7`). Each lane run carries 16 lead-in bits, 128 bits of PRBS7 and a
-spare word through the channel, so 128 error-free bits say nothing about a low error rate. Model
-figures are estimates under the noise and jitter stated above, with parameters that the same bench
-measured at the same corner.
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `6a098a7`,
+which ended SIGNOFF OPEN. Each lane run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word
+through the channel, so 128 error-free bits say nothing about a low error rate. Model figures are
+estimates under the noise and jitter stated above, with parameters that the same bench measured at
+the same corner.
 
 | Row | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
 | Deserialiser words received of 20 | 20 | 20 | 20 |  | schematic, lane |
-| Eye width at the slicer input (UI) | 0.826 | 0.852 | 0.831 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 12.7 | 18.8 | 8.0 | at most 20 | model and schematic, lane |
+| Eye width at the slicer input (UI) | 0.827 | 0.852 | 0.831 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 11.7 | 18.6 | 8.8 | at most 20 | model and schematic, lane |
 | Line span after range trim (ps) | 619.5 | 601.5 | 637.3 | 562.5 to 687.5 | schematic, blocks |
 | Line steps that decrease / largest step (ps) | 0 / 22.7 | 0 / 20.2 | 0 / 22.5 | 0 / at most 25 | schematic, blocks |
 | Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
@@ -73,19 +70,21 @@ measured at the same corner.
 | Training time (µs) | 36.7 | 36.7 | 36.7 | at most 100 | model and RTL, blocks |
 | Tracking errors (bits checked) | 0 (1 003 520) | 0 (1 003 520) | 0 (1 003 520) | 0 (at least 10^6) | model and RTL, blocks |
 | Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
-| Recalibration centre error (ps) |  | **not measured** | **46.6** | at most 40 | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.74 | 9.99 | 12.12 | at most 12 at tt (stretch) | schematic, lane |
+| Recalibration centre error (ps) |  | **not measured** | **46.7** | at most 40 | schematic, recal |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.75 | 9.99 | 12.12 | at most 12 at tt (stretch) | schematic, lane |
 
 The logic bench (RTL in Icarus around the model, no corner) ran 19 cases with no failed check, and
 the reset test read 272 output bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 442
-generic cells with no latch. The deskew step now aims every bit at the line's middle code, so the
-line ends at codes 32, 31 and 30; before, the line ran to code 63 at ss, where it drops the first
-strobe edge after the preamble, and 64 of 128 bits were wrong. The recal bench at ss stops because
-the model's range trim at 25 °C on the ss process runs trim_fs to its end, and at ff the final codes
-put the sampling point 46.6 ps after the eye centre. The stretch row at 1.866 Gb/s stops in the
-slicer aperture measurement. Each open row is in `signoff/pending`.
+generic cells with no latch. The RTL in `d_cosim` found the same trim as the Python mirror on the
+first sample of each corner (16, 16 and 17). Both planted faults were caught. The deskew step now
+aims every bit at the line's middle code, so the line ends at codes 32, 31 and 30. Before, the line
+ran to code 63 at ss, where it drops the first strobe edge after the preamble, and 64 of 128 bits
+were wrong. The recal bench at ss stops because the model's range trim at 25 °C on the ss process
+runs trim_fs to its end. At ff the final codes put the sampling point 46.7 ps after the eye centre.
+The stretch row at 1.866 Gb/s stops in the slicer aperture measurement. Each open row is in
+`signoff/pending`.
 
-Diagnostics from the same runs:
+Diagnostics from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -94,33 +93,31 @@ Diagnostics from the same runs:
 | Path offset left by the replica (ps) | 31 | 20 | 13 |
 | d at code 0 and deskew mid-code (UI) | −0.22 | −0.61 | +0.00 |
 | Codes from the logic (line, deskew, gate, VREF) | 32, 14, 5, 25 | 31, 2, 5, 28 | 30, 30, 5, 22 |
-| Slicers' distance from the eye centre, even / odd (ps) | 35.5 / 12.6 | 47.2 / 17.2 | 27.4 / 20.1 |
-| Strobe duty error, clk_o spacing less one UI (ps) | −21.9 | −28.3 | −5.7 |
+| Slicers' distance from the eye centre, even / odd (ps) | 33.9 / 11.5 | 46.9 / 16.7 | 29.0 / 21.6 |
+| Strobe duty error, clk_o spacing less one UI (ps) | −21.1 | −28.3 | −5.9 |
 | rx_dq peak gain | 86 | 113 | 55 |
 
 `doc/eye_tt.png` is the slicer input of a tt lane run of `signoff sim` with the logic of `9126dd6`,
 `doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
-logic in that run (`make plots` with `RUN` set to a run folder draws them again). That run gave the
-same codes and lane figures as the sign-off run above. `doc/channel_loss.png` is computed from the
-channel model by `channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
+logic in that run (`make plots` with `RUN` set to a run folder draws them again). That run took the
+same codes as the sign-off run above. Its lane deck had no shunt resistors, and its figures differ
+from those above by at most 1.6 ps and 1 point of margin error. `doc/channel_loss.png` is computed
+from the channel model by `channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
 
 ### CPU time
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks (s) | 1799 | 1676 | 3488 |
-| lane (s) | 1428 | 1423 | 3963 |
-| recal (s) |  | 989 (stopped early) | 2464 |
-| offset, 30 samples (s) | 556 | 533 | 617 |
-| logic (s, no corner) | 131 |  |  |
+| blocks (s) | 1888 | 1748 | 3504 |
+| lane (s) | 1476 | 1431 | 2063 |
+| recal (s) |  | 1042 (stopped early) | 2277 |
+| offset, 30 samples (s) | 550 | 669 | 629 |
+| logic (s, no corner) | 115 |  |  |
 
-The sign-off run on a clean clone of `3da9065` took 80 minutes of wall time on 8 cores, of which
-73 minutes went to the rows; it was stopped in the faults. The ff lane's operating point fell back
-to the default solver there (3963 CPU s against about 1430 at tt and ss), and a lane run at ff from
-`signoff sim` shared the cores for its first 20 minutes. The lane decks now hang 1 TΩ on every node,
-which lets KLU find that operating point. This misses the aim of 30 minutes for CI by far: every
-bench that needs codes measures the blocks again at its corner (about 10 minutes of wall time
-each), and each lane run takes about 20 minutes of one core.
+The sign-off run on a clean clone of `6a098a7` took 54 minutes of wall time on 8 cores: 40 s of
+pytest, 2601 s for the rows and 596 s for the faults. This misses the aim of 30 minutes for CI.
+Every bench that needs codes measures the blocks again at its corner, which takes about 10 minutes
+of wall time each, and each lane run takes about 20 minutes of one core.
 
 ## Commands
 
