@@ -139,7 +139,6 @@ module wandqs_sequencer #(
   logic signed [15:0] left_ps;
   logic signed [15:0] centre_twice [BITS];
   logic signed [19:0] centre_sum;
-  logic signed [15:0] best_ps;
   logic signed [15:0] mid_ps;       // the line's delay at its middle code
   logic [15:0]        best_diff;
   logic [5:0]         best_code;
@@ -369,7 +368,6 @@ module wandqs_sequencer #(
       probe_right     <= 1'b0;
       left_ps         <= '0;
       centre_sum      <= '0;
-      best_ps         <= '0;
       mid_ps          <= '0;
       best_diff       <= '1;
       best_code       <= '0;
@@ -748,13 +746,10 @@ module wandqs_sequencer #(
           if (line_distance < best_diff) begin
             best_diff <= line_distance;
             best_code <= count[5:0];
-            best_ps   <= $signed({4'd0, line_ps});
           end
           if (count == 16'd63) begin
             sample_code <= (line_distance < best_diff) ? 6'd63 : best_code;
             vcdl_code   <= (line_distance < best_diff) ? 6'd63 : best_code;
-            if (line_distance < best_diff)
-              best_ps <= $signed({4'd0, line_ps});
             edges_valid <= 1'b1;
             phase       <= ADVANCE;
           end

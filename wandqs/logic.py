@@ -3,19 +3,14 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 from wandqs import training
+from wandqs.spice import cpu_time
 
 CASES = training.ROOT / "tests" / "logic"
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 # SYNTHESIS
@@ -118,7 +113,7 @@ def main(argv):
     print(f"reset_output_bits = {reset['bits']}")
     print(f"latch_cells = {stat['latch_cells']}")
     print(f"cells = {stat['cells']}")
-    print(f"cpu_time_s = {cpu_seconds():.1f}")
+    print(f"cpu_time_s = {cpu_time():.1f}")
 
     # a latch is a synthesis failure, whatever the cases say
     if stat["latch_cells"]:

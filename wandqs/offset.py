@@ -1,13 +1,12 @@
 import os
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
 from wandqs.offset_cal import MID_SCALE, WIDTH, search
-from wandqs.spice import (FATAL, MEASURE, ROOT, Environment, SimulationError, bus_nodes, bus_sources, includes, pwl,
-                          run)
+from wandqs.spice import (FATAL, MEASURE, ROOT, Environment, SimulationError, bus_nodes, bus_sources, cpu_time,
+                          includes, pwl, run)
 
 RTL = ROOT / "rtl" / "wandqs_offset_cal.sv"
 
@@ -130,12 +129,6 @@ def read_columns(path, names):
     if missing:
         raise BenchError(f"{path} has no vector {' '.join(missing)}")
     return {name: table[:, header.index(name.lower())] for name in names}
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # NGSPICE SESSION
@@ -491,17 +484,17 @@ def main():
     figures.update(wrong_decisions=wrong, decisions=count, residual_offset_mv=offset * 1e3,
                    ramp_split_mv=split * 1e3, rx_delay_ps=delay * 1e12, vref_code=vcode,
                    vref_v=sample.vref)
-    figures["search_cpu_s"] = cpu_seconds()
+    figures["search_cpu_s"] = cpu_time()
 
     # the RTL on the same circuit and mismatch
     if first_sample(seed):
         rtl_trim, rtl_fail = cosim_trim(env, vcode)
-        figures.update(cosim_trim=rtl_trim, cosim_cpu_s=cpu_seconds() - figures["search_cpu_s"])
+        figures.update(cosim_trim=rtl_trim, cosim_cpu_s=cpu_time() - figures["search_cpu_s"])
         if (rtl_trim, rtl_fail) != (trim, int(fail)):
             report(figures)
             raise BenchError(f"the RTL found trim {rtl_trim} (fail {rtl_fail}), the mirror {trim} (fail {int(fail)})")
 
-    figures["cpu_time_s"] = cpu_seconds()
+    figures["cpu_time_s"] = cpu_time()
     report(figures)
 
 

@@ -75,7 +75,8 @@ the same corner.
 
 The logic bench (RTL in Icarus around the model, no corner) ran 19 cases with no failed check, and
 the reset test read 272 output bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 442
-generic cells with no latch. The RTL in `d_cosim` found the same trim as the Python mirror on the
+generic cells with no latch (26 462 in `make rtl` after the sequencer's unread `best_ps`
+register was removed, with the logic bench again at 19 cases and no failed check). The RTL in `d_cosim` found the same trim as the Python mirror on the
 first sample of each corner (16, 16 and 17). Both planted faults were caught. The deskew step now
 aims every bit at the line's middle code, so the line ends at codes 32, 31 and 30. Before, the line
 ran to code 63 at ss, where it drops the first strobe edge after the preamble, and 64 of 128 bits
