@@ -220,10 +220,12 @@ README's results table gives them, on the schematics. Two budgets of the plan st
   31 (ss) and 30 (ff) and the deskew at 14, 2 and 30. At ss the deskew then sits two codes (about
   30 ps) above its end, so a bit that arrives later than the byte's mean by more than that cannot
   be moved onto the mean; the target code of the line is not yet traded against the deskew's room.
-- The sampling points (T2, U1) are not within ±20 ps of the eye centre: in the CI run of
-  ``6a098a7`` the worse slicer sat 34 ps after the centre at tt, 47 ps at ss and 29 ps at ff (the
-  other 12, 17 and 22 ps), and the strobe duty error (T6) was −21, −28 and −6 ps against ±25 ps.
-  About 20 ps of the common part is the model's data path (design failures, "Sampling points late
-  against the model"). Both are listed as open.
+- The sampling points (T2, U1) are not yet within ±20 ps of the eye centre. The model's data path
+  was about 20 ps slower than the lane's (design failures, "Sampling points late against the
+  model"), and with it corrected the worse slicer sits 24.0 ps (tt), 23.9 ps (ss) and 5.5 ps (ff)
+  from the centre in ``signoff sim`` lane runs, against 34, 47 and 29 ps before. Both slicers now
+  straddle the centre at tt and ss, split by the strobe duty error (T6) of −15.9, −28.1 and
+  −5.7 ps against ±25 ps. Both stay open. The recalibration centre error (U4) is 35.1 ps at ss and
+  33.4 ps at ff in the recal runs of the same change, within its 40 ps.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
   carrying the byte load (−85 ps at ss before).

@@ -85,6 +85,14 @@ Strobe delay line and range trim
   anchor's path offset is 39, 16 and 22 ps at tt, ss and ff in the trim testbench.
 - **Trim range against a 2.3:1 spread.** A linear 8-bit trim_base gives 3.3 ps a step at the found
   codes but cannot cover the full bias spread at 5 ps a step. Open.
+- **trim_fs ran out on the ss process at 25 °C.** The recal bench trains at 25 °C on the corner's
+  process and supply. On the ss process there the path offset is 91 ps (23 ps at 105 °C; the
+  anchor error above), so the trim must bring code 0 down to 516 ps. The fs DAC's full scale gave 532 ps, the logic's range trim on the model ended at
+  trim_fs 255 with ``range_fail``, and the bench stopped before its lane run. The fs mirror now
+  divides by 24 instead of 32 (lsb 0.38 to 1.49 µA there), so code 0 reaches 483 ps, and the
+  training ends at trim_fs 190. The ff lane's trim moves from 111 to 55 and the ss blocks bench's
+  from 161 to 102, with its span, steps and tracking rows unchanged. The anchor error itself is
+  still open.
 
 Sampling, deserialiser and gate
 -------------------------------
@@ -159,6 +167,14 @@ Lane
   and its transient took over an hour of CPU. The lane decks now hang 1 TΩ from every node to
   ground (``.option rshunt``), and a 0.5 ns run of the same deck then found its operating point by
   dynamic gmin stepping under KLU.
+- **Lane transient stopped at its first step.** With the model's data path corrected (deskew 19
+  at tt, 34 at ff) the tt and ff lanes stopped at 0.1 and 0.05 ps with a time step too small in a
+  pad diode, after a clean operating point. Only the deskew code differed from a passing ff run. In
+  0.5 ns runs of the same decks, Gear integration, 50 gmin steps and 1 GΩ shunts each got past the
+  start, and the shunts became 1 GΩ (1.8 nA at the supply, against the microamps of every branch).
+  The tt lane then stopped at 0.67 ns, at the end of ck800's first falling edge, in the same diode,
+  while a 2 ns run with Gear integration got through. Every deck that stops on a time step too
+  small now runs once more with Gear integration, as the strobe timing deck already did.
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.
 
@@ -179,18 +195,36 @@ Model
   first version built every shifted pattern at once and grew faster than linear (380 ms for
   16384 bits). Blocks of 256 bit slots give 6 to 10 ms for 2048 bits and 0.42 s for 131072.
 
-- **Sampling points late against the model (open).** In the lane runs of ``9126dd6`` the worse
+- **Sampling points late against the model.** In the lane runs of ``9126dd6`` the worse
   slicer sat 35 ps (tt) and 47 ps (ss) after the eye centre, the other 13 and 17 ps. Pairing each
   slicer-input crossing of the transistor lane with the model's nearest crossing on the same burst
   puts the transistor data 20 ps (tt) and 21 ps (ss) earlier than the model's (medians, spread
-  about ±15 ps), so most of the common part is the model's data path. The model takes that path
-  from the receiver-delay deck, whose slicers are not clocked and whose DAC trims (100 and 130 at tt,
-  from the line table alone) are not the logic's (113 and 151, with the path offset). dq_match runs
-  on the DAC's code-0 current, which is 99 µA at the deck's trims and 106 µA at the logic's (line t0
-  625 against 588 ps). Which of these makes the 20 ps was not examined. The rest is
-  the strobe's duty error (−22 and −28 ps), which splits the two slicers. The first clk_e edge of a
-  burst comes 41 ps (tt) and 50 ps (ss) later than the steady ones would put it, which fits the
-  line's first-edge effect under Lane; it was not traced through the line here.
+  about ±15 ps). The rest is the strobe's duty error (−22 and −28 ps), which splits the two slicers.
+
+  In the CI lane runs of ``793c686`` the model's pad crossings agree with the lane's within 1.6 ps,
+  and the path from the pad crossing VREF to the slicer input is 17 and 21 ps shorter on
+  transistors than in the model at tt (rise and fall), 17 and 26 ps at ss, and 14 and 3 ps at ff.
+  Variants of the receiver-delay deck split the tt figure (mean of rise and fall):
+
+  1. DAC trims, −12.4 ps. The deck took its trims from the line table alone (100 and 130, so
+     dq_match ran on 99 µA of code-0 current). The logic settles on 113 and 151 (106 µA), because
+     the range trim also holds the line short by the path and comparator offsets (37 ps at tt).
+  2. Pattern, −9.5 ps. Runs of eight bits give only the slowest edges. On transistors a rising edge
+     takes 1397 ps after a one-bit run and 1413 ps after a seven-bit run at tt.
+  3. Clocked slicers, +5.0 ps at the lane's clock phase. The deck's slicers are idle.
+  4. Deskew code 14 in place, +1.7 ps against the deskew table.
+
+  The line in place at code 32 is also 9.0 ps (tt), 11.4 ps (ss) and 9.0 ps (ff) longer than the
+  table delay that the model reads, so the model's strobe was early by as much. The first clk_e
+  edge of a burst (38 to 58 ps late) moves the lane's sampling figures by 1.1 ps or less, because
+  the eye is measured from bit 4.
+
+  Fix: the receiver-delay deck now drives one PRBS7 period on the victim and both neighbours and
+  returns medians over the burst, and runs after the strobe deck at the trims that the range trim
+  will settle on (the line table with the path and comparator offsets added). ``strobe_to_line``
+  now carries the line's excess in place. On the CI decks the model's eye centre moved from 19.5,
+  21.3 and 10.1 ps behind the lane's to 4.1, 3.3 and 1.2 ps ahead. The idle slicers (about 5 ps at
+  tt) are still open. The deck costs 84 to 107 CPU s against about 25 s.
 
 Logic
 -----
@@ -492,6 +526,38 @@ Block measurements
   training.recalibrate took no offsets, while the transistor receiver has no such offset.
   recalibrate now takes the receiver offsets, and the recal bench runs the model with zero offsets
   as the lane does. This run predates the byte load and the other cell changes above.
+
+- **CI longer than 30 minutes.** The clean-clone CI of ``793c686`` took 55 minutes, 45 of them in
+  the rows, for about 19 500 CPU s of benches on 8 cores. The blocks bench at ff alone took 3544 CPU
+  s, and its range trim and line sweep run one after the other for about 2100 CPU s (17 decisions of
+  about 90 s, each paying an operating point that ngspice finds only by its transient method, and
+  64 transients of 9 s). The strobe timing deck, which runs five times a corner (twice in blocks,
+  once in lane, twice in recal), took 272 CPU s at tt and 595 at ff, 73 % of it in device
+  evaluation (20 542 Newton iterations over 3657 time points). Three ways to shorten the chain
+  were tried and dropped, because each changed the figures:
+
+  1. The whole SAR as one transient that stops at the end of each decision window, sets the next
+     trial and resumes, with one operating point. The line's delay settles over tens of ns after a
+     trim step (at tt, clk_e against the reference moved from 263 to 133 ps in the 20 ns after the
+     switch to code 0), so 5 ns windows found trims 63 and 143 against 109 and 145.
+  2. The line sweep as one transient stepping the code every four or five periods. The last two
+     edges at a code still differed by 1.4 to 2.1 ps, against the 1 ps we set for a settled code.
+  3. The operating point by the transient method directly (``optran 0 0 0 100n 10u 0``), skipping
+     the failing gmin and source stepping: 71 against 90 CPU s for the first decision at ff, but
+     the first decision at tt flipped from early to late. The phase comparator's reading after five
+     periods therefore depends on the state that the operating point leaves, which is open.
+
+  Tolerances did not help either: abstol 1e-10 and vntol 1e-5 took 2788 iterations against 2837,
+  and reltol 2e-3 2580. Each ngspice run holds about 0.94 GB, so the benches now run two decks at a
+  time instead of three, which keeps CI's eight benches within the machine's 23 GB. CI stays above
+  30 minutes (open). The levers left are fewer transistors in the strobe path (the gate's 31-tap
+  latch line is 545 of its about 1100 devices and clocks at 800 MHz in every mode) and a range
+  trim decision that does not need its own operating point.
+- **Slicer aperture at 1.866 Gb/s.** The aperture deck placed its test edge at 2.8 ns, the clock's
+  third rising edge at 1.6 Gb/s only, so at 1.866 Gb/s both searches ended at zero and the stretch
+  lane stopped there. The test edge now follows the bit time (0.3 ns plus 4 UI). At 1.6 Gb/s the
+  figures are unchanged (setup −8.3 ps, hold 37.5 ps at tt), and at 1.866 Gb/s the deck gives
+  −8.3 and 37.6 ps.
 
 Corner crossings
 ----------------

@@ -3,7 +3,7 @@ import types
 import numpy as np
 import pytest
 
-from wandqs import blocks
+from wandqs import blocks, measure
 from wandqs.spice import SimulationError
 
 UI = 625e-12
@@ -73,31 +73,58 @@ def test_anchor_offset_is_what_lies_beyond_the_line():
 
 
 # RECEIVER PATH
-def receiver_record(rise, fall, vref=0.2):
-    time = np.arange(0, 40e-9, 2e-12)
-    run = 8 * UI
-    pad = 0.4 * (np.mod(time - 1e-9, 2 * run) < run) * (time > 1e-9)
-    crossings = 1e-9 + np.arange(0, 40e-9, run)
+def receiver_record(rise, fall, extra=0.0):
+    """PRBS7 at the pad and the slicer input behind it by rise or fall, plus extra for each bit of
+    the run before the edge."""
+    time = np.arange(0, 100e-9, 2e-12)
+    start = 1e-9
+    bits = np.concatenate([[0], measure.prbs7(127, 0x7F), [0]])
+    pad = np.zeros_like(time)
     slicer = -np.ones_like(time)
-    for index, edge in enumerate(crossings):
-        delay = rise if index % 2 == 0 else fall
-        slicer[time >= edge + delay] = 1.0 if index % 2 == 0 else -1.0
-    return {"time": time, "dq": pad, "slice": slicer}
+    run = 1
+    delays = []
+    for index in range(1, bits.size):
+        edge = start + (index - 1) * UI
+        pad[time >= edge] = 0.4 * bits[index]
+        if bits[index] == bits[index - 1]:
+            run += 1
+            continue
+        delay = (rise if bits[index] else fall) + extra * run
+        slicer[time >= edge + delay] = 1.0 if bits[index] else -1.0
+        delays.append((bits[index], edge, delay))
+        run = 1
+    return {"time": time, "dq": pad, "slice": slicer}, delays
 
 
-def test_edge_delays_gives_rise_and_fall_apart():
-    rise, fall = blocks.edge_delays(receiver_record(1.30e-9, 1.42e-9), 0.2, 12e-9, 1e-9, UI)
-    assert rise == pytest.approx(1.30e-9, abs=3e-12)
-    assert fall == pytest.approx(1.42e-9, abs=3e-12)
-    rise, fall = blocks.edge_delays(receiver_record(1.42e-9, 1.30e-9), 0.2, 12e-9, 1e-9, UI)
-    assert (rise, fall) == pytest.approx((1.42e-9, 1.30e-9), abs=3e-12)
+def test_burst_delays_gives_rise_and_fall_apart():
+    record, _ = receiver_record(1.30e-9, 1.42e-9)
+    assert blocks.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
+    record, _ = receiver_record(1.42e-9, 1.30e-9)
+    assert blocks.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.42e-9, 1.30e-9), abs=3e-12)
 
 
-def test_edge_delays_without_slicer_edges_fails():
-    record = receiver_record(1.3e-9, 1.3e-9)
-    record["slice"] = np.ones_like(record["time"])
+def test_burst_delays_is_the_median_over_the_edges_after_the_start():
+    record, delays = receiver_record(1.30e-9, 1.42e-9, extra=4e-12)
+    after = 5e-9
+    rise = np.median([delay for high, edge, delay in delays if high and edge > after])
+    fall = np.median([delay for high, edge, delay in delays if not high and edge > after])
+    assert blocks.burst_delays(record, 0.2, after, UI) == pytest.approx((rise, fall), abs=3e-12)
+
+
+def test_burst_delays_with_a_missing_slicer_edge_fails():
+    record, delays = receiver_record(1.3e-9, 1.3e-9)
+    _, edge, delay = delays[10]
+    time = record["time"]
+    record["slice"][(time >= edge + delay) & (time < delays[11][1] + delays[11][2])] *= -1
     with pytest.raises(SimulationError):
-        blocks.edge_delays(record, 0.2, 12e-9, 1e-9, UI)
+        blocks.burst_delays(record, 0.2, 5e-9, UI)
+
+
+def test_burst_delays_with_an_inverted_slicer_fails():
+    record, _ = receiver_record(1.3e-9, 1.3e-9)
+    record["slice"] = -record["slice"]
+    with pytest.raises(SimulationError):
+        blocks.burst_delays(record, 0.2, 5e-9, UI)
 
 
 # CHANNEL
@@ -157,6 +184,18 @@ def test_anchor_trims_put_the_codes_on_one_and_two_ui():
     assert trim_base == 150             # 30 + 0.2 * 150 = 60 uA
     full = 30e-6 + 0.2e-6 * trim_base + 63 * (0.3e-6 + 4e-9 * trim_fs)
     assert constant / full == pytest.approx(UI, rel=0.01)
+
+
+def test_anchor_trims_with_an_offset_hold_the_line_short():
+    base = np.array([30e-6, 0.2e-6])
+    lsb = np.array([0.3e-6, 4e-9])
+    currents = np.geomspace(20e-6, 400e-6, 30)
+    constant = 1250e-12 * 60e-6
+    offset = 40e-12
+    trim_base, trim_fs = blocks.anchor_trims(base, lsb, currents, constant / currents + offset, UI)
+    assert constant / (30e-6 + 0.2e-6 * trim_base) == pytest.approx(2 * UI - offset, abs=3e-12)
+    full = 30e-6 + 0.2e-6 * trim_base + 63 * (0.3e-6 + 4e-9 * trim_fs)
+    assert constant / full == pytest.approx(UI - offset, abs=3e-12)
 
 
 def test_line_table_with_a_slipped_edge_fails():
@@ -231,6 +270,7 @@ def test_strobe_figures_recover_every_delay():
     assert figures["strobe_arrival"] == pytest.approx(0.2e-9 - 70e-12, abs=2e-12)
     assert figures["strobe_to_line"] == pytest.approx(0.42e-9 - 70e-12, abs=2e-12)
     assert figures["line_in_situ"] == pytest.approx(0.83e-9, abs=2e-12)
+    assert figures["line_excess"] == pytest.approx(30e-12, abs=2e-12)
     assert figures["c2c_delay"] == pytest.approx(0.35e-9, abs=2e-12)
     assert figures["duty_error"] == pytest.approx(-40e-12, abs=2e-12)
     assert figures["path_offset"] == pytest.approx(25e-12, abs=2e-12)
@@ -260,8 +300,8 @@ def synthetic_figures():
         "deskew": 0.6e-9 + 7e-12 * np.arange(64), "rx_delay_rise": 1.39e-9, "rx_delay_fall": 1.41e-9,
         "line_current": np.geomspace(33e-6, 150e-6, 16), "dac_base": np.array([33e-6, 0.12e-6]),
         "dac_lsb": np.array([0.32e-6, 4e-9]),
-        "strobe": {"strobe_to_line": 0.42e-9, "c2c_delay": 0.35e-9, "duty_error": -50e-12, "path_offset": 15e-12,
-                   "gate_latency": 0.7e-9, "strobe_arrival": 0.2e-9},
+        "strobe": {"strobe_to_line": 0.42e-9, "line_excess": 12e-12, "c2c_delay": 0.35e-9, "duty_error": -50e-12,
+                   "path_offset": 15e-12, "gate_latency": 0.7e-9, "strobe_arrival": 0.2e-9},
     }
 
 
@@ -277,6 +317,7 @@ def test_parameters_map_the_block_figures():
     assert params.slicer_offset == pytest.approx(0.0, abs=1e-9)
     assert params.cmp_offset == pytest.approx(-1.5e-12)
     assert params.duty_error == pytest.approx(-50e-12)
+    assert params.strobe_to_line == pytest.approx(0.432e-9)
     assert params.temp == 25.0
 
 

@@ -14,7 +14,7 @@ MAX_STEP = 30e-12
 MID_CODE = 32               # deskew mid-code
 RX_TRIM_MID = 16
 T_COMMAND = 2.5e-9          # read command, on a ck800 rising edge
-PARALLEL = 3                # ngspice runs at a time
+PARALLEL = 2                # ngspice runs at a time: each holds about 0.94 GB, and CI runs eight benches at once on 23 GB
 SLOTS = threading.BoundedSemaphore(PARALLEL)
 
 # STATED RANDOM TERMS
@@ -32,19 +32,9 @@ PREFIXES = {"vref": "vrc", "trim": "trm", "skew": "skw", "gate": "gc", "code": "
 
 # DECK PIECES
 def run(text, name, folder, **options):
-    """spice.run, holding one of the PARALLEL slots that every thread of the bench shares.
-
-    A transient that stops on a time step too small is run once more with Gear integration: the
-    strobe timing deck at ff and 25 C stopped in a pad diode with trapezoidal integration.
-    """
+    """spice.run, holding one of the PARALLEL slots that every thread of the bench shares."""
     with SLOTS:
-        try:
-            return spice.run(text, name, folder, **options)
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            gear = text.replace("\n.control\n", "\n.option method=gear\n.control\n", 1)
-            return spice.run(gear, f"{name}_gear", folder, **options)
+        return spice.run(text, name, folder, **options)
 
 
 def moved(env, folder=None, vdd=None):
@@ -94,14 +84,14 @@ def alter_bus(env, key, value):
     return lines
 
 
-def sweep_codes(env, prefix, body):
-    """Control lines that rerun the deck at every 6-bit code of the sources v<prefix>0..5.
+def sweep_codes(env, prefix, body, codes=range(64)):
+    """Control lines that rerun the deck at each 6-bit code of the sources v<prefix>0..5.
 
     No reset between runs, because ngspice's reset parses the whole deck again, and for the strobe
     path that costs more than a transient. Each transient starts from its own operating point.
     """
     lines = []
-    for code in range(64):
+    for code in codes:
         for bit in range(6):
             level = env.vdd if (code >> bit) & 1 else 0.0
             lines.append(f"alter v{prefix}{bit} dc = {level:.4g}")
@@ -290,8 +280,11 @@ def line_measures():
     ]
 
 
+LINE_SWEEP_PARTS = 2        # decks run side by side, because the sweep waits on the range trim
+
+
 def line_sweep(env, codes, temp=None):
-    """The line's own delay (input crossing to output crossing) for every code, one ngspice run."""
+    """The line's own delay (input crossing to output crossing) for every code."""
     stop = 1e-9 + 6 * 2 * env.ui
     body = [
         header(env, temp),
@@ -304,13 +297,24 @@ def line_sweep(env, codes, temp=None):
         *line_inputs(env),
         code_sources(env, codes, ("code", "trim_base", "trim_fs")),
     ]
-    control = sweep_codes(env, "code", lambda code: [
-        f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
-        *line_measures(),
-        f"echo \"line_{code} = $&line\"",
-    ])
-    values, _, _ = run(deck("line delay over the codes", body, control), "line_sweep", env.folder)
-    return np.array([values[f"line_{code}"] for code in range(64)])
+
+    def part(index):
+        control = sweep_codes(env, "code", lambda code: [
+            f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
+            *line_measures(),
+            f"echo \"line_{code} = $&line\"",
+        ], codes=range(index, 64, LINE_SWEEP_PARTS))
+        values, _, _ = run(deck("line delay over the codes", body, control), f"line_sweep_{index}", env.folder)
+        return values
+
+    values = {}
+    with ThreadPoolExecutor(max_workers=LINE_SWEEP_PARTS) as pool:
+        for part_values in pool.map(part, range(LINE_SWEEP_PARTS)):
+            values.update(part_values)
+    try:
+        return np.array([values[f"line_{code}"] for code in range(64)])
+    except KeyError as error:
+        raise SimulationError(f"line sweep: no delay {error}") from None
 
 
 def deskew_sweep(env, temp=None):
@@ -500,15 +504,25 @@ def trim_fit(trims, thresholds, vref):
     return float(-slope), float(intercept + slope * RX_TRIM_MID - vref)
 
 
+RECEIVER_SEEDS = (0x7F, 0x35, 0x4B)   # victim, then its two neighbours
+PRBS7_PERIOD = 127
+RECEIVER_TAIL = 4e-9        # the slicer input trails the pad by up to 2.1 ns at ss
+
+
 def receiver_delays(env, vref, trims, temp=None):
     """Pad crossing VREF to slicer input crossing, through rx_dq, dq_match on idac's code-0 current
-    and the deskew at mid-code, driven through the channel with runs of eight bits."""
-    run_bits = 8
+    and the deskew at mid-code, driven through the channel with one PRBS7 period on the victim and
+    on both neighbours.
+
+    The path is faster after a short run than after a long one (16 ps between one bit and seven,
+    rising at tt), while the model gives every edge the same delay. The median over PRBS7 edges
+    keeps the model's eye centre on the lane's, where runs of eight bits gave only the slowest
+    edges. The slicers are not clocked here, which leaves the path about 5 ps fast at tt.
+    """
     start = 1e-9
-    periods = 3
-    times = [0.0] + [start + index * run_bits * env.ui for index in range(2 * periods)]
-    levels = [0] + [1 - index % 2 for index in range(2 * periods)]
-    stop = times[-1] + run_bits * env.ui
+    times = [0.0] + [start + index * env.ui for index in range(PRBS7_PERIOD + 1)]
+    patterns = [[0, *measure.prbs7(PRBS7_PERIOD, seed), 0] for seed in RECEIVER_SEEDS]
+    stop = times[-1] + RECEIVER_TAIL
     body = [
         header(env, temp, channel=True, driver=True),
         f"vdd vdd 0 {env.vdd}",
@@ -516,10 +530,10 @@ def receiver_delays(env, vref, trims, temp=None):
         "xbias ib2 ib1 ib0 vdd 0 bias",
         f"vvref vref_s 0 {vref:.4f}\nrvref vref_s vref 1k\ncvref vref 0 200f",
         code_sources(env, dict(trims, code=0, trim=RX_TRIM_MID, skew=MID_CODE), ("trim", "skew", "code", "trim_base", "trim_fs")),
-        f"vdata data 0 {pwl(times, levels, EDGE)}",
+        *(f"vdata{index} data{index} 0 {pwl(times, levels, EDGE)}" for index, levels in zip((1, 0, 2), patterns)),
         "ven en 0 1\nvoff off 0 0",
-        "xdrv1 data en near1 dram_drv",
-        "xdrv0 off en near0 dram_drv\nxdrv2 off en near2 dram_drv",
+        "xdrv1 data1 en near1 dram_drv",
+        "xdrv0 data0 en near0 dram_drv\nxdrv2 data2 en near2 dram_drv",
         "xdrvt off en neart dram_drv\nxdrvc off en nearc dram_drv",
         *far_ends(dq_front_end()),
         # dq_match on the code-0 current, with the line as the DAC's own load
@@ -536,23 +550,27 @@ def receiver_delays(env, vref, trims, temp=None):
                *wrdata_lines("receiver_delays", ["dq", "slice"])]
     run(deck("receiver path delay", body, control), "receiver_delays", env.folder)
     record = waves(env, "receiver_delays", ["dq", "slice"])
-    return edge_delays(record, vref, after=start + 2 * run_bits * env.ui, expected=1e-9, ui=env.ui)
+    return burst_delays(record, vref, after=start + 8 * env.ui, ui=env.ui)
 
 
-def edge_delays(record, vref, after, expected, ui):
-    """Median rising and falling delay from the pad crossing VREF to the slicer input crossing zero."""
+def burst_delays(record, vref, after, ui):
+    """Median rising and falling delay from the pad crossing VREF to the slicer input crossing zero.
+
+    Pad and slicer input both start low, so the k-th pad crossing of each sense pairs with the k-th
+    slicer crossing of that sense. Edges whose pad crossing comes before after are paired but left
+    out of the medians.
+    """
     time = record["time"]
     result = []
     for edge in ("rising", "falling"):
         pad = measure.crossings(time, record["dq"], vref, edge=edge)
         slicer = measure.crossings(time, record["slice"], 0.0, edge=edge)
-        slicer = slicer[slicer > after]
-        if pad.size == 0 or slicer.size == 0:
-            raise SimulationError(f"receiver path: no {edge} edge")
-        delays = paired_delays(pad, slicer, expected)
+        if pad.size != slicer.size or not np.any(pad > after):
+            raise SimulationError(f"receiver path: {pad.size} {edge} pad edges against {slicer.size} at the slicer")
+        delays = slicer - pad
         if np.any(delays <= 0) or np.ptp(delays) > ui / 4:
             raise SimulationError(f"receiver path: {edge} delays do not agree ({delays})")
-        result.append(float(np.median(delays)))
+        result.append(float(np.median(delays[pad > after])))
     return tuple(result)
 
 
@@ -805,9 +823,11 @@ def comparator_offset(env, temp=None):
 # SLICER
 def slicer_aperture(env, temp=None):
     """Setup and hold of a slicer by bisection on the data edge, as the slicer testbench does."""
+    # the test edge sits on the clock's third rising edge, 0.3 ns + 4 UI
+    tck = 0.3e-9 + 4 * env.ui
     body = [
         header(env, temp, levels=False),
-        ".param tck=2.8n setup=200p hold=300p tr=60p",
+        f".param tck={tck:.4e} setup=200p hold=300p tr=60p",
         f"vdd vdd 0 {env.vdd}",
         f"vclk clk_s 0 pulse(0 {env.vdd} 0.3n {EDGE:.3e} {EDGE:.3e} {env.ui - EDGE:.4e} {2 * env.ui:.4e})",
         "rclk clk_s clk 200",
@@ -818,8 +838,8 @@ def slicer_aperture(env, temp=None):
         "cq q 0 3f\ncqb q_b 0 3f",
     ]
     decide = [
-        "reset", "tran 2p 3.45n",
-        "meas tran qv find v(q) at=3.4n",
+        "reset", f"tran 2p {tck + 0.65e-9:.4e}",
+        f"meas tran qv find v(q) at={tck + 0.6e-9:.4e}",
         f"meas tran tclk when v(clk)={env.vdd / 2} rise=3",
         "let diff = v(in_p) - v(in_n)",
     ]
@@ -990,6 +1010,7 @@ def strobe_figures(env, record, schedule, line_delay_63, line_delay_code, edge_d
 
     for name in ("strobe_arrival", "strobe_to_line"):
         figures[name] -= edge_delay
+    figures["line_excess"] = figures["line_in_situ"] - line_delay_code
     command = schedule.command + STROBE_GATE_CODE * ui
     opened = inside(rising("gate_open"), schedule.command, schedule.first_bit + schedule.tck)
     if opened.size == 0:
@@ -1043,7 +1064,6 @@ def measure_blocks(env, temp=None, deskew=None, reference=None):
         figures["vref_code"] = vref_code
 
         strobe_job = pool.submit(strobe_timing, env, vref, trims, temp)
-        receiver_delay_job = pool.submit(receiver_delays, env, vref, trims, temp)
         if reference is None:
             receiver_job = pool.submit(receiver_trim, env, vref, temp)
             figures["pulse"] = (PRINT_STEP, victim_job.result(), neighbour_job.result())
@@ -1055,7 +1075,6 @@ def measure_blocks(env, temp=None, deskew=None, reference=None):
         elif hasattr(deskew, "result"):
             deskew = deskew.result()
         figures["deskew"] = np.asarray(deskew)
-        figures["rx_delay_rise"], figures["rx_delay_fall"] = receiver_delay_job.result()
         record, schedule = strobe_job.result()
 
     current_63 = dac_codes(base)[trims["trim_base"]]
@@ -1063,6 +1082,12 @@ def measure_blocks(env, temp=None, deskew=None, reference=None):
     figures["edge_delay"] = dq_edge_delay(env, figures)
     figures["strobe"] = strobe_figures(env, record, schedule, table_delay(currents, delays, current_63),
                                        table_delay(currents, delays, current_code), figures["edge_delay"])
+
+    # The data path is measured at the trims that the range trim will settle on, because dq_match runs
+    # on their code-0 current. They hold the line short of its anchor by the path and comparator offsets.
+    offset = figures["strobe"]["path_offset"] + float(np.mean(figures["comparator"]))
+    match_trims = dict(zip(("trim_base", "trim_fs"), anchor_trims(base, lsb, currents, delays + offset, env.ui)))
+    figures["rx_delay_rise"], figures["rx_delay_fall"] = receiver_delays(env, vref, match_trims, temp)
     return figures
 
 
@@ -1088,6 +1113,9 @@ def parameters(env, figures):
     trim_step, systematic = trim_fit(RX_TRIMS, figures["receiver"]["thresholds"], figures["receiver"]["vref"])
     setup, hold = figures["slicer"]
     strobe = figures["strobe"]
+
+    # the model reads the line from its table, so the line's excess in place goes with the path ahead of it
+    strobe_to_line = strobe["strobe_to_line"] + strobe["line_excess"]
     return model.Parameters(
         ui=env.ui, vdd=env.vdd, temp=figures["temp"],
         pulse_dt=step, pulse_victim=victim, pulse_aggressor=aggressor,
@@ -1096,7 +1124,7 @@ def parameters(env, figures):
         rx_delay_rise=figures["rx_delay_rise"], rx_delay_fall=figures["rx_delay_fall"],
         deskew_delay=figures["deskew"],
         rx_trim_step=abs(trim_step), rx_offset_sigma=RX_OFFSET_SIGMA,
-        strobe_to_line=strobe["strobe_to_line"], c2c_delay=strobe["c2c_delay"], duty_error=strobe["duty_error"],
+        strobe_to_line=strobe_to_line, c2c_delay=strobe["c2c_delay"], duty_error=strobe["duty_error"],
         line_current=figures["line_current"], line_delay=figures["line_delay"],
         dac_base=figures["dac_base"], dac_lsb=figures["dac_lsb"],
         path_offset=strobe["path_offset"], cmp_offset=float(np.mean(figures["comparator"])), cmp_sigma=CMP_SIGMA,

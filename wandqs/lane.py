@@ -20,7 +20,7 @@ LANE_STEP = 5e-12           # output grid
 MAX_STEP = 30e-12
 LANE_BIT = 0                # the byte's bit whose codes the transistor lane takes
 WORD_BITS = 8
-R_SHUNT = 1e12              # ohm, every node to ground in the lane decks
+R_SHUNT = 1e9               # ohm, every node to ground in the lane decks
 
 
 def burst_bits():

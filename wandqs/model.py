@@ -36,10 +36,12 @@ class Parameters:
     the victim's step response.
 
     Receiver delays run from the pad crossing the receiver's threshold to the slicer input crossing
-    zero, through rx_dq, dq_match and the deskew at mid-code. deskew_delay holds 64 delays and is
-    used relative to its own mid-code entry. Strobe delays run from the DQS pad crossing (strobe_to_line
-    to the line input, strobe_arrival to the gate's DQS_c sense). aperture_centre is counted from the
-    slicer clock's mid-rail crossing, and duty_error is positive when clk_o is late.
+    zero, through rx_dq, dq_match and the deskew at mid-code, as medians over a PRBS7 burst.
+    deskew_delay holds 64 delays and is used relative to its own mid-code entry. Strobe delays run
+    from the DQS pad crossing (strobe_to_line to the line input, strobe_arrival to the gate's DQS_c
+    sense). strobe_to_line also holds what the line takes in place beyond its table delay.
+    aperture_centre is counted from the slicer clock's mid-rail crossing, and duty_error is positive
+    when clk_o is late.
 
     line_current must rise, and line_delay is read from it in log-log. dac_base and dac_lsb hold
     either [offset, slope a code] or one current for each of the 256 trim codes, so that the line

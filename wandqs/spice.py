@@ -109,13 +109,18 @@ def attempts(deck_text, nodeset=None):
     return texts
 
 
-def run(deck_text, name, folder, timeout_s=3600, nodeset=None, first=0):
+def run(deck_text, name, folder, nodeset=None, first=0):
     """Writes and runs one deck; returns the measured 'name = value' lines, the log and the attempt
-    that served. Only a failed operating point moves on to the next attempt."""
+    that served. Only a failed operating point moves on to the next attempt.
+
+    A transient that stops on a time step too small is run once more with Gear integration: the
+    pad diodes stopped the strobe timing deck at ff and 25 C, and the lane at tt and ff within the
+    first nanosecond.
+    """
     texts = attempts(deck_text, nodeset)
     for number in range(min(first, len(texts) - 1), len(texts)):
         try:
-            values, log = run_once(texts[number], name, folder, timeout_s)
+            values, log = run_integrated(texts[number], name, folder)
             return values, log, number
         except SimulationError as error:
             if number == len(texts) - 1 or "operating point" not in str(error):
@@ -124,13 +129,22 @@ def run(deck_text, name, folder, timeout_s=3600, nodeset=None, first=0):
             failed.rename(failed.with_name(f"{name}.try{number}.log"))
 
 
-def run_once(deck_text, name, folder, timeout_s):
+def run_integrated(deck_text, name, folder):
+    try:
+        return run_once(deck_text, name, folder)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    gear = deck_text.replace("\n.control\n", "\n.option method=gear\n.control\n", 1)
+    return run_once(gear, f"{name}_gear", folder)
+
+
+def run_once(deck_text, name, folder):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=folder, timeout=timeout_s)
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
     text = log.read_text(errors="replace")
     fatal = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
     if result.returncode != 0 or fatal:

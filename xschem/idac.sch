@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1820 230 0 0 {name=l85 lab=sl}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l86 lab=ibias}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1820 260 0 0 {name=l88 lab=vss}
-T {32 lsb, 0.3 uA floor} 1740 320 0 0 0.2 0.2 {}
+T {mirror of 24: code 0 reaches 483 ps on the ss process at 25 C, where the trim needs 516} 1740 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=Ml1 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l89 lab=xl0}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l90 lab=ibias}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 220 750 0 0 {name=l149 lab=sl}
 C {devices/lab_pin.sym} 180 780 0 0 {name=l150 lab=trim_fs[7]}
 C {devices/lab_pin.sym} 220 810 0 0 {name=l151 lab=xl7}
 C {devices/lab_pin.sym} 220 780 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 780 0 0 {name=Mpl L=1 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 780 0 0 {name=Mpl L=1 W=1 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 380 780 0 0 {name=l154 lab=sl}
 C {devices/lab_pin.sym} 420 810 0 0 {name=l155 lab=sl}
