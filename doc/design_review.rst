@@ -222,10 +222,10 @@ README's results table gives them, on the schematics. Two budgets of the plan st
   be moved onto the mean; the target code of the line is not yet traded against the deskew's room.
 - The sampling points (T2, U1) are not yet within ±20 ps of the eye centre. The model's data path
   was about 20 ps slower than the lane's (design failures, "Sampling points late against the
-  model"), and with it corrected the worse slicer sits 24.0 ps (tt), 23.9 ps (ss) and 5.5 ps (ff)
-  from the centre in ``signoff sim`` lane runs, against 34, 47 and 29 ps before. Both slicers now
-  straddle the centre at tt and ss, split by the strobe duty error (T6) of −15.9, −28.1 and
-  −5.7 ps against ±25 ps. Both stay open. The recalibration centre error (U4) is 35.1 ps at ss and
-  33.4 ps at ff in the recal runs of the same change, within its 40 ps.
+  model"), and with it corrected the worse slicer sits 24.0 ps (tt), 23.4 ps (ss) and 5.5 ps (ff)
+  from the centre in the CI run of ``bae6a10``, against 34, 47 and 29 ps in that of ``6a098a7``.
+  At tt and ss the two slicers now straddle the centre, split by the strobe duty error (T6) of
+  −15.9, −28.1 and −5.7 ps against ±25 ps. Both stay open. The recalibration centre error (U4) is
+  35.1 ps at ss and 33.4 ps at ff in the same run, within its 40 ps.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
   carrying the byte load (−85 ps at ss before).

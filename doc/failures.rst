@@ -174,7 +174,10 @@ Lane
   start, and the shunts became 1 GΩ (1.8 nA at the supply, against the microamps of every branch).
   The tt lane then stopped at 0.67 ns, at the end of ck800's first falling edge, in the same diode,
   while a 2 ns run with Gear integration got through. Every deck that stops on a time step too
-  small now runs once more with Gear integration, as the strobe timing deck already did.
+  small now runs once more with Gear integration, as the strobe timing deck already did, and the
+  tt lane of the CI run of ``bae6a10`` took that path. In the same run the stretch lane at
+  1.866 Gb/s stopped at 0.05 ps with both integration methods, in the DQ pad's other diode. Why a
+  clean operating point leaves the pad diodes unable to take a first step was not found (open).
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.
 
@@ -224,7 +227,11 @@ Model
   will settle on (the line table with the path and comparator offsets added). ``strobe_to_line``
   now carries the line's excess in place. On the CI decks the model's eye centre moved from 19.5,
   21.3 and 10.1 ps behind the lane's to 4.1, 3.3 and 1.2 ps ahead. The idle slicers (about 5 ps at
-  tt) are still open. The deck costs 84 to 107 CPU s against about 25 s.
+  tt) are still open. The deck costs 84 to 107 CPU s against about 25 s. In the CI run of
+  ``bae6a10``, with the logic trained on the corrected model, the worse slicer sits 24.0, 23.4 and
+  5.5 ps from the eye centre (33.9, 46.9 and 29.0 ps before) and the sampling margin error is 5.7,
+  7.3 and 0.1 %. At tt and ss the two slicers now straddle the centre, so what is left there is
+  the strobe duty error.
 
 Logic
 -----
@@ -549,8 +556,9 @@ Block measurements
 
   Tolerances did not help either: abstol 1e-10 and vntol 1e-5 took 2788 iterations against 2837,
   and reltol 2e-3 2580. Each ngspice run holds about 0.94 GB, so the benches now run two decks at a
-  time instead of three, which keeps CI's eight benches within the machine's 23 GB. CI stays above
-  30 minutes (open). The levers left are fewer transistors in the strobe path (the gate's 31-tap
+  time instead of three, which keeps CI's eight benches within the machine's 23 GB, and the line
+  sweep runs as two decks side by side (the same delays to the picosecond at tt). The CI run of
+  ``bae6a10`` took 51 minutes, with the blocks bench at ff at 3156 CPU s (open). The levers left are fewer transistors in the strobe path (the gate's 31-tap
   latch line is 545 of its about 1100 devices and clocks at 800 MHz in every mode) and a range
   trim decision that does not need its own operating point.
 - **Slicer aperture at 1.866 Gb/s.** The aperture deck placed its test edge at 2.8 ns, the clock's

@@ -50,75 +50,82 @@ runs once on transistors with them.
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `6a098a7`,
-which ended SIGNOFF OPEN. Each lane run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word
-through the channel, so 128 error-free bits say nothing about a low error rate. Model figures are
-estimates under the noise and jitter stated above, with parameters that the same bench measured at
-the same corner.
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `bae6a10`,
+which ended SIGNOFF OPEN with 20 of 23 rows met (the flow's three rows are not built). Each lane
+run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word through the channel, so 128
+error-free bits say nothing about a low error rate. Model figures are estimates under the noise
+and jitter stated above, with parameters that the same bench measured at the same corner.
 
 | Row | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
 | Deserialiser words received of 20 | 20 | 20 | 20 |  | schematic, lane |
-| Eye width at the slicer input (UI) | 0.827 | 0.852 | 0.831 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 11.7 | 18.6 | 8.8 | at most 20 | model and schematic, lane |
-| Line span after range trim (ps) | 619.5 | 601.5 | 637.3 | 562.5 to 687.5 | schematic, blocks |
-| Line steps that decrease / largest step (ps) | 0 / 22.7 | 0 / 20.2 | 0 / 22.5 | 0 / at most 25 | schematic, blocks |
+| Eye width at the slicer input (UI) | 0.834 | 0.846 | 0.833 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 5.7 | 7.3 | 0.1 | at most 20 | model and schematic, lane |
+| Line span after range trim (ps) | 622.7 | 602.6 | 641.6 | 562.5 to 687.5 | schematic, blocks |
+| Line steps that decrease / largest step (ps) | 0 / 21.8 | 0 / 20.2 | 0 / 20.3 | 0 / at most 25 | schematic, blocks |
 | Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
 | Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
 | Residual offset after trim, 30 samples (mV) | 0.8 to 4.3 | 1.1 to 5.6 | 0.7 to 4.6 |  | schematic, offset |
 | Training time (µs) | 36.7 | 36.7 | 36.7 | at most 100 | model and RTL, blocks |
 | Tracking errors (bits checked) | 0 (1 003 520) | 0 (1 003 520) | 0 (1 003 520) | 0 (at least 10^6) | model and RTL, blocks |
 | Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
-| Recalibration centre error (ps) |  | **not measured** | **46.7** | at most 40 | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.75 | 9.99 | 12.12 | at most 12 at tt (stretch) | schematic, lane |
+| Recalibration centre error (ps) |  | 35.1 | 33.4 | at most 40 | schematic, recal |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.72 | 9.98 | 12.13 | at most 12 at tt (stretch) | schematic, lane |
 
 The logic bench (RTL in Icarus around the model, no corner) ran 19 cases with no failed check, and
-the reset test read 272 output bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 442
-generic cells with no latch (26 462 in `make rtl` after the sequencer's unread `best_ps`
-register was removed, with the logic bench again at 19 cases and no failed check). The RTL in `d_cosim` found the same trim as the Python mirror on the
-first sample of each corner (16, 16 and 17). Both planted faults were caught. The deskew step now
-aims every bit at the line's middle code, so the line ends at codes 32, 31 and 30. Before, the line
-ran to code 63 at ss, where it drops the first strobe edge after the preamble, and 64 of 128 bits
-were wrong. The recal bench at ss stops because the model's range trim at 25 °C on the ss process
-runs trim_fs to its end. At ff the final codes put the sampling point 46.7 ps after the eye centre.
-The stretch row at 1.866 Gb/s stops in the slicer aperture measurement. Each open row is in
-`signoff/pending`.
+the reset test read 272 output bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 462
+generic cells with no latch (`make rtl`). The RTL in `d_cosim` found the same trim as the Python
+mirror on the first sample of each corner (16, 16 and 17). Both planted faults were caught.
+
+The model's data path is now measured on a PRBS7 burst at the trims that the range trim settles
+on, and the strobe path carries the line's excess in place (design failures, "Sampling points late
+against the model"). The worse slicer then sits 24.0, 23.4 and 5.5 ps from the eye centre at tt,
+ss and ff, against 33.9, 46.9 and 29.0 ps in the run of `6a098a7`, and the sampling margin error
+fell to 7.3 % or less. At tt and ss the two slicers straddle the centre, split by the strobe's duty
+error. The recal bench now runs at ss, because idac's fs mirror divides by 24 instead of 32 and
+the range trim at 25 °C on the ss process no longer runs out. The tt lane ran with Gear
+integration after its first attempt stopped at 0.67 ns on a time step too small in a pad diode.
+The stretch row at 1.866 Gb/s now gets past the slicer aperture, and its lane transient then stops
+at its first step in the same way, with Gear integration too (design failures, "Lane transient
+stopped at its first step"). Each open row is in `signoff/pending`.
 
 Diagnostics from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Line delay t0 / t63 after range trim (ps) | 604 / 1223 | 631 / 1232 | 600 / 1238 |
-| Trims found by the transistor range trim (trim_base, trim_fs) | 109, 145 | 104, 161 | 71, 111 |
-| Path offset left by the replica (ps) | 31 | 20 | 13 |
-| d at code 0 and deskew mid-code (UI) | −0.22 | −0.61 | +0.00 |
-| Codes from the logic (line, deskew, gate, VREF) | 32, 14, 5, 25 | 31, 2, 5, 28 | 30, 30, 5, 22 |
-| Slicers' distance from the eye centre, even / odd (ps) | 33.9 / 11.5 | 46.9 / 16.7 | 29.0 / 21.6 |
-| Strobe duty error, clk_o spacing less one UI (ps) | −21.1 | −28.3 | −5.9 |
+| Line delay t0 / t63 after range trim (ps) | 601 / 1223 | 629 / 1232 | 596 / 1238 |
+| Trims found by the transistor range trim (trim_base, trim_fs) | 109, 91 | 104, 102 | 71, 66 |
+| Path offset left by the replica (ps) | 31 | 19 | 13 |
+| d at code 0 and deskew mid-code (UI) | −0.17 | −0.55 | +0.03 |
+| Codes from the logic (line, deskew, gate, VREF) | 33, 19, 5, 25 | 32, 5, 5, 29 | 30, 34, 5, 22 |
+| Slicers' distance from the eye centre, even / odd (ps) | −6.1 / −24.0 | 6.5 / −23.4 | 5.5 / −1.6 |
+| Strobe duty error, clk_o spacing less one UI (ps) | −15.9 | −28.1 | −5.7 |
 | rx_dq peak gain | 86 | 113 | 55 |
 
-`doc/eye_tt.png` is the slicer input of a tt lane run of `signoff sim` with the logic of `9126dd6`,
-`doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
-logic in that run (`make plots` with `RUN` set to a run folder draws them again). That run took the
-same codes as the sign-off run above. Its lane deck had no shunt resistors, and its figures differ
-from those above by at most 1.6 ps and 1 point of margin error. `doc/channel_loss.png` is computed
-from the channel model by `channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
+`doc/eye_tt.png` is the slicer input of the tt lane run of that CI run, `doc/bathtub_tt.png` the
+model's margin scan and `doc/training_tt.png` the training trace of the logic in its blocks bench
+at tt (`make plots` with `RUN` set to a run folder draws the last two again).
+`doc/channel_loss.png` is computed from the channel model by `channel/make_channel.py`. The
+corner crossings are in `doc/corners.rst`.
 
 ### CPU time
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks (s) | 1888 | 1748 | 3504 |
-| lane (s) | 1476 | 1431 | 2063 |
-| recal (s) |  | 1042 (stopped early) | 2277 |
-| offset, 30 samples (s) | 550 | 669 | 629 |
-| logic (s, no corner) | 115 |  |  |
+| blocks (s) | 1826 | 1765 | 3156 |
+| lane (s) | 1845 | 1449 | 1850 |
+| lane at 1.866 Gb/s, stretch (s) | 530 (stopped) |  |  |
+| recal (s) |  | 1808 | 2359 |
+| offset, 30 samples (s) | 501 | 530 | 517 |
+| logic (s, no corner) | 90 |  |  |
 
-The sign-off run on a clean clone of `6a098a7` took 54 minutes of wall time on 8 cores: 40 s of
-pytest, 2601 s for the rows and 596 s for the faults. This misses the aim of 30 minutes for CI.
-Every bench that needs codes measures the blocks again at its corner, which takes about 10 minutes
-of wall time each, and each lane run takes about 20 minutes of one core.
+The sign-off run on a clean clone of `bae6a10` took 51 minutes of wall time on 8 cores: 44 s of
+pytest, 2589 s for the rows and 406 s for the faults. This misses the aim of 30 minutes for CI.
+The benches of the rows add up to about 18 200 CPU s. The blocks bench at ff alone takes 3156 CPU
+s, of which its range trim and line sweep run one after the other, and every bench that needs codes
+measures the blocks again at its corner. The attempts to shorten this are under design failures,
+"CI longer than 30 minutes".
 
 ## Commands
 
