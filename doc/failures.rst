@@ -176,8 +176,11 @@ Lane
   while a 2 ns run with Gear integration got through. Every deck that stops on a time step too
   small now runs once more with Gear integration, as the strobe timing deck already did, and the
   tt lane of the CI run of ``bae6a10`` took that path. In the same run the stretch lane at
-  1.866 Gb/s stopped at 0.05 ps with both integration methods, in the DQ pad's other diode. Why a
-  clean operating point leaves the pad diodes unable to take a first step was not found (open).
+  1.866 Gb/s stopped at 0.05 ps with both integration methods, in the DQ pad's other diode. In
+  0.3 ns runs of that deck the operating point by dynamic gmin stepping fails the first step, while
+  one found by 50 spice3 gmin steps, or by direct Newton iteration with ``itl1=500``, starts. The tt
+  deck of the same run stops at 0.67 ns with ``itl1=500`` too, and only Gear integration gets it
+  past. Neither was put into the benches, because no whole lane has run with them (open).
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.
 

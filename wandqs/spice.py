@@ -114,8 +114,7 @@ def run(deck_text, name, folder, nodeset=None, first=0):
     that served. Only a failed operating point moves on to the next attempt.
 
     A transient that stops on a time step too small is run once more with Gear integration: the
-    pad diodes stopped the strobe timing deck at ff and 25 C, and the lane at tt and ff within the
-    first nanosecond.
+    pad diodes stopped the strobe timing deck at ff and 25 C, and the lane at tt at 0.67 ns.
     """
     texts = attempts(deck_text, nodeset)
     for number in range(min(first, len(texts) - 1), len(texts)):
