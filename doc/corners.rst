@@ -77,36 +77,40 @@ Running the sweep
 ``make crossings`` runs the sweep. ``wandqs/crossings.py`` writes a header for each crossing
 (``build/corner/<crossing>.spice``) with the locked corners' own header code. It checks that the
 process, the supply and temperature ranges and every included model file are valid. It then runs
-each testbench in ``benches/cells`` once at each crossing, two ngspice runs at a time, into
-``build/crossings/<crossing>/``. ``trim.sp`` is a single trial of the range trim, so the SAR search
-``trim_search.py`` runs in its place, with its window check. Every log is kept.
-``build/crossings/figures.json`` collects each run's ``name = value`` figures, its CPU time and its
-failed measurements. The target exits non-zero when a run fails, prints an error or a figure
-without a number, or misses a figure that another crossing printed. Some testbenches probe past
-their last edge (the gate's pulse count on purpose, the receiver's eighth edge by mistake), so a
-failed measurement is listed and does not by itself fail the sweep.
+each testbench in ``benches/cells`` once at each crossing, two ngspice runs at a time unless
+``--jobs`` says otherwise, into ``build/crossings/<crossing>/``. ``trim.sp`` is a single trial of
+the range trim, so the SAR search ``trim_search.py`` runs in its place, with its window check.
+Every log is kept. ``build/crossings/figures.json`` collects each run's ``name = value`` figures,
+its CPU time and its failed measurements. The target exits non-zero when a run fails, prints an
+error or a figure without a number, or misses a figure that another crossing printed. Some
+testbenches probe past their last edge (the gate's pulse count on purpose, the receiver's eighth
+edge by mistake), so a failed measurement is listed and does not by itself fail the sweep.
 
-The sweep of commit ``1808752`` took 10 082 CPU seconds for the six crossings, 87 minutes of
-wall time at two runs at a time. The range trim search alone took 6352 s (about 1060 s a
-crossing), and the other testbenches took 590 to 650 s a crossing.
+The sweep of commit ``bae6a10`` took 16 500 CPU seconds for the six crossings, three runs at a
+time, against 10 082 s for the sweep of commit ``1808752``. The range trim search took 11 028 s of
+it (1570 to 2190 s a crossing, the lowest at ss_cold, where the search stopped early), and the
+other testbenches took 860 to 950 s a crossing. The sweep was paused while CI ran, so its wall
+time is not a measure of the runs.
 
 Results
 -------
 
-Figures from that sweep, schematic. The tt, ss and ff columns come from the same runner at the
-locked corners, for comparison. The lane, recal and offset benches were not run at the crossings.
-dq_match runs at the tt trims (103, 117) at every crossing, so its delays are not those of a
-trimmed line. The range trim testbench carries one bit's strobe load (60 and 40 fF), not the
-byte's. A dash marks a figure that the run did not print.
+The figures below come from the sweep of commit ``bae6a10`` (schematic), which carries the byte's
+clock load on the strobe, the resized c2c and its copy in phase_cmp's replica, the larger deskew
+units, the interlocked dq_match, the retimed gate and idac's fs mirror at 1/24. The locked corners
+were not run again with this runner, so the table has no tt, ss or ff columns. Some locked-corner
+figures of these cells are in the failure notes. The lane, recal and offset benches were not run
+at the crossings. dq_match runs at the tt trims (103, 117) at every crossing, so its delays are not
+those of a trimmed line. The range trim testbench and the c2c and vcdl testbenches carry the
+byte's strobe load. A dash marks a figure that the run did not print. The runner failed this
+sweep on five runs, the trim search, c2c and vcdl at ss_cold and front_end at ff_hot_low and
+ss_rc_low, and each of them is explained below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Budget
-     - tt
-     - ss
-     - ff
      - ss_cold
      - ff_hot_low
      - ss_rc_low
@@ -115,9 +119,6 @@ byte's. A dash marks a figure that the run did not print.
      - fs
    * - pad_esd capacitance (fF)
      - 180 to 220
-     - 200
-     - 231
-     - 171
      - 223
      - 179
      - 206
@@ -126,9 +127,6 @@ byte's. A dash marks a figure that the run did not print.
      - 208
    * - odt at 0.4 V (Ω)
      - 48 to 72
-     - 59.6
-     - 70.5
-     - 49.5
      - 65.6
      - 56.1
      - 56.9
@@ -137,86 +135,62 @@ byte's. A dash marks a figure that the run did not print.
      - 60.0
    * - bias output current (µA)
      - 14 to 26
-     - 20.6
-     - 20.7
-     - 22.4
      - 15.6
      - 28.7
      - 30.0
      - 15.6
      - 20.5
      - 20.6
-   * - rx_dq differential delay (ps)
+   * - rx_dq delay, single-ended / differential (ps)
      - at most 250
-     - 212
-     - 254
-     - 176
-     - 262
-     - 187
-     - 227
-     - 202
-     - 217
-     - 209
+     - 231 / 254
+     - 167 / 187
+     - 192 / 218
+     - 173 / 187
+     - 191 / 209
+     - 179 / 196
    * - rx_dq peak gain
      - at least 40
-     - 129
-     - 156
-     - 95
-     - 143
-     - 64
-     - 114
-     - 115
-     - 129
-     - 125
+     - 106
+     - 31
+     - 71
+     - 65
+     - 77
+     - 73
    * - rx_dq output at VREF + 25 mV (V)
      - a rail
-     - 1.77
-     - 1.67
-     - 1.82
      - 1.71
-     - 0.20
-     - 0.78
-     - 1.88
+     - 0.40
+     - 1.19
+     - 1.86
      - 1.75
-     - 1.77
+     - 1.78
    * - rx_dq single-ended trip, out / out_b (mV)
      - inside ±25
-     - 11 / -11
-     - 11 / -11
-     - 12 / -12
-     - 10 / -10
-     - 38 / -42
-     - 26 / -27
-     - 5 / -5
-     - 13 / -13
-     - 9 / -9
+     - −2 / −3
+     - 42 / 42
+     - 20 / 20
+     - −1 / −2
+     - 7 / 5
+     - −5 / −5
    * - rx_dq trim at codes 0 / 31 (mV)
      - ±60
-     - 62 / -58
-     - 74 / -71
-     - 62 / -58
-     - 43 / -40
-     - no trip in 0.1 to 0.3 V
-     - 92 / -92
-     - 50 / -47
-     - 67 / -63
-     - 59 / -56
+     - 38 / −36
+     - no trip / −101
+     - no trip / no trip
+     - 45 / −42
+     - 61 / −57
+     - 54 / −52
    * - rx_dq supply current (mA)
      - 1.0
-     - 1.09
-     - 1.09
-     - 1.21
-     - 0.78
-     - 1.52
-     - 1.50
-     - 0.86
-     - 1.04
-     - 1.13
+     - 0.73
+     - 1.46
+     - 1.36
+     - 0.82
+     - 0.98
+     - 1.05
    * - rx_dqs duty-cycle error (ps)
      - at most 15
-     - 10.5
-     - 15.9
-     - 5.6
      - 13.1
      - 24.5
      - 28.5
@@ -225,9 +199,6 @@ byte's. A dash marks a figure that the run did not print.
      - 10.5
    * - vref_dac code 0 / 63 (V)
      - 0.08 / 0.33
-     - 0.080 / 0.332
-     - 0.076 / 0.316
-     - 0.084 / 0.347
      - 0.077 / 0.320
      - 0.075 / 0.311
      - 0.077 / 0.318
@@ -236,9 +207,6 @@ byte's. A dash marks a figure that the run did not print.
      - 0.080 / 0.332
    * - vref_dac settling to 1 mV (ns)
      - at most 100
-     - 52
-     - 66
-     - 41
      - 61
      - 43
      - 46
@@ -246,43 +214,31 @@ byte's. A dash marks a figure that the run did not print.
      - 51
      - 54
    * - dq_match delay rise / fall (ps)
-     - 
-     - 431 / 478
-     - 463 / 565
-     - 382 / 413
-     - 602 / 560
-     - 353 / 461
-     - 463 / 565
-     - 382 / 413
-     - 528 / 492
-     - 401 / 465
+     -
+     - 583 / 572
+     - 412 / 440
+     - 517 / 548
+     - 394 / 406
+     - 554 / 530
+     - 425 / 450
    * - deskew range (ps)
      - at least 240 at ff (limit 200)
-     - 419
-     - 704
-     - 246
-     - 745
-     - 282
-     - 349
-     - 484
-     - 450
-     - 396
+     - 1052
+     - 434
+     - 538
+     - 694
+     - 664
+     - 586
    * - deskew largest step (ps)
      - at most 12 at ss (limit 20)
-     - 6.9
-     - 11.7
-     - 4.0
-     - 12.2
-     - 4.6
-     - 5.8
-     - 7.9
-     - 7.4
-     - 6.6
+     - 17.7
+     - 7.2
+     - 9.0
+     - 11.5
+     - 11.0
+     - 9.8
    * - slicer aperture (ps)
      - at most 40
-     - 29.4
-     - 37.8
-     - 20.3
      - 38.7
      - 30.0
      - 37.8
@@ -291,9 +247,6 @@ byte's. A dash marks a figure that the run did not print.
      - 33.1
    * - slicer clock to q (ps)
      - at most 250 at ss
-     - 165
-     - 215
-     - 132
      - 210
      - 162
      - 215
@@ -308,189 +261,218 @@ byte's. A dash marks a figure that the run did not print.
      - 77, 178
      - 77, 178
      - 77, 178
-     - 77, 178
-     - 77, 178
-     - 77, 178
    * - deser even hold margin (ps)
      - above 0
-     - 111
-     - 162
-     - 81
      - 155
      - 105
      - 162
      - 81
      - 107
      - 120
-   * - dqs_gate code 8 open (half cycles)
-     - 
-     - 9.0
-     - 9.5
-     - 8.7
-     - 9.6
-     - 8.8
-     - 9.5
-     - 8.7
-     - 8.9
-     - 9.1
-   * - dqs_gate pulses passed at code 8
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
+   * - dqs_gate code 7 / 8 open (half cycles)
+     -
+     - 9.5 / 12.4
+     - 9.2 / 10.2
+     - 9.5 / 10.5
+     - 9.2 / 10.1
+     - 9.3 / 10.2
+     - 9.3 / 10.2
+   * - dqs_gate pulses passed at code 7 / 8
+     - 9 at the code that training picks
+     - 9 / 9
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
    * - phase_cmp offset rise / fall (ps)
      - at most 5
+     - 2.1 / 1.5
+     - 0.9 / 0.9
      - 0.3 / 0.3
-     - 3.2 / 2.6
-     - 0.3 / -0.3
-     - 3.2 / 2.6
-     - -1.5 / -2.0
-     - -3.2 / -3.8
      - 2.1 / 2.1
-     - 1.5 / 0.9
-     - -0.3 / -0.3
+     - 1.5 / 1.5
+     - 1.5 / 1.5
+   * - c2c duty-cycle error, 40 to 90 µA (ps)
+     - at most 10
+     - 13.6 (no clk_o at 40 µA)
+     - 6.3
+     - 11.0
+     - 2.4
+     - 16.3
+     - 4.2
    * - clk_e to clk_o spacing error at 40 µA (ps)
      - ±25
-     - 16.1
-     - 65.0
-     - -7.8
      - no clk_o edge
-     - -3.9
-     - 65.1
-     - -7.9
-     - 16.7
-     - 13.4
+     - 7.9
+     - 46.9
+     - 7.8
+     - 38.8
+     - 24.9
    * - clk_e to clk_o spacing error at 90 µA (ps)
      - ±25
-     - -12.4
-     - -20.1
-     - -9.3
-     - -22.0
-     - -13.9
-     - -20.2
-     - -9.3
-     - -15.7
-     - -12.1
+     - −15.7
+     - −9.9
+     - −21.2
+     - −2.2
+     - −6.5
+     - −9.8
    * - trims found (trim_base, trim_fs)
      - neither 0 nor 255
-     - 103, 117
-     - 61, 117
-     - 108, 111
-     - 139, 139
-     - 86, 99
-     - 75, 132
-     - 100, 101
-     - 140, 229
-     - 88, 106
+     - 0, 127
+     - 90, 62
+     - 87, 86
+     - 96, 58
+     - 120, 71
+     - 88, 67
    * - line t0 / t63 after range trim (ps)
      - 625 / 1250
-     - 634 / 1216
-     - 704 / 1288
-     - 611 / 1215
-     - 574 / 1086
-     - 669 / 1278
-     - 672 / 1252
-     - 634 / 1239
-     - 359 / 1125
-     - 665 / 1258
+     - 590 / 1473
+     - 646 / 1254
+     - 653 / 1226
+     - 630 / 1241
+     - 548 / 1167
+     - 650 / 1250
    * - line span (ps)
      - 562.5 to 687.5
-     - 582
-     - 585
-     - 605
-     - 512
-     - 609
-     - 580
-     - 606
-     - 766
-     - 593
+     - 883
+     - 608
+     - 574
+     - 611
+     - 619
+     - 599
    * - largest line step (ps)
      - at most 25
-     - 17.7
-     - 17.4
-     - 18.2
-     - 14.8
-     - 18.6
-     - 17.6
-     - 17.9
-     - 24.5
-     - 18.3
+     - 32.7
+     - 19.1
+     - 17.3
+     - 18.5
+     - 17.1
+     - 18.9
    * - path offset rise / fall (ps)
-     - 
-     - 35 / -8
-     - -35 / -77
-     - 34 / 14
-     - 165 / 52
-     - -28 / -46
-     - -6 / -50
-     - 13 / -7
-     - 127 / —
-     - -10 / -41
+     -
+     - — / —
+     - −3 / −22
+     - 22 / −28
+     - 10 / −3
+     - 83 / 78
+     - 3 / −25
+   * - t63 at trim_base 0 / 255 (ps)
+     - 625 to 1875
+     - — / —
+     - 1619 / 891
+     - 1480 / 927
+     - 1618 / 884
+     - 1588 / 891
+     - 1585 / 900
+   * - t0 at trim_fs 0 / 255 (ps)
+     - 0 to 1250
+     - — / —
+     - 820 / 405
+     - 860 / 460
+     - 797 / 359
+     - 764 / 253
+     - 828 / 422
 
 Misses at the crossings
 -----------------------
 
-The strobe path is where the crossings hurt. Three findings break the range trim or the strobe
-itself, and none of them shows at the locked corners.
+The strobe path is still where the crossings hurt, and ss_cold is now the worst of them. The
+figures are compared with the old sweep on the cells of commit ``1808752``.
 
-- **Line span at ss_cold.** The trim finds t0 = 574 ps and t63 = 1086 ps, a span of 512 ps against
-  562.5 to 687.5 ps. The replica leaves +165 ps of path offset on the rising anchor and +52 ps on
-  the falling one. phase_cmp's copy of c2c sees CMOS levels, while the real c2c sees the line's CML
-  swing (0.37 V at code 63). This is the open anchor error of the failure notes. At the locked ss
-  the anchors miss by +79 ps (t0) and +39 ps (t63), and at ss_cold by −51 ps and −164 ps, so on
-  slow silicon t63 moves about 200 ps between 105 °C and −20 °C.
-- **clk_o lost above about code 56 at ss_cold.** At the trims found, ``clk_o`` peaks at 0.23 V at
-  code 63, 0.57 V at code 61 and 1.47 V at code 56, and switches fully at code 48 and below. We
-  measured this in trial decks of the sweep with ``clk_e``, ``clk_o`` and the line output added.
-  In the vcdl testbench at 40 µA no ``clk_o`` edge is found. Without ``clk_o`` the odd slicer and
-  div4 stop, so a centring sweep or a recalibration that reaches the top codes loses the odd bits
-  and the word clock.
-- **Range trim at sf.** At the first trim_fs trial the path offset is +134 ps (rise) and +126 ps
-  (fall). The comparator reads "late" while the line at code 0 already runs 518 ps against its
-  625 ps target, so the search raises the current up to trim_fs 229. At that current c2c stops switching (``clk_e`` below 30 mV). The result is
-  t0 = 359 ps, a span of 766 ps and a largest step of 24.5 ps, with no range failure raised.
-  ``trim_search.py`` then stops on the missing falling path offset.
+- **Range trim fails at ss_cold.** The trim_base search reads "early" at every trial and ends at
+  trim_base 0, the end of the trim. The line then runs t0 = 590 ps and t63 = 1473 ps at
+  trim_fs 127, a span of 883 ps against 562.5 to 687.5 ps and a largest step of 32.7 ps (code 62
+  to 63) against 25 ps. The logic would raise ``range_fail`` for a search that ends at either end,
+  but the testbench does not check for it. The path offset at code 63 was not computed, because one
+  of the measurements behind it failed, and ``trim_search.py`` stopped there with a Python error
+  before the fall offset and the window trials. Which measurement failed, and why the comparator
+  reads early down to trim_base 1 while t63 at trim_base 0 is 223 ps past its target, was not
+  examined. The old sweep found the opposite error here (a span of 512 ps at trims 139 and 139).
+  On the new cells the crossing has gone from a short span to a failed trim.
+- **clk_o lost at low line current at ss_cold.** In the c2c testbench at 40 µA no ``clk_o`` edge is
+  found, and ``clk_e`` rises 559 ps and falls 938 ps after the line's crossings. At 60 and 90 µA
+  both phases switch. The old sweep lost ``clk_o`` above about code 56 at the trims it found, so
+  this finding still stands. The vcdl testbench also finds no ``clk_o`` edge at 40 µA, where the
+  line's swing is 0.35 V. The c2c testbench's duty figure (13.6 ps) leaves the 40 µA run out, so
+  it understates the miss.
+- **Anchors 80 ps early at sf.** The runaway of the old sweep is gone. The search ends at
+  trim_base 120 and trim_fs 71, with a span of 619 ps and a largest step of 17.1 ps. Both anchors
+  sit early, though, at t0 = 548 ps and t63 = 1167 ps against 625 and 1250 ps, with a path offset
+  of +83 ps (rise) and +78 ps (fall). The old sweep saw +134 and +126 ps at its first trial. The
+  cause of the remaining offset was not examined.
+- **c2c duty-cycle error above 10 ps.** It is 13.6 ps at ss_cold (``clk_e`` at 60 µA), 11.0 ps at
+  ss_rc_low (``clk_e`` at 40 µA) and 16.3 ps at sf (``clk_o`` at 40 µA). c2c had no testbench of
+  its own in the old sweep.
+- **Gate at ss_cold.** At code 8 the gate opens 12.4 half cycles after ``read_en`` against 10.1 to
+  10.5 at the other crossings, and its first output edge comes 1635 ps after the first strobe edge
+  (242 to 382 ps elsewhere), so the first strobe pulse is not passed. Code 4 opens about two half
+  cycles late in the same way, while code 7 opens at 9.5 half cycles, close to the other
+  crossings. The cause was not examined. At code 8 the gate closes 240 to 380 ps after the first
+  chatter edge at every crossing and passes it (10 pulses, or 9 at ss_cold with the first strobe
+  pulse lost). Code 7 passes exactly the nine burst pulses at every crossing, and the failure notes
+  place its close before the chatter at the locked corners too, so code 8's count alone is no
+  longer a miss.
 
-The bias current and the receivers miss at the two hot crossings with low resistors:
+The bias current and the receivers still miss at the two hot crossings with low resistors:
 
-- The bias reference gives 28.7 µA at ff_hot_low and 30.0 µA at ss_rc_low, against 20 µA ±30 %.
-  Its degeneration resistor is a kit poly resistor, so the current follows the resistor corner.
-  rx_dq then draws 1.5 mA, and rx_dqs 1.6 to 1.7 mA.
-- rx_dq does not resolve +25 mV there. Its single-ended outputs trip at +38 and −42 mV at
-  ff_hot_low and at +26 and −27 mV at ss_rc_low, and ``out`` reads 0.20 V and 0.78 V with
-  VREF + 25 mV. At ff_hot_low the trim sweep finds no trip within 0.1 to 0.3 V at codes 0 and 31,
-  so the testbench's trim figures there are void.
-- The rx_dqs duty-cycle error is 24.5 ps at ff_hot_low and 28.5 ps at ss_rc_low, against 15 ps.
+- The bias reference gives 28.7 µA at ff_hot_low and 30.0 µA at ss_rc_low, against 20 µA ±30 %,
+  as in the old sweep (the cell has not changed). Its degeneration resistor is a kit poly
+  resistor, so the current follows the resistor corner. rx_dq then draws 1.46 and 1.36 mA, and
+  rx_dqs 1.71 and 1.63 mA.
+- rx_dq does not resolve +25 mV at ff_hot_low. Both outputs trip at +42 mV, ``out`` reads 0.40 V
+  with VREF + 25 mV, and the peak gain is 31 against at least 40. At ss_rc_low both outputs trip
+  at +20 mV, inside ±25 mV, but ``out`` reaches only 1.19 V at VREF + 25 mV. The old sweep had
+  +38 / −42 mV and 0.20 V at ff_hot_low, and +26 / −27 mV and 0.78 V at ss_rc_low, before the
+  receiver got its single decision chain. The trim sweep finds no trip within 0.1 to 0.3 V at
+  code 0 at either crossing, nor at code 31 at ss_rc_low, so the trim figures there are void. How
+  the bias current sets this offset was not examined.
+- The rx_dqs duty-cycle error is 24.5 ps at ff_hot_low and 28.5 ps at ss_rc_low, against 15 ps,
+  unchanged from the old sweep.
 
-Smaller misses repeat the locked corners' open entries:
+Smaller misses:
 
-- rx_dq delay of 264 ps (262 ps differential) at ss_cold, against 250 ps.
-- Pad capacitance of 223 fF at ss_cold and 179 fF at ff_hot_low, against 180 to 220 fF.
-- Strobe spacing error beyond ±25 ps. It is 65 ps at 40 µA at ss_rc_low, as at ss, since the line
-  and c2c carry no kit resistor or capacitor. In trial decks at code 0 it is −39 ps at ss_cold and
-  −34 ps at ss.
-- dq_match rise and fall 108 ps apart at ff_hot_low and 102 ps at ss_rc_low (102 ps at ss).
-- Largest deskew step of 12.2 ps at ss_cold, against the plan's 12 ps. The limit of 20 ps holds.
+- rx_dq delay at ss_cold is 231 ps single-ended and 254 ps differential, against 250 ps. The old
+  sweep had 264 and 262 ps.
+- The rx_dq trim spans only +38 and −36 mV at ss_cold, short of ±60 mV and of the ±40 mV of
+  per-bit offset that the calibration must take. It spans +45 and −42 mV at ff_rc_high and +54 and
+  −52 mV at fs. The old sweep had +43 and −40 mV at ss_cold.
+- Pad capacitance of 223 fF at ss_cold and 179 fF at ff_hot_low, against 180 to 220 fF, as before.
+- Strobe spacing error beyond ±25 ps at 40 µA in the vcdl testbench. It is 46.9 ps at ss_rc_low
+  (65.1 ps in the old sweep), close to the locked ss, and 38.8 ps at sf, where the old sweep had
+  16.7 ps, so sf is a new miss. fs reaches 24.9 ps. At 90 µA every crossing that switches is
+  within ±25 ps.
+- Largest deskew step of 17.7 ps at ss_cold, against the plan's 12 ps. The limit of 20 ps holds.
+  The larger units raised it from 12.2 ps in the old sweep.
 
-ff_rc_high and fs show no miss of their own. The deserialiser, slicers, gate, phase comparator,
-ODT and deskew range meet their budgets at every crossing. The VREF DAC's levels scale with the supply (0.075 to 0.311 V at 1.71 V and
-ff_hot_low, 0.083 to 0.345 V at 1.89 V), as they do at the locked ss and ff. The pad's DC level
-follows the driver in the same way, so the trained VREF still has room at both ends.
+dq_match's rise and fall, 108 ps apart at ff_hot_low and 102 ps at ss_rc_low in the old sweep,
+are now 28 and 31 ps apart (at most 31 ps at any crossing), so that miss is gone. ff_rc_high and
+fs show no miss of their own apart from the trim range above. The deserialiser, slicers, phase
+comparator, ODT and deskew range meet their budgets at every crossing. Every SAR window trial
+that ran stays within T/2 of its target. The VREF DAC's levels scale with the supply (0.075 to
+0.311 V at 1.71 V and ff_hot_low, 0.083 to 0.345 V at 1.89 V), as they do at the locked ss and
+ff. The pad's DC high level follows the driver in the same way (0.37 to 0.43 V), so the trained
+VREF still has room at both ends.
 
 Testbench faults
 ----------------
 
-The sweep also showed faults in the testbenches themselves:
+The sweep also shows faults in the testbenches and the runner:
 
-- ``bias.sp``, ``front_end.sp``, ``pad_odt.sp`` and ``vref_dac.sp`` do not set ``num_threads=1``.
-  Run by hand, front_end used 1.6 cores. The runner sets ``OMP_NUM_THREADS=1``.
-- In ``front_end.sp`` the eighth DQ edge lies beyond the run at every corner. The failed
+- ``bias.sp``, ``front_end.sp``, ``pad_odt.sp`` and ``vref_dac.sp`` still do not set
+  ``num_threads=1`` (read in the decks, since the logs do not show it). The runner sets
+  ``OMP_NUM_THREADS=1``.
+- In ``front_end.sp`` the eighth DQ edge still lies beyond the run at every crossing. The failed
   measurement keeps the seventh edge's value, so the loop counts that edge twice.
-- ``trim_search.py`` stops on a failed measurement with a Python error instead of reporting a
-  range failure, and a search that converges far from its target passes unnoticed.
+- ``front_end.sp`` prints a number for the trim at code 0 when no trip was found. At ff_hot_low
+  and ss_rc_low the undefined trip reads as 0 V, so it prints −242 and −220 mV, the code-16 trip
+  with its sign turned. The runner fails both runs on the error message, but the printed figure
+  itself looks valid.
+- ``trim_search.py`` still stops on a failed measurement with a Python error instead of reporting a
+  range failure (at ss_cold). A search that ends at an end of a trim or far from its target still
+  passes unnoticed, because the testbench does not check for either.
+- The c2c testbench takes its worst duty and spacing over the currents that gave a figure, so a
+  current at which a phase stops switching drops out of the printed worst case (40 µA at
+  ss_cold). The runner fails the run on the expression error that follows.
+- The runner keeps only the first number of a figure that prints several on one line, so
+  ``steps`` in ``figures.json`` holds only the first step of the line.

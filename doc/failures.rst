@@ -573,16 +573,25 @@ Block measurements
 Corner crossings
 ----------------
 
-The block testbenches ran once at six crossings of the corner ranges on the cells of commit
-``1808752``, before the byte load and the receiver change (the corner crossings note holds the
-figures). What failed there:
+The block testbenches ran once at six crossings of the corner ranges, first on the cells of
+commit ``1808752`` and again on those of ``bae6a10`` (the corner crossings note holds the figures).
+On ``1808752`` the line spanned 512 ps at ss_cold and the range trim ran away at sf (trim_fs 229,
+span 766 ps, no range failure). What fails on ``bae6a10``:
 
-- **Line span short and clk_o lost at ss_cold** (ss, 1.71 V, −20 °C). The span is 512 ps, because
-  the replica's c2c copy saw CMOS levels while the real c2c sees the line's CML swing, and
-  ``clk_o`` stops switching above about code 56. The replica now copies the new c2c with the byte
-  load; the crossing was not run again.
-- **Range trim runs away at sf.** A path offset of +134 ps drove trim_fs to 229, where c2c stops
-  switching, and no range failure was raised (t0 359 ps, span 766 ps). Not run again.
-- **Bias current at 105 °C with low resistors.** 28.7 µA at ff_hot_low and 30.0 µA at ss_rc_low
-  (at most 26 µA), because the bias follows its poly resistor. rx_dq then missed +25 mV there and
-  the rx_dqs duty error reached 28.5 ps. Open.
+- **Range trim fails at ss_cold** (ss, 1.71 V, −20 °C), sweep of ``bae6a10``. The trim_base search
+  reads early at every trial and ends at 0, the end of the trim. At trim_fs 127 the line runs
+  t0 = 590 ps and t63 = 1473 ps, a span of 883 ps and a largest step of 32.7 ps. The path offset
+  at code 63 could not be computed and the search stopped with a Python error. On ``1808752`` the
+  span was 512 ps. Cause not examined.
+- **clk_o lost at 40 µA at ss_cold**, still. Both the c2c and the vcdl testbenches find no
+  ``clk_o`` edge there (line swing 0.35 V), and ``clk_e`` falls 938 ps after the line's falling
+  crossing against 559 ps for the rise.
+- **Range trim at sf** no longer runs away (trim_fs 71, span 619 ps), but both anchors sit about
+  80 ps early (t0 548 ps, t63 1167 ps, path offset +83 / +78 ps). Cause not examined.
+- **c2c duty error above 10 ps** at ss_cold (13.6 ps at 60 µA), ss_rc_low (11.0 ps) and sf
+  (16.3 ps), and strobe spacing at 40 µA of 46.9 ps at ss_rc_low and 38.8 ps at sf.
+- **Gate at ss_cold.** Codes 4 and 8 open about two half cycles late (code 8 at 12.4 half cycles,
+  its first output edge 1635 ps after the first strobe edge), code 7 does not. Cause not examined.
+- **Bias at 105 °C with low resistors**, unchanged (28.7 and 30.0 µA). rx_dq trips at +42 mV with
+  a gain of 31 at ff_hot_low and at +20 mV at ss_rc_low, and the rx_dqs duty error is 24.5 and
+  28.5 ps. Open.
