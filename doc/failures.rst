@@ -180,7 +180,22 @@ Lane
   0.3 ns runs of that deck the operating point by dynamic gmin stepping fails the first step, while
   one found by 50 spice3 gmin steps, or by direct Newton iteration with ``itl1=500``, starts. The tt
   deck of the same run stops at 0.67 ns with ``itl1=500`` too, and only Gear integration gets it
-  past. Neither was put into the benches, because no whole lane has run with them (open).
+  past. Neither was put into the benches, because no whole lane has run with them.
+- **Cause of the first-step stops: the plain diode's series resistance.** The kit's plain
+  ``diode_pw2nd_05v5`` and ``diode_pd2nw_05v5`` models carry a series resistance of about 1 nΩ
+  (``rs_int`` 981 and 600 pΩ, divided by the area), which puts an internal node behind a
+  conductance near 10^10 S on each pad; the trouble messages always named that diode, with the pad
+  at 0 V and no current in it. The kit's ESD variants (``diode_pw2nd_05v5_esd``,
+  ``diode_pd2nw_05v5_esd``) set that resistance to zero and put the ESD diode's 1.1 Ω in series
+  instead, with the area scaled by 1.54 in the model. pad_esd now uses them, at areas of 32.47 and
+  64.94 so that the junctions stay at 50 and 100 µm². A 3 ns run of the tt lane deck of the CI run of
+  ``bae6a10`` then passed 0.67 ns with trapezoidal integration, and so did the stretch lane's deck
+  at 1.866 Gb/s, which had stopped with both methods. On the new cells the tt lane
+  (``signoff sim ... lane --corner tt``, schematic) ran on trapezoidal integration in 1164 CPU s
+  against 1845 with the Gear rerun, with 0 errors in 128 bits, an eye of 0.837 UI and a model
+  margin error of 0.3 %, and the 1.866 Gb/s lane ran through for the first time: 0 errors in 128
+  bits, an eye of 0.803 UI, 10.53 pJ/b (stretch rows). The Gear rerun in spice.run stays as a
+  fallback.
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.
 
@@ -426,7 +441,12 @@ otherwise.
   gate's last output inverter at P 2u and N 3u gives 47 and -21 ps at ss for 40 and 90 µA, 31, 8
   and -7 ps at tt and 8, 5 and -2 ps at ff for 40, 60 and 90 µA. The 25 ps budget is met from about
   mid-range at every corner but not near code 63 at ss and tt; the current-dependent part grows
-  along the line and a fixed skew cannot follow it.
+  along the line and a fixed skew cannot follow it. Attempt 4 (after the CI run of ``bae6a10``,
+  whose lanes read -15.9, -28.1 and -5.7 ps of strobe duty at tt, ss and ff): the last output
+  inverter's N at 2 and 2.4 µm instead of 3 µm, with the replica copies in phase_cmp changed alike,
+  moved the tt strobe deck's duty error at code 32 from -24.1 to -17.7 and -20.4 ps. The output
+  stage alone is too weak a lever for the 28 ps at ss, so it was not kept; the cause lies in the
+  line's stages, and is left to the line's first stage when the line is drawn.
 - **Common offset d.** The deskew's mid-code delay moves 482 ps from ff to ss, while the strobe path
   is anchored, so d spreads about 360 ps over the corners whatever is done to its mean. The new c2c
   adds 96 to 159 ps to the strobe path and the flat path offset removes the old 122 ps spread of t0,
@@ -564,6 +584,30 @@ Block measurements
   ``bae6a10`` took 51 minutes, with the blocks bench at ff at 3156 CPU s (open). The levers left are fewer transistors in the strobe path (the gate's 31-tap
   latch line is 545 of its about 1100 devices and clocks at 800 MHz in every mode) and a range
   trim decision that does not need its own operating point.
+
+  Tried after the CI run of ``bae6a10``, on its decks, each run alone by hand:
+
+  4. Node sets from one operating point at the first trial's codes, included in the range trim
+     deck so that each trial's operating point starts from them: two trials at ff took 90 against
+     152 CPU s. Over the whole search, the ff decisions from the third on all read late up to
+     trim_base 127 (71 in CI), and at tt one trim_fs decision flipped. The node sets steer trials
+     at other trims into another DC solution of the bias and DAC (the second solution noted under
+     Block measurements). Dropped.
+  5. KLU in the decks without the channel. The range trim's operating point at ff then failed
+     altogether in one trial (with and without ``gminsteps=50``), and the deskew, line table,
+     comparator and line sweep decks were not faster. Dropped.
+  6. A shorter strobe burst (24 or 32 bits against 48, for 16 or 6 % less CPU): the duty error
+     read -31.9 and -27.5 ps against -24.1 ps at tt, because the strobe's duty still drifts along
+     the burst. Dropped.
+  7. How much of the strobe deck the gate's latch line costs: with its 310 latch devices taken
+     out (a measurement only, not a circuit), the tt strobe deck took 12 to 27 % less CPU, so a
+     leaner gate alone would not bring CI near 30 minutes.
+
+  Kept: the kit's ESD diodes on the pads (the note on the cause of the first-step stops), which let the tt lane run on
+  trapezoidal integration instead of its Gear rerun (1164 against 1845 CPU s), and the recal
+  bench's two sets of block figures side by side, four decks at a time, which shortens the longest
+  bench but not the CPU. The 1.866 Gb/s stretch lane now runs through, which adds about 700 CPU s.
+  CI's time stays open.
 - **Slicer aperture at 1.866 Gb/s.** The aperture deck placed its test edge at 2.8 ns, the clock's
   third rising edge at 1.6 Gb/s only, so at 1.866 Gb/s both searches ended at zero and the stretch
   lane stopped there. The test edge now follows the bit time (0.3 ns plus 4 UI). At 1.6 Gb/s the

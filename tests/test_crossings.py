@@ -92,6 +92,18 @@ def test_figures_known_answer():
     assert figures(text) == {"line_delay": [607.0, 1228.0], "late": 0.0, "iavg": -2.37e-04}
 
 
+def test_figure_with_several_numbers_keeps_them_all():
+    text = "ss_cold_steps = 19.5 20.1 32.7\nsteps_one = 4.5\n"
+    assert figures(text) == {"ss_cold_steps": [19.5, 20.1, 32.7], "steps_one": 4.5}
+
+
+def test_figure_with_a_word_among_its_numbers_fails():
+    with pytest.raises(ValueError):
+        figures("trim_low_mv = 12.0 nan-ish\n")
+    with pytest.raises(ValueError):
+        figures("trim_low_mv = nan\n")
+
+
 def test_garbled_figure_fails():
     with pytest.raises(ValueError):
         figures("deskew_range_ps = $&range\n")

@@ -17,6 +17,12 @@ T_COMMAND = 2.5e-9          # read command, on a ck800 rising edge
 PARALLEL = 2                # ngspice runs at a time: each holds about 0.94 GB, and CI runs eight benches at once on 23 GB
 SLOTS = threading.BoundedSemaphore(PARALLEL)
 
+
+def allow_runs(count):
+    """Lets this bench run count ngspice decks at a time instead of PARALLEL."""
+    global SLOTS
+    SLOTS = threading.BoundedSemaphore(count)
+
 # STATED RANDOM TERMS
 # ngspice's devices are silent in transient and these decks carry no mismatch, so the model's random
 # terms are stated here rather than measured. They are the values the model documents as its own.
@@ -1030,8 +1036,9 @@ def measure_blocks(env, temp=None, deskew=None, reference=None):
     """Every block figure the model needs at one temperature, three decks at a time.
 
     deskew may be a table, or a future of one, that the caller measures itself. reference is an
-    earlier result of this function in the same run; with it, the channel, pad levels and receiver
-    trim figures are taken from it, and everything else is measured again.
+    earlier result of this function in the same run, or a future of one; with it, the channel, pad
+    levels and receiver trim figures are taken from it, and everything else is measured again. The
+    decks that do not need them start before a future reference is done.
     """
     temp = env.temp if temp is None else temp
     figures = {"temp": temp}
@@ -1057,6 +1064,8 @@ def measure_blocks(env, temp=None, deskew=None, reference=None):
         if reference is None:
             figures["pad_low"], figures["pad_high"] = pad_job.result()
         else:
+            if hasattr(reference, "result"):
+                reference = reference.result()
             for name in ("pad_low", "pad_high", "pulse", "receiver"):
                 figures[name] = reference[name]
         vref_code = int(np.argmin(np.abs(figures["vref_levels"] - (figures["pad_low"] + figures["pad_high"]) / 2)))

@@ -1,6 +1,7 @@
 import argparse
 import importlib.util
 import json
+import math
 import os
 import re
 import resource
@@ -87,8 +88,9 @@ def write_headers(folder, pdk_root, entries=CROSSINGS):
 # FIGURES
 
 def read_figures(text):
-    """Figures printed as `name = value` (a list for a name printed more than once), and the
-    lines that look like figures but carry no number."""
+    """Figures printed as `name = value` (a list for a name printed more than once or with several
+    numbers on its line), and the lines that look like figures but carry a word among their
+    numbers or no number."""
     found, garbled = {}, []
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -96,13 +98,24 @@ def read_figures(text):
             continue
         name, value = match.groups()
 
-        # measure results carry their window after the value (from= ... to= ...)
-        try:
-            number = float(value.split()[0])
-        except (ValueError, IndexError):
+        # A figure may print several numbers on one line (a list of steps). Measure results carry
+        # their window after the value (from= ... to= ...), which ends the numbers.
+        numbers = []
+        for token in value.split():
+            if "=" in token:
+                break
+            try:
+                number = float(token)
+            except ValueError:
+                number = math.nan
+            if not math.isfinite(number):
+                numbers = []
+                break
+            numbers.append(number)
+        if not numbers:
             garbled.append(line.strip())
             continue
-        found.setdefault(name, []).append(number)
+        found.setdefault(name, []).extend(numbers)
     found = {name: values[0] if len(values) == 1 else values for name, values in found.items()}
     return found, garbled
 

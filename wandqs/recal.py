@@ -1,10 +1,12 @@
 import json
+from concurrent.futures import ThreadPoolExecutor
 
 from wandqs import blocks, lane
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
 TRAIN_TEMP = 25.0
 DROOP = 0.01
+RECAL_PARALLEL = 4          # ngspice decks at a time, for the two sets of block figures together
 RECAL_BITS = 64             # PRBS7 bits of the short burst, behind the lead-in
 
 
@@ -21,10 +23,17 @@ def main():
     # block figures at 25 C, and at the corner's temperature with the supply drooped
     # The channel and receiver trim figures of 25 C serve at the corner too, because the receiver's
     # DC sweep with the drooped supply at ss jumps between states.
+    # The two sets run side by side, four decks at a time: recal is the longest bench, and its
+    # second set waits on the first only for the channel, pad and receiver trim figures. Two recal
+    # benches at four decks and six others at two hold about 19 GB at 0.94 GB a deck, of 23 GB.
+    blocks.allow_runs(RECAL_PARALLEL)
     drooped = blocks.moved(env, "corner", vdd=env.vdd * (1 - DROOP))
-    trained = blocks.measure_blocks(blocks.moved(env, "train"), TRAIN_TEMP)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        trained_job = pool.submit(blocks.measure_blocks, blocks.moved(env, "train"), TRAIN_TEMP)
+        corner = blocks.measure_blocks(drooped, env.temp, reference=trained_job)
+        trained = trained_job.result()
     start = blocks.parameters(env, trained)
-    end = blocks.parameters(drooped, blocks.measure_blocks(drooped, env.temp, reference=trained))
+    end = blocks.parameters(drooped, corner)
     start.to_json(env.folder / "params_train.json")
     end.to_json(env.folder / "params_end.json")
 

@@ -8,14 +8,14 @@ C {devices/iopin.sym} -200 -180 0 0 {name=p1 lab=pad}
 C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=core}
 C {devices/iopin.sym} -200 -140 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 -120 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/diode.sym} 200 100 0 0 {name=D1 model=diode_pw2nd_05v5 area=50 perim=30 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 200 100 0 0 {name=D1 model=diode_pw2nd_05v5_esd area=32.47 perim=30 spiceprefix=X}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l2 lab=pad}
-T {to vss, 62 fF at 0.2 V} 230 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 460 100 0 0 {name=D2 model=diode_pd2nw_05v5 area=100 perim=40 spiceprefix=X}
+T {to vss, 62 fF at 0.2 V. The kit's ESD diode: its model takes area x 1.54 (50 um2) and puts 1.1 ohm in series instead of the plain diode's nano-ohm, whose internal node stalled the lane's first time step} 230 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 460 100 0 0 {name=D2 model=diode_pd2nw_05v5_esd area=64.94 perim=40 spiceprefix=X}
 C {devices/lab_pin.sym} 460 130 0 0 {name=l3 lab=pad}
 C {devices/lab_pin.sym} 460 70 0 0 {name=l4 lab=vdd}
-T {to vdd, 51 fF at 0.2 V} 490 40 0 0 0.2 0.2 {}
+T {to vdd, 51 fF at 0.2 V. The kit's ESD diode, area x 1.54 in its model (100 um2)} 490 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=C1 model=cap_mim_m3_1 W=6.35 L=6.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l5 lab=pad}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l6 lab=vss}

@@ -13,6 +13,7 @@ xm0 diode diode 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 
 x1 high low diode_in vdd vss bias
 
 .control
+set num_threads=1
 tran 2n 4u
 meas tran ibias_1v2_ua find i(vhigh) at=4u
 meas tran ibias_0v4_ua find i(vlow) at=4u

@@ -58,9 +58,22 @@ set num_threads=1
 let worst_duty = 0
 let worst_spacing = 0
 let worst_edge = 0
+let measured = 0
 foreach current 40u 60u 90u
   alter iline dc = $current
   run
+  * every crossing starts at -1 s; one that its measure does not find keeps it, and the current
+  * then counts as one where a phase stops switching, so the worst case cannot leave it out
+  let tlr = -1
+  let tlf = -1
+  let ter = -1
+  let tef = -1
+  let tor = -1
+  let tof = -1
+  let e_rise_time = -1
+  let e_fall_time = -1
+  let o_rise_time = -1
+  let o_fall_time = -1
   let half = 0.5*mean(v(vdd))
   let level20 = 0.2*mean(v(vdd))
   let level80 = 0.8*mean(v(vdd))
@@ -78,6 +91,13 @@ foreach current 40u 60u 90u
   meas tran o_fall_time trig v(clk_o) val=$level80 fall=1 from=tlr targ v(clk_o) val=$level20 fall=1 from=tlr
   meas tran idd avg i(vdd) from=4n to=9n
   let line_current = $current*1e6
+  let found = (tlr gt 0) and (tlf gt 0) and (ter gt 0) and (tef gt 0) and (tor gt 0) and (tof gt 0)
+  let found = found and (e_rise_time gt 0) and (e_fall_time gt 0) and (o_rise_time gt 0) and (o_fall_time gt 0)
+  if found eq 0
+    echo "current $&line_current uA: a phase stops switching"
+    continue
+  end
+  let measured = measured + 1
   let delay_e_rise = (ter - tlr)*1e12
   let delay_e_fall = (tef - tlf)*1e12
   let delay_o_rise = (tor - tlf)*1e12
@@ -92,8 +112,14 @@ foreach current 40u 60u 90u
   let worst_spacing = max(worst_spacing, abs(spacing))
   let worst_edge = max(worst_edge, edge)
 end
-echo "c2c_duty_error_ps = $&worst_duty"
-echo "c2c_spacing_error_ps = $&worst_spacing"
-echo "c2c_edge_20_80_ps = $&worst_edge"
+if measured eq 3
+  echo "c2c_duty_error_ps = $&worst_duty"
+  echo "c2c_spacing_error_ps = $&worst_spacing"
+  echo "c2c_edge_20_80_ps = $&worst_edge"
+else
+  echo "c2c_duty_error_ps = phase_stopped"
+  echo "c2c_spacing_error_ps = phase_stopped"
+  echo "c2c_edge_20_80_ps = phase_stopped"
+end
 .endc
 .end

@@ -62,6 +62,7 @@ cstatic_out_b static_out_b 0 10f
 xbias ibias2 ibias1 ibias0 vdd vss bias
 
 .control
+set num_threads=1
 op
 let mid = v(vdd)/2
 set midv = "$&mid"
@@ -79,7 +80,11 @@ meas tran pad_high_v find v(dq_pad) at=15.3n
 let worst = 0
 let first = 1
 let k = 2
-while k < 9
+let count = 0
+* the run holds seven DQ edges of each sign; a measure that fails leaves no vector behind, so a
+* missing edge stops the deck instead of counting the one before twice
+while k < 8
+  unlet rise_se fall_se rise_diff fall_diff
   meas tran rise_se trig v(dq_core) val=0.2 rise=$&k targ v(dq_out) val=$midv rise=$&k
   meas tran fall_se trig v(dq_core) val=0.2 fall=$&k targ v(dq_out) val=$midv fall=$&k
   meas tran rise_diff trig v(dq_core) val=0.2 rise=$&k targ dq_diff val=0 rise=$&k
@@ -96,12 +101,13 @@ while k < 9
   let dmax = max(dmax, max(rise_diff, fall_diff))
   let rise_sum = rise_sum + rise_diff
   let fall_sum = fall_sum + fall_diff
+  let count = count + 1
   let k = k + 1
 end
 let rx_dq_delay_ps = worst * 1e12
 let rx_dq_diff_delay_ps = dmax * 1e12
 let rx_dq_jitter_pp_ps = (dmax - dmin) * 1e12
-let rx_dq_duty_error_ps = abs(rise_sum - fall_sum) / 7 * 1e12
+let rx_dq_duty_error_ps = abs(rise_sum - fall_sum) / count * 1e12
 let pad_high = pad_high_v
 echo "pad_dc_high_v = $&pad_high"
 echo "rx_dq_delay_ps = $&rx_dq_delay_ps"
@@ -144,10 +150,14 @@ let out_trip_mv = (trip_out - 0.2) * 1e3
 let out_b_trip_mv = (trip_out_b - 0.2) * 1e3
 echo "rx_dq_out_trip_mv = $&out_trip_mv"
 echo "rx_dq_out_b_trip_mv = $&out_b_trip_mv"
+* Each trip starts as -1 V, which no trip in the 0.1 to 0.3 V sweep can read, and a code whose
+* measure fails prints the word no_trip in place of its figure, which the runner fails as garbled.
+let trip16 = -1
 meas dc trip16 when v(static_out)=v(static_out_b)
 set trip16 = "$&trip16"
 alter vt4 dc=0
 dc vsweep 0.1 0.3 0.0005
+let trip0 = -1
 meas dc trip0 when v(static_out)=v(static_out_b)
 set trip0 = "$&trip0"
 alter vt4 dc=1.7
@@ -156,12 +166,29 @@ alter vt2 dc=1.7
 alter vt1 dc=1.7
 alter vt0 dc=1.7
 dc vsweep 0.1 0.3 0.0005
+let trip31 = -1
 meas dc trip31 when v(static_out)=v(static_out_b)
-let trim_low_mv = ($trip0 - $trip16) * 1e3
-let trim_high_mv = (trip31 - $trip16) * 1e3
-let offset16_mv = ($trip16 - 0.2) * 1e3
-echo "rx_dq_trim_code0_mv = $&trim_low_mv"
-echo "rx_dq_trim_code31_mv = $&trim_high_mv"
-echo "rx_dq_offset_code16_mv = $&offset16_mv"
+set trip31 = "$&trip31"
+* gt, not >, which a control line takes for an output redirection
+if $trip16 gt 0
+  if $trip0 gt 0
+    let trim_low_mv = ($trip0 - $trip16) * 1e3
+    echo "rx_dq_trim_code0_mv = $&trim_low_mv"
+  else
+    echo "rx_dq_trim_code0_mv = no_trip"
+  end
+  if $trip31 gt 0
+    let trim_high_mv = ($trip31 - $trip16) * 1e3
+    echo "rx_dq_trim_code31_mv = $&trim_high_mv"
+  else
+    echo "rx_dq_trim_code31_mv = no_trip"
+  end
+  let offset16_mv = ($trip16 - 0.2) * 1e3
+  echo "rx_dq_offset_code16_mv = $&offset16_mv"
+else
+  echo "rx_dq_trim_code0_mv = no_trip"
+  echo "rx_dq_trim_code31_mv = no_trip"
+  echo "rx_dq_offset_code16_mv = no_trip"
+end
 .endc
 .end

@@ -19,6 +19,7 @@ xodt_low term_low en vss odt
 xodt_high term_high en vss odt
 
 .control
+set num_threads=1
 op
 let r_low = 0.2 / -i(vlow)
 let r_high = 0.4 / -i(vhigh)

@@ -24,6 +24,7 @@ x1 c5 c4 c3 c2 c1 c0 vref vdd vss vref_dac
 cload vref 0 160f
 
 .control
+set num_threads=1
 tran 20p 140n 0 200p
 meas tran vref_code0 find v(vref) at=19n
 meas tran vref_code63 find v(vref) at=139n
