@@ -476,3 +476,27 @@ The sweep also shows faults in the testbenches and the runner:
   ss_cold). The runner fails the run on the expression error that follows.
 - The runner keeps only the first number of a figure that prints several on one line, so
   ``steps`` in ``figures.json`` holds only the first step of the line.
+
+Mended after the sweep of ``bae6a10`` (commit ``1b7f804``), each deck run again only where it says:
+
+- ``bias.sp``, ``front_end.sp``, ``pad_odt.sp`` and ``vref_dac.sp`` set ``num_threads=1``.
+- ``front_end.sp`` measures six DQ edges of each sign, the ones the run holds, clears each
+  measure's vector before it, and divides the duty sum by the edges counted. Each trim trip starts
+  at -1 V, and a code without a trip prints ``no_trip``, which the runner fails as garbled. Run at
+  tt and ff_hot_low: tt prints +56.7 / -53.1 mV for codes 0 and 31; ff_hot_low prints ``no_trip``
+  for code 0 and fails, where it printed -242 mV before. The comparisons first used ``>``, which a
+  control line takes for an output redirection (it wrote a file named ``0``); they use ``gt``.
+- The c2c testbench starts every crossing at -1 s and counts a current whose measures do not all
+  find their crossing as one where a phase stops switching; with fewer than three currents it
+  prints ``phase_stopped`` in place of the worst figures. Run at tt and ss_cold: tt prints a worst
+  duty of 1.7 ps; ss_cold reports 40 µA as stopped and fails, where it printed the worst of the
+  other two before.
+- ``trim_search.py`` stops a corner's search at a trial without a comparator level and prints
+  where, prints ``range_fail`` when a search ends at 0 or 255, and prints ``missing`` for a figure
+  whose trial measured nothing, which the runner fails. Run at ss_cold (2306 CPU s): trim_base
+  0, trim_fs 127, ``range_fail = 1``, t0 589.7 and t63 1472.8 ps, all ten steps printed (largest
+  32.7 ps), and ``path_offset_rise = missing``, where the search stopped with a Python error
+  before. A search that ends far from its target without reaching an end of its trim is still not
+  checked.
+- The runner keeps every number of a figure printed as several, and fails a figure that carries a
+  word or a number that is not finite (unit tests in ``tests/test_crossings.py``).

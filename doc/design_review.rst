@@ -224,8 +224,11 @@ README's results table gives them, on the schematics. Two budgets of the plan st
   was about 20 ps slower than the lane's (design failures, "Sampling points late against the
   model"), and with it corrected the worse slicer sits 24.0 ps (tt), 23.4 ps (ss) and 5.5 ps (ff)
   from the centre in the CI run of ``bae6a10``, against 34, 47 and 29 ps in that of ``6a098a7``.
-  At tt and ss the two slicers now straddle the centre, split by the strobe duty error (T6) of
-  −15.9, −28.1 and −5.7 ps against ±25 ps. Both stay open. The recalibration centre error (U4) is
-  35.1 ps at ss and 33.4 ps at ff in the same run, within its 40 ps.
+  In the CI run of ``1b7f804``, with the pads on the kit's ESD diodes and the tt lane on
+  trapezoidal integration instead of its Gear rerun, the worse slicer sits 14.2 ps (tt), 24.0 ps
+  (ss) and 5.1 ps (ff) from the centre, so ss alone misses. At ss the two slicers straddle the
+  centre (+6.2 and −24.0 ps), split by the strobe duty error (T6) of −20.1, −28.4 and −6.0 ps at
+  tt, ss and ff against ±25 ps. Both stay open. The recalibration centre error (U4) is 35.5 ps at
+  ss and 33.9 ps at ff in the same run, within its 40 ps.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
   carrying the byte load (−85 ps at ss before).

@@ -606,7 +606,11 @@ Block measurements
   Kept: the kit's ESD diodes on the pads (the note on the cause of the first-step stops), which let the tt lane run on
   trapezoidal integration instead of its Gear rerun (1164 against 1845 CPU s), and the recal
   bench's two sets of block figures side by side, four decks at a time, which shortens the longest
-  bench but not the CPU. The 1.866 Gb/s stretch lane now runs through, which adds about 700 CPU s.
+  bench but not the CPU. The 1.866 Gb/s stretch lane now runs through, which adds about 800 CPU s.
+  The clean-clone CI of ``1b7f804`` with these changes took 78 minutes (4668 s): 3663 s of rows
+  for about 19 250 CPU s of benches, and 946 s of faults. signoff starts the stretch lane after
+  every corner run, so it ends the rows alone, and the third fault (idac) splits the faults' cores
+  three ways, so that the rx_dq trim fault's 90 offset samples take 16 minutes at two at a time.
   CI's time stays open.
 - **Slicer aperture at 1.866 Gb/s.** The aperture deck placed its test edge at 2.8 ns, the clock's
   third rising edge at 1.6 Gb/s only, so at 1.866 Gb/s both searches ended at zero and the stretch

@@ -6,7 +6,9 @@ with the model in the loop. It raises range_fail when a search ends at either en
 without a flip, which is how a line that cannot span a bit time is flagged (T4 of the design
 review). The line and the DAC come from the transistor decks that the blocks bench also runs; the
 other figures that the model needs to train (channel, receiver, strobe path outside the line) are
-the typed-in nominal figures of the corner, because the range trim does not read them.
+the typed-in nominal figures of the corner. Of those the range trim reads only the path offset and
+the comparator's offset, so the trims found carry the nominal path offset; range_fail itself asks
+whether the measured DAC and line reach both anchors with that path offset.
 """
 
 from wandqs import blocks

@@ -50,82 +50,95 @@ runs once on transistors with them.
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `bae6a10`,
-which ended SIGNOFF OPEN with 20 of 23 rows met (the flow's three rows are not built). Each lane
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `1b7f804`,
+which ended SIGNOFF OPEN with 21 of 24 rows met (the flow's three rows are not built). Each lane
 run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word through the channel, so 128
 error-free bits say nothing about a low error rate. Model figures are estimates under the noise
 and jitter stated above, with parameters that the same bench measured at the same corner.
 
-| Row | tt | ss | ff | Limit | From |
+| Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
 | Deserialiser words received of 20 | 20 | 20 | 20 |  | schematic, lane |
-| Eye width at the slicer input (UI) | 0.834 | 0.846 | 0.833 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 5.7 | 7.3 | 0.1 | at most 20 | model and schematic, lane |
-| Line span after range trim (ps) | 622.7 | 602.6 | 641.6 | 562.5 to 687.5 | schematic, blocks |
-| Line steps that decrease / largest step (ps) | 0 / 21.8 | 0 / 20.2 | 0 / 20.3 | 0 / at most 25 | schematic, blocks |
+| Eye width at the slicer input (UI) | 0.837 | 0.845 | 0.840 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 0.3 | 7.5 | 0.1 | at most 20 | model and schematic, lane |
+| Line span after range trim (ps) | 620.3 | 602.6 | 642.4 | 562.5 to 687.5 | schematic, blocks |
+| Line steps that decrease / largest step (ps) | 0 / 22.5 | 0 / 20.2 | 0 / 19.9 | 0 / at most 25 | schematic, blocks |
 | Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
 | Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
 | Residual offset after trim, 30 samples (mV) | 0.8 to 4.3 | 1.1 to 5.6 | 0.7 to 4.6 |  | schematic, offset |
 | Training time (µs) | 36.7 | 36.7 | 36.7 | at most 100 | model and RTL, blocks |
 | Tracking errors (bits checked) | 0 (1 003 520) | 0 (1 003 520) | 0 (1 003 520) | 0 (at least 10^6) | model and RTL, blocks |
 | Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
-| Recalibration centre error (ps) |  | 35.1 | 33.4 | at most 40 | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.72 | 9.98 | 12.13 | at most 12 at tt (stretch) | schematic, lane |
+| range_fail of the logic's range trim on the model of the measured line | 0 | 0 | 0 | 0 (project row) | model from the schematic line, RTL, line |
+| Recalibration centre error (ps) |  | 35.5 | 33.9 | at most 40 | schematic, recal |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.75 | 9.98 | 12.12 | at most 12 at tt (stretch) | schematic, lane |
+| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128) |  |  | 0 at tt (stretch) | schematic, lane |
 
 The logic bench (RTL in Icarus around the model, no corner) ran 19 cases with no failed check, and
 the reset test read 272 output bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 462
 generic cells with no latch (`make rtl`). The RTL in `d_cosim` found the same trim as the Python
-mirror on the first sample of each corner (16, 16 and 17). Both planted faults were caught.
+mirror on the first sample of each corner (16, 16 and 17). All three planted faults were caught: the
+logic's tracking majority, the rx_dq trim's MSB width and idac's full-scale mirror, the last through
+the model's row `line_range_model`.
 
-The model's data path is now measured on a PRBS7 burst at the trims that the range trim settles
-on, and the strobe path carries the line's excess in place (design failures, "Sampling points late
-against the model"). The worse slicer then sits 24.0, 23.4 and 5.5 ps from the eye centre at tt,
-ss and ff, against 33.9, 46.9 and 29.0 ps in the run of `6a098a7`, and the sampling margin error
-fell to 7.3 % or less. At tt and ss the two slicers straddle the centre, split by the strobe's duty
-error. The recal bench now runs at ss, because idac's fs mirror divides by 24 instead of 32 and
-the range trim at 25 °C on the ss process no longer runs out. The tt lane ran with Gear
-integration after its first attempt stopped at 0.67 ns on a time step too small in a pad diode.
-The stretch row at 1.866 Gb/s now gets past the slicer aperture, and its lane transient then stops
-at its first step in the same way, with Gear integration too (design failures, "Lane transient
-stopped at its first step"). Each open row is in `signoff/pending`.
+The pads now use the kit's ESD diode models. The plain diode models carry a series resistance of
+about 1 nΩ, whose internal node stopped the tt lane and the 1.866 Gb/s lane at their first time
+steps (design failures, "Cause of the first-step stops"). The tt lane now runs on trapezoidal
+integration, and its worse slicer moved from 24.0 to 14.2 ps from the eye centre; the run of
+`bae6a10` had taken its Gear rerun. The 1.866 Gb/s stretch lane runs through for the first time: 0
+errors in 128 bits, an eye of 0.803 UI, 10.53 pJ/b, and its worse slicer 66.5 ps from the eye centre
+(stretch rows, which gate nothing). The line bench is new: it measures idac and the line on
+transistors at each corner and runs the logic's range trim on the model of that line, with the other
+model figures typed in as the corner's nominal ones; of those the range trim reads only the path and
+comparator offsets. Its row guards the circuit fault that moves a row of the model (idac's full-
+scale mirror drawn at mult 240). Each open row is in `signoff/pending`.
 
 Diagnostics from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Line delay t0 / t63 after range trim (ps) | 601 / 1223 | 629 / 1232 | 596 / 1238 |
-| Trims found by the transistor range trim (trim_base, trim_fs) | 109, 91 | 104, 102 | 71, 66 |
-| Path offset left by the replica (ps) | 31 | 19 | 13 |
-| d at code 0 and deskew mid-code (UI) | −0.17 | −0.55 | +0.03 |
-| Codes from the logic (line, deskew, gate, VREF) | 33, 19, 5, 25 | 32, 5, 5, 29 | 30, 34, 5, 22 |
-| Slicers' distance from the eye centre, even / odd (ps) | −6.1 / −24.0 | 6.5 / −23.4 | 5.5 / −1.6 |
-| Strobe duty error, clk_o spacing less one UI (ps) | −15.9 | −28.1 | −5.7 |
-| rx_dq peak gain | 86 | 113 | 55 |
+| Line delay t0 / t63 after range trim (ps) | 603 / 1223 | 629 / 1232 | 597 / 1239 |
+| Trims found by the transistor range trim (trim_base, trim_fs) | 109, 90 | 104, 102 | 70, 66 |
+| Path offset left by the replica (ps) | 31 | 20 | 15 |
+| d at code 0 and deskew mid-code (UI) | −0.17 | −0.55 | +0.04 |
+| Codes from the logic (line, deskew, gate, VREF) | 33, 17, 5, 25 | 32, 5, 5, 29 | 30, 35, 5, 22 |
+| Slicers' distance from the eye centre, even / odd (ps) | 14.2 / −7.9 | 6.2 / −24.0 | 2.2 / −5.1 |
+| Strobe duty error, clk_o spacing less one UI (ps) | −20.1 | −28.4 | −6.0 |
+| Model's line after the logic's range trim, t0 / t63 (ps), line bench | 603 / 1229 | 707 / 1334 | 587 / 1212 |
 
-`doc/eye_tt.png` is the slicer input of the tt lane run of that CI run, `doc/bathtub_tt.png` the
-model's margin scan and `doc/training_tt.png` the training trace of the logic in its blocks bench
-at tt (`make plots` with `RUN` set to a run folder draws the last two again).
-`doc/channel_loss.png` is computed from the channel model by `channel/make_channel.py`. The
-corner crossings are in `doc/corners.rst`.
+The line bench's ss figures hold the corner's typed-in path offset (−85 ps), so its t63 sits
+above 2 UI by that much; the blocks and lane benches use the measured one.
+
+`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1b7f804`,
+`doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
+logic in its blocks bench at tt from the same run (`make plots` with `RUN` set to a run folder draws
+the last two again). `doc/channel_loss.png` is computed from the channel model by
+`channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
 
 ### CPU time
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks (s) | 1826 | 1765 | 3156 |
-| lane (s) | 1845 | 1449 | 1850 |
-| lane at 1.866 Gb/s, stretch (s) | 530 (stopped) |  |  |
-| recal (s) |  | 1808 | 2359 |
-| offset, 30 samples (s) | 501 | 530 | 517 |
-| logic (s, no corner) | 90 |  |  |
+| blocks (s) | 2009 | 1908 | 3310 |
+| lane (s) | 1345 | 1333 | 1751 |
+| lane at 1.866 Gb/s, stretch (s) | 1350 |  |  |
+| recal (s) |  | 1803 | 2105 |
+| line (s) | 84 | 79 | 101 |
+| offset, 30 samples (s) | 706 | 578 | 658 |
+| logic (s, no corner) | 134 |  |  |
 
-The sign-off run on a clean clone of `bae6a10` took 51 minutes of wall time on 8 cores: 44 s of
-pytest, 2589 s for the rows and 406 s for the faults. This misses the aim of 30 minutes for CI.
-The benches of the rows add up to about 18 200 CPU s. The blocks bench at ff alone takes 3156 CPU
-s, of which its range trim and line sweep run one after the other, and every bench that needs codes
-measures the blocks again at its corner. The attempts to shorten this are under design failures,
-"CI longer than 30 minutes".
+The sign-off run on a clean clone of `1b7f804` took 78 minutes of wall time on 8 cores (4668
+s): 42 s of pytest, 3663 s for the rows and 946 s for the three faults. This misses the aim of
+30 minutes for CI by more than the run of `bae6a10` (51 minutes). The benches of the rows add up
+to about 19 250 CPU s; the tt lane is 500 CPU s cheaper without its Gear rerun, but the
+1.866 Gb/s stretch lane now runs through (1350 CPU s) and signoff starts it after every corner
+run, so it ends the rows alone. The third fault splits the faults' cores three ways, and the
+rx_dq trim fault's 90 offset samples then take 16 minutes. Every bench that needs codes measures
+the blocks again at its corner. The attempts to shorten this are under design failures, "CI
+longer than 30 minutes"; the figure stands in `signoff/pending` as `ci_time`. Two runs shared the
+machine with this CI run: the recal bench at ss for its first 10 minutes and a trim search at a
+crossing (one ngspice at a time) for its first 38 minutes.
 
 ## Commands
 
@@ -165,7 +178,7 @@ the same sample (design failures, "A test on a VREF still starting up").
 | `channel/` | the RLGC channel and its generator |
 | `benches/` | block testbenches and the DRAM driver model |
 | `rtl/` | the byte's logic, one SystemVerilog module a file |
-| `wandqs/` | benches (blocks, lane, recal, offset, logic), block measurements, model, training harness, plots |
+| `wandqs/` | benches (blocks, lane, recal, line, offset, logic), block measurements, model, training harness, plots |
 | `tests/` | pytest, the cocotb cases and reset test (`tests/logic/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, failures, corner crossings, plots |
