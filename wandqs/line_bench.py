@@ -14,9 +14,6 @@ whether the measured DAC and line reach both anchors with that path offset.
 from wandqs import blocks
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
-NOMINAL_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff"}
-
-
 def measured_line(env):
     """Parameters of the corner with the line and the DAC measured now on transistors."""
     from wandqs import model
@@ -24,7 +21,8 @@ def measured_line(env):
     base, lsb = blocks.dac_currents(env)
     currents = blocks.table_currents(base, lsb)
     delays = blocks.line_table(env, currents)
-    nominal = model.Parameters.nominal(NOMINAL_CORNERS.get(env.corner, "tt"))
+    # the typed-in figures exist for the locked corners only, and any other corner fails here
+    nominal = model.Parameters.nominal(env.corner)
     return nominal.copy(ui=env.ui, vdd=env.vdd, temp=env.temp, dac_base=base, dac_lsb=lsb,
                         line_current=currents, line_delay=delays)
 
