@@ -14,6 +14,7 @@ whether the measured DAC and line reach both anchors with that path offset.
 from wandqs import blocks
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
+
 def measured_line(env):
     """Parameters of the corner with the line and the DAC measured now on transistors."""
     from wandqs import model

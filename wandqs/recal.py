@@ -24,8 +24,9 @@ def main():
     # The channel and receiver trim figures of 25 C serve at the corner too, because the receiver's
     # DC sweep with the drooped supply at ss jumps between states.
     # The two sets run side by side, four decks at a time: recal is the longest bench, and its
-    # second set waits on the first only for the channel, pad and receiver trim figures. Two recal
-    # benches at four decks and six others at two hold about 19 GB at 0.94 GB a deck, of 23 GB.
+    # second set waits on the first only for the channel, pad and receiver trim figures. Most decks
+    # hold 0.1 to 0.95 GB and a lane deck 1.65 GB; two readings during the CI run of 1b7f804, with
+    # both recal benches at four decks, showed 10 and 12 GB of the machine's 23 GB in use.
     blocks.allow_runs(RECAL_PARALLEL)
     drooped = blocks.moved(env, "corner", vdd=env.vdd * (1 - DROOP))
     with ThreadPoolExecutor(max_workers=1) as pool:
