@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNERS := tt ss ff
 PYTHON ?= python3
 
-.PHONY: all netlists corners test signoff lane-tt cell rtl logic crossings plots clean
+.PHONY: all deps netlists corners test signoff lane-tt cell rtl logic crossings plots cases clean
 
 all: netlists corners
 
@@ -28,7 +28,11 @@ cell: netlists corners
 	ngspice -b build/cells/$(CELL)_$(CORNER).sp > build/cells/$(CELL)_$(CORNER).log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ += ' build/cells/$(CELL)_$(CORNER).log; exit $$status
 
-test: all
+# the Python packages that the benches and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+
+test: deps all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/wandqs.toml -j 8
 
@@ -55,8 +59,12 @@ plots:
 	$(PYTHON) -m wandqs.plots bathtub $(RUN)/blocks/tt/params.json doc/bathtub_tt.png --codes $(RUN)/blocks/tt/train/result.json --zero-offsets
 	$(PYTHON) -m wandqs.plots trace $(RUN)/blocks/tt/train/result.json doc/training_tt.png
 
+# the logic bench's parameter sets in tests/cases, from the same run's blocks bench at every corner
+cases:
+	$(PYTHON) -m wandqs.cases $(RUN)
+
 # lane at the typical corner, and its eye plot
-lane-tt: all
+lane-tt: deps all
 	signoff sim signoff/wandqs.toml lane --corner tt
 	$(PYTHON) -m wandqs.plots eye build/signoff/wandqs.sim.lane/spec/lane/tt doc/eye_tt.png
 

@@ -643,3 +643,16 @@ span 766 ps, no range failure). What fails on ``bae6a10``:
 - **Bias at 105 °C with low resistors**, unchanged (28.7 and 30.0 µA). rx_dq trips at +42 mV with
   a gain of 31 at ff_hot_low and at +20 mV at ss_rc_low, and the rx_dqs duty error is 24.5 and
   28.5 ps. Open.
+
+Planted faults
+--------------
+
+- **rx_dq trim fault on the mismatch run.** The fault ``rx_dq_trim_msb_width.patch`` (M36 drawn at
+  twice its width, so the trim's MSB weighs 32 unit steps) was aimed at ``offset_resolve``, and its
+  rerun took all 90 mismatch samples, 16 of the 78 minutes of CI (the design review, V11). The
+  clean-clone CI run of ``1b7f804`` (SIGNOFF OPEN, all three planted faults caught) is the run that
+  recorded ``offset_resolve`` catching it. The fault now fails ``rx_trim_carry`` on the short
+  ``rx_trim`` bench, which reads rx_dq's switching point at trim codes 0, 8, 15, 16, 24 and 31 with
+  no mismatch in about 5 CPU s a corner. Run by hand through ``signoff sim``, the carry error is
+  0.010, 0.007 and 0.008 LSB on the clean cells at tt, ss and ff, and 10.3, 9.8 and 10.3 LSB with
+  the patch applied.

@@ -1,10 +1,11 @@
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from wandqs import blocks, measure
-from wandqs.spice import SimulationError
+from wandqs.spice import MEASURE, SimulationError
 
 UI = 625e-12
 VDD = 1.8
@@ -43,19 +44,31 @@ def test_steps_of_a_line_with_one_backward_step():
 
 
 # RANGE TRIM
-def test_sar_result_keeps_a_bit_while_the_line_is_late():
-    late = {7: 0, 6: 1, 5: 1, 4: 0, 3: 1, 2: 1, 1: 0, 0: 0}
-    values = {f"trim_base_{bit}": VDD * level for bit, level in late.items()}
-    values.update({f"trim_fs_{bit}": 0.0 for bit in range(8)})
-    found, decisions = blocks.sar_result(values, VDD / 2)
-    assert found == {"trim_base": 0b01101100, "trim_fs": 0}
-    assert decisions[:8] == [0, 1, 1, 0, 1, 1, 0, 0]
+def test_flip_trim_is_the_last_late_trim():
+    # decisions at t-1, t, t+1, t+2
+    assert blocks.flip_trim(100, [True, True, False, False]) == (100, 0)
+    assert blocks.flip_trim(100, [True, False, False, False]) == (99, 0)
+    assert blocks.flip_trim(100, [True, True, True, False]) == (101, 0)
 
 
-def test_sar_result_with_a_missing_decision_fails():
-    values = {f"trim_base_{bit}": 0.0 for bit in range(8)}
-    with pytest.raises(SimulationError, match="trim_fs_7"):
-        blocks.sar_result(values, VDD / 2)
+def test_flip_trim_outside_the_trims_read_is_a_miss():
+    assert blocks.flip_trim(100, [True] * 4) == (102, 1)
+    assert blocks.flip_trim(100, [False] * 4) == (98, 1)
+    # early below late reads a neighbouring edge
+    assert blocks.flip_trim(100, [False, False, True, True]) == (100, 1)
+
+
+def test_falling_anchor_offset_counts_from_the_edge_that_entered_the_line():
+    time = np.arange(0, 12e-9, 2e-12)
+    period = 2 * UI
+    line = 0.6e-9
+    offset = 25e-12
+    entered = 0.5e-9 + 0.15e-9
+    waves = {"time": time, "clk_e": clock(time, entered + line + offset, period),
+             "reference": clock(time, entered + period / 2, period)}
+    env = types.SimpleNamespace(vdd=VDD)
+    assert blocks.anchor_offset(env, waves, line, 3e-9, UI) == pytest.approx(offset, abs=1e-12)
+    assert blocks.anchor_offset(env, waves, line, 3e-9, 0.0) == pytest.approx(offset - UI, abs=1e-12)
 
 
 def test_anchor_offset_is_what_lies_beyond_the_line():
@@ -315,7 +328,8 @@ def test_parameters_map_the_block_figures():
     assert params.aperture_width == pytest.approx(30e-12)
     assert params.rx_trim_step == pytest.approx(3.9e-3)
     assert params.slicer_offset == pytest.approx(0.0, abs=1e-9)
-    assert params.cmp_offset == pytest.approx(-1.5e-12)
+    assert params.cmp_offset == params.cmp_offset_fall == 0.0
+    assert params.path_offset == params.path_offset_fall == pytest.approx(15e-12)
     assert params.duty_error == pytest.approx(-50e-12)
     assert params.strobe_to_line == pytest.approx(0.432e-9)
     assert params.temp == 25.0
@@ -384,3 +398,124 @@ def test_ramp_switching_point_without_a_crossing_fails():
     record, up, down = ramp_record(0.5)
     with pytest.raises(SimulationError):
         blocks.ramp_switching_point(record, 0.2, up, down)
+
+
+# BISECTIONS
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def searched(prefix, low, high, trials, crossing, vdd=VDD):
+    """The values of a bisection whose decision reads high above crossing, as a deck echoes them."""
+    values = {}
+    lower, upper = low, high
+    for trial in range(1, trials + 1):
+        point = (lower + upper) / 2
+        values[f"{prefix}_point_{trial}"] = point
+        values[f"{prefix}_level_{trial}"] = vdd if point > crossing else 0.0
+        lower, upper = (lower, point) if point > crossing else (point, upper)
+    return values
+
+
+def log_values(name):
+    values = {}
+    for line in (CASES / name).read_text().splitlines():
+        match = MEASURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def replayed(monkeypatch, name, vdd):
+    """An environment for the decks whose ngspice run returns a stored log's values."""
+    values = log_values(name)
+    monkeypatch.setattr(blocks, "run", lambda text, deck_name, folder, **options: (values, "", 0))
+    return types.SimpleNamespace(vdd=vdd, ui=UI, header="header.spice", netlist="cells.spice", folder=Path("."))
+
+
+def test_bisection_ends_on_the_trials_around_the_crossing():
+    values = searched("cmp_rise", -150e-12, 150e-12, 8, 40e-12)
+    lower, upper = blocks.bisection(values, "cmp_rise", -150e-12, 150e-12, 8, VDD / 2)
+    assert values[f"cmp_rise_point_{lower}"] < 40e-12 < values[f"cmp_rise_point_{upper}"]
+    assert values[f"cmp_rise_point_{upper}"] - values[f"cmp_rise_point_{lower}"] == pytest.approx(300e-12 / 2 ** 8)
+
+
+@pytest.mark.parametrize("crossing, end", [(-200e-12, "lower"), (200e-12, "upper")])
+def test_bisection_that_never_brackets_fails(crossing, end):
+    values = searched("setup", -150e-12, 150e-12, 12, crossing)
+    with pytest.raises(SimulationError, match=f"never brackets.*{end} end"):
+        blocks.bisection(values, "setup", -150e-12, 150e-12, 12, VDD / 2)
+
+
+def test_bisection_with_a_missing_trial_fails():
+    values = searched("hold", -150e-12, 150e-12, 12, 40e-12)
+    del values["hold_level_7"]
+    with pytest.raises(SimulationError, match="trial 7"):
+        blocks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
+
+
+def test_bisection_with_a_stale_point_fails():
+    values = searched("hold", -150e-12, 150e-12, 12, 40e-12)
+    values["hold_point_5"] = values["hold_point_4"]
+    with pytest.raises(SimulationError, match="trial 5.*not the middle"):
+        blocks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
+
+
+def test_bisection_with_more_trials_than_expected_fails():
+    values = searched("hold", -150e-12, 150e-12, 13, 40e-12)
+    with pytest.raises(SimulationError, match="more than 12"):
+        blocks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
+
+
+def test_bisection_without_a_window_fails():
+    with pytest.raises(SimulationError, match="no window"):
+        blocks.bisection({}, "cmp_fall", None, 150e-12, 8, VDD / 2)
+
+
+def test_slicer_aperture_from_a_log_of_the_tt_deck(monkeypatch):
+    env = replayed(monkeypatch, "slicer_aperture_tt.log", VDD)
+    setup, hold = blocks.slicer_aperture(env)
+    assert setup == pytest.approx(-35.544e-12, abs=1e-15)
+    assert hold == pytest.approx(37.497e-12, abs=1e-15)
+
+
+def test_slicer_setup_searched_from_zero_fails(monkeypatch):
+    # every setup trial read high, and the old deck printed the lower end's lead (-8.3 ps) as setup
+    env = replayed(monkeypatch, "slicer_setup_from_zero_tt.log", VDD)
+    with pytest.raises(SimulationError, match="setup search never brackets.*lower end"):
+        blocks.slicer_aperture(env, setup_window=(0.0, 150e-12))
+
+
+def test_comparator_offset_from_a_log_of_the_ss_deck(monkeypatch):
+    env = replayed(monkeypatch, "comparator_ss.log", 1.71)
+    rise, fall = blocks.comparator_offset(env)
+    assert rise == pytest.approx(15.820e-12, abs=1e-15)
+    assert fall == pytest.approx(16.992e-12, abs=1e-15)
+
+
+def test_comparator_flip_beyond_a_narrow_window_fails(monkeypatch):
+    # the flip lies 11 ps before the replica edge at tt, outside a window of 5 ps
+    env = replayed(monkeypatch, "comparator_window_5ps_tt.log", VDD)
+    with pytest.raises(SimulationError, match="cmp_rise search never brackets"):
+        blocks.comparator_offset(env, window=5e-12)
+
+
+def test_comparator_in_place_from_a_flip():
+    # errors rise as the trim falls: trials in rising trim order carry falling errors
+    errors = [9e-12, 4e-12, 2e-12, -1e-12, -7e-12]
+    offset, found = blocks.comparator_in_place(errors, [True, True, True, False, False])
+    assert found and offset == pytest.approx(-0.5e-12)
+    offset, found = blocks.comparator_in_place(errors, [True, False, False, False, False])
+    assert found and offset == pytest.approx(-6.5e-12)
+
+
+def test_comparator_in_place_outside_the_trials_is_a_bound():
+    errors = [9e-12, 4e-12, 2e-12, -1e-12, -7e-12]
+    offset, found = blocks.comparator_in_place(errors, [True] * 5)
+    # still late 7 ps early: the offset is at least 7 ps, taken one step (6 ps) beyond
+    assert not found and offset == pytest.approx(13e-12)
+    offset, found = blocks.comparator_in_place(errors, [False] * 5)
+    assert not found and offset == pytest.approx(-14e-12)
+    # read early even 9 ps late: at most -9 ps, taken one step (3 ps) beyond
+    offset, found = blocks.comparator_in_place([9e-12, 6e-12, 4e-12, 3e-12, 2e-12], [False] * 5)
+    assert not found and offset == pytest.approx(-12e-12)
+    assert blocks.comparator_in_place(errors, [False, False, True, True, True]) == (0.0, False)

@@ -255,6 +255,23 @@ def test_late_follows_the_anchor_sign():
     assert byte.line_delay() < 2 * UI and byte.late() == 0
 
 
+def test_falling_anchor_takes_its_own_offsets():
+    params = quiet(Parameters.nominal("tt"), path_offset=0.0, cmp_offset=0.0)
+    byte = ByteModel(params, 0)
+    byte.set_codes(cal_en=1, sel_fall=1, vcdl_code=0)
+    for trim_fs in range(256):
+        byte.set_codes(trim_fs=trim_fs)
+        if byte.late() == 0:
+            break
+    error = float(byte.line_delay()) - UI
+    assert error < 0
+    # an offset at the falling anchor larger than the error turns the decision, one at the rising anchor does not
+    byte.params = params.copy(path_offset=-2 * error)
+    assert byte.late() == 0
+    byte.params = params.copy(path_offset_fall=-2 * error)
+    assert byte.late() == 1
+
+
 # PREAMBLE
 
 @pytest.mark.parametrize("tdqsck", [1.5e-9, 3.5e-9])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wandqs import logic, training
+from wandqs import logic, tracking, training
 from wandqs.measure import prbs7
 from wandqs.model import ByteModel, Parameters
 
@@ -123,3 +123,75 @@ def test_pack_loads_orders_bits_and_loads():
     received[2, 9] = 1          # bit 2, second bit of load 1
     loads = training.pack_loads(received)
     assert loads == [1 | (1 << 63), 1 << (16 + 1)]
+
+
+# TRACKING FIGURES
+def test_sampling_offset_follows_a_data_delay():
+    model = ByteModel(Parameters.nominal("tt"), seed=1, offsets=[0.0] * 8)
+    model.set_codes(trim_base=108, trim_fs=143)
+    model.centre()
+    centred = training.sampling_offset(model)
+    assert abs(centred) < 6e-12
+    params = model.params
+    model.params = params.copy(rx_delay_rise=params.rx_delay_rise + 50e-12,
+                               rx_delay_fall=params.rx_delay_fall + 50e-12)
+    assert training.sampling_offset(model) - centred == pytest.approx(-50e-12, abs=0.5e-12)
+
+
+def test_sampling_offset_on_a_closed_eye_fails():
+    params = Parameters.nominal("tt")
+    model = ByteModel(params.copy(vref_levels=np.full(64, 1.0)), seed=1, offsets=[0.0] * 8)
+    with pytest.raises(ValueError):
+        training.sampling_offset(model)
+
+
+def ramp_result(windows=3, codes=(33, 34, 34), errors=0, centre=-12e-12, start_code=33, move=1):
+    history = [[64 * (index + 1) - 1, 25.0 + index, code, 108, 143] for index, code in enumerate(codes)]
+    return {"ramp": {"windows_run": len(history), "history": history, "start_code": start_code,
+                     "errors": [errors] + [0] * 7, "bits": 1_003_520, "centre_error_s": centre},
+            "final": {"windows": windows, "window_move": move}}
+
+
+def test_tracking_figures_from_three_runs():
+    results = {"track": ramp_result(), "control": ramp_result(0, (), 5, 61e-12, move=0),
+               "recentre_off": ramp_result(codes=(33, 33, 33), centre=25e-12, move=0)}
+    figures = tracking.figures(results)
+    assert figures == {"tracking_errors": 0, "tracking_bits": 1_003_520, "tracking_windows": 3,
+                       "tracking_largest_move_codes": 1, "tracking_centre_error_ps": pytest.approx(12.0),
+                       "control_errors": 5, "control_centre_error_ps": pytest.approx(61.0),
+                       "recentre_off_centre_error_ps": pytest.approx(25.0)}
+
+
+def test_tracking_figures_missing_or_garbled_fail():
+    good = {"track": ramp_result(), "control": ramp_result(0, (), move=0),
+            "recentre_off": ramp_result(codes=(33, 33, 33), move=0)}
+    untrained = dict(good, control={"trained": False})
+    for results in ({"track": good["track"], "control": good["control"]}, untrained):
+        with pytest.raises((ValueError, RuntimeError)):
+            tracking.figures(results)
+    with pytest.raises(RuntimeError):
+        tracking.figures(dict(good, track=ramp_result(windows=4)))
+    with pytest.raises(RuntimeError):
+        tracking.figures(dict(good, track=ramp_result(move=2)))
+    with pytest.raises(RuntimeError):
+        tracking.figures(dict(good, control=ramp_result(windows=3, codes=(33, 33, 33), move=0)))
+    with pytest.raises(RuntimeError):
+        tracking.figures(dict(good, recentre_off=ramp_result(codes=(33, 34, 34), move=1)))
+    with pytest.raises(ValueError):
+        tracking.figures(dict(good, recentre_off=ramp_result(codes=(33, 33, 33), centre=None, move=0)))
+
+
+def test_largest_move_counts_from_the_trained_code():
+    assert tracking.largest_move(33, [33, 35, 34, 34]) == 2
+    assert tracking.largest_move(33, [30]) == 3
+    assert tracking.largest_move(33, []) == 0
+
+
+def test_tracking_span_must_reach_the_far_end():
+    start = Parameters.nominal("tt")
+    tracking.check_span(start, start.copy(temp=105.0))
+    tracking.check_span(start, start.copy(temp=-20.0))
+    with pytest.raises(ValueError):
+        tracking.check_span(start, start.copy(temp=35.0))
+    with pytest.raises(ValueError):
+        tracking.check_span(start.copy(temp=30.0), start.copy(temp=105.0))

@@ -1,6 +1,7 @@
 import copy
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -148,27 +149,27 @@ def steps(delays):
     return float(delays[-1] - delays[0]), float(difference.max()), int((difference < 0).sum())
 
 
-# RANGE TRIM
-def range_trim(env, codes, temp=None):
-    """The logic's range trim on the transistor strobe path: two 8-bit SARs decided by phase_cmp.
+# RANGE TRIM ON TRANSISTORS
+ANCHOR_PERIODS = 5          # ck800 periods a calibration-mode transient
+ANCHOR_SETTLED = 2          # periods left out before the anchor is read
+ANCHOR_START = 1e-9         # ck800's first edge
+ANCHORS = {                 # code, sel_fall, the replica edge phase_cmp compares with
+    "rise": (63, 0, "xdqs.xcmp.ck_rise"),
+    "fall": (0, 1, "xdqs.xcmp.ck_fall"),
+}
 
-    All 17 transients run in one ngspice session without a reset, because expanding the strobe
-    path's subcircuits costs about 30 CPU s, more than a decision's own transient. The last run measures the
-    anchor (clk_e against the comparator's reference replica) at code 63 and the trims found.
-    """
-    period = 2 * env.ui
-    start = 1e-9
-    stop = start + 5 * period
-    threshold = env.vdd / 2
-    body = [
+
+def calibration_body(env, trims, temp=None):
+    """The strobe path in calibration mode, carrying ck800, at the given trims."""
+    return [
         header(env, temp),
         f"vdd vdd 0 {env.vdd}",
         "xbias ib2 ib1 ib0 vdd 0 bias",
         strobe_instance(),
         *strobe_loads(),
         "vvref vref_s 0 0.2\nrvref vref_s vref 1k",
-        code_sources(env, dict(codes, code=63, trim_base=128, trim_fs=128), ("gate", "code", "trim_base", "trim_fs")),
-        clock_source(env, start),
+        code_sources(env, dict(trims, gate=8, code=63), ("gate", "code", "trim_base", "trim_fs")),
+        clock_source(env, ANCHOR_START),
         f"vcal_en cal_en_s 0 {env.vdd}\nrcal_en cal_en_s cal_en 200",
         "vsel sel_s 0 0\nrsel sel_s sel_fall 200",
         "vread read_s 0 0\nrread read_s read_en 200",
@@ -176,63 +177,152 @@ def range_trim(env, codes, temp=None):
         f"vodt odt_s 0 {env.vdd}\nrodt odt_s odt_en 200",
         "cpre pre 0 5f\nclate late 0 5f",
     ]
-    transient = f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}"
-    control = []
-    for key, code, sel_fall in (("trim_base", 63, 0), ("trim_fs", 0, 1)):
-        control.append("set found = 0")
-        for bit in reversed(range(8)):
-            control += [
-                f"* {key} bit {bit}",
-                f"let trial = $found + {1 << bit}",
-                "set trial = \"$&trial\"",
-                *alter_bus(env, "code", code),
-                f"alter vsel dc = {env.vdd * sel_fall:.4g}",
-                *alter_bus(env, "trim_base", "$trial" if key == "trim_base" else "$base"),
-                *alter_bus(env, "trim_fs", "$trial" if key == "trim_fs" else 128),
-                transient,
-                f"meas tran late_v find v(late) at={stop - 0.05e-9:.4e}",
-                f"echo \"{key}_{bit} = $&late_v\"",
-                f"if late_v > {threshold:.4g}",
-                "set found = \"$trial\"",
-                "end",
-                "destroy all",
-            ]
-        if key == "trim_base":
-            control.append("set base = \"$found\"")
-    control += [
-        "* anchor at the trims found",
-        *alter_bus(env, "code", 63),
-        "alter vsel dc = 0",
-        *alter_bus(env, "trim_base", "$base"),
-        *alter_bus(env, "trim_fs", "$found"),
-        transient,
-        *wrdata_lines("range_trim_anchor", ["clk_e", "xdqs.xcmp.ck_rise"]),
+
+
+def calibration_transient(env, code, sel_fall, trims):
+    """Control lines for one calibration-mode transient from its own operating point.
+
+    Each trial needs its own operating point, because the DAC's mirror gate line takes over 100 ns
+    to settle a trim step.
+    """
+    stop = anchor_stop(env)
+    return [
+        *alter_bus(env, "code", code),
+        f"alter vsel dc = {env.vdd * sel_fall:.4g}",
+        *alter_bus(env, "trim_base", trims["trim_base"]),
+        *alter_bus(env, "trim_fs", trims["trim_fs"]),
+        f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
     ]
-    values, _, _ = run(deck("range trim on the strobe path", body, control), "range_trim", env.folder)
-
-    found, decisions = sar_result(values, threshold)
-    anchor_waves = waves(env, "range_trim_anchor", ["clk_e", "xdqs.xcmp.ck_rise"], ["clk_e", "reference"])
-    return {**found, "decisions": decisions, "anchor_waves": anchor_waves, "start": start,
-            "range_fail": int(found["trim_base"] in (0, 255) or found["trim_fs"] in (0, 255))}
 
 
-def sar_result(values, threshold):
-    """Trims from the comparator levels the session echoed: a bit is kept when the line read late,
-    because more current means less delay."""
-    found = {}
-    decisions = []
-    for key in ("trim_base", "trim_fs"):
-        value = 0
-        for bit in reversed(range(8)):
-            name = f"{key}_{bit}"
-            if name not in values:
-                raise SimulationError(f"range trim: no decision {name}")
-            late = values[name] > threshold
-            decisions.append(int(late))
-            if late:
-                value |= 1 << bit
-        found[key] = value
-    return found, decisions
+ANCHOR_STEPS = (-3, -1, 0, 1, 3)    # trims read about the logic's trim in an anchor run
+ANCHOR_KEYS = {"rise": "trim_base", "fall": "trim_fs"}
+
+
+def anchor_runs(env, trims, line_delay, temp=None, steps=ANCHOR_STEPS):
+    """Both anchors of the range trim measured in place, on the strobe path in calibration mode.
+
+    Each anchor's trim is read at the logic's trim and at its neighbours in steps, as the logic's
+    search would read it, one deck for each anchor side by side. line_delay(code, trims) is the
+    line's table delay. The path offset is clk_e against the replica edge that entered the line,
+    less the table delay, at the logic's trims. The comparator's offset is what puts the model's
+    flip where phase_cmp flips in place: the anchor less the table delay midway between the last
+    trim that reads late and the first that reads early, less the path offset. phase_cmp reads
+    levels, so its flip point in a deck of its own, with a faster edge than clk_e's, does not
+    serve here.
+    """
+    def one(name):
+        code, sel_fall, reference = ANCHORS[name]
+        key = ANCHOR_KEYS[name]
+        control = []
+        for index, step in enumerate(steps):
+            trial = dict(trims, **{key: int(np.clip(trims[key] + step, 0, 255))})
+            control += [*calibration_transient(env, code, sel_fall, trial),
+                        f"meas tran late_v find v(late) at={anchor_stop(env) - 0.05e-9:.4e}",
+                        f"echo \"late_{index} = $&late_v\"",
+                        *wrdata_lines(f"anchor_{name}_{index}", ["clk_e", reference]), "destroy all"]
+        values, _, _ = run(deck(f"{name} anchor of the range trim", calibration_body(env, trims, temp), control),
+                           f"anchor_{name}", env.folder)
+        return values
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        decks = dict(zip(ANCHORS, pool.map(one, ANCHORS)))
+    settled = ANCHOR_START + ANCHOR_SETTLED * 2 * env.ui
+    result = {}
+    for name, (code, _, reference) in ANCHORS.items():
+        key = ANCHOR_KEYS[name]
+        trials = [int(np.clip(trims[key] + step, 0, 255)) for step in steps]
+        try:
+            late = [decks[name][f"late_{index}"] > env.vdd / 2 for index in range(len(steps))]
+        except KeyError as error:
+            raise SimulationError(f"{name} anchor: no decision {error}") from None
+        shift = env.ui if name == "fall" else 0.0
+        anchor = 2 * env.ui if name == "rise" else env.ui
+        errors = []
+        for index, trial in enumerate(trials):
+            record = waves(env, f"anchor_{name}_{index}", ["clk_e", reference], ["clk_e", "reference"])
+            delay = line_delay(code, dict(trims, **{key: trial}))
+            offset = anchor_offset(env, record, delay, settled, shift)
+            if trial == trims[key]:
+                result[name] = offset
+            errors.append(delay + offset - anchor)
+        result[f"cmp_{name}"], found = comparator_in_place(errors, late)
+        result[f"{name}_late"] = [int(value) for value in late]
+        result[f"{name}_errors"] = errors
+        result[f"{name}_bracketed"] = int(found)
+    return result
+
+
+def comparator_in_place(errors, late):
+    """phase_cmp's offset in the model's sign from the trials' phase errors (clk_e against the
+    edge it is compared with) and decisions, with trials in rising trim order.
+
+    It reads late where the error exceeds minus the offset, so a flip between two trials puts the
+    offset at minus their mean error. Where every trial reads late, or none, only a bound is known,
+    and the offset is taken one trial's error step beyond it, or none where the bound allows that.
+    """
+    errors = np.asarray(errors, dtype=float)
+    for index in range(len(late) - 1):
+        if late[index] and not late[index + 1]:
+            return float(-(errors[index] + errors[index + 1]) / 2), True
+    step = float(np.max(np.abs(np.diff(errors)))) if errors.size > 1 else 0.0
+    if all(late):
+        return max(0.0, float(-errors[-1]) + step), False
+    if not any(late):
+        return min(0.0, float(-errors[0]) - step), False
+    return 0.0, False
+
+
+def anchor_stop(env):
+    return ANCHOR_START + ANCHOR_PERIODS * 2 * env.ui
+
+
+CHECK_STEPS = (-1, 0, 1, 2)  # trims read about each of the logic's trims
+
+
+def trim_check(env, trims, temp=None):
+    """phase_cmp's decision at each anchor for the logic's trim t and its neighbours t-1 to t+2.
+
+    The transistor flip trim is the last trim that reads late before one that reads early. It must
+    lie within one step of the logic's trim; a flip outside the trims read is a miss, printed at
+    the end of the trims read that it lies beyond.
+    """
+    threshold = env.vdd / 2
+    stop = anchor_stop(env)
+    keys = ANCHOR_KEYS
+    control = []
+    for name, (code, sel_fall, _) in ANCHORS.items():
+        for step in CHECK_STEPS:
+            trial = dict(trims)
+            trial[keys[name]] = int(np.clip(trims[keys[name]] + step, 0, 255))
+            control += [*calibration_transient(env, code, sel_fall, trial),
+                        f"meas tran late_v find v(late) at={stop - 0.05e-9:.4e}",
+                        f"echo \"check_{name}_{step + 1} = $&late_v\"", "destroy all"]
+    values, _, _ = run(deck("trim check on the strobe path", calibration_body(env, trims, temp), control),
+                       "trim_check", env.folder)
+    result = {"misses": 0}
+    for name, key in keys.items():
+        try:
+            late = [values[f"check_{name}_{step + 1}"] > threshold for step in CHECK_STEPS]
+        except KeyError as error:
+            raise SimulationError(f"trim check: no decision {error}") from None
+        flip, missed = flip_trim(trims[key], late)
+        result[f"{key}_flip"] = flip
+        result["misses"] += missed
+    return result
+
+
+def flip_trim(trim, late):
+    """The flip trim from decisions at trim + CHECK_STEPS, and 1 when it lies outside them."""
+    for index in range(len(CHECK_STEPS) - 1):
+        if late[index] and not late[index + 1]:
+            return trim + CHECK_STEPS[index], 0
+    if all(late):
+        return trim + CHECK_STEPS[-1], 1
+    if not any(late):
+        return trim + CHECK_STEPS[0] - 1, 1
+    # early then late again: the comparator read a neighbouring edge
+    return trim, 1
 
 
 def paired_delays(starts, ends, expected):
@@ -248,11 +338,12 @@ def paired_delays(starts, ends, expected):
     return np.array(delays)
 
 
-def anchor_offset(env, anchor_waves, line_delay, after):
-    """What phase_cmp sees beyond the line's own delay: clk_e against the reference replica."""
+def anchor_offset(env, anchor_waves, line_delay, after, shift=0.0):
+    """What phase_cmp sees beyond the line's own delay: clk_e against the reference replica, whose
+    edges are taken shift earlier."""
     time = anchor_waves["time"]
     clock = measure.crossings(time, anchor_waves["clk_e"], env.vdd / 2, edge="rising")
-    reference = measure.crossings(time, anchor_waves["reference"], env.vdd / 2, edge="rising")
+    reference = measure.crossings(time, anchor_waves["reference"], env.vdd / 2, edge="rising") - shift
     clock = clock[clock > after]
     if clock.size < 2:
         raise SimulationError("anchor: clk_e does not run in calibration mode")
@@ -453,7 +544,7 @@ RAMP_SETTLE = 20e-9
 RAMP_TIME = 150e-9          # each way, slow against the receiver's delay
 
 
-def receiver_trim(env, vref, temp=None):
+def receiver_trim(env, vref, temp=None, trims=RX_TRIMS, name="receiver_trim"):
     """rx_dq's switching point at several trim codes, and its peak gain at mid-trim.
 
     Each trim takes one transient in which the input ramps from VREF - 150 mV to VREF + 150 mV and
@@ -477,13 +568,13 @@ def receiver_trim(env, vref, temp=None):
         bus_sources("trm", "trm", RX_TRIM_MID, 5, env.vdd),
     ]
     control = []
-    for trim in RX_TRIMS:
+    for trim in trims:
         control += alter_bus(env, "trim", trim) + [f"tran 0.1n {stop:.4e} 0 0.5n",
-                                                   *wrdata_lines(f"receiver_trim_{trim}", ["pad_in", "out", "out_b"])]
-    run(deck("rx_dq threshold against trim", body, control), "receiver_trim", env.folder)
+                                                   *wrdata_lines(f"{name}_{trim}", ["pad_in", "out", "out_b"])]
+    run(deck("rx_dq threshold against trim", body, control), name, env.folder)
     thresholds = []
-    for trim in RX_TRIMS:
-        record = waves(env, f"receiver_trim_{trim}", ["pad_in", "out", "out_b"])
+    for trim in trims:
+        record = waves(env, f"{name}_{trim}", ["pad_in", "out", "out_b"])
         threshold, gain = ramp_switching_point(record, vref, (RAMP_SETTLE, fall), (fall, stop))
         thresholds.append(threshold)
         if trim == RX_TRIM_MID:
@@ -768,8 +859,9 @@ def anchor_trims(base, lsb, currents, delays, ui):
 
 
 # PHASE COMPARATOR
-def comparator_offset(env, temp=None):
-    """phase_cmp's flip point against its replica edge, for the rising and the falling anchor.
+def comparator_offset(env, temp=None, window=150e-12, trials=8):
+    """phase_cmp's flip point against its replica edge, for the rising and the falling anchor,
+    searched within window of the replica edge.
 
     Both are given as the model's cmp_offset sign: positive when the comparator reads late early.
     """
@@ -796,6 +888,7 @@ def comparator_offset(env, temp=None):
     ]
     stop = 5e-9
     transient = f"tran 2p {stop:.4e} 0 20p"
+    threshold = env.vdd / 2
     control = []
     for edge, name, reference in ((0, "rise", "ck_rise"), (1, "fall", "ck_fall")):
         start = first + edge * period / 2
@@ -806,29 +899,79 @@ def comparator_offset(env, temp=None):
             f"meas tran tin when v(in)={env.vdd / 2} rise=2",
             f"meas tran tsource when v(inx)={env.vdd / 2} rise=2",
             "let replica = trep - tref - (tin - tsource)",
-            "let low = replica - 150p", "let high = replica + 150p",
+            f"let low = replica - {window:.6g}", f"let high = replica + {window:.6g}",
             "set replica = \"$&replica\"", "set low = \"$&low\"", "set high = \"$&high\"",
+            f"echo \"cmp_{name}_low = $low\"", f"echo \"cmp_{name}_high = $high\"",
             "destroy all",
-            # bisection carried in variables, because each run opens a new plot
-            "repeat 8",
-            "let middle = ($low + $high) / 2", "set middle = \"$&middle\"",
-            f"let edge = {start:.6e} + $middle", "set edge = \"$&edge\"",
-            f"alter @vin[pulse] = [ 0 {env.vdd} $edge {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]",
-            transient,
-            f"meas tran level find v(late) at={stop - 0.1e-9:.4e}",
-            f"if level > {env.vdd / 2:.4g}", "set high = \"$middle\"", "else", "set low = \"$middle\"", "end",
-            "destroy all",
-            "end",
-            "let flip = ($low + $high) / 2 - $replica",
-            f"echo \"cmp_{name} = $&flip\"",
         ]
+        # bisection carried in variables, because each run opens a new plot
+        for trial in range(1, trials + 1):
+            control += [
+                "let middle = ($low + $high) / 2", "set middle = \"$&middle\"",
+                f"let edge = {start:.6e} + $middle", "set edge = \"$&edge\"",
+                f"alter @vin[pulse] = [ 0 {env.vdd} $edge {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]",
+                transient,
+                f"meas tran level find v(late) at={stop - 0.1e-9:.4e}",
+                f"echo \"cmp_{name}_point_{trial} = $middle\"", f"echo \"cmp_{name}_level_{trial} = $&level\"",
+                f"if level > {threshold:.4g}", "set high = \"$middle\"", "else", "set low = \"$middle\"", "end",
+                "destroy all",
+            ]
+        control += ["let flip = ($low + $high) / 2 - $replica", f"echo \"cmp_{name} = $&flip\""]
     values, _, _ = run(deck("phase_cmp flip point", body, control), "comparator", env.folder)
+    for name in ("rise", "fall"):
+        bisection(values, f"cmp_{name}", values.get(f"cmp_{name}_low"), values.get(f"cmp_{name}_high"), trials,
+                  threshold)
     return -values["cmp_rise"], -values["cmp_fall"]
 
 
+def bisection(values, prefix, low, high, trials, threshold):
+    """Replays a deck's bisection on low to high from the point and level that each trial echoed
+    (<prefix>_point_<k> and <prefix>_level_<k>, k from 1), where a level above threshold moves the
+    upper end down. Returns the numbers of the trials at the lower and upper ends of the last
+    bracket. Fails on a missing, extra or misplaced trial and on a search that never brackets.
+    """
+    if low is None or high is None or not np.isfinite([low, high]).all() or not low < high:
+        raise SimulationError(f"{prefix} search: no window to replay ({low} to {high})")
+    if f"{prefix}_point_{trials + 1}" in values:
+        raise SimulationError(f"{prefix} search: more than {trials} trials")
+
+    lower, upper = low, high
+    ends = [0, 0]
+    readings = []
+    for trial in range(1, trials + 1):
+        point = values.get(f"{prefix}_point_{trial}")
+        level = values.get(f"{prefix}_level_{trial}")
+        if point is None or level is None or not np.isfinite([point, level]).all():
+            raise SimulationError(f"{prefix} search: trial {trial} left no point or level")
+        middle = (lower + upper) / 2
+        if not np.isclose(point, middle, rtol=1e-5, atol=(high - low) / 2 ** trials / 100):
+            raise SimulationError(f"{prefix} search: trial {trial} at {point:.6g} is not the middle of "
+                                  f"{lower:.6g} to {upper:.6g}")
+        readings.append(level > threshold)
+        if readings[-1]:
+            upper, ends[1] = point, trial
+        else:
+            lower, ends[0] = point, trial
+
+    # every trial read the same, so the last bracket still holds an end of the window
+    if all(readings) or not any(readings):
+        side, edge = ("lower", low) if all(readings) else ("upper", high)
+        raise SimulationError(f"{prefix} search never brackets: all {trials} trials read "
+                              f"{'high' if readings[0] else 'low'} and it ends at the {side} end of its "
+                              f"window ({edge:.6g})")
+    return tuple(ends)
+
+
 # SLICER
-def slicer_aperture(env, temp=None):
-    """Setup and hold of a slicer by bisection on the data edge, as the slicer testbench does."""
+def slicer_aperture(env, temp=None, setup_window=(-150e-12, 150e-12), hold_window=(-150e-12, 150e-12), trials=12):
+    """Setup and hold of a slicer by bisection on the data edge, as the slicer testbench does.
+
+    The windows hold the data edge's placement before and after the test edge (the decks' setup
+    and hold parameters). The figures are the measured lead and lag of the data crossing at the
+    last trial that the slicer still took. The setup window reaches below zero, because the slicer
+    still takes a data edge that crosses 26 to 43 ps after its clock, and a window starting at zero
+    never brackets.
+    """
     # the test edge sits on the clock's third rising edge, 0.3 ns + 4 UI
     tck = 0.3e-9 + 4 * env.ui
     body = [
@@ -849,28 +992,35 @@ def slicer_aperture(env, temp=None):
         f"meas tran tclk when v(clk)={env.vdd / 2} rise=3",
         "let diff = v(in_p) - v(in_n)",
     ]
+    threshold = env.vdd / 2
+
+    def search(name, window, fixed, cross, edge):
+        lines = [f"set lo = {window[0]:.6g}", f"set hi = {window[1]:.6g}", fixed]
+        for trial in range(1, trials + 1):
+            lines += [
+                "let mid = ($lo + $hi) / 2", "set mid = \"$&mid\"", f"alterparam {name} = $mid",
+                *decide, f"meas tran tx when diff=0 cross={cross}", f"let edge = {edge}",
+                f"echo \"{name}_point_{trial} = $mid\"", f"echo \"{name}_level_{trial} = $&qv\"",
+                f"echo \"{name}_edge_{trial} = $&edge\"",
+                f"if qv > {threshold:.4g}", "set hi = \"$mid\"", "else", "set lo = \"$mid\"", "end",
+                "destroy all",
+            ]
+        return lines
+
     control = [
         "* setup: the data edge that is still taken, read 575 ps after the test edge",
-        "set lo = 0", "set hi = 150e-12", "set edge = 0", "alterparam hold = 300p",
-        "repeat 12",
-        "let mid = ($lo + $hi) / 2", "set mid = \"$&mid\"", "alterparam setup = $mid",
-        *decide, "meas tran tx when diff=0 cross=1", "let lead = tclk - tx",
-        f"if qv > {env.vdd / 2:.4g}", "set hi = \"$mid\"", "set edge = \"$&lead\"", "else", "set lo = \"$mid\"", "end",
-        "destroy all",
-        "end",
-        "echo \"slicer_setup = $edge\"",
+        *search("setup", setup_window, "alterparam hold = 300p", 1, "tclk - tx"),
         "* hold",
-        "set lo = -150e-12", "set hi = 150e-12", "alterparam setup = 200p",
-        "repeat 12",
-        "let mid = ($lo + $hi) / 2", "set mid = \"$&mid\"", "alterparam hold = $mid",
-        *decide, "meas tran tx when diff=0 cross=2", "let lag = tx - tclk",
-        f"if qv > {env.vdd / 2:.4g}", "set hi = \"$mid\"", "set edge = \"$&lag\"", "else", "set lo = \"$mid\"", "end",
-        "destroy all",
-        "end",
-        "echo \"slicer_hold = $edge\"",
+        *search("hold", hold_window, "alterparam setup = 200p", 2, "tx - tclk"),
     ]
     values, _, _ = run(deck("slicer aperture", body, control), "slicer_aperture", env.folder)
-    setup, hold = values["slicer_setup"], values["slicer_hold"]
+    figures = []
+    for name, window in (("setup", setup_window), ("hold", hold_window)):
+        _, taken = bisection(values, name, *window, trials, threshold)
+        if f"{name}_edge_{taken}" not in values:
+            raise SimulationError(f"{name} search: trial {taken} left no data edge")
+        figures.append(values[f"{name}_edge_{taken}"])
+    setup, hold = figures
     if setup + hold <= 0:
         raise SimulationError(f"slicer aperture is not positive (setup {setup}, hold {hold})")
     return setup, hold
@@ -1115,7 +1265,12 @@ def table_delay(currents, delays, current):
 
 
 def parameters(env, figures):
-    """The model's Parameters from one temperature's block figures."""
+    """The model's Parameters from one temperature's block figures.
+
+    Both anchors take the strobe deck's path offset at code 63 and no comparator offset, as the
+    estimate that the logic's first range trim runs on; trained_model replaces them with the
+    offsets measured in place at the logic's trims.
+    """
     from wandqs import model
 
     step, victim, aggressor = figures["pulse"]
@@ -1136,12 +1291,68 @@ def parameters(env, figures):
         strobe_to_line=strobe_to_line, c2c_delay=strobe["c2c_delay"], duty_error=strobe["duty_error"],
         line_current=figures["line_current"], line_delay=figures["line_delay"],
         dac_base=figures["dac_base"], dac_lsb=figures["dac_lsb"],
-        path_offset=strobe["path_offset"], cmp_offset=float(np.mean(figures["comparator"])), cmp_sigma=CMP_SIGMA,
+        path_offset=strobe["path_offset"], cmp_offset=0.0,
+        path_offset_fall=strobe["path_offset"], cmp_offset_fall=0.0,
+        cmp_sigma=CMP_SIGMA,
         gate_latency=strobe["gate_latency"], strobe_arrival=strobe["strobe_arrival"],
         aperture_centre=(hold - setup) / 2, aperture_width=setup + hold,
         slicer_offset=systematic,
         jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS,
     )
+
+
+# DRAM TIMING
+TDQSCK = {"tt": 2.5e-9, "ss": 3.5e-9, "ff": 1.5e-9}   # the middle of 1.5 to 3.5 ns, then its two ends
+
+
+def dram_tdqsck(env):
+    """tDQSCK of the DRAM model at this corner, which the model's training and the lane both use."""
+    if env.corner not in TDQSCK:
+        raise SimulationError(f"no tDQSCK is set for corner {env.corner}")
+    return TDQSCK[env.corner]
+
+
+# THE LOGIC ON THE MODEL
+def trained_model(env, params, folder, tdqsck, temp=None):
+    """The logic's training on the model, with both anchors' path offsets measured on transistors
+    at the trims that the logic found; returns the parameters, the training result and a record of
+    each pass.
+
+    The first training runs on the offsets that params holds. Where the measured offsets move
+    either trim by more than one step, the anchor runs and the training are repeated once, at the
+    new trims. Flags are left to the caller, because the line bench reports range_fail as its row.
+    """
+    from wandqs import model, training
+
+    folder = Path(folder).resolve()
+    zeros = [0.0] * 8
+    trained = training.train(params, folder / "train_0", tdqsck=tdqsck, offsets=zeros)
+    passes = []
+    for attempt in (1, 2):
+        if "trim_base" not in trained or "trim_fs" not in trained:
+            raise RuntimeError("the range trim on the model left no trims in the registers")
+        trims = {key: int(trained[key]) for key in ("trim_base", "trim_fs")}
+        line = model.ByteModel(params, seed=1)
+        anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims,
+                              lambda code, at: float(line.line_delay(code, **at)), temp,
+                              ANCHOR_STEPS if attempt == 1 else CHECK_STEPS)
+        params = params.copy(path_offset=anchors["rise"], path_offset_fall=anchors["fall"],
+                             cmp_offset=anchors["cmp_rise"], cmp_offset_fall=anchors["cmp_fall"])
+        trained = training.train(params, folder / f"train_{attempt}", tdqsck=tdqsck, offsets=zeros)
+        shift = max(abs(int(trained[key]) - trims[key]) for key in trims)
+        passes.append({"trims": trims, "anchors": anchors, "shift": shift})
+        if shift <= 1:
+            break
+    return params, trained, passes
+
+
+def check_training(trained):
+    from wandqs import training
+
+    flags = [name for name in training.FLAGS if trained.get(name)]
+    if not trained.get("finished") or not trained.get("trained") or flags:
+        raise RuntimeError(f"training on the model failed: finished {trained.get('finished')}, flags {flags}, "
+                           f"stopped in {trained.get('stopped_in')}")
 
 
 def model_parameters(env, temp=None):

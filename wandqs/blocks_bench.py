@@ -5,42 +5,51 @@ from wandqs.spice import Environment, cpu_time, report, run_bench
 
 DROOP = 0.01                # supply droop over the tracking ramp
 TRACKING_BITS = 1_000_000
+RAMP_START = 25.0           # C, where the tracking ramp starts
+BENCH_SLOTS = 3             # the line sweep's two decks and the trim check run side by side
 
 
-def transistor_line(env):
-    """Range trim on the transistor strobe path, then the line at the trims found over 64 codes."""
-    trim = blocks.range_trim(env, {"gate": 8})
-    codes = {"code": 0, "trim_base": trim["trim_base"], "trim_fs": trim["trim_fs"]}
-    line = blocks.line_sweep(env, codes)
-    # the last three periods of the anchor run, clear of the start
-    settled = trim["start"] + 2 * 2 * env.ui
-    trim["path_offset"] = blocks.anchor_offset(env, trim["anchor_waves"], line[-1], settled)
-    return trim, line
+def far_temperature(temp):
+    """The far end of -20 to 105 C from the ramp's start: 105 C for a corner at or above 25 C."""
+    return 105.0 if temp >= RAMP_START else -20.0
 
 
-def model_figures(env, deskew):
-    """Block figures at the corner, and at a second temperature with the supply drooped.
+def tracking_sets(env, first, start):
+    """Model parameters at the ramp's start (25 C) and at its far end with the supply drooped.
 
-    The deskew table of the corner serves at both temperatures. The DQ path's drift reaches the
-    model through the receiver path delays, which include the deskew at mid-code.
+    The corner's own set serves as the start where the corner sits at 25 C. The channel, pad and
+    receiver trim figures and the deskew table come from the corner's set. The comparator's offsets
+    measured in place at the corner serve at both ends, and each end's falling anchor keeps the
+    corner's difference between the two anchors' path offsets, so the ends need no anchor runs.
     """
-    first = blocks.measure_blocks(env, deskew=deskew)
-    drooped = blocks.moved(env, "second", vdd=env.vdd * (1 - DROOP))
-    second = blocks.measure_blocks(drooped, blocks.second_temperature(env.temp), deskew=first["deskew"],
-                                   reference=first)
-    return (blocks.parameters(env, first), first), (blocks.parameters(drooped, second), second)
+    far = far_temperature(env.temp)
+    drooped = blocks.moved(env, "far", vdd=env.vdd * (1 - DROOP))
+    ends = {"end": (drooped, far)}
+    if env.temp != RAMP_START:
+        ends["start"] = (blocks.moved(env, "start"), RAMP_START)
+    with ThreadPoolExecutor(max_workers=len(ends)) as pool:
+        jobs = {key: pool.submit(blocks.measure_blocks, set_env, temp, deskew=first["deskew"], reference=first)
+                for key, (set_env, temp) in ends.items()}
+        sets = {}
+        for key, job in jobs.items():
+            params = blocks.parameters(ends[key][0], job.result())
+            sets[key] = params.copy(cmp_offset=start.cmp_offset, cmp_offset_fall=start.cmp_offset_fall,
+                                    path_offset_fall=params.path_offset + start.path_offset_fall - start.path_offset)
+    return sets.get("start", start), sets["end"]
 
 
-def logic_runs(env, start, end):
-    """Training, tracking and the short-line case, each by the logic on the model."""
-    from wandqs import training
+def logic_runs(env, start, tracking_start, end, tdqsck):
+    """The short-line case, and tracking from 25 C to the far end with its controls, each by the
+    logic on the model."""
+    from wandqs import tracking, training
 
     zeros = [0.0] * 8
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        trained = pool.submit(training.train, start, env.folder / "train", offsets=zeros)
-        tracked = pool.submit(training.track, start, end, env.folder / "track", bits=TRACKING_BITS)
-        short = pool.submit(training.train, start.short_line(), env.folder / "short_line", offsets=zeros)
-        return trained.result(), tracked.result(), short.result()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tracked = pool.submit(tracking.tracking_figures, tracking_start, end, env.folder / "tracking", tdqsck,
+                              bits=TRACKING_BITS)
+        short = pool.submit(training.train, start.short_line(), env.folder / "short_line", offsets=zeros,
+                            tdqsck=tdqsck)
+        return tracked.result(), short.result()
 
 
 def d_offset(params, line_t0):
@@ -49,37 +58,68 @@ def d_offset(params, line_t0):
     return strobe - (params.rx_delay_rise + params.rx_delay_fall) / 2
 
 
+def flip_span(params, check):
+    """The line's span over its 64 codes at the transistor comparator's flip trims, read from the
+    transistor line table and DAC currents."""
+    from wandqs import model
+
+    line = model.ByteModel(params, seed=1)
+    trims = {"trim_base": check["trim_base_flip"], "trim_fs": check["trim_fs_flip"]}
+    return float(line.line_delay(63, **trims) - line.line_delay(0, **trims))
+
+
 def main():
     env = Environment()
-    figures = {}
+    tdqsck = blocks.dram_tdqsck(env)
+    blocks.allow_runs(BENCH_SLOTS)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        line_job = pool.submit(transistor_line, env)
+    # block figures at the corner, and the logic's trims on their model
+    with ThreadPoolExecutor(max_workers=1) as pool:
         deskew_job = pool.submit(blocks.deskew_sweep, env)
-        (start, first), (end, second) = model_figures(env, deskew_job)
+        first = blocks.measure_blocks(env, deskew=deskew_job)
         deskew = deskew_job.result()
-        trim, line = line_job.result()
+    start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model", tdqsck)
+    start.to_json(env.folder / "params.json")
+    blocks.check_training(trained)
+    trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}
+
+    # the line the lane uses, the comparator's check of the trims, and the tracking ramp's sets
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        line_job = pool.submit(blocks.line_sweep, env, dict(trims, code=0))
+        check_job = pool.submit(blocks.trim_check, env, trims)
+        sets_job = pool.submit(tracking_sets, env, first, start)
+        line = line_job.result()
+        check = check_job.result()
+        tracking_start, end = sets_job.result()
+    end.to_json(env.folder / "params_far.json")
 
     span, max_step, negative = blocks.steps(line)
     skew_range, skew_step, skew_negative = blocks.steps(deskew)
-    figures.update(
-        vcdl_span_ps=span * 1e12, vcdl_negative_steps=negative, vcdl_max_step_ps=max_step * 1e12,
-        deskew_range_ps=skew_range * 1e12, deskew_max_step_ps=skew_step * 1e12,
-        deskew_negative_steps=skew_negative,
-        vcdl_t0_ps=line[0] * 1e12, vcdl_t63_ps=line[-1] * 1e12,
-        trim_base=trim["trim_base"], trim_fs=trim["trim_fs"], range_trim_fail=trim["range_fail"],
-        path_offset_ps=trim["path_offset"] * 1e12,
-        d_offset_ui=d_offset(start, line[0]) / env.ui,
-    )
-
-    # model figures, corner and second temperature
     strobe = first["strobe"]
+    figures = {
+        "vcdl_span_ps": span * 1e12, "vcdl_negative_steps": negative, "vcdl_max_step_ps": max_step * 1e12,
+        "deskew_range_ps": skew_range * 1e12, "deskew_max_step_ps": skew_step * 1e12,
+        "deskew_negative_steps": skew_negative,
+        "vcdl_t0_ps": line[0] * 1e12, "vcdl_t63_ps": line[-1] * 1e12,
+        "trim_base": trims["trim_base"], "trim_fs": trims["trim_fs"],
+        "trim_check_misses": check["misses"],
+        "trim_base_flip": check["trim_base_flip"], "trim_fs_flip": check["trim_fs_flip"],
+        "vcdl_flip_span_ps": flip_span(start, check) * 1e12,
+        "path_offset_rise_ps": start.path_offset * 1e12, "path_offset_fall_ps": start.path_offset_fall * 1e12,
+        "cmp_offset_rise_ps": start.cmp_offset * 1e12, "cmp_offset_fall_ps": start.cmp_offset_fall * 1e12,
+        "cmp_deck_rise_ps": first["comparator"][0] * 1e12, "cmp_deck_fall_ps": first["comparator"][1] * 1e12,
+        "anchor_passes": len(passes), "last_trim_shift": passes[-1]["shift"],
+        "anchors_bracketed": passes[-1]["anchors"]["rise_bracketed"] + passes[-1]["anchors"]["fall_bracketed"],
+        "d_offset_ui": d_offset(start, line[0]) / env.ui,
+        "tdqsck_ns": tdqsck * 1e9,
+    }
+
+    # model figures at the corner
     figures.update(
         model_rx_delay_rise_ps=start.rx_delay_rise * 1e12, model_rx_delay_fall_ps=start.rx_delay_fall * 1e12,
         model_strobe_to_line_ps=start.strobe_to_line * 1e12, model_c2c_delay_ps=start.c2c_delay * 1e12,
-        model_duty_error_ps=start.duty_error * 1e12, model_path_offset_ps=start.path_offset * 1e12,
+        model_duty_error_ps=start.duty_error * 1e12,
         model_gate_latency_ps=start.gate_latency * 1e12, model_strobe_arrival_ps=start.strobe_arrival * 1e12,
-        model_cmp_offset_ps=start.cmp_offset * 1e12,
         model_aperture_centre_ps=start.aperture_centre * 1e12, model_aperture_width_ps=start.aperture_width * 1e12,
         model_pad_high_v=start.pad_high, model_rx_trim_step_mv=start.rx_trim_step * 1e3,
         model_slicer_offset_mv=start.slicer_offset * 1e3, rx_gain=first["receiver"]["gain"],
@@ -87,31 +127,20 @@ def main():
             start.line_current, start.line_delay,
             blocks.dac_codes(start.dac_base)[first["trims"]["trim_base"]]
             + (63 - blocks.STROBE_CODE) * blocks.dac_codes(start.dac_lsb)[first["trims"]["trim_fs"]])) * 1e12,
-        second_temp_c=end.temp, second_vdd_v=end.vdd,
-        second_rx_delay_rise_ps=end.rx_delay_rise * 1e12, second_strobe_to_line_ps=end.strobe_to_line * 1e12,
+        tracking_start_temp_c=tracking_start.temp, far_temp_c=end.temp, far_vdd_v=end.vdd,
+        far_rx_delay_rise_ps=end.rx_delay_rise * 1e12, far_strobe_to_line_ps=end.strobe_to_line * 1e12,
     )
-    start.to_json(env.folder / "params.json")
-    end.to_json(env.folder / "params_second.json")
     report(figures)
 
     # the logic on the model
-    trained, tracked, short = logic_runs(env, start, end)
-    flags = [name for name in ("range_fail", "cal_fail", "gate_timeout", "centre_fail", "vref_fail", "read_timeout",
-                               "step_timeout") if trained.get(name)]
-    logic = {
+    tracked, short = logic_runs(env, start, tracking_start, end, tdqsck)
+    report({
         "training_time_us": trained["training_time_us"], "training_done": int(bool(trained.get("trained"))),
         "short_line_flagged": int(bool(short["range_fail"])),
-        "model_code": trained["code"], "model_trim_base": trained["trim_base"], "model_trim_fs": trained["trim_fs"],
-        "model_gate": trained["gate"], "model_vref": trained["vref"],
-    }
-    if tracked.get("errors") is not None:
-        logic.update(tracking_errors=tracked["errors"], tracking_bits=tracked["bits"])
-    report(logic)
-    if not trained.get("finished") or not trained.get("trained") or flags:
-        raise RuntimeError(f"training on the model did not finish: flags {flags}, stopped in {trained.get('stopped_in')}")
-    if tracked.get("errors") is None:
-        raise RuntimeError("tracking on the model returned no error count")
-    report({"cpu_time_s": cpu_time()})
+        "model_code": trained["code"], "model_gate": trained["gate"], "model_vref": trained["vref"],
+        **tracked,
+        "cpu_time_s": cpu_time(),
+    })
 
 
 if __name__ == "__main__":

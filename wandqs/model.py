@@ -47,8 +47,9 @@ class Parameters:
     either [offset, slope a code] or one current for each of the 256 trim codes, so that the line
     runs on dac_base[trim_base] + (63 - code) dac_lsb[trim_fs]. Larger trim codes must give more
     current, so a late line wants a larger trim. path_offset and cmp_offset add to the line's own
-    delay as the phase comparator sees it, so a positive figure makes the trim settle on a shorter
-    line. gate_latency is the gate's opening after the read command plus gate_code half cycles.
+    delay as the phase comparator sees it at the rising anchor (code 63), path_offset_fall and
+    cmp_offset_fall at the falling anchor (code 0 with sel_fall), so a positive figure makes the
+    trim settle on a shorter line. gate_latency is the gate's opening after the read command plus gate_code half cycles.
     """
 
     ui: float                   # s, unit interval
@@ -79,8 +80,10 @@ class Parameters:
     line_delay: np.ndarray      # s, line delay at line_current
     dac_base: np.ndarray        # A, I_base against trim_base
     dac_lsb: np.ndarray         # A, I_lsb against trim_fs
-    path_offset: float          # s, anchor error outside the line
-    cmp_offset: float           # s, phase comparator offset
+    path_offset: float          # s, anchor error outside the line, rising anchor
+    cmp_offset: float           # s, phase comparator offset, rising anchor
+    path_offset_fall: float     # s, the same at the falling anchor
+    cmp_offset_fall: float      # s
     cmp_sigma: float            # s, phase comparator noise, rms
     gate_latency: float         # s, gate opening beyond gate_code half cycles of ck800
     strobe_arrival: float       # s, DQS pad to the gate's DQS_c sense
@@ -339,6 +342,7 @@ def nominal(corner):
         dac_base=np.array([DAC_FLOOR, DAC_BASE_STEP]),
         dac_lsb=np.array([lsb - DAC_LSB_SLOPE * figures["trim_fs"], DAC_LSB_SLOPE]),
         path_offset=figures["path_offset"], cmp_offset=3e-12, cmp_sigma=2e-12,
+        path_offset_fall=figures["path_offset"], cmp_offset_fall=3e-12,
         gate_latency=figures["gate_latency"], strobe_arrival=figures["strobe_arrival"],
         aperture_centre=figures["aperture_centre"], aperture_width=figures["aperture_width"],
         slicer_offset=0.0, jitter_rms=3e-12, noise_rms=2e-3,
@@ -460,7 +464,8 @@ class ByteModel:
             return int(self.rng.integers(2))
         period = 2 * p.ui
         anchor = period / 2 if self.codes["sel_fall"] else period
-        error = (float(self.line_delay()) + p.path_offset + p.cmp_offset
+        offset = p.path_offset_fall + p.cmp_offset_fall if self.codes["sel_fall"] else p.path_offset + p.cmp_offset
+        error = (float(self.line_delay()) + offset
                  + self.rng.normal(0.0, p.cmp_sigma) - anchor)
         return int(_wrap(error, period) > 0)
 

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -126,6 +127,8 @@ def run(deck_text, name, folder, nodeset=None, first=0):
                 raise
             failed = Path(folder) / f"{name}.log"
             failed.rename(failed.with_name(f"{name}.try{number}.log"))
+            print(f"note: deck {name} runs again on the default solver without device bypass, after its "
+                  f"operating point failed", flush=True)
 
 
 def run_integrated(deck_text, name, folder):
@@ -134,8 +137,29 @@ def run_integrated(deck_text, name, folder):
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
+    print(f"note: deck {name} runs again with Gear integration, after its time step stalled", flush=True)
     gear = deck_text.replace("\n.control\n", "\n.option method=gear\n.control\n", 1)
     return run_once(gear, f"{name}_gear", folder)
+
+
+COST_LOG = "decks.log"       # one line a ngspice run: deck, CPU seconds, exit code
+COST_LOCK = threading.Lock()
+
+
+def log_cost(folder, name, seconds, code):
+    with COST_LOCK, open(Path(folder) / COST_LOG, "a") as handle:
+        handle.write(f"{name} {seconds:.1f} {code}\n")
+
+
+def read_costs(path):
+    """CPU seconds of each deck in a bench folder's deck log, summed over its reruns."""
+    costs = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 3:
+            raise ValueError(f"{path}:{number}: not a deck log line: {line!r}")
+        costs[fields[0]] = costs.get(fields[0], 0.0) + float(fields[1])
+    return costs
 
 
 def run_once(deck_text, name, folder):
@@ -143,11 +167,15 @@ def run_once(deck_text, name, folder):
     log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+        # wait4 gives this run's own CPU time, which RUSAGE_CHILDREN cannot while decks run side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log_cost(folder, name, usage.ru_utime + usage.ru_stime, process.returncode)
     text = log.read_text(errors="replace")
     fatal = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
-    if result.returncode != 0 or fatal:
-        detail = fatal[0] if fatal else f"exit {result.returncode}"
+    if process.returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit {process.returncode}"
         if OPERATING_POINT.search(text):
             detail = "operating point failed: " + detail
         raise SimulationError(f"{name}: {detail} (see {log})")

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -525,11 +526,28 @@ class Harness:
             return True
         return False
 
-    async def ramp(self, start, end, interval=64, traffic_bits=0):
+    async def skip_recentre(self):
+        """Clears the edges recorded in training, so later windows track the trims only.
+
+        No register switches the re-centre off alone. A training run with every step disabled
+        clears the sequencer's recorded edges and keeps every code, and a window without edges
+        ends after the trim tracking.
+        """
+        before = self.raw_codes()
+        await self.write(STEP_ENABLE, 0)
+        await self.write(COMMAND, COMMAND_TRAIN)
+        await self.wait_idle()
+        await self.write(STEP_ENABLE, CAL_STEPS | READ_STEPS)
+        if self.raw_codes() != before:
+            self.errors.append(f"an empty training run changed the codes ({before} to {self.raw_codes()})")
+
+    async def ramp(self, start, end, interval=64, traffic_bits=0, recal=True, recentre=True):
         """Model figures from start to end at 1 degC/ms, recalibration windows run by the logic.
 
         The refresh windows come every REFRESH_S of model time; the simulator spends only a few
-        cycles between them, because the logic is idle there.
+        cycles between them, because the logic is idle there. At every interval-th refresh the
+        figures advance to that instant, the traffic runs, and then the window. recal False leaves
+        MODE_RECAL off, so no window runs and the traffic alone goes on.
         """
         from cocotb.triggers import RisingEdge
 
@@ -537,35 +555,56 @@ class Harness:
         refreshes = max(1, math.ceil(span / REFRESH_S))
         windows = max(1, refreshes // interval)
         words = 0 if not traffic_bits else max(1, math.ceil(traffic_bits / (16 * BITS * windows)))
+        if not recentre:
+            await self.skip_recentre()
         await self.write(RECAL_INTERVAL, interval)
-        await self.write(MODE, MODE_READ | MODE_RECAL | (MODE_CHECK if words else 0))
-        if words:
-            await self.restart_checker()
+        await self.write(MODE, MODE_READ | (MODE_RECAL if recal else 0) | (MODE_CHECK if words else 0))
+        await self.restart_checker()
+        start_code = int(self.analog_codes()["vcdl_code"])
         history = []
         for index in range(refreshes):
-            fraction = (index + 1) / refreshes
-            ran = False
-            if (index + 1) % interval == 0:
-                self.model.params = bytemodel.interpolate(start, end, fraction)
-                ran = await self.refresh()
-            else:
+            if (index + 1) % interval:
                 self.dut.refresh_window.value = 1
                 await RisingEdge(self.dut.clk_word)
                 self.dut.refresh_window.value = 0
                 await RisingEdge(self.dut.clk_word)
-            if ran:
+                continue
+
+            # figures at this instant, traffic on them, then the window
+            self.model.params = bytemodel.interpolate(start, end, (index + 1) / refreshes)
+            if words:
+                await self.issue(words)
+                await self.drain()
+            if await self.refresh():
                 codes = self.analog_codes()
                 history.append([index, float(self.model.params.temp), int(codes["vcdl_code"]),
                                 int(codes["trim_base"]), int(codes["trim_fs"])])
-                if words:
-                    await self.issue(words)
-                    await self.drain()
+        self.model.params = end
+        self.sync_codes()
         result = {"windows_run": len(history), "history": history, "refreshes": refreshes,
-                  "words_per_window": words}
+                  "words_per_window": words, "start_code": start_code,
+                  "centre_error_s": sampling_offset(self.model)}
         if words:
             errors, bits = await self.checked()
             result.update(errors=errors, bits=bits, **self.word_errors())
         return result
+
+
+def sampling_offset(model):
+    """The byte's mean sampling point less its eye centre, in s, at the model's codes.
+
+    Each bit takes the mean of its even and odd slicers' errors from model.sampling(), with a slip
+    counted as whole UI, which is the mean that ByteModel.centre() sets to zero. A closed eye has
+    no centre, so it fails.
+    """
+    ui = model.params.ui
+    offsets = []
+    for bit in range(model.bits):
+        eye = model.sampling(bit)
+        if eye["width"] <= 0:
+            raise ValueError(f"bit {bit} has no eye at VREF code {model.codes['vref_code']}")
+        offsets.append(np.mean([eye[name]["error"] + eye[name]["slip"] * ui for name in ("even", "odd")]))
+    return float(np.mean(offsets))
 
 
 # COCOTB ENTRY
@@ -585,15 +624,17 @@ def _job():
         result = {"kind": config["kind"]}
         result.update(await harness.train())
         result["trace"] = harness.trace
-        if config["kind"] in ("track", "recalibrate") and result["trained"]:
+        if config["kind"] in ("track", "recalibrate", "ramp") and result["trained"]:
             harness.tracing = False
             harness.trim_clock = False
             end = bytemodel.Parameters.from_json(folder / "end.json")
             ramp = await harness.ramp(params, end, interval=config["interval"],
-                                      traffic_bits=config.get("bits", 0))
+                                      traffic_bits=config.get("bits", 0), recal=config.get("recal", True),
+                                      recentre=config.get("recentre", True))
             result["ramp"] = ramp
             result["final"] = await harness.snapshot()
         result["harness_errors"] = harness.errors
+        result["cpu_time_s"] = time.process_time()
         Path(config["result"]).write_text(json.dumps(result, default=_plain))
 
     return job
@@ -688,6 +729,17 @@ def track(start, end, folder, seed=1, bits=1_000_000, interval=64, tdqsck=2.5e-9
     result["errors"] = int(sum(ramp.get("errors", []))) if ramp else None
     result["bits"] = int(ramp.get("bits", 0)) if ramp else 0
     return result
+
+
+def ramp_run(start, end, folder, seed=1, bits=1_000_000, interval=64, tdqsck=2.5e-9, recal=True, recentre=True):
+    """Training at start, then the ramp to end with traffic before every window.
+
+    recal False keeps the logic's windows off, and recentre False lets them track the trims only.
+    The result carries the ramp's history and error counts, the final registers and the job's CPU
+    time, or no "ramp" when training failed.
+    """
+    return _run("ramp", start, folder, seed, end=end, bits=int(bits), interval=int(interval), tdqsck=tdqsck,
+                recal=bool(recal), recentre=bool(recentre))
 
 
 def recalibrate(start, end, folder, seed=1, interval=64, tdqsck=2.5e-9, offsets=None):

@@ -10,6 +10,7 @@ from cocotb.triggers import ClockCycles, FallingEdge
 
 from wandqs import model as bytemodel
 from wandqs import training
+from wandqs.cases import measured
 from wandqs.offset_cal import OffsetCal
 from wandqs.training import (BITS, CAL_FAIL_BITS, COMMAND, COMMAND_CLEAR, COMMAND_WINDOW, ERROR_COUNT,
                              FLAG, Harness, LINE_TABLE, MODE, MODE_CHECK, MODE_READ, MODE_RECAL, OVERRIDE,
@@ -117,7 +118,7 @@ def check_clean(checks, traffic, label=""):
 # TRAINING
 @case
 async def training_then_prbs(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    bench = await harness(dut, measured("tt"))
     result = await bench.train()
     check_trained(checks, result)
     checks(result["training_time_us"] < 100, f"training within 100 us ({result['training_time_us']:.1f} us)")
@@ -131,7 +132,7 @@ async def training_then_prbs(dut, checks):
 
 
 async def gate_case(dut, checks, tdqsck):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"), tdqsck=tdqsck)
+    bench = await harness(dut, measured("tt"), tdqsck=tdqsck)
     result = await bench.train()
     check_trained(checks, result)
     model = bench.model
@@ -158,7 +159,7 @@ async def gate_tdqsck_long(dut, checks):
 # READ PATH
 @case
 async def isolated_bl16(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    bench = await harness(dut, measured("tt"))
     check_trained(checks, await bench.train())
     await bench.write(MODE, MODE_READ | MODE_CHECK)
     await bench.restart_checker()
@@ -177,7 +178,7 @@ async def isolated_bl16(dut, checks):
 
 @case
 async def back_to_back(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    bench = await harness(dut, measured("tt"))
     check_trained(checks, await bench.train())
     await bench.write(MODE, MODE_READ | MODE_CHECK)
     await bench.restart_checker()
@@ -208,7 +209,7 @@ async def back_to_back(dut, checks):
 
 @case
 async def stream_at_every_phase(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    bench = await harness(dut, measured("tt"))
     check_trained(checks, await bench.train())
     await bench.write(MODE, MODE_READ | MODE_CHECK)
     await bench.restart_checker()
@@ -225,7 +226,7 @@ async def stream_at_every_phase(dut, checks):
 # CENTRING
 @case
 async def edge_outside_sweep(dut, checks):
-    base = bytemodel.Parameters.nominal("tt")
+    base = measured("tt")
     for label, shift, side in (("late data: ", 0.2, "right"), ("early data: ", -0.22, "left")):
         params = base.copy(rx_delay_rise=base.rx_delay_rise + shift * UI_S,
                            rx_delay_fall=base.rx_delay_fall + shift * UI_S)
@@ -245,7 +246,7 @@ async def edge_outside_sweep(dut, checks):
 
 @case
 async def nonlinear_table(dut, checks):
-    base = bytemodel.Parameters.nominal("tt")
+    base = measured("tt")
     reference = 20
     scale = base.line_delay[reference] * base.line_current[reference] ** 1.6
     params = base.copy(line_delay=scale * base.line_current ** -1.6)
@@ -271,7 +272,7 @@ async def nonlinear_table(dut, checks):
 @case
 async def skew_on_ff(dut, checks):
     skew = np.array([0.09, -0.09, 0.05, -0.05, 0.0, 0.09, -0.09, 0.02]) * UI_S
-    bench = await harness(dut, bytemodel.Parameters.nominal("ff"), skew=skew)
+    bench = await harness(dut, measured("ff"), skew=skew)
     result = await bench.train()
     check_trained(checks, result)
     codes = np.array(result["skew"])
@@ -286,7 +287,7 @@ async def skew_on_ff(dut, checks):
 # RECALIBRATION
 @case
 async def recal_follows_drift(dut, checks):
-    params = bytemodel.Parameters.nominal("tt")
+    params = measured("tt")
     bench = await harness(dut, params)
     result = await bench.train()
     check_trained(checks, result)
@@ -314,7 +315,7 @@ def dither(pattern):
 
 @case
 async def tracking_holds_on_dither(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    bench = await harness(dut, measured("tt"))
     check_trained(checks, await bench.train())
     trims = (await bench.read(TRIM_BASE), await bench.read(TRIM_FS))
     await bench.write(RECAL_INTERVAL, 1)
@@ -344,8 +345,8 @@ async def tracking_holds_on_dither(dut, checks):
 
 @case
 async def tracking_ramp(dut, checks):
-    start = bytemodel.Parameters.nominal("tt")
-    warm = bytemodel.interpolate(start, bytemodel.Parameters.nominal("ss"), 5 / 80)
+    start = measured("tt")
+    warm = bytemodel.interpolate(start, measured("ss"), 5 / 80)
     end = warm.copy(temp=30.0, vdd=start.vdd * 0.99)
     bench = await harness(dut, start)
     check_trained(checks, await bench.train())
@@ -361,7 +362,7 @@ async def tracking_ramp(dut, checks):
 # FAILURES THAT MUST END
 @case
 async def short_line_range_fail(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt").short_line())
+    bench = await harness(dut, measured("tt").short_line())
     result = await bench.train()
     checks(result["finished"], "training ended")
     checks(result["range_fail"], "range_fail raised")
@@ -373,7 +374,7 @@ async def short_line_range_fail(dut, checks):
 @case
 async def offset_beyond_trim(dut, checks):
     offsets = np.array([0.004, -0.01, 0.09, 0.0, 0.02, -0.02, 0.01, -0.005])
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"), offsets=offsets)
+    bench = await harness(dut, measured("tt"), offsets=offsets)
     result = await bench.train()
     checks(result["finished"], "training ended")
     checks(result["cal_fail"], "cal_fail raised")
@@ -385,7 +386,7 @@ async def offset_beyond_trim(dut, checks):
 @case
 async def offset_trim_and_mirror(dut, checks):
     offsets = np.array([0.04, -0.04, 0.025, -0.03, 0.0, 0.035, -0.015, 0.01])
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"), offsets=offsets)
+    bench = await harness(dut, measured("tt"), offsets=offsets)
     bench.offset_log = []
     result = await bench.train()
     check_trained(checks, result)
@@ -407,7 +408,7 @@ async def offset_trim_and_mirror(dut, checks):
 
 @case
 async def no_strobe_times_out(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"), tdqsck=None)
+    bench = await harness(dut, measured("tt"), tdqsck=None)
     result = await bench.train()
     checks(result["finished"], "training ended")
     checks(result["gate_timeout"], "gate_timeout raised")
@@ -426,7 +427,7 @@ async def no_strobe_times_out(dut, checks):
 # CHECKER
 @case
 async def prbs_errors_counted(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    bench = await harness(dut, measured("tt"))
     check_trained(checks, await bench.train())
     await bench.write(MODE, MODE_READ | MODE_CHECK)
     await bench.restart_checker()
@@ -456,7 +457,7 @@ RESET_VALUES = {MODE: 0, STEP_ENABLE: 0x7F, OVERRIDE: 0, UI: 625, RECAL_INTERVAL
 
 @case
 async def registers_and_modes(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    bench = await harness(dut, measured("tt"))
     values = {address: await bench.read(address) for address in RESET_VALUES}
     wrong = {hex(address): value for address, value in values.items() if value != RESET_VALUES[address]}
     checks(not wrong, f"reset values ({wrong})")
@@ -527,7 +528,7 @@ async def registers_and_modes(dut, checks):
 
 @case
 async def reset_in_training(dut, checks):
-    bench = await harness(dut, bytemodel.Parameters.nominal("tt"))
+    bench = await harness(dut, measured("tt"))
     await bench.write(COMMAND, 1)
     await ClockCycles(dut.clk_word, 1500)
     checks(bench.value("busy"), "training under way when reset comes")
