@@ -656,3 +656,32 @@ Planted faults
   no mismatch in about 5 CPU s a corner. Run by hand through ``signoff sim``, the carry error is
   0.010, 0.007 and 0.008 LSB on the clean cells at tt, ss and ff, and 10.3, 9.8 and 10.3 LSB with
   the patch applied.
+
+Range trim at the logic's trims
+-------------------------------
+
+- **The comparator's own deck does not give its offset in place.** With the model's comparator
+  offsets taken from the phase_cmp deck (+11.1 ps at both anchors at tt), the first blocks bench
+  at the logic's trims (114, 94) read phase_cmp early at every trial from t−1 to t+2 of both trims,
+  so the trim check missed both anchors. Strobe path runs in calibration mode at trim_base 106 to
+  114 and trim_fs 86 to 94 put the flips at 108 to 110 and 88 to 90, where clk_e lies about 2 ps
+  late and 1 ps early on the edge it is compared with. The deck drives phase_cmp's input with a
+  fast inverter into 60 fF, while clk_e leaves c2c into the byte's load with a 65 ps rise (20 to
+  80 %), and phase_cmp reads levels (the design review, V8). Attempt: the deck's input driven
+  through a c2c with the byte's load from line-like edges, which gave −124 ps at both anchors, so
+  it was not kept. Fix: the anchor runs read phase_cmp in place at five trims about each of the
+  logic's trims and take the comparator's offset from the flip, with the path offset from the
+  waveforms at the logic's trim. The deck's figure is still printed (``cmp_deck_rise_ps``). With
+  it, the blocks bench at tt (``signoff sim``, run of this change) ended at trims 109 and 90 with
+  both transistor flips on them and the span at the flip trims 627 ps.
+- **A range trim seeded with no path offset needs two passes.** The line bench has no strobe deck,
+  so its first range trim runs with no path offset and lands 10 steps low (99, 78 at tt). A first
+  version that stepped one trim beyond the trims read when none flipped moved 4 steps a pass and
+  ended at 107 against the flip near 109 after both passes. Where no trial flips, the offset is
+  now taken from the trials' measured phase errors, so the second pass brackets the flip (109, 90
+  at tt, both anchors bracketed).
+- **A slow first edge failed the receiver path at ss and 25 °C.** The tracking ramp's start set at
+  ss (25 °C) and its far end (105 °C, 1.693 V) gave a first rising delay 110 to 130 ps above the
+  rest, out of the idle line, and the check that every delay agrees within a quarter UI stopped the
+  bench. The first edges are already left out of the medians; they are now left out of that check
+  too.

@@ -124,6 +124,29 @@ def test_burst_delays_is_the_median_over_the_edges_after_the_start():
     assert blocks.burst_delays(record, 0.2, after, UI) == pytest.approx((rise, fall), abs=3e-12)
 
 
+def slowed(record, delays, index, extra):
+    """The record with the slicer edge of delays[index] moved extra later."""
+    time = record["time"]
+    _, edge, delay = delays[index]
+    level = record["slice"][np.searchsorted(time, edge + delay + 1e-12)]
+    record["slice"][(time >= edge + delay) & (time < edge + delay + extra)] = -level
+    return record
+
+
+def test_burst_delays_leaves_a_slow_first_edge_out():
+    record, delays = receiver_record(1.30e-9, 1.42e-9)
+    assert delays[0][1] < 5e-9
+    record = slowed(record, delays, 0, 200e-12)
+    assert blocks.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
+
+
+def test_burst_delays_with_a_slow_settled_edge_fails():
+    record, delays = receiver_record(1.30e-9, 1.42e-9)
+    index = next(number for number, (_, edge, _) in enumerate(delays) if edge > 20e-9)
+    with pytest.raises(SimulationError, match="do not agree"):
+        blocks.burst_delays(slowed(record, delays, index, 200e-12), 0.2, 5e-9, UI)
+
+
 def test_burst_delays_with_a_missing_slicer_edge_fails():
     record, delays = receiver_record(1.3e-9, 1.3e-9)
     _, edge, delay = delays[10]
@@ -519,3 +542,21 @@ def test_comparator_in_place_outside_the_trials_is_a_bound():
     offset, found = blocks.comparator_in_place([9e-12, 6e-12, 4e-12, 3e-12, 2e-12], [False] * 5)
     assert not found and offset == pytest.approx(-12e-12)
     assert blocks.comparator_in_place(errors, [False, False, True, True, True]) == (0.0, False)
+
+
+def test_check_from_anchors_reads_the_final_trims():
+    anchors = {"rise_trials": [98, 99, 100, 101, 102], "rise_late": [1, 1, 1, 0, 0],
+               "fall_trials": [78, 79, 80, 81, 82], "fall_late": [1, 1, 0, 0, 0]}
+    check = blocks.check_from_anchors(anchors, {"trim_base": 100, "trim_fs": 80})
+    assert check == {"misses": 0, "trim_base_flip": 100, "trim_fs_flip": 79}
+    # one step down still lies inside the trials read, with the flips now a step above
+    assert blocks.check_from_anchors(anchors, {"trim_base": 99, "trim_fs": 79})["misses"] == 0
+    # t+2 not read
+    assert blocks.check_from_anchors(anchors, {"trim_base": 101, "trim_fs": 80}) is None
+
+
+def test_check_from_anchors_counts_a_far_flip_as_a_miss():
+    anchors = {"rise_trials": [98, 99, 100, 101, 102], "rise_late": [0, 0, 0, 0, 0],
+               "fall_trials": [78, 79, 80, 81, 82], "fall_late": [1, 1, 1, 1, 1]}
+    check = blocks.check_from_anchors(anchors, {"trim_base": 100, "trim_fs": 80})
+    assert check == {"misses": 2, "trim_base_flip": 98, "trim_fs_flip": 82}

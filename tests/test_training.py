@@ -195,3 +195,26 @@ def test_tracking_span_must_reach_the_far_end():
         tracking.check_span(start, start.copy(temp=35.0))
     with pytest.raises(ValueError):
         tracking.check_span(start.copy(temp=30.0), start.copy(temp=105.0))
+
+
+def test_tally_reports_a_listed_miss_without_counting_it():
+    records = [
+        {"case": "a", "checks": [{"pass": False, "what": "x"}], "error": None},
+        {"case": "b", "checks": [{"pass": True, "what": "y"}], "error": None},
+    ]
+    failures, cases, missed = logic.tally(records, ["a", "b"], listed=["a"])
+    assert (failures, cases) == (0, 2)
+    assert missed == [("a", "1 of 1 checks, a listed miss")]
+
+
+def test_tally_counts_a_listed_case_that_passes_or_does_not_exist():
+    records = [{"case": "b", "checks": [{"pass": True, "what": "y"}], "error": None}]
+    failures, _, missed = logic.tally(records, ["b"], listed=["b", "gone"])
+    assert failures == 2
+    assert {name for name, _ in missed} == {"b", "gone"}
+
+
+def test_listed_misses_read_from_the_pending_list(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("wandqs:spec:ci_time  too long\nlogic_miss_recal_follows_drift  11.6 ps off\n\n")
+    assert logic.listed_misses(path) == ["recal_follows_drift"]

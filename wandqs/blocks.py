@@ -195,7 +195,7 @@ def calibration_transient(env, code, sel_fall, trims):
     ]
 
 
-ANCHOR_STEPS = (-3, -1, 0, 1, 3)    # trims read about the logic's trim in an anchor run
+ANCHOR_STEPS = (-2, -1, 0, 1, 2)    # trims read about the logic's trim in an anchor run
 ANCHOR_KEYS = {"rise": "trim_base", "fall": "trim_fs"}
 
 
@@ -206,36 +206,17 @@ def anchor_runs(env, trims, line_delay, temp=None, steps=ANCHOR_STEPS):
     search would read it, one deck for each anchor side by side. line_delay(code, trims) is the
     line's table delay. The path offset is clk_e against the replica edge that entered the line,
     less the table delay, at the logic's trims. The comparator's offset is what puts the model's
-    flip where phase_cmp flips in place: the anchor less the table delay midway between the last
-    trim that reads late and the first that reads early, less the path offset. phase_cmp reads
-    levels, so its flip point in a deck of its own, with a faster edge than clk_e's, does not
-    serve here.
+    flip where phase_cmp flips in place (comparator_in_place). phase_cmp reads levels, so its flip
+    point in a deck of its own, with a faster edge than clk_e's, does not serve here: at tt that
+    deck gives +11 ps against about -2 ps in place.
     """
-    def one(name):
-        code, sel_fall, reference = ANCHORS[name]
-        key = ANCHOR_KEYS[name]
-        control = []
-        for index, step in enumerate(steps):
-            trial = dict(trims, **{key: int(np.clip(trims[key] + step, 0, 255))})
-            control += [*calibration_transient(env, code, sel_fall, trial),
-                        f"meas tran late_v find v(late) at={anchor_stop(env) - 0.05e-9:.4e}",
-                        f"echo \"late_{index} = $&late_v\"",
-                        *wrdata_lines(f"anchor_{name}_{index}", ["clk_e", reference]), "destroy all"]
-        values, _, _ = run(deck(f"{name} anchor of the range trim", calibration_body(env, trims, temp), control),
-                           f"anchor_{name}", env.folder)
-        return values
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        decks = dict(zip(ANCHORS, pool.map(one, ANCHORS)))
+    decks = anchor_decks(env, trims, steps, "anchor", temp, record=True)
     settled = ANCHOR_START + ANCHOR_SETTLED * 2 * env.ui
     result = {}
     for name, (code, _, reference) in ANCHORS.items():
         key = ANCHOR_KEYS[name]
         trials = [int(np.clip(trims[key] + step, 0, 255)) for step in steps]
-        try:
-            late = [decks[name][f"late_{index}"] > env.vdd / 2 for index in range(len(steps))]
-        except KeyError as error:
-            raise SimulationError(f"{name} anchor: no decision {error}") from None
+        late = decks[name]
         shift = env.ui if name == "fall" else 0.0
         anchor = 2 * env.ui if name == "rise" else env.ui
         errors = []
@@ -248,9 +229,36 @@ def anchor_runs(env, trims, line_delay, temp=None, steps=ANCHOR_STEPS):
             errors.append(delay + offset - anchor)
         result[f"cmp_{name}"], found = comparator_in_place(errors, late)
         result[f"{name}_late"] = [int(value) for value in late]
+        result[f"{name}_trials"] = trials
         result[f"{name}_errors"] = errors
         result[f"{name}_bracketed"] = int(found)
     return result
+
+
+def anchor_decks(env, trims, steps, prefix, temp=None, record=False):
+    """Each anchor's decisions at its trim plus steps, one deck for each anchor side by side;
+    record also writes clk_e and the replica edge of every trial."""
+    def one(name):
+        code, sel_fall, reference = ANCHORS[name]
+        key = ANCHOR_KEYS[name]
+        control = []
+        for index, step in enumerate(steps):
+            trial = dict(trims, **{key: int(np.clip(trims[key] + step, 0, 255))})
+            control += [*calibration_transient(env, code, sel_fall, trial),
+                        f"meas tran late_v find v(late) at={anchor_stop(env) - 0.05e-9:.4e}",
+                        f"echo \"late_{index} = $&late_v\""]
+            if record:
+                control += wrdata_lines(f"{prefix}_{name}_{index}", ["clk_e", reference])
+            control.append("destroy all")
+        values, _, _ = run(deck(f"{prefix} at the {name} anchor", calibration_body(env, trims, temp), control),
+                           f"{prefix}_{name}", env.folder)
+        try:
+            return [values[f"late_{index}"] > env.vdd / 2 for index in range(len(steps))]
+        except KeyError as error:
+            raise SimulationError(f"{prefix} at the {name} anchor: no decision {error}") from None
+
+    with ThreadPoolExecutor(max_workers=len(ANCHORS)) as pool:
+        return dict(zip(ANCHORS, pool.map(one, ANCHORS)))
 
 
 def comparator_in_place(errors, late):
@@ -287,26 +295,27 @@ def trim_check(env, trims, temp=None):
     lie within one step of the logic's trim; a flip outside the trims read is a miss, printed at
     the end of the trims read that it lies beyond.
     """
-    threshold = env.vdd / 2
-    stop = anchor_stop(env)
-    keys = ANCHOR_KEYS
-    control = []
-    for name, (code, sel_fall, _) in ANCHORS.items():
-        for step in CHECK_STEPS:
-            trial = dict(trims)
-            trial[keys[name]] = int(np.clip(trims[keys[name]] + step, 0, 255))
-            control += [*calibration_transient(env, code, sel_fall, trial),
-                        f"meas tran late_v find v(late) at={stop - 0.05e-9:.4e}",
-                        f"echo \"check_{name}_{step + 1} = $&late_v\"", "destroy all"]
-    values, _, _ = run(deck("trim check on the strobe path", calibration_body(env, trims, temp), control),
-                       "trim_check", env.folder)
+    decks = anchor_decks(env, trims, CHECK_STEPS, "trim_check", temp)
+    anchors = {}
+    for name, key in ANCHOR_KEYS.items():
+        anchors[f"{name}_trials"] = [trims[key] + step for step in CHECK_STEPS]
+        anchors[f"{name}_late"] = decks[name]
+    return check_from_anchors(anchors, trims)
+
+
+def check_from_anchors(anchors, trims):
+    """The trim check from an anchor run that read t-1 to t+2 of both of the logic's final trims t,
+    which is the check deck's own reading; None where it did not."""
+    decisions = {}
+    for name, key in ANCHOR_KEYS.items():
+        read = dict(zip(anchors[f"{name}_trials"], anchors[f"{name}_late"]))
+        wanted = [trims[key] + step for step in CHECK_STEPS]
+        if not all(trial in read for trial in wanted):
+            return None
+        decisions[name] = [bool(read[trial]) for trial in wanted]
     result = {"misses": 0}
-    for name, key in keys.items():
-        try:
-            late = [values[f"check_{name}_{step + 1}"] > threshold for step in CHECK_STEPS]
-        except KeyError as error:
-            raise SimulationError(f"trim check: no decision {error}") from None
-        flip, missed = flip_trim(trims[key], late)
+    for name, key in ANCHOR_KEYS.items():
+        flip, missed = flip_trim(trims[key], decisions[name])
         result[f"{key}_flip"] = flip
         result["misses"] += missed
     return result
@@ -655,7 +664,8 @@ def burst_delays(record, vref, after, ui):
 
     Pad and slicer input both start low, so the k-th pad crossing of each sense pairs with the k-th
     slicer crossing of that sense. Edges whose pad crossing comes before after are paired but left
-    out of the medians.
+    out of the medians and of the check that the delays agree: at ss and 25 C the first rising
+    edge out of the idle line is 110 ps slower than the rest.
     """
     time = record["time"]
     result = []
@@ -665,9 +675,10 @@ def burst_delays(record, vref, after, ui):
         if pad.size != slicer.size or not np.any(pad > after):
             raise SimulationError(f"receiver path: {pad.size} {edge} pad edges against {slicer.size} at the slicer")
         delays = slicer - pad
-        if np.any(delays <= 0) or np.ptp(delays) > ui / 4:
+        settled = delays[pad > after]
+        if np.any(delays <= 0) or np.ptp(settled) > ui / 4:
             raise SimulationError(f"receiver path: {edge} delays do not agree ({delays})")
-        result.append(float(np.median(delays[pad > after])))
+        result.append(float(np.median(settled)))
     return tuple(result)
 
 
@@ -1313,14 +1324,16 @@ def dram_tdqsck(env):
 
 
 # THE LOGIC ON THE MODEL
-def trained_model(env, params, folder, tdqsck, temp=None):
-    """The logic's training on the model, with both anchors' path offsets measured on transistors
-    at the trims that the logic found; returns the parameters, the training result and a record of
-    each pass.
+def trained_model(env, params, folder, tdqsck, temp=None, in_place=True):
+    """The logic's training on the model, with both anchors' offsets measured on transistors at the
+    trims that the logic found; returns the parameters, the training result and a record of each
+    pass.
 
     The first training runs on the offsets that params holds. Where the measured offsets move
     either trim by more than one step, the anchor runs and the training are repeated once, at the
-    new trims. Flags are left to the caller, because the line bench reports range_fail as its row.
+    new trims. Without in_place only the path offsets are measured, from one transient an anchor,
+    and the comparator's offsets stay as params holds them. Flags are left to the caller, because
+    the line bench reports range_fail as its row.
     """
     from wandqs import model, training
 
@@ -1333,11 +1346,12 @@ def trained_model(env, params, folder, tdqsck, temp=None):
             raise RuntimeError("the range trim on the model left no trims in the registers")
         trims = {key: int(trained[key]) for key in ("trim_base", "trim_fs")}
         line = model.ByteModel(params, seed=1)
+        steps = (ANCHOR_STEPS if attempt == 1 else CHECK_STEPS) if in_place else (0,)
         anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims,
-                              lambda code, at: float(line.line_delay(code, **at)), temp,
-                              ANCHOR_STEPS if attempt == 1 else CHECK_STEPS)
-        params = params.copy(path_offset=anchors["rise"], path_offset_fall=anchors["fall"],
-                             cmp_offset=anchors["cmp_rise"], cmp_offset_fall=anchors["cmp_fall"])
+                              lambda code, at: float(line.line_delay(code, **at)), temp, steps)
+        params = params.copy(path_offset=anchors["rise"], path_offset_fall=anchors["fall"])
+        if in_place:
+            params = params.copy(cmp_offset=anchors["cmp_rise"], cmp_offset_fall=anchors["cmp_fall"])
         trained = training.train(params, folder / f"train_{attempt}", tdqsck=tdqsck, offsets=zeros)
         shift = max(abs(int(trained[key]) - trims[key]) for key in trims)
         passes.append({"trims": trims, "anchors": anchors, "shift": shift})

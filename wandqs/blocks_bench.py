@@ -84,12 +84,15 @@ def main():
     trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}
 
     # the line the lane uses, the comparator's check of the trims, and the tracking ramp's sets
+    # The last anchor run already read t-1 to t+2 where the final training left the trims on or
+    # one step below its own, and the check deck would read the same decisions again.
+    check = blocks.check_from_anchors(passes[-1]["anchors"], trims)
     with ThreadPoolExecutor(max_workers=3) as pool:
         line_job = pool.submit(blocks.line_sweep, env, dict(trims, code=0))
-        check_job = pool.submit(blocks.trim_check, env, trims)
+        check_job = None if check else pool.submit(blocks.trim_check, env, trims)
         sets_job = pool.submit(tracking_sets, env, first, start)
         line = line_job.result()
-        check = check_job.result()
+        check = check or check_job.result()
         tracking_start, end = sets_job.result()
     end.to_json(env.folder / "params_far.json")
 
@@ -102,7 +105,7 @@ def main():
         "deskew_negative_steps": skew_negative,
         "vcdl_t0_ps": line[0] * 1e12, "vcdl_t63_ps": line[-1] * 1e12,
         "trim_base": trims["trim_base"], "trim_fs": trims["trim_fs"],
-        "trim_check_misses": check["misses"],
+        "trim_check_misses": check["misses"], "trim_check_deck": int(check_job is not None),
         "trim_base_flip": check["trim_base_flip"], "trim_fs_flip": check["trim_fs_flip"],
         "vcdl_flip_span_ps": flip_span(start, check) * 1e12,
         "path_offset_rise_ps": start.path_offset * 1e12, "path_offset_fall_ps": start.path_offset_fall * 1e12,

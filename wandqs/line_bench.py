@@ -1,31 +1,40 @@
-"""The line bench: the DAC's currents and the line's delay against current on transistors at the
-corner, then the logic's range trim on the model of that line, with both anchors' path and
-comparator offsets measured in place on the strobe path at the trims that the logic found.
+"""The line bench: the DAC's currents, the line's delay against current and phase_cmp's offsets on
+transistors at the corner, then the logic's range trim on the model of that line, with both
+anchors' path offsets measured on the strobe path in calibration mode at the trims that the logic
+found.
 
 The range trim is the sequencer's first step (two 8-bit SARs on `late`), run by the RTL in Icarus
 with the model in the loop. It raises range_fail when a search ends at either end of its trim
 without a flip, which is how a line that cannot span a bit time is flagged (T4 of the design
-review). The figures that the range trim does not read (channel, receiver, gate) are the corner's
-typed-in nominal ones, which the rest of training runs on.
+review). The comparator's offsets come from its own deck, which puts the trims a few steps from
+where phase_cmp flips in place (the blocks bench reads those flips), because reading the flips
+costs more decisions on the strobe path than this short bench can take. The figures that the
+range trim does not read (channel, receiver, gate) are the corner's typed-in nominal ones, which
+the rest of training runs on.
 """
+
+from concurrent.futures import ThreadPoolExecutor
 
 from wandqs import blocks
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
 
 def measured_line(env):
-    """Parameters of the corner with the DAC and the line measured now on transistors, and no
-    path or comparator offset yet; the anchor runs measure both in place."""
+    """Parameters of the corner with the DAC, the line and the comparator measured now on
+    transistors, and no path offset yet."""
     from wandqs import model
 
-    base, lsb = blocks.dac_currents(env)
-    currents = blocks.table_currents(base, lsb)
-    delays = blocks.line_table(env, currents)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        comparator = pool.submit(blocks.comparator_offset, env)
+        base, lsb = blocks.dac_currents(env)
+        currents = blocks.table_currents(base, lsb)
+        delays = blocks.line_table(env, currents)
+        cmp_rise, cmp_fall = comparator.result()
     # the typed-in figures exist for the locked corners only, and any other corner fails here
     nominal = model.Parameters.nominal(env.corner)
     return nominal.copy(ui=env.ui, vdd=env.vdd, temp=env.temp, dac_base=base, dac_lsb=lsb,
                         line_current=currents, line_delay=delays, path_offset=0.0, path_offset_fall=0.0,
-                        cmp_offset=0.0, cmp_offset_fall=0.0)
+                        cmp_offset=cmp_rise, cmp_offset_fall=cmp_fall)
 
 
 def main():
@@ -33,7 +42,8 @@ def main():
 
     env = Environment()
     params = measured_line(env)
-    params, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.dram_tdqsck(env))
+    params, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.dram_tdqsck(env),
+                                                  in_place=False)
     params.to_json(env.folder / "params.json")
 
     # the model's line at the trims that the logic found
@@ -45,7 +55,6 @@ def main():
         "path_offset_rise_ps": params.path_offset * 1e12, "path_offset_fall_ps": params.path_offset_fall * 1e12,
         "cmp_offset_rise_ps": params.cmp_offset * 1e12, "cmp_offset_fall_ps": params.cmp_offset_fall * 1e12,
         "anchor_passes": len(passes), "last_trim_shift": passes[-1]["shift"],
-        "anchors_bracketed": passes[-1]["anchors"]["rise_bracketed"] + passes[-1]["anchors"]["fall_bracketed"],
         "model_t0_ps": line[0] * 1e12, "model_t63_ps": line[-1] * 1e12,
         "model_span_ps": span * 1e12, "model_max_step_ps": max_step * 1e12,
         "model_negative_steps": negative,

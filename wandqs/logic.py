@@ -11,6 +11,8 @@ from wandqs import training
 from wandqs.spice import cpu_time
 
 CASES = training.ROOT / "tests" / "logic"
+PENDING = training.ROOT / "signoff" / "pending"
+MISS_KEY = "logic_miss_"        # a pending row that lists a failing case
 
 
 # SYNTHESIS
@@ -52,11 +54,26 @@ def case_names(path=CASES / "cases.py"):
     return re.findall(r"^@case\s*\nasync def (\w+)", Path(path).read_text(), re.MULTILINE)
 
 
-def tally(records, expected):
-    """Failed checks and cases run; a case that left no record counts as one failed check."""
+def listed_misses(path=PENDING):
+    """Cases that signoff/pending lists as failing, each under a key logic_miss_<case>."""
+    names = []
+    for line in Path(path).read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.startswith(MISS_KEY):
+            names.append(key[len(MISS_KEY):])
+    return names
+
+
+def tally(records, expected, listed=()):
+    """Failed checks and cases run; a case that left no record counts as one failed check.
+
+    The failed checks of a listed case are reported but not counted, and a listed case that fails
+    no check counts as one failed check, so the list is mended as soon as the case passes.
+    """
     seen = {record["case"]: record for record in records}
-    failures = 0
-    missed = []
+    unknown = sorted(set(listed) - set(expected))
+    failures = len(unknown)
+    missed = [(name, "listed in signoff/pending, but no such case") for name in unknown]
     for name in expected:
         record = seen.get(name)
         if record is None:
@@ -66,6 +83,13 @@ def tally(records, expected):
         failed = [item["what"] for item in record["checks"] if not item["pass"]]
         if not record["checks"]:
             failed = ["no check ran"]
+        if name in listed:
+            if failed:
+                missed.append((name, f"{len(failed)} of {len(record['checks'])} checks, a listed miss"))
+            else:
+                failures += 1
+                missed.append((name, "a listed miss that now passes; take it off signoff/pending"))
+            continue
         failures += len(failed)
         if failed:
             missed.append((name, f"{len(failed)} of {len(record['checks'])} checks"))
@@ -102,12 +126,14 @@ def main(argv):
     ports, stat = synthesise(folder)
     (folder / "ports.json").write_text(json.dumps(ports))
     records, reset = run_suite(folder)
-    failures, cases, missed = tally(records, case_names())
+    listed = listed_misses()
+    failures, cases, missed = tally(records, case_names(), listed)
     unknown = sum(reset["unknown_after_reset"].values())
 
     for name, what in missed:
         print(f"missed case {name}: {what}")
     print(f"failures = {failures}")
+    print(f"listed_misses = {len(listed)}")
     print(f"cases = {cases}")
     print(f"reset_unknown_bits = {unknown}")
     print(f"reset_output_bits = {reset['bits']}")

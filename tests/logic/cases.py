@@ -247,7 +247,7 @@ async def edge_outside_sweep(dut, checks):
 @case
 async def nonlinear_table(dut, checks):
     base = measured("tt")
-    reference = 20
+    reference = base.line_current.size // 2
     scale = base.line_delay[reference] * base.line_current[reference] ** 1.6
     params = base.copy(line_delay=scale * base.line_current ** -1.6)
     bench = await harness(dut, params)
@@ -278,7 +278,8 @@ async def skew_on_ff(dut, checks):
     codes = np.array(result["skew"])
     order = np.argsort(skew)
     checks(np.all(np.diff(codes[order]) <= 1), f"later bits get less deskew ({codes.tolist()})")
-    spread = (codes[1] - codes[0]) * (bench.model.params.deskew_delay[1] - bench.model.params.deskew_delay[0])
+    table = bench.model.params.deskew_delay
+    spread = table[codes[1]] - table[codes[0]]
     checks(abs(spread - 0.18 * UI_S) < 20e-12, f"deskew apart by the skew ({spread * 1e12:.0f} ps for 112 ps)")
     check_centring(checks, bench)
     check_clean(checks, await bench.prbs_reads(6, words=4))

@@ -47,6 +47,16 @@ model's parameters on the transistor blocks at their own corner, then run the re
 under cocotb with the model in the loop. The lane takes its codes from the logic's registers and
 runs once on transistors with them.
 
+Every code on transistors comes from the logic, the two range trims included. After the first
+training, the strobe path runs in calibration mode at the logic's trims and at trims a few steps
+either side, for each anchor apart (code 63 on ck800's rising edge, code 0 with `sel_fall`). The
+waveforms give the path offset outside the line, and the trims where phase_cmp flips give its
+offset in place. The model takes both, and the logic trains again, once more if a trim moved by
+more than a step. The blocks bench then sweeps the line at the logic's trims and reads phase_cmp
+at t−1 to t+2 of each trim, whose flip must lie within one step of the logic's trim. The DRAM
+model drives the strobe 2.5 ns after the read command at tt, 3.5 ns at ss and 1.5 ns at ff, the
+middle and the two ends of the tDQSCK range, and the model's training uses the same figure.
+
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
