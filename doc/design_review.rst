@@ -23,9 +23,9 @@ not built yet.
      - serious
      - phase_cmp's reference passes through replicas of the gate multiplexer and c2c, so only the
        line's own delay is anchored (t0 = 1 UI, t63 = 2 UI). Trim windows bounded at every corner.
-     - blocks bench prints ``path_offset_ps``, ``vcdl_t0_ps`` and ``vcdl_t63_ps`` after the
-       transistor SAR; row ``vcdl_step``; model tests of the SAR anchoring the line and of the
-       comparator wrapping beyond half a period
+     - blocks bench prints ``path_offset_rise_ps``, ``path_offset_fall_ps``, ``vcdl_t0_ps`` and
+       ``vcdl_t63_ps`` at the logic's trims; rows ``vcdl_step`` and ``trim_check``; model tests of
+       the SAR anchoring the line and of the comparator wrapping beyond half a period
    * - R2
      - 6-bit trims must cover a 2.3:1 spread of bias and load, so a step is 13 to 26 ps of t63 and
        tracking dither takes the whole drift budget.
@@ -203,6 +203,124 @@ tDQSCK. The changes that followed are U1 to U6, from a second reading of the cha
      - minor
      - phase_cmp's replica c2c carries the byte's clock load.
      - blocks figure ``path_offset_ps``
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landing of the logic, the model and every non-flow row at every corner was reviewed by reading
+its cells, benches, RTL, cases and model, by its clean-clone CI run, by a synthesis and a trial of
+the stock flow, and by two lane runs at the ends of the tDQSCK range with other PRBS seeds. The
+rows V4 to V9, V12 and W2 name the later work that mends them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The line rows were measured at trims from a scripted transistor SAR while the lane ran at the
+       logic's trims, and nothing compared the two.
+     - serious
+     - The blocks, lane and recal benches take both trims from the logic on the model. The blocks
+       bench sweeps the line at those trims and reads the transistor comparator at t−1 to t+2 of
+       each. The transistor SAR is gone.
+     - rows ``vcdl_span``, ``vcdl_step``, ``vcdl_monotonic`` at the logic's trims; project rows
+       ``trim_check`` and ``vcdl_span_at_flip``
+   * - V2
+     - The tracking ramp covered 10 °C, traffic ran only after each window, and the row read 0
+       errors with recalibration off.
+     - serious
+     - The model ramps from 25 °C to 105 °C (tt, ss) or −20 °C (ff) at 1 °C/ms on block sets
+       measured at both ends, the far one at the drooped supply, with traffic before every window.
+       A control run with recalibration off and one with the re-centre off run beside it.
+     - rows ``tracking_errors``, ``tracking_bits``; project row ``tracking_control_lost``; blocks
+       figures ``tracking_windows``, ``tracking_largest_move_codes``,
+       ``recentre_off_centre_error_ps``
+   * - V3
+     - The line bench's range trim ran on typed-in path and comparator offsets, and the logic
+       bench on stale typed-in figures.
+     - serious
+     - The line bench measures both offsets in place at each anchor. The logic bench reads
+       ``tests/cases/params_<corner>.json``, written by ``make cases RUN=<run folder>``.
+     - row ``line_range_model`` and the idac fault; logic bench
+   * - V4
+     - A read FIFO of depth 4 overflows with one more cycle in its pointer loop.
+     - serious
+     - Depth 8, in the logic's repairs.
+     - not mended yet (``signoff/pending``, ``logic_repairs``)
+   * - V5
+     - A refresh window right after a read takes the burst's last word with no flag.
+     - serious
+     - Windows wait for an idle read path, in the logic's repairs.
+     - not mended yet (``logic_repairs``)
+   * - V6
+     - The widen's write enable crosses into the strobe domain with no synchroniser.
+     - serious
+     - Enable latched on the gate-open pulse, in the logic's repairs.
+     - not mended yet (``logic_repairs``)
+   * - V7
+     - 24 956 cells and −15.9 ns of setup slack on the word clock at the slow corner.
+     - serious
+     - Registered table reads, running minima and maxima, a tree popcount and fewer cells, in the
+       logic's repairs.
+     - not mended yet (``logic_repairs``); rows ``flow_setup_slack`` and ``training_time``
+   * - V8
+     - At ss, 1.71 V and −20 °C the range trim ends at ``trim_base`` 0 and ``clk_o`` stops.
+     - serious
+     - Symmetric loads and an edge-deciding arbiter, in the strobe delay at every crossing.
+     - not mended yet (``crossed_corners_strobe``)
+   * - V9
+     - The DAC's mirror gate line settles a step over 100 ns or more.
+     - serious
+     - A buffered or faster mirror, in the strobe delay at every crossing.
+     - not mended yet (``dac_settling``)
+   * - V10
+     - The slicer's setup and hold searches and the comparator's offset search printed a window
+       end or a stale value when they never bracketed.
+     - serious
+     - Each trial echoes its point and decision, and the bench fails on a search that never
+       brackets, ends at a window end or misses a trial. The setup search had never bracketed and
+       printed −8.3 ps at tt, so its window now starts at −150 ps.
+     - ``tests/test_blocks.py`` on the logs in ``tests/cases/``
+   * - V11
+     - The rx_dq trim fault reran all 90 mismatch samples, 16 minutes of CI.
+     - serious (CI)
+     - The fault trips project row ``rx_trim_carry`` on the ``rx_trim`` bench (a few CPU seconds a
+       corner). Row ``offset_resolve`` caught it too in the clean-clone CI run of ``1b7f804``.
+     - fault entry of ``rx_dq_trim_msb_width.patch``
+   * - V12
+     - The strobe is single-ended from the gate on, so its duty error grows with the gate's delay.
+     - serious
+     - A differential strobe into the line or a duty trim, with the drawn line.
+     - not mended yet (``strobe_duty_error``, ``sample_point_error``)
+   * - V13
+     - The model trained at tDQSCK 2.5 ns whatever the lane's DRAM model drove, and the gate opened
+       outside the preamble at 1.5 ns.
+     - serious
+     - One tDQSCK feeds the model's training and the lane: 2.5 ns at tt, 3.5 ns at ss, 1.5 ns at ff.
+     - project rows ``gate_in_preamble`` and ``recal_gate_in_preamble``; rows ``prbs_errors`` and
+       ``prbs_bits``
+   * - W1
+     - One path and one comparator offset served both anchors, so a strict t, t+1 check failed on a
+       sound line.
+     - serious
+     - Both offsets are measured and modelled apart at each anchor; the check reads t−1 to t+2.
+     - project row ``trim_check``
+   * - W2
+     - A latched write enable stays set through a window's range trim.
+     - serious
+     - Cleared by ``cal_en``, in the logic's repairs.
+     - not mended yet (``logic_repairs``)
+   * - W3
+     - The budget table did not add up and no deck's cost was known.
+     - serious (CI)
+     - Every ngspice run logs its deck and CPU time in ``decks.log`` of its bench folder; the lane
+       runs as two decks side by side; faults sit on short benches.
+     - CI wall time and the CPU table in the README; ``ci_time`` in ``signoff/pending``
 
 Figures against the plan
 ------------------------

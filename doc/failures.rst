@@ -685,3 +685,28 @@ Range trim at the logic's trims
   rest, out of the idle line, and the check that every delay agrees within a quarter UI stopped the
   bench. The first edges are already left out of the medians; they are now left out of that check
   too.
+- **Sampling points early after the anchors were measured apart.** With the trims from the logic
+  on the model and both anchors measured in place, the recal bench at ss (tDQSCK 3.5 ns, ``signoff
+  sim``) put both slicers early, at −29.9 and −60.4 ps from the eye centre (recal_centre_error
+  60.4 ps against 40), and the lane at tt put them at −9.2 and −33.8 ps, where the CI run of
+  ``1b7f804`` had +14.2 and −7.9 ps. Two causes were found.
+
+  - The harness loaded the line's delay table once, after the power-up range trim, and never again
+    in the ramp, so the re-centre turned its edges into delays through the table of the 25 °C
+    trims. Rerunning the model's recalibration alone on that run's parameter sets gave a centre
+    −21.6 ps off with the measured anchors and +1.8 ps with one offset at both, whose line spans
+    the same at both ends (at 25 °C on the ss process the rising and falling path offsets differ
+    by 55 ps). The controller now loads the table again after every window that moved a trim,
+    and the same rerun gives −6.2 ps.
+  - The model's data path was measured with dq_match on the code-0 current of trims estimated from
+    the line table and the comparator deck's offsets, about 14 ps of the comparator's offset away
+    from the logic's trims, and dq_match's delay follows that current. The data path deck now runs
+    again at the logic's final trims, and the logic trains once more on its delays.
+
+  The slicer aperture of before V10 put back in the model left the recal bench at 63.8 ps, so the
+  aperture was not a cause.
+- **An anchor trial's operating point stalled at ff.** In a lane bench at ff, the falling anchor's
+  deck of the second pass (trim_base 71, trim_fs 55, code 0, sel_fall) failed gmin and source
+  stepping, and its transient operating point had run 28 CPU minutes when the run was stopped.
+  Run alone, the same trial's operating point finishes in 72 s, so the stall depends on the trials
+  before it in the same session. Not mended. The bench run again went through.

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from wandqs import lane, measure
-from wandqs.spice import Environment, pwl
+from wandqs.spice import Environment, SimulationError, pwl
 
 UI = 625e-12
 
@@ -64,13 +64,14 @@ class EyeBurst:
         return self.bit_time(len(self.bits))
 
 
-def eye_waves(early_even, late_odd, centre=UI / 2, aperture=0.0):
+def eye_waves(early_even, late_odd, centre=UI / 2, aperture=0.0, data_shift=0.0):
     """Slicer input crossing at every bit boundary, and clocks whose sampling points sit early_even
-    and late_odd from the eye centre."""
+    and late_odd from the eye centre; data_shift moves the data alone."""
     time = np.arange(0, 60e-9, 2e-12)
     burst = EyeBurst()
     path = 1.0e-9
-    slice_wave = np.where(time < burst.first_bit + path, -1.0, np.sign(np.sin(np.pi * (time - burst.first_bit - path) / UI)))
+    data = burst.first_bit + path + data_shift
+    slice_wave = np.where(time < data, -1.0, np.sign(np.sin(np.pi * (time - data) / UI)))
     even = burst.first_bit + path + centre - aperture - early_even
     odd = burst.first_bit + path + centre - aperture + UI + late_odd
     clock = lambda first: 1.8 * ((np.mod(time - first, 2 * UI) < UI) & (time >= first))
@@ -81,7 +82,7 @@ def eye_waves(early_even, late_odd, centre=UI / 2, aperture=0.0):
 def test_eye_takes_the_worse_slicer(even, odd):
     burst, waves = eye_waves(even, odd, aperture=20e-12)
     env = type("Env", (), {"vdd": 1.8, "ui": UI})()
-    opening = lane.eye(env, burst, waves, aperture_centre=20e-12)
+    opening = lane.eye(env, [(burst, waves)], aperture_centre=20e-12)
     assert opening["clk_e"] == pytest.approx(-even, abs=2e-12)
     assert opening["clk_o"] == pytest.approx(odd, abs=2e-12)
     assert abs(opening["error"]) == pytest.approx(max(even, odd), abs=2e-12)
@@ -94,7 +95,34 @@ def test_eye_without_data_fails():
     waves["slice"] = np.full_like(waves["time"], -1.0)
     env = type("Env", (), {"vdd": 1.8, "ui": UI})()
     with pytest.raises(Exception):
-        lane.eye(env, burst, waves, 0.0)
+        lane.eye(env, [(burst, waves)], 0.0)
+
+
+def test_eye_pools_the_decks():
+    """Deck two's data 40 ps late: the pooled eye is 40 ps narrower and its centre 20 ps later."""
+    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
+    runs = [eye_waves(10e-12, 30e-12), eye_waves(10e-12, 30e-12, data_shift=40e-12)]
+    opening = lane.eye(env, runs, 0.0)
+    assert opening["width"] == pytest.approx(UI - 40e-12, abs=3e-12)
+    assert opening["clk_e"] == pytest.approx(-10e-12 - 20e-12, abs=2e-12)
+    assert opening["clk_o"] == pytest.approx(30e-12 - 20e-12, abs=2e-12)
+    assert opening["duty"] == pytest.approx(40e-12, abs=2e-12)
+    assert len(opening["stops"]) == 2
+    assert opening["paths"][1] - opening["paths"][0] == pytest.approx(40e-12, abs=3e-12)
+
+
+def test_eye_needs_a_deck():
+    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
+    with pytest.raises(SimulationError):
+        lane.eye(env, [], 0.0)
+
+
+def test_eye_fails_on_a_deck_without_data():
+    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
+    burst, waves = eye_waves(0.0, 0.0)
+    waves["slice"] = np.full_like(waves["time"], -1.0)
+    with pytest.raises(SimulationError, match="deck 2"):
+        lane.eye(env, [eye_waves(0.0, 0.0), (burst, waves)], 0.0)
 
 
 def test_trained_codes_take_the_lane_bit():
@@ -168,6 +196,64 @@ def test_words_count_an_injected_error():
     assert result["words_received"] == 19
 
 
+def deck_records(skips=(0, 0)):
+    return [lane.words(ENV, WordBurst(lane.burst_bits(first, lane.DECK_BITS)),
+                       deserialiser_waves(lane.burst_bits(first, lane.DECK_BITS), skip))
+            for first, skip in zip((0, lane.DECK_BITS), skips)]
+
+
+def test_two_decks_add_up_to_the_whole_burst():
+    records = deck_records()
+    assert [record["bits_compared"] for record in records] == [64, 64]
+    total = lane.combined_words(records, 2)
+    assert total == {"bit_errors": 0, "bits_compared": 128, "words_expected": 24, "words_received": 24}
+
+
+def test_a_slipped_word_in_deck_two_counts_in_the_total():
+    records = deck_records(skips=(0, 1))
+    total = lane.combined_words(records, 2)
+    assert records[0]["words_received"] == 12
+    assert total["words_received"] < 15
+    assert total["bit_errors"] == records[1]["bit_errors"] > 10
+    assert total["bits_compared"] == 128
+
+
+def test_an_injected_error_in_deck_one_counts_once():
+    bits = lane.burst_bits(0, lane.DECK_BITS)
+    damaged = bits.copy()
+    damaged[20] ^= 1
+    first = lane.words(ENV, WordBurst(bits), deserialiser_waves(damaged, 0))
+    total = lane.combined_words([first, deck_records()[1]], 2)
+    assert total["bit_errors"] == 1
+    assert total["words_received"] == 23
+
+
+@pytest.mark.parametrize("change", ["short", "none", "empty", "partial"])
+def test_a_missing_deck_record_fails(change):
+    records = deck_records()
+    if change == "short":
+        records = records[:1]
+    elif change == "none":
+        records[1] = None
+    elif change == "empty":
+        records[1] = {}
+    else:
+        del records[1]["bits_compared"]
+    with pytest.raises(ValueError):
+        lane.combined_words(records, 2)
+
+
+def test_gate_pre_needs_every_deck():
+    env = type("Env", (), {"vdd": 1.8})()
+    time = np.linspace(0, 10e-9, 11)
+    high = {"time": time, "pre": np.full(11, 1.8)}
+    low = {"time": time, "pre": np.zeros(11)}
+    assert lane.gate_pre(env, [(None, high), (None, high)], [5e-9, 5e-9]) == 1
+    assert lane.gate_pre(env, [(None, high), (None, low)], [5e-9, 5e-9]) == 0
+    with pytest.raises(ValueError):
+        lane.gate_pre(env, [(None, high), (None, high)], [5e-9])
+
+
 def test_compare_at_refuses_a_short_stream():
     with pytest.raises(ValueError):
         lane.compare_at([0, 1, 1, 0], [0, 1], range(4))
@@ -184,6 +270,67 @@ def test_burst_has_lead_in_prbs_and_a_spare_word():
     assert len(bits) == 16 + 128 + 16
     assert list(bits[:16]) == lane.LEAD_IN
     assert list(bits[16:16 + 127]) == list(measure.prbs7(127, lane.VICTIM_SEED))
+
+
+def test_decks_carry_the_prbs_bits_in_turn():
+    env = type("Env", (), {"ui": UI})()
+    bursts = lane.lane_bursts(env, 2.5e-9)
+    victim = measure.prbs7(lane.PRBS_BITS + lane.SPARE_BITS, lane.VICTIM_SEED)
+    assert len(bursts) == 2
+    compared = []
+    for burst in bursts:
+        assert list(burst.bits[:16]) == lane.LEAD_IN
+        assert len(burst.bits) == 16 + lane.DECK_BITS + lane.SPARE_BITS
+        compared += list(burst.bits[list(lane.compare_window(len(burst.bits)))])
+    assert compared == list(victim[:128])
+    assert list(bursts[1].bits[-16:]) == list(victim[128:144])
+    assert bursts[0].first_bit == bursts[1].first_bit
+
+
+def test_deck_two_keeps_the_neighbours_of_one_long_burst():
+    whole = lane.aggressor_bits(len(lane.burst_bits()))
+    second = lane.aggressor_bits(16 + lane.DECK_BITS + lane.SPARE_BITS, lane.DECK_BITS)
+    # victim bit 64 + j sits at index 16 + 64 + j of the long burst and 16 + j of deck two
+    for long, deck in zip(whole, second):
+        assert list(deck[16:80]) == list(long[80:144])
+
+
+def test_burst_follows_the_tdqsck():
+    env = type("Env", (), {"ui": UI})()
+    early = lane.Burst(env, lane.burst_bits(0, 64), 1.5e-9)
+    late = lane.Burst(env, lane.burst_bits(0, 64), 3.5e-9)
+    assert late.first_bit - early.first_bit == pytest.approx(2e-9)
+    assert early.preamble == pytest.approx(lane.T_COMMAND + 1.5e-9)
+
+
+def test_lane_deck_saves_only_the_probes_and_the_supply(tmp_path):
+    env = Environment(environment(tmp_path))
+    codes = {"vref": 25, "trim": 16, "skew": 17, "gate": 5, "code": 33, "trim_base": 109, "trim_fs": 90}
+    burst = lane.Burst(env, lane.burst_bits(0, 64), 2.5e-9)
+    deck = lane.lane_deck(env, codes, burst, list(lane.PROBES.values()), "lane_2")
+    saves = [line for line in deck.splitlines() if line.startswith(".save")]
+    assert saves == [".save " + " ".join(lane.PROBES.values()) + " i(vdd)"]
+    assert deck.index(".save") < deck.index(".control")
+    assert "integ i(vdd)" in deck
+    assert "wrdata lane_2.txt" in deck
+
+
+@pytest.mark.parametrize("tdqsck", [1.5e-9, 2.5e-9, 3.5e-9])
+def test_gate_slip_matches_the_model_read_path(tdqsck):
+    from wandqs import model
+
+    byte = model.ByteModel(model.Parameters.nominal("tt"), seed=1, bits=3, offsets=np.zeros(3))
+    marks = np.tile(np.arange(1, 41, dtype=np.int8), (3, 1))
+    slips = set()
+    for code in range(model.GATE_CODES):
+        byte.set_codes(gate_code=code)
+        shifted = byte._gate(marks, tdqsck)
+        slip = lane.gate_slip(byte, tdqsck)
+        assert int(shifted[0, 2]) - int(marks[0, 2]) == slip
+        slips.add(slip)
+    assert {-1, 0} <= slips and max(slips) > 1
+    byte.set_codes(gate_code=byte.gate_in_preamble(tdqsck))
+    assert lane.gate_slip(byte, tdqsck) == 0
 
 
 def test_pwl_holds_each_level_until_the_next_edge():

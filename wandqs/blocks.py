@@ -1232,6 +1232,7 @@ def measure_blocks(env, temp=None, deskew=None, reference=None):
         vref_code = int(np.argmin(np.abs(figures["vref_levels"] - (figures["pad_low"] + figures["pad_high"]) / 2)))
         vref = float(figures["vref_levels"][vref_code])
         figures["vref_code"] = vref_code
+        figures["vref"] = vref
 
         strobe_job = pool.submit(strobe_timing, env, vref, trims, temp)
         if reference is None:
@@ -1324,7 +1325,7 @@ def dram_tdqsck(env):
 
 
 # THE LOGIC ON THE MODEL
-def trained_model(env, params, folder, tdqsck, temp=None, in_place=True):
+def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures=None):
     """The logic's training on the model, with both anchors' offsets measured on transistors at the
     trims that the logic found; returns the parameters, the training result and a record of each
     pass.
@@ -1334,6 +1335,12 @@ def trained_model(env, params, folder, tdqsck, temp=None, in_place=True):
     new trims. Without in_place only the path offsets are measured, from one transient an anchor,
     and the comparator's offsets stay as params holds them. Flags are left to the caller, because
     the line bench reports range_fail as its row.
+
+    With the block figures that params came from, the data path's delays are then measured again
+    at the final trims and the logic trains once more. dq_match runs on idac's code-0 current, so
+    its delay follows the trims: at the trims that measure_blocks estimates, the lane's sampling
+    points sat about 20 ps early at tt and 30 ps at ss. The range trim reads none of these delays,
+    so the last training keeps the trims.
     """
     from wandqs import model, training
 
@@ -1357,6 +1364,11 @@ def trained_model(env, params, folder, tdqsck, temp=None, in_place=True):
         passes.append({"trims": trims, "anchors": anchors, "shift": shift})
         if shift <= 1:
             break
+    if figures is not None:
+        trims = {key: int(trained[key]) for key in ("trim_base", "trim_fs")}
+        rise, fall = receiver_delays(moved(env, folder / "data_path"), figures["vref"], trims, figures["temp"])
+        params = params.copy(rx_delay_rise=rise, rx_delay_fall=fall)
+        trained = training.train(params, folder / "train_data", tdqsck=tdqsck, offsets=zeros)
     return params, trained, passes
 
 

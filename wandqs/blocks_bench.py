@@ -78,7 +78,8 @@ def main():
         deskew_job = pool.submit(blocks.deskew_sweep, env)
         first = blocks.measure_blocks(env, deskew=deskew_job)
         deskew = deskew_job.result()
-    start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model", tdqsck)
+    start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model", tdqsck,
+                                                  figures=first)
     start.to_json(env.folder / "params.json")
     blocks.check_training(trained)
     trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}

@@ -1,18 +1,20 @@
 import json
+import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from wandqs import blocks, measure
-from wandqs.spice import Environment, SimulationError, bus_nodes, cpu_time, includes, pwl, report, run, run_bench
+from wandqs.spice import Environment, SimulationError, bus_nodes, cpu_time, includes, pwl, report, run_bench
 
 # BURST
 LEAD_IN = [1, 0] * 8
 PRBS_BITS = 128
+DECK_BITS = 64              # PRBS7 bits a lane deck
 SPARE_BITS = 16
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 VICTIM_SEED = 0x7F
 T_COMMAND = blocks.T_COMMAND  # read command, on a ck800 rising edge
-T_DQSCK = 2.5e-9            # DQS behind the command, middle of 1.5 to 3.5 ns
 PREAMBLE_TCK = 2
 POSTAMBLE_TCK = 1.5
 EDGE = blocks.EDGE
@@ -23,16 +25,25 @@ WORD_BITS = 8
 R_SHUNT = 1e9               # ohm, every node to ground in the lane decks
 
 
-def burst_bits():
-    return np.concatenate([LEAD_IN, measure.prbs7(PRBS_BITS + SPARE_BITS, VICTIM_SEED)]).astype(int)
+def prbs_segment(seed, first, count):
+    return measure.prbs7(first + count, seed)[first:]
 
 
-def aggressor_bits(count):
-    return [measure.prbs7(count, seed) for seed in AGGRESSOR_SEEDS]
+def burst_bits(first=0, count=PRBS_BITS):
+    """The victim's bits in one deck: the lead-in, PRBS7 bits first to first + count, and a spare
+    word on which the sequence runs on."""
+    return np.concatenate([LEAD_IN, prbs_segment(VICTIM_SEED, first, count + SPARE_BITS)]).astype(int)
 
 
-def compare_window():
-    return range(len(LEAD_IN), len(LEAD_IN) + PRBS_BITS)
+def aggressor_bits(count, first=0):
+    """The aggressors over a deck of count bits whose PRBS7 part starts at bit first. They start
+    first bits into their sequences, so each compared bit sees the neighbours it has in one long burst."""
+    return [prbs_segment(seed, first, count) for seed in AGGRESSOR_SEEDS]
+
+
+def compare_window(count):
+    """Positions of the PRBS7 bits in a deck of count bits."""
+    return range(len(LEAD_IN), count - SPARE_BITS)
 
 
 # CONTROLS
@@ -56,17 +67,19 @@ def trained_codes(result, bit=LANE_BIT):
 
 # LANE
 class Burst:
-    """Times of one read burst at the DRAM pins."""
+    """Times of one read burst at the DRAM pins; first is the PRBS7 bit that the deck starts on."""
 
-    def __init__(self, env, bits):
+    def __init__(self, env, bits, tdqsck, first=0):
         self.ui = env.ui
         self.tck = 2 * env.ui
         self.bits = bits
-        self.preamble = T_COMMAND + T_DQSCK
+        self.first = first
+        self.preamble = T_COMMAND + tdqsck
         self.first_bit = self.preamble + PREAMBLE_TCK * self.tck
         self.last_edge = self.first_bit + len(bits) * self.ui
         self.release = self.last_edge + POSTAMBLE_TCK * self.tck
         self.stop = self.release + 6e-9
+        self.window = (self.first_bit, self.last_edge + 2e-9)  # supply charge integrated here
 
     def bit_time(self, index):
         return self.first_bit + index * self.ui
@@ -94,14 +107,14 @@ class Burst:
                 f"vdqs_c_data dqs_c_data 0 {pwl(edges, complement, EDGE)}")
 
 
-def lane_deck(env, codes, burst, probes):
+def lane_deck(env, codes, burst, probes, name):
     tck = burst.tck
     read_high = (len(burst.bits) / 2 + PREAMBLE_TCK) * tck
     read_times = [0.0, T_COMMAND + 0.1e-9, T_COMMAND + 0.1e-9 + read_high]
     reset_at = burst.preamble + 0.5 * tck
     reset_times = [0.0, reset_at, reset_at + 0.5e-9]
-    aggressors = aggressor_bits(len(burst.bits))
-    window = (burst.first_bit, burst.last_edge + 2e-9)
+    aggressors = aggressor_bits(len(burst.bits), burst.first)
+    window = burst.window
     text = [
         "* lane: PRBS7 through the channel into the transistor lane",
         includes(env, channel=True, driver=True),
@@ -131,17 +144,19 @@ def lane_deck(env, codes, burst, probes):
         "xch near0 near1 near2 neart nearc far0 dq far2 dqs_t dqs_c 0 channel",
         "rfar0 far0 0 60\ncfar0 far0 0 200f\nrfar2 far2 0 60\ncfar2 far2 0 200f",
         loads(),
+        # only the probes and the supply current are kept, for the two decks that run side by side
+        ".save " + " ".join(probes) + " i(vdd)",
         ".control",
         f"tran {LANE_STEP:.1e} {burst.stop:.4e} 0 {MAX_STEP:.1e}",
         f"meas tran charge integ i(vdd) from={window[0]:.4e} to={window[1]:.4e}",
         "linearize " + " ".join(probes),
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata lane.txt " + " ".join(probes),
+        f"wrdata {name}.txt " + " ".join(probes),
         ".endc",
         ".end",
     ]
-    return "\n".join(text) + "\n", window
+    return "\n".join(text) + "\n"
 
 
 PROBES = {
@@ -158,16 +173,38 @@ PROBES = {
 }
 
 
-def run_lane(env, codes, bits, name):
-    burst = Burst(env, bits)
-    deck, window = lane_deck(env, codes, burst, list(PROBES.values()))
-    values, _, _ = run(deck, name, env.folder)
-    (env.folder / "lane.txt").rename(env.folder / f"{name}.txt")
-    waves = measure.read_wrdata(env.folder / f"{name}.txt", list(PROBES.values()))
+def run_lane(env, codes, burst, name):
+    """One lane deck through blocks.run, so it holds one of the bench's ngspice slots; returns the
+    probes' waves and the energy per bit over the burst's window."""
+    deck = lane_deck(env, codes, burst, list(PROBES.values()), name)
+    values, _, _ = blocks.run(deck, name, env.folder)
+    if "charge" not in values:
+        raise SimulationError(f"{name}: no supply charge measured")
+    try:
+        waves = measure.read_wrdata(env.folder / f"{name}.txt", list(PROBES.values()))
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
     waves = {key: waves[probe] for key, probe in PROBES.items()} | {"time": waves["time"]}
     waves["slice"] = waves["slice_p"] - waves["slice_n"]
+    window = burst.window
     energy = -env.vdd * values["charge"] / ((window[1] - window[0]) * env.bitrate)
-    return burst, waves, energy
+    return waves, energy
+
+
+def lane_bursts(env, tdqsck):
+    """The PRBS7 bits in decks of DECK_BITS, each its own read burst behind the lead-in."""
+    return [Burst(env, burst_bits(first, DECK_BITS), tdqsck, first) for first in range(0, PRBS_BITS, DECK_BITS)]
+
+
+def run_decks(env, codes, bursts, name):
+    """The decks side by side; returns a list of (burst, waves) and the energy per bit over all."""
+    with ThreadPoolExecutor(max_workers=len(bursts)) as pool:
+        jobs = [pool.submit(run_lane, env, codes, burst, f"{name}_{number}")
+                for number, burst in enumerate(bursts, 1)]
+        results = [job.result() for job in jobs]
+    lengths = [burst.window[1] - burst.window[0] for burst in bursts]
+    energy = float(np.average([energy for _, energy in results], weights=lengths))
+    return [(burst, waves) for burst, (waves, _) in zip(bursts, results)], energy
 
 
 # EYE AND SAMPLING
@@ -180,33 +217,44 @@ def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def eye(env, burst, waves, aperture_centre):
-    """Eye at the slicer input over the burst, and where each slicer samples it: its own clock
-    crossing plus the slicer's aperture centre."""
-    time = waves["time"]
-    crossings = measure.crossings(time, waves["slice"], 0.0)
-    if not len(crossings):
-        raise SimulationError("no data at the slicer input")
-    path = crossings[0] - burst.bit_time(0)
-    start = burst.bit_time(4) + path
-    stop = burst.last_edge + path
-    inside = crossings[(crossings > start) & (crossings < stop)]
-    width, centre = measure.eye_width(inside, env.ui)
-    result = {"width": width, "centre": centre, "path": path, "stop": stop}
-    edges = {}
+def eye(env, runs, aperture_centre):
+    """Eye at the slicer input over the bursts of every deck in runs, a list of (burst, waves), and
+    where each slicer samples it: its own clock crossing plus the slicer's aperture centre.
+
+    The decks are pooled on their own time axes, which line up because every deck's burst starts
+    at the same instant after its read command.
+    """
+    if not runs:
+        raise SimulationError("no lane deck to take the eye from")
+    inside, spacing, paths, stops = [], [], [], []
+    samples = {"clk_e": [], "clk_o": []}
+    for number, (burst, waves) in enumerate(runs, 1):
+        time = waves["time"]
+        crossings = measure.crossings(time, waves["slice"], 0.0)
+        if not len(crossings):
+            raise SimulationError(f"deck {number}: no data at the slicer input")
+        path = crossings[0] - burst.bit_time(0)
+        start = burst.bit_time(4) + path
+        stop = burst.last_edge + path
+        inside.append(crossings[(crossings > start) & (crossings < stop)])
+        rising = {}
+        for clock in ("clk_e", "clk_o"):
+            rising[clock] = measure.crossings(time, waves[clock], env.vdd / 2, edge="rising")
+            during = rising[clock][(rising[clock] > start) & (rising[clock] < stop)]
+            if not len(during):
+                raise SimulationError(f"deck {number}: no {clock} edge at the slicers during the burst")
+            samples[clock].append(during)
+        spacing.append(blocks.paired_delays(rising["clk_e"], samples["clk_o"][-1], env.ui))
+        paths.append(float(path))
+        stops.append(float(stop))
+
+    width, centre = measure.eye_width(np.concatenate(inside), env.ui)
+    result = {"width": width, "centre": centre, "paths": paths, "stops": stops}
     for clock in ("clk_e", "clk_o"):
-        rising = measure.crossings(time, waves[clock], env.vdd / 2, edge="rising")
-        edges[clock] = rising
-        samples = rising[(rising > start) & (rising < stop)] + aperture_centre
-        if not len(samples):
-            raise SimulationError(f"no {clock} edge at the slicers during the burst")
-        result[clock] = wrap(circular_mean(samples, env.ui) - centre, env.ui)
-    strobe = edges["clk_e"][edges["clk_e"] > burst.first_bit]
-    odd = edges["clk_o"][(edges["clk_o"] > start) & (edges["clk_o"] < stop)]
-    result["duty"] = float(np.median(blocks.paired_delays(edges["clk_e"], odd, env.ui))) - env.ui
-    result["sample_phase"] = circular_mean(np.concatenate([edges["clk_e"][(edges["clk_e"] > start) & (edges["clk_e"] < stop)],
-                                                           odd]) + aperture_centre, env.ui)
-    result["first_strobe"] = float(strobe[0])
+        result[clock] = wrap(circular_mean(np.concatenate(samples[clock]) + aperture_centre, env.ui) - centre, env.ui)
+    result["duty"] = float(np.median(np.concatenate(spacing))) - env.ui
+    result["sample_phase"] = circular_mean(np.concatenate(samples["clk_e"] + samples["clk_o"]) + aperture_centre,
+                                           env.ui)
     result["error"] = max((result["clk_e"], result["clk_o"]), key=abs)
     result["margin"] = width / 2 - abs(result["error"])
     return result
@@ -263,62 +311,113 @@ def words(env, burst, waves, slip=0, start=None):
         if 0 <= begin and begin + WORD_BITS <= received.size:
             sent = burst.bits[index * WORD_BITS:(index + 1) * WORD_BITS]
             complete += int(np.array_equal(received[begin:begin + WORD_BITS], sent))
+    window = compare_window(len(burst.bits))
     return {
-        "bit_errors": compare_at(burst.bits, received, compare_window(), slip),
-        "bits_compared": len(compare_window()),
+        "bit_errors": compare_at(burst.bits, received, window, slip),
+        "bits_compared": len(window),
         "words_expected": expected,
         "words_received": complete,
     }
 
 
+WORD_COUNTS = ("bit_errors", "bits_compared", "words_expected", "words_received")
+
+
+def combined_words(records, decks):
+    """The word and bit counts of every deck added up. A deck without its record fails the lane,
+    because its bits would otherwise drop out of the totals unseen."""
+    if len(records) != decks:
+        raise ValueError(f"{len(records)} deck records for {decks} decks")
+    for number, record in enumerate(records, 1):
+        missing = [key for key in WORD_COUNTS if not record or key not in record]
+        if missing:
+            raise ValueError(f"deck {number} has no {', '.join(missing)}")
+    return {key: sum(int(record[key]) for record in records) for key in WORD_COUNTS}
+
+
+def gate_pre(env, runs, stops):
+    """1 when every deck's gate latched DQS_c high, so it opened inside the static preamble."""
+    if len(stops) != len(runs):
+        raise ValueError(f"{len(stops)} burst ends for {len(runs)} decks")
+    levels = [float(np.interp(stop, waves["time"], waves["pre"])) for (_, waves), stop in zip(runs, stops)]
+    return int(all(level > env.vdd / 2 for level in levels))
+
+
 # MODEL ON THE SAME BURST
-def model_sampling(params, trained, bits):
-    """The model's eye and margin for the lane's bit between its two aggressors, trained codes."""
+def model_sampling(params, trained, bursts, tdqsck):
+    """The model's eye and margin for the lane's bit between its two aggressors at the trained codes,
+    over the bits of every deck.
+
+    The decks are laid end to end with idle bits between them for longer than the channel's pulse
+    response, so each starts from an idle bus as it does on transistors. The slip is the slicers'
+    own slip plus the shift of the stream by a gate that opens outside the preamble at tdqsck.
+    """
     from wandqs import model
 
-    patterns = np.array([aggressor_bits(len(bits))[0], bits, aggressor_bits(len(bits))[1]])
+    idle = np.zeros(math.ceil(params.pulse_victim.size * params.pulse_dt / params.ui) + 1, dtype=int)
+    rows = [[], [], []]
+    for burst in bursts:
+        aggressors = aggressor_bits(len(burst.bits), burst.first)
+        for row, bits in zip(rows, (aggressors[0], burst.bits, aggressors[1])):
+            row += [np.asarray(bits, dtype=int), idle]
+    patterns = np.array([np.concatenate(row[:-1]) for row in rows])
+
     byte = model.ByteModel(params, seed=1, bits=3, offsets=np.zeros(3))
     codes = trained_codes(trained)
     byte.set_codes(vcdl_code=codes["code"], trim_base=codes["trim_base"], trim_fs=codes["trim_fs"],
                    gate_code=codes["gate"], vref_code=codes["vref"], skew_code=codes["skew"], rx_trim=codes["trim"])
-    return byte.sampling(1, patterns)
+    result = byte.sampling(1, patterns)
+    if result["even"]["slip"] != result["odd"]["slip"]:
+        raise RuntimeError("the model predicts different slips for the two slicers")
+    result["gate_pre"] = int(byte.preamble(tdqsck))
+    result["slip"] = result["even"]["slip"] + gate_slip(byte, tdqsck)
+    return result
+
+
+def gate_slip(byte, tdqsck):
+    """Bits by which the model's gate moves the received stream: -1 for the spurious edge in front
+    of a gate that opens before the preamble, n for the n data edges that a late gate loses."""
+    from wandqs import model
+
+    opened = byte.gate_open()
+    start = byte.preamble_start(tdqsck)
+    first_edge = start + model.PREAMBLE_TCK * 2 * byte.params.ui
+    if opened < start:
+        return -1
+    if opened > first_edge:
+        return math.ceil((opened - first_edge) / byte.params.ui)
+    return 0
 
 
 def main():
-    from wandqs import training
-
     env = Environment()
-    figures = {}
+    tdqsck = blocks.dram_tdqsck(env)
 
-    # block figures, the model and the logic's codes
+    # block figures, the model with its anchors measured at the logic's trims, and the logic's codes
     measured = blocks.measure_blocks(env)
-    params = blocks.parameters(env, measured)
+    params, trained, passes = blocks.trained_model(env, blocks.parameters(env, measured), env.folder / "model",
+                                                   tdqsck, figures=measured)
     params.to_json(env.folder / "params.json")
-    # the transistor lane carries no mismatch, so the model is trained with zero receiver offsets
-    trained = training.train(params, env.folder / "train", offsets=[0.0] * 8)
-    flags = [name for name in training.FLAGS if trained.get(name)]
-    if not trained.get("finished") or not trained.get("trained") or flags:
-        raise RuntimeError(f"training on the model failed: finished {trained.get('finished')}, flags {flags}")
+    blocks.check_training(trained)
     codes = trained_codes(trained)
     (env.folder / "codes.json").write_text(json.dumps(codes, indent=1))
-    predicted = model_sampling(params, trained, burst_bits())
-    if predicted["even"]["slip"] != predicted["odd"]["slip"]:
-        raise RuntimeError("the model predicts different slips for the two slicers")
+    bursts = lane_bursts(env, tdqsck)
+    predicted = model_sampling(params, trained, bursts, tdqsck)
 
-    # one transistor lane run with those codes
-    burst, waves, energy = run_lane(env, codes, burst_bits(), "lane")
-    opening = eye(env, burst, waves, params.aperture_centre)
+    # the transistor lane with those codes, two decks side by side
+    runs, energy = run_decks(env, codes, bursts, "lane")
+    opening = eye(env, runs, params.aperture_centre)
     try:
-        result = words(env, burst, waves, slip=predicted["even"]["slip"])
+        result = combined_words([words(env, burst, waves, slip=predicted["slip"]) for burst, waves in runs],
+                                len(bursts))
     except ValueError as error:
         raise SimulationError(f"deserialiser words: {error}") from None
-    pre = float(np.interp(opening["stop"], waves["time"], waves["pre"])) > env.vdd / 2
-    np.savez(env.folder / "eye.npz", time=waves["time"], slice=waves["slice"], ui=env.ui,
-             path=opening["path"], first_bit=burst.first_bit, bits=len(burst.bits),
+    np.savez(env.folder / "eye.npz", time=runs[0][1]["time"], slice=np.stack([waves["slice"] for _, waves in runs]),
+             ui=env.ui, path=np.array(opening["paths"]), first_bit=bursts[0].first_bit, bits=len(bursts[0].bits),
              sample_phase=opening["sample_phase"])
 
     lane_margin = opening["margin"]
-    figures.update(
+    figures = dict(
         bit_errors=result["bit_errors"], bits_compared=result["bits_compared"],
         words_received=result["words_received"], words_expected=result["words_expected"],
         eye_width_ui=opening["width"] / env.ui, energy_pj_per_bit=energy * 1e12,
@@ -330,7 +429,10 @@ def main():
         margin_error_pct=abs(predicted["margin"] - lane_margin) / abs(lane_margin) * 100,
         vcdl_code=codes["code"], deskew_code=codes["skew"], gate_code=codes["gate"], vref_code=codes["vref"],
         rx_trim=codes["trim"], trim_base=codes["trim_base"], trim_fs=codes["trim_fs"],
-        predicted_slip=predicted["even"]["slip"], gate_pre=int(pre),
+        path_offset_rise_ps=params.path_offset * 1e12, path_offset_fall_ps=params.path_offset_fall * 1e12,
+        anchor_passes=len(passes),
+        predicted_slip=predicted["slip"], gate_pre=gate_pre(env, runs, opening["stops"]),
+        model_gate_pre=predicted["gate_pre"], tdqsck_ns=tdqsck * 1e9, lane_decks=len(runs),
         training_time_us=trained["training_time_us"],
         cpu_time_s=cpu_time(),
     )

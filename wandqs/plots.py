@@ -24,24 +24,29 @@ DECISION_COLUMNS = ("cycle", "step", "trim_base", "trim_fs", "code", "sel_fall",
 def eye(folder, output):
     data = np.load(Path(folder) / "eye.npz")
     ui = float(data["ui"])
-    start = float(data["first_bit"]) + float(data["path"]) + 4 * ui
-    stop = float(data["first_bit"]) + float(data["path"]) + int(data["bits"]) * ui
     time = data["time"]
-    wave = data["slice"]
-    inside = (time > start) & (time < stop)
-    # two UI wide traces, centred on the sampling phase
-    offset = float(data["sample_phase"]) - ui
-    phase = np.mod(time[inside] - offset, 2 * ui)
-    values = wave[inside]
-    breaks = np.where(np.diff(phase) < 0)[0] + 1
+    decks = np.atleast_2d(data["slice"])
+    paths = np.atleast_1d(data["path"])
+    if len(paths) != len(decks):
+        raise ValueError(f"{folder}: {len(decks)} lane decks with {len(paths)} path delays")
 
+    # two UI wide traces, centred on the sampling phase, one deck at a time
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
-    for piece_time, piece_value in zip(np.split(phase, breaks), np.split(values, breaks)):
-        axes.plot((piece_time - ui) * 1e12, piece_value, color="tab:blue", linewidth=0.5, alpha=0.5)
+    offset = float(data["sample_phase"]) - ui
+    for wave, path in zip(decks, paths):
+        start = float(data["first_bit"]) + float(path) + 4 * ui
+        stop = float(data["first_bit"]) + float(path) + int(data["bits"]) * ui
+        inside = (time > start) & (time < stop)
+        phase = np.mod(time[inside] - offset, 2 * ui)
+        values = wave[inside]
+        breaks = np.where(np.diff(phase) < 0)[0] + 1
+        for piece_time, piece_value in zip(np.split(phase, breaks), np.split(values, breaks)):
+            axes.plot((piece_time - ui) * 1e12, piece_value, color="tab:blue", linewidth=0.5, alpha=0.5)
     axes.axvline(0, color="tab:red", linewidth=1, label="sampling instant (clk_e, clk_o)")
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("out_p - out_n (V)")
-    axes.set_title(f"{Path(folder).name}: deskew output (slicer input), schematic lane run, {int(data['bits'])} bits")
+    axes.set_title(f"{Path(folder).name}: deskew output (slicer input), schematic lane run, "
+                   f"{len(decks)} x {int(data['bits'])} bits")
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -11,14 +11,24 @@ RECAL_BITS = 64             # PRBS7 bits of the short burst, behind the lead-in
 
 
 def short_burst():
-    bits = lane.burst_bits()
-    return bits[:len(lane.LEAD_IN) + RECAL_BITS + lane.SPARE_BITS]
+    return lane.burst_bits(0, RECAL_BITS)
+
+
+def model_set(env, figures, folder, tdqsck, temp):
+    """The model of one block set with its anchors measured at the trims that the logic finds on it."""
+    if hasattr(figures, "result"):
+        figures = figures.result()
+    params, trained, passes = blocks.trained_model(env, blocks.parameters(env, figures), folder, tdqsck, temp,
+                                                   figures=figures)
+    blocks.check_training(trained)
+    return params, passes
 
 
 def main():
     from wandqs import training
 
     env = Environment()
+    tdqsck = blocks.dram_tdqsck(env)
 
     # block figures at 25 C, and at the corner's temperature with the supply drooped
     # The channel and receiver trim figures of 25 C serve at the corner too, because the receiver's
@@ -26,21 +36,25 @@ def main():
     # The two sets run side by side, four decks at a time: recal is the longest bench, and its
     # second set waits on the first only for the channel, pad and receiver trim figures. Most decks
     # hold 0.1 to 0.95 GB and a lane deck 1.65 GB; two readings during the CI run of 1b7f804, with
-    # both recal benches at four decks, showed 10 and 12 GB of the machine's 23 GB in use.
+    # both recal benches at four decks, showed 10 and 12 GB of the machine's 23 GB in use. A 48-bit lane
+    # deck at tt holds 1.63 GB with every vector saved and 1.41 GB with its probes alone.
     blocks.allow_runs(RECAL_PARALLEL)
+    # Each set's model is trained as soon as its figures are in, so the 25 C set's anchor runs and
+    # logic runs overlap the corner's block decks.
     drooped = blocks.moved(env, "corner", vdd=env.vdd * (1 - DROOP))
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        trained_job = pool.submit(blocks.measure_blocks, blocks.moved(env, "train"), TRAIN_TEMP)
+    train_env = blocks.moved(env, "train")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trained_job = pool.submit(blocks.measure_blocks, train_env, TRAIN_TEMP)
+        start_job = pool.submit(model_set, train_env, trained_job, train_env.folder / "model", tdqsck, TRAIN_TEMP)
         corner = blocks.measure_blocks(drooped, env.temp, reference=trained_job)
-        trained = trained_job.result()
-    start = blocks.parameters(env, trained)
-    end = blocks.parameters(drooped, corner)
+        end, end_passes = model_set(drooped, corner, drooped.folder / "model", tdqsck, env.temp)
+        start, start_passes = start_job.result()
     start.to_json(env.folder / "params_train.json")
     end.to_json(env.folder / "params_end.json")
 
     # training at 25 C and the logic's windows through the ramp
     # the transistor lane carries no mismatch, so the model runs with zero receiver offsets
-    result = training.recalibrate(start, end, env.folder / "recalibrate", offsets=[0.0] * 8)
+    result = training.recalibrate(start, end, env.folder / "recalibrate", tdqsck=tdqsck, offsets=[0.0] * 8)
     if "final" not in result:
         raise RuntimeError("recalibration on the model did not train")
     final = result["final"]
@@ -51,8 +65,10 @@ def main():
     (env.folder / "codes.json").write_text(json.dumps(codes, indent=1))
 
     # the final codes on the transistor lane at the corner, short burst
-    burst, waves, _ = lane.run_lane(env, codes, short_burst(), "lane_recal")
-    opening = lane.eye(env, burst, waves, end.aperture_centre)
+    burst = lane.Burst(env, short_burst(), tdqsck)
+    waves, _ = lane.run_lane(env, codes, burst, "lane_recal")
+    runs = [(burst, waves)]
+    opening = lane.eye(env, runs, end.aperture_centre)
     figures = {
         "centre_error_ps": abs(opening["error"]) * 1e12,
         "centre_error_even_ps": opening["clk_e"] * 1e12,
@@ -61,6 +77,13 @@ def main():
         "windows": int(result["windows"]),
         "largest_move_codes": int(result["largest_move"]),
         "vcdl_code": codes["code"], "trim_base": codes["trim_base"], "trim_fs": codes["trim_fs"],
+        "gate_code": codes["gate"], "gate_pre": lane.gate_pre(env, runs, opening["stops"]),
+        "tdqsck_ns": tdqsck * 1e9,
+        "path_offset_rise_ps": end.path_offset * 1e12, "path_offset_fall_ps": end.path_offset_fall * 1e12,
+        "anchor_passes": len(end_passes),
+        "train_path_offset_rise_ps": start.path_offset * 1e12,
+        "train_path_offset_fall_ps": start.path_offset_fall * 1e12,
+        "train_anchor_passes": len(start_passes),
         "bits_simulated": len(burst.bits),
         "cpu_time_s": cpu_time(),
     }

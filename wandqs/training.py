@@ -122,6 +122,7 @@ class Harness:
         self._force_pop = False
         self.phase_ps = 0               # extra strobe delay in the simulator only
         self.trim_clock = True          # ck800 through the line to the FIFO side in range trim
+        self.table_trims = None         # trims of the line table last loaded
         self._codes = None
         self._raw = None
 
@@ -424,6 +425,7 @@ class Harness:
             trim_fs = await self.read(TRIM_FS)
             entries = table(trim_base, trim_fs) if table else line_table(self.model, trim_base, trim_fs)
             await self.write_many([(LINE_TABLE + code, ps) for code, ps in enumerate(entries)])
+            self.table_trims = (trim_base, trim_fs)
             finished = await self.run_steps(read_steps)
         cycles = self.cycle - first
         result = await self.snapshot()
@@ -526,6 +528,19 @@ class Harness:
             return True
         return False
 
+    async def reload_table(self):
+        """The controller loads the line's delay table again after a window moved a trim.
+
+        The re-centre turns its edges into delays through this table, and a table left at the
+        power-up trims put the model's centre 22 ps early at ss after the ramp from 25 C, where
+        the two anchors' path offsets differ by 55 ps.
+        """
+        trims = (await self.read(TRIM_BASE), await self.read(TRIM_FS))
+        if trims != self.table_trims:
+            entries = line_table(self.model, *trims)
+            await self.write_many([(LINE_TABLE + code, ps) for code, ps in enumerate(entries)])
+            self.table_trims = trims
+
     async def skip_recentre(self):
         """Clears the edges recorded in training, so later windows track the trims only.
 
@@ -579,6 +594,7 @@ class Harness:
                 codes = self.analog_codes()
                 history.append([index, float(self.model.params.temp), int(codes["vcdl_code"]),
                                 int(codes["trim_base"]), int(codes["trim_fs"])])
+                await self.reload_table()
         self.model.params = end
         self.sync_codes()
         result = {"windows_run": len(history), "history": history, "refreshes": refreshes,

@@ -162,8 +162,11 @@ Run the tests (pytest, then the whole sign-off run):
 
 `make cell CELL=<bench> CORNER=<tt|ss|ff>` runs one block testbench from `benches/cells/`,
 `make crossings` runs all of them once at the corner crossings (outside CI), `make rtl` synthesises
-the logic and fails on a latch, `make logic` runs the logic bench, and `make plots RUN=<folder>`
-draws the margin scan and the training trace from a sign-off run folder.
+the logic and fails on a latch, `make logic` runs the logic bench, `make plots RUN=<folder>`
+draws the margin scan and the training trace from a sign-off run folder, and `make cases
+RUN=<folder>` writes the logic bench's parameter sets (`tests/cases/params_<corner>.json`) from the
+blocks bench of a sign-off run folder. Every ngspice run logs its deck and CPU seconds in
+`decks.log` in its bench's run folder.
 
 ## Tools
 
