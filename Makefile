@@ -56,8 +56,8 @@ crossings: netlists corners
 # margin scan and training trace from a sign-off run's blocks bench at tt (model, with the logic's codes)
 RUN ?= build/signoff/wandqs/spec
 plots:
-	$(PYTHON) -m wandqs.plots bathtub $(RUN)/blocks/tt/params.json doc/bathtub_tt.png --codes $(RUN)/blocks/tt/train/result.json --zero-offsets
-	$(PYTHON) -m wandqs.plots trace $(RUN)/blocks/tt/train/result.json doc/training_tt.png
+	$(PYTHON) -m wandqs.plots bathtub $(RUN)/blocks/tt/params.json doc/bathtub_tt.png --codes $(RUN)/blocks/tt/model/train_data/result.json --zero-offsets
+	$(PYTHON) -m wandqs.plots trace $(RUN)/blocks/tt/model/train_data/result.json doc/training_tt.png
 
 # the logic bench's parameter sets in tests/cases, from the same run's blocks bench at every corner
 cases:

@@ -348,5 +348,9 @@ README's results table gives them, on the schematics. Two budgets of the plan st
   centre (+6.2 and −24.0 ps), split by the strobe duty error (T6) of −20.1, −28.4 and −6.0 ps at
   tt, ss and ff against ±25 ps. Both stay open. The recalibration centre error (U4) is 35.5 ps at
   ss and 33.9 ps at ff in the same run, within its 40 ps.
+- In the CI run of ``ac19e30``, with every trim from the logic, both anchors measured in place and
+  the data path measured at the logic's trims, the worse slicer sits 15.7 ps (tt), 25.4 ps (ss)
+  and 3.9 ps (ff) from the centre, with strobe duty errors of −21.5, −26.2 and −4.1 ps, so ss alone
+  still misses both targets. The recalibration centre error is 38.5 ps at ss and 20.5 ps at ff.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
   carrying the byte load (−85 ps at ss before).

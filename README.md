@@ -60,67 +60,75 @@ middle and the two ends of the tDQSCK range, and the model's training uses the s
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `1b7f804`,
-which ended SIGNOFF OPEN with 21 of 24 rows met (the flow's three rows are not built). Each lane
-run carries 16 lead-in bits, 128 bits of PRBS7 and a spare word through the channel, so 128
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `ac19e30`,
+which ended SIGNOFF OPEN with 27 of 30 rows met (the flow's three rows are not built) and all three
+planted faults caught. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
+side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
 error-free bits say nothing about a low error rate. Model figures are estimates under the noise
 and jitter stated above, with parameters that the same bench measured at the same corner.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
-| Deserialiser words received of 20 | 20 | 20 | 20 |  | schematic, lane |
-| Eye width at the slicer input (UI) | 0.837 | 0.845 | 0.840 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 0.3 | 7.5 | 0.1 | at most 20 | model and schematic, lane |
-| Line span after range trim (ps) | 620.3 | 602.6 | 642.4 | 562.5 to 687.5 | schematic, blocks |
-| Line steps that decrease / largest step (ps) | 0 / 22.5 | 0 / 20.2 | 0 / 19.9 | 0 / at most 25 | schematic, blocks |
+| Deserialiser words received of 24 | 24 | 24 | 24 |  | schematic, lane |
+| Gate opened inside the preamble (tDQSCK) | 1 (2.5 ns) | 1 (3.5 ns) | 1 (1.5 ns) | 1 (project row) | schematic, lane |
+| Eye width at the slicer input (UI) | 0.836 | 0.848 | 0.838 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 4.0 | 3.6 | 8.8 | at most 20 | model and schematic, lane |
+| Line span at the logic's trims (ps) | 620.3 | 602.6 | 640.3 | 562.5 to 687.5 | schematic, blocks |
+| Line steps that decrease / largest step (ps) | 0 / 22.5 | 0 / 20.2 | 0 / 19.7 | 0 / at most 25 | schematic, blocks |
+| Anchors whose transistor flip lies over a step from the logic's trim | 0 | 0 | 0 | 0 (project row) | schematic, blocks |
+| Line span at the transistor comparator's flip trims (ps) | 627.4 | 605.5 | 646.8 | 562.5 to 687.5 (project row) | schematic table, blocks |
 | Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
+| Training time (µs) | 36.7 | 36.9 | 36.5 | at most 100 | model and RTL, blocks |
+| Tracking errors from 25 °C to the far end (bits checked) | 0 (1 024 000) | 0 (1 024 000) | 0 (1 013 760) | 0 (at least 10^6) | model and RTL, blocks |
+| Centre error with recalibration off at the far end (ps) | 90.3 | 95.0 | 58.8 | at least 40 (project row) | model and RTL, blocks |
+| Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
 | Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
 | Residual offset after trim, 30 samples (mV) | 0.8 to 4.3 | 1.1 to 5.6 | 0.7 to 4.6 |  | schematic, offset |
-| Training time (µs) | 36.7 | 36.7 | 36.7 | at most 100 | model and RTL, blocks |
-| Tracking errors (bits checked) | 0 (1 003 520) | 0 (1 003 520) | 0 (1 003 520) | 0 (at least 10^6) | model and RTL, blocks |
-| Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
+| rx_dq trim carry error (LSB) | 0.010 | 0.007 | 0.008 | at most 0.5 (project row) | schematic, rx_trim |
 | range_fail of the logic's range trim on the model of the measured line | 0 | 0 | 0 | 0 (project row) | model from the schematic line, RTL, line |
-| Recalibration centre error (ps) |  | 35.5 | 33.9 | at most 40 | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.75 | 9.98 | 12.12 | at most 12 at tt (stretch) | schematic, lane |
-| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128) |  |  | 0 at tt (stretch) | schematic, lane |
+| Recalibration centre error (ps) |  | 38.5 | 20.5 | at most 40 | schematic, recal |
+| Gate inside the preamble after recalibration |  | 1 | 1 | 1 (project row) | schematic, recal |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.72 | 9.85 | 12.17 | at most 12 at tt (stretch) | schematic, lane |
+| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.807 UI, 10.43 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
 
-The logic bench (RTL in Icarus around the model, no corner) ran 19 cases with no failed check, and
-the reset test read 272 output bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 462
-generic cells with no latch (`make rtl`). The RTL in `d_cosim` found the same trim as the Python
-mirror on the first sample of each corner (16, 16 and 17). All three planted faults were caught: the
-logic's tracking majority, the rx_dq trim's MSB width and idac's full-scale mirror, the last through
-the model's row `line_range_model`.
-
-The pads now use the kit's ESD diode models. The plain diode models carry a series resistance of
-about 1 nΩ, whose internal node stopped the tt lane and the 1.866 Gb/s lane at their first time
-steps (design failures, "Cause of the first-step stops"). The tt lane now runs on trapezoidal
-integration, and its worse slicer moved from 24.0 to 14.2 ps from the eye centre; the run of
-`bae6a10` had taken its Gear rerun. The 1.866 Gb/s stretch lane runs through for the first time: 0
-errors in 128 bits, an eye of 0.803 UI, 10.53 pJ/b, and its worse slicer 66.5 ps from the eye centre
-(stretch rows, which gate nothing). The line bench is new: it measures idac and the line on
-transistors at each corner and runs the logic's range trim on the model of that line, with the other
-model figures typed in as the corner's nominal ones; of those the range trim reads only the path and
-comparator offsets. Its row guards the circuit fault that moves a row of the model (idac's full-
-scale mirror drawn at mult 240). Each open row is in `signoff/pending`.
+The logic bench (RTL in Icarus around the model, no corner) ran 19 cases on the parameter sets in
+`tests/cases`, with no failed check outside two listed misses (`skew_on_ff` and
+`recal_follows_drift`, each in `signoff/pending` with its figure), and the reset test read 272
+output bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 462 generic cells with no latch
+(`make rtl`). The RTL in `d_cosim` found the same trim as the Python mirror on the first sample of
+each corner (16, 16 and 17). All three planted faults were caught: the
+logic's tracking majority, the rx_dq trim's MSB width (now on the short `rx_trim` bench) and idac's
+full-scale mirror, the last through the model's row `line_range_model`.
 
 Diagnostics from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Line delay t0 / t63 after range trim (ps) | 603 / 1223 | 629 / 1232 | 597 / 1239 |
-| Trims found by the transistor range trim (trim_base, trim_fs) | 109, 90 | 104, 102 | 70, 66 |
-| Path offset left by the replica (ps) | 31 | 20 | 15 |
-| d at code 0 and deskew mid-code (UI) | −0.17 | −0.55 | +0.04 |
-| Codes from the logic (line, deskew, gate, VREF) | 33, 17, 5, 25 | 32, 5, 5, 29 | 30, 35, 5, 22 |
-| Slicers' distance from the eye centre, even / odd (ps) | 14.2 / −7.9 | 6.2 / −24.0 | 2.2 / −5.1 |
-| Strobe duty error, clk_o spacing less one UI (ps) | −20.1 | −28.4 | −6.0 |
-| Model's line after the logic's range trim, t0 / t63 (ps), line bench | 603 / 1229 | 707 / 1334 | 587 / 1212 |
+| Trims from the logic (trim_base, trim_fs), blocks | 109, 90 | 104, 102 | 70, 65 |
+| Transistor flip trims from the trim check | 109, 90 | 104, 102 | 71, 64 |
+| Line delay t0 / t63 at the logic's trims (ps) | 603 / 1223 | 629 / 1232 | 599 / 1239 |
+| Path offset at the rising / falling anchor, blocks (ps) | 30.6 / 29.9 | 24.1 / 4.6 | 11.5 / 32.4 |
+| phase_cmp offset in place, rising / falling (ps) | −3.0 / 0.3 | 0.3 / 0.0 (bound) | −4.9 / 1.2 (both bounds) |
+| phase_cmp offset in its own deck (ps) | 11.1 / 11.1 | 15.8 / 17.0 | 6.4 / 5.3 |
+| d at code 0 and deskew mid-code (UI) | −0.17 | −0.57 | +0.05 |
+| Tracking: windows, largest move (codes), centre error at the far end (ps) | 320, 1, 1.6 | 320, 1, 0.6 | 180, 1, 1.5 |
+| Centre error with the trims tracked and the re-centre off (ps) | 10.3 | 39.4 | 17.5 |
+| Codes from the logic in the lane (line, deskew, gate, VREF) | 32, 19, 5, 25 | 32, 8, 6, 28 | 30, 34, 3, 22 |
+| Path offset at the rising / falling anchor, lane (ps) | 30.6 / 29.9 | 24.1 / 4.6 | 11.5 / 32.4 |
+| Slicers' distance from the eye centre in the lane, even / odd (ps) | 8.0 / −15.7 | 3.6 / −25.4 | 2.3 / −3.9 |
+| Strobe duty error, clk_o spacing less one UI (ps) | −21.5 | −26.2 | −4.1 |
+| Recalibration, slicers from the eye centre, even / odd (ps) |  | −8.1 / −38.5 | 20.5 / 13.9 |
+| Line bench trims (trim_base, trim_fs) and model t0 / t63 (ps) | 115, 94; 586 / 1207 | 111, 110; 607 / 1210 | 73, 68; 584 / 1234 |
 
-The line bench's ss figures hold the corner's typed-in path offset (−85 ps), so its t63 sits
-above 2 UI by that much; the blocks and lane benches use the measured one.
+An offset marked as a bound comes from a last anchor run in which that anchor read the same at
+every trim, so the offset is taken one step beyond the trims read. The trim check still finds
+both flips within one step of the logic's trims at every corner. The line bench takes
+the comparator's offsets from its own deck (11.1, 15.8 to 17.0 and 5.3 to
+6.4 ps at tt, ss and ff) and the path offsets from one waveform run an anchor, so its trims sit a
+few steps from the blocks bench's, whose comparator offsets are read in place.
 
-`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1b7f804`,
+`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `ac19e30`,
 `doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
 logic in its blocks bench at tt from the same run (`make plots` with `RUN` set to a run folder draws
 the last two again). `doc/channel_loss.png` is computed from the channel model by
@@ -128,27 +136,28 @@ the last two again). `doc/channel_loss.png` is computed from the channel model b
 
 ### CPU time
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| blocks (s) | 2009 | 1908 | 3310 |
-| lane (s) | 1345 | 1333 | 1751 |
-| lane at 1.866 Gb/s, stretch (s) | 1350 |  |  |
-| recal (s) |  | 1803 | 2105 |
-| line (s) | 84 | 79 | 101 |
-| offset, 30 samples (s) | 706 | 578 | 658 |
-| logic (s, no corner) | 134 |  |  |
+CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
+ran eight at a time on 8 cores, most of them with two to four ngspice runs each, so every figure
+carries the machine's load.
 
-The sign-off run on a clean clone of `1b7f804` took 78 minutes of wall time on 8 cores (4668
-s): 42 s of pytest, 3663 s for the rows and 946 s for the three faults. This misses the aim of
-30 minutes for CI by more than the run of `bae6a10` (51 minutes). The benches of the rows add up
-to about 19 250 CPU s; the tt lane is 500 CPU s cheaper without its Gear rerun, but the
-1.866 Gb/s stretch lane now runs through (1350 CPU s) and signoff starts it after every corner
-run, so it ends the rows alone. The third fault splits the faults' cores three ways, and the
-rx_dq trim fault's 90 offset samples then take 16 minutes. Every bench that needs codes measures
-the blocks again at its corner. The attempts to shorten this are under design failures, "CI
-longer than 30 minutes"; the figure stands in `signoff/pending` as `ci_time`. Two runs shared the
-machine with this CI run: the recal bench at ss for its first 10 minutes and a trim search at a
-crossing (one ngspice at a time) for its first 38 minutes.
+| Bench | tt | ss | ff | Costliest decks at the slowest corner (CPU s) |
+|---|---|---|---|---|
+| blocks (s) | 2006 | 2511 | 4333 | ff: two anchor passes 1427, trim check 714, strobe deck 3 sets |
+| lane (s) | 1694 | 1989 | 3336 | ff: lane decks 602 and 588 side by side, two anchor passes 1522 |
+| lane at 1.866 Gb/s, stretch (s) | 1916 |  |  | tt: lane decks 448 and 435 |
+| recal (s) |  | 2845 | 4293 | ff: lane deck 578, anchor passes of the corner's set 1662 |
+| line (s) | 269 | 247 | 500 | ff: four anchor decks 332, line table 67 |
+| offset, 30 samples (s) | 496 | 556 | 599 |  |
+| rx_trim (s) | 3.3 | 3.0 | 3.5 |  |
+| logic (s, no corner) | 128 |  |  |  |
+
+The sign-off run on a clean clone of `ac19e30` with an empty HOME took 73 minutes of wall time on 8
+cores (4389 s): 43 s of pytest, 3999 s for the rows and 292 s for the three faults. This misses the
+aim of 30 minutes for CI, and the 50 minutes that leave room for the drawn line and the flow. The
+faults now take under 5 minutes, against 16 in the run of `1b7f804`. The rows' benches add up to
+about 27 700 CPU s, most of it in the anchor runs on the strobe path (60 to 90 CPU s a trial at
+ff) that every bench needing codes repeats, and in the tracking ramp's two extra block sets of the
+blocks bench. The figure stands in `signoff/pending` as `ci_time`.
 
 ## Commands
 
