@@ -316,7 +316,7 @@ def test_lane_deck_saves_only_the_probes_and_the_supply(tmp_path):
 
 
 @pytest.mark.parametrize("tdqsck", [1.5e-9, 2.5e-9, 3.5e-9])
-def test_gate_slip_matches_the_model_read_path(tdqsck):
+def test_gate_shift_matches_the_model_read_path(tdqsck):
     from wandqs import model
 
     byte = model.ByteModel(model.Parameters.nominal("tt"), seed=1, bits=3, offsets=np.zeros(3))
@@ -325,12 +325,12 @@ def test_gate_slip_matches_the_model_read_path(tdqsck):
     for code in range(model.GATE_CODES):
         byte.set_codes(gate_code=code)
         shifted = byte._gate(marks, tdqsck)
-        slip = lane.gate_slip(byte, tdqsck)
+        slip = byte.gate_shift(tdqsck)
         assert int(shifted[0, 2]) - int(marks[0, 2]) == slip
         slips.add(slip)
     assert {-1, 0} <= slips and max(slips) > 1
     byte.set_codes(gate_code=byte.gate_in_preamble(tdqsck))
-    assert lane.gate_slip(byte, tdqsck) == 0
+    assert byte.gate_shift(tdqsck) == 0
 
 
 def test_pwl_holds_each_level_until_the_next_edge():

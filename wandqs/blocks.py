@@ -270,15 +270,23 @@ def comparator_in_place(errors, late):
     and the offset is taken one trial's error step beyond it, or none where the bound allows that.
     """
     errors = np.asarray(errors, dtype=float)
-    for index in range(len(late) - 1):
-        if late[index] and not late[index + 1]:
-            return float(-(errors[index] + errors[index + 1]) / 2), True
+    index = last_late(late)
+    if index is not None:
+        return float(-(errors[index] + errors[index + 1]) / 2), True
     step = float(np.max(np.abs(np.diff(errors)))) if errors.size > 1 else 0.0
     if all(late):
         return max(0.0, float(-errors[-1]) + step), False
     if not any(late):
         return min(0.0, float(-errors[0]) - step), False
     return 0.0, False
+
+
+def last_late(late):
+    """Index of the last decision that reads late before one that reads early, or None."""
+    for index in range(len(late) - 1):
+        if late[index] and not late[index + 1]:
+            return index
+    return None
 
 
 def anchor_stop(env):
@@ -323,9 +331,9 @@ def check_from_anchors(anchors, trims):
 
 def flip_trim(trim, late):
     """The flip trim from decisions at trim + CHECK_STEPS, and 1 when it lies outside them."""
-    for index in range(len(CHECK_STEPS) - 1):
-        if late[index] and not late[index + 1]:
-            return trim + CHECK_STEPS[index], 0
+    index = last_late(late)
+    if index is not None:
+        return trim + CHECK_STEPS[index], 0
     if all(late):
         return trim + CHECK_STEPS[-1], 1
     if not any(late):

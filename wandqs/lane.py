@@ -370,23 +370,8 @@ def model_sampling(params, trained, bursts, tdqsck):
     if result["even"]["slip"] != result["odd"]["slip"]:
         raise RuntimeError("the model predicts different slips for the two slicers")
     result["gate_pre"] = int(byte.preamble(tdqsck))
-    result["slip"] = result["even"]["slip"] + gate_slip(byte, tdqsck)
+    result["slip"] = result["even"]["slip"] + byte.gate_shift(tdqsck)
     return result
-
-
-def gate_slip(byte, tdqsck):
-    """Bits by which the model's gate moves the received stream: -1 for the spurious edge in front
-    of a gate that opens before the preamble, n for the n data edges that a late gate loses."""
-    from wandqs import model
-
-    opened = byte.gate_open()
-    start = byte.preamble_start(tdqsck)
-    first_edge = start + model.PREAMBLE_TCK * 2 * byte.params.ui
-    if opened < start:
-        return -1
-    if opened > first_edge:
-        return math.ceil((opened - first_edge) / byte.params.ui)
-    return 0
 
 
 def main():

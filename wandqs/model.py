@@ -628,18 +628,27 @@ class ByteModel:
         received = decided.astype(np.int8)
         return self._gate(received, tdqsck)
 
+    def gate_shift(self, tdqsck):
+        """Bits by which the gate moves the received stream: -1 for the spurious edge in front of a
+        gate that opens before the preamble, n for the n data edges that a late gate loses."""
+        opened = self.gate_open()
+        start = self.preamble_start(tdqsck)
+        first_edge = start + PREAMBLE_TCK * 2 * self.params.ui
+        if opened < start:
+            return -1
+        if opened > first_edge:
+            return math.ceil((opened - first_edge) / self.params.ui)
+        return 0
+
     def _gate(self, received, tdqsck):
         if tdqsck is None:
             return self.rng.integers(0, 2, received.shape).astype(np.int8)
-        p = self.params
-        opened = self.gate_open()
-        start = self.preamble_start(tdqsck)
-        first_edge = start + PREAMBLE_TCK * 2 * p.ui
-        if opened < start:
+        shift = self.gate_shift(tdqsck)
+        if shift < 0:
             front = self.rng.integers(0, 2, (self.bits, 1)).astype(np.int8)
             return np.concatenate([front, received[:, :-1]], axis=1)
-        if opened > first_edge:
-            lost = min(math.ceil((opened - first_edge) / p.ui), received.shape[1])
+        if shift > 0:
+            lost = min(shift, received.shape[1])
             tail = np.zeros((self.bits, lost), dtype=np.int8)
             return np.concatenate([received[:, lost:], tail], axis=1)
         return received
@@ -712,12 +721,7 @@ class ByteModel:
         """
         p = self.params
         start = {"vcdl_code": self.codes["vcdl_code"], "skew_code": self.codes["skew_code"].copy()}
-        offsets = []
-        for bit in range(self.bits):
-            eye = self.sampling(bit)
-            offsets.append(np.mean([eye[name]["error"] + eye[name]["slip"] * p.ui
-                                    for name in ("even", "odd")]))
-        offsets = np.array(offsets)
+        offsets = np.array([eye_offset(self.sampling(bit), p.ui) for bit in range(self.bits)])
         line = self.line_delay(np.arange(CODES))
         deskew = p.deskew_delay - p.deskew_delay[start["skew_code"]][:, None]
         moved = offsets.mean() + line - line[start["vcdl_code"]]
@@ -743,6 +747,11 @@ class ByteModel:
 
 
 # HELPERS
+def eye_offset(eye, ui):
+    """The mean of a bit's even and odd sampling errors from sampling(), a slip counted as whole UI."""
+    return float(np.mean([eye[name]["error"] + eye[name]["slip"] * ui for name in ("even", "odd")]))
+
+
 def _wrap(value, period):
     return (value + period / 2) % period - period / 2
 

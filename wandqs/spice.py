@@ -151,17 +151,6 @@ def log_cost(folder, name, seconds, code):
         handle.write(f"{name} {seconds:.1f} {code}\n")
 
 
-def read_costs(path):
-    """CPU seconds of each deck in a bench folder's deck log, summed over its reruns."""
-    costs = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 3:
-            raise ValueError(f"{path}:{number}: not a deck log line: {line!r}")
-        costs[fields[0]] = costs.get(fields[0], 0.0) + float(fields[1])
-    return costs
-
-
 def run_once(deck_text, name, folder):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"

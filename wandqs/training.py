@@ -607,19 +607,14 @@ class Harness:
 
 
 def sampling_offset(model):
-    """The byte's mean sampling point less its eye centre, in s, at the model's codes.
-
-    Each bit takes the mean of its even and odd slicers' errors from model.sampling(), with a slip
-    counted as whole UI, which is the mean that ByteModel.centre() sets to zero. A closed eye has
-    no centre, so it fails.
-    """
-    ui = model.params.ui
+    """The byte's mean sampling point less its eye centre, in s, at the model's codes, as the mean
+    that ByteModel.centre() sets to zero. A closed eye has no centre, so it fails."""
     offsets = []
     for bit in range(model.bits):
         eye = model.sampling(bit)
         if eye["width"] <= 0:
             raise ValueError(f"bit {bit} has no eye at VREF code {model.codes['vref_code']}")
-        offsets.append(np.mean([eye[name]["error"] + eye[name]["slip"] * ui for name in ("even", "odd")]))
+        offsets.append(bytemodel.eye_offset(eye, model.params.ui))
     return float(np.mean(offsets))
 
 
@@ -640,7 +635,7 @@ def _job():
         result = {"kind": config["kind"]}
         result.update(await harness.train())
         result["trace"] = harness.trace
-        if config["kind"] in ("track", "recalibrate", "ramp") and result["trained"]:
+        if config["kind"] in ("recalibrate", "ramp") and result["trained"]:
             harness.tracing = False
             harness.trim_clock = False
             end = bytemodel.Parameters.from_json(folder / "end.json")
@@ -732,19 +727,6 @@ def train(params, folder, seed=1, tdqsck=2.5e-9, skew=None, offsets=None):
     training read and comparator decision.
     """
     return _run("train", params, folder, seed, tdqsck=tdqsck, skew=skew, offsets=offsets)
-
-
-def track(start, end, folder, seed=1, bits=1_000_000, interval=64, tdqsck=2.5e-9):
-    """Training at start, then start to end at 1 degC/ms with the logic's windows and PRBS traffic.
-
-    end holds the figures at the end temperature and the drooped supply. Traffic is spread over the
-    windows so that at least bits are checked by the logic's PRBS checker across the byte.
-    """
-    result = _run("track", start, folder, seed, end=end, bits=int(bits), interval=int(interval), tdqsck=tdqsck)
-    ramp = result.get("ramp", {})
-    result["errors"] = int(sum(ramp.get("errors", []))) if ramp else None
-    result["bits"] = int(ramp.get("bits", 0)) if ramp else 0
-    return result
 
 
 def ramp_run(start, end, folder, seed=1, bits=1_000_000, interval=64, tdqsck=2.5e-9, recal=True, recentre=True):
