@@ -138,18 +138,19 @@ the last two again). `doc/channel_loss.png` is computed from the channel model b
 
 CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
 ran eight at a time on 8 cores, most of them with two to four ngspice runs each, so every figure
-carries the machine's load.
+carries the machine's load. The budgets are the plan's, in CPU seconds; blocks, lane, recal and
+line miss theirs (`bench_budgets` in `signoff/pending`).
 
-| Bench | tt | ss | ff | Costliest decks at the slowest corner (CPU s) |
-|---|---|---|---|---|
-| blocks (s) | 2006 | 2511 | 4333 | ff: two anchor passes 1427, trim check 714, strobe deck 3 sets |
-| lane (s) | 1694 | 1989 | 3336 | ff: lane decks 602 and 588 side by side, two anchor passes 1522 |
-| lane at 1.866 Gb/s, stretch (s) | 1916 |  |  | tt: lane decks 448 and 435 |
-| recal (s) |  | 2845 | 4293 | ff: lane deck 578, anchor passes of the corner's set 1662 |
-| line (s) | 269 | 247 | 500 | ff: four anchor decks 332, line table 67 |
-| offset, 30 samples (s) | 496 | 556 | 599 |  |
-| rx_trim (s) | 3.3 | 3.0 | 3.5 |  |
-| logic (s, no corner) | 128 |  |  |  |
+| Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at the slowest corner (CPU s) |
+|---|---|---|---|---|---|
+| blocks (s) | 2006 | 2511 | 4333 | 1800 | ff: two anchor passes 1427, trim check 714, strobe deck 3 sets |
+| lane (s) | 1694 | 1989 | 3336 | 1500 | ff: lane decks 602 and 588 side by side, two anchor passes 1522 |
+| lane at 1.866 Gb/s, stretch (s) | 1916 |  |  |  | tt: lane decks 448 and 435 |
+| recal (s) |  | 2845 | 4293 | 1800 | ff: lane deck 578, anchor passes of the corner's set 1662 |
+| line (s) | 269 | 247 | 500 | 300 | ff: four anchor decks 332, line table 67 |
+| offset, 30 samples (s) | 496 | 556 | 599 | 720 |  |
+| rx_trim (s) | 3.3 | 3.0 | 3.5 | 180 (a fault's bench) |  |
+| logic (s, no corner) | 128 |  |  | 180 |  |
 
 The sign-off run on a clean clone of `ac19e30` with an empty HOME took 73 minutes of wall time on 8
 cores (4389 s): 43 s of pytest, 3999 s for the rows and 292 s for the three faults. This misses the
