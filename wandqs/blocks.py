@@ -1,4 +1,5 @@
 import copy
+import math
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,7 +16,8 @@ MAX_STEP = 30e-12
 MID_CODE = 32               # deskew mid-code
 RX_TRIM_MID = 16
 T_COMMAND = 2.5e-9          # read command, on a ck800 rising edge
-PARALLEL = 2                # ngspice runs at a time: each holds about 0.94 GB, and CI runs eight benches at once on 23 GB
+PARALLEL = 3                # ngspice runs at a time in one bench: each holds up to 0.95 GB (a lane deck 1.65 GB), and
+                            # spice.MACHINE_SLOTS holds the eight benches that CI starts at once to ten runs in all
 SLOTS = threading.BoundedSemaphore(PARALLEL)
 
 
@@ -195,11 +197,10 @@ def calibration_transient(env, code, sel_fall, trims):
     ]
 
 
-ANCHOR_STEPS = (-2, -1, 0, 1, 2)    # trims read about the logic's trim in an anchor run
 ANCHOR_KEYS = {"rise": "trim_base", "fall": "trim_fs"}
 
 
-def anchor_runs(env, trims, line_delay, temp=None, steps=ANCHOR_STEPS):
+def anchor_runs(env, trims, line_delay, temp=None, steps=(0,)):
     """Both anchors of the range trim measured in place, on the strobe path in calibration mode.
 
     Each anchor's trim is read at the logic's trim and at its neighbours in steps, as the logic's
@@ -294,6 +295,8 @@ def anchor_stop(env):
 
 
 CHECK_STEPS = (-1, 0, 1, 2)  # trims read about each of the logic's trims
+ANCHOR_STEPS = CHECK_STEPS   # trims read about the logic's trim in an anchor run
+COVER_STEPS = (-2, -1, 0, 1, 2, 3)  # an anchor run that also reads t-1 to t+2 of a final trim one step away
 
 
 def trim_check(env, trims, temp=None):
@@ -1201,20 +1204,26 @@ def second_temperature(temp):
     return temp + 10 if temp + 10 <= 105 else temp - 10
 
 
-def measure_blocks(env, temp=None, deskew=None, reference=None):
+def measure_blocks(env, temp=None, deskew=None, reference=None, comparator=True, data_path=True):
     """Every block figure the model needs at one temperature, three decks at a time.
 
     deskew may be a table, or a future of one, that the caller measures itself. reference is an
     earlier result of this function in the same run, or a future of one; with it, the channel, pad
     levels and receiver trim figures are taken from it, and everything else is measured again. The
     decks that do not need them start before a future reference is done.
+
+    A caller whose set goes through trained_model with these figures leaves out the data path,
+    which trained_model measures at the logic's final trims, and may leave out phase_cmp's own
+    deck, whose offsets the anchor runs replace; without the data path the set has no
+    "comparator" figure either unless asked for.
     """
     temp = env.temp if temp is None else temp
     figures = {"temp": temp}
+    comparator = comparator or data_path
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         dac_job = pool.submit(dac_currents, env, temp)
         vref_job = pool.submit(vref_levels, env, temp)
-        comparator_job = pool.submit(comparator_offset, env, temp)
+        comparator_job = pool.submit(comparator_offset, env, temp) if comparator else None
         slicer_job = pool.submit(slicer_aperture, env, temp)
         if reference is None:
             pad_job = pool.submit(pad_levels, env, temp)
@@ -1247,7 +1256,8 @@ def measure_blocks(env, temp=None, deskew=None, reference=None):
             receiver_job = pool.submit(receiver_trim, env, vref, temp)
             figures["pulse"] = (PRINT_STEP, victim_job.result(), neighbour_job.result())
             figures["receiver"] = receiver_job.result()
-        figures["comparator"] = comparator_job.result()
+        if comparator_job is not None:
+            figures["comparator"] = comparator_job.result()
         figures["slicer"] = slicer_job.result()
         if deskew is None:
             deskew = deskew_job.result()
@@ -1262,6 +1272,8 @@ def measure_blocks(env, temp=None, deskew=None, reference=None):
     figures["strobe"] = strobe_figures(env, record, schedule, table_delay(currents, delays, current_63),
                                        table_delay(currents, delays, current_code), figures["edge_delay"])
 
+    if not data_path:
+        return figures
     # The data path is measured at the trims that the range trim will settle on, because dq_match runs
     # on their code-0 current. They hold the line short of its anchor by the path and comparator offsets.
     offset = figures["strobe"]["path_offset"] + float(np.mean(figures["comparator"]))
@@ -1289,7 +1301,9 @@ def parameters(env, figures):
 
     Both anchors take the strobe deck's path offset at code 63 and no comparator offset, as the
     estimate that the logic's first range trim runs on; trained_model replaces them with the
-    offsets measured in place at the logic's trims.
+    offsets measured in place at the logic's trims. Figures without the data path leave its delays
+    unknown (nan), which only the range trim and offset calibration can run on, until trained_model
+    measures them at the final trims.
     """
     from wandqs import model
 
@@ -1305,7 +1319,7 @@ def parameters(env, figures):
         pulse_dt=step, pulse_victim=victim, pulse_aggressor=aggressor,
         pad_low=figures["pad_low"], pad_high=figures["pad_high"],
         vref_levels=figures["vref_levels"],
-        rx_delay_rise=figures["rx_delay_rise"], rx_delay_fall=figures["rx_delay_fall"],
+        rx_delay_rise=figures.get("rx_delay_rise", math.nan), rx_delay_fall=figures.get("rx_delay_fall", math.nan),
         deskew_delay=figures["deskew"],
         rx_trim_step=abs(trim_step), rx_offset_sigma=RX_OFFSET_SIGMA,
         strobe_to_line=strobe_to_line, c2c_delay=strobe["c2c_delay"], duty_error=strobe["duty_error"],
@@ -1333,47 +1347,60 @@ def dram_tdqsck(env):
 
 
 # THE LOGIC ON THE MODEL
-def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures=None):
+def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures=None, steps=ANCHOR_STEPS):
     """The logic's training on the model, with both anchors' offsets measured on transistors at the
     trims that the logic found; returns the parameters, the training result and a record of each
-    pass.
+    anchor pass.
 
-    The first training runs on the offsets that params holds. Where the measured offsets move
-    either trim by more than one step, the anchor runs and the training are repeated once, at the
-    new trims. Without in_place only the path offsets are measured, from one transient an anchor,
-    and the comparator's offsets stay as params holds them. Flags are left to the caller, because
-    the line bench reports range_fail as its row.
+    The range trim runs first on the offsets that params holds. In place, one transient an anchor
+    at those trims (the probe) then gives both path offsets, because the falling anchor's differs
+    from the strobe deck's rising one by up to 20 ps at ss and ff (four trim steps, so that a first
+    pass read about the estimate did not bracket the flip in the CI run of ac19e30). The anchor
+    runs read each anchor's trim plus steps at the trims that the range trim finds on the probed
+    offsets. Where the measured offsets move either trim by more than one step, the anchor runs
+    and the range trim are repeated once, at the new trims. Without in_place only the path
+    offsets are measured, from one transient an anchor, and the comparator's offsets stay as
+    params holds them. Flags are left to the caller, because the line bench reports range_fail as
+    its row.
 
-    With the block figures that params came from, the data path's delays are then measured again
-    at the final trims and the logic trains once more. dq_match runs on idac's code-0 current, so
+    With the block figures that params came from, the data path's delays are then measured at the
+    final trims and the logic runs its whole training. dq_match runs on idac's code-0 current, so
     its delay follows the trims: at the trims that measure_blocks estimates, the lane's sampling
     points sat about 20 ps early at tt and 30 ps at ss. The range trim reads none of these delays,
-    so the last training keeps the trims.
+    so the whole training keeps the trims, and the range trims before it run alone.
     """
     from wandqs import model, training
 
     folder = Path(folder).resolve()
     zeros = [0.0] * 8
-    trained = training.train(params, folder / "train_0", tdqsck=tdqsck, offsets=zeros)
-    passes = []
-    for attempt in (1, 2):
+
+    def range_trims(params, name):
+        trained = training.range_trim(params, folder / name, tdqsck=tdqsck, offsets=zeros)
         if "trim_base" not in trained or "trim_fs" not in trained:
             raise RuntimeError("the range trim on the model left no trims in the registers")
-        trims = {key: int(trained[key]) for key in ("trim_base", "trim_fs")}
-        line = model.ByteModel(params, seed=1)
-        steps = (ANCHOR_STEPS if attempt == 1 else CHECK_STEPS) if in_place else (0,)
-        anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims,
-                              lambda code, at: float(line.line_delay(code, **at)), temp, steps)
+        return trained, {key: int(trained[key]) for key in ANCHOR_KEYS.values()}
+
+    line = model.ByteModel(params, seed=1)
+    line_delay = lambda code, at: float(line.line_delay(code, **at))
+    trained, trims = range_trims(params, "train_0")
+    if in_place:
+        probe = anchor_runs(moved(env, folder / "probe"), trims, line_delay, temp)
+        params = params.copy(path_offset=probe["rise"], path_offset_fall=probe["fall"])
+        trained, trims = range_trims(params, "train_probe")
+    passes = []
+    for attempt in (1, 2):
+        anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims, line_delay, temp,
+                              steps if in_place else (0,))
         params = params.copy(path_offset=anchors["rise"], path_offset_fall=anchors["fall"])
         if in_place:
             params = params.copy(cmp_offset=anchors["cmp_rise"], cmp_offset_fall=anchors["cmp_fall"])
-        trained = training.train(params, folder / f"train_{attempt}", tdqsck=tdqsck, offsets=zeros)
-        shift = max(abs(int(trained[key]) - trims[key]) for key in trims)
+        trained, new = range_trims(params, f"train_{attempt}")
+        shift = max(abs(new[key] - trims[key]) for key in trims)
         passes.append({"trims": trims, "anchors": anchors, "shift": shift})
+        trims = new
         if shift <= 1:
             break
     if figures is not None:
-        trims = {key: int(trained[key]) for key in ("trim_base", "trim_fs")}
         rise, fall = receiver_delays(moved(env, folder / "data_path"), figures["vref"], trims, figures["temp"])
         params = params.copy(rx_delay_rise=rise, rx_delay_fall=fall)
         trained = training.train(params, folder / "train_data", tdqsck=tdqsck, offsets=zeros)

@@ -6,7 +6,7 @@ from wandqs.spice import Environment, cpu_time, report, run_bench
 DROOP = 0.01                # supply droop over the tracking ramp
 TRACKING_BITS = 1_000_000
 RAMP_START = 25.0           # C, where the tracking ramp starts
-BENCH_SLOTS = 3             # the line sweep's two decks and the trim check run side by side
+BENCH_SLOTS = 4             # the line sweep's two decks beside the two tracking sets' decks
 
 
 def far_temperature(temp):
@@ -76,17 +76,18 @@ def main():
     # block figures at the corner, and the logic's trims on their model
     with ThreadPoolExecutor(max_workers=1) as pool:
         deskew_job = pool.submit(blocks.deskew_sweep, env)
-        first = blocks.measure_blocks(env, deskew=deskew_job)
+        first = blocks.measure_blocks(env, deskew=deskew_job, data_path=False)
         deskew = deskew_job.result()
+    # the anchor runs read t-2 to t+3, so that the last also reads t-1 to t+2 of a final trim one step away
     start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model", tdqsck,
-                                                  figures=first)
+                                                  figures=first, steps=blocks.COVER_STEPS)
     start.to_json(env.folder / "params.json")
     blocks.check_training(trained)
     trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}
 
     # the line the lane uses, the comparator's check of the trims, and the tracking ramp's sets
-    # The last anchor run already read t-1 to t+2 where the final training left the trims on or
-    # one step below its own, and the check deck would read the same decisions again.
+    # The last anchor run already read t-1 to t+2 where the final training left the trims within
+    # one step of its own, and the check deck would read the same decisions again.
     check = blocks.check_from_anchors(passes[-1]["anchors"], trims)
     with ThreadPoolExecutor(max_workers=3) as pool:
         line_job = pool.submit(blocks.line_sweep, env, dict(trims, code=0))

@@ -102,6 +102,8 @@ class Parameters:
             value = getattr(self, field.name)
             if field.name in ARRAY_FIELDS:
                 setattr(self, field.name, _array(field.name, value))
+            elif field.name in MEASURED_AT_TRIMS and isinstance(value, float) and math.isnan(value):
+                setattr(self, field.name, value)
             else:
                 setattr(self, field.name, _scalar(field.name, value))
         self.check()
@@ -179,6 +181,9 @@ class Parameters:
 ARRAY_FIELDS = {"pulse_victim", "pulse_aggressor", "vref_levels", "deskew_delay", "line_current",
                 "line_delay", "dac_base", "dac_lsb"}
 FIXED_LENGTHS = {"vref_levels": CODES, "deskew_delay": CODES}
+# the data path's delays follow the range trim, so a set may hold nan for them until they are
+# measured at the logic's trims; only the range trim and offset calibration run on such a set
+MEASURED_AT_TRIMS = {"rx_delay_rise", "rx_delay_fall"}
 
 
 def _scalar(name, value):
@@ -604,10 +609,18 @@ class ByteModel:
         half = p.aperture_width / 2
         start = self.sample_times(2, shift)
         delays = np.array([p.rx_delay_rise, p.rx_delay_fall])
-        phases = (start[None, None, :, :] - self.path_shift()[None, None, :, None]
-                  - delays[:, None, None, None] + np.array([-half, 0.0, half])[None, :, None, None])
-        phases = phases - np.arange(2) * p.ui
-        voltage, slope = self.pad_levels(patterns, phases.reshape(6, self.bits, 2))
+        cal = self.codes["rx_cal"].astype(bool)
+        if np.all(np.isfinite(delays)):
+            phases = (start[None, None, :, :] - self.path_shift()[None, None, :, None]
+                      - delays[:, None, None, None] + np.array([-half, 0.0, half])[None, :, None, None])
+            phases = phases - np.arange(2) * p.ui
+            voltage, slope = self.pad_levels(patterns, phases.reshape(6, self.bits, 2))
+        elif np.all(cal):
+            # the range trim and offset calibration run before the data path is measured, and
+            # receivers in calibration mode read VREF below, so the pad is not needed
+            voltage = slope = np.zeros((6, self.bits, count))
+        else:
+            raise ValueError("the data path's delays are not measured yet, so only receivers in calibration mode can decide")
 
         # jitter to first order through the slope, one draw an instant
         jitter = self.rng.normal(0.0, p.jitter_rms, (self.bits, count))
@@ -620,7 +633,6 @@ class ByteModel:
         decided = np.where(before == after, middle, coin)
 
         # receivers in calibration mode see VREF
-        cal = self.codes["rx_cal"].astype(bool)
         if np.any(cal):
             level = p.vref_levels[self.codes["vref_code"]] + noise
             decided[cal] = (level > self.threshold()[:, None])[cal]
@@ -657,6 +669,8 @@ class ByteModel:
     def crossings(self, bit, patterns):
         """Slicer-input crossings of one bit for patterns [bits, n], noise and jitter left out."""
         p = self.params
+        if not np.all(np.isfinite([p.rx_delay_rise, p.rx_delay_fall])):
+            raise ValueError("the data path's delays are not measured yet")
         patterns = np.asarray(patterns)
         steps = 64
         phase = (np.arange(steps) + 0.5) / steps * p.ui

@@ -1,11 +1,14 @@
 """Deck writing and ngspice runs for the lane's benches."""
 
+import contextlib
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,11 +154,42 @@ def log_cost(folder, name, seconds, code):
         handle.write(f"{name} {seconds:.1f} {code}\n")
 
 
+# Every bench of a sign-off run draws its ngspice runs from one pool of slots, lock files under the
+# project's build folder, so that the eight benches that CI starts at once run about one deck a core
+# between them rather than twenty, and a bench that runs alone at the end can use the free cores. The
+# pool orders runs and shares no result; each bench still caps its own decks for memory.
+MACHINE_SLOTS = (os.cpu_count() or 1) + 2
+SLOT_FOLDER = ROOT / "build" / "ngspice_slots"
+SLOT_POLL = 0.5             # s between looks at the pool while every slot is taken
+
+
+@contextlib.contextmanager
+def machine_slot():
+    """Holds one of MACHINE_SLOTS lock files while a ngspice run lasts; the lock goes with the
+    process if it dies."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(MACHINE_SLOTS):
+            handle = open(SLOT_FOLDER / f"slot_{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
 def run_once(deck_text, name, folder):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
-    with open(log, "w") as handle:
+    with machine_slot(), open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
         # wait4 gives this run's own CPU time, which RUSAGE_CHILDREN cannot while decks run side by side
         _, status, usage = os.wait4(process.pid, 0)

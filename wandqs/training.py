@@ -426,7 +426,8 @@ class Harness:
             entries = table(trim_base, trim_fs) if table else line_table(self.model, trim_base, trim_fs)
             await self.write_many([(LINE_TABLE + code, ps) for code, ps in enumerate(entries)])
             self.table_trims = (trim_base, trim_fs)
-            finished = await self.run_steps(read_steps)
+            if read_steps:
+                finished = await self.run_steps(read_steps)
         cycles = self.cycle - first
         result = await self.snapshot()
         result["cycles"] = cycles
@@ -633,7 +634,7 @@ def _job():
         harness = Harness(dut, model, tdqsck=config.get("tdqsck", 2.5e-9), seed=config["seed"])
         await harness.start()
         result = {"kind": config["kind"]}
-        result.update(await harness.train())
+        result.update(await harness.train(read_steps=config.get("read_steps", READ_STEPS)))
         result["trace"] = harness.trace
         if config["kind"] in ("recalibrate", "ramp") and result["trained"]:
             harness.tracing = False
@@ -727,6 +728,13 @@ def train(params, folder, seed=1, tdqsck=2.5e-9, skew=None, offsets=None):
     training read and comparator decision.
     """
     return _run("train", params, folder, seed, tdqsck=tdqsck, skew=skew, offsets=offsets)
+
+
+def range_trim(params, folder, seed=1, tdqsck=2.5e-9, offsets=None):
+    """The range trim and the receivers' offset calibration alone, by the logic on the model: the
+    first two steps of the power-up training, which read no data-path delay. The result is that of
+    train with the read steps left out."""
+    return _run("train", params, folder, seed, tdqsck=tdqsck, offsets=offsets, read_steps=0)
 
 
 def ramp_run(start, end, folder, seed=1, bits=1_000_000, interval=64, tdqsck=2.5e-9, recal=True, recentre=True):
