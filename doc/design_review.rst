@@ -319,8 +319,14 @@ rows V4 to V9, V12 and W2 name the later work that mends them.
      - The budget table did not add up and no deck's cost was known.
      - serious (CI)
      - Every ngspice run logs its deck and CPU time in ``decks.log`` of its bench folder; the lane
-       runs as two decks side by side; faults sit on short benches.
-     - CI wall time and the CPU table in the README; ``ci_time`` in ``signoff/pending``
+       runs as two decks side by side; faults sit on short benches. The data path deck runs once a
+       set, at the logic's final trims; a probe transient an anchor gives both path offsets before
+       the anchor runs; the benches of a run draw their ngspice runs from one pool of ten slots;
+       each bench's ``minutes`` is 1.5 times its wall time in the CI run of ``b7a93b0``. That run
+       took 53 minutes against 73 for ``ac19e30``; the budgets of blocks, lane, recal and line
+       are still missed at ff.
+     - CI wall time and the CPU table in the README; ``ci_time`` and ``bench_budgets`` in
+       ``signoff/pending``
 
 Figures against the plan
 ------------------------
@@ -352,5 +358,9 @@ README's results table gives them, on the schematics. Two budgets of the plan st
   the data path measured at the logic's trims, the worse slicer sits 15.7 ps (tt), 25.4 ps (ss)
   and 3.9 ps (ff) from the centre, with strobe duty errors of −21.5, −26.2 and −4.1 ps, so ss alone
   still misses both targets. The recalibration centre error is 38.5 ps at ss and 20.5 ps at ff.
+- In the CI run of ``b7a93b0``, with a probe of the path offsets ahead of the anchor runs, the
+  worse slicer sits 14.9 ps (tt), 25.4 ps (ss) and 3.5 ps (ff) from the centre, with strobe duty
+  errors of −21.9, −26.2 and −3.5 ps; the recalibration centre error is 36.4 ps at ss and 28.6 ps
+  at ff.
 - The path offset that the replica leaves (R1, U6) is 31 ps at tt and 20 ps at ss with the replica
   carrying the byte load (−85 ps at ss before).

@@ -612,6 +612,47 @@ Block measurements
   every corner run, so it ends the rows alone, and the third fault (idac) splits the faults' cores
   three ways, so that the rx_dq trim fault's 90 offset samples take 16 minutes at two at a time.
   CI's time stays open.
+
+  Tried after the CI run of ``ac19e30`` (73 minutes, about 27 700 CPU s of rows), on its decks:
+
+  8. Counting what the decks cost. The anchor runs took 37 % of the rows' CPU, the lane decks 15 %,
+     the strobe deck 12.5 % and the data path deck 9 %, in 27 runs where 9 served a model that
+     measured it again at the logic's final trims. Seven of nine in-place block sets needed a
+     second anchor pass, because the first range trim gave both anchors the strobe deck's rising
+     path offset while the falling one lies 20 ps off at ss and ff, and the first pass then read
+     every trial late (or every trial early) at the falling anchor.
+  9. Gmin stepping left out (``gminsteps=0``) in the anchor decks: at ff, where gmin stepping fails
+     on every trial, a trial took 18.4 against 27.5 s alone with the same waveforms; at tt, where
+     it succeeds, 19.3 against 13.5 s, and clk_e differed by up to 72 mV in the first periods.
+     ``rshunt`` of 1e12 or 1e10 Ω, ``itl1`` of 300 to 1000 and node sets on the bias did not
+     shorten a trial's operating point either. Dropped: it would be a solver setting that depends
+     on the corner.
+  10. Why every strobe path deck costs about 33 s before its first analysis: ngspice's subcircuit
+      and parameter expansion grows as the square of the kit device count, because every kit
+      transistor carries its own copies of the model's bins (200 nfets 1.3 s, 800 nfets 14.5 s,
+      ``rusage`` in a deck of our header). A strobe path deck holds about 1200 kit devices, 545 of
+      them in dqs_gate.
+  11. How the load costs CPU: eight copies of one anchor trial run at once took 1.33 times the CPU
+      of one alone, and sixteen copies 1.44 times, while CI ran about twenty ngspice runs on the 8
+      cores through most of the rows.
+
+  Kept: the range trims before the whole training run alone (they read no data-path delay, and a
+  run on the CI's ff set gave the same trims and receiver trims as the whole training), so the
+  data path deck runs once a set, at the final trims, and the lane and recal sets leave out
+  phase_cmp's own deck, whose offsets the anchor runs replace; a probe of one transient an anchor
+  at the first trims gives both path offsets before the anchor runs read t−1 to t+2 (t−2 to t+3 in
+  the blocks bench, so that its last anchor run serves the trim check); and one pool of ten
+  ngspice slots, lock files in the build folder, that every bench of a run draws from, so that CI
+  runs about one deck a core and a bench that runs alone at the end can use up to three.
+  The clean-clone CI of ``b7a93b0`` with these changes took 53 minutes (3205 s): 2885 s of rows for
+  about 18 900 CPU s of benches, and 268 s of faults. Every anchor bracketed its flip in its last
+  anchor run, six of the eleven in-place sets needed one pass (the four at ss and the 1.866 Gb/s
+  lane two), and the blocks bench read its trim check from its last pass at every corner. At ss,
+  where the trims stayed, the lane's figures came out as before; at tt and ff, where trim_fs moved
+  one step (90 to 89, 65 to 64), its slicers moved by about 1 ps. The
+  1.866 Gb/s lane, queued by signoff behind the 90 offset samples, started after 1985 s and ran
+  its last 487 s alone. CI's time stays open against 50 minutes; the cut left is idac's settling
+  (V9), which lets an anchor run and the line sweep step their trims and codes in one transient.
 - **Slicer aperture at 1.866 Gb/s.** The aperture deck placed its test edge at 2.8 ns, the clock's
   third rising edge at 1.6 Gb/s only, so at 1.866 Gb/s both searches ended at zero and the stretch
   lane stopped there. The test edge now follows the bit time (0.3 ns plus 4 UI). At 1.6 Gb/s the

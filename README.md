@@ -60,7 +60,7 @@ middle and the two ends of the tDQSCK range, and the model's training uses the s
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `ac19e30`,
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `b7a93b0`,
 which ended SIGNOFF OPEN with 27 of 30 rows met (the flow's three rows are not built) and all three
 planted faults caught. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
 side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
@@ -72,61 +72,62 @@ and jitter stated above, with parameters that the same bench measured at the sam
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
 | Deserialiser words received of 24 | 24 | 24 | 24 |  | schematic, lane |
 | Gate opened inside the preamble (tDQSCK) | 1 (2.5 ns) | 1 (3.5 ns) | 1 (1.5 ns) | 1 (project row) | schematic, lane |
-| Eye width at the slicer input (UI) | 0.836 | 0.848 | 0.838 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 4.0 | 3.6 | 8.8 | at most 20 | model and schematic, lane |
-| Line span at the logic's trims (ps) | 620.3 | 602.6 | 640.3 | 562.5 to 687.5 | schematic, blocks |
-| Line steps that decrease / largest step (ps) | 0 / 22.5 | 0 / 20.2 | 0 / 19.7 | 0 / at most 25 | schematic, blocks |
+| Eye width at the slicer input (UI) | 0.837 | 0.848 | 0.840 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 4.8 | 3.6 | 9.6 | at most 20 | model and schematic, lane |
+| Line span at the logic's trims (ps) | 618.8 | 602.6 | 638.1 | 562.5 to 687.5 | schematic, blocks |
+| Line steps that decrease / largest step (ps) | 0 / 22.4 | 0 / 20.2 | 0 / 19.8 | 0 / at most 25 | schematic, blocks |
 | Anchors whose transistor flip lies over a step from the logic's trim | 0 | 0 | 0 | 0 (project row) | schematic, blocks |
-| Line span at the transistor comparator's flip trims (ps) | 627.4 | 605.5 | 646.8 | 562.5 to 687.5 (project row) | schematic table, blocks |
+| Line span at the transistor comparator's flip trims (ps) | 625.7 | 605.5 | 649.3 | 562.5 to 687.5 (project row) | schematic table, blocks |
 | Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
 | Training time (µs) | 36.7 | 36.9 | 36.5 | at most 100 | model and RTL, blocks |
 | Tracking errors from 25 °C to the far end (bits checked) | 0 (1 024 000) | 0 (1 024 000) | 0 (1 013 760) | 0 (at least 10^6) | model and RTL, blocks |
-| Centre error with recalibration off at the far end (ps) | 90.3 | 95.0 | 58.8 | at least 40 (project row) | model and RTL, blocks |
+| Centre error with recalibration off at the far end (ps) | 91.9 | 101.7 | 58.0 | at least 40 (project row) | model and RTL, blocks |
 | Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
 | Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
 | Residual offset after trim, 30 samples (mV) | 0.8 to 4.3 | 1.1 to 5.6 | 0.7 to 4.6 |  | schematic, offset |
-| rx_dq trim carry error (LSB) | 0.010 | 0.007 | 0.008 | at most 0.5 (project row) | schematic, rx_trim |
+| rx_dq trim carry error (LSB) | 0.008 | 0.007 | 0.010 | at most 0.5 (project row) | schematic, rx_trim |
 | range_fail of the logic's range trim on the model of the measured line | 0 | 0 | 0 | 0 (project row) | model from the schematic line, RTL, line |
-| Recalibration centre error (ps) |  | 38.5 | 20.5 | at most 40 | schematic, recal |
+| Recalibration centre error (ps) |  | 36.4 | 28.6 | at most 40 | schematic, recal |
 | Gate inside the preamble after recalibration |  | 1 | 1 | 1 (project row) | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.72 | 9.85 | 12.17 | at most 12 at tt (stretch) | schematic, lane |
-| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.807 UI, 10.43 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.71 | 9.85 | 12.16 | at most 12 at tt (stretch) | schematic, lane |
+| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.806 UI, 10.42 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
 
 The logic bench (RTL in Icarus around the model, no corner) ran 19 cases on the parameter sets in
-`tests/cases`, with no failed check outside two listed misses (`skew_on_ff` and
-`recal_follows_drift`, each in `signoff/pending` with its figure), and the reset test read 272
-output bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 462 generic cells with no latch
-(`make rtl`). The RTL in `d_cosim` found the same trim as the Python mirror on the first sample of
-each corner (16, 16 and 17). All three planted faults were caught: the
-logic's tracking majority, the rx_dq trim's MSB width (now on the short `rx_trim` bench) and idac's
-full-scale mirror, the last through the model's row `line_range_model`.
+`tests/cases`, which `make cases` wrote from the blocks bench of the clean-clone CI run of
+`b7a93b0`. It ended with no failed check outside three listed misses (`skew_on_ff`,
+`recal_follows_drift` and `edge_outside_sweep`, each in `signoff/pending` with its figure; the
+last fails on these sets and passed on the sets of before), and the reset test read 272 output
+bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 462 generic cells with no latch
+(`make rtl`). All three planted faults were caught: the logic's tracking majority, the rx_dq
+trim's MSB width (on the short `rx_trim` bench) and idac's full-scale mirror, the last through the
+model's row `line_range_model`.
 
 Diagnostics from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trims from the logic (trim_base, trim_fs), blocks | 109, 90 | 104, 102 | 70, 65 |
-| Transistor flip trims from the trim check | 109, 90 | 104, 102 | 71, 64 |
-| Line delay t0 / t63 at the logic's trims (ps) | 603 / 1223 | 629 / 1232 | 599 / 1239 |
-| Path offset at the rising / falling anchor, blocks (ps) | 30.6 / 29.9 | 24.1 / 4.6 | 11.5 / 32.4 |
-| phase_cmp offset in place, rising / falling (ps) | −3.0 / 0.3 | 0.3 / 0.0 (bound) | −4.9 / 1.2 (both bounds) |
+| Trims from the logic (trim_base, trim_fs), blocks | 109, 89 | 104, 102 | 70, 64 |
+| Transistor flip trims from the trim check | 109, 89 | 104, 102 | 70, 64 |
+| Anchor passes after the probe, blocks | 1 | 2 | 1 |
+| Line delay t0 / t63 at the logic's trims (ps) | 604 / 1223 | 629 / 1232 | 601 / 1239 |
+| Path offset at the rising / falling anchor, blocks (ps) | 29.7 / 27.5 | 24.3 / 3.4 | 9.9 / 31.8 |
+| phase_cmp offset in place, rising / falling (ps) | −2.4 / −0.2 | 0.1 / 0.6 | −2.0 / 0.1 |
 | phase_cmp offset in its own deck (ps) | 11.1 / 11.1 | 15.8 / 17.0 | 6.4 / 5.3 |
 | d at code 0 and deskew mid-code (UI) | −0.17 | −0.57 | +0.05 |
-| Tracking: windows, largest move (codes), centre error at the far end (ps) | 320, 1, 1.6 | 320, 1, 0.6 | 180, 1, 1.5 |
-| Centre error with the trims tracked and the re-centre off (ps) | 10.3 | 39.4 | 17.5 |
+| Tracking: windows, largest move (codes), centre error at the far end (ps) | 320, 1, 0.9 | 320, 1, 0.4 | 180, 1, 0.2 |
+| Centre error with the trims tracked and the re-centre off (ps) | 7.8 | 32.1 | 16.1 |
 | Codes from the logic in the lane (line, deskew, gate, VREF) | 32, 19, 5, 25 | 32, 8, 6, 28 | 30, 34, 3, 22 |
-| Path offset at the rising / falling anchor, lane (ps) | 30.6 / 29.9 | 24.1 / 4.6 | 11.5 / 32.4 |
-| Slicers' distance from the eye centre in the lane, even / odd (ps) | 8.0 / −15.7 | 3.6 / −25.4 | 2.3 / −3.9 |
-| Strobe duty error, clk_o spacing less one UI (ps) | −21.5 | −26.2 | −4.1 |
-| Recalibration, slicers from the eye centre, even / odd (ps) |  | −8.1 / −38.5 | 20.5 / 13.9 |
+| Path offset at the rising / falling anchor, lane (ps) | 29.7 / 27.5 | 25.4 / 3.7 | 9.9 / 31.8 |
+| Slicers' distance from the eye centre in the lane, even / odd (ps) | 9.1 / −14.9 | 3.6 / −25.4 | 3.5 / −2.5 |
+| Strobe duty error, clk_o spacing less one UI (ps) | −21.9 | −26.2 | −3.5 |
+| Recalibration, slicers from the eye centre, even / odd (ps) |  | −6.1 / −36.4 | 28.6 / 22.3 |
 | Line bench trims (trim_base, trim_fs) and model t0 / t63 (ps) | 115, 94; 586 / 1207 | 111, 110; 607 / 1210 | 73, 68; 584 / 1234 |
 
-An offset marked as a bound comes from a last anchor run in which that anchor read the same at
-every trim, so the offset is taken one step beyond the trims read. The trim check still finds
-both flips within one step of the logic's trims at every corner. The line bench takes
-the comparator's offsets from its own deck (11.1, 15.8 to 17.0 and 5.3 to
-6.4 ps at tt, ss and ff) and the path offsets from one waveform run an anchor, so its trims sit a
-few steps from the blocks bench's, whose comparator offsets are read in place.
+Every anchor of the blocks, lane and recal benches bracketed its flip in its last anchor run, and
+the blocks bench read the trim check from that run at every corner (no check deck ran). The line
+bench takes the comparator's offsets from its own deck (11.1, 15.8 to 17.0 and 5.3 to 6.4 ps at
+tt, ss and ff) and the path offsets from one waveform run an anchor, so its trims sit a few steps
+from the blocks bench's, whose comparator offsets are read in place.
 
 `doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `ac19e30`,
 `doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
@@ -137,28 +138,32 @@ the last two again). `doc/channel_loss.png` is computed from the channel model b
 ### CPU time
 
 CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
-ran eight at a time on 8 cores, most of them with two to four ngspice runs each, so every figure
-carries the machine's load. The budgets are the plan's, in CPU seconds; blocks, lane, recal and
-line miss theirs (`bench_budgets` in `signoff/pending`).
+ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, so every
+figure carries the machine's load. The budgets are the plan's, in CPU seconds; blocks, lane, recal
+and line miss theirs (`bench_budgets` in `signoff/pending`).
 
 | Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at the slowest corner (CPU s) |
 |---|---|---|---|---|---|
-| blocks (s) | 2006 | 2511 | 4333 | 1800 | ff: two anchor passes 1427, trim check 714, strobe deck 3 sets |
-| lane (s) | 1694 | 1989 | 3336 | 1500 | ff: lane decks 602 and 588 side by side, two anchor passes 1522 |
-| lane at 1.866 Gb/s, stretch (s) | 1916 |  |  |  | tt: lane decks 448 and 435 |
-| recal (s) |  | 2845 | 4293 | 1800 | ff: lane deck 578, anchor passes of the corner's set 1662 |
-| line (s) | 269 | 247 | 500 | 300 | ff: four anchor decks 332, line table 67 |
-| offset, 30 samples (s) | 496 | 556 | 599 | 720 |  |
-| rx_trim (s) | 3.3 | 3.0 | 3.5 | 180 (a fault's bench) |  |
-| logic (s, no corner) | 128 |  |  | 180 |  |
+| blocks (s) | 1406 | 1928 | 2528 | 1800 | ff: anchor run (t−2 to t+3) 373 and 361 side by side, strobe deck 230 and 214 (far set) |
+| lane (s) | 1328 | 1569 | 2036 | 1500 | ff: lane decks 472 and 465 side by side, anchor run 264 and 233 |
+| lane at 1.866 Gb/s, stretch (s) | 1511 |  |  |  | tt: lane decks 376 and 371 |
+| recal (s) |  | 2129 | 2405 | 1800 | ff: lane deck 481, anchor run of the corner's set 306 and 301 |
+| line (s) | 173 | 165 | 308 | 300 | ff: four single-trial anchor decks 217, line table 40 |
+| offset, 30 samples (s) | 433 | 388 | 446 | 720 |  |
+| rx_trim (s) | 2.4 | 2.6 | 2.6 | 180 (a fault's bench) |  |
+| logic (s, no corner) | 94 |  |  | 180 |  |
 
-The sign-off run on a clean clone of `ac19e30` with an empty HOME took 73 minutes of wall time on 8
-cores (4389 s): 43 s of pytest, 3999 s for the rows and 292 s for the three faults. This misses the
-aim of 30 minutes for CI, and the 50 minutes that leave room for the drawn line and the flow. The
-faults now take under 5 minutes, against 16 in the run of `1b7f804`. The rows' benches add up to
-about 27 700 CPU s, most of it in the anchor runs on the strobe path (60 to 90 CPU s a trial at
-ff) that every bench needing codes repeats, and in the tracking ramp's two extra block sets of the
-blocks bench. The figure stands in `signoff/pending` as `ci_time`.
+The sign-off run on a clean clone of `b7a93b0` with an empty HOME took 53 minutes of wall time on
+8 cores (3205 s): 33 s of pytest, 2885 s for the rows and 268 s for the three faults. This is within the
+60 minutes that CI may take, and misses the aim of 30 and the 50 that leave room for the drawn
+line and the flow. The rows' benches add up to about 18 900 CPU s, against 27 700 in the run of
+`ac19e30` (73 minutes): the range trims before the whole training now run alone, so the data path
+deck runs once a set and the lane and recal sets leave out phase_cmp's own deck; a probe of one
+transient an anchor gives both path offsets first, so the anchor runs bracket the flips and most
+sets need one pass; and the pool of ngspice slots keeps the machine at about one run a core. The
+1.866 Gb/s lane, which signoff starts after the 90 offset samples, ends the rows alone. The
+figure stands in `signoff/pending` as `ci_time`. Each bench's `minutes` in `signoff/wandqs.toml`
+is 1.5 times its longest wall time in the CI run of `b7a93b0`.
 
 ## Commands
 
