@@ -653,6 +653,15 @@ Block measurements
   1.866 Gb/s lane, queued by signoff behind the 90 offset samples, started after 1985 s and ran
   its last 487 s alone. CI's time stays open against 50 minutes; the cut left is idac's settling
   (V9), which lets an anchor run and the line sweep step their trims and codes in one transient.
+- **An offset sample timed out behind the pool.** With each bench's ``minutes`` set to 1.5 times
+  its longest wall time in the CI run of ``b7a93b0`` (1.75 minutes for the offset bench), the
+  clean-clone CI of ``ad15cf6`` ended SIGNOFF FAIL: the first offset sample at tt, which also runs
+  the RTL in ``d_cosim``, waited for a slot of the ngspice pool behind the long benches' decks and
+  was stopped at 1.75 minutes, so ``offset_resolve`` had no value there. The same run was also
+  slower throughout (blocks at ff 3036 against 2528 CPU s, line at ff 416 against 308) on the same
+  code. Fix: only the long benches (blocks, lane, recal, line) draw from the pool, and each
+  bench's ``minutes`` is 1.5 times its longest wall time over both runs, rounded up to half a
+  minute, at least half a minute.
 - **Slicer aperture at 1.866 Gb/s.** The aperture deck placed its test edge at 2.8 ns, the clock's
   third rising edge at 1.6 Gb/s only, so at 1.866 Gb/s both searches ended at zero and the stretch
   lane stopped there. The test edge now follows the bit time (0.3 ns plus 4 UI). At 1.6 Gb/s the

@@ -1,6 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
 
-from wandqs import blocks
+from wandqs import blocks, spice
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
 DROOP = 0.01                # supply droop over the tracking ramp
@@ -72,6 +72,7 @@ def main():
     env = Environment()
     tdqsck = blocks.dram_tdqsck(env)
     blocks.allow_runs(BENCH_SLOTS)
+    spice.use_machine_pool()
 
     # block figures at the corner, and the logic's trims on their model
     with ThreadPoolExecutor(max_workers=1) as pool:

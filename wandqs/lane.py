@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from wandqs import blocks, measure
+from wandqs import blocks, measure, spice
 from wandqs.spice import Environment, SimulationError, bus_nodes, cpu_time, includes, pwl, report, run_bench
 
 # BURST
@@ -376,6 +376,7 @@ def model_sampling(params, trained, bursts, tdqsck):
 
 def main():
     env = Environment()
+    spice.use_machine_pool()
     tdqsck = blocks.dram_tdqsck(env)
 
     # block figures, the model with its anchors measured at the logic's trims, and the logic's codes

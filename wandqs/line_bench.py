@@ -15,7 +15,7 @@ the rest of training runs on.
 
 from concurrent.futures import ThreadPoolExecutor
 
-from wandqs import blocks
+from wandqs import blocks, spice
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
 
@@ -42,6 +42,7 @@ def main():
 
     env = Environment()
     params = measured_line(env)
+    spice.use_machine_pool()
     params, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.dram_tdqsck(env),
                                                   in_place=False)
     params.to_json(env.folder / "params.json")

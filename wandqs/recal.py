@@ -1,7 +1,7 @@
 import json
 from concurrent.futures import ThreadPoolExecutor
 
-from wandqs import blocks, lane
+from wandqs import blocks, lane, spice
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
 TRAIN_TEMP = 25.0
@@ -29,6 +29,7 @@ def main():
 
     env = Environment()
     tdqsck = blocks.dram_tdqsck(env)
+    spice.use_machine_pool()
 
     # block figures at 25 C, and at the corner's temperature with the supply drooped
     # The channel and receiver trim figures of 25 C serve at the corner too, because the receiver's

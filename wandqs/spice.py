@@ -154,13 +154,22 @@ def log_cost(folder, name, seconds, code):
         handle.write(f"{name} {seconds:.1f} {code}\n")
 
 
-# Every bench of a sign-off run draws its ngspice runs from one pool of slots, lock files under the
-# project's build folder, so that the eight benches that CI starts at once run about one deck a core
-# between them rather than twenty, and a bench that runs alone at the end can use the free cores. The
-# pool orders runs and shares no result; each bench still caps its own decks for memory.
+# The long benches of a sign-off run (blocks, lane, recal, line) draw their ngspice runs from one pool
+# of slots, lock files under the project's build folder, so that the eight benches that CI starts at
+# once run about one deck a core between them rather than twenty, and a bench that runs alone at the
+# end can use the free cores. The pool orders runs and shares no result; each bench still caps its
+# own decks for memory. The short benches (offset, rx_trim) stay out of it, because a run of a few
+# seconds that waits behind the long benches' decks outlasts its bench's minutes.
 MACHINE_SLOTS = (os.cpu_count() or 1) + 2
 SLOT_FOLDER = ROOT / "build" / "ngspice_slots"
 SLOT_POLL = 0.5             # s between looks at the pool while every slot is taken
+POOLED = False
+
+
+def use_machine_pool():
+    """Makes every later ngspice run of this bench take a slot of the pool."""
+    global POOLED
+    POOLED = True
 
 
 @contextlib.contextmanager
@@ -189,7 +198,7 @@ def run_once(deck_text, name, folder):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
-    with machine_slot(), open(log, "w") as handle:
+    with machine_slot() if POOLED else contextlib.nullcontext(), open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
         # wait4 gives this run's own CPU time, which RUSAGE_CHILDREN cannot while decks run side by side
         _, status, usage = os.wait4(process.pid, 0)
