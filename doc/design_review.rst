@@ -321,10 +321,10 @@ rows V4 to V9, V12 and W2 name the later work that mends them.
      - Every ngspice run logs its deck and CPU time in ``decks.log`` of its bench folder; the lane
        runs as two decks side by side; faults sit on short benches. The data path deck runs once a
        set, at the logic's final trims; a probe transient an anchor gives both path offsets before
-       the anchor runs; the benches of a run draw their ngspice runs from one pool of ten slots;
-       each bench's ``minutes`` is 1.5 times its wall time in the CI run of ``b7a93b0``. That run
-       took 53 minutes against 73 for ``ac19e30``; the budgets of blocks, lane, recal and line
-       are still missed at ff.
+       the anchor runs; the long benches of a run draw their ngspice runs from one pool of ten slots;
+       each bench's ``minutes`` is 1.5 times its longest wall time in the CI runs of ``b7a93b0``
+       and ``ad15cf6``. The CI runs of ``b7a93b0`` and ``1110615`` took 53 and 57 minutes against
+       73 for ``ac19e30``; the budgets of blocks, lane, recal and line are still missed at ff.
      - CI wall time and the CPU table in the README; ``ci_time`` and ``bench_budgets`` in
        ``signoff/pending``
 

@@ -642,7 +642,7 @@ Block measurements
   phase_cmp's own deck, whose offsets the anchor runs replace; a probe of one transient an anchor
   at the first trims gives both path offsets before the anchor runs read t−1 to t+2 (t−2 to t+3 in
   the blocks bench, so that its last anchor run serves the trim check); and one pool of ten
-  ngspice slots, lock files in the build folder, that every bench of a run draws from, so that CI
+  ngspice slots, lock files in the build folder, that the long benches of a run draw from, so that CI
   runs about one deck a core and a bench that runs alone at the end can use up to three.
   The clean-clone CI of ``b7a93b0`` with these changes took 53 minutes (3205 s): 2885 s of rows for
   about 18 900 CPU s of benches, and 268 s of faults. Every anchor bracketed its flip in its last
@@ -661,7 +661,10 @@ Block measurements
   slower throughout (blocks at ff 3036 against 2528 CPU s, line at ff 416 against 308) on the same
   code. Fix: only the long benches (blocks, lane, recal, line) draw from the pool, and each
   bench's ``minutes`` is 1.5 times its longest wall time over both runs, rounded up to half a
-  minute, at least half a minute.
+  minute, at least half a minute. The clean-clone CI of ``1110615`` with the fix ended SIGNOFF
+  OPEN in 57 minutes (2947 s of rows, 431 s of faults), with every row's figure as in the run of
+  ``b7a93b0``; the faults took longer because signoff started the idac fault's line bench at ff
+  after the others.
 - **Slicer aperture at 1.866 Gb/s.** The aperture deck placed its test edge at 2.8 ns, the clock's
   third rising edge at 1.6 Gb/s only, so at 1.866 Gb/s both searches ended at zero and the stretch
   lane stopped there. The test edge now follows the bit time (0.3 ns plus 4 UI). At 1.6 Gb/s the

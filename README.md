@@ -60,7 +60,7 @@ middle and the two ends of the tDQSCK range, and the model's training uses the s
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `b7a93b0`,
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `1110615`,
 which ended SIGNOFF OPEN with 27 of 30 rows met (the flow's three rows are not built) and all three
 planted faults caught. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
 side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
@@ -94,7 +94,7 @@ and jitter stated above, with parameters that the same bench measured at the sam
 
 The logic bench (RTL in Icarus around the model, no corner) ran 19 cases on the parameter sets in
 `tests/cases`, which `make cases` wrote from the blocks bench of the clean-clone CI run of
-`b7a93b0`. It ended with no failed check outside three listed misses (`skew_on_ff`,
+`b7a93b0` (the same block figures as this run's). It ended with no failed check outside three listed misses (`skew_on_ff`,
 `recal_follows_drift` and `edge_outside_sweep`, each in `signoff/pending` with its figure; the
 last fails on these sets and passed on the sets of before), and the reset test read 272 output
 bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 462 generic cells with no latch
@@ -129,7 +129,7 @@ bench takes the comparator's offsets from its own deck (11.1, 15.8 to 17.0 and 5
 tt, ss and ff) and the path offsets from one waveform run an anchor, so its trims sit a few steps
 from the blocks bench's, whose comparator offsets are read in place.
 
-`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `ac19e30`,
+`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1110615`,
 `doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
 logic in its blocks bench at tt from the same run (`make plots` with `RUN` set to a run folder draws
 the last two again). `doc/channel_loss.png` is computed from the channel model by
@@ -144,26 +144,30 @@ and line miss theirs (`bench_budgets` in `signoff/pending`).
 
 | Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at the slowest corner (CPU s) |
 |---|---|---|---|---|---|
-| blocks (s) | 1406 | 1928 | 2528 | 1800 | ff: anchor run (t−2 to t+3) 373 and 361 side by side, strobe deck 230 and 214 (far set) |
-| lane (s) | 1328 | 1569 | 2036 | 1500 | ff: lane decks 472 and 465 side by side, anchor run 264 and 233 |
-| lane at 1.866 Gb/s, stretch (s) | 1511 |  |  |  | tt: lane decks 376 and 371 |
-| recal (s) |  | 2129 | 2405 | 1800 | ff: lane deck 481, anchor run of the corner's set 306 and 301 |
-| line (s) | 173 | 165 | 308 | 300 | ff: four single-trial anchor decks 217, line table 40 |
-| offset, 30 samples (s) | 433 | 388 | 446 | 720 |  |
-| rx_trim (s) | 2.4 | 2.6 | 2.6 | 180 (a fault's bench) |  |
-| logic (s, no corner) | 94 |  |  | 180 |  |
+| blocks (s) | 1464 | 1997 | 2618 | 1800 | ff: anchor run (t−2 to t+3) 383 and 340 side by side, strobe deck 238 and 218 (far set) |
+| lane (s) | 1364 | 1631 | 2097 | 1500 | ff: lane decks 476 and 470 side by side, anchor run 262 and 260 |
+| lane at 1.866 Gb/s, stretch (s) | 1541 |  |  |  | tt: lane decks 423 and 419 |
+| recal (s) |  | 2214 | 2525 | 1800 | ff: lane deck 488, anchor run of the corner's set 312 and 308 |
+| line (s) | 175 | 163 | 314 | 300 | ff: four single-trial anchor decks 217, line table 43 |
+| offset, 30 samples (s) | 470 | 421 | 427 | 720 |  |
+| rx_trim (s) | 2.8 | 2.6 | 2.9 | 180 (a fault's bench) |  |
+| logic (s, no corner) | 90 |  |  | 180 |  |
 
-The sign-off run on a clean clone of `b7a93b0` with an empty HOME took 53 minutes of wall time on
-8 cores (3205 s): 33 s of pytest, 2885 s for the rows and 268 s for the three faults. This is within the
-60 minutes that CI may take, and misses the aim of 30 and the 50 that leave room for the drawn
-line and the flow. The rows' benches add up to about 18 900 CPU s, against 27 700 in the run of
-`ac19e30` (73 minutes): the range trims before the whole training now run alone, so the data path
-deck runs once a set and the lane and recal sets leave out phase_cmp's own deck; a probe of one
-transient an anchor gives both path offsets first, so the anchor runs bracket the flips and most
-sets need one pass; and the pool of ngspice slots keeps the machine at about one run a core. The
-1.866 Gb/s lane, which signoff starts after the 90 offset samples, ends the rows alone. The
-figure stands in `signoff/pending` as `ci_time`. Each bench's `minutes` in `signoff/wandqs.toml`
-is 1.5 times its longest wall time in the CI run of `b7a93b0`.
+The sign-off run on a clean clone of `1110615` with an empty HOME took 57 minutes of wall time on
+8 cores (3431 s): 33 s of pytest, 2947 s for the rows and 431 s for the three faults. This is within
+the 60 minutes that CI may take, and misses the aim of 30 and the 50 that leave room for the drawn
+line and the flow; the faults took over their 5 minutes, because signoff started the idac fault's
+line bench at ff last, after the others, and it ran 264 s alone. The rows' benches add up to about
+19 500 CPU s, against 27 700 in the run of `ac19e30` (73 minutes): the range trims before the
+whole training now run alone, so the data path deck runs once a set and the lane and recal sets
+leave out phase_cmp's own deck; a probe of one transient an anchor gives both path offsets first,
+so the anchor runs bracket the flips and most sets need one pass; and the long benches draw their
+ngspice runs from one pool of ten slots, which keeps the machine at about one run a core. The
+1.866 Gb/s lane, which signoff starts after the 90 offset samples (after 2011 s), ends the rows
+alone for its last 514 s. The run of `b7a93b0`, whose benches differ from these only in that the short benches drew from the pool too, took 53 minutes (2885 s of rows, 268 s of
+faults) on a less loaded machine. The figure stands in `signoff/pending` as `ci_time`. Each bench's
+`minutes` in `signoff/wandqs.toml` is 1.5 times its longest wall time over the CI runs of `b7a93b0`
+and `ad15cf6`, rounded up to half a minute.
 
 ## Commands
 
