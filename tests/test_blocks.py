@@ -560,3 +560,31 @@ def test_check_from_anchors_counts_a_far_flip_as_a_miss():
                "fall_trials": [78, 79, 80, 81, 82], "fall_late": [1, 1, 1, 1, 1]}
     check = blocks.check_from_anchors(anchors, {"trim_base": 100, "trim_fs": 80})
     assert check == {"misses": 2, "trim_base_flip": 98, "trim_fs_flip": 82}
+
+
+def test_machine_pool_holds_at_most_its_slots(monkeypatch, tmp_path):
+    import threading
+    import time
+
+    from wandqs import spice
+
+    monkeypatch.setattr(spice, "SLOT_FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(spice, "MACHINE_SLOTS", 3)
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    held, most, lock = [0], [0], threading.Lock()
+
+    def one():
+        with spice.machine_slot():
+            with lock:
+                held[0] += 1
+                most[0] = max(most[0], held[0])
+            time.sleep(0.05)
+            with lock:
+                held[0] -= 1
+
+    threads = [threading.Thread(target=one) for _ in range(8)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 3 and held[0] == 0

@@ -641,3 +641,26 @@ def test_threshold_outside_the_swing_closes_the_eye(offset, open_eye):
     assert (errors == 0) == open_eye
     if not open_eye:
         assert eye["width"] == 0 and eye["margin"] < 0
+
+
+def test_unmeasured_data_path_lets_only_calibration_decide():
+    """A set whose data-path delays are not measured yet (nan) serves the range trim and the offset
+    calibration, where every receiver reads VREF, and nothing that reads the pad."""
+    params = quiet(Parameters.nominal("tt"), rx_delay_rise=float("nan"), rx_delay_fall=float("nan"))
+    byte = ByteModel(params, 1, offsets=np.zeros(8))
+    patterns = default_patterns(8, 32)
+    byte.set_codes(rx_cal=1)
+    decided = byte.read_burst(patterns, TDQSCK)
+    assert decided.shape == patterns.shape
+    byte.set_codes(rx_cal=[1, 1, 1, 1, 1, 1, 1, 0])
+    with pytest.raises(ValueError, match="not measured"):
+        byte.read_burst(patterns, TDQSCK)
+    with pytest.raises(ValueError, match="not measured"):
+        byte.sampling(0)
+
+
+def test_only_the_data_path_may_be_left_unmeasured():
+    with pytest.raises(ValueError, match="not finite"):
+        Parameters.nominal("tt").copy(strobe_to_line=float("nan"))
+    with pytest.raises(ValueError, match="not finite"):
+        Parameters.nominal("tt").copy(rx_delay_rise=float("inf"))
