@@ -653,6 +653,52 @@ Block measurements
   1.866 Gb/s lane, queued by signoff behind the 90 offset samples, started after 1985 s and ran
   its last 487 s alone. CI's time stays open against 50 minutes; the cut left is idac's settling
   (V9), which lets an anchor run and the line sweep step their trims and codes in one transient.
+
+  Tried after the clean-clone CI run of ``bf39ced`` (63 minutes), on the decks of that run, each
+  run by hand, one to four at a time:
+
+  12. What one anchor trial costs. At tt, 4.8 s of netlist set-up, 3.9 s of operating point (471
+      iterations, dynamic gmin stepping) and about 18 s of transient for its 7.25 ns (2.6 CPU s a
+      ns, about 4 iterations a time point). At ff the operating point took 37 s (4666 iterations),
+      because dynamic gmin stepping, true gmin stepping and mostly source stepping fail before the
+      transient method finds it.
+  13. One transient stepping the trim through six trials, 20 ns a trial, to see whether a settled
+      DAC would pay: 390 CPU s against 167 s for the same six trials from their own operating
+      points, because the transient, not the operating point, is what a trial costs at tt. So
+      idac's settling (V9) would not shorten the anchor runs; the line sweep was not tried.
+  14. A trial alone in its own deck against the same trial after others in one deck: the same
+      waveforms at tt; at ff the errors at trim_base 70 read 3.5, 2.2 and 0.8 ps alone against 4.2,
+      5.1 and 1.5 ps after another trial, because a later trial's operating point can come from
+      source stepping that starts at the earlier trial's state. In that run's blocks deck at ff the
+      falling anchor read late, late, late, early, late, early over six rising trims, a flip that
+      depends on the order of the trials.
+  15. Gmin stepping left out (``gminsteps=0``) where it fails: in a deck of one trial at ff the
+      operating point came out the same (all 4088 node voltages, and the same waveforms at four
+      trials of both anchors, two found by source stepping and two by the transient method) in
+      about half the CPU; in the six-trial decks of that blocks run at ff, the first trial came out
+      the same and the later ones did not (up to 0.31 V apart, and the falling anchor's decisions
+      monotonic), so it serves only where each trial has its own deck. At tt and ss gmin stepping
+      succeeds and stays (``gminsteps=2`` at tt gave an operating point with nodes of the line at
+      3.5 MV).
+  16. Every anchor trial in its own deck, side by side within the bench's slots, so that no
+      trial's operating point depends on the trial before it; the lane and recal benches reading t
+      and t+1 first and going outwards one step at a time only until the flip is bracketed; and
+      gmin stepping left out of the later anchor decks where it failed in every deck of an anchor
+      run. Run by hand on these changes, two benches at a time against CI's eight, the blocks
+      bench at tt gave every figure of the CI run of ``bf39ced`` in 1749 against 1572 CPU s (each
+      deck pays its own netlist set-up). At ff the
+      falling anchor's flip, read alone, lay two trims above the in-deck one, so the blocks and
+      lane benches at ff needed two anchor passes against one, with trim_fs 66 against 64: blocks
+      took 3990 against 2900 CPU s, lane 2621 against 2202 and recal 2639 against 2615, every
+      row that CI judges at ff met (the lane's slicers at +1.5 / −5.2 ps from the eye centre, recal's centre error
+      17.4 against 28.6 ps, the tracking centre error 8.9 against 0.2 ps). Dropped, because the
+      CPU rose; the decisions at ff still depend on the order of the trials, which stays open
+      with the anchor runs' short transients (five periods from the operating point).
+
+  Kept: the long benches' ngspice runs yield the processor to the short benches (nice 10), whose
+  samples signoff starts one at a time as the long benches end and which hold back the
+  1.866 Gb/s lane queued behind them; and the line bench's second anchor pass, whose decks hold
+  one trial each, leaves gmin stepping out where it failed in both decks of the first.
 - **An offset sample timed out behind the pool.** With each bench's ``minutes`` set to 1.5 times
   its longest wall time in the CI run of ``b7a93b0`` (1.75 minutes for the offset bench), the
   clean-clone CI of ``ad15cf6`` ended SIGNOFF FAIL: the first offset sample at tt, which also runs

@@ -588,3 +588,36 @@ def test_machine_pool_holds_at_most_its_slots(monkeypatch, tmp_path):
     for thread in threads:
         thread.join()
     assert most[0] == 3 and held[0] == 0
+
+
+# GMIN STEPPING IN THE ANCHOR DECKS
+def fake_anchor_run(monkeypatch, log):
+    """blocks.run stood in for by a run whose log holds log; returns the deck texts run."""
+    texts = []
+
+    def run(text, name, folder, **options):
+        texts.append(text)
+        return {"late_0": VDD}, log, 0
+
+    monkeypatch.setattr(blocks, "run", run)
+    monkeypatch.setattr(blocks, "calibration_body", lambda env, trims, temp=None: ["* body"])
+    return texts
+
+
+ANCHOR_ENV = types.SimpleNamespace(vdd=VDD, ui=UI, folder=Path("."))
+ANCHOR_TRIMS = {"trim_base": 100, "trim_fs": 80}
+
+
+def test_anchor_decks_leave_gmin_stepping_out_only_when_asked(monkeypatch):
+    texts = fake_anchor_run(monkeypatch, "Warning: True gmin stepping failed\n")
+    logs = []
+    blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, (0,), "anchor", logs=logs)
+    assert len(logs) == 2 and not any(blocks.NO_GMIN in text for text in texts)
+    blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, (0,), "anchor", gmin=False)
+    assert all(blocks.NO_GMIN in text for text in texts[2:]) and len(texts) == 4
+
+
+def test_anchor_decks_of_several_trials_keep_gmin_stepping(monkeypatch):
+    fake_anchor_run(monkeypatch, "")
+    with pytest.raises(ValueError):
+        blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, blocks.CHECK_STEPS, "anchor", gmin=False)

@@ -200,7 +200,7 @@ def calibration_transient(env, code, sel_fall, trims):
 ANCHOR_KEYS = {"rise": "trim_base", "fall": "trim_fs"}
 
 
-def anchor_runs(env, trims, line_delay, temp=None, steps=(0,)):
+def anchor_runs(env, trims, line_delay, temp=None, steps=(0,), gmin=True):
     """Both anchors of the range trim measured in place, on the strobe path in calibration mode.
 
     Each anchor's trim is read at the logic's trim and at its neighbours in steps, as the logic's
@@ -209,11 +209,13 @@ def anchor_runs(env, trims, line_delay, temp=None, steps=(0,)):
     less the table delay, at the logic's trims. The comparator's offset is what puts the model's
     flip where phase_cmp flips in place (comparator_in_place). phase_cmp reads levels, so its flip
     point in a deck of its own, with a faster edge than clk_e's, does not serve here: at tt that
-    deck gives +11 ps against about -2 ps in place.
+    deck gives +11 ps against about -2 ps in place. gmin is anchor_decks'; the result says whether
+    gmin stepping failed in both decks.
     """
-    decks = anchor_decks(env, trims, steps, "anchor", temp, record=True)
+    logs = []
+    decks = anchor_decks(env, trims, steps, "anchor", temp, record=True, gmin=gmin, logs=logs)
     settled = ANCHOR_START + ANCHOR_SETTLED * 2 * env.ui
-    result = {}
+    result = {"gmin_failed": bool(logs) and all(GMIN_FAILED in log for log in logs)}
     for name, (code, _, reference) in ANCHORS.items():
         key = ANCHOR_KEYS[name]
         trials = [int(np.clip(trims[key] + step, 0, 255)) for step in steps]
@@ -236,9 +238,24 @@ def anchor_runs(env, trims, line_delay, temp=None, steps=(0,)):
     return result
 
 
-def anchor_decks(env, trims, steps, prefix, temp=None, record=False):
+# Where dynamic and true gmin stepping both fail, ngspice finds the operating point by source stepping
+# or its transient method, each from its own start, and the failed gmin stepping costs about half of
+# a trial's CPU at ff. In a deck of one trial, left out, the same method gives the same operating
+# point (all 4088 node voltages alike at ff, and the same waveforms at four trials of both anchors,
+# two found by source stepping and two by the transient method). In a deck of several trials only
+# the first came out the same (design failures, CI longer than 30 minutes, attempt 15).
+NO_GMIN = ".option gminsteps=0"
+GMIN_FAILED = "True gmin stepping failed"
+
+
+def anchor_decks(env, trims, steps, prefix, temp=None, record=False, gmin=True, logs=None):
     """Each anchor's decisions at its trim plus steps, one deck for each anchor side by side;
-    record also writes clk_e and the replica edge of every trial."""
+    record also writes clk_e and the replica edge of every trial. Without gmin, the decks leave gmin
+    stepping out, which only a deck of one trial may; logs, a list, gets each deck's log."""
+    if not gmin and len(steps) != 1:
+        raise ValueError("gmin stepping may be left out only of an anchor deck of one trial")
+    body = calibration_body(env, trims, temp) + ([] if gmin else [NO_GMIN])
+
     def one(name):
         code, sel_fall, reference = ANCHORS[name]
         key = ANCHOR_KEYS[name]
@@ -251,8 +268,9 @@ def anchor_decks(env, trims, steps, prefix, temp=None, record=False):
             if record:
                 control += wrdata_lines(f"{prefix}_{name}_{index}", ["clk_e", reference])
             control.append("destroy all")
-        values, _, _ = run(deck(f"{prefix} at the {name} anchor", calibration_body(env, trims, temp), control),
-                           f"{prefix}_{name}", env.folder)
+        values, log, _ = run(deck(f"{prefix} at the {name} anchor", body, control), f"{prefix}_{name}", env.folder)
+        if logs is not None:
+            logs.append(log)
         try:
             return [values[f"late_{index}"] > env.vdd / 2 for index in range(len(steps))]
         except KeyError as error:
@@ -1360,7 +1378,7 @@ def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures
     offsets. Where the measured offsets move either trim by more than one step, the anchor runs
     and the range trim are repeated once, at the new trims. Without in_place only the path
     offsets are measured, from one transient an anchor, and the comparator's offsets stay as
-    params holds them. Flags are left to the caller, because the line bench reports range_fail as
+    params holds them; there the second pass leaves gmin stepping out where it failed in the first. Flags are left to the caller, because the line bench reports range_fail as
     its row.
 
     With the block figures that params came from, the data path's delays are then measured at the
@@ -1388,9 +1406,11 @@ def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures
         params = params.copy(path_offset=probe["rise"], path_offset_fall=probe["fall"])
         trained, trims = range_trims(params, "train_probe")
     passes = []
+    gmin = True             # left out of the one-trial decks after a run where it failed in both
     for attempt in (1, 2):
         anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims, line_delay, temp,
-                              steps if in_place else (0,))
+                              steps if in_place else (0,), gmin=gmin or in_place)
+        gmin = gmin and not anchors["gmin_failed"]
         params = params.copy(path_offset=anchors["rise"], path_offset_fall=anchors["fall"])
         if in_place:
             params = params.copy(cmp_offset=anchors["cmp_rise"], cmp_offset_fall=anchors["cmp_fall"])

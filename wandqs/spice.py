@@ -161,6 +161,10 @@ def log_cost(folder, name, seconds, code):
 # own decks for memory. The short benches (offset, rx_trim) stay out of it, because a run of a few
 # seconds that waits behind the long benches' decks outlasts its bench's minutes.
 MACHINE_SLOTS = (os.cpu_count() or 1) + 2
+# The pool's runs also yield the processor to the short benches, whose samples signoff starts one
+# at a time as the long benches end; a sample that waits on the processor holds back the benches
+# queued behind it.
+POOL_NICE = 10
 SLOT_FOLDER = ROOT / "build" / "ngspice_slots"
 SLOT_POLL = 0.5             # s between looks at the pool while every slot is taken
 POOLED = False
@@ -199,7 +203,10 @@ def run_once(deck_text, name, folder):
     log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
     with machine_slot() if POOLED else contextlib.nullcontext(), open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+        command = ["ngspice", "-b", str(deck)]
+        if POOLED:
+            command = ["nice", "-n", str(POOL_NICE), *command]
+        process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
         # wait4 gives this run's own CPU time, which RUSAGE_CHILDREN cannot while decks run side by side
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
