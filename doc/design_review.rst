@@ -323,8 +323,10 @@ rows V4 to V9, V12 and W2 name the later work that mends them.
        set, at the logic's final trims; a probe transient an anchor gives both path offsets before
        the anchor runs; the long benches of a run draw their ngspice runs from one pool of ten slots;
        each bench's ``minutes`` is 1.5 times its longest wall time in the CI runs of ``b7a93b0``
-       and ``ad15cf6``. The CI runs of ``b7a93b0`` and ``1110615`` took 53 and 57 minutes against
-       73 for ``ac19e30``; the budgets of blocks, lane, recal and line are still missed at ff.
+       and ``ad15cf6``; the pool's runs yield the processor to the short benches, and the line
+       bench's second anchor pass leaves out the gmin stepping that fails at ff. The CI runs of
+       ``b7a93b0``, ``1110615`` and ``a53860d`` took 53, 57 and 52 minutes against 73 for
+       ``ac19e30``; the budgets of blocks, lane and recal are still missed at ff.
      - CI wall time and the CPU table in the README; ``ci_time`` and ``bench_budgets`` in
        ``signoff/pending``
 

@@ -698,7 +698,19 @@ Block measurements
   Kept: the long benches' ngspice runs yield the processor to the short benches (nice 10), whose
   samples signoff starts one at a time as the long benches end and which hold back the
   1.866 Gb/s lane queued behind them; and the line bench's second anchor pass, whose decks hold
-  one trial each, leaves gmin stepping out where it failed in both decks of the first.
+  one trial each, leaves gmin stepping out where it failed in both decks of the first (the same
+  figures at ff, 43 against 69 CPU s a deck). The clean-clone CI of ``a53860d`` with these changes
+  took 52 minutes (3122 s: 2803 s of rows, 261 s of faults), with every row's figure as in the
+  run of ``1110615``: the 90 offset samples ran from 1402 to 1993 s against about 1280 to 2250 s,
+  at 11 to 18 CPU s a sample against 15 to 19, so the 1.866 Gb/s lane started after 1992 s and
+  ran its last 375 s alone.
+
+  17. Then, where gmin stepping found the probe's operating points (tt, ss, and ff at 25 °C), each
+      anchor trial in its own deck side by side, which gives the same figures there because such
+      a trial does not depend on the trials before it. The clean-clone CI of ``e4b840d`` gave every
+      figure of the run of ``a53860d`` and took 53.5 minutes (3210 s: 2885 s of rows, 265 s of
+      faults); the blocks bench at tt took 1478 against 1442 CPU s and ended 366 s later, so the
+      offsets and the 1.866 Gb/s lane behind them started later (2108 against 1992 s). Reverted.
 - **An offset sample timed out behind the pool.** With each bench's ``minutes`` set to 1.5 times
   its longest wall time in the CI run of ``b7a93b0`` (1.75 minutes for the offset bench), the
   clean-clone CI of ``ad15cf6`` ended SIGNOFF FAIL: the first offset sample at tt, which also runs

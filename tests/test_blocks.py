@@ -621,22 +621,3 @@ def test_anchor_decks_of_several_trials_keep_gmin_stepping(monkeypatch):
     fake_anchor_run(monkeypatch, "")
     with pytest.raises(ValueError):
         blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, blocks.CHECK_STEPS, "anchor", gmin=False)
-
-
-def test_anchor_decks_apart_run_a_deck_a_trial_with_the_same_decisions(monkeypatch):
-    names = []
-
-    def run(text, name, folder, **options):
-        names.append(name)
-        # the first two trials of each anchor (t-1 and t) read late, whichever deck they run in
-        numbers = [line.split("late_")[1].split(" ")[0] for line in text.splitlines() if line.startswith("echo")]
-        return {f"late_{number}": VDD * (int(number) < 2) for number in numbers}, "", 0
-
-    monkeypatch.setattr(blocks, "run", run)
-    monkeypatch.setattr(blocks, "calibration_body", lambda env, trims, temp=None: ["* body"])
-    together = blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, blocks.CHECK_STEPS, "anchor", record=True)
-    assert sorted(names) == ["anchor_fall", "anchor_rise"]
-    names.clear()
-    apart = blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, blocks.CHECK_STEPS, "anchor", record=True, apart=True)
-    assert sorted(names) == sorted(f"anchor_{name}_{index}" for name in blocks.ANCHORS for index in range(4))
-    assert apart == together == {name: [True, True, False, False] for name in blocks.ANCHORS}

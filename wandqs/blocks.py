@@ -200,7 +200,7 @@ def calibration_transient(env, code, sel_fall, trims):
 ANCHOR_KEYS = {"rise": "trim_base", "fall": "trim_fs"}
 
 
-def anchor_runs(env, trims, line_delay, temp=None, steps=(0,), gmin=True, apart=False):
+def anchor_runs(env, trims, line_delay, temp=None, steps=(0,), gmin=True):
     """Both anchors of the range trim measured in place, on the strobe path in calibration mode.
 
     Each anchor's trim is read at the logic's trim and at its neighbours in steps, as the logic's
@@ -209,14 +209,13 @@ def anchor_runs(env, trims, line_delay, temp=None, steps=(0,), gmin=True, apart=
     less the table delay, at the logic's trims. The comparator's offset is what puts the model's
     flip where phase_cmp flips in place (comparator_in_place). phase_cmp reads levels, so its flip
     point in a deck of its own, with a faster edge than clk_e's, does not serve here: at tt that
-    deck gives +11 ps against about -2 ps in place. gmin and apart are anchor_decks'; the result
-    says whether gmin stepping failed in every deck, and whether it served in every deck.
+    deck gives +11 ps against about -2 ps in place. gmin is anchor_decks'; the result says whether
+    gmin stepping failed in both decks.
     """
     logs = []
-    decks = anchor_decks(env, trims, steps, "anchor", temp, record=True, gmin=gmin, logs=logs, apart=apart)
+    decks = anchor_decks(env, trims, steps, "anchor", temp, record=True, gmin=gmin, logs=logs)
     settled = ANCHOR_START + ANCHOR_SETTLED * 2 * env.ui
-    result = {"gmin_failed": bool(logs) and all(GMIN_FAILED in log for log in logs),
-              "gmin_served": bool(logs) and not any(GMIN_STEPPING_FAILED in log for log in logs)}
+    result = {"gmin_failed": bool(logs) and all(GMIN_FAILED in log for log in logs)}
     for name, (code, _, reference) in ANCHORS.items():
         key = ANCHOR_KEYS[name]
         trials = [int(np.clip(trims[key] + step, 0, 255)) for step in steps]
@@ -247,52 +246,38 @@ def anchor_runs(env, trims, line_delay, temp=None, steps=(0,), gmin=True, apart=
 # the first came out the same (design failures, CI longer than 30 minutes, attempt 15).
 NO_GMIN = ".option gminsteps=0"
 GMIN_FAILED = "True gmin stepping failed"
-# Where gmin stepping finds the operating point, a trial's waveforms came out the same alone in its
-# deck and after other trials (tt, trim_base 109 and 111), so such trials run in decks of their own
-# side by side; where it fails, a trial's operating point depends on the trials before it (design
-# failures, CI longer than 30 minutes, attempt 14), and the trials run in one deck in order.
-GMIN_STEPPING_FAILED = "gmin stepping failed"
 
 
-def anchor_decks(env, trims, steps, prefix, temp=None, record=False, gmin=True, logs=None, apart=False):
-    """Each anchor's decisions at its trim plus steps, one deck for each anchor side by side, its
-    trials in rising order; with apart, one deck for each trial, all side by side within the
-    bench's slots. record also writes clk_e and the replica edge of every trial. Without gmin, the
-    decks leave gmin stepping out, which only a deck of one trial may; logs, a list, gets each
-    deck's log."""
-    if not gmin and len(steps) != 1 and not apart:
+def anchor_decks(env, trims, steps, prefix, temp=None, record=False, gmin=True, logs=None):
+    """Each anchor's decisions at its trim plus steps, one deck for each anchor side by side;
+    record also writes clk_e and the replica edge of every trial. Without gmin, the decks leave gmin
+    stepping out, which only a deck of one trial may; logs, a list, gets each deck's log."""
+    if not gmin and len(steps) != 1:
         raise ValueError("gmin stepping may be left out only of an anchor deck of one trial")
     body = calibration_body(env, trims, temp) + ([] if gmin else [NO_GMIN])
 
-    def trial_lines(name, index):
+    def one(name):
         code, sel_fall, reference = ANCHORS[name]
         key = ANCHOR_KEYS[name]
-        trial = dict(trims, **{key: int(np.clip(trims[key] + steps[index], 0, 255))})
-        lines = [*calibration_transient(env, code, sel_fall, trial),
-                 f"meas tran late_v find v(late) at={anchor_stop(env) - 0.05e-9:.4e}",
-                 f"echo \"late_{index} = $&late_v\""]
-        if record:
-            lines += wrdata_lines(f"{prefix}_{name}_{index}", ["clk_e", reference])
-        return lines + ["destroy all"]
-
-    def decisions(name, indices, deck_name):
-        control = [line for index in indices for line in trial_lines(name, index)]
-        values, log, _ = run(deck(f"{prefix} at the {name} anchor", body, control), deck_name, env.folder)
+        control = []
+        for index, step in enumerate(steps):
+            trial = dict(trims, **{key: int(np.clip(trims[key] + step, 0, 255))})
+            control += [*calibration_transient(env, code, sel_fall, trial),
+                        f"meas tran late_v find v(late) at={anchor_stop(env) - 0.05e-9:.4e}",
+                        f"echo \"late_{index} = $&late_v\""]
+            if record:
+                control += wrdata_lines(f"{prefix}_{name}_{index}", ["clk_e", reference])
+            control.append("destroy all")
+        values, log, _ = run(deck(f"{prefix} at the {name} anchor", body, control), f"{prefix}_{name}", env.folder)
         if logs is not None:
             logs.append(log)
         try:
-            return [values[f"late_{index}"] > env.vdd / 2 for index in indices]
+            return [values[f"late_{index}"] > env.vdd / 2 for index in range(len(steps))]
         except KeyError as error:
             raise SimulationError(f"{prefix} at the {name} anchor: no decision {error}") from None
 
-    if apart:
-        jobs = [(name, index) for name in ANCHORS for index in range(len(steps))]
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            late = list(pool.map(lambda job: decisions(job[0], [job[1]], f"{prefix}_{job[0]}_{job[1]}")[0], jobs))
-        return {name: late[number * len(steps):(number + 1) * len(steps)] for number, name in enumerate(ANCHORS)}
     with ThreadPoolExecutor(max_workers=len(ANCHORS)) as pool:
-        return dict(zip(ANCHORS, pool.map(lambda name: decisions(name, range(len(steps)), f"{prefix}_{name}"),
-                                          ANCHORS)))
+        return dict(zip(ANCHORS, pool.map(one, ANCHORS)))
 
 
 def comparator_in_place(errors, late):
@@ -1394,9 +1379,7 @@ def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures
     and the range trim are repeated once, at the new trims. Without in_place only the path
     offsets are measured, from one transient an anchor, and the comparator's offsets stay as
     params holds them; there the second pass leaves gmin stepping out where it failed in the first.
-    Where gmin stepping found the probe's operating points, each trial of the anchor runs has a deck
-    of its own, and the trials run side by side. Flags are left to the caller, because the line
-    bench reports range_fail as its row.
+    Flags are left to the caller, because the line bench reports range_fail as its row.
 
     With the block figures that params came from, the data path's delays are then measured at the
     final trims and the logic runs its whole training. dq_match runs on idac's code-0 current, so
@@ -1418,17 +1401,15 @@ def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures
     line = model.ByteModel(params, seed=1)
     line_delay = lambda code, at: float(line.line_delay(code, **at))
     trained, trims = range_trims(params, "train_0")
-    apart = False
     if in_place:
         probe = anchor_runs(moved(env, folder / "probe"), trims, line_delay, temp)
-        apart = probe["gmin_served"]
         params = params.copy(path_offset=probe["rise"], path_offset_fall=probe["fall"])
         trained, trims = range_trims(params, "train_probe")
     passes = []
     gmin = True             # left out of the one-trial decks after a run where it failed in both
     for attempt in (1, 2):
         anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims, line_delay, temp,
-                              steps if in_place else (0,), gmin=gmin or in_place, apart=apart)
+                              steps if in_place else (0,), gmin=gmin or in_place)
         gmin = gmin and not anchors["gmin_failed"]
         params = params.copy(path_offset=anchors["rise"], path_offset_fall=anchors["fall"])
         if in_place:

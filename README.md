@@ -60,7 +60,7 @@ middle and the two ends of the tDQSCK range, and the model's training uses the s
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `1110615`,
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `a53860d`,
 which ended SIGNOFF OPEN with 27 of 30 rows met (the flow's three rows are not built) and all three
 planted faults caught. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
 side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
@@ -129,7 +129,8 @@ bench takes the comparator's offsets from its own deck (11.1, 15.8 to 17.0 and 5
 tt, ss and ff) and the path offsets from one waveform run an anchor, so its trims sit a few steps
 from the blocks bench's, whose comparator offsets are read in place.
 
-`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1110615`,
+`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1110615` (whose figures
+are those of `a53860d`),
 `doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
 logic in its blocks bench at tt from the same run (`make plots` with `RUN` set to a run folder draws
 the last two again). `doc/channel_loss.png` is computed from the channel model by
@@ -138,36 +139,39 @@ the last two again). `doc/channel_loss.png` is computed from the channel model b
 ### CPU time
 
 CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
-ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, so every
-figure carries the machine's load. The budgets are the plan's, in CPU seconds; blocks, lane, recal
-and line miss theirs (`bench_budgets` in `signoff/pending`).
+ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, run at a
+lower priority than the short benches', so every figure carries the machine's load. The budgets
+are the plan's, in CPU seconds; blocks, lane and recal miss theirs (`bench_budgets` in
+`signoff/pending`).
 
 | Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at the slowest corner (CPU s) |
 |---|---|---|---|---|---|
-| blocks (s) | 1464 | 1997 | 2618 | 1800 | ff: anchor run (t−2 to t+3) 383 and 340 side by side, strobe deck 238 and 218 (far set) |
-| lane (s) | 1364 | 1631 | 2097 | 1500 | ff: lane decks 476 and 470 side by side, anchor run 262 and 260 |
-| lane at 1.866 Gb/s, stretch (s) | 1541 |  |  |  | tt: lane decks 423 and 419 |
-| recal (s) |  | 2214 | 2525 | 1800 | ff: lane deck 488, anchor run of the corner's set 312 and 308 |
-| line (s) | 175 | 163 | 314 | 300 | ff: four single-trial anchor decks 217, line table 43 |
-| offset, 30 samples (s) | 470 | 421 | 427 | 720 |  |
-| rx_trim (s) | 2.8 | 2.6 | 2.9 | 180 (a fault's bench) |  |
-| logic (s, no corner) | 90 |  |  | 180 |  |
+| blocks (s) | 1442 | 2046 | 2703 | 1800 | ff: anchor run (t−2 to t+3) 430 and 386 side by side, strobe deck 247 (far set), 240 and 178 (25 °C set) |
+| lane (s) | 1359 | 1627 | 2175 | 1500 | ff: lane decks 496 and 489 side by side, anchor run 287 and 260 |
+| lane at 1.866 Gb/s, stretch (s) | 1293 |  |  |  | tt: lane decks 351 and 343 |
+| recal (s) |  | 2137 | 2422 | 1800 | ff: lane deck 448, anchor run of the corner's set 287 and 258 |
+| line (s) | 170 | 142 | 226 | 300 | ff: single-trial anchor decks 43 and 39, then 31 and 30 without gmin stepping, line table 37 |
+| offset, 30 samples (s) | 410 | 405 | 443 | 720 |  |
+| rx_trim (s) | 2.3 | 2.3 | 2.4 | 180 (a fault's bench) |  |
+| logic (s, no corner) | 99 |  |  | 180 |  |
 
-The sign-off run on a clean clone of `1110615` with an empty HOME took 57 minutes of wall time on
-8 cores (3431 s): 33 s of pytest, 2947 s for the rows and 431 s for the three faults. This is within
+The sign-off run on a clean clone of `a53860d` with an empty HOME took 52 minutes of wall time on
+8 cores (3122 s): 34 s of pytest, 2803 s for the rows and 261 s for the three faults. This is within
 the 60 minutes that CI may take, and misses the aim of 30 and the 50 that leave room for the drawn
-line and the flow; the faults took over their 5 minutes, because signoff started the idac fault's
-line bench at ff last, after the others, and it ran 264 s alone. The rows' benches add up to about
-19 500 CPU s, against 27 700 in the run of `ac19e30` (73 minutes): the range trims before the
-whole training now run alone, so the data path deck runs once a set and the lane and recal sets
-leave out phase_cmp's own deck; a probe of one transient an anchor gives both path offsets first,
-so the anchor runs bracket the flips and most sets need one pass; and the long benches draw their
-ngspice runs from one pool of ten slots, which keeps the machine at about one run a core. The
-1.866 Gb/s lane, which signoff starts after the 90 offset samples (after 2011 s), ends the rows
-alone for its last 514 s. The run of `b7a93b0`, whose benches differ from these only in that the short benches drew from the pool too, took 53 minutes (2885 s of rows, 268 s of
-faults) on a less loaded machine. The figure stands in `signoff/pending` as `ci_time`. Each bench's
-`minutes` in `signoff/wandqs.toml` is 1.5 times its longest wall time over the CI runs of `b7a93b0`
-and `ad15cf6`, rounded up to half a minute.
+line and the flow. The rows' benches add up to about 19 100 CPU s. signoff starts the benches in
+the order of the rows: the eight long corner runs first, then each offset sample as a run ends,
+then the logic and the 1.866 Gb/s lane. The long benches' ngspice runs now yield the processor
+to the offset samples, which took 11 to 18 CPU s a sample (about 27 for the first of each corner,
+which also runs the RTL) against 15 to 19 under the load of before, and were all started by
+1993 s against about 2250 s, so the 1.866 Gb/s lane started after 1992 s and ended the rows
+alone for its last 375 s (514 s in the run of `1110615`, which took 57 minutes; the run of
+`bf39ced`, on the same benches, took 63 minutes on a more loaded machine). The line bench's second
+anchor pass leaves out the gmin stepping that fails at ff, with the same figures. The run of
+`e4b840d`, which ran the anchor trials in decks of their own where gmin stepping serves, gave
+the same figures in 53.5 minutes and was reverted (design failures, CI longer than 30 minutes).
+The figure stands in `signoff/pending` as `ci_time`. Each bench's `minutes` in
+`signoff/wandqs.toml` is 1.5 times its longest wall time over the CI runs of `b7a93b0` and
+`ad15cf6`, rounded up to half a minute.
 
 ## Commands
 
