@@ -169,7 +169,9 @@ alone for its last 375 s (514 s in the run of `1110615`, which took 57 minutes; 
 anchor pass leaves out the gmin stepping that fails at ff, with the same figures. The run of
 `e4b840d`, which ran the anchor trials in decks of their own where gmin stepping serves, gave
 the same figures in 53.5 minutes and was reverted (design failures, CI longer than 30 minutes).
-The figure stands in `signoff/pending` as `ci_time`. Each bench's `minutes` in
+The clean-clone run of `1b67e00`, whose code is that of `a53860d`, gave the same 1209 figures in
+50 minutes (2998 s: 2710 s of rows, 235 s of faults). The figure stands in `signoff/pending` as
+`ci_time`. Each bench's `minutes` in
 `signoff/wandqs.toml` is 1.5 times its longest wall time over the CI runs of `b7a93b0` and
 `ad15cf6`, rounded up to half a minute.
 
