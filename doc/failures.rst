@@ -655,7 +655,7 @@ Block measurements
   (V9), which lets an anchor run and the line sweep step their trims and codes in one transient.
 
   Tried after the clean-clone CI run of ``bf39ced`` (63 minutes), on the decks of that run, each
-  run by hand, one to four at a time:
+  run outside CI, one to four at a time:
 
   12. What one anchor trial costs. At tt, 4.8 s of netlist set-up, 3.9 s of operating point (471
       iterations, dynamic gmin stepping) and about 18 s of transient for its 7.25 ns (2.6 CPU s a
@@ -684,7 +684,7 @@ Block measurements
       trial's operating point depends on the trial before it; the lane and recal benches reading t
       and t+1 first and going outwards one step at a time only until the flip is bracketed; and
       gmin stepping left out of the later anchor decks where it failed in every deck of an anchor
-      run. Run by hand on these changes, two benches at a time against CI's eight, the blocks
+      run. Run outside CI on these changes, two benches at a time against CI's eight, the blocks
       bench at tt gave every figure of the CI run of ``bf39ced`` in 1749 against 1572 CPU s (each
       deck pays its own netlist set-up). At ff the
       falling anchor's flip, read alone, lay two trims above the in-deck one, so the blocks and
