@@ -690,8 +690,9 @@ Block measurements
       falling anchor's flip, read alone, lay two trims above the in-deck one, so the blocks and
       lane benches at ff needed two anchor passes against one, with trim_fs 66 against 64: blocks
       took 3990 against 2900 CPU s, lane 2621 against 2202 and recal 2639 against 2615, every
-      row that CI judges at ff met (the lane's slicers at +1.5 / −5.2 ps from the eye centre, recal's centre error
-      17.4 against 28.6 ps, the tracking centre error 8.9 against 0.2 ps). Dropped, because the
+      row that CI judges at ff met (the lane's slicers at +1.5 / −5.2 ps from the eye centre,
+      recal's centre error 17.4 against 28.6 ps, the tracking centre error 8.9 against 0.2 ps).
+      Dropped, because the
       CPU rose; the decisions at ff still depend on the order of the trials, which stays open
       with the anchor runs' short transients (five periods from the operating point).
 
