@@ -50,8 +50,24 @@ def parse_stat_text(text):
 
 
 # CASES
+CASE = re.compile(r"^@case(?:\(sync_stages=(\d+)\))?\s*\nasync def (\w+)", re.MULTILINE)
+DEFAULT_STAGES = 2              # SYNC_STAGES of wandqs_byte as written
+
+
 def case_names(path=CASES / "cases.py"):
-    return re.findall(r"^@case\s*\nasync def (\w+)", Path(path).read_text(), re.MULTILINE)
+    return [name for _, name in CASE.findall(Path(path).read_text())]
+
+
+def case_builds(path=CASES / "cases.py"):
+    """Case names by the synchroniser stage count of the Icarus build that runs them."""
+    builds = {}
+    for stages, name in CASE.findall(Path(path).read_text()):
+        builds.setdefault(int(stages) if stages else DEFAULT_STAGES, []).append(name)
+    return builds
+
+
+def name_filter(names):
+    return r"\.(" + "|".join(re.escape(name) for name in names) + r")$"
 
 
 def listed_misses(path=PENDING):
@@ -97,19 +113,32 @@ def tally(records, expected, listed=()):
 
 
 def run_suite(folder):
-    runner = training.build(folder)
-    results = folder / "cases.json"
-    reset = folder / "reset.json"
-    for path in (results, reset):
-        if path.exists():
-            path.unlink()
+    """Every case in the build of its synchroniser stage count, then the reset test in the RTL as
+    written; the records of all builds together."""
+    builds = case_builds()
+    if DEFAULT_STAGES not in builds:
+        raise RuntimeError(f"no case runs in the build with {DEFAULT_STAGES} synchroniser stages")
     paths = [str(CASES)]
-    training.simulate(runner, folder, "cases", {"LOGIC_RESULTS": str(results)}, paths=paths, log="cases.log")
-    if not results.exists():
-        raise RuntimeError(f"the cases wrote no result; see {folder / 'cases.log'}")
-    records = json.loads(results.read_text())
-    training.simulate(runner, folder, "reset", {"LOGIC_PORTS": str(folder / "ports.json"),
-                                                 "LOGIC_RESET": str(reset)}, paths=paths, log="reset.log")
+    records = []
+    for stages in sorted(builds, key=lambda count: count != DEFAULT_STAGES):
+        where = folder if stages == DEFAULT_STAGES else folder / f"sync{stages}"
+        runner = training.build(where, None if stages == DEFAULT_STAGES else stages)
+        results = where / "cases.json"
+        if results.exists():
+            results.unlink()
+        training.simulate(runner, where, "cases", {"LOGIC_RESULTS": str(results)}, paths=paths, log="cases.log",
+                          test_filter=name_filter(builds[stages]))
+        if not results.exists():
+            raise RuntimeError(f"the cases wrote no result; see {where / 'cases.log'}")
+        records += json.loads(results.read_text())
+        if stages == DEFAULT_STAGES:
+            default_runner = runner
+
+    reset = folder / "reset.json"
+    if reset.exists():
+        reset.unlink()
+    training.simulate(default_runner, folder, "reset", {"LOGIC_PORTS": str(folder / "ports.json"),
+                                                         "LOGIC_RESET": str(reset)}, paths=paths, log="reset.log")
     if not reset.exists():
         raise RuntimeError(f"the reset test wrote no result; see {folder / 'reset.log'}")
     return records, json.loads(reset.read_text())

@@ -14,8 +14,8 @@ from wandqs.measure import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-MODULES = ("wandqs_prbs", "wandqs_widen", "wandqs_fifo", "wandqs_regs", "wandqs_offset_cal",
-           "wandqs_sequencer", "wandqs_byte")
+MODULES = ("wandqs_sync", "wandqs_reset_sync", "wandqs_prbs", "wandqs_widen", "wandqs_fifo", "wandqs_regs",
+           "wandqs_offset_cal", "wandqs_sequencer", "wandqs_byte")
 TOP = "wandqs_byte"
 BITS = 8
 WORDS = 4                       # words a bit in a training read, as in wandqs_sequencer
@@ -39,7 +39,8 @@ LINE_TABLE, SKEW_TABLE = 0x40, 0x80
 MODE_READ, MODE_RECAL, MODE_CHECK = 1, 2, 4
 COMMAND_TRAIN, COMMAND_WINDOW, COMMAND_CLEAR, COMMAND_RESTART = 1, 2, 4, 8
 FLAGS = ("range_fail", "cal_fail", "gate_timeout", "centre_fail", "vref_fail", "read_timeout",
-         "step_timeout", "fifo_overflow", "fifo_underflow")
+         "step_timeout", "fifo_overflow", "fifo_underflow", "deskew_saturated", "recentre_lost",
+         "vref_clipped", "command_dropped")
 STEPS = ("trim", "offset", "gate", "centre", "vref", "deskew", "centre2")
 STEP_GATE = 3
 CODE_PORTS = ("vcdl_code", "trim_base", "trim_fs", "sel_fall", "cal_en", "gate_code", "vref_code", "skew_code",
@@ -120,6 +121,11 @@ class Harness:
         self.strobe_end = 0
         self.errors = []                # the logic broke the read protocol the harness follows
         self._force_pop = False
+        self.pop_delay = 0              # cycles from read_valid to the controller's pop, 0 or 1
+        self._marked = 0                # read_valid of the cycle before
+        self._pop = 0
+        self.window_started = None      # (cycle, words popped) when the last window began
+        self.burst = None               # the burst whose read_en is high
         self.phase_ps = 0               # extra strobe delay in the simulator only
         self.trim_clock = True          # ck800 through the line to the FIFO side in range trim
         self.table_trims = None         # trims of the line table last loaded
@@ -213,7 +219,8 @@ class Harness:
         previous_read = 0
         while True:
             quiet = not (previous_read or self.cal_active or self._force_pop or self.offset_log is not None
-                         or self.value("cal_en") or self.value("read_en") or self.value("read_valid"))
+                         or self._marked or self._pop or self.value("cal_en") or self.value("read_en")
+                         or self.value("read_valid"))
             if quiet:
                 self.attention.clear()
                 await First(RisingEdge(dut.cal_en), RisingEdge(dut.read_en), RisingEdge(dut.read_valid),
@@ -243,23 +250,27 @@ class Harness:
                 self.read_cycles += 1
             elif previous_read and self.read_length is not None and self.read_cycles != self.read_length:
                 self.errors.append(f"read_en stayed {self.read_cycles} cycles, burst has {self.read_length} words")
+                # the gate closes after read_en, so the strobe of the later words never comes through
+                if self.burst is not None:
+                    self.burst["kept"] = min(self.burst["kept"], self.read_cycles)
             previous_read = read_en
 
-            # controller pops every word, because the read path has no back-pressure
-            if self.force_pop:
-                dut.read_pop.value = 1
-            elif self.value("read_valid"):
+            # The controller takes every word that read_valid marks, because the read path has no
+            # back-pressure, and acknowledges it in the same cycle or from a register a cycle later.
+            marked = self.value("read_valid")
+            if marked:
                 data = self.value("read_data")
                 self.words.append([(data >> (16 * b)) & 0xFFFF for b in range(BITS)])
-                dut.read_pop.value = 1
-            else:
-                dut.read_pop.value = 0
+            self._pop = 1 if self.force_pop else (self._marked if self.pop_delay else marked)
+            dut.read_pop.value = self._pop
+            self._marked = marked
 
             if self.offset_log is not None:
-                self.offset_log.append((self.value("offset_start"), self.value("decision_sync2")))
+                self.offset_log.append((self.value("offset_start"), self.value("decision")))
 
     # BURSTS
     def _begin_burst(self, command_ps):
+        self.burst = None
         codes = self.sync_codes()
         training = self.value("busy")
         if training:
@@ -304,7 +315,8 @@ class Harness:
         gate_ps = command_ps + round(gate * 1e12) + self.phase_ps
         loads = [command_ps + round((strobe + (8 * j + 7) * p.ui) * 1e12) + DECISION_PS + self.phase_ps
                  for j in range(2 * words)]
-        self.bursts.append({"gate": gate_ps, "pre": pre, "loads": loads, "received": received})
+        self.burst = {"gate": gate_ps, "pre": pre, "loads": loads, "received": received, "kept": words}
+        self.bursts.append(self.burst)
         self.wake.set()
 
     async def _strobe(self):
@@ -332,8 +344,10 @@ class Harness:
                 dut.gate_open.value = 0
                 received = burst["received"]
                 if received is not None:
-                    for time, value in zip(loads, pack_loads(received)):
+                    for index, (time, value) in enumerate(zip(loads, pack_loads(received))):
                         await until(time)
+                        if index >= 2 * burst["kept"]:
+                            break
                         dut.clk_div_late.value = 0
                         dut.deser_q.value = value
                         await Timer(LATE_COPY_PS, unit="ps")
@@ -515,19 +529,45 @@ class Harness:
     # RECALIBRATION
     async def refresh(self):
         """One refresh window from the controller; returns whether the logic ran a window."""
-        from cocotb.triggers import RisingEdge
+        from cocotb.triggers import FallingEdge, RisingEdge
 
         dut = self.dut
         await RisingEdge(dut.clk_word)
         dut.refresh_window.value = 1
         await RisingEdge(dut.clk_word)
         dut.refresh_window.value = 0
-        await RisingEdge(dut.clk_word)
-        await RisingEdge(dut.clk_word)
-        if self.value("busy"):
-            await self.wait_idle()
-            return True
-        return False
+        await FallingEdge(dut.clk_word)
+        return await self.window_run()
+
+    async def command_window(self):
+        """A window by register command; returns whether the logic ran it."""
+        from cocotb.triggers import FallingEdge, RisingEdge
+
+        await self.write(COMMAND, COMMAND_WINDOW)
+        await RisingEdge(self.dut.clk_word)
+        await FallingEdge(self.dut.clk_word)
+        return await self.window_run()
+
+    async def window_run(self, limit=SETTLE_LIMIT):
+        """Follows a requested window to its end.
+
+        A window waits for the read path to drain, so its start is taken from the logic's own
+        window_pending, which falls in the cycle that busy rises, never from a count of cycles.
+        """
+        from cocotb.triggers import FallingEdge
+
+        for _ in range(limit):
+            if not self.value("window_pending"):
+                break
+            await FallingEdge(self.dut.clk_word)
+        else:
+            self.errors.append(f"a window still waited for the read path after {limit} cycles")
+            return False
+        if not self.value("busy"):
+            return False
+        self.window_started = (self.cycle, len(self.words))
+        await self.wait_idle()
+        return True
 
     async def reload_table(self):
         """The controller loads the line's delay table again after a window moved a trim.
@@ -565,8 +605,6 @@ class Harness:
         figures advance to that instant, the traffic runs, and then the window. recal False leaves
         MODE_RECAL off, so no window runs and the traffic alone goes on.
         """
-        from cocotb.triggers import RisingEdge
-
         span = abs(end.temp - start.temp) / RAMP_C_PER_S
         refreshes = max(1, math.ceil(span / REFRESH_S))
         windows = max(1, refreshes // interval)
@@ -580,10 +618,8 @@ class Harness:
         history = []
         for index in range(refreshes):
             if (index + 1) % interval:
-                self.dut.refresh_window.value = 1
-                await RisingEdge(self.dut.clk_word)
-                self.dut.refresh_window.value = 0
-                await RisingEdge(self.dut.clk_word)
+                if await self.refresh():
+                    self.errors.append(f"a window ran at refresh {index}, off the interval of {interval}")
                 continue
 
             # figures at this instant, traffic on them, then the window
@@ -673,18 +709,20 @@ def sources():
     return paths
 
 
-def build(folder):
+def build(folder, sync_stages=None):
+    """Icarus build of wandqs_byte; sync_stages overrides the RTL's synchroniser stage count."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    parameters = {} if sync_stages is None else {"SYNC_STAGES": int(sync_stages)}
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "build", build_args=["-g2012"],
-                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+                 parameters=parameters, timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
     return runner
 
 
-def simulate(runner, folder, module, extra_env, paths=(), log="sim.log"):
+def simulate(runner, folder, module, extra_env, paths=(), log="sim.log", test_filter=None):
     folder = Path(folder).resolve()
 
     # The runner hands its own sys.path to the simulator's Python as PYTHONPATH.
@@ -694,7 +732,7 @@ def simulate(runner, folder, module, extra_env, paths=(), log="sim.log"):
     stem = Path(log).stem
     results = runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
                           extra_env=dict(extra_env), results_xml=str(folder / f"{stem}.xml"),
-                          log_file=folder / log)
+                          log_file=folder / log, test_filter=test_filter)
     return Path(results)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import ClockCycles, FallingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 from wandqs import model as bytemodel
 from wandqs import training
@@ -43,8 +43,15 @@ def record(name, items, error=None):
     path.write_text(json.dumps(cases, indent=1))
 
 
-def case(function):
-    """A bench case: its checks are recorded one by one, and a crash counts as one failed check."""
+def case(function=None, sync_stages=None):
+    """A bench case: its checks are recorded one by one, and a crash counts as one failed check.
+
+    sync_stages names a build of wandqs_byte with that synchroniser stage count, the only build
+    in which the logic bench runs the case.
+    """
+    if function is None:
+        return functools.partial(case, sync_stages=sync_stages)
+
     @cocotb.test()
     @functools.wraps(function)
     async def wrapper(dut):
@@ -52,6 +59,9 @@ def case(function):
         error = None
         BENCHES.clear()
         try:
+            if sync_stages is not None:
+                built = int(dut.SYNC_STAGES.value)
+                checks(built == sync_stages, f"built with {sync_stages} synchroniser stages ({built})")
             await function(dut, checks)
         except Exception:
             error = traceback.format_exc()
@@ -157,31 +167,81 @@ async def gate_tdqsck_long(dut, checks):
 
 
 # READ PATH
-@case
-async def isolated_bl16(dut, checks):
-    bench = await harness(dut, measured("tt"))
+PATH_FLAGS = ("fifo_overflow", "fifo_underflow", "command_dropped")
+
+
+def check_path_flags(checks, flags, label=""):
+    raised = [name for name in PATH_FLAGS if flags[name]]
+    checks(not raised, f"{label}no FIFO or dropped-command flag ({raised})")
+
+
+class FifoWrites:
+    """The FIFO's writes, taken and refused, while the sequencer is busy: those under cal_en, when
+    only ck800 clocks the strobe domain, and the words its own training reads should bring."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.in_calibration = 0
+        self.in_window = 0
+        self.training_words = 0
+        fifo = bench.dut.fifo
+        self.tasks = [cocotb.start_soon(self._writes(fifo.write_binary)),
+                      cocotb.start_soon(self._writes(fifo.overflow_toggle)),
+                      cocotb.start_soon(self._reads())]
+
+    async def _writes(self, handle):
+        while True:
+            await handle.value_change
+            if self.bench.value("busy"):
+                self.in_window += 1
+                self.in_calibration += self.bench.value("cal_en") or self.bench.value("rx_cal")
+
+    async def _reads(self):
+        dut = self.bench.dut
+        while True:
+            await RisingEdge(dut.read_en)
+            if self.bench.value("busy"):
+                self.training_words += 1 if self.bench.step() == training.STEP_GATE else training.WORDS
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+        return self
+
+
+def check_window_writes(checks, writes, label=""):
+    writes.stop()
+    checks(writes.in_calibration == 0, f"{label}no FIFO write under cal_en ({writes.in_calibration})")
+    checks(writes.in_window == writes.training_words, f"{label}the window's FIFO writes are the words of its "
+           f"own training reads ({writes.in_window} against {writes.training_words})")
+
+
+async def trained_reads(dut, checks, **options):
+    bench = await harness(dut, measured("tt"), **options)
     check_trained(checks, await bench.train())
     await bench.write(MODE, MODE_READ | MODE_CHECK)
     await bench.restart_checker()
-    for index in range(5):
+    return bench
+
+
+@case
+async def isolated_bl16(dut, checks):
+    bench = await trained_reads(dut, checks)
+    for index in range(8):
+        bench.pop_delay = index % 2
         before = len(bench.words)
         await bench.issue(1)
         await bench.drain()
-        checks(len(bench.words) == before + 1, f"isolated BL16 read {index} delivered its one word "
-               f"({len(bench.words) - before})")
+        checks(len(bench.words) == before + 1, f"isolated BL16 read {index} (pop {bench.pop_delay} cycles after "
+               f"read_valid) delivered its one word ({len(bench.words) - before})")
     errors, bits = await bench.checked()
-    traffic = {"errors": errors, "bits": bits, **bench.word_errors()}
-    check_clean(checks, traffic)
-    flags = await bench.flags()
-    checks(not flags["fifo_overflow"] and not flags["fifo_underflow"], "no FIFO flag")
+    check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()})
+    check_path_flags(checks, await bench.flags())
 
 
 @case
 async def back_to_back(dut, checks):
-    bench = await harness(dut, measured("tt"))
-    check_trained(checks, await bench.train())
-    await bench.write(MODE, MODE_READ | MODE_CHECK)
-    await bench.restart_checker()
+    bench = await trained_reads(dut, checks)
 
     # seamless pairs, one-cycle gaps, and a long stream
     for words, gap in ((2, 0), (2, 1), (1, 1), (1, 0), (3, 2), (1, 1)):
@@ -190,11 +250,12 @@ async def back_to_back(dut, checks):
     await bench.drain()
     first = dict(bench.word_errors())
 
-    # a range trim in a refresh window clocks the FIFO side with ck800
+    # a range trim in a window clocks the FIFO side with ck800
     words_before = len(bench.words)
-    await bench.write(COMMAND, COMMAND_WINDOW)
-    await bench.wait_idle()
-    checks(len(bench.words) == words_before, "no word written during the range trim window")
+    writes = FifoWrites(bench)
+    checks(await bench.command_window(), "the commanded window ran")
+    check_window_writes(checks, writes)
+    checks(len(bench.words) == words_before, "no word reached the controller during the window")
 
     for words, gap in ((1, 0), (2, 3), (1, 1)):
         await bench.issue(words, gap)
@@ -203,24 +264,131 @@ async def back_to_back(dut, checks):
     traffic = {"errors": errors, "bits": bits, **bench.word_errors()}
     checks(first["received"] == first["sent"], f"no word lost before the window ({first})")
     check_clean(checks, traffic)
-    flags = await bench.flags()
-    checks(not flags["fifo_overflow"] and not flags["fifo_underflow"], f"no FIFO flag ({flags})")
+    check_path_flags(checks, await bench.flags())
+
+
+async def stream_phases(dut, checks):
+    """40-word streams at 20 phases of the strobe against the word clock, each read by a controller
+    that pops in the cycle of read_valid and by one that pops a cycle later."""
+    bench = await trained_reads(dut, checks)
+    for step in range(20):
+        bench.phase_ps = 500 * step
+        for delay in (0, 1):
+            bench.pop_delay = delay
+            await bench.issue(40)
+            await bench.drain()
+    errors, bits = await bench.checked()
+    check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()},
+                "40-word streams, 20 phases, pop 0 and 1 cycles late: ")
+    check_path_flags(checks, await bench.flags())
 
 
 @case
 async def stream_at_every_phase(dut, checks):
+    await stream_phases(dut, checks)
+
+
+@case(sync_stages=3)
+async def stream_three_stage_sync(dut, checks):
+    await stream_phases(dut, checks)
+
+
+async def read_then_refresh(bench, words, delay):
+    """A burst of read commands with refresh_window high delay cycles after the last of them
+    (0 is the same cycle)."""
+    dut = bench.dut
+    bench.pending.append(words)
+    await RisingEdge(dut.clk_word)
+    for cycle in range(words + delay):
+        dut.read_cmd.value = int(cycle < words)
+        dut.refresh_window.value = int(cycle == words - 1 + delay)
+        await RisingEdge(dut.clk_word)
+    dut.read_cmd.value = 0
+    dut.refresh_window.value = 0
+    await FallingEdge(dut.clk_word)
+
+
+@case
+async def refresh_after_read(dut, checks):
+    bench = await trained_reads(dut, checks)
+    await bench.write(RECAL_INTERVAL, 1)
+    await bench.write(MODE, MODE_READ | MODE_CHECK | MODE_RECAL)
+    windows = await bench.read(training.WINDOW_COUNT)
+    for delay in range(4):
+        writes = FifoWrites(bench)
+        await read_then_refresh(bench, 8, delay)
+        checks(await bench.window_run(), f"refresh {delay} cycles after the last read ran a window")
+        check_window_writes(checks, writes, f"refresh at {delay}: ")
+        started = bench.window_started[1] if bench.window_started else None
+        checks(started == len(bench.expected_words) == len(bench.words),
+               f"refresh at {delay}: every word arrived before the window began and none in it "
+               f"({started} and {len(bench.words)} of {len(bench.expected_words)})")
+    ran = await bench.read(training.WINDOW_COUNT) - windows
+    checks(ran == 4, f"four windows counted ({ran})")
+
+    # the read after the last window
+    await bench.issue(8)
+    await bench.drain()
+    errors, bits = await bench.checked()
+    check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()})
+    check_path_flags(checks, await bench.flags())
+
+    # commands that come while a window runs are dropped and flagged
+    for name, command in (("read", "read_cmd"), ("training", None)):
+        await bench.write(COMMAND, COMMAND_WINDOW)
+        await ClockCycles(dut.clk_word, 20)
+        running = bench.value("busy")
+        if command:
+            dut.read_cmd.value = 1
+            await ClockCycles(dut.clk_word, 1)
+            dut.read_cmd.value = 0
+        else:
+            await bench.write(COMMAND, training.COMMAND_TRAIN)
+        await bench.wait_idle()
+        flags = await bench.flags()
+        checks(running and flags["command_dropped"], f"a {name} command in a window raised command_dropped")
+        await bench.write(FLAG, 1 << training.FLAGS.index("command_dropped"))
+    checks(not bench.errors, f"no read began for the dropped commands ({bench.errors})")
+    checks(not any((await bench.flags()).values()), "every flag clear at the end")
+
+
+@case
+async def read_mode_mid_stream(dut, checks):
     bench = await harness(dut, measured("tt"))
     check_trained(checks, await bench.train())
-    await bench.write(MODE, MODE_READ | MODE_CHECK)
-    await bench.restart_checker()
-    for step in range(20):
-        bench.phase_ps = 500 * step
-        await bench.issue(40)
-        await bench.drain()
-    errors, bits = await bench.checked()
-    check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()}, "40-word streams, 20 phases: ")
-    flags = await bench.flags()
-    checks(not flags["fifo_overflow"] and not flags["fifo_underflow"], f"no FIFO flag ({flags})")
+    await bench.write(MODE, MODE_READ)
+    kept = []
+    for phase_ps in (0, 7500):
+        bench.phase_ps = phase_ps
+        for offset in range(4):
+            sent, got = len(bench.expected_words), len(bench.words)
+            stream = cocotb.start_soon(bench.issue(12))
+            if offset:
+                await ClockCycles(dut.clk_word, offset)
+            await bench.write(MODE, 0)
+            await stream
+            await bench.drain()
+
+            # the gate closes after read_en, so the burst is written to the end of read_en or not at all
+            cut = [fault for fault in bench.errors if fault.startswith("read_en stayed")]
+            bench.errors = [fault for fault in bench.errors if fault not in cut]
+            gated = int(cut[0].split()[2]) if len(cut) == 1 else None
+            words = bench.words[got:]
+            expected = bench.expected_words[sent:]
+            kept.append(len(words))
+            checks(gated is not None and len(words) in (0, gated) and words == expected[:len(words)],
+                   f"mode off {offset} cycles into a stream at {phase_ps} ps: none or all of the {gated} gated "
+                   f"words, whole and in order ({len(words)} of {len(expected)} sent)")
+
+            # read mode on again, and the next burst arrives unshifted
+            await bench.write(MODE, MODE_READ)
+            sent, got = len(bench.expected_words), len(bench.words)
+            await bench.issue(4)
+            await bench.drain()
+            checks(bench.words[got:] == bench.expected_words[sent:],
+                   f"the burst after it whole and in order ({len(bench.words) - got} words)")
+    checks(0 in kept and max(kept) > 0, f"bursts cut to whole words and bursts not written at all ({kept})")
+    check_path_flags(checks, await bench.flags())
 
 
 # CENTRING
