@@ -273,10 +273,32 @@ Logic
   edge itself, which misplaces it by less than one code.
 - **Read FIFO depth of four is close to full under streaming.** With two-stage synchronisers on both
   pointers and a pop one cycle after the word shows, a word stays about four word times in the FIFO
-  at the worst phase of the divided strobe against the word clock. The bench streams 40-word bursts
-  at 20 strobe phases across the word clock period with no overflow, and back-to-back bursts of up to
-  48 words, but only the ideal clocks of the testbench were run. A depth of eight would give a full
-  word of margin.
+  at the worst phase of the divided strobe against the word clock. The first bench streamed 40-word
+  bursts at 20 strobe phases with a same-cycle pop and saw no overflow, but a depth-four FIFO
+  in the present logic overflows under the same streams once the pop comes a cycle late (1440 of
+  1600 words arrive) or the synchronisers have three stages (1106 of 1600). The FIFO is now eight
+  deep, and the stream cases run both pops and a second build with three stages.
+- **A show-ahead FIFO and a registered pop.** A controller that registers ``read_valid`` before it
+  pops sees the same head word twice, so it either pops twice or halves its rate, while the words
+  come one a word cycle with no back-pressure. ``read_valid`` now marks each word for one cycle,
+  and ``read_pop`` acknowledges marked words in order, in the same cycle or later, freeing their
+  entries. The sequencer's same-cycle pop is the zero-delay case of the same rule.
+- **A refresh window took the burst's last words.** A window accepted right after a read started
+  while words were still in flight, and the busy sequencer popped them. With the window's wait on
+  the read path taken out, a refresh 0, 1, 2 and 3 cycles after an 8-word burst started its window
+  after 5, 6, 7 and 8 of the burst's words, and 6 of 40 words never reached the controller. A window and a training run
+  now start only when ``read_en`` has been low for the read latency plus the FIFO's delay and the
+  FIFO is empty, and a request is held until then.
+- **Range trim wrote junk into the FIFO.** Once the widen's enable is latched on the gate-open
+  pulse, it stays set after a read, and a window's range trim clocks the strobe domain with ck800
+  and no gate opening. Without a clear, every window wrote 51 junk words under ``cal_en`` (132 FIFO
+  writes against the 80 words of the re-centre's own reads). ``cal_en`` and ``rx_cal`` now clear
+  the latched enable asynchronously.
+- **Harness played cut bursts to their end.** The harness sent every word of a burst even when
+  ``read_en`` was cut short, and the words stopped only because the widen's enable followed the read
+  mode within a burst, which is the crossing that could split the FIFO's binary and Gray pointers.
+  The harness now ends a burst's strobe with the read enable, as the gate does, and the enable holds
+  over the burst.
 - **Icarus limits met while writing the RTL.** Unpacked array parameters, ``automatic`` variables
   inside ``always`` blocks and an instance named ``checker`` are not accepted by Icarus 13. The
   checker seeds come from a function, and the sequencer's temporaries, first written as static

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -218,3 +220,32 @@ def test_listed_misses_read_from_the_pending_list(tmp_path):
     path = tmp_path / "pending"
     path.write_text("wandqs:spec:ci_time  too long\nlogic_miss_recal_follows_drift  11.6 ps off\n\n")
     assert logic.listed_misses(path) == ["recal_follows_drift"]
+
+
+def test_case_builds_split_the_cases_by_stage_count(tmp_path):
+    path = tmp_path / "cases.py"
+    path.write_text("@case\nasync def plain(dut, checks):\n    pass\n\n\n"
+                    "@case(sync_stages=3)\nasync def slow_sync(dut, checks):\n    pass\n\n\n"
+                    "async def helper(dut, checks):\n    pass\n")
+    assert logic.case_builds(path) == {2: ["plain"], 3: ["slow_sync"]}
+    assert logic.case_names(path) == ["plain", "slow_sync"]
+
+
+def test_every_case_runs_in_exactly_one_build():
+    builds = logic.case_builds()
+    names = [name for group in builds.values() for name in group]
+    assert sorted(names) == sorted(logic.case_names())
+    assert len(set(names)) == len(names)
+    assert logic.DEFAULT_STAGES in builds and 3 in builds
+
+
+def test_name_filter_takes_whole_case_names():
+    pattern = re.compile(logic.name_filter(["back_to_back", "isolated_bl16"]))
+    assert pattern.search("cases.back_to_back") and pattern.search("cases.isolated_bl16")
+    assert not pattern.search("cases.back_to_back_twice") and not pattern.search("cases.isolated")
+
+
+def test_flag_names_follow_the_register():
+    assert training.FLAGS == ("range_fail", "cal_fail", "gate_timeout", "centre_fail", "vref_fail",
+                              "read_timeout", "step_timeout", "fifo_overflow", "fifo_underflow",
+                              "deskew_saturated", "recentre_lost", "vref_clipped", "command_dropped")

@@ -605,6 +605,8 @@ class Harness:
         figures advance to that instant, the traffic runs, and then the window. recal False leaves
         MODE_RECAL off, so no window runs and the traffic alone goes on.
         """
+        from cocotb.triggers import RisingEdge
+
         span = abs(end.temp - start.temp) / RAMP_C_PER_S
         refreshes = max(1, math.ceil(span / REFRESH_S))
         windows = max(1, refreshes // interval)
@@ -618,8 +620,14 @@ class Harness:
         history = []
         for index in range(refreshes):
             if (index + 1) % interval:
-                if await self.refresh():
-                    self.errors.append(f"a window ran at refresh {index}, off the interval of {interval}")
+                # window_pending rises on the edge that samples the refresh, so it is read on the next one
+                self.dut.refresh_window.value = 1
+                await RisingEdge(self.dut.clk_word)
+                self.dut.refresh_window.value = 0
+                await RisingEdge(self.dut.clk_word)
+                if self.value("window_pending") or self.value("busy"):
+                    self.errors.append(f"a window came at refresh {index}, off the interval of {interval}")
+                    await self.window_run()
                 continue
 
             # figures at this instant, traffic on them, then the window

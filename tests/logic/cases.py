@@ -333,6 +333,16 @@ async def refresh_after_read(dut, checks):
     check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()})
     check_path_flags(checks, await bench.flags())
 
+    # a refresh held high over several cycles counts once
+    await bench.write(RECAL_INTERVAL, 2)
+    dut.refresh_window.value = 1
+    await ClockCycles(dut.clk_word, 4)
+    dut.refresh_window.value = 0
+    await FallingEdge(dut.clk_word)
+    held = await bench.window_run()
+    second = await bench.refresh()
+    checks(not held and second, f"a refresh four cycles long counted once (windows {held}, then {second})")
+
     # commands that come while a window runs are dropped and flagged
     for name, command in (("read", "read_cmd"), ("training", None)):
         await bench.write(COMMAND, COMMAND_WINDOW)
