@@ -313,6 +313,10 @@ Logic
   at one window every 64 refresh windows) took 138 CPU s. Letting the monitor sleep while no strobe,
   comparator or FIFO is active, the word clock on the simulator's own clock, and two strobe events a
   parallel load cut it to 110 CPU s.
+- **BLAS threads in the simulator.** The logic bench's cases took 119 CPU s in 71 s of wall time,
+  because OpenBLAS started a thread a core in each Icarus run and its idle threads spin beside the
+  model's small products. With one BLAS thread in the simulator's environment the same cases took
+  59 CPU s in 59 s, with the same results.
 
 Offset calibration
 ------------------

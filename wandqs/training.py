@@ -548,8 +548,8 @@ class Harness:
         await FallingEdge(self.dut.clk_word)
         return await self.window_run()
 
-    async def window_run(self, limit=SETTLE_LIMIT):
-        """Follows a requested window to its end.
+    async def window_begun(self, limit=SETTLE_LIMIT):
+        """Waits at falling edges while a requested window is held; returns whether one began.
 
         A window waits for the read path to drain, so its start is taken from the logic's own
         window_pending, which falls in the cycle that busy rises, never from a count of cycles.
@@ -566,6 +566,12 @@ class Harness:
         if not self.value("busy"):
             return False
         self.window_started = (self.cycle, len(self.words))
+        return True
+
+    async def window_run(self, limit=SETTLE_LIMIT):
+        """Follows a requested window to its end; returns whether one ran."""
+        if not await self.window_begun(limit):
+            return False
         await self.wait_idle()
         return True
 
@@ -738,8 +744,12 @@ def simulate(runner, folder, module, extra_env, paths=(), log="sim.log", test_fi
         if path not in sys.path:
             sys.path.insert(0, path)
     stem = Path(log).stem
+
+    # One BLAS thread in the simulator: OpenBLAS's idle threads spin beside the model's small
+    # products, which doubled the logic bench's CPU time and took cores it was not given.
+    environment = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", **extra_env}
     results = runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
-                          extra_env=dict(extra_env), results_xml=str(folder / f"{stem}.xml"),
+                          extra_env=environment, results_xml=str(folder / f"{stem}.xml"),
                           log_file=folder / log, test_filter=test_filter)
     return Path(results)
 

@@ -268,18 +268,22 @@ async def back_to_back(dut, checks):
 
 
 async def stream_phases(dut, checks):
-    """40-word streams at 20 phases of the strobe against the word clock, each read by a controller
-    that pops in the cycle of read_valid and by one that pops a cycle later."""
+    """At 20 phases of the strobe against the word clock, a 40-word stream read by a controller that
+    pops in the cycle of read_valid, and two 20-word streams one cycle apart read by one that pops
+    a cycle later."""
     bench = await trained_reads(dut, checks)
     for step in range(20):
         bench.phase_ps = 500 * step
-        for delay in (0, 1):
-            bench.pop_delay = delay
-            await bench.issue(40)
-            await bench.drain()
+        bench.pop_delay = 0
+        await bench.issue(40)
+        await bench.drain()
+        bench.pop_delay = 1
+        await bench.issue(20)
+        await bench.issue(20)
+        await bench.drain()
     errors, bits = await bench.checked()
     check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()},
-                "40-word streams, 20 phases, pop 0 and 1 cycles late: ")
+                "streams at 20 phases, pop 0 and 1 cycles late: ")
     check_path_flags(checks, await bench.flags())
 
 
@@ -346,8 +350,9 @@ async def refresh_after_read(dut, checks):
     # commands that come while a window runs are dropped and flagged
     for name, command in (("read", "read_cmd"), ("training", None)):
         await bench.write(COMMAND, COMMAND_WINDOW)
-        await ClockCycles(dut.clk_word, 20)
-        running = bench.value("busy")
+        await RisingEdge(dut.clk_word)
+        await FallingEdge(dut.clk_word)
+        running = await bench.window_begun()
         if command:
             dut.read_cmd.value = 1
             await ClockCycles(dut.clk_word, 1)
