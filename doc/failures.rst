@@ -250,6 +250,12 @@ Model
   5.5 ps from the eye centre (33.9, 46.9 and 29.0 ps before) and the sampling margin error is 5.7,
   7.3 and 0.1 %. At tt and ss the two slicers now straddle the centre, so what is left there is
   the strobe duty error.
+- **Strobe jitter drawn per bit.** ``read_burst`` drew its 3 ps of jitter for every bit and every
+  decision, although the eight bits of a byte decide on the same strobe edge, so their errors came
+  out independent where the strobe makes them common. The jitter is now one draw per strobe edge
+  for the whole byte, and a test samples eight equal lanes 3 ps after their crossings, where every
+  lane must read alike and the error count must follow the 3 ps rms. The draws changed the random
+  sequence of every logic case.
 
 Logic
 -----
@@ -291,6 +297,31 @@ Logic
   at one window every 64 refresh windows) took 138 CPU s. Letting the monitor sleep while no strobe,
   comparator or FIFO is active, the word clock on the simulator's own clock, and two strobe events a
   parallel load cut it to 110 CPU s.
+- **Line table left stale in the drift case.** The recalibration case with a DQ drift ran its
+  windows without reloading the line's delay table, while the trim tracking moved ``trim_fs`` two
+  steps, so the re-centre turned its edges into delays through the power-up trims (2 to 3 ps at
+  the chosen code). The case now reloads the table after every window, as the controller does in
+  the ramp.
+- **Drift case judged on one draw.** With 60 ps of drift the case ended 7.4, 10.9 and 3.6 ps early
+  of the settled eye centre on seeds 1, 2 and 3, against a 10.3 ps line code. Probes of the model
+  showed that the logic follows the eye of its own 64-bit training reads from the idle bus within
+  the line's step, and that this eye's centre lies about 7 ps earlier at tt than the settled PRBS7
+  eye that the case judges by, because the first rising edges after the idle bus cross late. The
+  case now runs on three seeds and stays a listed miss until the logic and the judge use the same
+  eye.
+- **Missing preamble run as no strobe.** The gate time-out case left the strobe out altogether, so
+  it tested the read time-out path twice. A missing preamble now keeps the strobe and the data and
+  drops only the static preamble, so DQS_c toggles with the data and never reads high on two gate
+  codes in a row. The gate times out at code 31 and training is not reported done.
+- **Reset test blind in reset.** The reset test read the outputs once, eight cycles after reset, and
+  only counted values other than 0 and 1. It now reads every output before the clock starts, at
+  every cycle in reset and at every cycle after it, and counts X and Z apart. It first checks that
+  it reads the undriven ``rst_n`` as floating and the flops as unknown before reset, and a planted
+  Z on one bit of ``read_data`` and an X on ``busy`` in reset both failed it.
+- **Droop that no equation reads.** The tracking case ended its ramp at a 1 % lower ``vdd``, which
+  no figure of the model depends on, so it passed whatever the droop did. The droop now arrives as
+  a step between two windows, and the case fails until a set measured at a drooped supply gives
+  the line's and the receivers' delays a supply sensitivity.
 
 Offset calibration
 ------------------

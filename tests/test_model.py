@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -302,11 +303,40 @@ def test_preamble_window_moves_with_tdqsck():
     assert first[3.5e-9] - first[1.5e-9] in (3, 4)
 
 
-def test_missing_preamble_never_seen():
+def test_no_strobe_shows_no_preamble():
     byte = ByteModel(Parameters.nominal("tt"), 0)
     for code in range(32):
         byte.set_codes(gate_code=code)
         assert byte.preamble(None) == 0
+
+
+@pytest.mark.parametrize("tdqsck", [1.5e-9, 2.5e-9, 3.5e-9])
+def test_missing_preamble_never_seen_on_two_codes_in_a_row(tdqsck):
+    """Gate training takes two neighbouring codes that both read `pre`, which the static preamble
+    gives and the data's toggling DQS_c never does."""
+    byte = ByteModel(Parameters.nominal("tt"), 0)
+    seen = {}
+    for static in (True, False):
+        byte.static_preamble = static
+        values = []
+        for code in range(32):
+            byte.set_codes(gate_code=code)
+            values.append(byte.preamble(tdqsck))
+        seen[static] = np.array(values)
+    pairs = {static: np.flatnonzero(values[1:] & values[:-1]) for static, values in seen.items()}
+    assert pairs[True].size >= 2
+    assert pairs[False].size == 0
+    assert seen[False].sum() >= 8
+
+
+def test_gate_on_a_missing_preamble_opens_on_the_idle_strobe():
+    byte = ByteModel(Parameters.nominal("tt"), 0)
+    code = byte.gate_in_preamble(TDQSCK)
+    byte.set_codes(gate_code=code)
+    assert byte.gate_shift(TDQSCK) == 0
+    byte.static_preamble = False
+    assert byte.gate_shift(TDQSCK) == -1
+    assert byte.preamble(TDQSCK) == 0
 
 
 def test_strobe_toggles_after_the_preamble():
@@ -609,6 +639,46 @@ def test_jitter_closes_a_small_margin():
         errors[jitter] = np.count_nonzero(received != patterns)
     assert errors[0.0] == 0
     assert errors[30e-12] > 100
+
+
+def test_strobe_jitter_has_the_stated_rms():
+    params = Parameters.nominal("tt")
+    assert params.jitter_rms == pytest.approx(3e-12)
+    draws = ByteModel(params, 3).strobe_jitter(200_000)
+    assert draws.shape == (200_000,)
+    assert np.std(draws) == pytest.approx(3e-12, rel=0.01)
+    assert abs(np.mean(draws)) < 0.05e-12
+
+
+def test_bits_on_one_strobe_edge_share_its_jitter():
+    """Eight equal lanes sampled 3 ps after each crossing: the jitter alone decides, so every lane
+    must read the same at every edge, and the errors must follow the 3 ps rms."""
+    sigma = 3e-12
+    count = 4000
+    params = quiet(Parameters.nominal("tt"), duty_error=0.0, aperture_width=1e-15)
+    params = params.copy(jitter_rms=sigma, pulse_aggressor=np.zeros_like(params.pulse_aggressor),
+                         rx_delay_fall=params.rx_delay_rise)
+    byte = ByteModel(params, 4, offsets=np.zeros(8))
+    byte.set_codes(gate_code=byte.gate_in_preamble(TDQSCK))
+    byte.centre()
+    byte.set_codes(skew_code=model.MID_CODE)
+    patterns = np.tile(np.arange(count) % 2, (8, 1)).astype(np.int8)
+
+    # each sample 3 ps after the crossing that starts its own bit
+    crossings = byte.crossings(0, patterns)
+    samples = byte.sample_times(count)[0]
+    settled = np.arange(16, count - 16)
+    starts = np.array([crossings[crossings <= time].max() for time in samples[settled]])
+    shift = sigma - np.mean(samples[settled] - starts)
+    distance = samples[settled] - starts + shift
+    received = byte.read_burst(patterns, TDQSCK, shift=shift)
+
+    assert np.array_equal(received, np.broadcast_to(received[0], received.shape))
+    errors = np.count_nonzero(received[0, settled] != patterns[0, settled])
+    probability = 0.5 * (1 + np.vectorize(math.erf)(-distance / sigma / math.sqrt(2)))
+    expected = probability.sum()
+    assert 0.1 < expected / settled.size < 0.25
+    assert abs(errors - expected) < 4 * math.sqrt(np.sum(probability * (1 - probability)))
 
 
 # NOMINAL FIGURES

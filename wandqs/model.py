@@ -94,7 +94,7 @@ class Parameters:
     slicer_offset: float        # V, referred to the pad, common to every bit
 
     # stated random terms
-    jitter_rms: float           # s
+    jitter_rms: float           # s, strobe edge jitter, one draw an edge for the byte
     noise_rms: float            # V
 
     def __post_init__(self):
@@ -366,8 +366,9 @@ class ByteModel:
     The random terms are assumptions, because ngspice's devices are silent in transient, so every
     error count from the model is an estimate. Their values in Parameters.nominal are:
 
-    - jitter_rms = 3 ps rms on every sampling instant against its data, standing for the random
-      jitter of the strobe and data paths together (taken to first order through the pad slope);
+    - jitter_rms = 3 ps rms on every strobe edge, drawn once an edge, so every bit that decides on
+      that edge sees the same draw (taken to first order through each bit's pad slope); the data
+      paths carry no random jitter of their own;
     - noise_rms = 2 mV rms on the threshold of every decision, referred to the pad;
     - cmp_sigma = 2 ps rms on every phase comparator decision;
     - rx_offset_sigma = 10 mV, the spread of the per-bit receiver offsets drawn at construction.
@@ -395,6 +396,7 @@ class ByteModel:
         self.codes = {"vcdl_code": 32, "trim_base": 128, "trim_fs": 128, "sel_fall": 0, "cal_en": 0,
                       "gate_code": 0, "vref_code": 30, "skew_code": np.full(self.bits, MID_CODE),
                       "rx_trim": np.full(self.bits, TRIM_MID), "rx_cal": np.zeros(self.bits, dtype=int)}
+        self.static_preamble = True     # False: the DRAM drives strobe and data but no preamble
 
     @property
     def params(self):
@@ -491,7 +493,8 @@ class ByteModel:
         """`pre`: DQS_c at the gate input when the gate opens.
 
         DQS_c is high through the 2 tCK preamble and toggles with the data and the postamble (high
-        in odd bits). ODT holds it low outside a burst. tdqsck None means no burst at all.
+        in odd bits). ODT holds it low outside a burst, and through the preamble's 2 tCK when the
+        DRAM leaves the preamble out. tdqsck None means no burst at all.
         """
         if tdqsck is None:
             return 0
@@ -500,7 +503,7 @@ class ByteModel:
         if since < 0:
             return 0
         if since < PREAMBLE_TCK * period:
-            return 1
+            return int(self.static_preamble)
         bit = math.floor((since - PREAMBLE_TCK * period) / self.params.ui)
         if bit < burst_bits + 2 * POSTAMBLE_TCK:
             return bit % 2
@@ -537,6 +540,10 @@ class ByteModel:
                 + p.c2c_delay + p.aperture_centre + shift)
         base = base + (index % 2) * p.duty_error
         return np.broadcast_to(base, (self.bits, count)).copy()
+
+    def strobe_jitter(self, count):
+        """Random time error of strobe edges 0 to count - 1, one draw an edge for the whole byte."""
+        return self.rng.normal(0.0, self.params.jitter_rms, count)
 
     def pad_levels(self, patterns, phases):
         """Pad voltage and its slope for every bit, at bit n's start plus phases[e, bit, n % P].
@@ -592,8 +599,10 @@ class ByteModel:
         Decision k is taken on strobe edge k, whatever bit the sampling instant falls into, so a
         wrong centring shows as a slipped stream. A gate that opens after the first data edge loses
         the edges before it, and one that opens before the preamble lets the idle strobe chatter,
-        which is taken as one spurious edge in front. The gate's close is not modelled. With
-        tdqsck None no strobe arrives, and with cal_en set the line carries ck800, so both give noise.
+        which is taken as one spurious edge in front. Without the static preamble the strobe idles
+        until the first data edge, so a gate open before that edge chatters too. The gate's close is
+        not modelled. With tdqsck None no strobe arrives, and with cal_en set the line carries ck800,
+        so both give noise.
         """
         p = self.params
         patterns = np.asarray(patterns)
@@ -622,8 +631,8 @@ class ByteModel:
         else:
             raise ValueError("the data path's delays are not measured yet, so only receivers in calibration mode can decide")
 
-        # jitter to first order through the slope, one draw an instant
-        jitter = self.rng.normal(0.0, p.jitter_rms, (self.bits, count))
+        # jitter to first order through the slope
+        jitter = self.strobe_jitter(count)[None, :]
         noise = self.rng.normal(0.0, p.noise_rms, (self.bits, count))
         threshold = self.threshold()[:, None] + noise
         high = (voltage + slope * jitter > threshold).reshape(2, 3, self.bits, count)
@@ -642,11 +651,11 @@ class ByteModel:
 
     def gate_shift(self, tdqsck):
         """Bits by which the gate moves the received stream: -1 for the spurious edge in front of a
-        gate that opens before the preamble, n for the n data edges that a late gate loses."""
+        gate that opens on the idle strobe, n for the n data edges that a late gate loses."""
         opened = self.gate_open()
         start = self.preamble_start(tdqsck)
         first_edge = start + PREAMBLE_TCK * 2 * self.params.ui
-        if opened < start:
+        if opened < (start if self.static_preamble else first_edge):
             return -1
         if opened > first_edge:
             return math.ceil((opened - first_edge) / self.params.ui)

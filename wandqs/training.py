@@ -281,7 +281,7 @@ class Harness:
             received, pre = None, 0
         else:
             received = model.read_burst(patterns, self.tdqsck)
-            pre = model.preamble(self.tdqsck)
+            pre = model.preamble(self.tdqsck, 16 * words)
         if not training:
             received = received.copy() if received is not None else None
             start = self.stream.position - 16 * words

@@ -286,28 +286,38 @@ async def skew_on_ff(dut, checks):
 
 
 # RECALIBRATION
+DRIFT = 60e-12                  # DQ path drift from 25 to 105 C
+DRIFT_WINDOWS = 20
+DRIFT_SEEDS = (1, 2, 3)
+
+
 @case
 async def recal_follows_drift(dut, checks):
+    # A single draw of jitter and offsets says little here, because the line's step is 10 ps and
+    # the edges come from single training reads, so the drift runs on three seeds.
     params = measured("tt")
-    bench = await harness(dut, params)
-    result = await bench.train()
-    check_trained(checks, result)
-    start_code = result["code"]
-    await bench.write(MODE, MODE_READ)
-    windows = 15
-    for index in range(windows):
-        drift = 45e-12 * (index + 1) / windows
-        bench.model.params = params.copy(rx_delay_rise=params.rx_delay_rise + drift,
-                                         rx_delay_fall=params.rx_delay_fall + drift)
-        await bench.write(COMMAND, COMMAND_WINDOW)
-        await bench.wait_idle()
-    final = await bench.snapshot()
-    checks(final["windows"] == windows, f"{windows} windows run ({final['windows']})")
-    table = bench.model.line_delay(np.arange(64))
-    moved = table[final["code"]] - table[start_code]
-    checks(abs(moved - 45e-12) <= 12e-12, f"line moved with the 45 ps drift ({moved * 1e12:.0f} ps)")
-    check_centring(checks, bench)
-    check_clean(checks, await bench.prbs_reads(4, words=4))
+    for seed in DRIFT_SEEDS:
+        label = f"seed {seed}: "
+        bench = await harness(dut, params, seed=seed)
+        result = await bench.train()
+        check_trained(checks, result, label)
+        start_code = result["code"]
+        await bench.write(MODE, MODE_READ)
+        for index in range(DRIFT_WINDOWS):
+            drift = DRIFT * (index + 1) / DRIFT_WINDOWS
+            bench.model.params = params.copy(rx_delay_rise=params.rx_delay_rise + drift,
+                                             rx_delay_fall=params.rx_delay_fall + drift)
+            await bench.write(COMMAND, COMMAND_WINDOW)
+            await bench.wait_idle()
+            await bench.reload_table()
+        final = await bench.snapshot()
+        checks(final["windows"] == DRIFT_WINDOWS, f"{label}{DRIFT_WINDOWS} windows run ({final['windows']})")
+        table = bench.model.line_delay(np.arange(64))
+        moved = table[final["code"]] - table[start_code]
+        checks(abs(moved - DRIFT) <= 12e-12, f"{label}line moved with the {DRIFT * 1e12:.0f} ps drift "
+               f"({moved * 1e12:.0f} ps)")
+        check_centring(checks, bench, label=label)
+        check_clean(checks, await bench.prbs_reads(4, words=4), label)
 
 
 def dither(pattern):
@@ -344,19 +354,39 @@ async def tracking_holds_on_dither(dut, checks):
                f"{late} of 16 late steps both trims by {sign:+d} ({before} to {after})")
 
 
+DROOP = 0.01                    # supply droop during the tracking ramp
+DROOP_FIGURES = ("line_delay", "rx_delay_rise", "rx_delay_fall", "strobe_to_line")
+
+
 @case
 async def tracking_ramp(dut, checks):
     start = measured("tt")
-    warm = bytemodel.interpolate(start, measured("ss"), 5 / 80)
-    end = warm.copy(temp=30.0, vdd=start.vdd * 0.99)
+    warm = bytemodel.interpolate(start, measured("ss"), 5 / 80).copy(temp=30.0)
+
+    # The first part ends on its tenth window, so the logic's refresh count starts the second at zero.
+    before = 10 * 64 * training.REFRESH_S * training.RAMP_C_PER_S * 0.999
+    middle = bytemodel.interpolate(start, warm, before / (warm.temp - start.temp))
+    low = middle.copy(vdd=middle.vdd * (1 - DROOP))
+    parts = (("before the droop: ", start, middle), ("after the droop: ", low, warm.copy(vdd=warm.vdd * (1 - DROOP))))
+
+    # No committed set was measured at a drooped supply, and the tt, ss and ff sets move process,
+    # supply and temperature together, so no supply sensitivity can be taken from them and the
+    # drooped figures equal the others. This check holds the case open until one is measured.
+    moved = [name for name in DROOP_FIGURES if not np.array_equal(getattr(low, name), getattr(middle, name))]
+    checks(moved == list(DROOP_FIGURES), f"the 1 % droop moves the line's delay and the receivers' delays "
+           f"(moved: {moved})")
+
     bench = await harness(dut, start)
     check_trained(checks, await bench.train())
-    ramp = await bench.ramp(start, end, interval=64, traffic_bits=60000)
-    checks(ramp["windows_run"] == ramp["refreshes"] // 64,
-           f"a window every 64 refreshes ({ramp['windows_run']} of {ramp['refreshes']})")
-    checks(sum(ramp["errors"]) == 0, f"no error while tracking ({ramp['errors']})")
-    checks(ramp["bits"] >= 60000, f"bits checked by the logic ({ramp['bits']})")
-    checks(ramp["received"] == ramp["sent"] and ramp["bit_errors"] == 0, f"every word arrived intact ({ramp})")
+    for label, first, last in parts:
+        ramp = await bench.ramp(first, last, interval=64, traffic_bits=30000)
+        checks(ramp["windows_run"] == ramp["refreshes"] // 64 >= 10,
+               f"{label}a window every 64 refreshes ({ramp['windows_run']} of {ramp['refreshes']})")
+        checks(sum(ramp["errors"]) == 0, f"{label}no error while tracking ({ramp['errors']})")
+        checks(ramp["bits"] >= 30000, f"{label}bits checked by the logic ({ramp['bits']})")
+        checks(ramp["received"] == ramp["sent"] and ramp["bit_errors"] == 0,
+               f"{label}every word arrived intact ({ramp['received']} of {ramp['sent']}, "
+               f"{ramp['bit_errors']} bits differ)")
     check_centring(checks, bench)
 
 
@@ -423,6 +453,25 @@ async def no_strobe_times_out(dut, checks):
     finished = await bench.run_steps(1 << 3)
     flags = await bench.flags()
     checks(finished and flags["read_timeout"], f"a read with no strobe timed out ({flags})")
+
+
+@case
+async def missing_preamble_times_out(dut, checks):
+    bench = await harness(dut, measured("tt"))
+    bench.model.static_preamble = False
+    result = await bench.train()
+    checks(result["finished"], "training ended")
+    checks(result["gate_timeout"], "gate_timeout raised")
+    checks(not result["step_timeout"], "the gate step ended by its own time-out, not the step limit")
+    checks(result["stopped_in"] == "gate", f"stopped in gate training ({result['stopped_in']})")
+    checks(not result["trained"], "training not reported done")
+
+    # the DRAM drove strobe and data on every gate read, and DQS_c toggled with the data
+    reads = [read for read in bench.trace["reads"] if read[1] == training.STEP_GATE]
+    checks(len(reads) == bytemodel.GATE_CODES, f"every gate code tried ({len(reads)} reads)")
+    checks(all(len(read[7]) == BITS for read in reads), "every gate read carried strobe and data")
+    seen = [read[6] for read in reads]
+    checks(sum(seen) >= 4, f"pre read high on the data's strobe ({sum(seen)} of {len(seen)} codes)")
 
 
 # CHECKER
