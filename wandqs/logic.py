@@ -157,7 +157,7 @@ def main(argv):
     records, reset = run_suite(folder)
     listed = listed_misses()
     failures, cases, missed = tally(records, case_names(), listed)
-    unknown = sum(reset["unknown_after_reset"].values())
+    unknown = sum(reset["unknown_after_reset"].values()) + sum(reset["unknown_in_reset"].values())
 
     for name, what in missed:
         print(f"missed case {name}: {what}")

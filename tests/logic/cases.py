@@ -490,8 +490,7 @@ async def recal_follows_drift(dut, checks):
             drift = DRIFT * (index + 1) / DRIFT_WINDOWS
             bench.model.params = params.copy(rx_delay_rise=params.rx_delay_rise + drift,
                                              rx_delay_fall=params.rx_delay_fall + drift)
-            await bench.write(COMMAND, COMMAND_WINDOW)
-            await bench.wait_idle()
+            checks(await bench.command_window(), f"{label}window {index} ran")
             await bench.reload_table()
         final = await bench.snapshot()
         checks(final["windows"] == DRIFT_WINDOWS, f"{label}{DRIFT_WINDOWS} windows run ({final['windows']})")
@@ -776,7 +775,7 @@ async def reset_in_training(dut, checks):
                                                     "trim_base", "trim_fs", "gate_code", "vref_code")}
     checks(outputs == {"busy": 0, "cal_en": 0, "read_en": 0, "rx_cal": 0, "vcdl_code": 32, "trim_base": 128,
                        "trim_fs": 128, "gate_code": 0, "vref_code": 30}, f"reset values after reset ({outputs})")
-    known = all("x" not in str(getattr(dut, name).value).lower() for name in ("skew_code", "rx_trim", "read_data"))
+    known = all(set(str(getattr(dut, name).value)) <= {"0", "1"} for name in ("skew_code", "rx_trim", "read_data"))
     checks(known, "no unknown output after reset")
     result = await bench.train()
     check_trained(checks, result)
