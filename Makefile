@@ -70,3 +70,22 @@ lane-tt: deps all
 
 clean:
 	rm -rf build
+
+# stock OpenROAD flow on the byte's logic to global route, outside CI: make flow-trial RTL_DIR=rtl FLOW_THREADS=2
+RTL_DIR ?= rtl
+FLOW_THREADS ?= 2
+FLOW_WORK := build/flow
+FLOW_REPORTS := $(FLOW_WORK)/reports/sky130hd/wandqs_byte/base
+FLOW_MAKE = TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+  WORK_HOME=$(CURDIR)/$(FLOW_WORK) RTL_DIR=$(abspath $(RTL_DIR)) FLOW_THREADS=$(FLOW_THREADS)
+
+.PHONY: flow-trial
+flow-trial:
+	@mkdir -p $(FLOW_WORK)
+	$(FLOW_MAKE) grt > $(FLOW_WORK)/flow.log 2>&1 || (tail -n 30 $(FLOW_WORK)/flow.log; exit 1)
+	@awk '/ cells$$/ { print "synth_cells = " $$1; found = 1; exit } END { exit !found }' \
+	  $(FLOW_REPORTS)/synth_stat.txt || (echo "no cell count after synthesis"; exit 1)
+	@for clock in clk_word clk_div_late; do for corner in slow fast; do \
+	  grep -Eq "^setup_slack_$${corner}_$${clock}_ns = -?[0-9]+\.[0-9]+$$" $(FLOW_REPORTS)/wandqs_slack.txt \
+	    || { echo "no setup slack of $$clock at $$corner"; exit 1; }; done; done
+	@cat $(FLOW_REPORTS)/wandqs_slack.txt
