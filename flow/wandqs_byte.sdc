@@ -62,6 +62,13 @@ set_max_delay $crossing -ignore_clock_latency -from [get_clocks clk_div_late] -t
 set_false_path -hold -from [get_clocks clk_word] -to [get_clocks clk_div_late]
 set_false_path -hold -from [get_clocks clk_div_late] -to [get_clocks clk_word]
 
+# A FIFO word is read no sooner than two word-clock edges after its write, once its pointer has
+# passed the synchroniser, so the paths from the memory get one word period.
+set memory [get_cells -quiet fifo.memory*]
+if {[llength $memory]} {
+  set_max_delay $word_period -ignore_clock_latency -from $memory -to [get_clocks clk_word]
+}
+
 # What the gate pulse clears or loads must settle before the first divided-strobe edge, and it
 # comes while the strobe is stopped, so hold is not checked.
 set_max_delay $gate_to_strobe -ignore_clock_latency -from [get_clocks gate_open] -to [get_clocks clk_div_late]
