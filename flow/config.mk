@@ -12,7 +12,7 @@ export SDC_FILE = $(FLOW_DIR)/wandqs_byte.sdc
 export WANDQS_SDC = $(SDC_FILE)
 
 # SYNTHESIS
-# Without -noabc the adders on sky130hd map to slow ripple chains.
+# Yosys's generic ABC pass saves a few cells here but lengthens the worst paths at the slow corner.
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = $(FLOW_SYNTH_ARGS)
 export ABC_CLOCK_PERIOD_IN_PS = 10000
