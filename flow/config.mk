@@ -15,7 +15,7 @@ export WANDQS_SDC = $(SDC_FILE)
 # Yosys's generic ABC pass saves a few cells here but lengthens the worst paths at the slow corner.
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = $(FLOW_SYNTH_ARGS)
-export ABC_CLOCK_PERIOD_IN_PS = 10000
+export ABC_CLOCK_PERIOD_IN_PS = 10000    # ABC takes its delay target in picoseconds
 
 # CORNERS
 # Slow is the library's corner below the 1.71 V and 105 C of the slow analog corner, and fast the
