@@ -38,11 +38,13 @@ test: deps all
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 
-# synthesis of the byte's logic; fails on a latch
+# synthesis of the byte's logic to Yosys's generic cells; fails on a latch
 rtl:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL_SOURCES); synth -top wandqs_byte; tee -q -o build/rtl/stat.txt stat'
 	@! grep -qi latch build/rtl/stat.txt || (echo "latch in the synthesised logic"; exit 1)
+	@awk '/^ +[0-9]+ +cells$$/ { cells = $$1 } /^ +[0-9]+ +[$$]_[A-Z]*DFF[A-Z]*_/ { flops += $$1 } \
+	  END { if (!cells) exit 1; print "generic_cells = " cells; print "flops = " flops + 0 }' build/rtl/stat.txt
 
 # cocotb cases around the model, the Icarus reset test and synthesis
 logic:

@@ -291,6 +291,35 @@ Logic
   at one window every 64 refresh windows) took 138 CPU s. Letting the monitor sleep while no strobe,
   comparator or FIFO is active, the word clock on the simulator's own clock, and two strobe events a
   parallel load cut it to 110 CPU s.
+- **Logic too slow and too large for the stock flow.** A trial of the stock flow gave 24 956 sky130hd
+  cells and −15.9 ns of setup slack on the 10 ns word clock at the slow corner (design review, V7).
+  The edges' minimum and maximum came out of seven-stage comparator chains, the eye width and the
+  centre sums read a table through a bit mux and added in one cycle, the deskew ran eight distance
+  units at once, and the checker counted errors with a serial popcount behind the FIFO's read mux.
+  Each table had a read port for the sequencer and one for the bus. The sequencer now records the
+  edges one bit a cycle, keeps the minimum and maximum as it writes each bit's edges, registers
+  every table read and carries the edge's side with it, splits the edge arithmetic over eight
+  cycles a bit, and scans a table through one distance unit in four stages, the deskew one bit
+  after another. Each table has one registered read port, the sequencer's while it is busy and the
+  bus's otherwise. Tables, per-bit records and sums have no reset. Synthesis of the same RTL
+  through the stock flow's Yosys script here gives about 15 200 cells against 24 956.
+- **Checker count still too slow with a registered word.** With the popped word registered, the
+  count path still ran from the flag that chooses the training or the traffic pattern state, which
+  fans out to all eight checkers, through a popcount of full adders and the 16-bit saturating
+  adder, about 16.6 ns at the slow corner before placement. The checker now registers the pattern
+  state with the word, registers the popcounts of the word's four nibbles, and adds them to the
+  count a cycle later (slack about 1.8 ns before placement).
+- **Pop fanned out to every word register.** Registering the popped word behind an enable put the
+  pop, which already runs through the FIFO's empty compare and the sequencer's gating, onto about
+  200 enable pins, whose setup time is 3.3 ns at the slow corner. The word, its pattern state and
+  its flags are now registered every cycle and only their valid takes the pop. The sequencer pops
+  from a flag that it sets at the start of its own read and clears at the read's last word.
+- **Training reads missed the pattern's longest runs.** A training read of four words checks 64
+  bits of each bit's PRBS7, and on four of the eight seeds that stretch holds neither the run of
+  seven ones nor the run of six zeros. A read is now eight words, 128 bits, a whole period. On the
+  three committed sets the edges moved by a code on about half the bits, VREF by one code at ss and
+  the line by one code at ff. Training takes 63.9 µs on each set, against 36.7 µs before the
+  changes in this group and 56.2 µs with the new shape and four-word reads.
 
 Offset calibration
 ------------------

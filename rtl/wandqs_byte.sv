@@ -54,7 +54,7 @@ module wandqs_byte #(parameter int BITS = 8) (
   // SEQUENCER SIDE
   logic              seq_busy, trained, window_busy;
   logic [3:0]        step, stop_step;
-  logic [6:0]        seq_flags;
+  logic [9:0]        seq_flags;
   logic              seq_read_en, seq_cal_en, seq_pop, capture, checker_restart;
   logic              first_word, last_word;
   logic [5:0]        line_index, skew_index;
@@ -140,7 +140,7 @@ module wandqs_byte #(parameter int BITS = 8) (
   assign read_data  = seq_busy ? '0 : fifo_data;
 
   // BLOCKS
-  wandqs_regs #(.BITS(BITS), .FLAGS(9)) regs (
+  wandqs_regs #(.BITS(BITS), .FLAGS(13)) regs (
     .clk(clk_word), .rst_n,
     .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read(reg_read),
     .read_data(reg_read_data),
@@ -151,7 +151,7 @@ module wandqs_byte #(parameter int BITS = 8) (
     .vcdl_code, .trim_base, .trim_fs, .gate_code, .vref_code, .skew_code, .rx_trim,
     .line_index, .line_ps, .skew_index, .skew_ps,
     .busy(seq_busy), .trained, .window_busy, .step, .stop_step,
-    .flag_set({underflow, overflow, seq_flags}),
+    .flag_set({1'b0, seq_flags[9:7], underflow, overflow, seq_flags[6:0]}),
     .cal_fail_bits(offset_fail),
     .train_cycles, .window_count, .window_move, .eye_width, .left_edge, .right_edge,
     .error_count, .bits_checked(bits_checked[0]),

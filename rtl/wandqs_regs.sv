@@ -1,7 +1,7 @@
 // Register file of the byte on a synchronous bus in the word clock domain.
 `timescale 1ns / 1ps
 
-module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 9) (
+module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 13) (
   input  logic                clk, rst_n,
 
   // bus, read data valid the cycle after read
@@ -38,7 +38,7 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 9) (
   output logic [6*BITS-1:0]   skew_code,
   output logic [5*BITS-1:0]   rx_trim,
 
-  // delay tables, read combinationally by the sequencer
+  // delay tables, each entry registered the cycle after its index
   input  logic [5:0]          line_index,
   output logic [11:0]         line_ps,
   input  logic [5:0]          skew_index,
@@ -91,14 +91,14 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 9) (
   localparam logic [7:0] LINE_TABLE     = 8'h40;    // 64 entries
   localparam logic [7:0] SKEW_TABLE     = 8'h80;    // 64 entries
 
-  // Reset tables: the anchored line of a pure 1/I delay (code 0 at 625 ps, code 63 at 1250 ps)
-  // and a deskew of 5 ps a code. The controller loads its own tables before training.
-  function automatic logic [11:0] line_default(input int code);
-    return 12'((1250 * 63 + (126 - code) / 2) / (126 - code));
-  endfunction
-
+  // The tables have no reset, so the controller loads both before training.
   logic [11:0]       line_table [64];
   logic [11:0]       skew_table [64];
+  logic [11:0]       line_entry, skew_entry;
+  logic [5:0]        line_port, skew_port;
+  logic              line_address, skew_address;
+  logic              table_read, table_skew;
+  logic [15:0]       register_data;
   logic [6:0]        override;
   logic [5:0]        override_vcdl_code;
   logic [7:0]        override_trim_base;
@@ -118,9 +118,25 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 9) (
   assign skew_code = override[5] ? override_skew_code : trained_skew_code;
   assign rx_trim   = override[6] ? override_rx_trim   : trained_rx_trim;
 
-  assign line_ps  = line_table[line_index];
-  assign skew_ps  = skew_table[skew_index];
   assign any_flag = |flags;
+
+  // TABLE PORTS
+  // One read port a table: the sequencer's index while it is busy, the bus address otherwise.
+  // A port holds its entry between reads, so a read-back stays put like the other registers.
+  assign line_address = address >= LINE_TABLE && address < LINE_TABLE + 8'd64;
+  assign skew_address = address >= SKEW_TABLE && address < SKEW_TABLE + 8'd64;
+  assign line_port    = busy ? line_index : address[5:0];
+  assign skew_port    = busy ? skew_index : address[5:0];
+
+  always_ff @(posedge clk) begin
+    if (busy || (read && line_address))
+      line_entry <= line_table[line_port];
+    if (busy || (read && skew_address))
+      skew_entry <= skew_table[skew_port];
+  end
+
+  assign line_ps = line_entry;
+  assign skew_ps = skew_entry;
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n)
@@ -143,21 +159,13 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 9) (
       override_skew_code <= {BITS{6'd32}};
       override_rx_trim   <= {BITS{5'd16}};
       flags              <= '0;
-      for (int c = 0; c < 64; c++) begin
-        line_table[c] <= line_default(c);
-        skew_table[c] <= 12'(5 * c);
-      end
     end else begin
       command_train   <= 1'b0;
       command_window  <= 1'b0;
       command_restart <= 1'b0;
       flags <= flags | flag_set;
       if (write) begin
-        if (address >= LINE_TABLE && address < LINE_TABLE + 8'd64)
-          line_table[address[5:0]] <= write_data[11:0];
-        else if (address >= SKEW_TABLE && address < SKEW_TABLE + 8'd64)
-          skew_table[address[5:0]] <= write_data[11:0];
-        else if (address >= SKEW_BASE && address < SKEW_BASE + 8'(BITS))
+        if (address >= SKEW_BASE && address < SKEW_BASE + 8'(BITS))
           override_skew_code[6*address[2:0] +: 6] <= write_data[5:0];
         else if (address >= RX_TRIM_BASE && address < RX_TRIM_BASE + 8'(BITS))
           override_rx_trim[5*address[2:0] +: 5] <= write_data[4:0];
@@ -186,47 +194,62 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 9) (
       end
     end
 
+  always_ff @(posedge clk)
+    if (write && line_address)
+      line_table[address[5:0]] <= write_data[11:0];
+    else if (write && skew_address)
+      skew_table[address[5:0]] <= write_data[11:0];
+
   // READS
+  // A table read-back while the sequencer is busy reads zero, because the port is the sequencer's.
+  assign read_data = table_read ? 16'(table_skew ? skew_entry : line_entry) : register_data;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      table_read <= 1'b0;
+      table_skew <= 1'b0;
+    end else if (read) begin
+      table_read <= !busy && (line_address || skew_address);
+      table_skew <= skew_address;
+    end else if (busy)
+      table_read <= 1'b0;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      read_data <= '0;
+      register_data <= '0;
     else if (read) begin
-      read_data <= '0;
-      if (address >= LINE_TABLE && address < LINE_TABLE + 8'd64)
-        read_data <= 16'(line_table[address[5:0]]);
-      else if (address >= SKEW_TABLE && address < SKEW_TABLE + 8'd64)
-        read_data <= 16'(skew_table[address[5:0]]);
-      else if (address >= SKEW_BASE && address < SKEW_BASE + 8'(BITS))
-        read_data <= 16'(skew_code[6*address[2:0] +: 6]);
+      register_data <= '0;
+      if (address >= SKEW_BASE && address < SKEW_BASE + 8'(BITS))
+        register_data <= 16'(skew_code[6*address[2:0] +: 6]);
       else if (address >= RX_TRIM_BASE && address < RX_TRIM_BASE + 8'(BITS))
-        read_data <= 16'(rx_trim[5*address[2:0] +: 5]);
+        register_data <= 16'(rx_trim[5*address[2:0] +: 5]);
       else if (address >= EYE_BASE && address < EYE_BASE + 8'(BITS))
-        read_data <= 16'(eye_width[12*address[2:0] +: 12]);
+        register_data <= 16'(eye_width[12*address[2:0] +: 12]);
       else if (address >= EDGE_BASE && address < EDGE_BASE + 8'(BITS))
-        read_data <= {right_edge[8*address[2:0] +: 8], left_edge[8*address[2:0] +: 8]};
+        register_data <= {right_edge[8*address[2:0] +: 8], left_edge[8*address[2:0] +: 8]};
       else if (address >= ERROR_BASE && address < ERROR_BASE + 8'(BITS))
-        read_data <= error_count[16*address[2:0] +: 16];
+        register_data <= error_count[16*address[2:0] +: 16];
       else
         case (address)
-          MODE:           read_data <= {13'd0, mode_check, mode_recal, mode_read};
-          STATUS:         read_data <= {4'd0, stop_step, step, 1'b0, window_busy, trained, busy};
-          FLAG:           read_data <= 16'(flags);
-          STEP_ENABLE:    read_data <= 16'(step_enable);
-          OVERRIDE:       read_data <= 16'(override);
-          UI_PS:          read_data <= 16'(ui_ps);
-          RECAL_INTERVAL: read_data <= 16'(recal_interval);
-          VCDL_CODE:      read_data <= 16'(vcdl_code);
-          TRIM_BASE:      read_data <= 16'(trim_base);
-          TRIM_FS:        read_data <= 16'(trim_fs);
-          GATE_CODE:      read_data <= 16'(gate_code);
-          VREF_CODE:      read_data <= 16'(vref_code);
-          CAL_FAIL_BITS:  read_data <= 16'(cal_fail_bits);
-          CYCLES_LOW:     read_data <= train_cycles[15:0];
-          CYCLES_HIGH:    read_data <= train_cycles[31:16];
-          WINDOW_COUNT:   read_data <= window_count;
-          WINDOW_MOVE:    read_data <= 16'(window_move);
-          BITS_LOW:       read_data <= bits_checked[15:0];
-          BITS_HIGH:      read_data <= bits_checked[31:16];
+          MODE:           register_data <= {13'd0, mode_check, mode_recal, mode_read};
+          STATUS:         register_data <= {4'd0, stop_step, step, 1'b0, window_busy, trained, busy};
+          FLAG:           register_data <= 16'(flags);
+          STEP_ENABLE:    register_data <= 16'(step_enable);
+          OVERRIDE:       register_data <= 16'(override);
+          UI_PS:          register_data <= 16'(ui_ps);
+          RECAL_INTERVAL: register_data <= 16'(recal_interval);
+          VCDL_CODE:      register_data <= 16'(vcdl_code);
+          TRIM_BASE:      register_data <= 16'(trim_base);
+          TRIM_FS:        register_data <= 16'(trim_fs);
+          GATE_CODE:      register_data <= 16'(gate_code);
+          VREF_CODE:      register_data <= 16'(vref_code);
+          CAL_FAIL_BITS:  register_data <= 16'(cal_fail_bits);
+          CYCLES_LOW:     register_data <= train_cycles[15:0];
+          CYCLES_HIGH:    register_data <= train_cycles[31:16];
+          WINDOW_COUNT:   register_data <= window_count;
+          WINDOW_MOVE:    register_data <= 16'(window_move);
+          BITS_LOW:       register_data <= bits_checked[15:0];
+          BITS_HIGH:      register_data <= bits_checked[31:16];
           default: ;
         endcase
     end

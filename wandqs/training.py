@@ -18,7 +18,7 @@ MODULES = ("wandqs_prbs", "wandqs_widen", "wandqs_fifo", "wandqs_regs", "wandqs_
            "wandqs_sequencer", "wandqs_byte")
 TOP = "wandqs_byte"
 BITS = 8
-WORDS = 4                       # words a bit in a training read, as in wandqs_sequencer
+WORDS = 8                       # words a bit in a training read, a whole PRBS7 period, as in wandqs_sequencer
 SEEDS = bytemodel.PRBS_SEEDS    # checker seeds, as in wandqs_byte
 WORD_NS = 10                    # clk_word period
 DIV_PS = 5000                   # clk_div period
@@ -39,7 +39,8 @@ LINE_TABLE, SKEW_TABLE = 0x40, 0x80
 MODE_READ, MODE_RECAL, MODE_CHECK = 1, 2, 4
 COMMAND_TRAIN, COMMAND_WINDOW, COMMAND_CLEAR, COMMAND_RESTART = 1, 2, 4, 8
 FLAGS = ("range_fail", "cal_fail", "gate_timeout", "centre_fail", "vref_fail", "read_timeout",
-         "step_timeout", "fifo_overflow", "fifo_underflow")
+         "step_timeout", "fifo_overflow", "fifo_underflow", "deskew_saturated", "recentre_lost",
+         "vref_clipped", "command_dropped")
 STEPS = ("trim", "offset", "gate", "centre", "vref", "deskew", "centre2")
 STEP_GATE = 3
 CODE_PORTS = ("vcdl_code", "trim_base", "trim_fs", "sel_fall", "cal_en", "gate_code", "vref_code", "skew_code",

@@ -285,6 +285,58 @@ async def skew_on_ff(dut, checks):
     check_clean(checks, await bench.prbs_reads(6, words=4))
 
 
+LINE_MIDDLE = 32                # the line code that the deskew moves every bit's centre to
+
+
+def nearest_code(table, target):
+    """The first code whose table delay lies nearest the target, as the logic's scan keeps it."""
+    return int(np.argmin(np.abs(np.asarray(table, dtype=np.int64) - target)))
+
+
+def centre_sums(table, left, right):
+    """Twice each bit's eye centre in ps from its recorded edges. An edge below code 0 reads the
+    next bit, a UI earlier than its code, and one above code 63 the previous bit."""
+    def delay(edge):
+        return table[edge % 64] + (-training.UI_PS if edge < 0 else training.UI_PS if edge > 63 else 0)
+    return [delay(low) + delay(high) for low, high in zip(left, right)]
+
+
+def line_target(sums):
+    """The byte's eye centre in ps, the mean of every edge rounded half up as the logic does."""
+    return (sum(sums) + BITS) // (2 * BITS)
+
+
+@case
+async def direct_search(dut, checks):
+    for corner in ("tt", "ff"):
+        label = f"{corner}: "
+        bench = await harness(dut, measured(corner))
+        first = await bench.train(read_steps=training.CENTRE_STEPS)
+        check_trained(checks, first, label)
+        line = [await bench.read(LINE_TABLE + code) for code in range(64)]
+        skew = [await bench.read(SKEW_TABLE + code) for code in range(64)]
+        checks(line == training.line_table(bench.model, first["trim_base"], first["trim_fs"]),
+               f"{label}line table reads back as loaded")
+        checks(skew == training.skew_table(bench.model.params), f"{label}deskew table reads back as loaded")
+        sums = centre_sums(line, first["left_edge"], first["right_edge"])
+        expected = nearest_code(line, line_target(sums))
+        checks(first["code"] == expected, f"{label}first centring's line code is the direct search's "
+               f"({first['code']} against {expected})")
+
+        # deskew and second centring from the first centring's edges
+        finished = await bench.run_steps(training.READ_STEPS & ~training.CENTRE_STEPS)
+        second = await bench.snapshot()
+        checks(finished and second["trained"], f"{label}deskew and second centring ended")
+        targets = [skew[code] + line[LINE_MIDDLE] - (total >> 1) for code, total in zip(first["skew"], sums)]
+        expected_skew = [nearest_code(skew, target) for target in targets]
+        checks(second["skew"] == expected_skew, f"{label}deskew codes are the direct search's "
+               f"({second['skew']} against {expected_skew})")
+        expected = nearest_code(line, line_target(centre_sums(line, second["left_edge"], second["right_edge"])))
+        checks(second["code"] == expected, f"{label}second centring's line code is the direct search's "
+               f"({second['code']} against {expected})")
+        check_centring(checks, bench, label=label)
+
+
 # RECALIBRATION
 @case
 async def recal_follows_drift(dut, checks):
@@ -449,11 +501,66 @@ async def prbs_errors_counted(dut, checks):
     checks(bench.word_errors()["bit_errors"] == sum(expected), "controller saw the same errors")
 
 
+# WARNING FLAGS
+def raised(result):
+    return [name for name in training.FLAGS if result[name]]
+
+
+@case
+async def deskew_saturated(dut, checks):
+    # a bit 0.4 UI late wants less delay than code 0 gives, one 0.35 UI early more than code 63 gives
+    skew = np.array([0.4, -0.35, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]) * UI_S
+    bench = await harness(dut, measured("ff"), skew=skew)
+    result = await bench.train()
+    checks(result["finished"] and result["trained"], "a saturated deskew does not end training")
+    checks(raised(result) == ["deskew_saturated"], f"deskew_saturated raised alone ({raised(result)})")
+    checks(result["skew"][:2] == [0, 63], f"the two bits end at the deskew's ends ({result['skew']})")
+    checks(all(0 < code < 63 for code in result["skew"][2:]), f"the other bits inside its range ({result['skew']})")
+
+
+@case
+async def recentre_lost(dut, checks):
+    bench = await harness(dut, measured("tt"))
+    result = await bench.train()
+    check_trained(checks, result)
+    await bench.write(MODE, MODE_READ)
+
+    # a receiver offset far above the eye fails every probe of bit 2
+    offsets = bench.model.offsets.copy()
+    offsets[2] += 0.3
+    bench.model.set_offsets(offsets)
+    await bench.write(COMMAND, COMMAND_WINDOW)
+    await bench.wait_idle()
+    final = await bench.snapshot()
+    checks(final["windows"] == 1, f"the window ran ({final['windows']})")
+    checks(raised(final) == ["recentre_lost"], f"recentre_lost raised alone ({raised(final)})")
+    moved = (final["left_edge"][2] - result["left_edge"][2], final["right_edge"][2] - result["right_edge"][2])
+    checks(moved == (3, -3), f"the lost bit's edges each moved in by the probe window ({moved})")
+    checks(abs(final["code"] - result["code"]) <= 1, f"the line stays at the byte's centre "
+           f"({result['code']} to {final['code']})")
+
+
+@case
+async def vref_clipped(dut, checks):
+    base = measured("tt")
+    levels = np.asarray(base.vref_levels)
+    middle = float(np.mean(levels))
+
+    # a DAC narrowed to 30 % of its span passes at every code
+    bench = await harness(dut, base.copy(vref_levels=middle + 0.3 * (levels - middle)))
+    result = await bench.train()
+    checks(result["finished"] and result["trained"], "a clipped VREF window does not end training")
+    checks(raised(result) == ["vref_clipped"], f"vref_clipped raised alone ({raised(result)})")
+    checks(result["vref"] == 32, f"VREF at the middle of a window as wide as the DAC ({result['vref']})")
+    check_centring(checks, bench)
+    check_clean(checks, await bench.prbs_reads(4, words=4))
+
+
 # REGISTERS AND MODES
 RESET_VALUES = {MODE: 0, STEP_ENABLE: 0x7F, OVERRIDE: 0, UI: 625, RECAL_INTERVAL: 64, VCDL_CODE: 32,
                 TRIM_BASE: 128, TRIM_FS: 128, training.GATE_CODE: 0, VREF_CODE: 30, FLAG: 0,
-                CAL_FAIL_BITS: 0, SKEW_CODE: 32, RX_TRIM: 16, ERROR_COUNT: 0, LINE_TABLE: 625,
-                LINE_TABLE + 63: 1250, SKEW_TABLE + 10: 50}
+                CAL_FAIL_BITS: 0, SKEW_CODE: 32, RX_TRIM: 16, ERROR_COUNT: 0, training.EYE_WIDTH: 0,
+                training.EDGES: 0}
 
 
 @case
@@ -525,6 +632,16 @@ async def registers_and_modes(dut, checks):
     await bench.drain()
     errors, bits = await bench.checked()
     check_clean(checks, {"errors": errors, "bits": bits, **bench.word_errors()}, "after read mode returns: ")
+
+    # each table's one read port serves the bus while the sequencer is idle, and reads zero while busy
+    line = [await bench.read(LINE_TABLE + code) for code in range(64)]
+    checks(line == training.line_table(bench.model, *bench.table_trims), "line table reads back as loaded")
+    skew = [await bench.read(SKEW_TABLE + code) for code in range(64)]
+    checks(skew == training.skew_table(bench.model.params), "deskew table reads back as loaded")
+    await bench.write(COMMAND, training.COMMAND_TRAIN)
+    during = await bench.read(LINE_TABLE + 40)
+    checks(bench.value("busy") and during == 0, f"a table read while training reads zero ({during})")
+    await bench.wait_idle()
 
 
 @case
