@@ -190,9 +190,6 @@ module wandqs_byte #(
   assign read_valid     = seq_busy ? 1'b0 : fifo_valid;
   assign read_data      = seq_busy ? '0 : fifo_data;
 
-  // Flags 9 to 11 come from the sequencer once it raises them.
-  assign seq_flags[9:7] = '0;
-
   // BLOCKS
   wandqs_regs #(.BITS(BITS), .FLAGS(13)) regs (
     .clk(clk_word), .rst_n(word_rst_n),
@@ -223,7 +220,7 @@ module wandqs_byte #(
     .cal_en(seq_cal_en), .rx_cal, .sel_fall,
     .vcdl_code(trained_vcdl_code), .trim_base(trained_trim_base), .trim_fs(trained_trim_fs),
     .gate_code(trained_gate_code), .vref_code(trained_vref_code), .skew_code(trained_skew_code),
-    .busy(seq_busy), .trained, .window_busy, .step, .stop_step, .flag_set(seq_flags[6:0]),
+    .busy(seq_busy), .trained, .window_busy, .step, .stop_step, .flag_set(seq_flags),
     .eye_width, .left_edge_code(left_edge), .right_edge_code(right_edge),
     .train_cycles, .window_count, .window_move,
     .clear_stats(command_restart)

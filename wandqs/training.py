@@ -18,7 +18,7 @@ MODULES = ("wandqs_sync", "wandqs_reset_sync", "wandqs_prbs", "wandqs_widen", "w
            "wandqs_offset_cal", "wandqs_sequencer", "wandqs_byte")
 TOP = "wandqs_byte"
 BITS = 8
-WORDS = 4                       # words a bit in a training read, as in wandqs_sequencer
+WORDS = 8                       # words a bit in a training read, a whole PRBS7 period, as in wandqs_sequencer
 SEEDS = bytemodel.PRBS_SEEDS    # checker seeds, as in wandqs_byte
 WORD_NS = 10                    # clk_word period
 DIV_PS = 5000                   # clk_div period
