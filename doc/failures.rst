@@ -301,14 +301,18 @@ Logic
   every table read and carries the edge's side with it, splits the edge arithmetic over eight
   cycles a bit, and scans a table through one distance unit in four stages, the deskew one bit
   after another. Each table has one registered read port, the sequencer's while it is busy and the
-  bus's otherwise. Tables, per-bit records and sums have no reset. Synthesis of the same RTL
-  through the stock flow's Yosys script here gives about 15 200 cells against 24 956.
+  bus's otherwise. Tables, per-bit records and sums have no reset. The stock flow's synthesis of
+  this RTL gives 15 413 cells against 24 956. Placed by the stock flow and timed at the slow corner
+  (ss, 100 °C, 1.60 V, 5 % derate, ideal clocks, before the flow's timing repair), every
+  word-clock path from a flop to a flop in the sequencer, registers and checkers meets with at
+  least 0.96 ns to spare. With 2 ns of input delay on the bus, the address into the tables' read
+  ports misses by up to 0.86 ns, so the bus's inputs need a budget of their own.
 - **Checker count still too slow with a registered word.** With the popped word registered, the
   count path still ran from the flag that chooses the training or the traffic pattern state, which
   fans out to all eight checkers, through a popcount of full adders and the 16-bit saturating
   adder, about 16.6 ns at the slow corner before placement. The checker now registers the pattern
-  state with the word, registers the popcounts of the word's four nibbles, and adds them to the
-  count a cycle later (slack about 1.8 ns before placement).
+  state with the word, registers the popcounts of the word's two bytes, and adds them to the count
+  a cycle later, with more than 1.5 ns to spare after placement.
 - **Pop fanned out to every word register.** Registering the popped word behind an enable put the
   pop, which already runs through the FIFO's empty compare and the sequencer's gating, onto about
   200 enable pins, whose setup time is 3.3 ns at the slow corner. The word, its pattern state and

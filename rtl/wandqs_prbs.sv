@@ -23,7 +23,7 @@ module wandqs_prbs #(parameter logic [6:0] SEED = 7'h7F) (
   logic [16:0] stream;
   logic [6:0]  state_after;
   logic [15:0] diff_now, diff_next, diff_previous;
-  logic [2:0]  ones [4];                // errors of the held word, counted a cycle later
+  logic [3:0]  ones [2];                // errors of the held word, counted a cycle later
   logic        ones_valid;
   logic [16:0] error_sum;
 
@@ -45,8 +45,11 @@ module wandqs_prbs #(parameter logic [6:0] SEED = 7'h7F) (
     return bits;
   endfunction
 
-  function automatic logic [2:0] count_ones(input logic [3:0] value);
-    return 3'(2'(value[0]) + 2'(value[1])) + 3'(2'(value[2]) + 2'(value[3]));
+  function automatic logic [3:0] count_ones(input logic [7:0] value);
+    logic [2:0] nibbles [2];
+    for (int i = 0; i < 2; i++)
+      nibbles[i] = 3'(2'(value[4*i]) + 2'(value[4*i+1])) + 3'(2'(value[4*i+2]) + 2'(value[4*i+3]));
+    return 4'(nibbles[0]) + 4'(nibbles[1]);
   endfunction
 
   // WORD REGISTER
@@ -79,13 +82,13 @@ module wandqs_prbs #(parameter logic [6:0] SEED = 7'h7F) (
   assign error_previous = held_valid && (diff_previous != '0);
 
   // STATE AND COUNTERS
-  // The popcount tree is split at its nibbles, whose counts are registered, so the count trails
-  // its word by a cycle.
+  // The popcount tree is split at its bytes, whose counts are registered, so the count trails its
+  // word by a cycle.
   always_ff @(posedge clk)
-    for (int i = 0; i < 4; i++)
-      ones[i] <= count_ones(diff_now[4*i +: 4]);
+    for (int i = 0; i < 2; i++)
+      ones[i] <= count_ones(diff_now[8*i +: 8]);
 
-  assign error_sum = 17'(error_count) + 17'(4'(ones[0]) + 4'(ones[1])) + 17'(4'(ones[2]) + 4'(ones[3]));
+  assign error_sum = 17'(error_count) + 17'(ones[0]) + 17'(ones[1]);
 
   // A recalibration window in the middle of traffic keeps the traffic's place in the pattern.
   always_comb begin

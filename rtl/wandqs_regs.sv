@@ -194,6 +194,7 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 13) (
       end
     end
 
+  // TABLE WRITES
   always_ff @(posedge clk)
     if (write && line_address)
       line_table[address[5:0]] <= write_data[11:0];

@@ -133,7 +133,7 @@ module wandqs_sequencer #(
   logic [4:0]         ones;
   logic [3:0]         word_count;       // words popped in this read
   logic               owing;            // words of this read still to pop
-  logic               checking;         // errors of a popped word this cycle
+  logic               checking;         // errors of a popped data word this cycle
   logic               last_checking;
   logic [BITS-1:0]    fail_now, fail_next, fail_previous;
   logic               previous_pre;
@@ -165,6 +165,7 @@ module wandqs_sequencer #(
   // edge pass
   logic [1:0]         pass_mode;
   logic [2:0]         pass_stage;
+  logic               width_due;        // the eye width is written in this cycle
   logic [1:0]         issued_side, entry_side;  // an edge before or after the sweep, with its index
   logic signed [13:0] left_ps, right_ps;
   logic signed [14:0] centre_now;
@@ -549,6 +550,7 @@ module wandqs_sequencer #(
       probe_right     <= 1'b0;
       pass_mode       <= PASS_SWEEP;
       pass_stage      <= '0;
+      width_due       <= 1'b0;
       scan_valid      <= '0;
       scan_end        <= 1'b0;
       vref_first      <= '0;
@@ -574,9 +576,15 @@ module wandqs_sequencer #(
       scan_end      <= scan_valid[2] && scan_code[2] == 6'd63;
 
       step_over      <= phase != IDLE && phase != ADVANCE && step_cycles >= step_limit(step);
+      width_due      <= phase == EDGE_PASS && pass_stage == 3'd5 && pass_mode != PASS_DESKEW;
+
+      // eye width in stage 6 of a pass, from a strobe set in stage 5
+      for (int b = 0; b < BITS; b++)
+        if (width_due && bit_select[b])
+          eye_width[12*b +: 12] <= (width_ps < 0) ? 12'd0 : (width_ps > 4095) ? 12'd4095 : width_ps[11:0];
 
       // errors of a popped word come a cycle after its pop
-      checking      <= pop;
+      checking      <= pop && step != STEP_GATE;
       last_checking <= pop && last_word && step != STEP_GATE;
       if (pop) begin
         word_count <= word_count + 1'b1;
@@ -769,7 +777,7 @@ module wandqs_sequencer #(
             if (step == STEP_GATE) phase <= READ_PRE;
             else                   phase <= READ_COLLECT;
           end
-          if (checking && step != STEP_GATE) begin
+          if (checking) begin
             fail_now      <= fail_now | error_now;
             fail_next     <= fail_next | error_next;
             fail_previous <= fail_previous | error_previous;
@@ -950,11 +958,6 @@ module wandqs_sequencer #(
                 end
               end
             end
-            3'd6:
-              for (int b = 0; b < BITS; b++)
-                if (bit_select[b] && pass_mode != PASS_DESKEW)
-                  eye_width[12*b +: 12] <= (width_ps < 0) ? 12'd0
-                                           : (width_ps > 4095) ? 12'd4095 : width_ps[11:0];
             3'd7:
               if (pass_mode == PASS_DESKEW) begin
                 count <= '0;
