@@ -11,9 +11,9 @@ module wandqs_prbs #(parameter logic [6:0] SEED = 7'h7F) (
   input  logic        first_word,       // no bit precedes this word
   input  logic        last_word,        // no bit follows this word
   input  logic        count_enable,
-  output logic        error_now,        // word differs from the pattern
-  output logic        error_next,       // word differs from the pattern one bit later
-  output logic        error_previous,   // word differs from the pattern one bit earlier
+  output logic        error_now,        // last cycle's word differs from the pattern
+  output logic        error_next,       // ... from the pattern one bit later
+  output logic        error_previous,   // ... from the pattern one bit earlier
   output logic [15:0] error_count,      // saturating
   output logic [31:0] bits_checked
 );
