@@ -74,6 +74,14 @@ if {[llength $memory]} {
 set_max_delay $gate_to_strobe -ignore_clock_latency -from [get_clocks gate_open] -to [get_clocks clk_div_late]
 set_false_path -hold -from [get_clocks gate_open]
 
+# The write enable latched on the gate pulse is first used on the edge that completes a word, the
+# second divided-strobe edge after the gate opens, so it has one strobe period more.
+set latched [get_cells -quiet widen.enable_sync.*]
+if {[llength $latched]} {
+  set_max_delay [expr {$gate_to_strobe + $strobe_period}] -ignore_clock_latency -from $latched \
+    -to [get_clocks clk_div_late]
+}
+
 # A register on the gate pulse latches a level from the word clock, or is cleared from it, while
 # the strobe is stopped.
 if {[llength [all_registers -clock gate_open -clock_pins]]} {

@@ -91,10 +91,13 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 13) (
   localparam logic [7:0] LINE_TABLE     = 8'h40;    // 64 entries
   localparam logic [7:0] SKEW_TABLE     = 8'h80;    // 64 entries
 
-  // The tables have no reset, so the controller loads both before training.
-  logic [11:0]       line_table [64];
-  logic [11:0]       skew_table [64];
-  logic [11:0]       line_entry, skew_entry;
+  // The tables have no reset, so the controller loads both before training. An entry holds up to
+  // 2047 ps, which covers the line's two UI and the deskew's range with room.
+  localparam int ENTRY = 11;
+
+  logic [ENTRY-1:0]  line_table [64];
+  logic [ENTRY-1:0]  skew_table [64];
+  logic [ENTRY-1:0]  line_entry, skew_entry;
   logic [5:0]        line_port, skew_port;
   logic              line_address, skew_address;
   logic              table_read, table_skew;
@@ -135,8 +138,8 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 13) (
       skew_entry <= skew_table[skew_port];
   end
 
-  assign line_ps = line_entry;
-  assign skew_ps = skew_entry;
+  assign line_ps = 12'(line_entry);
+  assign skew_ps = 12'(skew_entry);
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n)
@@ -197,9 +200,9 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 13) (
   // TABLE WRITES
   always_ff @(posedge clk)
     if (write && line_address)
-      line_table[address[5:0]] <= write_data[11:0];
+      line_table[address[5:0]] <= write_data[ENTRY-1:0];
     else if (write && skew_address)
-      skew_table[address[5:0]] <= write_data[11:0];
+      skew_table[address[5:0]] <= write_data[ENTRY-1:0];
 
   // READS
   // A table read-back while the sequencer is busy reads zero, because the port is the sequencer's.

@@ -34,6 +34,14 @@ def test_skew_table_from_code_zero():
     assert np.all(np.diff(table) >= 0)
 
 
+
+def test_table_entries_the_table_cannot_hold_fail():
+    assert training.table_entries(np.array([0.0, 2047e-12])) == [0, 2047]
+    with pytest.raises(ValueError):
+        training.table_entries(np.array([600e-12, 2048e-12]))
+    with pytest.raises(ValueError):
+        training.table_entries(np.array([-1e-12, 600e-12]))
+
 def test_training_pattern_is_each_bit_own_prbs7():
     pattern = training.training_pattern(2)
     assert pattern.shape == (8, 32)

@@ -28,6 +28,7 @@ RAMP_C_PER_S = 1000.0           # 1 degC/ms
 DECISION_PS = 300               # deserialiser parallel load after the eighth strobe edge
 LATE_COPY_PS = 500              # clk_div_late behind the load
 SETTLE_LIMIT = 40000            # clk_word cycles that any one run of the sequencer may take
+TABLE_LIMIT_PS = 2047           # largest entry of the line and deskew tables
 
 # REGISTERS
 MODE, COMMAND, STATUS, FLAG, STEP_ENABLE, OVERRIDE, UI, RECAL_INTERVAL = range(8)
@@ -54,16 +55,22 @@ def signed8(value):
     return value - 256 if value & 0x80 else value
 
 
+def table_entries(delays):
+    """Delays in ps as a table holds them; an entry the 11-bit table cannot hold fails."""
+    entries = [int(round(value * 1e12)) for value in delays]
+    if min(entries) < 0 or max(entries) > TABLE_LIMIT_PS:
+        raise ValueError(f"table entries {min(entries)} to {max(entries)} ps lie outside 0 to {TABLE_LIMIT_PS}")
+    return entries
+
+
 def line_table(model, trim_base, trim_fs):
     """The line's delay at every code and the given trims, in ps, as the controller loads it."""
-    delays = model.line_delay(np.arange(bytemodel.CODES), trim_base, trim_fs)
-    return [int(round(value * 1e12)) for value in delays]
+    return table_entries(model.line_delay(np.arange(bytemodel.CODES), trim_base, trim_fs))
 
 
 def skew_table(params):
     """Deskew delay at every code from code 0, in ps."""
-    table = params.deskew_delay - params.deskew_delay[0]
-    return [int(round(value * 1e12)) for value in table]
+    return table_entries(params.deskew_delay - params.deskew_delay[0])
 
 
 def training_pattern(words):
