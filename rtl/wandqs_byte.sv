@@ -97,7 +97,8 @@ module wandqs_byte #(
 
   // OFFSET CALIBRATION
   logic              offset_start;
-  logic [BITS-1:0]   offset_busy, offset_done, offset_fail;
+  logic [BITS-1:0]   offset_busy, offset_fail;
+  logic              offset_search_busy, offset_search_done;
   logic [BITS-1:0]   decision_capture, decision;
 
   // RESETS AND SYNCHRONISERS
@@ -251,6 +252,14 @@ module wandqs_byte #(
     endcase
   endfunction
 
+  // Every receiver's search starts on the same pulse, so one search serves the byte.
+  wandqs_offset_cal #(.LANES(BITS)) offset (
+    .clk(clk_word), .rst_n(word_rst_n), .start(offset_start), .decision,
+    .trim(trained_rx_trim), .busy(offset_search_busy), .done(offset_search_done), .fail(offset_fail)
+  );
+
+  assign offset_busy = {BITS{offset_search_busy}};
+
   for (genvar b = 0; b < BITS; b++) begin : bit_logic
     wandqs_prbs #(.SEED(seed(b))) prbs (
       .clk(clk_word), .rst_n(word_rst_n),
@@ -262,10 +271,5 @@ module wandqs_byte #(
       .error_count(error_count[16*b +: 16]), .bits_checked(bits_checked[b])
     );
 
-    wandqs_offset_cal offset (
-      .clk(clk_word), .rst_n(word_rst_n), .start(offset_start), .decision(decision[b]),
-      .trim(trained_rx_trim[5*b +: 5]), .busy(offset_busy[b]), .done(offset_done[b]),
-      .fail(offset_fail[b])
-    );
   end
 endmodule
