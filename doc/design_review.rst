@@ -210,7 +210,8 @@ Review of the logic, model and corners
 The landing of the logic, the model and every non-flow row at every corner was reviewed by reading
 its cells, benches, RTL, cases and model, by its clean-clone CI run, by a synthesis and a trial of
 the stock flow, and by two lane runs at the ends of the tDQSCK range with other PRBS seeds. The
-rows V4 to V9, V12 and W2 name the later work that mends them.
+rows V8, V9 and V12 name the later work that mends them, and V4 to V7 and W2 the cases that cover
+the logic's repairs.
 
 .. list-table::
    :header-rows: 1
@@ -250,24 +251,39 @@ rows V4 to V9, V12 and W2 name the later work that mends them.
    * - V4
      - A read FIFO of depth 4 overflows with one more cycle in its pointer loop.
      - serious
-     - Depth 8, in the logic's repairs.
-     - not mended yet (``signoff/pending``, ``logic_repairs``)
+     - Depth 8, with Gray pointers through ``wandqs_sync`` whose stage count is a parameter of
+       ``wandqs_byte``. ``read_valid`` marks each word once and a pop acknowledges it in the same
+       cycle or later, so a controller that registers ``read_valid`` keeps the full rate.
+     - logic cases ``stream_at_every_phase`` (20 phases of the strobe against the word clock, pops
+       in the same and the next cycle), ``back_to_back``, ``isolated_bl16`` and
+       ``stream_three_stage_sync`` (a second build with three-stage synchronisers)
    * - V5
      - A refresh window right after a read takes the burst's last word with no flag.
      - serious
-     - Windows wait for an idle read path, in the logic's repairs.
-     - not mended yet (``logic_repairs``)
+     - A window or a training run starts only after ``read_en`` has been low for the read
+       latency and the FIFO's delay and the FIFO is empty, the sequencer pops only its own words,
+       ``refresh_window`` counts on its rising edge, and a read or training command that comes
+       while the sequencer runs raises ``command_dropped``.
+     - logic case ``refresh_after_read`` (refresh 0 to 3 cycles after the last read, a refresh
+       held four cycles, commands during a window); the harness waits on ``window_pending``
    * - V6
      - The widen's write enable crosses into the strobe domain with no synchroniser.
      - serious
-     - Enable latched on the gate-open pulse, in the logic's repairs.
-     - not mended yet (``logic_repairs``)
+     - The enable is latched on the gate-open pulse in the static preamble and holds over the
+       burst. Every crossing goes through ``wandqs_sync`` or ``wandqs_reset_sync``, and the strobe
+       domain's reset is released only while its clock is stopped. Icarus shows no metastability,
+       so the split pointers themselves are covered by the flow's crossing constraints.
+     - logic case ``read_mode_mid_stream`` (eight cuts, each burst whole or absent, no shift
+       after); ``flow/wandqs_byte.sdc``
    * - V7
      - 24 956 cells and −15.9 ns of setup slack on the word clock at the slow corner.
      - serious
-     - Registered table reads, running minima and maxima, a tree popcount and fewer cells, in the
-       logic's repairs.
-     - not mended yet (``logic_repairs``); rows ``flow_setup_slack`` and ``training_time``
+     - Edges written one bit a cycle with running minima and maxima, registered table reads with
+       one port a table, one nearest-delay unit and a bit-serial deskew, a registered checker word
+       with byte popcounts, 11-bit tables with no reset, one offset search for the byte, and a
+       parallel register read mux. Training reads grew to eight words, so training takes 63.9 µs.
+     - ``make flow-trial`` to global route (README, Results); logic case ``direct_search``; row
+       ``training_time``; the flow rows stay open until the flow bench is built
    * - V8
      - At ss, 1.71 V and −20 °C the range trim ends at ``trim_base`` 0 and ``clk_o`` stops.
      - serious
@@ -313,8 +329,9 @@ rows V4 to V9, V12 and W2 name the later work that mends them.
    * - W2
      - A latched write enable stays set through a window's range trim.
      - serious
-     - Cleared by ``cal_en``, in the logic's repairs.
-     - not mended yet (``logic_repairs``)
+     - ``cal_en`` and ``rx_cal`` clear the latched enable at once.
+     - logic cases ``back_to_back`` (no word written during the range trim window) and
+       ``refresh_after_read`` (the window's FIFO writes are its own training reads' words)
    * - W3
      - The budget table did not add up and no deck's cost was known.
      - serious (CI)

@@ -33,6 +33,8 @@ export OR_SEED = 1
 # The port budgets follow the clock tree, so the constraints are read again once it is built and
 # the repair after the tree runs from the hook instead of from the stock step.
 export HOLD_SLACK_MARGIN = 0.15
+# The repair aims 0.2 ns past zero, because the global route's parasitics eat into what it wins.
+export SETUP_SLACK_MARGIN = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 

@@ -218,43 +218,55 @@ module wandqs_regs #(parameter int BITS = 8, parameter int FLAGS = 13) (
     end else if (busy)
       table_read <= 1'b0;
 
+  // The per-bit blocks and the single registers are decoded side by side, so the bus address
+  // passes a block select after its bit select and no chain of range compares.
+  logic        bit_block;
+  logic [2:0]  slot;
+  logic [15:0] bit_register, single_register;
+
+  assign slot      = address[2:0];
+  assign bit_block = address[7:3] >= SKEW_BASE[7:3] && address[7:3] <= ERROR_BASE[7:3];
+
+  always_comb begin
+    bit_register = '0;
+    if (int'(slot) < BITS)
+      case (address[7:3])
+        SKEW_BASE[7:3]:    bit_register = 16'(skew_code[6*slot +: 6]);
+        RX_TRIM_BASE[7:3]: bit_register = 16'(rx_trim[5*slot +: 5]);
+        EYE_BASE[7:3]:     bit_register = 16'(eye_width[12*slot +: 12]);
+        EDGE_BASE[7:3]:    bit_register = {right_edge[8*slot +: 8], left_edge[8*slot +: 8]};
+        ERROR_BASE[7:3]:   bit_register = error_count[16*slot +: 16];
+        default: ;
+      endcase
+  end
+
+  always_comb
+    case (address)
+      MODE:           single_register = {13'd0, mode_check, mode_recal, mode_read};
+      STATUS:         single_register = {4'd0, stop_step, step, 1'b0, window_busy, trained, busy};
+      FLAG:           single_register = 16'(flags);
+      STEP_ENABLE:    single_register = 16'(step_enable);
+      OVERRIDE:       single_register = 16'(override);
+      UI_PS:          single_register = 16'(ui_ps);
+      RECAL_INTERVAL: single_register = 16'(recal_interval);
+      VCDL_CODE:      single_register = 16'(vcdl_code);
+      TRIM_BASE:      single_register = 16'(trim_base);
+      TRIM_FS:        single_register = 16'(trim_fs);
+      GATE_CODE:      single_register = 16'(gate_code);
+      VREF_CODE:      single_register = 16'(vref_code);
+      CAL_FAIL_BITS:  single_register = 16'(cal_fail_bits);
+      CYCLES_LOW:     single_register = train_cycles[15:0];
+      CYCLES_HIGH:    single_register = train_cycles[31:16];
+      WINDOW_COUNT:   single_register = window_count;
+      WINDOW_MOVE:    single_register = 16'(window_move);
+      BITS_LOW:       single_register = bits_checked[15:0];
+      BITS_HIGH:      single_register = bits_checked[31:16];
+      default:        single_register = '0;
+    endcase
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       register_data <= '0;
-    else if (read) begin
-      register_data <= '0;
-      if (address >= SKEW_BASE && address < SKEW_BASE + 8'(BITS))
-        register_data <= 16'(skew_code[6*address[2:0] +: 6]);
-      else if (address >= RX_TRIM_BASE && address < RX_TRIM_BASE + 8'(BITS))
-        register_data <= 16'(rx_trim[5*address[2:0] +: 5]);
-      else if (address >= EYE_BASE && address < EYE_BASE + 8'(BITS))
-        register_data <= 16'(eye_width[12*address[2:0] +: 12]);
-      else if (address >= EDGE_BASE && address < EDGE_BASE + 8'(BITS))
-        register_data <= {right_edge[8*address[2:0] +: 8], left_edge[8*address[2:0] +: 8]};
-      else if (address >= ERROR_BASE && address < ERROR_BASE + 8'(BITS))
-        register_data <= error_count[16*address[2:0] +: 16];
-      else
-        case (address)
-          MODE:           register_data <= {13'd0, mode_check, mode_recal, mode_read};
-          STATUS:         register_data <= {4'd0, stop_step, step, 1'b0, window_busy, trained, busy};
-          FLAG:           register_data <= 16'(flags);
-          STEP_ENABLE:    register_data <= 16'(step_enable);
-          OVERRIDE:       register_data <= 16'(override);
-          UI_PS:          register_data <= 16'(ui_ps);
-          RECAL_INTERVAL: register_data <= 16'(recal_interval);
-          VCDL_CODE:      register_data <= 16'(vcdl_code);
-          TRIM_BASE:      register_data <= 16'(trim_base);
-          TRIM_FS:        register_data <= 16'(trim_fs);
-          GATE_CODE:      register_data <= 16'(gate_code);
-          VREF_CODE:      register_data <= 16'(vref_code);
-          CAL_FAIL_BITS:  register_data <= 16'(cal_fail_bits);
-          CYCLES_LOW:     register_data <= train_cycles[15:0];
-          CYCLES_HIGH:    register_data <= train_cycles[31:16];
-          WINDOW_COUNT:   register_data <= window_count;
-          WINDOW_MOVE:    register_data <= 16'(window_move);
-          BITS_LOW:       register_data <= bits_checked[15:0];
-          BITS_HIGH:      register_data <= bits_checked[31:16];
-          default: ;
-        endcase
-    end
+    else if (read)
+      register_data <= bit_block ? bit_register : single_register;
 endmodule

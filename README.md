@@ -31,16 +31,29 @@ tied to VREF), gate training on `pre`, strobe centring, VREF search on the PRBS7
 deskew and a second centring. The deskew aims every bit's eye centre at the line's middle code, so it
 takes the byte's common offset between data and strobe as well as each bit's own skew, and the
 second centring leaves the line near code 32 with room to track either way. Every step has a
-time-out counted in word-clock cycles and a flag in the registers. The centring turns the two eye edges into delays through the line's delay table,
-which the controller loads after the range trim, so the chosen code is the centre in time and not
-in codes. In refresh windows the logic tracks the range trim (a trim moves one step, and only when
-12 of 16 comparator decisions agree) and re-centres by probing ±3 codes around each recorded edge.
+time-out counted in word-clock cycles and a flag in the registers. The centring turns the two eye
+edges into delays through the line's delay table, which the controller loads after the range trim,
+so the chosen code is the centre in time and not in codes. Each training read carries eight words
+of PRBS7 a bit, a whole period, so every bit sees the pattern's longest runs of ones and zeros. In
+refresh windows the logic tracks the range trim (a trim moves one step, and only when 12 of 16
+comparator decisions agree) and re-centres by probing ±3 codes around each recorded edge.
+
+Words reach the controller through a read FIFO of depth 8 from the divided strobe to the word
+clock. `read_valid` marks each word once, with the word on `read_data` in that cycle, and
+`read_pop` acknowledges the marked words in order, in the same cycle or later, so a controller that
+registers `read_valid` before it pops keeps the full rate. The widen's write enable is latched on
+the gate-open pulse in the static preamble and cleared at once by `cal_en` and `rx_cal`. A
+recalibration window or a training run starts only on an idle read path, once `read_en` has been
+low for the read latency and the FIFO is empty, and `window_pending` is high while a window waits.
+Every clock crossing goes through a flop synchroniser (`wandqs_sync`, two stages by default) or a
+reset synchroniser (`wandqs_reset_sync`), and the strobe domain's reset is released only while its
+clock is stopped.
 
 The model (`wandqs/model.py`) sums shifted pulse responses of the channel for every bit, with
 crosstalk from its neighbours, and samples them at each slicer's instant through the line's delay
 against its DAC current, the deskew table, the receiver's rise and fall delays, the strobe's duty
-error and the slicer's aperture. It adds seeded random jitter of 3 ps rms on each sampling instant,
-2 mV rms of noise on each decision, 2 ps rms on each phase comparator decision and a 10 mV spread
+error and the slicer's aperture. It adds seeded random jitter of 3 ps rms on each strobe edge,
+shared by the eight bits that sample on it, 2 mV rms of noise on each decision, 2 ps rms on each phase comparator decision and a 10 mV spread
 of receiver offsets, because the devices are silent in a transient simulation. Every error count
 from the model is an estimate under those terms. The blocks, lane and recal benches measure the
 model's parameters on the transistor blocks at their own corner, then run the real RTL in Icarus
@@ -56,6 +69,58 @@ more than a step. The blocks bench then sweeps the line at the logic's trims and
 at t−1 to t+2 of each trim, whose flip must lie within one step of the logic's trim. The DRAM
 model drives the strobe 2.5 ns after the read command at tt, 3.5 ns at ss and 1.5 ns at ff, the
 middle and the two ends of the tDQSCK range, and the model's training uses the same figure.
+
+## Registers
+
+The byte's logic (`wandqs_byte`) is controlled from a synchronous register bus on the word clock.
+A read returns its data in the cycle after `reg_read`. Codes are written as overrides and read back
+as the codes in use, which are the trained ones unless the override bit of that code is set.
+
+| Address | Name | Bits | Access | Contents |
+|---|---|---|---|---|
+| 0x00 | MODE | 2:0 | read/write | read mode (0), recalibration in refresh windows (1), PRBS checker counting (2) |
+| 0x01 | COMMAND | 3:0 | write | start training (0), run a window (1), clear the flags (2), restart the checker (3) |
+| 0x02 | STATUS | 11:0 | read | busy (0), trained (1), window running (2), current step (7:4), step in which the last run stopped (11:8) |
+| 0x03 | FLAG | 12:0 | read, write 1 to clear | sticky flags, below |
+| 0x04 | STEP_ENABLE | 6:0 | read/write | range trim, offset calibration, gate, centring, VREF, deskew, second centring |
+| 0x05 | OVERRIDE | 6:0 | read/write | override of line code, `trim_base`, `trim_fs`, gate, VREF, deskew, receiver trims |
+| 0x06 | UI_PS | 11:0 | read/write | bit time in ps (625) |
+| 0x07 | RECAL_INTERVAL | 7:0 | read/write | refresh windows between two recalibrations (64) |
+| 0x08 to 0x0C | VCDL_CODE, TRIM_BASE, TRIM_FS, GATE_CODE, VREF_CODE | | read/write | override written, code in use read |
+| 0x0D | CAL_FAIL_BITS | 7:0 | read | receivers whose offset trim ended at an end code |
+| 0x0E, 0x0F | CYCLES | 31:0 | read | word-clock cycles of the last training |
+| 0x10 | WINDOW_COUNT | 15:0 | read | recalibration windows run |
+| 0x11 | WINDOW_MOVE | 5:0 | read | largest line code move in one window |
+| 0x12, 0x13 | BITS_CHECKED | 31:0 | read | bits counted by the checker of bit 0 |
+| 0x18 to 0x1F | SKEW_CODE | 5:0 | read/write | deskew code of each bit |
+| 0x20 to 0x27 | RX_TRIM | 4:0 | read/write | offset trim of each receiver |
+| 0x28 to 0x2F | EYE_WIDTH | 11:0 | read | eye width of each bit in ps, from the last centring |
+| 0x30 to 0x37 | EDGES | 15:0 | read | left (7:0) and right (15:8) eye edge of each bit in line codes, signed, below 0 or above 63 on the neighbouring bit |
+| 0x38 to 0x3F | ERROR_COUNT | 15:0 | read | PRBS errors of each bit, saturating |
+| 0x40 to 0x7F | LINE_TABLE | 10:0 | read/write | line delay of each code in ps, loaded by the controller after the range trim |
+| 0x80 to 0xBF | SKEW_TABLE | 10:0 | read/write | deskew delay of each code in ps from code 0 |
+
+The two tables hold entries of up to 2047 ps, have no reset value and share their read port with
+the sequencer, so a table read while the sequencer is busy returns 0. Every flag is sticky until a
+1 is written to its bit, and the `fail` output is the OR of all of them. Flags 9 to 11 are
+warnings, and training goes on past them with the nearest code, the old centre or the middle of
+the clipped window. The benches treat any flag as a failed training.
+
+| Bit | Flag | Raised when |
+|---|---|---|
+| 0 | range_fail | the range trim ends at an end of a trim, or tracking would step past one |
+| 1 | cal_fail | a receiver's offset trim ends at code 0 or 31 |
+| 2 | gate_timeout | no gate code finds the preamble on two codes in a row |
+| 3 | centre_fail | a bit has no passing code in the centring sweep |
+| 4 | vref_fail | no VREF code passes |
+| 5 | read_timeout | a training read's words do not all arrive within its wait |
+| 6 | step_timeout | a step runs past its cycle budget |
+| 7 | fifo_overflow | the strobe side writes a word into a full read FIFO |
+| 8 | fifo_underflow | a pop comes with no marked word to acknowledge |
+| 9 | deskew_saturated | a bit's deskew target lies beyond code 0 or 63 |
+| 10 | recentre_lost | a re-centre finds no passing probe for some bit on one side |
+| 11 | vref_clipped | the passing VREF window reaches code 0 or 63 |
+| 12 | command_dropped | a read command or a training command comes while the sequencer runs |
 
 ## Results
 
