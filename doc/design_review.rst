@@ -312,7 +312,8 @@ the logic's repairs.
      - The strobe is single-ended from the gate on, so its duty error grows with the gate's delay.
      - serious
      - A differential strobe into the line or a duty trim, with the drawn line.
-     - not mended yet (``strobe_duty_error``, ``sample_point_error``)
+     - not mended yet (``strobe_duty_error``); both slicers lie within ±20 ps of the settled eye's
+       centre in the clean-clone CI run of ``f28c72a``
    * - V13
      - The model trained at tDQSCK 2.5 ns whatever the lane's DRAM model drove, and the gate opened
        outside the preamble at 1.5 ns.
@@ -343,9 +344,9 @@ the logic's repairs.
        and ``ad15cf6``; the pool's runs yield the processor to the short benches, and the line
        bench's second anchor pass leaves out the gmin stepping that fails at ff. The CI runs of
        ``b7a93b0``, ``1110615`` and ``a53860d`` took 53, 57 and 52 minutes against 73 for
-       ``ac19e30``; the budgets of blocks, lane and recal are still missed at ff.
-     - CI wall time and the CPU table in the README; ``ci_time`` and ``bench_budgets`` in
-       ``signoff/pending``
+       ``ac19e30``. The clean-clone run of ``f28c72a`` took 34.7 minutes on the project's 8-core
+       machine, with every bench within its budget.
+     - CI wall time and the CPU table in the README; ``ci_time`` in ``signoff/pending``
 
 Figures against the plan
 ------------------------

@@ -381,6 +381,21 @@ Logic
   three committed sets the edges moved by a code on about half the bits, VREF by one code at ss and
   the line by one code at ff. Training takes 63.9 µs on each set, against 36.7 µs before the
   changes in this group and 56.2 µs with the new shape and four-word reads.
+- **Cell count over 15 000 after the reshape.** The stock flow's synthesis gave 15 653 sky130hd
+  cells for the reshaped sequencer with the depth-8 FIFO. Yosys's own ABC pass inside synthesis
+  gave 15 726, and the flow's area script for ABC 20 920, so neither setting helped. Tables of
+  11 bits (entries up to 2047 ps, which the harness checks before loading) gave 15 427, and one
+  offset search for the byte's eight receivers, which start together and vote in lockstep, gave
+  14 837. The parallel register read mux added back about 100.
+- **Write enable timed as if used on the first strobe edge.** The flow's first constraints gave
+  paths from the gate-open pulse 1 ns to the first divided-strobe edge, and the enable latched on
+  the pulse missed that by 2.1 ns through its fan-out to the FIFO's 1024 memory enables. The enable
+  is first used on the edge that completes a word, the second divided edge after the gate opens, so
+  it now has one strobe period more and meets by 0.2 to 0.3 ns.
+- **Register read behind the bus address's fan-out.** The bus address feeds the table write decode,
+  the per-bit read muxes and the register read, and a chain of range compares after the per-bit
+  muxes left the word clock 0.09 ns short at the slow corner. Decoding the per-bit blocks and the
+  single registers side by side still left 0.01 ns after four levels of address buffers.
 
 Offset calibration
 ------------------

@@ -53,8 +53,9 @@ The model (`wandqs/model.py`) sums shifted pulse responses of the channel for ev
 crosstalk from its neighbours, and samples them at each slicer's instant through the line's delay
 against its DAC current, the deskew table, the receiver's rise and fall delays, the strobe's duty
 error and the slicer's aperture. It adds seeded random jitter of 3 ps rms on each strobe edge,
-shared by the eight bits that sample on it, 2 mV rms of noise on each decision, 2 ps rms on each phase comparator decision and a 10 mV spread
-of receiver offsets, because the devices are silent in a transient simulation. Every error count
+shared by the eight bits that sample on it, 2 mV rms of noise on each decision, 2 ps rms on each
+phase comparator decision and a 10 mV spread of receiver offsets, because the devices are silent
+in a transient simulation. Every error count
 from the model is an estimate under those terms. The blocks, lane and recal benches measure the
 model's parameters on the transistor blocks at their own corner, then run the real RTL in Icarus
 under cocotb with the model in the loop. The lane takes its codes from the logic's registers and
@@ -125,7 +126,7 @@ the clipped window. The benches treat any flag as a failed training.
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `a53860d`,
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `f28c72a`,
 which ended SIGNOFF OPEN with 27 of 30 rows met (the flow's three rows are not built) and all three
 planted faults caught. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
 side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
@@ -137,35 +138,54 @@ and jitter stated above, with parameters that the same bench measured at the sam
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
 | Deserialiser words received of 24 | 24 | 24 | 24 |  | schematic, lane |
 | Gate opened inside the preamble (tDQSCK) | 1 (2.5 ns) | 1 (3.5 ns) | 1 (1.5 ns) | 1 (project row) | schematic, lane |
-| Eye width at the slicer input (UI) | 0.837 | 0.848 | 0.840 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 4.8 | 3.6 | 9.6 | at most 20 | model and schematic, lane |
+| Eye width at the slicer input (UI) | 0.837 | 0.846 | 0.842 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 4.8 | 3.5 | 7.3 | at most 20 | model and schematic, lane |
 | Line span at the logic's trims (ps) | 618.8 | 602.6 | 638.1 | 562.5 to 687.5 | schematic, blocks |
 | Line steps that decrease / largest step (ps) | 0 / 22.4 | 0 / 20.2 | 0 / 19.8 | 0 / at most 25 | schematic, blocks |
 | Anchors whose transistor flip lies over a step from the logic's trim | 0 | 0 | 0 | 0 (project row) | schematic, blocks |
 | Line span at the transistor comparator's flip trims (ps) | 625.7 | 605.5 | 649.3 | 562.5 to 687.5 (project row) | schematic table, blocks |
 | Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
-| Training time (µs) | 36.7 | 36.9 | 36.5 | at most 100 | model and RTL, blocks |
+| Training time (µs) | 63.9 | 64.0 | 63.6 | at most 100 | model and RTL, blocks |
 | Tracking errors from 25 °C to the far end (bits checked) | 0 (1 024 000) | 0 (1 024 000) | 0 (1 013 760) | 0 (at least 10^6) | model and RTL, blocks |
-| Centre error with recalibration off at the far end (ps) | 91.9 | 101.7 | 58.0 | at least 40 (project row) | model and RTL, blocks |
+| Centre error with recalibration off at the far end (ps) | 91.8 | 98.0 | 59.9 | at least 40 (project row) | model and RTL, blocks |
 | Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
 | Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
 | Residual offset after trim, 30 samples (mV) | 0.8 to 4.3 | 1.1 to 5.6 | 0.7 to 4.6 |  | schematic, offset |
 | rx_dq trim carry error (LSB) | 0.008 | 0.007 | 0.010 | at most 0.5 (project row) | schematic, rx_trim |
 | range_fail of the logic's range trim on the model of the measured line | 0 | 0 | 0 | 0 (project row) | model from the schematic line, RTL, line |
-| Recalibration centre error (ps) |  | 36.4 | 28.6 | at most 40 | schematic, recal |
+| Recalibration centre error (ps) |  | 36.4 | 21.4 | at most 40 | schematic, recal |
 | Gate inside the preamble after recalibration |  | 1 | 1 | 1 (project row) | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.71 | 9.85 | 12.16 | at most 12 at tt (stretch) | schematic, lane |
-| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.806 UI, 10.42 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.71 | 9.83 | 12.16 | at most 12 at tt (stretch) | schematic, lane |
+| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.800 UI, 10.43 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
 
-The logic bench (RTL in Icarus around the model, no corner) ran 19 cases on the parameter sets in
+The logic bench (RTL in Icarus around the model, no corner) ran 28 cases on the parameter sets in
 `tests/cases`, which `make cases` wrote from the blocks bench of the clean-clone CI run of
-`b7a93b0` (the same block figures as this run's). It ended with no failed check outside three listed misses (`skew_on_ff`,
-`recal_follows_drift` and `edge_outside_sweep`, each in `signoff/pending` with its figure; the
-last fails on these sets and passed on the sets of before), and the reset test read 272 output
-bits with no X or Z. Yosys synthesises `wandqs_byte` into 26 462 generic cells with no latch
-(`make rtl`). All three planted faults were caught: the logic's tracking majority, the rx_dq
-trim's MSB width (on the short `rx_trim` bench) and idac's full-scale mirror, the last through the
-model's row `line_range_model`.
+`b7a93b0`, one of them on a second build with three-stage synchronisers. It ended with no failed
+check outside two listed misses, `recal_follows_drift` (60 ps of DQ drift on three seeds, two of
+which end 14 ps from the eye centre against a 10 ps code) and `droop_moves_model` (no committed
+set gives the model a supply sensitivity), each in `signoff/pending` with its figure. The reset
+test read the 273 output bits at every cycle in reset and after it with no X or Z. Yosys
+synthesises `wandqs_byte` into 18 131 generic cells (4 381 flops) with no latch (`make rtl`). All
+three planted faults were caught: the logic's tracking majority, the rx_dq trim's MSB width (on
+the short `rx_trim` bench) and idac's full-scale mirror, the last through the model's row
+`line_range_model`.
+
+The stock OpenROAD flow (`make flow-trial`, sky130hd, slow and fast Liberty with a 5 % derate, the
+word clock at 10 ns and the divided strobe at 5 ns, two threads) ran on the RTL of `f28c72a` to
+global route outside CI, beside that CI run, in about 11 minutes. The flow bench that routes the
+logic and reports to signoff is not built, so the flow rows stay open.
+
+| Flow trial figure | Slow | Fast |
+|---|---|---|
+| sky130hd cells after synthesis | 14 933 | |
+| Worst setup slack, word clock (ns) | 0.113 | 4.419 |
+| Worst setup slack, divided strobe (ns) | 0.293 | 0.695 |
+| Worst setup slack, gate-open pulse (ns) | 2.669 | 4.216 |
+| Worst hold slack, word clock / divided strobe (ns) | 0.366 / 0.720 | 0.172 / 0.223 |
+| Failing endpoints | 0 | 0 |
+
+The same trial on the RTL of `c7cc93f` gave 24 956 cells and −16.16 ns on the word clock at the
+slow corner.
 
 Diagnostics from the same run:
 
@@ -179,13 +199,13 @@ Diagnostics from the same run:
 | phase_cmp offset in place, rising / falling (ps) | −2.4 / −0.2 | 0.1 / 0.6 | −2.0 / 0.1 |
 | phase_cmp offset in its own deck (ps) | 11.1 / 11.1 | 15.8 / 17.0 | 6.4 / 5.3 |
 | d at code 0 and deskew mid-code (UI) | −0.17 | −0.57 | +0.05 |
-| Tracking: windows, largest move (codes), centre error at the far end (ps) | 320, 1, 0.9 | 320, 1, 0.4 | 180, 1, 0.2 |
-| Centre error with the trims tracked and the re-centre off (ps) | 7.8 | 32.1 | 16.1 |
-| Codes from the logic in the lane (line, deskew, gate, VREF) | 32, 19, 5, 25 | 32, 8, 6, 28 | 30, 34, 3, 22 |
+| Tracking: windows, largest move (codes), centre error at the far end (ps) | 320, 1, 2.6 | 320, 1, 3.1 | 180, 1, 1.7 |
+| Centre error with the trims tracked and the re-centre off (ps) | 6.1 | 35.8 | 15.5 |
+| Codes from the logic in the lane (line, deskew, gate, VREF) | 32, 19, 5, 25 | 33, 8, 6, 28 | 30, 35, 3, 22 |
 | Path offset at the rising / falling anchor, lane (ps) | 29.7 / 27.5 | 25.4 / 3.7 | 9.9 / 31.8 |
-| Slicers' distance from the eye centre in the lane, even / odd (ps) | 9.1 / −14.9 | 3.6 / −25.4 | 3.5 / −2.5 |
-| Strobe duty error, clk_o spacing less one UI (ps) | −21.9 | −26.2 | −3.5 |
-| Recalibration, slicers from the eye centre, even / odd (ps) |  | −6.1 / −36.4 | 28.6 / 22.3 |
+| Slicers' distance from the eye centre in the lane, even / odd (ps) | 9.1 / −14.9 | 11.9 / −16.2 | −2.4 / −8.6 |
+| Strobe duty error, clk_o spacing less one UI (ps) | −21.9 | −25.0 | −3.8 |
+| Recalibration, slicers from the eye centre, even / odd (ps) |  | −6.1 / −36.4 | 21.4 / 14.8 |
 | Line bench trims (trim_base, trim_fs) and model t0 / t63 (ps) | 115, 94; 586 / 1207 | 111, 110; 607 / 1210 | 73, 68; 584 / 1234 |
 
 Every anchor of the blocks, lane and recal benches bracketed its flip in its last anchor run, and
@@ -194,10 +214,10 @@ bench takes the comparator's offsets from its own deck (11.1, 15.8 to 17.0 and 5
 tt, ss and ff) and the path offsets from one waveform run an anchor, so its trims sit a few steps
 from the blocks bench's, whose comparator offsets are read in place.
 
-`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1110615` (whose figures
-are those of `a53860d`),
+`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1110615`, whose codes
+and eye at tt are those of this run,
 `doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
-logic in its blocks bench at tt from the same run (`make plots` with `RUN` set to a run folder draws
+logic in its blocks bench at tt from the run of `f28c72a` (`make plots` with `RUN` set to a run folder draws
 the last two again). `doc/channel_loss.png` is computed from the channel model by
 `channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
 
@@ -205,40 +225,31 @@ the last two again). `doc/channel_loss.png` is computed from the channel model b
 
 CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
 ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, run at a
-lower priority than the short benches', so every figure carries the machine's load. The budgets
-are the plan's, in CPU seconds; blocks, lane and recal miss theirs (`bench_budgets` in
-`signoff/pending`).
+lower priority than the short benches', so every figure carries the machine's load. The flow trial
+ran on two threads beside the first 11 minutes of this run. The budgets are the plan's, in CPU
+seconds, and every bench held its own in this run.
 
 | Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at the slowest corner (CPU s) |
 |---|---|---|---|---|---|
-| blocks (s) | 1442 | 2046 | 2703 | 1800 | ff: anchor run (t−2 to t+3) 430 and 386 side by side, strobe deck 247 (far set), 240 and 178 (25 °C set) |
-| lane (s) | 1359 | 1627 | 2175 | 1500 | ff: lane decks 496 and 489 side by side, anchor run 287 and 260 |
-| lane at 1.866 Gb/s, stretch (s) | 1293 |  |  |  | tt: lane decks 351 and 343 |
-| recal (s) |  | 2137 | 2422 | 1800 | ff: lane deck 448, anchor run of the corner's set 287 and 258 |
-| line (s) | 170 | 142 | 226 | 300 | ff: single-trial anchor decks 43 and 39, then 31 and 30 without gmin stepping, line table 37 |
-| offset, 30 samples (s) | 410 | 405 | 443 | 720 |  |
-| rx_trim (s) | 2.3 | 2.3 | 2.4 | 180 (a fault's bench) |  |
-| logic (s, no corner) | 99 |  |  | 180 |  |
+| blocks (s) | 903 | 1209 | 1570 | 1800 | ff: falling and rising anchor runs (t−2 to t+3) 170 and 157 side by side, strobe deck 170 (far set) and 163 |
+| lane (s) | 900 | 1051 | 1353 | 1500 | ff: lane decks 365 and 359 side by side, strobe deck 175, anchor runs 119 and 103 |
+| lane at 1.866 Gb/s, stretch (s) | 956 |  |  |  | tt: lane decks 253 and 249 |
+| recal (s) |  | 1380 | 1516 | 1800 | ff: lane deck 372, strobe deck of the corner's set 176, its anchor runs 154 and 131 |
+| line (s) | 112 | 103 | 164 | 300 | ff: anchor decks 32 and 28, then 26 and 22, line table 25 |
+| offset, 30 samples (s) | 263 | 224 | 266 | 720 |  |
+| rx_trim (s) | 1.8 | 2.6 | 1.9 | 180 (a fault's bench) |  |
+| logic (s, no corner) | 144 |  |  | 180 |  |
 
-The sign-off run on a clean clone of `a53860d` with an empty HOME took 52 minutes of wall time on
-8 cores (3122 s): 34 s of pytest, 2803 s for the rows and 261 s for the three faults. This is within
-the 60 minutes that CI may take, and misses the aim of 30 and the 50 that leave room for the drawn
-line and the flow. The rows' benches add up to about 19 100 CPU s. signoff starts the benches in
-the order of the rows: the eight long corner runs first, then each offset sample as a run ends,
-then the logic and the 1.866 Gb/s lane. The long benches' ngspice runs now yield the processor
-to the offset samples, which took 11 to 18 CPU s a sample (about 27 for the first of each corner,
-which also runs the RTL) against 15 to 19 under the load of before, and were all started by
-1993 s against about 2250 s, so the 1.866 Gb/s lane started after 1992 s and ended the rows
-alone for its last 375 s (514 s in the run of `1110615`, which took 57 minutes; the run of
-`bf39ced`, on the same benches, took 63 minutes on a more loaded machine). The line bench's second
-anchor pass leaves out the gmin stepping that fails at ff, with the same figures. The run of
-`e4b840d`, which ran the anchor trials in decks of their own where gmin stepping serves, gave
-the same figures in 53.5 minutes and was reverted (design failures, CI longer than 30 minutes).
-The clean-clone run of `1b67e00`, whose code is that of `a53860d`, gave the same 1209 figures in
-50 minutes (2998 s: 2710 s of rows, 235 s of faults). The figure stands in `signoff/pending` as
-`ci_time`. Each bench's `minutes` in
-`signoff/wandqs.toml` is 1.5 times its longest wall time over the CI runs of `b7a93b0` and
-`ad15cf6`, rounded up to half a minute.
+The sign-off run on a clean clone of `f28c72a` with an empty HOME took 34.7 minutes of wall time on
+8 cores (2083 s): 24 s of pytest, 1895 s for the rows and 144 s for the three faults, whose line
+bench under the idac fault took 85, 82 and 151 CPU s at tt, ss and ff. The rows' benches add up to
+about 12 100 CPU s. This is within the 60 minutes that CI may take and misses the aim of 30. The
+clean-clone runs of `a53860d` and `1b67e00`, with the same benches but four-word training reads,
+took 52 and 50 minutes on the CI machine of their landing, and the same commit has taken 1338 s
+on one 8-core machine and 2932 s on another, so a time is only comparable within one machine. The
+figure stands in `signoff/pending` as `ci_time`. Each bench's `minutes` in `signoff/wandqs.toml`
+is 1.5 times its longest wall time over the CI runs of `b7a93b0` and `ad15cf6`, rounded up to half
+a minute.
 
 ## Commands
 
@@ -252,7 +263,9 @@ Run the tests (pytest, then the whole sign-off run):
 
 `make cell CELL=<bench> CORNER=<tt|ss|ff>` runs one block testbench from `benches/cells/`,
 `make crossings` runs all of them once at the corner crossings (outside CI), `make rtl` synthesises
-the logic and fails on a latch, `make logic` runs the logic bench, `make plots RUN=<folder>`
+the logic, prints its generic cell and flop counts and fails on a latch, `make logic` runs the logic
+bench, `make flow-trial` runs the stock OpenROAD flow on the logic to global route outside CI and
+prints the cell count after synthesis and the worst slack of each clock at both corners, `make plots RUN=<folder>`
 draws the margin scan and the training trace from a sign-off run folder, and `make cases
 RUN=<folder>` writes the logic bench's parameter sets (`tests/cases/params_<corner>.json`) from the
 blocks bench of a sign-off run folder. Every ngspice run logs its deck and CPU seconds in
@@ -261,8 +274,10 @@ blocks bench of a sign-off run folder. Every ngspice run logs its deck and CPU s
 ## Tools
 
 The project needs ngspice 45, xschem, Icarus Verilog 13, Yosys with `read_slang`, the SKY130 PDK
-under `PDK_ROOT`, Python 3.11 with the packages in `pyproject.toml` (cocotb among them), and `signoff`, the machine's tested sign-off command, which runs every
-bench at every corner and compares each figure with the locked limits. Only a run whose last line
+under `PDK_ROOT`, Python 3.11 with the packages in `pyproject.toml` (cocotb among them),
+OpenROAD-flow-scripts under `FLOW_HOME` for the flow trial, and `signoff`, the machine's tested
+sign-off command, which runs every bench at every corner and compares each figure with the locked
+limits. Only a run whose last line
 is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 CI (`.ci/run`) installs the Python packages, builds the netlists from the schematics and runs
@@ -281,6 +296,7 @@ the same sample (design failures, "A test on a VREF still starting up").
 | `channel/` | the RLGC channel and its generator |
 | `benches/` | block testbenches and the DRAM driver model |
 | `rtl/` | the byte's logic, one SystemVerilog module a file |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the logic |
 | `wandqs/` | benches (blocks, lane, recal, line, offset, logic), block measurements, model, training harness, plots |
 | `tests/` | pytest, the cocotb cases and reset test (`tests/logic/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
 | `signoff/` | configuration, locked limits, pending list |
