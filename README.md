@@ -55,11 +55,10 @@ against its DAC current, the deskew table, the receiver's rise and fall delays, 
 error and the slicer's aperture. It adds seeded random jitter of 3 ps rms on each strobe edge,
 shared by the eight bits that sample on it, 2 mV rms of noise on each decision, 2 ps rms on each
 phase comparator decision and a 10 mV spread of receiver offsets, because the devices are silent
-in a transient simulation. Every error count
-from the model is an estimate under those terms. The blocks, lane and recal benches measure the
-model's parameters on the transistor blocks at their own corner, then run the real RTL in Icarus
-under cocotb with the model in the loop. The lane takes its codes from the logic's registers and
-runs once on transistors with them.
+in a transient simulation. Every error count from the model is an estimate under those terms.
+The blocks, lane and recal benches measure the model's parameters on the transistor blocks at
+their own corner, then run the real RTL in Icarus under cocotb with the model in the loop. The
+lane takes its codes from the logic's registers and runs once on transistors with them.
 
 Every code on transistors comes from the logic, the two range trims included. After the first
 training, the strobe path runs in calibration mode at the logic's trims and at trims a few steps
