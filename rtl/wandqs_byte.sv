@@ -97,8 +97,8 @@ module wandqs_byte #(
 
   // OFFSET CALIBRATION
   logic              offset_start;
-  logic [BITS-1:0]   offset_busy, offset_fail;
-  logic              offset_search_busy, offset_search_done;
+  logic              offset_busy;
+  logic [BITS-1:0]   offset_fail;
   logic [BITS-1:0]   decision_capture, decision;
 
   // RESETS AND SYNCHRONISERS
@@ -255,10 +255,8 @@ module wandqs_byte #(
   // Every receiver's search starts on the same pulse, so one search serves the byte.
   wandqs_offset_cal #(.LANES(BITS)) offset (
     .clk(clk_word), .rst_n(word_rst_n), .start(offset_start), .decision,
-    .trim(trained_rx_trim), .busy(offset_search_busy), .done(offset_search_done), .fail(offset_fail)
+    .trim(trained_rx_trim), .busy(offset_busy), .done(), .fail(offset_fail)
   );
-
-  assign offset_busy = {BITS{offset_search_busy}};
 
   for (genvar b = 0; b < BITS; b++) begin : bit_logic
     wandqs_prbs #(.SEED(seed(b))) prbs (

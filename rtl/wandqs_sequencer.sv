@@ -32,7 +32,7 @@ module wandqs_sequencer #(
 
   // offset calibration
   output logic                 offset_start,
-  input  logic [BITS-1:0]      offset_busy,
+  input  logic                 offset_busy,      // one search serves every receiver
   input  logic [BITS-1:0]      offset_fail,
 
   // training reads, errors valid the cycle after the pop
@@ -743,7 +743,7 @@ module wandqs_sequencer #(
         OFFSET_RUN: begin
           if (count != 7'd3)
             count <= count + 1'b1;
-          if (count == 7'd3 && offset_busy == '0) begin
+          if (count == 7'd3 && !offset_busy) begin
             if (|offset_fail) begin
               flag_set[FLAG_CAL] <= 1'b1;
               failed <= 1'b1;

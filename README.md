@@ -164,7 +164,8 @@ check outside two listed misses, `recal_follows_drift` (60 ps of DQ drift on thr
 which end 14 ps from the eye centre against a 10 ps code) and `droop_moves_model` (no committed
 set gives the model a supply sensitivity), each in `signoff/pending` with its figure. The reset
 test read the 273 output bits at every cycle in reset and after it with no X or Z. Yosys
-synthesises `wandqs_byte` into 18 131 generic cells (4 381 flops) with no latch (`make rtl`). All
+synthesises `wandqs_byte` into 18 131 generic cells (4 381 flops) with no latch (`make rtl`),
+and into 17 971 since the shared offset search's busy reaches the sequencer as one bit. All
 three planted faults were caught: the logic's tracking majority, the rx_dq trim's MSB width (on
 the short `rx_trim` bench) and idac's full-scale mirror, the last through the model's row
 `line_range_model`.
