@@ -9,6 +9,8 @@ export PLATFORM = sky130hd
 export RTL_DIR ?= $(abspath $(FLOW_DIR)/../rtl)
 export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SDC_FILE = $(FLOW_DIR)/wandqs_byte.sdc
+# signoff's SDC helpers (at_mean_arrival) lie beside its installed command
+export SIGNOFF_SDC_HELPERS := $(abspath $(dir $(realpath $(shell command -v signoff)))../sdc.tcl)
 export WANDQS_SDC = $(SDC_FILE)
 
 # SYNTHESIS

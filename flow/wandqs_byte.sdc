@@ -1,4 +1,4 @@
-source /opt/signoff/sdc.tcl
+source $::env(SIGNOFF_SDC_HELPERS)
 
 set word_period   10.0
 set strobe_period 5.0
