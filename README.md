@@ -125,7 +125,7 @@ the clipped window. The benches treat any flag as a failed training.
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `f28c72a`,
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `8c34fcc`,
 which ended SIGNOFF OPEN with 27 of 30 rows met (the flow's three rows are not built) and all three
 planted faults caught. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
 side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
@@ -164,15 +164,16 @@ check outside two listed misses, `recal_follows_drift` (60 ps of DQ drift on thr
 which end 14 ps from the eye centre against a 10 ps code) and `droop_moves_model` (no committed
 set gives the model a supply sensitivity), each in `signoff/pending` with its figure. The reset
 test read the 273 output bits at every cycle in reset and after it with no X or Z. Yosys
-synthesises `wandqs_byte` into 18 131 generic cells (4 381 flops) with no latch (`make rtl`),
-and into 17 971 since the shared offset search's busy reaches the sequencer as one bit. All
+synthesises `wandqs_byte` into 17 971 generic cells (4 381 flops) with no latch (`make rtl`). All
 three planted faults were caught: the logic's tracking majority, the rx_dq trim's MSB width (on
 the short `rx_trim` bench) and idac's full-scale mirror, the last through the model's row
 `line_range_model`.
 
 The stock OpenROAD flow (`make flow-trial`, sky130hd, slow and fast Liberty with a 5 % derate, the
 word clock at 10 ns and the divided strobe at 5 ns, two threads) ran on the RTL of `f28c72a` to
-global route outside CI, beside that CI run, in about 11 minutes. The flow bench that routes the
+global route outside CI, beside the CI run of that commit, in about 11 minutes. The RTL of
+`8c34fcc` differs from it only in the offset search's busy, which reaches the sequencer as one bit
+instead of eight copies (18 131 generic cells in Yosys before, 17 971 after). The flow bench that routes the
 logic and reports to signoff is not built, so the flow rows stay open.
 
 | Flow trial figure | Slow | Fast |
@@ -217,7 +218,7 @@ from the blocks bench's, whose comparator offsets are read in place.
 `doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1110615`, whose codes
 and eye at tt are those of this run,
 `doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
-logic in its blocks bench at tt from the run of `f28c72a` (`make plots` with `RUN` set to a run folder draws
+logic in its blocks bench at tt from the CI run of `f28c72a`, whose figures are those of this run (`make plots` with `RUN` set to a run folder draws
 the last two again). `doc/channel_loss.png` is computed from the channel model by
 `channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
 
@@ -225,25 +226,25 @@ the last two again). `doc/channel_loss.png` is computed from the channel model b
 
 CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
 ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, run at a
-lower priority than the short benches', so every figure carries the machine's load. The flow trial
-ran on two threads beside the first 11 minutes of this run. The budgets are the plan's, in CPU
-seconds, and every bench held its own in this run.
+lower priority than the short benches', so every figure carries the machine's load. The budgets
+are the plan's, in CPU seconds, and every bench held its own in this run.
 
 | Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at the slowest corner (CPU s) |
 |---|---|---|---|---|---|
-| blocks (s) | 903 | 1209 | 1570 | 1800 | ff: falling and rising anchor runs (t−2 to t+3) 170 and 157 side by side, strobe deck 170 (far set) and 163 |
-| lane (s) | 900 | 1051 | 1353 | 1500 | ff: lane decks 365 and 359 side by side, strobe deck 175, anchor runs 119 and 103 |
-| lane at 1.866 Gb/s, stretch (s) | 956 |  |  |  | tt: lane decks 253 and 249 |
-| recal (s) |  | 1380 | 1516 | 1800 | ff: lane deck 372, strobe deck of the corner's set 176, its anchor runs 154 and 131 |
-| line (s) | 112 | 103 | 164 | 300 | ff: anchor decks 32 and 28, then 26 and 22, line table 25 |
-| offset, 30 samples (s) | 263 | 224 | 266 | 720 |  |
-| rx_trim (s) | 1.8 | 2.6 | 1.9 | 180 (a fault's bench) |  |
-| logic (s, no corner) | 144 |  |  | 180 |  |
+| blocks (s) | 909 | 1287 | 1597 | 1800 | ff: falling and rising anchor runs (t−2 to t+3) 203 and 190 side by side, strobe deck 167 and 164 (far set) |
+| lane (s) | 927 | 1108 | 1412 | 1500 | ff: lane decks 371 and 370 side by side, strobe deck 164, anchor runs 142 and 134 |
+| lane at 1.866 Gb/s, stretch (s) | 968 |  |  |  | tt: lane decks 267 and 257 |
+| recal (s) |  | 1404 | 1609 | 1800 | ff: lane deck 383, anchor runs of the corner's set 178 and 160, its strobe deck 164 |
+| line (s) | 96 | 94 | 181 | 300 | ff: anchor decks 37 and 31, then 27 and 27, line table 24 |
+| offset, 30 samples (s) | 247 | 255 | 269 | 720 |  |
+| rx_trim (s) | 1.9 | 2.6 | 2.3 | 180 (a fault's bench) |  |
+| logic (s, no corner) | 132 |  |  | 180 |  |
 
-The sign-off run on a clean clone of `f28c72a` with an empty HOME took 34.7 minutes of wall time on
-8 cores (2083 s): 24 s of pytest, 1895 s for the rows and 144 s for the three faults, whose line
-bench under the idac fault took 85, 82 and 151 CPU s at tt, ss and ff. The rows' benches add up to
-about 12 100 CPU s. This is within the 60 minutes that CI may take and misses the aim of 30. The
+The sign-off run on a clean clone of `8c34fcc` with an empty HOME took 33.6 minutes of wall time on
+8 cores (2016 s): 25 s of pytest, 1825 s for the rows and 148 s for the three faults, whose line
+bench under the idac fault took 96, 95 and 146 CPU s at tt, ss and ff. The rows' benches add up to
+about 12 500 CPU s. This is within the 60 minutes that CI may take and misses the aim of 30. The
+run of `f28c72a` gave the same figures in 34.7 minutes, with the flow trial beside it. The
 clean-clone runs of `a53860d` and `1b67e00`, with the same benches but four-word training reads,
 took 52 and 50 minutes on the CI machine of their landing, and the same commit has taken 1338 s
 on one 8-core machine and 2932 s on another, so a time is only comparable within one machine. The
