@@ -19,11 +19,11 @@ C {devices/lab_pin.sym} 480 130 0 0 {name=l6 lab=degen}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l7 lab=vbn}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l8 lab=vss}
 T {K = 4} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=R1 W=0.69 L=5.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 720 100 0 0 {name=R1 W=1 L=20.2 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l9 lab=degen}
-C {devices/lab_pin.sym} 720 130 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 720 130 0 0 {name=l10 lab=degen_mos}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l11 lab=vss}
-T {sets 20 uA} 750 40 0 0 0.2 0.2 {}
+T {n diffusion, +-10 % over the kit corners (high_po +-14 %), sets 20 uA with M9} 750 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 100 0 0 {name=M3 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l13 lab=vbn}
@@ -57,3 +57,9 @@ C {devices/lab_pin.sym} 220 330 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l34 lab=kick}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l35 lab=vss}
 T {pulls vbp low until vbn rises} 240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 300 0 0 {name=M9 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 270 0 0 {name=l36 lab=degen_mos}
+C {devices/lab_pin.sym} 480 330 0 0 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 440 300 0 0 {name=l38 lab=vdd}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l39 lab=vss}
+T {triode, a quarter of the degeneration, whose mobility falls with heat and cancels the rise of the constant-gm current at 105 C} 500 240 0 0 0.2 0.2 {}

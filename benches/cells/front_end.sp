@@ -134,6 +134,9 @@ echo "rx_dq_idd_ma = $&rx_dq_ma"
 echo "rx_dqs_idd_ma = $&rx_dqs_ma"
 
 * GAIN AND TRIM
+* Reset first: a DC sweep that follows the transient starts from its last state and, with the
+* bias cell's start-up, can settle on a false solution with every bias PMOS fully on.
+reset
 dc vsweep 0.1 0.3 0.0005
 let slope = deriv(v(static_out))
 let rx_dq_gain = vecmax(slope)
