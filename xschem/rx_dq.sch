@@ -155,12 +155,12 @@ C {devices/lab_pin.sym} 220 870 0 0 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l128 lab=trim_b[4:0]}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l129 lab=trim[4:0]}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l130 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 460 900 0 0 {name=M32 L=1 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 900 0 0 {name=M32 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 870 0 0 {name=l131 lab=sink0}
 C {devices/lab_pin.sym} 480 930 0 0 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 440 900 0 0 {name=l133 lab=ibias}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l134 lab=vss}
-T {unit sink, 3.9 mV a step} 500 840 0 0 0.2 0.2 {}
+T {unit sink, W 1.5 so the trim spans +-60 mV at ss and -20 C (5.1 mV a step at tt)} 500 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 900 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 870 0 0 {name=l135 lab=left}
 C {devices/lab_pin.sym} 740 930 0 0 {name=l136 lab=sink0}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1000 870 0 0 {name=l139 lab=right}
 C {devices/lab_pin.sym} 1000 930 0 0 {name=l140 lab=sink0}
 C {devices/lab_pin.sym} 960 900 0 0 {name=l141 lab=trim_b[0]}
 C {devices/lab_pin.sym} 1000 900 0 0 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 900 0 0 {name=M33 L=1 W=1.1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 900 0 0 {name=M33 L=1 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 870 0 0 {name=l143 lab=sink1}
 C {devices/lab_pin.sym} 1260 930 0 0 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l145 lab=ibias}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1780 870 0 0 {name=l151 lab=right}
 C {devices/lab_pin.sym} 1780 930 0 0 {name=l152 lab=sink1}
 C {devices/lab_pin.sym} 1740 900 0 0 {name=l153 lab=trim_b[1]}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l154 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 900 0 0 {name=M34 L=1 W=1.1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 900 0 0 {name=M34 L=1 W=1.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 870 0 0 {name=l155 lab=sink2}
 C {devices/lab_pin.sym} 2040 930 0 0 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 2000 900 0 0 {name=l157 lab=ibias}
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 480 1070 0 0 {name=l163 lab=right}
 C {devices/lab_pin.sym} 480 1130 0 0 {name=l164 lab=sink2}
 C {devices/lab_pin.sym} 440 1100 0 0 {name=l165 lab=trim_b[2]}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l166 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=M35 L=1 W=1.1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=M35 L=1 W=1.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1070 0 0 {name=l167 lab=sink3}
 C {devices/lab_pin.sym} 740 1130 0 0 {name=l168 lab=vss}
 C {devices/lab_pin.sym} 700 1100 0 0 {name=l169 lab=ibias}
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 1260 1070 0 0 {name=l175 lab=right}
 C {devices/lab_pin.sym} 1260 1130 0 0 {name=l176 lab=sink3}
 C {devices/lab_pin.sym} 1220 1100 0 0 {name=l177 lab=trim_b[3]}
 C {devices/lab_pin.sym} 1260 1100 0 0 {name=l178 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=M36 L=1 W=1.1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=M36 L=1 W=1.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1070 0 0 {name=l179 lab=sink4}
 C {devices/lab_pin.sym} 1520 1130 0 0 {name=l180 lab=vss}
 C {devices/lab_pin.sym} 1480 1100 0 0 {name=l181 lab=ibias}
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 2040 1070 0 0 {name=l187 lab=right}
 C {devices/lab_pin.sym} 2040 1130 0 0 {name=l188 lab=sink4}
 C {devices/lab_pin.sym} 2000 1100 0 0 {name=l189 lab=trim_b[4]}
 C {devices/lab_pin.sym} 2040 1100 0 0 {name=l190 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=M47 L=1 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=M47 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1270 0 0 {name=l191 lab=right}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l192 lab=vss}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l193 lab=ibias}
