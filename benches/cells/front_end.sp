@@ -61,6 +61,10 @@ cstatic_out_b static_out_b 0 10f
 
 xbias ibias2 ibias1 ibias0 vdd vss bias
 
+* The operating point from scratch can put a receiver's high node near 10 V at ss, with every
+* junction model in its linear extension, so it starts near mid-supply.
+.nodeset v(xrx_dq.high)=0.9 v(xrx_static.high)=0.9
+
 .control
 set num_threads=1
 op
@@ -137,7 +141,7 @@ echo "rx_dqs_idd_ma = $&rx_dqs_ma"
 * Reset first: a DC sweep that follows the transient starts from its last state and, with the
 * bias cell's start-up, can settle on a false solution with every bias PMOS fully on.
 reset
-dc vsweep 0.1 0.3 0.0005
+dc vsweep 0 0.4 0.0005
 let slope = deriv(v(static_out))
 let rx_dq_gain = vecmax(slope)
 echo "rx_dq_gain = $&rx_dq_gain"
@@ -153,13 +157,13 @@ let out_trip_mv = (trip_out - 0.2) * 1e3
 let out_b_trip_mv = (trip_out_b - 0.2) * 1e3
 echo "rx_dq_out_trip_mv = $&out_trip_mv"
 echo "rx_dq_out_b_trip_mv = $&out_b_trip_mv"
-* Each trip starts as -1 V, which no trip in the 0.1 to 0.3 V sweep can read, and a code whose
+* Each trip starts as -1 V, which no trip in the 0 to 0.4 V sweep can read, and a code whose
 * measure fails prints the word no_trip in place of its figure, which the runner fails as garbled.
 let trip16 = -1
 meas dc trip16 when v(static_out)=v(static_out_b)
 set trip16 = "$&trip16"
 alter vt4 dc=0
-dc vsweep 0.1 0.3 0.0005
+dc vsweep 0 0.4 0.0005
 let trip0 = -1
 meas dc trip0 when v(static_out)=v(static_out_b)
 set trip0 = "$&trip0"
@@ -168,7 +172,7 @@ alter vt3 dc=1.7
 alter vt2 dc=1.7
 alter vt1 dc=1.7
 alter vt0 dc=1.7
-dc vsweep 0.1 0.3 0.0005
+dc vsweep 0 0.4 0.0005
 let trip31 = -1
 meas dc trip31 when v(static_out)=v(static_out_b)
 set trip31 = "$&trip31"
