@@ -927,3 +927,66 @@ Range trim at the logic's trims
   stepping, and its transient operating point had run 28 CPU minutes when the run was stopped.
   Run alone, the same trial's operating point finishes in 72 s, so the stall depends on the trials
   before it in the same session. Not mended. The bench run again went through.
+
+Bias current and receiver trim at the crossings
+-----------------------------------------------
+
+Figures come from the cell testbenches ``bias.sp`` and ``front_end.sp`` on the schematics, run by
+hand at the locked corners and the six crossings, unless a note names another bench.
+
+- **Bias current followed the resistor corner and temperature.** The constant-gm cell on one
+  res_high_po degeneration resistor gave 15.6 µA at ss_cold and ff_rc_high and 28.7 and 30.0 µA
+  at ff_hot_low and ss_rc_low (sweep of ``bae6a10``), against 14 to 26 µA. Moving one variable
+  at a time from tt (20.58 µA) showed the causes. The resistor corner moved the current by
+  +23.0 % (low) and −15.2 % (high), temperature by −10.7 % at −20 °C and +17.7 % at 105 °C, and
+  process and supply by 2 % or less. A constant-gm current rises as the mobility falls with heat,
+  and the poly's small positive temperature coefficient does not offset it.
+
+  The degeneration is now an n-diffusion resistor (res_generic_nd, W 1 µm, L 20.2 µm), which
+  spreads ±10 % over the kit's corners against ±14 % for the poly, in series with a triode NMOS
+  (W 5 µm, L 1 µm, gate on vdd) that takes about a quarter of the degeneration voltage at tt. The
+  NMOS's resistance rises with heat as its mobility falls, and this cancels the cell's own rise.
+  At commit ``52cb130`` one variable at a time moves the current by +10.8 / −8.9 % (resistor
+  corner), −0.7 / +0.4 % (temperature) and about 3 % (process, supply). The cell gives 20.56 µA at
+  tt, 18.86 at ss, 22.55 at ff and 18.31 to 22.42 µA at the six crossings. Over every mix of the
+  five process corners, 1.71 and 1.89 V, −20, 25 and 105 °C and both R/C corners (60 points) it
+  stays within 17.35 to 24.18 µA, where the old cell spread from 15.08 to 30.90 µA. Note that the
+  locked ss falls by 8.8 %, because the old cell's rise at 105 °C used to offset its high resistor
+  there. ngspice ignores the n-diffusion model's ``tref`` and warns about it, so the resistor's
+  temperature coefficient is referred to 27 °C instead of 30 °C.
+- **Front-end testbench read rx_dq in a false operating point.** Two faults showed up once the
+  cells changed, both in ``front_end.sp``:
+
+  1. The DC sweeps of the static copy followed the transient and started from its last state. With
+     the new bias at ss they settled on a solution that drew 208 mA, with the bias cell's ``vbp``
+     at 59 mV, and read a trip of +46.6 mV and no trip at codes 0 and 31. A sweep of the same
+     receiver from its own operating point reads −2.2 mV. The testbench now runs ``reset`` before
+     the sweeps.
+  2. With the wider trim units below, the operating point at the start of the deck put rx_dq's
+     ``high`` node at 10.7 V at ss, with the junction models in their linear extension and 55 mA
+     flowing back into ``vdd_dq``, so no DQ edge was found. A node set of 0.9 V on both receivers'
+     ``high`` nodes mends it.
+
+  The sweep of ``bae6a10`` found no trip at codes 0 and 31 at ss_rc_low, which may have had the
+  first cause. The old cells were not run again to check.
+- **Receiver trim short at ss_cold.** On the new bias (commit ``52cb130``) the trim spanned +42.7
+  and −40.0 mV at ss_cold (+38 and −36 mV in the sweep of ``bae6a10``), against ±60 mV. The input
+  pair's transconductance over its current is highest on slow devices at −20 °C, so each unit
+  sink moves the balance least there. The unit sinks, the MSB sink and the centring unit are now
+  W 1.5 µm instead of 1.1 µm (L 1 µm). At commit ``c97bf15`` codes 0 and 31 read +65.6 / −61.4 mV
+  at ss_cold, +81.1 / −76.2 mV at tt, +89.5 / −87.7 mV at ss, +80.7 / −75.0 mV at ff and at most
+  +110.7 / −113.8 mV (ff_hot_low). With ``signoff sim`` on the cells of ``2bb9e75``, the rx_trim
+  bench reads steps of 5.08, 5.73 and 5.03 mV at tt, ss and ff with carry errors of 0.013, 0.018
+  and 0.009 LSB. The offset bench reads no wrong decision in 30 samples at each of tt, ss and ff,
+  with residual offsets of 0.95 to 5.81 mV (tt), 0.88 to 7.16 mV (ss) and 0.68 to 6.14 mV (ff).
+  The MSB width fault now draws M36 at 3.0 µm and reads 9.87, 9.40 and 9.91 LSB at tt, ss and ff
+  on a patched copy. The wider sinks take more current from the loads, so the differential delay
+  at ss_cold rose from 247.4 to 251.1 ps (budget 250 ps).
+- **Receiver gain at ff_hot_low.** With the bias mended, rx_dq at ff_hot_low trips at +22.0 mV,
+  inside ±25 mV, but its peak gain is 31.8 against at least 40 and ``out`` reads 0.94 V at
+  VREF + 25 mV (commit ``c97bf15``). A DC sweep of the static copy splits the gain at the trip. The
+  pair and loads give 0.65 (0.86 at tt), the input to ``high_b`` 3.7 (6.3 at tt) and the output
+  inverter 8.5 (12.5 at tt, 16.8 at ss_rc_low). The loss is therefore spread over the three stages
+  on fast devices at 105 °C and 1.71 V, and the L 0.15 µm output inverter loses most. A longer
+  output inverter or a larger feedback resistor would raise the gain, but both slow the receiver,
+  whose delay at ss_cold is already at its budget. Not mended.
