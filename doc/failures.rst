@@ -989,4 +989,7 @@ hand at the locked corners and the six crossings, unless a note names another be
   inverter 8.5 (12.5 at tt, 16.8 at ss_rc_low). The loss is therefore spread over the three stages
   on fast devices at 105 °C and 1.71 V, and the L 0.15 µm output inverter loses most. A longer
   output inverter or a larger feedback resistor would raise the gain, but both slow the receiver,
-  whose delay at ss_cold is already at its budget. Not mended.
+  whose delay at ss_cold is already at its budget. The feedback resistor at L 1.9 µm instead of
+  1.5 µm gave a gain of 40.1 at ff_hot_low and added 15 to 17 ps of delay at every corner (261 ps
+  at ss), so it was not kept. Trimmed to its balance (code 19), the receiver at ff_hot_low takes
+  ±25 mV about its trip to 1.49 and 0.24 V. Not mended.
