@@ -138,8 +138,8 @@ echo "rx_dq_idd_ma = $&rx_dq_ma"
 echo "rx_dqs_idd_ma = $&rx_dqs_ma"
 
 * GAIN AND TRIM
-* Reset first: a DC sweep that follows the transient starts from its last state and, with the
-* bias cell's start-up, can settle on a false solution with every bias PMOS fully on.
+* Reset first: a DC sweep that follows the transient starts from its last state, and at ss it
+* settled on a false solution with every bias PMOS fully on.
 reset
 dc vsweep 0 0.4 0.0005
 let slope = deriv(v(static_out))
