@@ -993,3 +993,11 @@ hand at the locked corners and the six crossings, unless a note names another be
   1.5 µm gave a gain of 40.1 at ff_hot_low and added 15 to 17 ps of delay at every corner (261 ps
   at ss), so it was not kept. Trimmed to its balance (code 19), the receiver at ff_hot_low takes
   ±25 mV about its trip to 1.49 and 0.24 V. Not mended.
+- **idac table at ss with the lower bias.** With the idac of ``680a6c1`` and the new bias, the
+  blocks bench at ss (``signoff sim``) stopped on idac's straight-line fit of the far set's trim_fs
+  table. Its first point, taken right after the switch from the trim_base table, reads 87.6 µA
+  against a fit near 72 µA, which is 15.6 µA off against a tolerance of 14.7 µA (10 % of full
+  scale). With the old bias the same deck reads 13.7 µA off against 15.9 µA. The first point is
+  idac's slow gate line (the design review, V9), and the 8.8 % lower current at ss narrows the
+  tolerance. The same decks with an idac whose nodes settle within about 3 ns read 2.2 and 5.2 µA
+  off against about 17.9 µA, so the bias goes in together with that idac.
