@@ -899,48 +899,58 @@ def anchor_trims(base, lsb, currents, delays, ui):
 
 
 # PHASE COMPARATOR
-def comparator_offset(env, temp=None, window=150e-12, trials=8):
+def comparator_offset(env, temp=None, window=150e-12, trials=10):
     """phase_cmp's flip point against its replica edge, for the rising and the falling anchor,
     searched within window of the replica edge.
 
-    Both are given as the model's cmp_offset sign: positive when the comparator reads late early.
+    clk_e leaves c2c's output stage into the byte's load, as in place, so its edge has the same
+    shape as the replica's. Both are given as the model's cmp_offset sign: positive when the
+    comparator reads late early.
     """
     period = 2 * env.ui
     first = 0.4e-9
+    stop = first + 4 * period
 
     def input_pulse(delay):
-        return f"[ 0 {env.vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]"
+        # inverted, because the driver inverts
+        return f"[ {env.vdd} 0 {delay} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]"
 
     body = [
-        header(env, temp, levels=False),
+        header(env, temp),
         f"vdd vdd 0 {env.vdd}",
         f"vref refx 0 pulse(0 {env.vdd} {first:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
         "rref refx ref 50",
-        f"vin inx 0 pulse(0 {env.vdd} {first:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
-        # in is driven like clk_e out of c2c
-        "xmap ina inx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xman ina inx 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-        "xmbp in ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xmbn in ina 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "cin in 0 60f",
+        f"vin inx 0 pulse({env.vdd} 0 {first:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+        # c2c's last three stages, then clk_e's load in place: this bit, its route and the byte
+        "rin inx ins 50",
+        "xmsp ina ins vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725",
+        "xmsn ina ins 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145",
+        "xmtp inb ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.0207 nrs=0.0207",
+        "xmtn inb ina 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414",
+        "xmbp in inb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.00518 nrs=0.00518",
+        "xmbn in inb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=34 nf=6 ad=4.93 as=6.57 pd=35.74 ps=47.65 nrd=0.00853 nrs=0.00853",
+        "xslice_e 0 vdd in d_e d_e_b vdd 0 slicer",
+        "xdeser in vdd 0 deser_clock_input",
+        "cw_clk_e in 0 40f\ncw_d_e d_e 0 8f",
+        "xbyte in 0 vdd 0 byte_strobe_load",
         "vsel sels 0 0\nrsel sels sel 200",
         "xpc ref in sel late vdd 0 phase_cmp",
     ]
-    stop = 5e-9
-    transient = f"tran 2p {stop:.4e} 0 20p"
+    # a 20 ps step moves the flip by up to 2 ps, and 5 ps agrees with 2 ps at tt
+    transient = f"tran 2p {stop:.4e} 0 5p"
     threshold = env.vdd / 2
     control = []
     for edge, name, reference in ((0, "rise", "ck_rise"), (1, "fall", "ck_fall")):
         start = first + edge * period / 2
         control += [
-            f"alter vsel dc = {env.vdd * edge:.4g}", f"alter @vin[pulse] = {input_pulse(start)}", transient,
-            f"meas tran tref when v(ref)={env.vdd / 2} {'rise' if edge == 0 else 'fall'}=2",
-            f"meas tran trep when v(xpc.{reference})={env.vdd / 2} rise=1 from=tref",
-            f"meas tran tin when v(in)={env.vdd / 2} rise=2",
-            f"meas tran tsource when v(inx)={env.vdd / 2} rise=2",
-            "let replica = trep - tref - (tin - tsource)",
-            f"let low = replica - {window:.6g}", f"let high = replica + {window:.6g}",
-            "set replica = \"$&replica\"", "set low = \"$&low\"", "set high = \"$&high\"",
+            f"alter vsel dc = {env.vdd * edge:.4g}", f"alter @vin[pulse] = {input_pulse(f'{start:.6e}')}", transient,
+            # the third replica edge, and clk_e's edge that meets it
+            f"meas tran trep when v(xpc.{reference})={threshold:.4g} rise=3",
+            f"let from = trep - {period / 2:.4e}",
+            f"meas tran tin when v(in)={threshold:.4g} rise=1 from=from",
+            "let aligned = trep - tin", f"let read = trep + {period / 2:.4e}",
+            f"let low = aligned - {window:.6g}", f"let high = aligned + {window:.6g}",
+            "set aligned = \"$&aligned\"", "set read = \"$&read\"", "set low = \"$&low\"", "set high = \"$&high\"",
             f"echo \"cmp_{name}_low = $low\"", f"echo \"cmp_{name}_high = $high\"",
             "destroy all",
         ]
@@ -949,14 +959,14 @@ def comparator_offset(env, temp=None, window=150e-12, trials=8):
             control += [
                 "let middle = ($low + $high) / 2", "set middle = \"$&middle\"",
                 f"let edge = {start:.6e} + $middle", "set edge = \"$&edge\"",
-                f"alter @vin[pulse] = [ 0 {env.vdd} $edge {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]",
+                f"alter @vin[pulse] = {input_pulse('$edge')}",
                 transient,
-                f"meas tran level find v(late) at={stop - 0.1e-9:.4e}",
+                "meas tran level find v(late) at=$read",
                 f"echo \"cmp_{name}_point_{trial} = $middle\"", f"echo \"cmp_{name}_level_{trial} = $&level\"",
                 f"if level > {threshold:.4g}", "set high = \"$middle\"", "else", "set low = \"$middle\"", "end",
                 "destroy all",
             ]
-        control += ["let flip = ($low + $high) / 2 - $replica", f"echo \"cmp_{name} = $&flip\""]
+        control += ["let flip = ($low + $high) / 2 - $aligned", f"echo \"cmp_{name} = $&flip\""]
     values, _, _ = run(deck("phase_cmp flip point", body, control), "comparator", env.folder)
     for name in ("rise", "fall"):
         bisection(values, f"cmp_{name}", values.get(f"cmp_{name}_low"), values.get(f"cmp_{name}_high"), trials,

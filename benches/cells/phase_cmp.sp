@@ -14,10 +14,10 @@ Vin inx 0 pulse({vdd} 0 0.4n 50p 50p 575p 1.25n)
 Rin inx ins 50
 XMsp ina ins vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
 XMsn ina ins 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-XMtp inb ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=2 ad=2.03 as=4.06 pd=15.58 ps=31.16 nrd=0.02 nrs=0.02 sa=0 sb=0 sd=0 m=1
-XMtn inb ina 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04 nrs=0.04 sa=0 sb=0 sd=0 m=1
-XMbp in inb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=56 nf=8 ad=8.12 as=10.15 pd=60.64 ps=75.8 nrd=0.005 nrs=0.005 sa=0 sb=0 sd=0 m=1
-XMbn in inb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=34 nf=6 ad=4.93 as=7.4 pd=36.3 ps=54.4 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 m=1
+XMtp inb ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 m=1
+XMtn inb ina 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 m=1
+XMbp in inb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 m=1
+XMbn in inb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=34 nf=6 ad=4.93 as=6.57 pd=35.74 ps=47.65 nrd=0.00853 nrs=0.00853 sa=0 sb=0 sd=0 m=1
 
 * CLK_E'S LOAD: THIS BIT, ITS ROUTE AND THE BYTE
 xslice_e 0 vdd in d_e d_e_b vdd 0 slicer
@@ -62,7 +62,7 @@ foreach duty 30 50 70
     * the second run trims the source's width so that clk_e's own duty is the one named
     repeat 2
       alter @vin[pulse] = [ $supply 0 $start 50p 50p $width $period ]
-      tran 2p $stop 0 20p
+      tran 2p $stop 0 5p
       * a measure that finds nothing keeps its old value, so each starts below zero
       let trep = -1
       let tin = -1
@@ -101,7 +101,7 @@ foreach duty 30 50 70
       set middle = "$&middle"
       set delay = "$&delay"
       alter @vin[pulse] = [ $supply 0 $delay 50p 50p $width $period ]
-      tran 2p $stop 0 20p
+      tran 2p $stop 0 5p
       let level = -1
       meas tran level find v(late) at=$read
       if level < -0.5
