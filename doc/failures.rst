@@ -927,3 +927,34 @@ Range trim at the logic's trims
   stepping, and its transient operating point had run 28 CPU minutes when the run was stopped.
   Run alone, the same trial's operating point finishes in 72 s, so the stall depends on the trials
   before it in the same session. Not mended. The bench run again went through.
+
+Phase comparator on edges
+-------------------------
+
+- **Arbiter read levels.** The NAND arbiter let the first input to be high win, so a ``clk_e``
+  still high from a stretched pulse won against the replica edge and read early at every trial at
+  ss_cold (the design review, V8). Its flip in its own deck (+11.1 ps at tt) also missed the flip
+  in place (about −2 ps), because its input edge was faster than ``clk_e``'s. Fix: each input sets
+  a flop through the same rising-edge pulse gate, a NAND mutex keeps which flop set first, the
+  output latch follows the mutex while both are set, and the replica's falling edge clears both
+  flops half a period away from the decision. The phase_cmp testbench (schematic, commit
+  ``e5927eb``) then puts the flip within 2.2 ps of the replica edge at both anchors, with clk_e's
+  duty at 30, 50 and 70 %, at tt, ss, ff and the six crossings, and the two anchors within 0.3 ps.
+  At tt the deck of the blocks bench gives −0.15 / +0.15 ps and the flip in place on the strobe
+  path in calibration mode lies within one trim step of it (+0.7 / +0.2 ps).
+- **Output latch never updated.** The first version loaded the output latch with a pulse on
+  ``done``'s rising edge (a NOR of ``done_b`` and three inverters). At tt the pulse peaked at
+  1.23 V and ``late`` stayed low. The latch now follows the mutex while both flops are set, and
+  ``done`` also takes ``clr_b``, so it falls before the clear reaches the mutex and the side that
+  lost never reaches the latch.
+- **Clear too weak.** A clear pulse from three unit inverters took ``clr_b`` only to 0.7 V at tt,
+  and both flops stayed set after the first decision. Both pulse chains now have five inverters,
+  the clear NOR is 4/1 µm and ``clr_b``'s inverter 2/1 µm.
+- **Own deck drove the input too fast.** The blocks bench's comparator deck drove ``in`` from an
+  ideal source through a 1/0.5 and a 4/2 µm inverter into 60 fF, while ``clk_e`` leaves c2c's
+  56/34 µm stage into the byte's load. The deck now copies c2c's last three stages behind 50 Ω
+  and loads ``in`` with this bit's slicer, deser buffer and route and the byte's seven other bits.
+  A first copy without c2c's junction areas and contact resistances was 11 ps slower and moved the
+  flip by 1.5 ps at tt, so the copy carries c2c's own values.
+- **Time step moved the flip.** With a 20 ps maximum step the deck's flip at tt lay 1.5 ps from
+  where a 5 ps and a 2 ps step put it, and those two agree. The deck and the testbench use 5 ps.

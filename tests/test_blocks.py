@@ -511,15 +511,15 @@ def test_slicer_setup_searched_from_zero_fails(monkeypatch):
 def test_comparator_offset_from_a_log_of_the_ss_deck(monkeypatch):
     env = replayed(monkeypatch, "comparator_ss.log", 1.71)
     rise, fall = blocks.comparator_offset(env)
-    assert rise == pytest.approx(15.820e-12, abs=1e-15)
-    assert fall == pytest.approx(16.992e-12, abs=1e-15)
+    assert rise == pytest.approx(-1.3185e-12, abs=1e-15)
+    assert fall == pytest.approx(-1.3185e-12, abs=1e-15)
 
 
 def test_comparator_flip_beyond_a_narrow_window_fails(monkeypatch):
-    # the flip lies 11 ps before the replica edge at tt, outside a window of 5 ps
-    env = replayed(monkeypatch, "comparator_window_5ps_tt.log", VDD)
+    # the flip lies 1.3 ps after the replica edge at ss, outside a window of 1 ps
+    env = replayed(monkeypatch, "comparator_window_1ps_ss.log", 1.71)
     with pytest.raises(SimulationError, match="cmp_rise search never brackets"):
-        blocks.comparator_offset(env, window=5e-12)
+        blocks.comparator_offset(env, window=1e-12)
 
 
 def test_comparator_in_place_from_a_flip():
