@@ -2,9 +2,11 @@ import os
 
 import pytest
 
+from wandqs import model
 from wandqs.corner import corners
-from wandqs.crossings import (CROSSINGS, crossing, crossing_header, figures, problems, verdict,
-                              write_headers)
+from wandqs.crossings import (CROSSINGS, RANGE_TRIM, TRIM_FIGURES, benches, crossing, crossing_environment,
+                              crossing_header, figures, library_cells, line_limits, problems,
+                              trim_figures, trim_misses, verdict, write_headers)
 
 LOCKED = corners()
 KIT = "KIT"
@@ -137,3 +139,146 @@ def test_headers_against_the_kit(tmp_path):
     write_headers(tmp_path, os.environ["PDK_ROOT"])
     assert sorted(path.stem for path in tmp_path.glob("*.spice")) == sorted(
         item["name"] for item in CROSSINGS)
+
+
+# RANGE TRIM
+
+LIMITS = {"span": (562.5, 687.5), "step": 25}
+
+GOOD = {"range_fail": 0, "trim_base": 112, "trim_fs": 90, "t0_ps": 627.0, "t63_ps": 1248.0, "span_ps": 621.0,
+        "step_max_ps": 20.7, "path_offset_rise_ps": 33.2, "path_offset_fall_ps": 29.6,
+        "path_offset_moved_rise_ps": 0.4, "path_offset_moved_fall_ps": -0.8,
+        "cmp_offset_rise_ps": -31.0, "cmp_offset_fall_ps": -32.0, "rise_error_ps": 0.2, "fall_error_ps": -1.0,
+        "rise_trim_step_ps": 4.1, "fall_trim_step_ps": 2.6, "t63_trim_base_0_ps": 1610.0,
+        "t63_trim_base_255_ps": 890.0, "t0_trim_fs_0_ps": 800.0, "t0_trim_fs_255_ps": 400.0,
+        "negative_steps": 0, "anchor_passes": 1, "last_trim_shift": 0}
+
+
+def trim_run(found, name="sf"):
+    return {"bench": RANGE_TRIM, "crossing": name, "status": 0, "figures": found, "fatal": []}
+
+
+def test_range_trim_runs_in_place_of_the_trial_deck():
+    assert benches()[-1] == RANGE_TRIM
+    assert "trim" not in benches() and "trim_search" not in benches()
+
+
+def test_limits_come_from_the_vcdl_rows():
+    assert line_limits() == LIMITS
+
+
+def test_good_range_trim_passes():
+    assert trim_misses(GOOD, LIMITS) == []
+    assert verdict([trim_run(GOOD), trim_run(GOOD, "fs")], LIMITS) == []
+
+
+@pytest.mark.parametrize("change, word", [
+    ({"range_fail": 1}, "range_fail"),
+    ({"span_ps": 883.0}, "span"),
+    ({"span_ps": 512.0}, "span"),
+    ({"step_max_ps": 32.7}, "largest step"),
+    ({"rise_error_ps": -8.5}, "rise anchor"),
+    ({"fall_error_ps": 5.3}, "fall anchor"),
+])
+def test_range_trim_miss_fails(change, word):
+    misses = trim_misses({**GOOD, **change}, LIMITS)
+    assert len(misses) == 1 and word in misses[0]
+    reasons = verdict([trim_run({**GOOD, **change})], LIMITS)
+    assert len(reasons) == 1 and word in reasons[0]
+
+
+@pytest.mark.parametrize("name", TRIM_FIGURES)
+def test_missing_range_trim_figure_fails(name):
+    found = {key: value for key, value in GOOD.items() if key != name}
+    reasons = verdict([trim_run(found)], LIMITS)
+    assert len(reasons) == 1 and name in reasons[0]
+
+
+def test_repeated_range_trim_figure_fails():
+    assert "more than once" in trim_misses({**GOOD, "span_ps": [600.0, 610.0]}, LIMITS)[0]
+
+
+def test_failed_range_trim_run_fails():
+    run = {**trim_run({}), "status": 1}
+    reasons = verdict([run], LIMITS)
+    assert any("exit status 1" in reason for reason in reasons)
+    assert any("no figures" in reason for reason in reasons)
+    assert any("missing" in reason for reason in reasons)
+
+
+def nearest_trims(params):
+    """Trims that leave both anchors' errors on the model smallest, searched over every trim."""
+    line = model.ByteModel(params, seed=1)
+    offsets = params.path_offset + params.cmp_offset
+    rise = [abs(float(line.line_delay(63, trim_base=trim, trim_fs=128)) + offsets - 2 * params.ui)
+            for trim in range(256)]
+    base = rise.index(min(rise))
+    offsets = params.path_offset_fall + params.cmp_offset_fall
+    fall = [abs(float(line.line_delay(0, trim_base=base, trim_fs=trim)) + offsets - params.ui)
+            for trim in range(256)]
+    return base, fall.index(min(fall))
+
+
+def test_search_that_ends_far_from_its_target_fails():
+    params = model.Parameters.nominal("tt")
+    base, full = nearest_trims(params)
+    assert 0 < base < 255 and 0 < full < 255
+    found = trim_figures(params, {"trim_base": base, "trim_fs": full, "range_fail": False})
+    assert abs(found["rise_error_ps"]) <= found["rise_trim_step_ps"]
+    assert not any("anchor" in miss for miss in trim_misses(found, LIMITS))
+
+    # three steps short of the rising anchor's flip, inside the trim, with no range_fail
+    found = trim_figures(params, {"trim_base": base - 3, "trim_fs": full, "range_fail": False})
+    assert found["range_fail"] == 0
+    assert any("rise anchor" in miss for miss in trim_misses(found, LIMITS))
+    found = trim_figures(params, {"trim_base": base, "trim_fs": full + 3, "range_fail": False})
+    assert any("fall anchor" in miss for miss in trim_misses(found, LIMITS))
+
+
+def test_window_figures_come_from_the_ends_of_each_trim():
+    params = model.Parameters.nominal("tt")
+    line = model.ByteModel(params, seed=1)
+    found = trim_figures(params, {"trim_base": 100, "trim_fs": 80, "range_fail": True})
+    assert found["range_fail"] == 1
+    assert found["t63_trim_base_0_ps"] == pytest.approx(float(line.line_delay(63, trim_base=0, trim_fs=80)) * 1e12)
+    assert found["t0_trim_fs_255_ps"] == pytest.approx(float(line.line_delay(0, trim_base=100, trim_fs=255)) * 1e12)
+    assert found["t63_trim_base_0_ps"] > found["t63_ps"] > found["t63_trim_base_255_ps"]
+
+
+def build_tree(folder, cells):
+    (folder / "corner").mkdir(parents=True)
+    (folder / "xschem").mkdir()
+    (folder / "corner" / "ss_cold.spice").write_text("* ss_cold\n")
+    for cell in cells:
+        (folder / "xschem" / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
+    return folder
+
+
+def test_crossing_environment(tmp_path):
+    build = build_tree(tmp_path / "build", library_cells())
+    env = crossing_environment("ss_cold", tmp_path / "run", build)
+    assert (env.corner, env.vdd, env.temp, env.bitrate, env.vdrv) == ("ss_cold", 1.71, -20.0, 1.6e9, 0.633)
+    assert env.header == build / "corner" / "ss_cold.spice"
+    netlist = env.netlist.read_text()
+    assert all(f".subckt {cell} a b" in netlist for cell in library_cells())
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    build = build_tree(tmp_path / "build", library_cells()[1:])
+    with pytest.raises(FileNotFoundError):
+        crossing_environment("ss_cold", tmp_path / "run", build)
+
+
+def test_unknown_crossing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        crossing_environment("ss", tmp_path / "run", build_tree(tmp_path / "build", library_cells()))
+
+
+def test_offsets_that_moved_at_the_final_trims_count_in_the_error():
+    params = model.Parameters.nominal("tt")
+    base, full = nearest_trims(params)
+    moved = params.copy(path_offset=params.path_offset + 30e-12)
+    found = trim_figures(moved, {"trim_base": base, "trim_fs": full, "range_fail": False}, params)
+    assert found["path_offset_moved_rise_ps"] == pytest.approx(30.0)
+    assert found["path_offset_moved_fall_ps"] == pytest.approx(0.0)
+    assert any("rise anchor" in miss for miss in trim_misses(found, LIMITS))

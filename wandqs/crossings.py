@@ -1,5 +1,4 @@
 import argparse
-import importlib.util
 import json
 import math
 import os
@@ -7,10 +6,11 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from wandqs.corner import corners, header
+from wandqs.corner import LIMITS, corners, header
 from wandqs.spice import FATAL
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,9 +32,12 @@ CROSSINGS = [
     {"name": "fs", "process": "fs", "vdd": 1.8, "temp": 25},
 ]
 
-# trim.sp is one trial of the range trim, so the search stands for it
-SEARCH = "trim_search"
-SKIPPED = {"trim"}
+# The range trim runs as the product runs it: the logic on the model of the line measured at the
+# crossing. The figures that it does not read come from the locked corner nearest in process.
+RANGE_TRIM = "range_trim"
+NEAREST_LOCKED = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+SETUP = ROOT / "signoff" / "wandqs.toml"
+FAR_STEPS = 2               # anchor error, in trim steps at the final trims, that counts as far from the target
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) +=(.*)$")
 MEASURE_FAILED = re.compile(r"^\s*(meas\s.*failed!|error: measure\s)", re.IGNORECASE)
@@ -140,13 +143,12 @@ def problems(text):
 # RUNS
 
 def benches():
-    names = sorted(path.stem for path in BENCHES.glob("*.sp"))
-    return [name for name in names if name not in SKIPPED] + [SEARCH]
+    return sorted(path.stem for path in BENCHES.glob("*.sp")) + [RANGE_TRIM]
 
 
 def command(bench, name, folder):
-    if bench == SEARCH:
-        return [sys.executable, "-m", "wandqs.crossings", "search", name, str(folder)]
+    if bench == RANGE_TRIM:
+        return [sys.executable, "-m", "wandqs.crossings", "trim", name, str(folder / RANGE_TRIM)]
     deck = folder / f"{bench}.sp"
     deck.write_text((BENCHES / f"{bench}.sp").read_text().replace("@CORNER@", name))
     return ["ngspice", "-b", str(deck)]
@@ -172,15 +174,14 @@ def run_one(bench, name, out):
 
 def summary(bench, name, text, status, cpu):
     found, garbled = read_figures(text)
-    if bench == SEARCH:
-        found = {figure.removeprefix(f"{name}_"): value for figure, value in found.items()}
     fatal, failed = problems(text)
     return {"bench": bench, "crossing": name, "status": status, "cpu_s": round(cpu, 2),
             "figures": found, "garbled": garbled, "fatal": fatal, "measure_failed": failed}
 
 
-def verdict(results):
-    """Reasons to fail the sweep, including a figure printed at one crossing and not at another."""
+def verdict(results, limits=None):
+    """Reasons to fail the sweep, including a figure printed at one crossing and not at another,
+    and every miss of the range trim."""
     reasons = []
     for result in results:
         where = f"{result['bench']} at {result['crossing']}"
@@ -192,6 +193,8 @@ def verdict(results):
             reasons.append(f"{where}: no figures")
         if result["fatal"]:
             reasons.append(f"{where}: {result['fatal'][0]}")
+        if result["bench"] == RANGE_TRIM:
+            reasons += [f"{where}: {miss}" for miss in trim_misses(result["figures"], limits)]
     for bench in sorted({result["bench"] for result in results}):
         runs = [result for result in results if result["bench"] == bench]
         names = set().union(*(result["figures"] for result in runs))
@@ -209,17 +212,20 @@ def sweep(out, names, bench_names, jobs):
         if not (ROOT / "build" / "corner" / f"{name}.spice").is_file():
             raise FileNotFoundError(f"no header build/corner/{name}.spice")
 
-    # the slow search first, so the short decks fill the other slots behind it
-    order = sorted(bench_names, key=lambda bench: bench != SEARCH)
+    # the range trim first, as the longest run, so the short decks fill the other slots behind it
+    order = sorted(bench_names, key=lambda bench: bench != RANGE_TRIM)
     tasks = [(bench, name) for bench in order for name in names]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda task: run_one(*task, out), tasks))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = round(usage.ru_utime + usage.ru_stime, 1)
+    by_crossing = {name: round(sum(result["cpu_s"] for result in results if result["crossing"] == name), 1)
+                   for name in names}
     reasons = verdict(results)
     (out / "figures.json").write_text(json.dumps(
-        {"cpu_time_s": cpu, "failures": reasons, "runs": results}, indent=1) + "\n")
+        {"cpu_time_s": cpu, "cpu_by_crossing_s": by_crossing, "failures": reasons, "runs": results},
+        indent=1) + "\n")
 
     for result in results:
         for figure, value in result["figures"].items():
@@ -229,26 +235,179 @@ def sweep(out, names, bench_names, jobs):
                     print(f"{prefix}_{index} = {item}")
             else:
                 print(f"{prefix} = {value}")
+    for result in results:
+        print(f"{result['crossing']}.{result['bench']}.cpu_s = {result['cpu_s']}")
+    for name, seconds in by_crossing.items():
+        print(f"{name}.cpu_time_s = {seconds}")
     print(f"cpu_time_s = {cpu}")
     for reason in reasons:
         print(f"FAIL {reason}")
     return 1 if reasons else 0
 
 
-# RANGE TRIM SEARCH
+# RANGE TRIM CHECKS
 
-def search(name, folder):
-    spec = importlib.util.spec_from_file_location(SEARCH, BENCHES / f"{SEARCH}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+TRIM_FIGURES = ("range_fail", "trim_base", "trim_fs", "t0_ps", "t63_ps", "span_ps", "step_max_ps",
+                "path_offset_rise_ps", "path_offset_fall_ps", "path_offset_moved_rise_ps",
+                "path_offset_moved_fall_ps", "cmp_offset_rise_ps", "cmp_offset_fall_ps",
+                "rise_error_ps", "fall_error_ps", "rise_trim_step_ps", "fall_trim_step_ps",
+                "t63_trim_base_0_ps", "t63_trim_base_255_ps", "t0_trim_fs_0_ps", "t0_trim_fs_255_ps")
 
-    # The search reads its deck by a relative path and checks the trim windows only when asked on
-    # its command line, so it runs from the repository with its trial folder moved here.
-    module.BUILD = Path(folder).resolve()
-    module.BUILD.mkdir(parents=True, exist_ok=True)
-    os.chdir(ROOT)
-    sys.argv = [SEARCH, name, "--windows"]
-    module.main([name])
+
+def line_limits(path=LIMITS):
+    """The span and largest step of the line from the locked limits' vcdl rows."""
+    with open(path, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    return {"span": (rows["vcdl_span"]["min"], rows["vcdl_span"]["max"]), "step": rows["vcdl_step"]["max"]}
+
+
+def trim_misses(found, limits=None):
+    """Reasons why the range trim at a crossing fails: a missing or repeated figure, range_fail,
+    a span or largest step outside the vcdl rows, or an anchor left more than FAR_STEPS trim steps
+    from its target."""
+    limits = line_limits() if limits is None else limits
+    missing = [name for name in TRIM_FIGURES if name not in found]
+    if missing:
+        return [f"missing {' '.join(missing)}"]
+    repeated = [name for name in TRIM_FIGURES if isinstance(found[name], list)]
+    if repeated:
+        return [f"printed more than once: {' '.join(repeated)}"]
+
+    misses = []
+    if found["range_fail"] != 0:
+        misses.append(f"range_fail at trim_base {found['trim_base']:g}, trim_fs {found['trim_fs']:g}")
+    low, high = limits["span"]
+    if not low <= found["span_ps"] <= high:
+        misses.append(f"span {found['span_ps']:.1f} ps outside {low:g} to {high:g} ps")
+    if found["step_max_ps"] > limits["step"]:
+        misses.append(f"largest step {found['step_max_ps']:.1f} ps above {limits['step']:g} ps")
+    for anchor in ("rise", "fall"):
+        error, step = found[f"{anchor}_error_ps"], found[f"{anchor}_trim_step_ps"]
+        if abs(error) > FAR_STEPS * step:
+            misses.append(f"{anchor} anchor ends {error:+.1f} ps from its target, more than {FAR_STEPS} "
+                          f"trim steps of {step:.1f} ps")
+    return misses
+
+
+# RANGE TRIM ON THE MEASURED LINE
+
+def named(name):
+    for entry in CROSSINGS:
+        if entry["name"] == name:
+            return entry
+    raise ValueError(f"unknown crossing {name!r}")
+
+
+def library_cells(path=SETUP):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def crossing_environment(name, folder, build=ROOT / "build"):
+    """The crossing as signoff would hand it to a command bench, with the library's schematic
+    netlists from build in one file."""
+    from wandqs.spice import Environment
+
+    entry = crossing(named(name))
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    header_path = Path(build) / "corner" / f"{name}.spice"
+    cells = [Path(build) / "xschem" / f"{cell}.spice" for cell in library_cells()]
+    missing = [str(path) for path in (header_path, *cells) if not path.is_file()]
+    if missing:
+        raise FileNotFoundError("missing " + ", ".join(missing))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f"* {path.stem}\n{path.read_text()}\n" for path in cells))
+
+    return Environment({
+        "SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_CORNER": name, "SIGNOFF_VDD": str(entry["vdd"]), "SIGNOFF_TEMP": str(entry["temp"]),
+        "SIGNOFF_BITRATE": str(entry["params"]["bitrate"]), "SIGNOFF_VDRV": str(entry["params"]["vdrv"]),
+    })
+
+
+def measured_line(env, locked):
+    """The locked corner's parameters with the DAC, the line and the comparator measured at the
+    crossing on transistors, and no path offset yet."""
+    from wandqs import blocks, model
+
+    comparator = blocks.comparator_offset(env)
+    base, lsb = blocks.dac_currents(env)
+    currents = blocks.table_currents(base, lsb)
+    delays = blocks.line_table(env, currents)
+    return model.Parameters.nominal(locked).copy(
+        ui=env.ui, vdd=env.vdd, temp=env.temp, dac_base=base, dac_lsb=lsb, line_current=currents,
+        line_delay=delays, path_offset=0.0, path_offset_fall=0.0,
+        cmp_offset=comparator[0], cmp_offset_fall=comparator[1])
+
+
+def trim_step(delay, trim):
+    """The larger of the two line steps beside a trim."""
+    return max(abs(delay(min(trim + 1, 255)) - delay(trim)), abs(delay(trim) - delay(max(trim - 1, 0))))
+
+
+def trim_figures(params, result, logic=None):
+    """The range trim's figures from the logic's result on the model of the measured line. params
+    holds the path offsets measured at the logic's final trims, logic those that the logic ran on
+    where they differ."""
+    from wandqs import blocks, model
+
+    logic = params if logic is None else logic
+    line = model.ByteModel(params, seed=1)
+    base, full = int(result["trim_base"]), int(result["trim_fs"])
+
+    def delay(code, trim_base=base, trim_fs=full):
+        return float(line.line_delay(code, trim_base=trim_base, trim_fs=trim_fs))
+
+    codes = line.line_delay(range(model.CODES), base, full)
+    span, step_max, negative = blocks.steps(codes)
+    rise_error = delay(63) + params.path_offset + params.cmp_offset - 2 * params.ui
+    fall_error = delay(0) + params.path_offset_fall + params.cmp_offset_fall - params.ui
+    picoseconds = {
+        "t0_ps": delay(0), "t63_ps": delay(63), "span_ps": span, "step_max_ps": step_max,
+        "path_offset_rise_ps": params.path_offset, "path_offset_fall_ps": params.path_offset_fall,
+        "path_offset_moved_rise_ps": params.path_offset - logic.path_offset,
+        "path_offset_moved_fall_ps": params.path_offset_fall - logic.path_offset_fall,
+        "cmp_offset_rise_ps": params.cmp_offset, "cmp_offset_fall_ps": params.cmp_offset_fall,
+        "rise_error_ps": rise_error, "fall_error_ps": fall_error,
+        "rise_trim_step_ps": trim_step(lambda trim: delay(63, trim_base=trim), base),
+        "fall_trim_step_ps": trim_step(lambda trim: delay(0, trim_fs=trim), full),
+        "t63_trim_base_0_ps": delay(63, trim_base=0), "t63_trim_base_255_ps": delay(63, trim_base=255),
+        "t0_trim_fs_0_ps": delay(0, trim_fs=0), "t0_trim_fs_255_ps": delay(0, trim_fs=255),
+    }
+    return {"range_fail": int(bool(result.get("range_fail"))), "trim_base": base, "trim_fs": full,
+            **{name: value * 1e12 for name, value in picoseconds.items()}, "negative_steps": negative}
+
+
+def range_trim(name, folder):
+    """The line bench's measurement at a crossing, then the logic's range trim on that model with
+    the path offsets measured in place at its trims. Runs one ngspice deck at a time.
+
+    trained_model stops after its second anchor pass even where the trims moved again, so the
+    path offsets are measured once more at the final trims, and the anchor errors are taken with
+    those. An error beyond FAR_STEPS trim steps then shows a search that ended away from where the
+    strobe path in place puts the anchor, whether the logic or the offsets it ran on put it there.
+    """
+    from wandqs import blocks, model
+    from wandqs.spice import report
+
+    blocks.allow_runs(1)
+    env = crossing_environment(name, folder)
+    locked = NEAREST_LOCKED[named(name)["process"]]
+    print(f"note: the figures that the range trim does not read are those of the locked corner {locked}",
+          flush=True)
+    params = measured_line(env, locked)
+    logic, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.TDQSCK[locked],
+                                                 in_place=False)
+    logic.to_json(env.folder / "params.json")
+
+    line = model.ByteModel(logic, seed=1)
+    trims = {key: int(result[key]) for key in ("trim_base", "trim_fs")}
+    final = blocks.anchor_runs(blocks.moved(env, "final"), trims, lambda code, at: float(line.line_delay(code, **at)))
+    measured = logic.copy(path_offset=final["rise"], path_offset_fall=final["fall"])
+    report({**trim_figures(measured, result, logic), "anchor_passes": len(passes),
+            "last_trim_shift": passes[-1]["shift"]})
 
 
 def main(argv=None):
@@ -262,7 +421,7 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=2)
     run.add_argument("--crossing", action="append")
     run.add_argument("--bench", action="append")
-    trim = commands.add_parser("search")
+    trim = commands.add_parser("trim")
     trim.add_argument("name")
     trim.add_argument("folder")
     args = parser.parse_args(argv)
@@ -270,8 +429,13 @@ def main(argv=None):
     if args.command == "headers":
         write_headers(args.folder, args.pdk_root)
         return 0
-    if args.command == "search":
-        search(args.name, args.folder)
+    if args.command == "trim":
+        # a failed deck or model run ends the crossing's range trim, and the runner fails it
+        try:
+            range_trim(args.name, args.folder)
+        except (RuntimeError, ValueError, FileNotFoundError, KeyError) as failure:
+            print(f"range trim stopped: {failure}", flush=True)
+            return 1
         return 0
     names = args.crossing or [entry["name"] for entry in CROSSINGS]
     return sweep(args.out, names, args.bench or benches(), args.jobs)
