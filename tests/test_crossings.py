@@ -5,7 +5,7 @@ import pytest
 from wandqs import model
 from wandqs.corner import corners
 from wandqs.crossings import (CROSSINGS, RANGE_TRIM, TRIM_FIGURES, benches, crossing, crossing_environment,
-                              crossing_header, figures, library_cells, line_limits, problems,
+                              crossing_header, figures, last_trims, library_cells, line_limits, problems,
                               trim_figures, trim_misses, verdict, write_headers)
 
 LOCKED = corners()
@@ -282,3 +282,15 @@ def test_offsets_that_moved_at_the_final_trims_count_in_the_error():
     assert found["path_offset_moved_rise_ps"] == pytest.approx(30.0)
     assert found["path_offset_moved_fall_ps"] == pytest.approx(0.0)
     assert any("rise anchor" in miss for miss in trim_misses(found, LIMITS))
+
+
+def test_stopped_run_says_where_the_last_range_trim_ended(tmp_path, capsys):
+    for name, trims in (("train_0", (206, 138)), ("train_1", (198, 131))):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "result.json").write_text(
+            f'{{"trim_base": {trims[0]}, "trim_fs": {trims[1]}, "range_fail": false}}')
+    os.utime(tmp_path / "train_0" / "result.json", (1e9, 1e9))
+    last_trims(tmp_path)
+    output = capsys.readouterr().out
+    assert "train_1 ended at trim_base 198, trim_fs 131, range_fail 0" in output
+    assert figures(output) == {}

@@ -398,8 +398,12 @@ def range_trim(name, folder):
     print(f"note: the figures that the range trim does not read are those of the locked corner {locked}",
           flush=True)
     params = measured_line(env, locked)
-    logic, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.TDQSCK[locked],
-                                                 in_place=False)
+    try:
+        logic, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.TDQSCK[locked],
+                                                     in_place=False)
+    except RuntimeError:
+        last_trims(env.folder / "model")
+        raise
     logic.to_json(env.folder / "params.json")
 
     line = model.ByteModel(logic, seed=1)
@@ -408,6 +412,16 @@ def range_trim(name, folder):
     measured = logic.copy(path_offset=final["rise"], path_offset_fall=final["fall"])
     report({**trim_figures(measured, result, logic), "anchor_passes": len(passes),
             "last_trim_shift": passes[-1]["shift"]})
+
+
+def last_trims(folder):
+    """Says where the last range trim on the model ended, for a run that stopped after it."""
+    results = sorted(Path(folder).glob("train_*/result.json"), key=lambda path: path.stat().st_mtime)
+    if not results:
+        return
+    result = json.loads(results[-1].read_text())
+    print(f"note: the range trim in {results[-1].parent.name} ended at trim_base {result.get('trim_base')}, "
+          f"trim_fs {result.get('trim_fs')}, range_fail {int(bool(result.get('range_fail')))}", flush=True)
 
 
 def main(argv=None):
