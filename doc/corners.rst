@@ -7,7 +7,8 @@ allows any mix of the kit's five process corners, 1.71 to 1.89 V, âˆ’20 to 105 Â
 resistor and capacitor corner, and some blocks are worst at a mix that none of the locked corners
 reaches. We run every block testbench once at a small set of such crossings, outside CI, and hold
 each figure to the plan's budget. The locked corners are unchanged. Every figure here comes from
-the schematic (no block is drawn yet).
+the schematic (no block is drawn yet), and the range trim's from the model of the line measured
+on it.
 
 Crossings
 ---------
@@ -77,23 +78,100 @@ Running the sweep
 ``make crossings`` runs the sweep. ``wandqs/crossings.py`` writes a header for each crossing
 (``build/corner/<crossing>.spice``) with the locked corners' own header code. It checks that the
 process, the supply and temperature ranges and every included model file are valid. It then runs
-each testbench in ``benches/cells`` once at each crossing, two ngspice runs at a time unless
-``--jobs`` says otherwise, into ``build/crossings/<crossing>/``. ``trim.sp`` is a single trial of
-the range trim, so the SAR search ``trim_search.py`` runs in its place, with its window check.
-Every log is kept. ``build/crossings/figures.json`` collects each run's ``name = value`` figures,
-its CPU time and its failed measurements. The target exits non-zero when a run fails, prints an
-error or a figure without a number, or misses a figure that another crossing printed. Some
-testbenches probe past their last edge (the gate's pulse count on purpose, the receiver's eighth
-edge by mistake), so a failed measurement is listed and does not by itself fail the sweep.
+each testbench in ``benches/cells`` once at each crossing, and the range trim below, into
+``build/crossings/<crossing>/``. ``--jobs`` sets how many runs go at a time (two in the target),
+and every run, the range trim included, holds one ngspice thread at a time. Every log is kept.
+``build/crossings/figures.json`` collects each run's ``name = value`` figures, its CPU time and
+its failed measurements, and the CPU time of each crossing.
 
-The sweep of commit ``bae6a10`` took 16 500 CPU seconds for the six crossings, three runs at a
-time, against 10 082 s for the sweep of commit ``1808752``. The range trim search took 11 028 s of
-it (1570 to 2190 s a crossing, the lowest at ss_cold, where the search stopped early), and the
-other testbenches took 860 to 950 s a crossing. The sweep was paused while CI ran, so its wall
-time is not a measure of the runs.
+Range trim
+----------
 
-Results
--------
+The range trim is judged as the chip runs it, by the logic on the line measured at the crossing.
+At each crossing we measure on transistors the DAC's currents against both trims, the line's
+delay against its bias current and phase_cmp's offsets from its own deck, as the line bench does
+at the locked corners. The logic's range trim (the RTL in Icarus) then runs on the model of that
+line and DAC. The path offsets outside the line are measured in place, one calibration-mode
+transient of the strobe path an anchor at the trims that the logic found, and the logic runs
+again on them, for up to two passes. The trims can still move in the second pass, so both path
+offsets are measured once more at the final trims, and the anchor errors are taken with those.
+
+The range trim reads only the line, the DAC and the offsets. The other figures of the model
+(channel, receiver, gate) are the typed-in figures of the locked corner nearest in process: ss
+for ss_cold and ss_rc_low, ff for ff_hot_low and ff_rc_high, and tt for sf and fs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Meaning
+   * - ``range_fail``
+     - The logic's flag, raised when a search ends at an end of its trim
+   * - ``trim_base``, ``trim_fs``
+     - The trims that the logic found
+   * - ``t0_ps``, ``t63_ps``, ``span_ps``, ``step_max_ps``
+     - The model's line at those trims
+   * - ``path_offset_rise_ps``, ``path_offset_fall_ps``
+     - ``clk_e`` against the replica edge that phase_cmp compares it with, less the line's table
+       delay, measured at the final trims
+   * - ``path_offset_moved_rise_ps``, ``path_offset_moved_fall_ps``
+     - The same less the offsets that the logic's last range trim ran on
+   * - ``cmp_offset_rise_ps``, ``cmp_offset_fall_ps``
+     - phase_cmp's offsets from its own deck
+   * - ``rise_error_ps``, ``fall_error_ps``
+     - The model's anchor error at the final trims, the line's delay plus both offsets less 2 UI
+       (code 63) or 1 UI (code 0 with ``sel_fall``)
+   * - ``rise_trim_step_ps``, ``fall_trim_step_ps``
+     - The larger of the two line steps beside the final trim_base (code 63) or trim_fs (code 0)
+   * - ``t63_trim_base_0_ps``, ``t63_trim_base_255_ps``, ``t0_trim_fs_0_ps``, ``t0_trim_fs_255_ps``
+     - Each search's window on the measured table, with the other trim at its final value
+
+The window figures show whether each target lies inside its trim, and how far the first trials
+sit from it. Note that phase_cmp reads the neighbouring edge beyond half a period of error, which
+the model's comparator does as well. They are printed and not checked.
+
+This replaces the SAR on transistors of the earlier sweeps, whose every trial was a deck of its
+own. It was not the logic's search, and it took 11 028 of the 16 500 CPU seconds of the sweep of
+``bae6a10``.
+
+How a crossing fails
+--------------------
+
+The target exits non-zero when a run fails, prints an error or a figure without a number, or
+misses a figure that another crossing printed. Some testbenches probe past their last edge (the
+gate's pulse count on purpose, the receiver's eighth edge by mistake), so a failed measurement is
+listed and does not by itself fail the sweep.
+
+The range trim fails its crossing on any of these:
+
+- ``range_fail`` is raised.
+- The span or the largest step misses the limits of the ``vcdl_span`` and ``vcdl_step`` rows,
+  which the runner reads from the locked limits.
+- Either anchor error is larger than two trim steps. This is how a search that ends far from its
+  target short of an end of its trim shows, whether the logic or the offsets it ran on put it
+  there.
+- Any of the figures above is missing or printed twice. A deck that stops the run (``clk_e``
+  not running in an anchor transient, say) leaves them missing, and the log then says where the
+  logic's last range trim on the model ended.
+
+CPU time
+--------
+
+CPU_PLACEHOLDER
+
+Sweep of bae6a10
+----------------
+
+This is the sweep of commit ``bae6a10`` on the cells before the strobe delay was changed for the
+crossings. Its range trim rows come from the SAR on transistors that the runner no longer runs.
+The results table will be refilled from the sweep on the changed cells.
+
+The sweep took 16 500 CPU seconds for the six crossings, three runs at a time, against 10 082 s
+for the sweep of commit ``1808752``. The range trim search took 11 028 s of it (1570 to 2190 s a
+crossing, the lowest at ss_cold, where the search stopped early), and the other testbenches took
+860 to 950 s a crossing. The sweep was paused while CI ran, so its wall time is not a measure of
+the runs.
 
 The figures below come from the sweep of commit ``bae6a10`` (schematic), which carries the byte's
 clock load on the strobe, the resized c2c and its copy in phase_cmp's replica, the larger deskew
@@ -375,7 +453,7 @@ ss_rc_low, and each of them is explained below.
      - 828 / 422
 
 Misses at the crossings
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The strobe path is still where the crossings hurt, and ss_cold is now the worst of them. The
 figures are compared with the old sweep on the cells of commit ``1808752``.
@@ -455,7 +533,7 @@ ff. The pad's DC high level follows the driver in the same way (0.37 to 0.43 V),
 VREF still has room at both ends.
 
 Testbench faults
-----------------
+~~~~~~~~~~~~~~~~
 
 The sweep also shows faults in the testbenches and the runner:
 

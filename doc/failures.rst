@@ -927,3 +927,30 @@ Range trim at the logic's trims
   stepping, and its transient operating point had run 28 CPU minutes when the run was stopped.
   Run alone, the same trial's operating point finishes in 72 s, so the stall depends on the trials
   before it in the same session. Not mended. The bench run again went through.
+
+Range trim at the crossings
+---------------------------
+
+- **The crossings' range trim was not the logic's.** ``make crossings`` ran a SAR on transistors
+  (``trim_search.py``), one deck a trial. It took 11 028 of the 16 500 CPU seconds of the sweep of
+  ``bae6a10``, and a search that ended far from its target short of an end of its trim passed
+  unnoticed. Fix: each crossing measures the DAC, the line and phase_cmp on transistors as the line
+  bench does, and the logic's range trim runs on the model of that line, with the path offsets
+  measured in place. The runner fails ``range_fail``, a span or largest step outside the vcdl rows,
+  and an anchor error beyond two trim steps at the final trims. At sf this took 227 CPU s against
+  1570 to 2190 s for the search (commit ``ebe665f``).
+- **Trims still moving after the second anchor pass at sf.** The logic's trims went from (107, 50)
+  on no path offset to (141, 86) and then (143, 100), 14 steps of trim_fs in the last pass, and the
+  falling anchor's path offset rose from +122 to +156 ps between the passes. The anchor errors
+  taken with the offsets that the logic ran on were 0.7 and 1.8 ps, so the far check could not see
+  the move. Fix: both path offsets are measured once more at the final trims and the errors are
+  taken with those. At sf the falling offset there is +178 ps, and the falling anchor ends 23.0 ps
+  late, 11 trim steps, so the crossing fails (commit ``ebe665f``). The cause lies in the line, not
+  in the runner: in place, the delay at code 0 (line plus path offset) fell from 744 to 652 and
+  641 ps at the three trims, while the line table at the DAC's measured currents fell from 622 to
+  496 and 464 ps. Not mended here.
+- **clk_e does not run at the rising anchor at ss_cold.** The logic's first range trim on no path
+  offset ends at trim_base 206 and trim_fs 138. In the calibration-mode transient at those trims,
+  code 63, ``clk_e`` peaks at 0.69 V and never crosses mid-rail, so the anchor run stops and the
+  crossing fails with its figures missing (commit ``ebe665f``). This is the line's low-current
+  swing of the design review's V8. Not mended here.
