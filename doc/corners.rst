@@ -158,7 +158,39 @@ The range trim fails its crossing on any of these:
 CPU time
 --------
 
-CPU_PLACEHOLDER
+A trial sweep of commit ``ebe665f`` on the cells of ``680a6c1`` ran every testbench and the range
+trim at ss_cold and sf, one run at a time, in 21 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range trim (CPU s)
+     - Other testbenches (CPU s)
+     - Whole crossing (CPU s)
+   * - ss_cold
+     - 134
+     - 467
+     - 601
+   * - sf
+     - 293
+     - 451
+     - 744
+
+The range trim's decks at sf took 39.3 s (phase_cmp), 42.4 s (DAC), 37.3 s (line table), 114.3 s
+for the two anchor passes and 56.7 s for the anchors at the final trims, and the logic's three
+range trims in Icarus took the remaining 3 s. At ss_cold the run stopped after the first anchor
+pass. deskew (142 to
+177 s), dqs_gate (91 to 107 s) and phase_cmp (74 to 77 s) are the longest of the other
+testbenches. Over six crossings we expect about 4500 CPU s, against 16 500 s for the sweep of
+``bae6a10``.
+
+The trial failed where the cells are known to fail. At ss_cold ``clk_e`` does not run in the
+rising anchor's transient at the logic's first trims (206, 138), so the range trim's figures are
+missing, and c2c and vcdl lose ``clk_o`` at 40 µA as before. At sf the logic ends at trims 143 and
+100 with a span of 685.6 ps and a largest step of 19.4 ps, but the falling path offset measured at
+those trims is +177.7 ps, 21.2 ps more than the logic ran on, and the falling anchor ends 23.0 ps
+late, more than two trim steps of 2.0 ps.
 
 Sweep of bae6a10
 ----------------
