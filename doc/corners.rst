@@ -182,8 +182,8 @@ for the two anchor passes and 56.7 s for the anchors at the final trims, and the
 range trims in Icarus took the remaining 3 s. At ss_cold the run stopped after the first anchor
 pass. deskew (142 to
 177 s), dqs_gate (91 to 107 s) and phase_cmp (74 to 77 s) are the longest of the other
-testbenches. Over six crossings we expect about 4500 CPU s, against 16 500 s for the sweep of
-``bae6a10``.
+testbenches. The range trim search of the sweep of ``bae6a10`` took
+1570 to 2190 s a crossing.
 
 The trial failed where the cells are known to fail. At ss_cold ``clk_e`` does not run in the
 rising anchor's transient at the logic's first trims (206, 138), so the range trim's figures are
