@@ -127,13 +127,12 @@ for ss_cold and ss_rc_low, ff for ff_hot_low and ff_rc_high, and tt for sf and f
    * - ``t63_trim_base_0_ps``, ``t63_trim_base_255_ps``, ``t0_trim_fs_0_ps``, ``t0_trim_fs_255_ps``
      - Each search's window on the measured table, with the other trim at its final value
 
-The window figures show whether each target lies inside its trim, and how far the first trials
-sit from it. Note that phase_cmp reads the neighbouring edge beyond half a period of error, which
-the model's comparator does as well. They are printed and not checked.
+The window figures are printed and not checked. They show whether each target lies inside its
+trim, and how far the first trials sit from it. Note that phase_cmp reads the neighbouring edge
+beyond half a period of error, and the model's comparator does the same.
 
 This replaces the SAR on transistors of the earlier sweeps, whose every trial was a deck of its
-own. It was not the logic's search, and it took 11 028 of the 16 500 CPU seconds of the sweep of
-``bae6a10``.
+own. It was not the logic's search, and it took most of the CPU time of the sweep of ``bae6a10``.
 
 How a crossing fails
 --------------------
@@ -180,10 +179,9 @@ trim at ss_cold and sf, one run at a time, in 21 minutes of wall time.
 The range trim's decks at sf took 39.3 s (phase_cmp), 42.4 s (DAC), 37.3 s (line table), 114.3 s
 for the two anchor passes and 56.7 s for the anchors at the final trims, and the logic's three
 range trims in Icarus took the remaining 3 s. At ss_cold the run stopped after the first anchor
-pass. deskew (142 to
-177 s), dqs_gate (91 to 107 s) and phase_cmp (74 to 77 s) are the longest of the other
-testbenches. The range trim search of the sweep of ``bae6a10`` took
-1570 to 2190 s a crossing.
+pass. deskew (142 to 177 s), dqs_gate (91 to 107 s) and phase_cmp (74 to 77 s) are the longest of
+the other testbenches. The range trim search of the sweep of ``bae6a10`` took 1570 to 2190 s a
+crossing.
 
 The trial failed where the cells are known to fail. At ss_cold ``clk_e`` does not run in the
 rising anchor's transient at the logic's first trims (206, 138), so the range trim's figures are
