@@ -401,14 +401,14 @@ def range_trim(name, folder):
     try:
         logic, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.TDQSCK[locked],
                                                      in_place=False)
+        logic.to_json(env.folder / "params.json")
+        line = model.ByteModel(logic, seed=1)
+        trims = {key: int(result[key]) for key in ("trim_base", "trim_fs")}
+        final = blocks.anchor_runs(blocks.moved(env, "final"), trims,
+                                   lambda code, at: float(line.line_delay(code, **at)))
     except RuntimeError:
         last_trims(env.folder / "model")
         raise
-    logic.to_json(env.folder / "params.json")
-
-    line = model.ByteModel(logic, seed=1)
-    trims = {key: int(result[key]) for key in ("trim_base", "trim_fs")}
-    final = blocks.anchor_runs(blocks.moved(env, "final"), trims, lambda code, at: float(line.line_delay(code, **at)))
     measured = logic.copy(path_offset=final["rise"], path_offset_fall=final["fall"])
     report({**trim_figures(measured, result, logic), "anchor_passes": len(passes),
             "last_trim_shift": passes[-1]["shift"]})
