@@ -954,3 +954,10 @@ Range trim at the crossings
   code 63, ``clk_e`` peaks at 0.69 V and never crosses mid-rail, so the anchor run stops and the
   crossing fails with its figures missing (commit ``ebe665f``). This is the line's low-current
   swing of the design review's V8. Not mended here.
+- **Range trim fails at ff_hot_low and ss_rc_low on the bias cell's current.** Run alone on the
+  cells of ``680a6c1`` (commit ``723fabf``), the logic ends at trim_base 0 with ``range_fail`` at
+  both crossings. The DAC, fed by the bias cell as on the chip, gives 46.7 and 47.3 µA at
+  trim_base 0 and code 63 (25.2 µA at ff_rc_high), so t63 at trim_base 0 is only 1237.7 and
+  1203.6 ps. The bias current runs high at these two crossings (crossed_corners_bias). The SAR of
+  the earlier sweeps fed idac from an ideal 20 µA source, which hid this. ff_rc_high (215, 126,
+  span 644.3 ps) and fs (101, 90, span 633.5 ps) pass. Not mended here.
