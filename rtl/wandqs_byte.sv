@@ -103,6 +103,7 @@ module wandqs_byte #(
 
   // RESETS AND SYNCHRONISERS
   logic              word_rst_n, strobe_rst_n, late_synced, pre_synced;
+  logic              clock_probe, clock_probe_strobe, clock_echo;
 
   wandqs_reset_sync #(.STAGES(SYNC_STAGES)) word_reset_sync (
     .clk(clk_word), .rst_n, .allow(1'b1), .rst_sync_n(word_rst_n)
@@ -122,6 +123,16 @@ module wandqs_byte #(
 
   wandqs_sync #(.WIDTH(1), .STAGES(SYNC_STAGES)) pre_sync (
     .clk(clk_word), .rst_n(word_rst_n), .d(pre), .q(pre_synced)
+  );
+
+  // clk_o is checked by a round trip of the sequencer's probe through the divided strobe. A count
+  // of its edges sampled on the word clock would not do, because ck800 is exactly eight word cycles.
+  wandqs_sync #(.WIDTH(1), .STAGES(SYNC_STAGES)) clock_probe_sync (
+    .clk(clk_div_late), .rst_n(strobe_rst_n), .d(clock_probe), .q(clock_probe_strobe)
+  );
+
+  wandqs_sync #(.WIDTH(1), .STAGES(SYNC_STAGES)) clock_echo_sync (
+    .clk(clk_word), .rst_n(word_rst_n), .d(clock_probe_strobe), .q(clock_echo)
   );
 
   // Slicer decisions in calibration come through the deserialiser on the divided ck800.
@@ -213,7 +224,7 @@ module wandqs_byte #(
   wandqs_sequencer #(.BITS(BITS)) sequencer (
     .clk(clk_word), .rst_n(word_rst_n),
     .start(train_start), .window(window_start), .step_enable, .ui_ps,
-    .late(late_synced), .pre(pre_synced),
+    .late(late_synced), .pre(pre_synced), .clock_probe, .clock_echo,
     .offset_start, .offset_busy, .offset_fail,
     .read_en(seq_read_en), .capture, .word_valid(fifo_valid), .pop(seq_pop), .checker_restart,
     .first_word, .last_word, .error_now, .error_next, .error_previous,

@@ -30,6 +30,10 @@ module wandqs_sequencer #(
   input  logic                 late,
   input  logic                 pre,
 
+  // clk_o check: the probe comes back as the echo only through clock edges of clk_o
+  output logic                 clock_probe,
+  input  logic                 clock_echo,
+
   // offset calibration
   output logic                 offset_start,
   input  logic                 offset_busy,      // one search serves every receiver
@@ -131,6 +135,7 @@ module wandqs_sequencer #(
   logic [BITS-1:0]    record_select;    // the bit a record writes, one-hot
   logic               anchor;           // 0: trim_base at code 63, 1: trim_fs at code 0
   logic [4:0]         ones;
+  logic               clock_stopped;    // the probe did not come back within the trial's votes
   logic [3:0]         word_count;       // words popped in this read
   logic               owing;            // words of this read still to pop
   logic               checking;         // errors of a popped data word this cycle
@@ -286,6 +291,8 @@ module wandqs_sequencer #(
       end
     end
   end
+
+  assign clock_stopped = clock_echo != clock_probe;
 
   assign gate_chosen = 7'(gate_code) - 7'd1 + 7'(GATE_OFFSET);
 
@@ -510,6 +517,7 @@ module wandqs_sequencer #(
       record_select   <= '0;
       anchor          <= 1'b0;
       ones            <= '0;
+      clock_probe     <= 1'b0;
       word_count      <= '0;
       owing           <= 1'b0;
       checking        <= 1'b0;
@@ -696,9 +704,10 @@ module wandqs_sequencer #(
         TRIM_WAIT: begin
           count <= count + 1'b1;
           if (count == 7'(TRIM_SETTLE - 1)) begin
-            count <= '0;
-            ones  <= '0;
-            phase <= TRIM_VOTE;
+            count       <= '0;
+            ones        <= '0;
+            clock_probe <= !clock_probe;
+            phase       <= TRIM_VOTE;
           end
         end
 
@@ -713,10 +722,17 @@ module wandqs_sequencer #(
           count <= '0;
           if (trim_stuck)
             flag_set[FLAG_RANGE] <= 1'b1;
-          if (anchor) trim_fs <= trim_value;
-          else        trim_base <= trim_value;
+          if (!clock_stopped) begin
+            if (anchor) trim_fs <= trim_value;
+            else        trim_base <= trim_value;
+          end
 
-          if (step == STEP_TRIM && bit_index != 0) begin
+          // A line that stops at low current gives no decision at all, so its trims are not moved.
+          if (clock_stopped) begin
+            flag_set[FLAG_RANGE] <= 1'b1;
+            failed <= 1'b1;
+            phase  <= FINISH;
+          end else if (step == STEP_TRIM && bit_index != 0) begin
             bit_index <= bit_index - 1'b1;
             phase     <= TRIM_WAIT;
           end else if (step == STEP_TRIM && (trim_value == 8'h00 || trim_value == 8'hFF)) begin

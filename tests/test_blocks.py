@@ -44,20 +44,6 @@ def test_steps_of_a_line_with_one_backward_step():
 
 
 # RANGE TRIM
-def test_flip_trim_is_the_last_late_trim():
-    # decisions at t-1, t, t+1, t+2
-    assert blocks.flip_trim(100, [True, True, False, False]) == (100, 0)
-    assert blocks.flip_trim(100, [True, False, False, False]) == (99, 0)
-    assert blocks.flip_trim(100, [True, True, True, False]) == (101, 0)
-
-
-def test_flip_trim_outside_the_trims_read_is_a_miss():
-    assert blocks.flip_trim(100, [True] * 4) == (102, 1)
-    assert blocks.flip_trim(100, [False] * 4) == (98, 1)
-    # early below late reads a neighbouring edge
-    assert blocks.flip_trim(100, [False, False, True, True]) == (100, 1)
-
-
 def test_falling_anchor_offset_counts_from_the_edge_that_entered_the_line():
     time = np.arange(0, 12e-9, 2e-12)
     period = 2 * UI
@@ -544,22 +530,20 @@ def test_comparator_in_place_outside_the_trials_is_a_bound():
     assert blocks.comparator_in_place(errors, [False, False, True, True, True]) == (0.0, False)
 
 
-def test_check_from_anchors_reads_the_final_trims():
-    anchors = {"rise_trials": [98, 99, 100, 101, 102], "rise_late": [1, 1, 1, 0, 0],
-               "fall_trials": [78, 79, 80, 81, 82], "fall_late": [1, 1, 0, 0, 0]}
-    check = blocks.check_from_anchors(anchors, {"trim_base": 100, "trim_fs": 80})
-    assert check == {"misses": 0, "trim_base_flip": 100, "trim_fs_flip": 79}
-    # one step down still lies inside the trials read, with the flips now a step above
-    assert blocks.check_from_anchors(anchors, {"trim_base": 99, "trim_fs": 79})["misses"] == 0
-    # t+2 not read
-    assert blocks.check_from_anchors(anchors, {"trim_base": 101, "trim_fs": 80}) is None
+def search_result(trim_base, trim_fs, failed=0):
+    return {"trim_base": trim_base, "trim_fs": trim_fs, "range_fail": failed, "trials": [], "cpu_s": 1.0}
 
 
-def test_check_from_anchors_counts_a_far_flip_as_a_miss():
-    anchors = {"rise_trials": [98, 99, 100, 101, 102], "rise_late": [0, 0, 0, 0, 0],
-               "fall_trials": [78, 79, 80, 81, 82], "fall_late": [1, 1, 1, 1, 1]}
-    check = blocks.check_from_anchors(anchors, {"trim_base": 100, "trim_fs": 80})
-    assert check == {"misses": 2, "trim_base_flip": 98, "trim_fs_flip": 82}
+def test_trim_check_passes_within_one_step():
+    trims = {"trim_base": 100, "trim_fs": 80}
+    assert blocks.trim_check(None, trims, search_result(101, 79))["misses"] == 0
+    assert blocks.trim_check(None, trims, search_result(102, 80))["misses"] == 1
+    assert blocks.trim_check(None, trims, search_result(97, 83))["misses"] == 2
+
+
+def test_trim_check_counts_a_failed_search_at_both_anchors():
+    trims = {"trim_base": 100, "trim_fs": 80}
+    assert blocks.trim_check(None, trims, search_result(100, 80, failed=1))["misses"] == 2
 
 
 def test_machine_pool_holds_at_most_its_slots(monkeypatch, tmp_path):
@@ -620,4 +604,4 @@ def test_anchor_decks_leave_gmin_stepping_out_only_when_asked(monkeypatch):
 def test_anchor_decks_of_several_trials_keep_gmin_stepping(monkeypatch):
     fake_anchor_run(monkeypatch, "")
     with pytest.raises(ValueError):
-        blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, blocks.CHECK_STEPS, "anchor", gmin=False)
+        blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, blocks.ANCHOR_STEPS, "anchor", gmin=False)

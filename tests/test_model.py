@@ -256,6 +256,16 @@ def test_late_follows_the_anchor_sign():
     assert byte.line_delay() < 2 * UI and byte.late() == 0
 
 
+def test_clk_o_stops_below_its_lowest_current():
+    byte = ByteModel(Parameters.nominal("tt"), 0)
+    byte.set_codes(cal_en=1, vcdl_code=63, trim_base=100)
+    assert byte.clk_o_toggles()
+    byte.clk_o_current = float(byte.line_current(63, trim_base=120))
+    assert not byte.clk_o_toggles()
+    byte.set_codes(trim_base=120)
+    assert byte.clk_o_toggles()
+
+
 def test_falling_anchor_takes_its_own_offsets():
     params = quiet(Parameters.nominal("tt"), path_offset=0.0, cmp_offset=0.0)
     byte = ByteModel(params, 0)

@@ -312,55 +312,21 @@ def anchor_stop(env):
     return ANCHOR_START + ANCHOR_PERIODS * 2 * env.ui
 
 
-CHECK_STEPS = (-1, 0, 1, 2)  # trims read about each of the logic's trims
-ANCHOR_STEPS = CHECK_STEPS   # trims read about the logic's trim in an anchor run
-COVER_STEPS = (-2, -1, 0, 1, 2, 3)  # an anchor run that also reads t-1 to t+2 of a final trim one step away
+ANCHOR_STEPS = (-1, 0, 1, 2)  # trims read about the logic's trim in an anchor run
 
 
-def trim_check(env, trims, temp=None):
-    """phase_cmp's decision at each anchor for the logic's trim t and its neighbours t-1 to t+2.
+def trim_check(env, trims, search=None, temp=None):
+    """The range trim run on the transistor strobe path in one transient, against the logic's trims
+    on the model (trims). An anchor whose transistor trim lies more than one step from the logic's
+    is a miss, and so is every anchor of a search that raised range_fail. search is a finished
+    transistor search, or None to run one now."""
+    from wandqs import range_trim
 
-    The transistor flip trim is the last trim that reads late before one that reads early. It must
-    lie within one step of the logic's trim; a flip outside the trims read is a miss, printed at
-    the end of the trims read that it lies beyond.
-    """
-    decks = anchor_decks(env, trims, CHECK_STEPS, "trim_check", temp)
-    anchors = {}
-    for name, key in ANCHOR_KEYS.items():
-        anchors[f"{name}_trials"] = [trims[key] + step for step in CHECK_STEPS]
-        anchors[f"{name}_late"] = decks[name]
-    return check_from_anchors(anchors, trims)
-
-
-def check_from_anchors(anchors, trims):
-    """The trim check from an anchor run that read t-1 to t+2 of both of the logic's final trims t,
-    which is the check deck's own reading; None where it did not."""
-    decisions = {}
-    for name, key in ANCHOR_KEYS.items():
-        read = dict(zip(anchors[f"{name}_trials"], anchors[f"{name}_late"]))
-        wanted = [trims[key] + step for step in CHECK_STEPS]
-        if not all(trial in read for trial in wanted):
-            return None
-        decisions[name] = [bool(read[trial]) for trial in wanted]
-    result = {"misses": 0}
-    for name, key in ANCHOR_KEYS.items():
-        flip, missed = flip_trim(trims[key], decisions[name])
-        result[f"{key}_flip"] = flip
-        result["misses"] += missed
-    return result
-
-
-def flip_trim(trim, late):
-    """The flip trim from decisions at trim + CHECK_STEPS, and 1 when it lies outside them."""
-    index = last_late(late)
-    if index is not None:
-        return trim + CHECK_STEPS[index], 0
-    if all(late):
-        return trim + CHECK_STEPS[-1], 1
-    if not any(late):
-        return trim + CHECK_STEPS[0] - 1, 1
-    # early then late again: the comparator read a neighbouring edge
-    return trim, 1
+    if search is None:
+        search = range_trim.search(moved(env, "range_trim"), temp)
+    misses = sum(int(bool(search["range_fail"]) or abs(search[key] - trims[key]) > 1)
+                 for key in ANCHOR_KEYS.values())
+    return dict(search, misses=misses)
 
 
 def paired_delays(starts, ends, expected):

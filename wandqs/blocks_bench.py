@@ -1,6 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
 
-from wandqs import blocks, spice
+from wandqs import blocks, range_trim, spice
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
 DROOP = 0.01                # supply droop over the tracking ramp
@@ -58,13 +58,13 @@ def d_offset(params, line_t0):
     return strobe - (params.rx_delay_rise + params.rx_delay_fall) / 2
 
 
-def flip_span(params, check):
-    """The line's span over its 64 codes at the transistor comparator's flip trims, read from the
-    transistor line table and DAC currents."""
+def search_span(params, search):
+    """The line's span over its 64 codes at the trims of the range trim on transistors, read from
+    the transistor line table and DAC currents."""
     from wandqs import model
 
     line = model.ByteModel(params, seed=1)
-    trims = {"trim_base": check["trim_base_flip"], "trim_fs": check["trim_fs_flip"]}
+    trims = {key: search[key] for key in blocks.ANCHOR_KEYS.values()}
     return float(line.line_delay(63, **trims) - line.line_delay(0, **trims))
 
 
@@ -74,28 +74,25 @@ def main():
     blocks.allow_runs(BENCH_SLOTS)
     spice.use_machine_pool()
 
-    # block figures at the corner, and the logic's trims on their model
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # block figures at the corner, the logic's trims on their model, and the range trim on transistors,
+    # which needs no figure and runs beside them
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        search_job = pool.submit(range_trim.search, blocks.moved(env, "range_trim"))
         deskew_job = pool.submit(blocks.deskew_sweep, env)
         first = blocks.measure_blocks(env, deskew=deskew_job, data_path=False)
         deskew = deskew_job.result()
-    # the anchor runs read t-2 to t+3, so that the last also reads t-1 to t+2 of a final trim one step away
-    start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model", tdqsck,
-                                                  figures=first, steps=blocks.COVER_STEPS)
-    start.to_json(env.folder / "params.json")
-    blocks.check_training(trained)
-    trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}
+        start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model",
+                                                      tdqsck, figures=first)
+        start.to_json(env.folder / "params.json")
+        blocks.check_training(trained)
+        trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}
+        check = blocks.trim_check(env, trims, search_job.result())
 
-    # the line the lane uses, the comparator's check of the trims, and the tracking ramp's sets
-    # The last anchor run already read t-1 to t+2 where the final training left the trims within
-    # one step of its own, and the check deck would read the same decisions again.
-    check = blocks.check_from_anchors(passes[-1]["anchors"], trims)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # the line the lane uses and the tracking ramp's sets
+    with ThreadPoolExecutor(max_workers=2) as pool:
         line_job = pool.submit(blocks.line_sweep, env, dict(trims, code=0))
-        check_job = None if check else pool.submit(blocks.trim_check, env, trims)
         sets_job = pool.submit(tracking_sets, env, first, start)
         line = line_job.result()
-        check = check or check_job.result()
         tracking_start, end = sets_job.result()
     end.to_json(env.folder / "params_far.json")
 
@@ -108,9 +105,11 @@ def main():
         "deskew_negative_steps": skew_negative,
         "vcdl_t0_ps": line[0] * 1e12, "vcdl_t63_ps": line[-1] * 1e12,
         "trim_base": trims["trim_base"], "trim_fs": trims["trim_fs"],
-        "trim_check_misses": check["misses"], "trim_check_deck": int(check_job is not None),
-        "trim_base_flip": check["trim_base_flip"], "trim_fs_flip": check["trim_fs_flip"],
-        "vcdl_flip_span_ps": flip_span(start, check) * 1e12,
+        "trim_check_misses": check["misses"],
+        "transistor_trim_base": check["trim_base"], "transistor_trim_fs": check["trim_fs"],
+        "transistor_range_fail": check["range_fail"], "transistor_trials": len(check["trials"]),
+        "transistor_search_cpu_s": check["cpu_s"],
+        "vcdl_flip_span_ps": search_span(start, check) * 1e12,
         "path_offset_rise_ps": start.path_offset * 1e12, "path_offset_fall_ps": start.path_offset_fall * 1e12,
         "cmp_offset_rise_ps": start.cmp_offset * 1e12, "cmp_offset_fall_ps": start.cmp_offset_fall * 1e12,
         "cmp_deck_rise_ps": first["comparator"][0] * 1e12, "cmp_deck_fall_ps": first["comparator"][1] * 1e12,

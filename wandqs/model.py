@@ -397,6 +397,7 @@ class ByteModel:
                       "gate_code": 0, "vref_code": 30, "skew_code": np.full(self.bits, MID_CODE),
                       "rx_trim": np.full(self.bits, TRIM_MID), "rx_cal": np.zeros(self.bits, dtype=int)}
         self.static_preamble = True     # False: the DRAM drives strobe and data but no preamble
+        self.clk_o_current = None       # A, lowest line current at which clk_o toggles; None: every current
 
     @property
     def params(self):
@@ -459,6 +460,10 @@ class ByteModel:
         if np.any(current <= 0):
             raise ValueError("the DAC gives no current to the line at these codes")
         return loglog(current, self.params.line_current, self.params.line_delay)
+
+    def clk_o_toggles(self):
+        """Whether the line still carries a clock to clk_o at the present codes."""
+        return self.clk_o_current is None or float(self.line_current()) >= self.clk_o_current
 
     def late(self):
         """Phase comparator in range trim: 1 when the line is late on its anchor.

@@ -27,6 +27,7 @@ REFRESH_S = 3.9e-6              # model time between refresh windows
 RAMP_C_PER_S = 1000.0           # 1 degC/ms
 DECISION_PS = 300               # deserialiser parallel load after the eighth strobe edge
 LATE_COPY_PS = 500              # clk_div_late behind the load
+SLOW_DIV_PS = 20000             # clk_div_late period in refresh windows without the ck800 data
 SETTLE_LIMIT = 40000            # clk_word cycles that any one run of the sequencer may take
 TABLE_LIMIT_PS = 2047           # largest entry of the line and deskew tables
 
@@ -217,6 +218,11 @@ class Harness:
     def step(self):
         return self.value("step", self.dut.sequencer.step)
 
+    def clock_runs(self):
+        """Whether clk_o toggles at the codes the logic drives now."""
+        self.sync_codes()
+        return self.model.clk_o_toggles()
+
     # MONITOR, once a cycle at the falling edge of clk_word while anything moves
     async def _monitor(self):
         from cocotb.triggers import FallingEdge, First, RisingEdge
@@ -362,9 +368,17 @@ class Harness:
                     await Timer(DIV_PS // 2, unit="ps")
                     dut.clk_div_late.value = 0
                 self.strobe_end = get_sim_time("ps")
+            elif self.cal_active and not self.value("rx_cal") and not self.clock_runs():
+                # clk_o stopped: the divided strobe stays low until the codes change
+                dut.clk_div_late.value = 0
+                await Timer(DIV_PS, unit="ps")
             elif self.cal_active and not self.trim_clock and not self.value("rx_cal"):
-                self.wake.clear()
-                await self.wake.wait()
+                # Only edges for the logic's clk_o check, with no deserialiser data, which keeps the
+                # long tracking ramps cheap.
+                dut.clk_div_late.value = 1
+                await Timer(SLOW_DIV_PS // 2, unit="ps")
+                dut.clk_div_late.value = 0
+                await Timer(SLOW_DIV_PS // 2, unit="ps")
             elif self.cal_active:
                 if self.value("rx_cal"):
                     decisions = [self.model.offset_decision(b) for b in range(BITS)]

@@ -9,7 +9,7 @@ import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 from wandqs import model as bytemodel
-from wandqs import training
+from wandqs import range_trim, training
 from wandqs.cases import measured
 from wandqs.offset_cal import OffsetCal
 from wandqs.training import (BITS, CAL_FAIL_BITS, COMMAND, COMMAND_CLEAR, COMMAND_WINDOW, ERROR_COUNT,
@@ -640,6 +640,74 @@ async def short_line_range_fail(dut, checks):
     checks(result["stopped_in"] == "trim", f"stopped in the range trim ({result['stopped_in']})")
     checks(not result["trained"], "training not reported done")
     checks(result["cycles"] < 2000, f"ended within the range trim ({result['cycles']} cycles)")
+
+
+@case
+async def stopped_clock_range_fail(dut, checks):
+    bench = await harness(dut, measured("tt"))
+    # clk_o stops below the line current of code 63 at trim_base 120, which the search passes through
+    stop = float(bench.model.line_current(63, trim_base=120, trim_fs=128))
+    bench.model.clk_o_current = stop
+    result = await bench.train()
+    checks(result["finished"], "training ended")
+    checks(result["range_fail"], "range_fail raised")
+    checks(result["stopped_in"] == "trim", f"stopped in the range trim ({result['stopped_in']})")
+    checks(not result["trained"], "training not reported done")
+    trials = [row for row in bench.trace["decisions"] if row[1] == 1]
+    below = [row for row in trials if bench.model.line_current(row[4], row[2], row[3]) < stop]
+    checks(below and below[-1] == trials[-1], "the range trim ended in a trial whose clk_o had stopped")
+    checks(result["trim_base"] not in (0, 255), f"no trim end was reached ({result['trim_base']})")
+
+    # the same line with clk_o running at every current trims without a flag
+    bench = await harness(dut, measured("tt"))
+    check_trained(checks, await bench.train(read_steps=0), "running clk_o: ")
+
+
+TRIAL_CYCLES = 24               # a range trim trial holds its codes for TRIM_SETTLE + VOTES cycles
+
+
+def trim_trials(decisions):
+    """The range trim's trials, as (trim_base, trim_fs, sel_fall), from the harness's trace of
+    comparator decisions; codes held for less than a trial are those after the last decision."""
+    runs = []
+    for row in decisions:
+        if row[1] != 1:
+            continue
+        codes = (row[2], row[3], row[5])
+        if runs and runs[-1][0] == codes:
+            runs[-1][1] += 1
+        else:
+            runs.append([codes, 1])
+    return [codes for codes, length in runs if length >= TRIAL_CYCLES]
+
+
+@case
+async def range_trim_and_mirror(dut, checks):
+    bench = await harness(dut, measured("tt"))
+    rng = np.random.default_rng(11)
+    decided = {}
+
+    def late(cycle):
+        codes = bench.model.codes
+        key = (codes["trim_base"], codes["trim_fs"], codes["sel_fall"])
+        if key not in decided:
+            decided[key] = int(rng.integers(0, 2))
+        return decided[key]
+
+    bench.late_source = late
+    await bench.write(UI, training.UI_PS)
+    await ClockCycles(dut.clk_word, 10)         # the read path's drain after reset
+    checks(await bench.run_steps(1), "the range trim ended")
+    trials = trim_trials(bench.trace["decisions"])
+    result = await bench.snapshot()
+
+    # the Python mirror on the same decisions
+    expected, trims, failed = range_trim.replay(decided[trial] for trial in trials)
+    mirrored = [(trial["trim_base"], trial["trim_fs"], trial["anchor"]) for trial in expected]
+    checks(mirrored == trials, f"mirror trials equal the RTL's ({len(mirrored)} against {len(trials)})")
+    checks(trims == {"trim_base": result["trim_base"], "trim_fs": result["trim_fs"]},
+           f"mirror trims equal the RTL's ({trims} against {result['trim_base']}, {result['trim_fs']})")
+    checks(failed == result["range_fail"], f"mirror range_fail equals the RTL's ({failed})")
 
 
 @case
