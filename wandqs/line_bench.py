@@ -6,9 +6,9 @@ found.
 The range trim is the sequencer's first step (two 8-bit SARs on `late`), run by the RTL in Icarus
 with the model in the loop. It raises range_fail when a search ends at either end of its trim
 without a flip, which is how a line that cannot span a bit time is flagged (T4 of the design
-review). The comparator's offsets come from its own deck, which puts the trims a few steps from
-where phase_cmp flips in place (the blocks bench reads those flips), because reading the flips
-costs more decisions on the strobe path than this short bench can take. The figures that the
+review). The comparator's offsets come from its own deck, which can put the trims a few steps from
+where the range trim on transistors ends (the blocks bench runs it), because that search costs
+more of the strobe path than this short bench can take. The figures that the
 range trim does not read (channel, receiver, gate) are the corner's typed-in nominal ones, which
 the rest of training runs on.
 """
