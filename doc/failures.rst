@@ -927,3 +927,11 @@ Range trim at the logic's trims
   stepping, and its transient operating point had run 28 CPU minutes when the run was stopped.
   Run alone, the same trial's operating point finishes in 72 s, so the stall depends on the trials
   before it in the same session. Not mended. The bench run again went through.
+
+Range trim in one transient
+---------------------------
+
+- **A vote at ground read as a failed measure.** The range trim deck sets each vote to −1 before
+  its ``meas``, because a failed ``meas`` keeps its old value. When low, phase_cmp's ``late`` sits
+  at −0.5 µV at tt, and the first version, which took any value below zero as unread, stopped at
+  the second vote of the first trial. A vote now counts as unread only below −0.5 V.
