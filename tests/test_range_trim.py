@@ -15,7 +15,7 @@ def search_log(decisions, votes=4, final=None, failed=None):
     for number, (trial, late) in enumerate(zip(trials, decisions)):
         ones = votes if late else 0
         lines.append(f"range trial {number} anchor {trial['anchor']} trim_base {trial['trim_base']} "
-                     f"trim_fs {trial['trim_fs']} votes {ones}")
+                     f"trim_fs {trial['trim_fs']} votes {ones} late {int(late)}")
     final = trims if final is None else final
     values = {f"range_{key}": float(value) for key, value in final.items()}
     values["range_fail"] = float(fail if failed is None else failed)
@@ -51,7 +51,7 @@ def test_control_alters_every_trim_bit_and_resumes():
     for bit in range(8):
         assert f"alter vtb{bit} dc = $&level" in lines and f"alter vtf{bit} dc = $&level" in lines
     assert "resume" in lines and "meas tran late_v find v(late) at=$&tvote" in lines
-    assert "if ones < 1.5" in lines      # two of three votes keep the bit
+    assert "if ones < 1.5\nlet decision = 0" in lines      # two of three votes keep the bit
 
 
 # READING A RUN
@@ -88,9 +88,12 @@ def test_a_run_that_stopped_early_fails():
 
 
 def test_votes_decide_by_a_majority():
-    log = "range trial 0 anchor 0 trim_base 128 trim_fs 128 votes 2\nrange trial 1 anchor 0 trim_base 64 " \
-          "trim_fs 128 votes 3\n"
+    log = "range trial 0 anchor 0 trim_base 128 trim_fs 128 votes 2 late 0\nrange trial 1 anchor 0 trim_base 64 " \
+          "trim_fs 128 votes 3 late 1\n"
     trials = range_trim.read_trials(log, 4)
     assert [trial["late"] for trial in trials] == [False, True]
     with pytest.raises(SimulationError):
-        range_trim.read_trials("range trial 0 anchor 0 trim_base 128 trim_fs 128 votes 5\n", 4)
+        range_trim.read_trials("range trial 0 anchor 0 trim_base 128 trim_fs 128 votes 5 late 1\n", 4)
+    # a tie reads early, as in the sequencer
+    with pytest.raises(SimulationError):
+        range_trim.read_trials("range trial 0 anchor 0 trim_base 128 trim_fs 128 votes 2 late 1\n", 4)

@@ -11,7 +11,8 @@ SETTLE_PERIODS = 8          # ck800 periods a trial waits before its first vote 
 VOTES = 4                   # decisions of late a trial, one a ck800 period
 VOTE_LEAD = 0.05e-9         # late is read this long before a ck800 rising edge, where the anchor decks read it
 
-TRIAL = re.compile(r"^range trial (\d+) anchor (\d) trim_base (\d+) trim_fs (\d+) votes (\d+)\s*$", re.MULTILINE)
+TRIAL = re.compile(r"^range trial (\d+) anchor (\d) trim_base (\d+) trim_fs (\d+) votes (\d+) late (\d)\s*$",
+                   re.MULTILINE)
 
 
 # SEARCH MIRROR
@@ -84,13 +85,13 @@ def control(env, settle=SETTLE_PERIODS, votes=VOTES):
         "let vote = vote + 1",
         "end",
         "if running < 0.5\nbreak\nend",
-        "echo \"range trial $&trial anchor $&anchor trim_base $&trimb trim_fs $&trimf votes $&ones\"",
+        "let decision = 1",
+        f"if ones < {votes // 2 + 0.5}\nlet decision = 0\nend",
+        "echo \"range trial $&trial anchor $&anchor trim_base $&trimb trim_fs $&trimf votes $&ones late $&decision\"",
 
         # next trial's trims
         "if anchor < 0.5\nlet trim = trimb\nelse\nlet trim = trimf\nend",
-        f"if ones < {votes // 2 + 0.5}",
-        "let trim = trim - bit",
-        "end",
+        "if decision < 0.5\nlet trim = trim - bit\nend",
         "if bit > 1.5",
         "let bit = bit / 2\nlet trim = trim + bit",
         "if anchor < 0.5\nlet trimb = trim\nelse\nlet trimf = trim\nend",
@@ -130,11 +131,12 @@ def search_deck(env, temp=None, settle=SETTLE_PERIODS, votes=VOTES):
 def read_trials(log, votes):
     trials = []
     for match in TRIAL.finditer(log):
-        number, anchor, trim_base, trim_fs, ones = (int(value) for value in match.groups())
-        if number != len(trials) or ones > votes:
-            raise SimulationError(f"range trim: trial {number} printed out of order or with {ones} votes")
+        number, anchor, trim_base, trim_fs, ones, late = (int(value) for value in match.groups())
+        if number != len(trials) or ones > votes or late != int(ones > votes // 2):
+            raise SimulationError(f"range trim: trial {number} printed out of order, with {ones} votes or "
+                                  f"with a decision ({late}) that is not their majority")
         trials.append({"anchor": anchor, "trim_base": trim_base, "trim_fs": trim_fs, "votes": ones,
-                       "late": ones > votes // 2})
+                       "late": bool(late)})
     return trials
 
 
