@@ -1066,3 +1066,11 @@ Range trim at the crossings
   1203.6 ps. The bias current runs high at these two crossings (crossed_corners_bias). The SAR of
   the earlier sweeps fed idac from an ideal 20 µA source, which hid this. ff_rc_high (215, 126,
   span 644.3 ps) and fs (101, 90, span 633.5 ps) pass. Not mended here.
+
+Range trim in one transient
+---------------------------
+
+- **A vote at ground read as a failed measure.** The range trim deck sets each vote to −1 before
+  its ``meas``, because a failed ``meas`` keeps its old value. When low, phase_cmp's ``late`` sits
+  at −0.5 µV at tt, and the first version, which took any value below zero as unread, stopped at
+  the second vote of the first trial. A vote now counts as unread only below −0.5 V.
