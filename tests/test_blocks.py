@@ -254,6 +254,90 @@ def test_pick_delays_follows_the_line_across_a_slipped_edge():
     assert blocks.pick_delays(currents[::-1], candidates[::-1], period) == pytest.approx(delays[::-1])
 
 
+def settling_line(step, settle_ps=20.0, tau=1e-9, period=2 * UI, stop=40e-9, before=1000e-12, after=1000e-12):
+    """Input edges a period apart from 1 ns and a delay that steps at step and settles exponentially."""
+    starts = 1e-9 + np.arange(int((stop - 1e-9) / period)) * period
+    delays = np.where(starts < step, before,
+                      after + settle_ps * 1e-12 * np.exp(-np.clip(starts - step, 0, None) / tau))
+    return starts, delays
+
+
+def test_settling_time_is_the_first_edge_that_stays_within_a_ps():
+    # 20 ps decaying with 1 ns is within 1 ps from 3.0 ns; edges enter 0.25 ns after the step and
+    # every 1.25 ns, so the one at 4.0 ns is the first inside the band
+    step = 10.75e-9
+    starts, delays = settling_line(step)
+    settle, settled = blocks.settling_time(starts, delays, step, 40e-9)
+    assert settle == pytest.approx(4.0e-9)
+    assert settled == pytest.approx(1000e-12, abs=1e-15)
+
+
+def test_settling_time_of_a_line_that_never_leaves_the_band_is_zero():
+    starts, delays = settling_line(10e-9, settle_ps=0.5)
+    assert blocks.settling_time(starts, delays, 10e-9, 40e-9)[0] == 0.0
+
+
+def test_settling_time_counts_an_edge_that_leaves_the_band_again():
+    starts, delays = settling_line(10e-9, settle_ps=0.0)
+    delays = delays.copy()
+    late = np.flatnonzero(starts > 16e-9)[0]
+    delays[late] += 2e-12
+    assert blocks.settling_time(starts, delays, 10e-9, 40e-9)[0] == pytest.approx(starts[late + 1] - 10e-9)
+
+
+def test_settling_time_still_moving_at_the_next_step_fails():
+    starts, delays = settling_line(10e-9, tau=20e-9)
+    with pytest.raises(ValueError):
+        blocks.settling_time(starts, delays, 10e-9, 30e-9)
+
+
+def line_record(delays, period=2 * UI, first=1e-9, step=1e-12):
+    """Differential input clock and a line output whose k-th rising edge comes delays[k] after the
+    input's; falling edges follow the rising ones by half a period."""
+    stop = first + len(delays) * period + 2e-9
+    time = np.arange(0, stop, step)
+    line_in = clock(time, first, period)
+    out = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        rise = first + index * period + delay
+        out += clock(time, rise, 10 * stop, high=period / 2) * ((time >= rise) & (time < rise + period))
+    return {"time": time, "in": line_in, "in_b": VDD - line_in, "line_p": out, "line_n": VDD - out}
+
+
+def test_edge_delays_pairs_the_kth_output_edge_with_the_kth_input_edge():
+    # a delay beyond one period must still pair with its own input edge
+    delays = np.array([1300, 1300, 1310, 1320, 1330, 1330]) * 1e-12
+    starts, read = blocks.edge_delays(line_record(delays), "rising")
+    assert read == pytest.approx(delays[:read.size], abs=0.2e-12)
+    assert starts[0] == pytest.approx(1e-9 + 10e-12, abs=1e-12)
+
+
+def test_edge_delays_of_a_line_that_stopped_fails():
+    record = line_record(np.full(8, 600e-12))
+    record["line_p"] = np.where(record["time"] > 5e-9, 0.0, record["line_p"])
+    record["line_n"] = VDD - record["line_p"]
+    with pytest.raises(SimulationError):
+        blocks.edge_delays(record, "rising")
+
+
+def test_sweep_reads_take_the_read_edge_after_each_step():
+    period = 2 * UI
+    hold = blocks.SWEEP_HOLD * period
+    times = [0.0, 1e-9 + 2 * hold + period / 4, 1e-9 + 3 * hold + period / 4]
+    stop = 1e-9 + 4 * hold + period / 4
+    starts = 1e-9 + np.arange(int((stop - 1e-9) / period)) * period
+    delays = np.full(starts.size, 700e-12)
+    delays[starts > times[1]] = 710e-12
+    delays[starts > times[2]] = 720e-12
+    # the edge right after the second step is still moving, the read edges are not
+    delays[np.flatnonzero(starts > times[1])[0]] = 705e-12
+    reads, changes = blocks.sweep_reads(starts, delays, times, stop, hold)
+    assert reads == pytest.approx([700e-12, 710e-12, 720e-12])
+    assert changes == pytest.approx([0, 0, 0], abs=1e-18)
+    read = np.flatnonzero(starts > times[1])[blocks.SWEEP_READ - 1]
+    assert starts[read] - times[1] == pytest.approx((blocks.SWEEP_READ - 0.25) * period)
+
+
 def test_trim_fit_sign_and_offset():
     trims = np.array(blocks.RX_TRIMS)
     thresholds = 0.203 - 3.9e-3 * (trims - 16)

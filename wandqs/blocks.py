@@ -403,53 +403,202 @@ def line_inputs(env):
 
 
 LINE_EDGE = 4               # rising input edge whose delay is taken
-
-
-def line_measures():
-    return [
-        "let line_in = v(in) - v(in_b)",
-        "let line_out = v(line_p) - v(line_n)",
-        f"meas tran t_in when line_in=0 rise={LINE_EDGE}",
-        f"meas tran t_out when line_out=0 rise={LINE_EDGE}",
-        "let line = t_out - t_in",
-    ]
-
-
 LINE_SWEEP_PARTS = 2        # decks run side by side, because the sweep waits on the range trim
+SWEEP_HOLD = 6              # ck800 periods at each code
+SWEEP_READ = 4              # rising input edge after a code step whose delay is read
+SWEEP_STEP = 10e-12         # maximum time step of the sweep and settling decks
+CODE_EDGE = 0.1e-9          # code and trim bits' own edge, ahead of their 200 ohm
 
 
-def line_sweep(env, codes, temp=None):
-    """The line's own delay (input crossing to output crossing) for every code."""
-    stop = 1e-9 + 6 * 2 * env.ui
-    body = [
+def line_body(env, sources, temp=None):
+    """bias, idac, dq_match on i0 and the line with its c2c and loads, carrying a clock."""
+    return [
         header(env, temp),
         NO_BYPASS,
         f"vdd vdd 0 {env.vdd}",
         "xbias ib2 ib1 ib0 vdd 0 bias",
         f"xdac {bus_nodes('code', 6)} {bus_nodes('tb', 8)} {bus_nodes('tf', 8)} ib2 iline i0 vdd 0 idac",
+        "cw_iline iline 0 20f",
         "xmatch 0 vdd i0 match vdd 0 dq_match",
         "xline in in_b iline line_p line_n vdd 0 vcdl",
         *line_inputs(env),
-        code_sources(env, codes, ("code", "trim_base", "trim_fs")),
+        *sources,
     ]
 
-    def part(index):
-        control = sweep_codes(env, "code", lambda code: [
-            f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
-            *line_measures(),
-            f"echo \"line_{code} = $&line\"",
-        ], codes=range(index, 64, LINE_SWEEP_PARTS))
-        values, _, _ = run(deck("line delay over the codes", body, control), f"line_sweep_{index}", env.folder)
-        return values
 
-    values = {}
+def timed_bus(env, key, times, values):
+    """A code bus whose value steps to values[k] at times[k], each bit behind 200 ohm."""
+    prefix = PREFIXES[key]
+    lines = []
+    for bit in range(WIDTHS[key]):
+        levels = [env.vdd * ((value >> bit) & 1) for value in values]
+        lines.append(f"v{prefix}{bit} {prefix}_s{bit} 0 {pwl(times, levels, CODE_EDGE)}")
+        lines.append(f"r{prefix}{bit} {prefix}_s{bit} {prefix}{bit} 200")
+    return lines
+
+
+LINE_PROBES = ["in", "in_b", "line_p", "line_n"]
+
+
+def edge_delays(record, edge):
+    """Input crossing times and the line's delay for each, pairing the k-th output crossing with
+    the k-th input crossing. The line neither drops nor adds an edge, so a count that disagrees
+    means it stopped switching."""
+    time = record["time"]
+    starts = measure.crossings(time, record["in"] - record["in_b"], 0.0, edge=edge)
+    ends = measure.crossings(time, record["line_p"] - record["line_n"], 0.0, edge=edge)
+    if ends.size > starts.size or starts.size - ends.size > 2 or ends.size < 4:
+        raise SimulationError(f"line: {ends.size} {edge} output edges against {starts.size} at its input")
+    delays = ends - starts[:ends.size]
+    if np.any(delays <= 0):
+        raise SimulationError(f"line: {edge} output edge ahead of its input edge")
+    return starts[:ends.size], delays
+
+
+def settling_time(starts, delays, step, end, tolerance=1e-12, tail=3):
+    """Time from step until the delay of every edge that enters the line before end stays within
+    tolerance of its settled value, the median of the last tail edges before end.
+
+    An edge counts from the instant it enters the line, because that is when the line's current
+    must be right for it. The last edge outside the band sets the time; the result is 0 where none
+    is outside.
+    """
+    starts = np.asarray(starts, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    window = (starts + delays > step) & (starts + delays < end)
+    if window.sum() <= tail:
+        raise ValueError("too few edges between the steps to read a settled delay")
+    times = starts[window]
+    values = delays[window]
+    settled = float(np.median(values[-tail:]))
+    outside = np.flatnonzero(np.abs(values - settled) > tolerance)
+    if np.ptp(values[-tail:]) > tolerance or (outside.size and outside[-1] >= values.size - tail):
+        raise ValueError("the delay has not settled by the next step")
+    if outside.size == 0:
+        return 0.0, settled
+    return max(0.0, float(times[outside[-1] + 1] - step)), settled
+
+
+SETTLE_HOLD = 16            # ck800 periods between the settling deck's steps
+CARRY = (127, 128)          # a trim's largest carry
+
+
+def settle_schedule(env, trims):
+    """The settling deck's steps: (time, code, trim_base, trim_fs, what moved)."""
+    period = 2 * env.ui
+    hold = SETTLE_HOLD * period
+    base, full = trims["trim_base"], trims["trim_fs"]
+    # a step named None only sets up the next one and is not timed
+    states = [
+        (63, base, full, None),
+        (0, base, full, "code 63 to 0"),
+        (63, base, full, "code 0 to 63"),
+        (63, CARRY[0], full, None),
+        (63, CARRY[1], full, "trim_base 127 to 128"),
+        (63, CARRY[0], full, "trim_base 128 to 127"),
+        (0, base, CARRY[0], None),
+        (0, base, CARRY[1], "trim_fs 127 to 128"),
+        (0, base, CARRY[0], "trim_fs 128 to 127"),
+    ]
+    # each step lands a quarter period after an input rising edge
+    first = 1e-9 + 2 * hold + period / 4
+    return [(0.0 if index == 0 else first + (index - 1) * hold, *state) for index, state in enumerate(states)]
+
+
+def dac_settle(env, trims, temp=None):
+    """How long the line's delay takes to settle within 1 ps after a step of idac's code or trims.
+
+    One transient of bias, idac and the line with its loads steps the code from 63 to 0 and back
+    at the given trims, and each trim by its largest carry (127 to 128 and back, trim_base at code
+    63 and trim_fs at code 0). Rising and falling edges are read apart, because their settled
+    delays differ by a few ps. Returns the worst time in s and each step's, both edges' worst.
+    """
+    schedule = settle_schedule(env, trims)
+    times = [step[0] for step in schedule]
+    stop = times[-1] + SETTLE_HOLD * 2 * env.ui
+    sources = []
+    for index, key in enumerate(("code", "trim_base", "trim_fs")):
+        sources += timed_bus(env, key, times, [step[1 + index] for step in schedule])
+    control = [f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {SWEEP_STEP:.1e}", *wrdata_lines("dac_settle", LINE_PROBES)]
+    run(deck("line delay after idac steps", line_body(env, sources, temp), control), "dac_settle", env.folder)
+    record = waves(env, "dac_settle", LINE_PROBES)
+    edges = [edge_delays(record, edge) for edge in ("rising", "falling")]
+    steps = {}
+    for index in range(1, len(schedule)):
+        if schedule[index][4] is None:
+            continue
+        end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
+        try:
+            steps[schedule[index][4]] = max(settling_time(*pair, schedule[index][0], end)[0] for pair in edges)
+        except ValueError as error:
+            raise SimulationError(f"dac settling, {schedule[index][4]}: {error}") from None
+    return max(steps.values()), steps
+
+
+def sweep_schedule(env, codes):
+    """Step times of a sweep over codes, each held SWEEP_HOLD periods, and the instant from which
+    the next step is due; a step lands a quarter period after an input rising edge."""
+    period = 2 * env.ui
+    hold = SWEEP_HOLD * period
+    first = 1e-9 + 2 * hold + period / 4
+    times = [0.0] + [first + index * hold for index in range(1, len(codes))]
+    return times, first + len(codes) * hold
+
+
+def sweep_reads(starts, delays, times, stop, hold):
+    """Each code's delay from the SWEEP_READ-th rising edge after its step (the first code's from
+    the last edge before the second step), and the change from the edge before it."""
+    starts = np.asarray(starts)
+    delays = np.asarray(delays)
+    period = hold / SWEEP_HOLD
+    reads, changes = [], []
+    for index, time in enumerate(times):
+        end = times[index + 1] if index + 1 < len(times) else stop
+        inside = np.flatnonzero((starts > time) & (starts + delays < end))
+        if index > 0:
+            inside = inside[starts[inside] < time + (SWEEP_READ + 0.5) * period]
+        if inside.size < 2:
+            raise SimulationError(f"line sweep: code step {index} has no settled edge inside its hold")
+        reads.append(delays[inside[-1]])
+        changes.append(abs(delays[inside[-1]] - delays[inside[-2]]))
+    return np.array(reads), np.array(changes)
+
+
+def line_sweep(env, codes, temp=None):
+    """The line's own delay (input crossing to output crossing) for every code, and its
+    differential swing at code 63.
+
+    The codes step from 0 to 63 in two transients side by side, each code held SWEEP_HOLD periods,
+    and each delay is read from a rising edge that enters the line SWEEP_READ periods after its
+    step. The read edge and the one before it must agree within 1 ps. The swing is half the
+    peak-to-peak of line_p - line_n over code 63's last period, so that it reads as the
+    single-ended swing of a symmetric output.
+    """
+    period = 2 * env.ui
+    parts = np.array_split(np.arange(64), LINE_SWEEP_PARTS)
+
+    def part(index):
+        sweep = [int(code) for code in parts[index]]
+        times, stop = sweep_schedule(env, sweep)
+        sources = [*timed_bus(env, "code", times, sweep),
+                   code_sources(env, codes, ("trim_base", "trim_fs"))]
+        control = [f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {SWEEP_STEP:.1e}",
+                   *wrdata_lines(f"line_sweep_{index}", LINE_PROBES)]
+        run(deck("line delay over the codes", line_body(env, sources, temp), control), f"line_sweep_{index}",
+            env.folder)
+        record = waves(env, f"line_sweep_{index}", LINE_PROBES)
+        reads, changes = sweep_reads(*edge_delays(record, "rising"), times, stop, SWEEP_HOLD * period)
+        last = record["time"] > stop - period
+        swing = float(np.ptp((record["line_p"] - record["line_n"])[last])) / 2
+        return reads, changes, swing
+
     with ThreadPoolExecutor(max_workers=LINE_SWEEP_PARTS) as pool:
-        for part_values in pool.map(part, range(LINE_SWEEP_PARTS)):
-            values.update(part_values)
-    try:
-        return np.array([values[f"line_{code}"] for code in range(64)])
-    except KeyError as error:
-        raise SimulationError(f"line sweep: no delay {error}") from None
+        results = list(pool.map(part, range(LINE_SWEEP_PARTS)))
+    delays = np.concatenate([reads for reads, _, _ in results])
+    change = max(float(changes.max()) for _, changes, _ in results)
+    if change > 1e-12:
+        raise SimulationError(f"line sweep: a code's delay still moves {change * 1e12:.2f} ps at its read")
+    return delays, results[-1][2]
 
 
 def deskew_sweep(env, temp=None):

@@ -90,11 +90,13 @@ def main():
     # The last anchor run already read t-1 to t+2 where the final training left the trims within
     # one step of its own, and the check deck would read the same decisions again.
     check = blocks.check_from_anchors(passes[-1]["anchors"], trims)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         line_job = pool.submit(blocks.line_sweep, env, dict(trims, code=0))
+        settle_job = pool.submit(blocks.dac_settle, env, trims)
         check_job = None if check else pool.submit(blocks.trim_check, env, trims)
         sets_job = pool.submit(tracking_sets, env, first, start)
-        line = line_job.result()
+        line, swing = line_job.result()
+        settle, _ = settle_job.result()
         check = check or check_job.result()
         tracking_start, end = sets_job.result()
     end.to_json(env.folder / "params_far.json")
@@ -107,6 +109,7 @@ def main():
         "deskew_range_ps": skew_range * 1e12, "deskew_max_step_ps": skew_step * 1e12,
         "deskew_negative_steps": skew_negative,
         "vcdl_t0_ps": line[0] * 1e12, "vcdl_t63_ps": line[-1] * 1e12,
+        "vcdl_swing_slow_mv": swing * 1e3, "dac_settle_ns": settle * 1e9,
         "trim_base": trims["trim_base"], "trim_fs": trims["trim_fs"],
         "trim_check_misses": check["misses"], "trim_check_deck": int(check_job is not None),
         "trim_base_flip": check["trim_base_flip"], "trim_fs_flip": check["trim_fs_flip"],
