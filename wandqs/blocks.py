@@ -511,7 +511,9 @@ def dac_settle(env, trims, temp=None):
     One transient of bias, idac and the line with its loads steps the code from 63 to 0 and back
     at the given trims, and each trim by its largest carry (127 to 128 and back, trim_base at code
     63 and trim_fs at code 0). Rising and falling edges are read apart, because their settled
-    delays differ by a few ps. Returns the worst time in s and each step's, both edges' worst.
+    delays differ by a few ps. Returns the worst time in s and each step's, both edges' worst. A
+    step whose delay still moves at the next step reads as the whole hold, SETTLE_HOLD periods,
+    which is then only a lower bound.
     """
     schedule = settle_schedule(env, trims)
     times = [step[0] for step in schedule]
@@ -530,8 +532,8 @@ def dac_settle(env, trims, temp=None):
         end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
         try:
             steps[schedule[index][4]] = max(settling_time(*pair, schedule[index][0], end)[0] for pair in edges)
-        except ValueError as error:
-            raise SimulationError(f"dac settling, {schedule[index][4]}: {error}") from None
+        except ValueError:
+            steps[schedule[index][4]] = end - schedule[index][0]
     return max(steps.values()), steps
 
 

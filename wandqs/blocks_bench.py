@@ -96,7 +96,7 @@ def main():
         check_job = None if check else pool.submit(blocks.trim_check, env, trims)
         sets_job = pool.submit(tracking_sets, env, first, start)
         line, swing = line_job.result()
-        settle, _ = settle_job.result()
+        settle, settle_steps = settle_job.result()
         check = check or check_job.result()
         tracking_start, end = sets_job.result()
     end.to_json(env.folder / "params_far.json")
@@ -110,6 +110,7 @@ def main():
         "deskew_negative_steps": skew_negative,
         "vcdl_t0_ps": line[0] * 1e12, "vcdl_t63_ps": line[-1] * 1e12,
         "vcdl_swing_slow_mv": swing * 1e3, "dac_settle_ns": settle * 1e9,
+        "dac_unsettled_steps": sum(time > 0.99 * blocks.SETTLE_HOLD * 2 * env.ui for time in settle_steps.values()),
         "trim_base": trims["trim_base"], "trim_fs": trims["trim_fs"],
         "trim_check_misses": check["misses"], "trim_check_deck": int(check_job is not None),
         "trim_base_flip": check["trim_base_flip"], "trim_fs_flip": check["trim_fs_flip"],
