@@ -927,3 +927,44 @@ Range trim at the logic's trims
   stepping, and its transient operating point had run 28 CPU minutes when the run was stopped.
   Run alone, the same trial's operating point finishes in 72 s, so the stall depends on the trials
   before it in the same session. Not mended. The bench run again went through.
+
+Line current DAC
+----------------
+
+Figures in this section come from the schematic in one ngspice transient of bias, idac, dq_match,
+the line, c2c and the byte's clock load at 10 ps maximum step, unless a note says otherwise.
+
+- **A DAC step settled over 20 ns and more.** In idac of ``680a6c1`` about 1000 units of W 0.5 / L 1
+  µm hung on the 20 µA reference diode, and each trim or code bit switched its mirror in and out of
+  saturation. Every switch changed the channel charge on the gate lines. At tt, code 63 to 0 left the
+  line 4 ps away from its settled delay 20 ns after the step, and a trim_base carry (127 to 128) gave
+  a 220 ps glitch and then crept by 10 ps over 50 ns. Fix, in ``f8d41c0``: every trim and code bit
+  steers its current between the output and a dump, so no mirror leaves saturation; the units are
+  W 0.5 / L 0.5 at four times the current density; and the arrays hang on their own gate line
+  (``nb``) with an 80 µA diode fed by a ×4 copy of the reference.
+- **Half and quarter units out of ratio.** With the short units, single devices of L 1 and L 2 for
+  bits 1 and 0 carried more than their share, and trim_base 127 to 128 lengthened the line by about
+  5 ps at tt. Bits 1 and 0 are stacks of two and four units, and the carries are monotonic (bits 0,
+  1 and 2 in the ratio 1 : 2.03 : 4.27 at tt).
+- **Mixed widths bent the trim_fs table.** An fs diode of W 1.5 µm units against code units of
+  W 0.5 µm gave a copy ratio that fell from 1.77 to 1.46 over trim_fs at ss, because the narrow
+  device's threshold shift matters less at a high overdrive, and the code-0 current flattened at the
+  top. The fs diode is now built from the code unit itself.
+- **Dumps into vdd kicked sb and sl.** A bit dumped into vdd moved its drain node by about 0.5 V when
+  it switched, and that charge kicked sb by about 30 mV at a trim carry: a glitch of 50 to 95 ps and
+  about 5.3 ns to settle within 1 ps at tt. Each side now dumps into a diode that copies its output
+  diode (``qb``, ``ql``) and carries the same floor, so the drain nodes hardly move. The carry glitch
+  fell to about 15 ps, and both trims settle in 3.5 to 4.7 ns at tt (``f8d41c0``).
+- **Current 10 % short at ss and −20 °C.** At L 0.5, channel-length modulation took about 14 % off
+  the line current at ss_cold (against about 2 % at tt), because the ×4 copy and the arrays' drains sit
+  0.2 to 0.3 V below their diodes there. Code 63 then reached 65 µA against the 71 µA that the
+  symmetric-load line needs at ss_cold. The ×4 copy now has L 2 on both sides, which brings ss_cold
+  from 0.81 to 0.84 of tt (a base mirror twice as wide did not move it). The rest is taken by a wider
+  trim_base, 2.07 to 1 (``1654d9b``).
+- **ngspice's time step in the line delay.** At the benches' 30 ps maximum step, the line's delay at
+  code 0 alternates between 545 and 548 ps from edge to edge at tt, against a steady 540.0 ps at 10 ps.
+  The settling deck and the line sweep run at 10 ps.
+- **The line's replica loop sets the code settling.** With idac's nodes back within 0.1 mV 2 to 3 ns
+  after any step, code 0 to 63 still takes 6.6 to 12.8 ns at the corners with the present line,
+  because its vbp slews at about 18 to 31 mV/ns and rings at 30 to 60 µA. The symmetric-load line
+  of the next round slews at about 19 mV/ns and needs about 18 ns after code 63 to 0 at tt. Open.
