@@ -323,8 +323,8 @@ def test_edge_delays_of_a_line_that_stopped_fails():
 def test_sweep_reads_take_the_read_edge_after_each_step():
     period = 2 * UI
     hold = blocks.SWEEP_HOLD * period
-    times = [0.0, 1e-9 + 2 * hold + period / 4, 1e-9 + 3 * hold + period / 4]
-    stop = 1e-9 + 4 * hold + period / 4
+    times, stop = blocks.sweep_schedule(types.SimpleNamespace(ui=UI), [0, 1, 2])
+    assert times[1] == pytest.approx(1e-9 + 2 * hold + period / 4)
     starts = 1e-9 + np.arange(int((stop - 1e-9) / period)) * period
     delays = np.full(starts.size, 700e-12)
     delays[starts > times[1]] = 710e-12

@@ -538,13 +538,14 @@ def dac_settle(env, trims, temp=None):
 
 
 def sweep_schedule(env, codes):
-    """Step times of a sweep over codes, each held SWEEP_HOLD periods, and the instant from which
-    the next step is due; a step lands a quarter period after an input rising edge."""
+    """Step times of a sweep over codes and its stop time. The first code holds from the operating
+    point for two holds and every other code SWEEP_HOLD periods; a step lands a quarter period
+    after an input rising edge."""
     period = 2 * env.ui
     hold = SWEEP_HOLD * period
     first = 1e-9 + 2 * hold + period / 4
-    times = [0.0] + [first + index * hold for index in range(1, len(codes))]
-    return times, first + len(codes) * hold
+    times = [0.0] + [first + index * hold for index in range(len(codes) - 1)]
+    return times, first + (len(codes) - 1) * hold
 
 
 def sweep_reads(starts, delays, times, stop, hold):
