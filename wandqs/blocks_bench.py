@@ -6,7 +6,7 @@ from wandqs.spice import Environment, cpu_time, report, run_bench
 DROOP = 0.01                # supply droop over the tracking ramp
 TRACKING_BITS = 1_000_000
 RAMP_START = 25.0           # C, where the tracking ramp starts
-BENCH_SLOTS = 4             # the line sweep's two decks beside the two tracking sets' decks
+BENCH_SLOTS = 5             # the line sweep's two decks and the settling deck beside the two tracking sets' decks
 
 
 def far_temperature(temp):
@@ -88,11 +88,13 @@ def main():
         trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}
         check = blocks.trim_check(env, trims, search_job.result())
 
-    # the line the lane uses and the tracking ramp's sets
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the line the lane uses, the DAC's settling and the tracking ramp's sets
+    with ThreadPoolExecutor(max_workers=3) as pool:
         line_job = pool.submit(blocks.line_sweep, env, dict(trims, code=0))
+        settle_job = pool.submit(blocks.dac_settle, env, trims)
         sets_job = pool.submit(tracking_sets, env, first, start)
-        line = line_job.result()
+        line, swing = line_job.result()
+        settle, settle_steps = settle_job.result()
         tracking_start, end = sets_job.result()
     end.to_json(env.folder / "params_far.json")
 
@@ -104,6 +106,8 @@ def main():
         "deskew_range_ps": skew_range * 1e12, "deskew_max_step_ps": skew_step * 1e12,
         "deskew_negative_steps": skew_negative,
         "vcdl_t0_ps": line[0] * 1e12, "vcdl_t63_ps": line[-1] * 1e12,
+        "vcdl_swing_slow_mv": swing * 1e3, "dac_settle_ns": settle * 1e9,
+        "dac_unsettled_steps": sum(time > 0.99 * blocks.SETTLE_HOLD * 2 * env.ui for time in settle_steps.values()),
         "trim_base": trims["trim_base"], "trim_fs": trims["trim_fs"],
         "trim_check_misses": check["misses"],
         "transistor_trim_base": check["trim_base"], "transistor_trim_fs": check["trim_fs"],
