@@ -73,6 +73,7 @@ echo "gate_code8_close_ns = $&close_ns"
 echo "gate_code8_open_half_cycles = $&open_half_cycles"
 echo "gate_code8_close_half_cycles = $&close_half_cycles"
 echo "gate_code8_pre = $&pre_bit"
+set open8 = "$&open_half_cycles"
 * strobe pulses passed, counted up to 12
 set pulses = 0
 let k = 1
@@ -114,6 +115,7 @@ echo "gate_code4_close_ns = $&close_ns"
 echo "gate_code4_open_half_cycles = $&open_half_cycles"
 echo "gate_code4_close_half_cycles = $&close_half_cycles"
 echo "gate_code4_pre = $&pre_bit"
+set open4 = "$&open_half_cycles"
 * strobe pulses passed, counted up to 12
 set pulses = 0
 let k = 1
@@ -161,6 +163,11 @@ while k le 12
   let k = k + 1
 end
 echo "gate_code7_out_pulses = $pulses"
+* steps to code 8, one and four half cycles while every code opens in line
+let step_8_7 = $open8 - open_half_cycles
+let step_8_4 = $open8 - $open4
+echo "gate_open_step_8_7_half_cycles = $&step_8_7"
+echo "gate_open_step_8_4_half_cycles = $&step_8_4"
 
 * CAL_EN PASSES CK800
 alterparam code = 8
