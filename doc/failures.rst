@@ -927,3 +927,38 @@ Range trim at the logic's trims
   stepping, and its transient operating point had run 28 CPU minutes when the run was stopped.
   Run alone, the same trial's operating point finishes in 72 s, so the stall depends on the trials
   before it in the same session. Not mended. The bench run again went through.
+
+Strobe gate at ss and −20 °C
+----------------------------
+
+Figures come from ``benches/cells/dqs_gate.sp`` and from probe runs of the same testbench on the
+schematic, which sweep every gate code with a 20 ps maximum step.
+
+- **Even gate codes opened a period late at ss_cold.** On ``680a6c1`` every even code from 2 to 30
+  opened two half cycles late at ss_cold (code 2 at 6.41 half cycles after ``read_en``, code 8 at
+  12.41), while code 0 and every odd code opened in line (code 7 at 9.52). At ss every code was in
+  line. The retiming flip-flop missed its set-up time. Even taps are launched by ``ck``, the
+  spine's second inverter, which switched 226 ps after ck800 with 31 latches on each phase, and
+  they are caught by the flip-flop's own, lightly loaded ck800 buffer 116 ps after ck800. Odd taps
+  are launched by ``ck_b`` and caught by ``rk_b``, which lie closer together. The selected tap then
+  took 598 ps through the mux, and the minimum-size C2MOS master took 258 ps more to follow its
+  input. Delaying ``read_en`` at code 0 put the master's set-up time at about 365 ps at ss_cold,
+  against 312 to 322 ps left by the even codes and 404 to 421 ps by the odd ones.
+- **Fix.** The spine's inverters go from 1/2 µm to 3/6 µm (``ck_b``) and 5/10 µm (``ck``). The tap
+  mux is restored after levels 2, 4 and 5 instead of after level 3, so an inverter drives the
+  master. The master is 2 µm P and 1 µm N with a 1.26/0.64 µm inverter. At ss_cold the set-up
+  time falls to about 240 ps (20 ps of push-out) and the selected tap reaches the master 465 to
+  485 ps before the capturing edge. On ``0b52cfc`` codes 4, 7 and 8 open at 6.42, 9.53 and 10.42
+  half cycles at ss_cold, code 8 passes the first strobe pulse (385 ps from ``in`` to ``out``), and
+  the steps from code 4 and code 7 to code 8 are 4.00 and 0.89 to 0.93 half cycles at tt, ss, ff
+  and all six crossings. The gate draws 470 µW at ss_cold against 387 µW before. The lane at ss
+  (``signoff sim``) trained gate code 6 and read ``gate_pre`` 1 with 0 errors in 128 bits.
+- **Spine wire load.** The schematic carries no wire on ``ck`` and ``ck_b``. With 25 fF on each
+  (about 125 µm at 0.2 fF/µm) the old cell failed every code from 2 at ss_cold, odd ones too, and
+  in the new one the selected tap still reaches the master 415 ps before the capturing edge.
+- **Odd codes open later than even ones.** The step from an odd code to the even code above it is
+  0.89 to 0.93 half cycles. The slave opens when ``rck_b`` falls, which is ``rk_b`` (one inverter
+  after ck800) for an even code and ``rk`` (two inverters) for an odd one, so odd codes open 45 to
+  70 ps later. The push-out of the old cell hid this at ss. The model takes one gate latency,
+  measured at code 7, so it places an even code's opening up to 70 ps late. Open. Picking ``rck``
+  and ``rck_b`` from a phase splitter whose two outputs switch together would remove it.
