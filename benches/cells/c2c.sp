@@ -52,18 +52,22 @@ cw_clk_div clk_div 0 20f
 * SEVEN MORE BITS
 xbyte clk_e clk_o vdd 0 byte_strobe_load
 
-.tran 2p 9n
+.tran 2p 9.4n
 .control
 set num_threads=1
 let worst_duty = 0
+let worst_duty_all = 0
 let worst_spacing = 0
 let worst_edge = 0
 let measured = 0
-foreach current 40u 60u 90u
+let in_band = 0
+* the line current band's ends: code 63 at the fastest corner and code 0 at the slowest, with room
+foreach current 40u 60u 90u 130u 190u
   alter iline dc = $current
   run
   * every crossing starts at -1 s; one that its measure does not find keeps it, and the current
   * then counts as one where a phase stops switching, so the worst case cannot leave it out
+  let tin = -1
   let tlr = -1
   let tlf = -1
   let ter = -1
@@ -79,6 +83,8 @@ foreach current 40u 60u 90u
   let level80 = 0.8*mean(v(vdd))
   set level20 = "$&level20"
   set level80 = "$&level80"
+  * the line starts idle, so its fourth output edge belongs to the fourth input edge
+  meas tran tin when v(in)=v(in_b) rise=4
   meas tran tlr when v(out)=v(out_b) rise=4
   meas tran tlf when v(out)=v(out_b) fall=1 from=tlr
   meas tran ter when v(clk_e)=half rise=1 from=tlr
@@ -91,7 +97,7 @@ foreach current 40u 60u 90u
   meas tran o_fall_time trig v(clk_o) val=$level80 fall=1 from=tlr targ v(clk_o) val=$level20 fall=1 from=tlr
   meas tran idd avg i(vdd) from=4n to=9n
   let line_current = $current*1e6
-  let found = (tlr gt 0) and (tlf gt 0) and (ter gt 0) and (tef gt 0) and (tor gt 0) and (tof gt 0)
+  let found = (tin gt 0) and (tlr gt 0) and (tlf gt 0) and (ter gt 0) and (tef gt 0) and (tor gt 0) and (tof gt 0)
   let found = found and (e_rise_time gt 0) and (e_fall_time gt 0) and (o_rise_time gt 0) and (o_fall_time gt 0)
   if found eq 0
     echo "current $&line_current uA: a phase stops switching"
@@ -107,17 +113,29 @@ foreach current 40u 60u 90u
   let spacing = delay_o_rise - delay_e_rise
   let edge = max(max(e_rise_time, e_fall_time), max(o_rise_time, o_fall_time))*1e12
   let supply_current = -idd*1e6
-  echo "current $&line_current uA: clk_e $&delay_e_rise / $&delay_e_fall ps, clk_o $&delay_o_rise / $&delay_o_fall ps, duty $&duty_e / $&duty_o ps, spacing $&spacing ps, edge $&edge ps, supply $&supply_current uA"
-  let worst_duty = max(worst_duty, max(abs(duty_e), abs(duty_o)))
-  let worst_spacing = max(worst_spacing, abs(spacing))
+  let line_delay = (tlr - tin)*1e12
+  echo "current $&line_current uA: line $&line_delay ps, clk_e $&delay_e_rise / $&delay_e_fall ps, clk_o $&delay_o_rise / $&delay_o_fall ps, duty $&duty_e / $&duty_o ps, spacing $&spacing ps, edge $&edge ps, supply $&supply_current uA"
+  let worst_duty_all = max(worst_duty_all, max(abs(duty_e), abs(duty_o)))
+
+  * duty and spacing are judged where the line's own delay lies within 560 to 1400 ps, the span
+  * that holds t0 and t63 at every corner; slower currents only have to keep both phases switching
+  if (line_delay ge 560) and (line_delay le 1400)
+    let in_band = in_band + 1
+    let worst_duty = max(worst_duty, max(abs(duty_e), abs(duty_o)))
+    let worst_spacing = max(worst_spacing, abs(spacing))
+  end
   let worst_edge = max(worst_edge, edge)
 end
-if measured eq 3
+echo "c2c_currents_switching = $&measured"
+echo "c2c_currents_in_band = $&in_band"
+if (measured eq 5) and (in_band ge 2)
   echo "c2c_duty_error_ps = $&worst_duty"
+  echo "c2c_duty_error_all_ps = $&worst_duty_all"
   echo "c2c_spacing_error_ps = $&worst_spacing"
   echo "c2c_edge_20_80_ps = $&worst_edge"
 else
   echo "c2c_duty_error_ps = phase_stopped"
+  echo "c2c_duty_error_all_ps = phase_stopped"
   echo "c2c_spacing_error_ps = phase_stopped"
   echo "c2c_edge_20_80_ps = phase_stopped"
 end
