@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=vlow}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 lab=vlow}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=Rref L=8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=Rref L=12 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l26 lab=vlow}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l27 lab=vss}
