@@ -44,6 +44,11 @@ let previous_line = 0
 let previous_rise = 0
 let previous_fall = 0
 let found = 0
+* vectors made before the first run live in the constant plot and outlast every run
+let fraction = 0
+let code0_current = 0
+let code0_rise = 0
+let code0_fall = 0
 * ascending currents, so the line's delay falls through 625 ps once
 foreach current 70u 90u 115u 145u 185u 235u
   alter iline dc = $current
