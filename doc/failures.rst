@@ -874,8 +874,8 @@ the byte's strobe load, on the schematic.
   swing, and the wide biased device ran saturated with about 0.06 V of overdrive (vbp at 0.65 V).
   The falling output then approached its low level through output conductance alone. Fix: a
   diode and a biased device of 4/0.15 each, and a swing set by one more load diode on a resistor
-  (``Mref``, ``Rref``), so that the low level sits one diode drop below vdd at every corner (0.94 V
-  of swing at ss and −20 °C, 0.62 V at ff, 1.71 V and 105 °C) and the diode carries a similar
+  (``Mref``, ``Rref``), so that the low level sits one diode drop below vdd at every corner (0.90 V
+  of swing at ss and −20 °C, 0.57 V at ff, 1.71 V and 105 °C) and the diode carries a similar
   share of the slow-end current everywhere.
 - **Equal loads with a swing fixed at a fraction of vdd.** Equal 1/0.15 loads with the low level
   at vdd/2 lost regulation above 100 µA at ss and −20 °C (vbp near 0 V) and still gave 0.5 V of
@@ -886,34 +886,41 @@ the byte's strobe load, on the schematic.
   and 105 °C, which makes the last line step close to 25 ps. Not kept.
 - **Amplifier pair in triode.** With the old 2/0.5 mirror and a tail at I/2 the amplifier's pair
   fell into triode at 35 µA of tail current at ff, 1.71 V and 105 °C. The loop then settled with
-  the replica 0.3 V above its target. The tail is now at I/4, the mirror 8/0.5 and the pair 2/1.
+  the replica 0.3 V above its target. The mirror is now 12/0.5 and the pair 2/1.
 - **Amplifier input below its range.** Once the low level follows the PMOS threshold it falls to
-  0.65 to 0.77 V at ss and −20 °C, below what an NMOS pair and its tail need. The amplifier
-  compares the midpoints of vdd and the two low levels, taken from equal xhigh_po dividers, which
-  sit near 1.2 V there.
-- **Slow replica loop.** With 300 fF on vbp, the amplifier's tail at I/4 and 343 kΩ dividers,
-  one code at the slow end (60 to 61.2 µA at tt) took about 20 ns to settle within 1 ps, and a step
-  from code 0 to 63 overshot and still drifted 20 ns later. The divider's resistors and the
-  amplifier's gate formed a pole of a few nanoseconds inside the loop. The dividers are now 114 kΩ halves with
-  equal MIM capacitors across the replica's two halves (a flat divider), the reference midpoint
-  has its own MIM capacitor, the vbp capacitor is gone (the 26 load gates hold vbp), and the
-  amplifier runs at I/2 with a 12/0.5 mirror. One code now settles within 1 ps in 3.1 to 4.4 ns at
-  tt, and a step from code 0 to 63 at ss and −20 °C settles within 2 ps in about 4 ns (9 ns the
-  other way). The replica's divider takes about 4 µA of its load current, so the stages run a
-  slightly larger swing than the replica.
+  about 0.8 V at ss and −20 °C, below what an NMOS pair and its tail need. The amplifier compares
+  the midpoints of vdd and the two low levels, taken from equal xhigh_po dividers, which sit near
+  1.25 V there.
+- **Slow replica loop.** With 300 fF on vbp, the amplifier's tail at I/4 and dividers of two
+  440 kΩ halves (tt), one code at the slow end (60 to 61.2 µA at tt) took about 20 ns to settle
+  within 1 ps, and a step from code 0 to 63 overshot and still drifted 20 ns later. The divider's
+  resistors and the amplifier's gate formed a pole of a few nanoseconds inside the loop. The
+  dividers are now 147 kΩ halves with equal MIM capacitors across the replica's two halves (a flat
+  divider), the reference midpoint has its own MIM capacitor, the vbp capacitor is gone (the 26
+  load gates hold vbp), and the amplifier's tail runs at I/2. One code now settles within 1 ps in
+  3.1 ns at tt, and a step from code 0 to 63 at ss and −20 °C within 1 ps in about 4.4 ns. The
+  step back rings and takes about 12 ns to come within 2 ps. The replica's divider takes about
+  3 µA of its load current, so the stages run a slightly larger swing than the replica.
+- **Line dead below 40 µA at ff.** With the swing reference resistor at 8 µm (about 17 µA), the
+  line bench at ff with the old idac failed its line table, whose lowest point (36 µA) gave a
+  log-log slope of −0.17. Near the reference current the biased load turns off, the rising
+  outputs no longer settle in half a period, and the delay jumps (2.8 ns at 35 µA, 1.6 ns at
+  40 µA). At 12 µm the line keeps a delay that falls as 1/I down to 35 µA at every corner (1.73 ns
+  at ff), at the cost of 5 to 10 % less swing. The line bench at ff with the old idac then ends
+  at trims 139 and 90 without ``range_fail`` (``signoff sim``, cells of ``72287d6``).
 - **Line duty error with the gate's output stage.** With exactly complementary inputs the line's
   rising and falling delays agree within 2 ps at 60 and 130 µA (tt). Driven by the copy of the
-  gate's output stage, whose ``out`` lags ``out_b`` by one inverter, they differ by 22 to 36 ps
+  gate's output stage, whose ``out`` lags ``out_b`` by one inverter, they differ by 28 to 48 ps
   where the line's own delay lies within 560 to 1400 ps (vcdl testbench at tt, ss, ff and the six
-  crossings). A pure 30 ps skew between ideal inputs gives 31 ps at 60 µA, 22 ps of it in the first
-  stage. A first stage split into two pairs, each input against vdd/2, gave 28 ps at 60 µA; a
-  first pair of 4 or 8 µm gave 37 and 38 ps, and a third steering pair on vdd/2 gave 43 to 48 ps. Not mended in the line: the
-  skew comes from the gate's output stage, whose two outputs should leave through paths of equal
-  depth.
+  crossings, cells of ``72287d6``). A pure 30 ps skew between ideal inputs gives 31 ps at 60 µA,
+  22 ps of it in the first stage. A first stage split into two pairs, each input against vdd/2,
+  gave 28 ps at 60 µA, a first pair of 4 or 8 µm gave 37 and 38 ps, and a third steering pair on
+  vdd/2 gave 43 to 48 ps. Not mended in the line: the skew comes from the gate's output stage,
+  whose two outputs should leave through paths of equal depth.
 - **c2c at the slow end.** With the new line, both phases of c2c switch at every current from 40
-  to 190 µA at the three corners and the six crossings. Its duty error is at most 6.2 ps where the
-  line's delay lies within 560 to 1400 ps, and 16.8 ps at 40 µA at ss and −20 °C, where the line's
-  own delay is 1.96 ns. c2c is unchanged.
+  to 190 µA at the three corners and the six crossings. Its duty error is at most 6.5 ps where the
+  line's delay lies within 560 to 1400 ps, and 37.4 ps at 40 µA at ss and −20 °C, where the line's
+  own delay is about 2 ns, outside the range that the trims use. c2c is unchanged.
 
 Planted faults
 --------------
