@@ -371,7 +371,9 @@ def line_inputs(env):
 LINE_EDGE = 4               # rising input edge whose delay is taken
 LINE_SWEEP_PARTS = 2        # decks run side by side, because the sweep waits on the range trim
 SWEEP_HOLD = 6              # ck800 periods at each code
-SWEEP_READ = 4              # rising input edge after a code step whose delay is read
+SWEEP_READ = 5              # rising input edge after a code step whose delay is read: it enters 4.75 periods
+                            # (5.9 ns) after the step; at tt the worst single step, 47 to 48, was 0.5 ps
+                            # from its settled delay at the 4th edge and 1.9 ps at the 3rd
 SWEEP_STEP = 10e-12         # maximum time step of the sweep and settling decks
 CODE_EDGE = 0.1e-9          # code and trim bits' own edge, ahead of their 200 ohm
 
