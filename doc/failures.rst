@@ -949,7 +949,7 @@ Range trim at the logic's trims
   through a c2c with the byte's load from line-like edges, which gave −124 ps at both anchors, so
   it was not kept. Fix: the anchor runs read phase_cmp in place at five trims about each of the
   logic's trims and take the comparator's offset from the flip, with the path offset from the
-  waveforms at the logic's trim. The deck's figure is still printed (``cmp_deck_rise_ps``). With
+  waveforms at the logic's trim. The deck's figure was printed beside it (``cmp_deck_rise_ps``) until phase_cmp decided on edges and its own deck served again. With
   it, the blocks bench at tt (``signoff sim``, run of this change) ended at trims 109 and 90 with
   both transistor flips on them and the span at the flip trims 627 ps.
 - **A range trim seeded with no path offset needs two passes.** The line bench has no strobe deck,

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wandqs import blocks, measure
+from wandqs import blocks, measure, spice
 from wandqs.spice import MEASURE, SimulationError
 
 UI = 625e-12
@@ -689,3 +689,16 @@ def test_anchor_decks_of_several_trials_keep_gmin_stepping(monkeypatch):
     fake_anchor_run(monkeypatch, "")
     with pytest.raises(ValueError):
         blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, blocks.ANCHOR_STEPS, "anchor", gmin=False)
+
+
+# OPERATING POINT ERRORS
+def test_error_before_the_analysis_is_an_operating_point_failure():
+    text = ("Error: 1.48709e+163, 2 out of range for ^\n    in line b.xmatch.xrpb.x0.brbody\n"
+            "Note: Starting dynamic gmin stepping\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n")
+    assert spice.op_search_error(text, "Error: 1.48709e+163, 2 out of range for ^")
+
+
+def test_error_in_the_transient_is_not_an_operating_point_failure():
+    text = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nError: measure tran late_v failed\n"
+    assert not spice.op_search_error(text, "Error: measure tran late_v failed")
+    assert not spice.op_search_error("Error: no such vector\n", "Error: no such vector")

@@ -58,7 +58,8 @@ def moved(env, folder=None, vdd=None):
 
 
 # Device bypass freezes the line's low-current states at ff: the line table read every point below
-# about 100 uA as a line that never switched.
+# about 100 uA as a line that never switched. It also gave the calibration-mode deck at ss, 1.71 V and
+# -20 C an operating point with the line's reference 0.9 V from its one valid state, so clk_e never ran.
 NO_BYPASS = ".option bypass=0"
 
 
@@ -165,6 +166,7 @@ def calibration_body(env, trims, temp=None):
     """The strobe path in calibration mode, carrying ck800, at the given trims."""
     return [
         header(env, temp),
+        NO_BYPASS,
         f"vdd vdd 0 {env.vdd}",
         "xbias ib2 ib1 ib0 vdd 0 bias",
         strobe_instance(),
@@ -1363,11 +1365,16 @@ def measure_blocks(env, temp=None, deskew=None, reference=None, comparator=True,
     A caller whose set goes through trained_model with these figures leaves out the data path,
     which trained_model measures at the logic's final trims, and may leave out phase_cmp's own
     deck, whose offsets the anchor runs replace; without the data path the set has no
-    "comparator" figure either unless asked for.
+    "comparator" figure either unless asked for. comparator may also be a pair of offsets (rising,
+    falling) measured elsewhere, which the set takes instead of running the deck.
     """
     temp = env.temp if temp is None else temp
     figures = {"temp": temp}
-    comparator = comparator or data_path
+    if isinstance(comparator, tuple):
+        figures["comparator"] = comparator
+        comparator = False
+    else:
+        comparator = comparator or data_path
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         dac_job = pool.submit(dac_currents, env, temp)
         vref_job = pool.submit(vref_levels, env, temp)

@@ -19,8 +19,8 @@ def tracking_sets(env, first, start):
 
     The corner's own set serves as the start where the corner sits at 25 C. The channel, pad and
     receiver trim figures and the deskew table come from the corner's set. The comparator's offsets
-    measured in place at the corner serve at both ends, and each end's falling anchor keeps the
-    corner's difference between the two anchors' path offsets, so the ends need no anchor runs.
+    measured at the corner serve at both ends, and each end's falling anchor keeps the corner's
+    difference between the two anchors' path offsets, so the ends need no anchor runs.
     """
     far = far_temperature(env.temp)
     drooped = blocks.moved(env, "far", vdd=env.vdd * (1 - DROOP))
@@ -28,7 +28,8 @@ def tracking_sets(env, first, start):
     if env.temp != RAMP_START:
         ends["start"] = (blocks.moved(env, "start"), RAMP_START)
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
-        jobs = {key: pool.submit(blocks.measure_blocks, set_env, temp, deskew=first["deskew"], reference=first)
+        jobs = {key: pool.submit(blocks.measure_blocks, set_env, temp, deskew=first["deskew"], reference=first,
+                                 comparator=(start.cmp_offset, start.cmp_offset_fall))
                 for key, (set_env, temp) in ends.items()}
         sets = {}
         for key, job in jobs.items():
@@ -81,8 +82,12 @@ def main():
         deskew_job = pool.submit(blocks.deskew_sweep, env)
         first = blocks.measure_blocks(env, deskew=deskew_job, data_path=False)
         deskew = deskew_job.result()
-        start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model",
-                                                      tdqsck, figures=first)
+        # phase_cmp decides on edges, so its own deck's offsets serve in place, and the trim check
+        # below reads where the transistor path flips
+        rise, fall = first["comparator"]
+        params = blocks.parameters(env, first).copy(cmp_offset=rise, cmp_offset_fall=fall)
+        start, trained, passes = blocks.trained_model(env, params, env.folder / "model", tdqsck, figures=first,
+                                                      in_place=False)
         start.to_json(env.folder / "params.json")
         blocks.check_training(trained)
         trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}
@@ -116,9 +121,7 @@ def main():
         "vcdl_flip_span_ps": search_span(start, check) * 1e12,
         "path_offset_rise_ps": start.path_offset * 1e12, "path_offset_fall_ps": start.path_offset_fall * 1e12,
         "cmp_offset_rise_ps": start.cmp_offset * 1e12, "cmp_offset_fall_ps": start.cmp_offset_fall * 1e12,
-        "cmp_deck_rise_ps": first["comparator"][0] * 1e12, "cmp_deck_fall_ps": first["comparator"][1] * 1e12,
         "anchor_passes": len(passes), "last_trim_shift": passes[-1]["shift"],
-        "anchors_bracketed": passes[-1]["anchors"]["rise_bracketed"] + passes[-1]["anchors"]["fall_bracketed"],
         "d_offset_ui": d_offset(start, line[0]) / env.ui,
         "tdqsck_ns": tdqsck * 1e9,
     }

@@ -20,6 +20,7 @@ DRIVER = ROOT / "benches" / "models" / "dram_driver.spice"
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|no convergence|"
                    r"could not find|unknown subckt|not found", re.IGNORECASE)
 OPERATING_POINT = re.compile(r"operating point could not be simulated|op failed", re.IGNORECASE)
+ANALYSIS_START = re.compile(r"^Doing analysis at TEMP", re.MULTILINE)
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
 
 
@@ -198,6 +199,14 @@ def machine_slot():
         time.sleep(SLOT_POLL)
 
 
+def op_search_error(text, line):
+    """Whether an error line came while ngspice searched for the operating point, before its first
+    analysis. A first Newton pass at ff overflowed a resistor body's expression there and gmin
+    stepping went on from it, so such a deck takes the next attempt rather than its waveforms."""
+    start = ANALYSIS_START.search(text)
+    return start is not None and text.find(line) < start.start()
+
+
 def run_once(deck_text, name, folder):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
@@ -215,7 +224,7 @@ def run_once(deck_text, name, folder):
     fatal = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
     if process.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit {process.returncode}"
-        if OPERATING_POINT.search(text):
+        if OPERATING_POINT.search(text) or (fatal and op_search_error(text, fatal[0])):
             detail = "operating point failed: " + detail
         raise SimulationError(f"{name}: {detail} (see {log})")
     values = {}
