@@ -421,7 +421,7 @@ def test_parameters_map_the_block_figures():
     assert params.aperture_width == pytest.approx(30e-12)
     assert params.rx_trim_step == pytest.approx(3.9e-3)
     assert params.slicer_offset == pytest.approx(0.0, abs=1e-9)
-    assert params.cmp_offset == params.cmp_offset_fall == 0.0
+    assert (params.cmp_offset, params.cmp_offset_fall) == (-2e-12, -1e-12)
     assert params.path_offset == params.path_offset_fall == pytest.approx(15e-12)
     assert params.duty_error == pytest.approx(-50e-12)
     assert params.strobe_to_line == pytest.approx(0.432e-9)
@@ -592,28 +592,6 @@ def test_comparator_flip_beyond_a_narrow_window_fails(monkeypatch):
         blocks.comparator_offset(env, window=1e-12)
 
 
-def test_comparator_in_place_from_a_flip():
-    # errors rise as the trim falls: trials in rising trim order carry falling errors
-    errors = [9e-12, 4e-12, 2e-12, -1e-12, -7e-12]
-    offset, found = blocks.comparator_in_place(errors, [True, True, True, False, False])
-    assert found and offset == pytest.approx(-0.5e-12)
-    offset, found = blocks.comparator_in_place(errors, [True, False, False, False, False])
-    assert found and offset == pytest.approx(-6.5e-12)
-
-
-def test_comparator_in_place_outside_the_trials_is_a_bound():
-    errors = [9e-12, 4e-12, 2e-12, -1e-12, -7e-12]
-    offset, found = blocks.comparator_in_place(errors, [True] * 5)
-    # still late 7 ps early: the offset is at least 7 ps, taken one step (6 ps) beyond
-    assert not found and offset == pytest.approx(13e-12)
-    offset, found = blocks.comparator_in_place(errors, [False] * 5)
-    assert not found and offset == pytest.approx(-14e-12)
-    # read early even 9 ps late: at most -9 ps, taken one step (3 ps) beyond
-    offset, found = blocks.comparator_in_place([9e-12, 6e-12, 4e-12, 3e-12, 2e-12], [False] * 5)
-    assert not found and offset == pytest.approx(-12e-12)
-    assert blocks.comparator_in_place(errors, [False, False, True, True, True]) == (0.0, False)
-
-
 def search_result(trim_base, trim_fs, failed=0):
     return {"trim_base": trim_base, "trim_fs": trim_fs, "range_fail": failed, "trials": [], "cpu_s": 1.0}
 
@@ -665,7 +643,7 @@ def fake_anchor_run(monkeypatch, log):
 
     def run(text, name, folder, **options):
         texts.append(text)
-        return {"late_0": VDD}, log, 0
+        return {"late": VDD}, log, 0
 
     monkeypatch.setattr(blocks, "run", run)
     monkeypatch.setattr(blocks, "calibration_body", lambda env, trims, temp=None: ["* body"])
@@ -679,16 +657,17 @@ ANCHOR_TRIMS = {"trim_base": 100, "trim_fs": 80}
 def test_anchor_decks_leave_gmin_stepping_out_only_when_asked(monkeypatch):
     texts = fake_anchor_run(monkeypatch, "Warning: True gmin stepping failed\n")
     logs = []
-    blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, (0,), "anchor", logs=logs)
+    assert blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor", logs=logs) == {"rise": True, "fall": True}
     assert len(logs) == 2 and not any(blocks.NO_GMIN in text for text in texts)
-    blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, (0,), "anchor", gmin=False)
+    blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor", gmin=False)
     assert all(blocks.NO_GMIN in text for text in texts[2:]) and len(texts) == 4
 
 
-def test_anchor_decks_of_several_trials_keep_gmin_stepping(monkeypatch):
+def test_anchor_deck_without_a_decision_fails(monkeypatch):
     fake_anchor_run(monkeypatch, "")
-    with pytest.raises(ValueError):
-        blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, blocks.ANCHOR_STEPS, "anchor", gmin=False)
+    monkeypatch.setattr(blocks, "run", lambda text, name, folder, **options: ({}, "", 0))
+    with pytest.raises(SimulationError, match="no decision"):
+        blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor")
 
 
 # OPERATING POINT ERRORS

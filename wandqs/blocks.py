@@ -184,11 +184,7 @@ def calibration_body(env, trims, temp=None):
 
 
 def calibration_transient(env, code, sel_fall, trims):
-    """Control lines for one calibration-mode transient from its own operating point.
-
-    Each trial needs its own operating point, because the DAC's mirror gate line takes over 100 ns
-    to settle a trim step.
-    """
+    """Control lines for one calibration-mode transient from its own operating point."""
     stop = anchor_stop(env)
     return [
         *alter_bus(env, "code", code),
@@ -202,41 +198,24 @@ def calibration_transient(env, code, sel_fall, trims):
 ANCHOR_KEYS = {"rise": "trim_base", "fall": "trim_fs"}
 
 
-def anchor_runs(env, trims, line_delay, temp=None, steps=(0,), gmin=True):
-    """Both anchors of the range trim measured in place, on the strobe path in calibration mode.
+def anchor_runs(env, trims, line_delay, temp=None, gmin=True):
+    """Both anchors' path offsets, on the strobe path in calibration mode at the logic's trims, one
+    transient for each anchor side by side.
 
-    Each anchor's trim is read at the logic's trim and at its neighbours in steps, as the logic's
-    search would read it, one deck for each anchor side by side. line_delay(code, trims) is the
-    line's table delay. The path offset is clk_e against the replica edge that entered the line,
-    less the table delay, at the logic's trims. The comparator's offset is what puts the model's
-    flip where phase_cmp flips in place (comparator_in_place). phase_cmp reads levels, so its flip
-    point in a deck of its own, with a faster edge than clk_e's, does not serve here: at tt that
-    deck gives +11 ps against about -2 ps in place. gmin is anchor_decks'; the result says whether
-    gmin stepping failed in both decks.
+    line_delay(code, trims) is the line's table delay. The path offset is clk_e against the replica
+    edge that entered the line, less the table delay. phase_cmp decides on edges, so its offsets come
+    from its own deck and not from these runs. gmin is anchor_decks'; the result says whether gmin
+    stepping failed in both decks, and holds each anchor's decision of late.
     """
     logs = []
-    decks = anchor_decks(env, trims, steps, "anchor", temp, record=True, gmin=gmin, logs=logs)
+    decks = anchor_decks(env, trims, "anchor", temp, record=True, gmin=gmin, logs=logs)
     settled = ANCHOR_START + ANCHOR_SETTLED * 2 * env.ui
     result = {"gmin_failed": bool(logs) and all(GMIN_FAILED in log for log in logs)}
     for name, (code, _, reference) in ANCHORS.items():
-        key = ANCHOR_KEYS[name]
-        trials = [int(np.clip(trims[key] + step, 0, 255)) for step in steps]
-        late = decks[name]
+        record = waves(env, f"anchor_{name}", ["clk_e", reference], ["clk_e", "reference"])
         shift = env.ui if name == "fall" else 0.0
-        anchor = 2 * env.ui if name == "rise" else env.ui
-        errors = []
-        for index, trial in enumerate(trials):
-            record = waves(env, f"anchor_{name}_{index}", ["clk_e", reference], ["clk_e", "reference"])
-            delay = line_delay(code, dict(trims, **{key: trial}))
-            offset = anchor_offset(env, record, delay, settled, shift)
-            if trial == trims[key]:
-                result[name] = offset
-            errors.append(delay + offset - anchor)
-        result[f"cmp_{name}"], found = comparator_in_place(errors, late)
-        result[f"{name}_late"] = [int(value) for value in late]
-        result[f"{name}_trials"] = trials
-        result[f"{name}_errors"] = errors
-        result[f"{name}_bracketed"] = int(found)
+        result[name] = anchor_offset(env, record, line_delay(code, trims), settled, shift)
+        result[f"{name}_late"] = int(decks[name])
     return result
 
 
@@ -244,77 +223,37 @@ def anchor_runs(env, trims, line_delay, temp=None, steps=(0,), gmin=True):
 # or its transient method, each from its own start, and the failed gmin stepping costs about half of
 # a trial's CPU at ff. In a deck of one trial, left out, the same method gives the same operating
 # point (all 4088 node voltages alike at ff, and the same waveforms at four trials of both anchors,
-# two found by source stepping and two by the transient method). In a deck of several trials only
-# the first came out the same (design failures, CI longer than 30 minutes, attempt 15).
+# two found by source stepping and two by the transient method).
 NO_GMIN = ".option gminsteps=0"
 GMIN_FAILED = "True gmin stepping failed"
 
 
-def anchor_decks(env, trims, steps, prefix, temp=None, record=False, gmin=True, logs=None):
-    """Each anchor's decisions at its trim plus steps, one deck for each anchor side by side;
-    record also writes clk_e and the replica edge of every trial. Without gmin, the decks leave gmin
-    stepping out, which only a deck of one trial may; logs, a list, gets each deck's log."""
-    if not gmin and len(steps) != 1:
-        raise ValueError("gmin stepping may be left out only of an anchor deck of one trial")
+def anchor_decks(env, trims, prefix, temp=None, record=False, gmin=True, logs=None):
+    """Each anchor's decision of late at the trims, one deck for each anchor side by side; record
+    also writes clk_e and the replica edge. Without gmin, the decks leave gmin stepping out; logs, a
+    list, gets each deck's log."""
     body = calibration_body(env, trims, temp) + ([] if gmin else [NO_GMIN])
 
     def one(name):
         code, sel_fall, reference = ANCHORS[name]
-        key = ANCHOR_KEYS[name]
-        control = []
-        for index, step in enumerate(steps):
-            trial = dict(trims, **{key: int(np.clip(trims[key] + step, 0, 255))})
-            control += [*calibration_transient(env, code, sel_fall, trial),
-                        f"meas tran late_v find v(late) at={anchor_stop(env) - 0.05e-9:.4e}",
-                        f"echo \"late_{index} = $&late_v\""]
-            if record:
-                control += wrdata_lines(f"{prefix}_{name}_{index}", ["clk_e", reference])
-            control.append("destroy all")
+        control = [*calibration_transient(env, code, sel_fall, trims),
+                   f"meas tran late_v find v(late) at={anchor_stop(env) - 0.05e-9:.4e}",
+                   "echo \"late = $&late_v\""]
+        if record:
+            control += wrdata_lines(f"{prefix}_{name}", ["clk_e", reference])
         values, log, _ = run(deck(f"{prefix} at the {name} anchor", body, control), f"{prefix}_{name}", env.folder)
         if logs is not None:
             logs.append(log)
-        try:
-            return [values[f"late_{index}"] > env.vdd / 2 for index in range(len(steps))]
-        except KeyError as error:
-            raise SimulationError(f"{prefix} at the {name} anchor: no decision {error}") from None
+        if "late" not in values:
+            raise SimulationError(f"{prefix} at the {name} anchor: no decision")
+        return values["late"] > env.vdd / 2
 
     with ThreadPoolExecutor(max_workers=len(ANCHORS)) as pool:
         return dict(zip(ANCHORS, pool.map(one, ANCHORS)))
 
 
-def comparator_in_place(errors, late):
-    """phase_cmp's offset in the model's sign from the trials' phase errors (clk_e against the
-    edge it is compared with) and decisions, with trials in rising trim order.
-
-    It reads late where the error exceeds minus the offset, so a flip between two trials puts the
-    offset at minus their mean error. Where every trial reads late, or none, only a bound is known,
-    and the offset is taken one trial's error step beyond it, or none where the bound allows that.
-    """
-    errors = np.asarray(errors, dtype=float)
-    index = last_late(late)
-    if index is not None:
-        return float(-(errors[index] + errors[index + 1]) / 2), True
-    step = float(np.max(np.abs(np.diff(errors)))) if errors.size > 1 else 0.0
-    if all(late):
-        return max(0.0, float(-errors[-1]) + step), False
-    if not any(late):
-        return min(0.0, float(-errors[0]) - step), False
-    return 0.0, False
-
-
-def last_late(late):
-    """Index of the last decision that reads late before one that reads early, or None."""
-    for index in range(len(late) - 1):
-        if late[index] and not late[index + 1]:
-            return index
-    return None
-
-
 def anchor_stop(env):
     return ANCHOR_START + ANCHOR_PERIODS * 2 * env.ui
-
-
-ANCHOR_STEPS = (-1, 0, 1, 2)  # trims read about the logic's trim in an anchor run
 
 
 def trim_check(env, trims, search=None, temp=None):
@@ -1354,7 +1293,7 @@ def second_temperature(temp):
     return temp + 10 if temp + 10 <= 105 else temp - 10
 
 
-def measure_blocks(env, temp=None, deskew=None, reference=None, comparator=True, data_path=True):
+def measure_blocks(env, temp=None, deskew=None, reference=None, comparator=None, data_path=True):
     """Every block figure the model needs at one temperature, three decks at a time.
 
     deskew may be a table, or a future of one, that the caller measures itself. reference is an
@@ -1363,22 +1302,17 @@ def measure_blocks(env, temp=None, deskew=None, reference=None, comparator=True,
     decks that do not need them start before a future reference is done.
 
     A caller whose set goes through trained_model with these figures leaves out the data path,
-    which trained_model measures at the logic's final trims, and may leave out phase_cmp's own
-    deck, whose offsets the anchor runs replace; without the data path the set has no
-    "comparator" figure either unless asked for. comparator may also be a pair of offsets (rising,
-    falling) measured elsewhere, which the set takes instead of running the deck.
+    which trained_model measures at the logic's final trims. comparator may be a pair of phase_cmp
+    offsets (rising, falling) measured elsewhere, which the set takes instead of running its deck.
     """
     temp = env.temp if temp is None else temp
     figures = {"temp": temp}
-    if isinstance(comparator, tuple):
-        figures["comparator"] = comparator
-        comparator = False
-    else:
-        comparator = comparator or data_path
+    if comparator is not None:
+        figures["comparator"] = tuple(comparator)
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         dac_job = pool.submit(dac_currents, env, temp)
         vref_job = pool.submit(vref_levels, env, temp)
-        comparator_job = pool.submit(comparator_offset, env, temp) if comparator else None
+        comparator_job = pool.submit(comparator_offset, env, temp) if comparator is None else None
         slicer_job = pool.submit(slicer_aperture, env, temp)
         if reference is None:
             pad_job = pool.submit(pad_levels, env, temp)
@@ -1454,9 +1388,9 @@ def table_delay(currents, delays, current):
 def parameters(env, figures):
     """The model's Parameters from one temperature's block figures.
 
-    Both anchors take the strobe deck's path offset at code 63 and no comparator offset, as the
-    estimate that the logic's first range trim runs on; trained_model replaces them with the
-    offsets measured in place at the logic's trims. Figures without the data path leave its delays
+    Both anchors take the strobe deck's path offset at code 63, as the estimate that the logic's
+    first range trim runs on, and trained_model replaces it with the offsets measured at the logic's
+    trims. phase_cmp's offsets are its own deck's; a set without them fails. Figures without the data path leave its delays
     unknown (nan), which only the range trim and offset calibration can run on, until trained_model
     measures them at the final trims.
     """
@@ -1480,8 +1414,8 @@ def parameters(env, figures):
         strobe_to_line=strobe_to_line, c2c_delay=strobe["c2c_delay"], duty_error=strobe["duty_error"],
         line_current=figures["line_current"], line_delay=figures["line_delay"],
         dac_base=figures["dac_base"], dac_lsb=figures["dac_lsb"],
-        path_offset=strobe["path_offset"], cmp_offset=0.0,
-        path_offset_fall=strobe["path_offset"], cmp_offset_fall=0.0,
+        path_offset=strobe["path_offset"], cmp_offset=figures["comparator"][0],
+        path_offset_fall=strobe["path_offset"], cmp_offset_fall=figures["comparator"][1],
         cmp_sigma=CMP_SIGMA,
         gate_latency=strobe["gate_latency"], strobe_arrival=strobe["strobe_arrival"],
         aperture_centre=(hold - setup) / 2, aperture_width=setup + hold,
@@ -1502,21 +1436,17 @@ def dram_tdqsck(env):
 
 
 # THE LOGIC ON THE MODEL
-def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures=None, steps=ANCHOR_STEPS):
-    """The logic's training on the model, with both anchors' offsets measured on transistors at the
-    trims that the logic found; returns the parameters, the training result and a record of each
+def trained_model(env, params, folder, tdqsck, temp=None, figures=None):
+    """The logic's training on the model, with both anchors' path offsets measured on transistors at
+    the trims that the logic found; returns the parameters, the training result and a record of each
     anchor pass.
 
-    The range trim runs first on the offsets that params holds. In place, one transient an anchor
-    at those trims (the probe) then gives both path offsets, because the falling anchor's differs
-    from the strobe deck's rising one by up to 20 ps at ss and ff (four trim steps, so that a first
-    pass read about the estimate did not bracket the flip in the CI run of ac19e30). The anchor
-    runs read each anchor's trim plus steps at the trims that the range trim finds on the probed
-    offsets. Where the measured offsets move either trim by more than one step, the anchor runs
-    and the range trim are repeated once, at the new trims. Without in_place only the path
-    offsets are measured, from one transient an anchor, and the comparator's offsets stay as
-    params holds them; there the second pass leaves gmin stepping out where it failed in the first.
-    Flags are left to the caller, because the line bench reports range_fail as its row.
+    The range trim runs first on the offsets that params holds, phase_cmp's from its own deck. One
+    transient an anchor at those trims then gives both path offsets, because the falling anchor's
+    differs from the strobe deck's rising one by up to 20 ps at ss and ff. Where the measured offsets
+    move either trim by more than one step, the anchor runs and the range trim are repeated once, at
+    the new trims, and the second pass leaves gmin stepping out where it failed in both decks of the
+    first. Flags are left to the caller, because the line bench reports range_fail as its row.
 
     With the block figures that params came from, the data path's delays are then measured at the
     final trims and the logic runs its whole training. dq_match runs on idac's code-0 current, so
@@ -1538,19 +1468,12 @@ def trained_model(env, params, folder, tdqsck, temp=None, in_place=True, figures
     line = model.ByteModel(params, seed=1)
     line_delay = lambda code, at: float(line.line_delay(code, **at))
     trained, trims = range_trims(params, "train_0")
-    if in_place:
-        probe = anchor_runs(moved(env, folder / "probe"), trims, line_delay, temp)
-        params = params.copy(path_offset=probe["rise"], path_offset_fall=probe["fall"])
-        trained, trims = range_trims(params, "train_probe")
     passes = []
-    gmin = True             # left out of the one-trial decks after a run where it failed in both
+    gmin = True
     for attempt in (1, 2):
-        anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims, line_delay, temp,
-                              steps if in_place else (0,), gmin=gmin or in_place)
-        gmin = gmin and not anchors["gmin_failed"]
+        anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims, line_delay, temp, gmin=gmin)
+        gmin = not anchors["gmin_failed"]
         params = params.copy(path_offset=anchors["rise"], path_offset_fall=anchors["fall"])
-        if in_place:
-            params = params.copy(cmp_offset=anchors["cmp_rise"], cmp_offset_fall=anchors["cmp_fall"])
         trained, new = range_trims(params, f"train_{attempt}")
         shift = max(abs(new[key] - trims[key]) for key in trims)
         passes.append({"trims": trims, "anchors": anchors, "shift": shift})

@@ -34,8 +34,7 @@ def tracking_sets(env, first, start):
         sets = {}
         for key, job in jobs.items():
             params = blocks.parameters(ends[key][0], job.result())
-            sets[key] = params.copy(cmp_offset=start.cmp_offset, cmp_offset_fall=start.cmp_offset_fall,
-                                    path_offset_fall=params.path_offset + start.path_offset_fall - start.path_offset)
+            sets[key] = params.copy(path_offset_fall=params.path_offset + start.path_offset_fall - start.path_offset)
     return sets.get("start", start), sets["end"]
 
 
@@ -82,12 +81,8 @@ def main():
         deskew_job = pool.submit(blocks.deskew_sweep, env)
         first = blocks.measure_blocks(env, deskew=deskew_job, data_path=False)
         deskew = deskew_job.result()
-        # phase_cmp decides on edges, so its own deck's offsets serve in place, and the trim check
-        # below reads where the transistor path flips
-        rise, fall = first["comparator"]
-        params = blocks.parameters(env, first).copy(cmp_offset=rise, cmp_offset_fall=fall)
-        start, trained, passes = blocks.trained_model(env, params, env.folder / "model", tdqsck, figures=first,
-                                                      in_place=False)
+        start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model",
+                                                      tdqsck, figures=first)
         start.to_json(env.folder / "params.json")
         blocks.check_training(trained)
         trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}

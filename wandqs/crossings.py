@@ -399,8 +399,7 @@ def range_trim(name, folder):
           flush=True)
     params = measured_line(env, locked)
     try:
-        logic, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.TDQSCK[locked],
-                                                     in_place=False)
+        logic, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.TDQSCK[locked])
         logic.to_json(env.folder / "params.json")
         line = model.ByteModel(logic, seed=1)
         trims = {key: int(result[key]) for key in ("trim_base", "trim_fs")}

@@ -380,7 +380,7 @@ def main():
     tdqsck = blocks.dram_tdqsck(env)
 
     # block figures, the model with its anchors measured at the logic's trims, and the logic's codes
-    measured = blocks.measure_blocks(env, comparator=False, data_path=False)
+    measured = blocks.measure_blocks(env, data_path=False)
     params, trained, passes = blocks.trained_model(env, blocks.parameters(env, measured), env.folder / "model",
                                                    tdqsck, figures=measured)
     params.to_json(env.folder / "params.json")

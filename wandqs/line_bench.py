@@ -43,8 +43,7 @@ def main():
     env = Environment()
     params = measured_line(env)
     spice.use_machine_pool()
-    params, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.dram_tdqsck(env),
-                                                  in_place=False)
+    params, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.dram_tdqsck(env))
     params.to_json(env.folder / "params.json")
 
     # the model's line at the trims that the logic found

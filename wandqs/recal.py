@@ -45,9 +45,9 @@ def main():
     drooped = blocks.moved(env, "corner", vdd=env.vdd * (1 - DROOP))
     train_env = blocks.moved(env, "train")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        trained_job = pool.submit(blocks.measure_blocks, train_env, TRAIN_TEMP, comparator=False, data_path=False)
+        trained_job = pool.submit(blocks.measure_blocks, train_env, TRAIN_TEMP, data_path=False)
         start_job = pool.submit(model_set, train_env, trained_job, train_env.folder / "model", tdqsck, TRAIN_TEMP)
-        corner = blocks.measure_blocks(drooped, env.temp, reference=trained_job, comparator=False, data_path=False)
+        corner = blocks.measure_blocks(drooped, env.temp, reference=trained_job, data_path=False)
         end, end_passes = model_set(drooped, corner, drooped.folder / "model", tdqsck, env.temp)
         start, start_passes = start_job.result()
     start.to_json(env.folder / "params_train.json")
