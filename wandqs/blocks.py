@@ -162,11 +162,13 @@ ANCHORS = {                 # code, sel_fall, the replica edge phase_cmp compare
 }
 
 
-def calibration_body(env, trims, temp=None):
-    """The strobe path in calibration mode, carrying ck800, at the given trims."""
+def calibration_body(env, trims, temp=None, bypass=False):
+    """The strobe path in calibration mode, carrying ck800, at the given trims. An anchor run reads
+    its few periods from the operating point, which device bypass can leave wrong; with bypass, a
+    long transient keeps it."""
     return [
         header(env, temp),
-        NO_BYPASS,
+        *([] if bypass else [NO_BYPASS]),
         f"vdd vdd 0 {env.vdd}",
         "xbias ib2 ib1 ib0 vdd 0 bias",
         strobe_instance(),

@@ -123,7 +123,9 @@ def control(env, settle=SETTLE_PERIODS, votes=VOTES):
 
 
 def search_deck(env, temp=None, settle=SETTLE_PERIODS, votes=VOTES):
-    body = blocks.calibration_body(env, {"trim_base": START, "trim_fs": START}, temp)
+    # device bypass costs a third less CPU here; a wrong operating point would show as a search
+    # far from the logic's trims, which the trim check counts as a miss
+    body = blocks.calibration_body(env, {"trim_base": START, "trim_fs": START}, temp, bypass=True)
     return blocks.deck("range trim on the strobe path in one transient", body, control(env, settle, votes))
 
 

@@ -60,15 +60,19 @@ The blocks, lane and recal benches measure the model's parameters on the transis
 their own corner, then run the real RTL in Icarus under cocotb with the model in the loop. The
 lane takes its codes from the logic's registers and runs once on transistors with them.
 
-Every code on transistors comes from the logic, the two range trims included. After the first
-training, the strobe path runs in calibration mode at the logic's trims and at trims a few steps
-either side, for each anchor apart (code 63 on ck800's rising edge, code 0 with `sel_fall`). The
-waveforms give the path offset outside the line, and the trims where phase_cmp flips give its
-offset in place. The model takes both, and the logic trains again, once more if a trim moved by
-more than a step. The blocks bench then sweeps the line at the logic's trims and reads phase_cmp
-at t−1 to t+2 of each trim, whose flip must lie within one step of the logic's trim. The DRAM
-model drives the strobe 2.5 ns after the read command at tt, 3.5 ns at ss and 1.5 ns at ff, the
-middle and the two ends of the tDQSCK range, and the model's training uses the same figure.
+Every code on transistors comes from the logic, the two range trims included. phase_cmp decides
+on the rising edge of `clk_e` against the replica edge, so its offsets come from its own deck,
+driven through c2c's output stage into the byte's load. After the first training, the strobe
+path runs in calibration mode at the logic's trims, one transient for each anchor (code 63 on
+ck800's rising edge, code 0 with `sel_fall`), and the waveforms give the path offset outside the
+line. The model takes it, and the logic trains again, once more if a trim moved by more than a
+step. The blocks bench also runs the range trim on the transistor strobe path in calibration
+mode, in one transient from one operating point: an ngspice control loop that mirrors the
+sequencer's search sets each trial's trims from the majority of four decisions of `late` after
+eight ck800 periods of settling. Its trims must lie within one step of the logic's on the model
+(`trim_check`). The DRAM model drives the strobe 2.5 ns after the read command at tt, 3.5 ns at
+ss and 1.5 ns at ff, the middle and the two ends of the tDQSCK range, and the model's training
+uses the same figure.
 
 ## Registers
 
