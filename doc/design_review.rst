@@ -293,7 +293,8 @@ the logic's repairs.
      - The DAC's mirror gate line settles a step over 100 ns or more.
      - serious
      - A buffered or faster mirror, in the strobe delay at every crossing.
-     - not mended yet (``dac_settling``)
+     - blocks figure ``dac_settle_ns``, 5.3 to 7.2 ns at tt, ss and ff after the faster replica
+       loop; not mended yet (``dac_settling``)
    * - V10
      - The slicer's setup and hold searches and the comparator's offset search printed a window
        end or a stale value when they never bracketed.

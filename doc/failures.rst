@@ -1172,10 +1172,65 @@ the line, c2c and the byte's clock load at 10 ps maximum step, unless a note say
 - **ngspice's time step in the line delay.** At the benches' 30 ps maximum step, the line's delay at
   code 0 alternates between 545 and 548 ps from edge to edge at tt, against a steady 540.0 ps at 10 ps.
   The settling deck and the line sweep run at 10 ps.
-- **The line's replica loop sets the code settling.** With idac's nodes back within 0.1 mV 2 to 3 ns
-  after any step, code 0 to 63 still takes 6.6 to 12.8 ns at the corners with the present line,
-  because its vbp slews at about 18 to 31 mV/ns and rings at 30 to 60 µA. The symmetric-load line
-  of the next round slews at about 19 mV/ns and needs about 18 ns after code 63 to 0 at tt. Open.
+- **The line's replica loop set the code settling.** Probes of the settling deck at tt showed vbn
+  within 1 mV of its final level 2 ns after code 0 to 63, while vbp needed about 8 ns. vbp had to
+  move 156 mV and overshot by 31 mV at 3.5 ns, and vrep swung by 270 mV meanwhile, because the
+  amplifier's tail at I/2 (26 µA at code 63) gives too little gm against the load gates. A creep of
+  about 1 ps then lasted for over 10 ns. The step moves the pair's common source ``ot`` by about
+  100 mV, which kicks ``lowmid`` and ``repmid`` by 2 to 6 mV through the pair's gates, and both
+  recover through their 57 kΩ dividers with a time constant near 15 ns. The code steps took 8.5 to
+  11.6 ns at tt (``dac_settle``), and the worst took 13.5 ns at ss and 11.0 ns at ff.
+- **Fix.** The amplifier (Mot, Moa, Mob, Moc, Mod) is five units in parallel instead of one. The
+  current densities and so the line's DC behaviour stay as they were, and the tail carries 2.5 I.
+  A resistor of about 4 kΩ (Rvbp) between the amplifier and the load gates lets the gates lag the
+  replica, which puts a damping zero in the faster loop. Cla is 1.1 times Cpa and Cpb together
+  (400 against 2 × 180 fF), so that the two kicks cancel at vrep while they decay. The line table
+  stays within 0.25 % of the old one from 45 to 160 µA at tt, ss and ff, and within 0.93 % at 35 µA.
+  The slow-end swing is unchanged to 3 mV. clk_e and clk_o still toggle at 35 µA at tt, ss, ff
+  and ff_hot_low, and at ss_cold they stop there with the old line as with the new one. The line
+  draws 2 I more, about 70 µA at 35 µA.
+
+  .. list-table:: Settling to 1 ps of the line's delay (``dac_settle`` on the schematic of ``890ea4e`` at trim_base 73 and trim_fs 55, one deck a corner; the blocks bench at tt read the same 5.96 ns at trim_base 74)
+     :header-rows: 1
+
+     * - Step
+       - tt
+       - ss
+       - ff
+       - ss_cold
+     * - code 63 to 0
+       - 5.96 ns
+       - 7.21 ns
+       - 5.34 ns
+       - 5.96 ns
+     * - code 0 to 63
+       - 5.34 ns
+       - 6.59 ns
+       - 4.71 ns
+       - 7.84 ns
+     * - largest trim carry
+       - 3.46 ns
+       - 4.09 ns
+       - 2.84 ns
+       - 4.71 ns
+
+- **Settling misses 5 ns by about one edge.** The rest is vbn itself, which approaches its level
+  with a time constant of 0.6 ns at tt and 0.8 ns at ss, set by the line diode's gm against about
+  0.2 pF of tail gates and idac's output. A vbn error of 1 mV moves the delay by about 1.5 ps, so the
+  edge that enters 4.7 ns after code 63 to 0 is still 1 to 3 ps off. Attempts, each at tt unless
+  named:
+
+  1. Tail alone at twice its width: vrep moved 36 mV in DC, because the pair and the mirror then
+     ran at twice their current density, and code 0 to 63 took 14.7 ns.
+  2. Amplifier of two to four units without Rvbp: faster, but it rang for 10 ns (12.2 to 14.1 ns).
+  3. Three units with Rvbp at about 3 kΩ: 6.6, 7.8 and 5.3 ns at tt, ss and ff. Four units with
+     caps twice the old ones: 5.3 ns at ff, but 11.0 ns at ss from the heavier vrep.
+  4. Pair at W 1 and L 0.5, which quarters the kick: 4.7 ns at ff, but the line table moved by
+     2.2 % at ff and 1.4 % at ss.
+  5. Five units with Rvbp at about 3.5 kΩ: 5.34 ns at tt and ff, but 8.5 ns at ss, where the low
+     current end rings.
+
+  Open. A faster vbn needs the tail devices, the line diode or idac's output stage to change.
 
 Strobe gate at ss and −20 °C
 ----------------------------
