@@ -1198,21 +1198,25 @@ the line, c2c and the byte's clock load at 10 ps maximum step, unless a note say
        - ss
        - ff
        - ss_cold
+       - ff_hot_low
      * - code 63 to 0
        - 5.96 ns
        - 7.21 ns
        - 5.34 ns
        - 5.96 ns
+       - 6.59 ns
      * - code 0 to 63
        - 5.34 ns
        - 6.59 ns
        - 4.71 ns
+       - 7.84 ns
        - 7.84 ns
      * - largest trim carry
        - 3.46 ns
        - 4.09 ns
        - 2.84 ns
        - 4.71 ns
+       - 3.46 ns
 
 - **Settling misses 5 ns by about one edge.** The rest is vbn itself, which approaches its level
   with a time constant of 0.6 ns at tt and 0.8 ns at ss, set by the line diode's gm against about
