@@ -390,7 +390,7 @@ def settling_time(starts, delays, step, end, tolerance=1e-12, tail=3):
     return max(0.0, float(times[outside[-1] + 1] - step)), settled
 
 
-SETTLE_HOLD = 16            # ck800 periods between the settling deck's steps
+SETTLE_HOLD = 12            # ck800 periods between the settling deck's steps: 15 ns, twice the slowest step
 CARRY = (127, 128)          # a trim's largest carry
 
 
