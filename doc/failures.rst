@@ -1135,6 +1135,20 @@ Range trim in one transient
   its ``meas``, because a failed ``meas`` keeps its old value. When low, phase_cmp's ``late`` sits
   at −0.5 µV at tt, and the first version, which took any value below zero as unread, stopped at
   the second vote of the first trial. A vote now counts as unread only below −0.5 V.
+- **Device bypass gave the anchor run a false operating point at ss_cold.** The crossings' last
+  anchor run at ss, 1.71 V and −20 °C (trims 185 and 128) started from an operating point with the
+  line's reference ``vlow`` at 1.69 V, idac's gate line ``nb`` at 0.25 V and ``iline`` at 1.65 V.
+  Mref and Rref alone settle at 0.79 V there. Both line outputs rose to vdd and ``clk_e`` never ran
+  in the 7 ns of the run. The same deck without device bypass found ``vlow`` at 0.81 V and
+  ``clk_e`` ran, at the same CPU time. Fix: the anchor runs, which read a few periods from their
+  operating point, run without device bypass. The range trim's long transient keeps it, because
+  without it the deck cost 783 CPU s at ff against 505.
+- **An overflow in the operating point search failed the blocks bench at ff.** The receiver deck of
+  the tracking ramp's 25 °C set printed ``Error: 1.48709e+163, 2 out of range for ^`` from a
+  resistor body in dq_match during the first Newton pass. Gmin stepping went on from there and the
+  transient finished, but the error line failed the bench. Fix: an error printed before the first
+  analysis counts as a failed operating point, so the deck runs again on the default solver without
+  device bypass, and an error after it still fails the deck.
 
 Line current DAC
 ----------------
