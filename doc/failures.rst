@@ -1127,6 +1127,18 @@ Range trim at the crossings
   1203.6 ps. The bias current runs high at these two crossings (crossed_corners_bias). The SAR of
   the earlier sweeps fed idac from an ideal 20 µA source, which hid this. ff_rc_high (215, 126,
   span 644.3 ps) and fs (101, 90, span 633.5 ps) pass. Not mended here.
+- **trim_base 0 too short for ff_hot_low after the line's new loads.** In the crossings' range trim
+  on the cells of ``a3600cb`` (model of the line and DAC measured on the schematic), the logic ended
+  at trim_base 0 with ``range_fail`` at ff_hot_low. The line with its new loads needs about 45 µA
+  for the rising anchor there, less than the 47.0 µA that idac's 56-unit floor gave at trim_base 0
+  and code 63, so t63 at trim_base 0 was 1201.6 ps against a target of 1248.2 ps. Code 0 at trim_fs
+  0 gave 620.7 ps against 641.4 ps, so the falling anchor was out of reach too. Fix: the trim_base
+  floor goes from 56 to 52 units and the trim_fs floor from 30 to 26 double units, and the dump
+  floors follow them (commit ``2c77a71``). In the crossings' range trim on that commit the logic
+  ends at trim_base 6 and trim_fs 22 at ff_hot_low, where t63 at trim_base 0 lies 6 trim steps and
+  t0 at trim_fs 0 lies 20 steps over their targets, and every crossing passes. At ss_cold, code 63
+  at trim_base 0 now gives 34.4 µA, below the 35 µA from which the line is usable, but the range
+  trim there ends at trim_base 200 (65 µA).
 
 Range trim in one transient
 ---------------------------
