@@ -287,14 +287,23 @@ the logic's repairs.
    * - V8
      - At ss, 1.71 V and −20 °C the range trim ends at ``trim_base`` 0 and ``clk_o`` stops.
      - serious
-     - Symmetric loads and an edge-deciding arbiter, in the strobe delay at every crossing.
-     - not mended yet (``crossed_corners_strobe``)
+     - The line's stages and replica carry a 4/0.15 diode beside a 4/0.15 biased load, with the
+       swing set by a reference one PMOS diode below vdd. phase_cmp decides on the rising edge of
+       ``clk_e`` with a mutex between two pulse-set latches, whatever its duty. idac's trim floors
+       sit below the slowest anchor, so both anchors lie inside the trims at every crossing, and
+       the range trim raises ``range_fail`` when ``clk_o`` stops.
+     - the crossings' range trim at all six crossings (``doc/corners.rst``); project rows
+       ``trim_check`` and ``line_range_model``; logic case ``stopped_clock_range_fail``; the
+       floor at ss_cold stays open (``crossed_corners_strobe``)
    * - V9
      - The DAC's mirror gate line settles a step over 100 ns or more.
      - serious
-     - A buffered or faster mirror, in the strobe delay at every crossing.
-     - blocks figure ``dac_settle_ns``, 5.3 to 7.2 ns at tt, ss and ff after the faster replica
-       loop; not mended yet (``dac_settling``)
+     - idac steers its units between the line and dump diodes, so the mirrors never leave
+       saturation, and hangs its arrays on an 80 µA diode. The line's replica amplifier runs at
+       five times its current with a damping resistor before the load gates. The line sweep steps
+       its 64 codes in two transients.
+     - blocks figure ``dac_settle_ns``, 5.3 to 7.8 ns at the corners and crossings against 5 ns, so
+       only partly mended (``dac_settling``)
    * - V10
      - The slicer's setup and hold searches and the comparator's offset search printed a window
        end or a stale value when they never bracketed.
@@ -326,7 +335,9 @@ the logic's repairs.
      - One path and one comparator offset served both anchors, so a strict t, t+1 check failed on a
        sound line.
      - serious
-     - Both offsets are measured and modelled apart at each anchor; the check reads t−1 to t+2.
+     - Both offsets are measured and modelled apart at each anchor. Since X3 and Y5 the check runs
+       the logic's search on the transistor strobe path in one transient and takes its final trims
+       within one step of the logic's.
      - project row ``trim_check``
    * - W2
      - A latched write enable stays set through a window's range trim.
@@ -348,6 +359,44 @@ the logic's repairs.
        ``ac19e30``. The clean-clone run of ``f28c72a`` took 34.7 minutes on the project's 8-core
        machine, with every bench within its budget.
      - CI wall time and the CPU table in the README; ``ci_time`` in ``signoff/pending``
+
+Review of the benches
+---------------------
+
+The benches that judge the lane's own trims and DRAM timing were reviewed when they landed. Of that
+review, X3 and Y5 bear on the range trim and are mended here. The rest bear on the read front end
+from the burst's first bit and come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X3
+     - At ff and −20 °C an anchor trial's decision depended on the trial before it in its deck,
+       while the chip runs the logic's trials one after another in one transient, which was never
+       simulated.
+     - serious
+     - The blocks bench runs the logic's successive approximation on the transistor strobe path in
+       calibration mode in one transient from one operating point. An ngspice control loop sets
+       each trial's trims from the majority of four decisions of ``late``, as the sequencer does.
+       The bench replays the loop's decisions through the Python mirror of the search, which the
+       logic bench's case ``range_trim_and_mirror`` checks against the RTL.
+     - project row ``trim_check``; blocks figures ``transistor_trim_base``, ``transistor_trim_fs``
+       and ``transistor_trials``
+   * - Y5
+     - Trials from their own operating points are no fixed reference at ff, because source stepping
+       starts from the last trial's state, and the four-trial anchor decks cost about 20 CPU
+       minutes at ff.
+     - serious (CI)
+     - The trim check judges only the final trims of the one-transient search, within one step of
+       the logic's. The anchor runs take one transient an anchor, for the path offsets, without
+       device bypass, and phase_cmp's offsets come from its own deck in every bench.
+     - project row ``trim_check``; the CPU table in the README
 
 Figures against the plan
 ------------------------
