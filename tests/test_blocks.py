@@ -681,3 +681,21 @@ def test_error_in_the_transient_is_not_an_operating_point_failure():
     text = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nError: measure tran late_v failed\n"
     assert not spice.op_search_error(text, "Error: measure tran late_v failed")
     assert not spice.op_search_error("Error: no such vector\n", "Error: no such vector")
+
+
+def op_table(rows):
+    return ("Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n"
+            "----                                   -------\n" + "".join(f"{name:38s} {value}\n" for name, value in rows)
+            + "\n\nNo. of Data Rows : 10\n")
+
+
+def test_a_node_far_outside_the_supply_is_a_false_operating_point():
+    text = op_table([("vdd", "1.71"), ("xlane.xdq.xrx.left", "0.950835"), ("xlane.xdq.xrx.high", "10.7356"),
+                     ("vdd#branch", "-0.004")])
+    assert spice.false_operating_point(text) == ("xlane.xdq.xrx.high", 10.7356)
+
+
+def test_code_levels_and_branch_currents_are_no_false_operating_point():
+    text = op_table([("vdd", "1.8"), ("base", "128"), ("xdac.nb", "0.74"), ("vmeter#branch", "-12.5")])
+    assert spice.false_operating_point(text) is None
+    assert spice.false_operating_point("no table here") is None

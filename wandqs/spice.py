@@ -199,6 +199,31 @@ def machine_slot():
         time.sleep(SLOT_POLL)
 
 
+FALSE_LEVEL = (-1.0, 2.6)   # V: no node of a 1.71 to 1.89 V circuit lies outside
+
+
+def false_operating_point(text):
+    """The first subcircuit node of the printed initial transient solution that lies far outside
+    the supply, as (node, volts), or None. KLU once gave the lane at ss an operating point with a
+    receiver node at 10.7 V and raised no error, and the data path never switched. Top-level nodes
+    are left out, because some decks carry codes as node levels."""
+    start = text.find("Initial Transient Solution")
+    if start < 0:
+        return None
+    for line in text[start:].splitlines()[5:]:
+        fields = line.split()
+        if len(fields) != 2:
+            break
+        name, value = fields
+        try:
+            volts = float(value)
+        except ValueError:
+            break
+        if "." in name and "#" not in name and not FALSE_LEVEL[0] <= volts <= FALSE_LEVEL[1]:
+            return name, volts
+    return None
+
+
 def op_search_error(text, line):
     """Whether an error line came while ngspice searched for the operating point, before its first
     analysis. A first Newton pass at ff overflowed a resistor body's expression there and gmin
@@ -227,6 +252,9 @@ def run_once(deck_text, name, folder):
         if OPERATING_POINT.search(text) or (fatal and op_search_error(text, fatal[0])):
             detail = "operating point failed: " + detail
         raise SimulationError(f"{name}: {detail} (see {log})")
+    false = false_operating_point(text)
+    if false:
+        raise SimulationError(f"{name}: operating point failed: node {false[0]} at {false[1]:.3g} V (see {log})")
     values = {}
     for line in text.splitlines():
         match = MEASURE.match(line)
