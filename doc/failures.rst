@@ -1161,6 +1161,22 @@ Range trim in one transient
   transient finished, but the error line failed the bench. Fix: an error printed before the first
   analysis counts as a failed operating point, so the deck runs again on the default solver without
   device bypass, and an error after it still fails the deck.
+- **KLU gave the lane at ss a false operating point.** In the clean-clone CI run of ``86e28b9`` both
+  lane decks at ss started with rx_dq's ``high`` node at 10.7 V and ``high_b`` at −6.0 V, with no
+  error printed. The receiver never switched, the slicer input stayed at its rails and the lane
+  bench stopped on "no data at the slicer input". The same deck on the default solver found
+  ``high`` at 0.64 V. Fix: a deck whose printed initial solution holds a subcircuit node below −1 V
+  or above 2.6 V counts as a failed operating point and takes its next attempt. Of every deck of
+  that CI run, only the two lane decks at ss were caught.
+- **The trim check missed with phase_cmp's own offsets.** Once the anchor runs read one transient
+  each and phase_cmp's offsets came from its own deck, the clean-clone CI run of ``86e28b9`` missed
+  ``trim_check`` at every corner: the range trim on transistors ended at (88, 72), (103, 111) and
+  (45, 39) against the logic's (90, 72), (104, 108) and (44, 41) at tt, ss and ff. Near the flip
+  the one-transient search reads split votes (two of four late at trim_base 89 at tt), and a
+  trim_fs step is 1 to 1.5 ps at ss and ff, so the model's falling anchor must agree with the
+  transistors to about a picosecond. The anchor run read its path offset from ck800's second to
+  fourth period after a cold start, where ``clk_e`` against the replica moved −4.1, +3.6 and
+  +2.1 ps from period to period at tt, and settled within ±2 ps only from the fifth.
 
 Line current DAC
 ----------------

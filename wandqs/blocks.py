@@ -153,8 +153,8 @@ def steps(delays):
 
 
 # RANGE TRIM ON TRANSISTORS
-ANCHOR_PERIODS = 5          # ck800 periods a calibration-mode transient
-ANCHOR_SETTLED = 2          # periods left out before the anchor is read
+ANCHOR_PERIODS = 12         # ck800 periods a calibration-mode transient
+ANCHOR_SETTLED = 8          # periods left out before the anchor is read, as the range trim's first vote
 ANCHOR_START = 1e-9         # ck800's first edge
 ANCHORS = {                 # code, sel_fall, the replica edge phase_cmp compares with
     "rise": (63, 0, "xdqs.xcmp.ck_rise"),
