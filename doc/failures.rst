@@ -1177,6 +1177,14 @@ Range trim in one transient
   transistors to about a picosecond. The anchor run read its path offset from ck800's second to
   fourth period after a cold start, where ``clk_e`` against the replica moved −4.1, +3.6 and
   +2.1 ps from period to period at tt, and settled within ±2 ps only from the fifth.
+  Attempts, the last two blocks bench runs by hand with ``signoff sim`` on the same cells:
+
+  1. phase_cmp's own offsets with 5-period anchor runs (the CI run above): missed at tt, ss and ff.
+  2. phase_cmp's offsets fitted in place from four-trial anchor decks, as before: the logic ended
+     at (90, 72) at tt against (88, 72) on transistors, a miss.
+  3. Anchor runs of 12 periods, read from the eighth, where the range trim takes its first vote
+     (kept): met at tt (89, 72 against 88, 72) and ss (104, 110 against 103, 111), and missed at
+     ff (44, 41 against 45, 39), where the search read two of four votes late at trim_fs 40.
 
 Line current DAC
 ----------------
