@@ -199,6 +199,14 @@ Lane
 - **Deskew sweep window at 1.866 Gb/s.** At ss the deskew's largest delay pushed the second falling
   output edge past a three-period window. The sweep runs four periods.
 
+- **Recalibration centre error at ss over 40 ps.** The clean-clone CI run of ``86e28b9`` read
+  43.2 ps at ss, with the odd slicer 43.2 ps and the even one 9.4 ps early of the eye centre after
+  the ramp to 105 °C, against 36.4 ps in the CI run of ``8c34fcc``. Recal runs at ss by hand on the
+  same cells gave 42.9 and 43.4 ps with the other two anchor methods, 43.6 ps with the line's
+  replica loop of before ``890ea4e`` and 43.3 ps with idac's floors of before ``2c77a71``. The
+  cause lies in the cells merged in ``bf4d192`` and is not isolated yet. The strobe's duty error
+  at ss (−36.6 ps in the strobe deck) takes most of it.
+
 Model
 -----
 
