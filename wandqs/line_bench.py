@@ -6,11 +6,9 @@ found.
 The range trim is the sequencer's first step (two 8-bit SARs on `late`), run by the RTL in Icarus
 with the model in the loop. It raises range_fail when a search ends at either end of its trim
 without a flip, which is how a line that cannot span a bit time is flagged (T4 of the design
-review). The comparator's offsets come from its own deck, which can put the trims a few steps from
-where the range trim on transistors ends (the blocks bench runs it), because that search costs
-more of the strobe path than this short bench can take. The figures that the
-range trim does not read (channel, receiver, gate) are the corner's typed-in nominal ones, which
-the rest of training runs on.
+review). The comparator's offsets come from its own deck, as in every bench. The figures that
+the range trim does not read (channel, receiver, gate) are the corner's typed-in nominal ones,
+which the rest of training runs on.
 """
 
 from concurrent.futures import ThreadPoolExecutor
