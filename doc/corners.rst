@@ -96,6 +96,13 @@ transient of the strobe path an anchor at the trims that the logic found, and th
 again on them, for up to two passes. The trims can still move in the second pass, so both path
 offsets are measured once more at the final trims, and the anchor errors are taken with those.
 
+Each anchor transient runs 12 periods of ck800 and leaves out the first eight before it reads the
+offset, as the range trim waits eight periods before its first vote. At tt, ``clk_e`` still moves
+2 to 4 ps a period against the replica edge over the first four periods after the operating point.
+The anchor runs go without device bypass. With it, the last anchor run at ss_cold in the sweep of
+``a3600cb`` started from an operating point with the line's reference at 1.69 V instead of 0.79 V,
+and ``clk_e`` never ran.
+
 The range trim reads only the line, the DAC and the offsets. The other figures of the model
 (channel, receiver, gate) are the typed-in figures of the locked corner nearest in process: ss
 for ss_cold and ss_rc_low, ff for ff_hot_low and ff_rc_high, and tt for sf and fs.
@@ -138,9 +145,8 @@ How a crossing fails
 --------------------
 
 The target exits non-zero when a run fails, prints an error or a figure without a number, or
-misses a figure that another crossing printed. Some testbenches probe past their last edge (the
-gate's pulse count on purpose, the receiver's eighth edge by mistake), so a failed measurement is
-listed and does not by itself fail the sweep.
+misses a figure that another crossing printed. The gate's testbench counts pulses past the last
+strobe edge on purpose, so a failed measurement is listed and does not by itself fail the sweep.
 
 The range trim fails its crossing on any of these:
 
@@ -157,45 +163,586 @@ The range trim fails its crossing on any of these:
 CPU time
 --------
 
-A trial sweep of commit ``ebe665f`` on the cells of ``680a6c1`` ran every testbench and the range
-trim at ss_cold and sf, one run at a time, in 21 minutes of wall time.
+The sweep of commit ``a3600cb`` ran every testbench and the range trim at the six crossings in
+6617 CPU s, two runs at a time, and finished in about 50 minutes of wall time. The range trim
+alone on commit ``2c77a71`` took 3251 CPU s. Both runs are described below.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Range trim (CPU s)
-     - Other testbenches (CPU s)
-     - Whole crossing (CPU s)
+     - Range trim, a3600cb (CPU s)
+     - Other testbenches, a3600cb (CPU s)
+     - Whole crossing, a3600cb (CPU s)
+     - Range trim, 2c77a71 (CPU s)
    * - ss_cold
-     - 134
-     - 467
-     - 601
+     - 340
+     - 730
+     - 1070
+     - 640
+   * - ff_hot_low
+     - 286
+     - 720
+     - 1006
+     - 535
+   * - ss_rc_low
+     - 338
+     - 735
+     - 1073
+     - 525
+   * - ff_rc_high
+     - 456
+     - 872
+     - 1328
+     - 729
    * - sf
-     - 293
-     - 451
-     - 744
+     - 360
+     - 715
+     - 1075
+     - 429
+   * - fs
+     - 359
+     - 707
+     - 1066
+     - 393
 
-The range trim's decks at sf took 39.3 s (phase_cmp), 42.4 s (DAC), 37.3 s (line table), 114.3 s
-for the two anchor passes and 56.7 s for the anchors at the final trims, and the logic's three
-range trims in Icarus took the remaining 3 s. At ss_cold the run stopped after the first anchor
-pass. deskew (142 to 177 s), dqs_gate (91 to 107 s) and phase_cmp (74 to 77 s) are the longest of
-the other testbenches. The range trim search of the sweep of ``bae6a10`` took 1570 to 2190 s a
-crossing.
+The range trim took 2140 s of the sweep of ``a3600cb``, about a third. Its own phase_cmp deck took
+92 to 129 s a crossing, the DAC and line table decks 25 to 50 s each, and each pair of anchor runs
+57 to 99 s. The logic's range trims in Icarus took about 4 s a crossing. At ss_cold the range trim
+stopped in its last anchor run, and ff_hot_low made one anchor pass instead of two. phase_cmp
+(243 to 373 s), deskew (128 to 142 s), c2c (102 to 121 s) and dqs_gate (85 to 100 s) are the
+longest of the other testbenches. ff_rc_high costs most, mainly in phase_cmp (373 s) and the range
+trim (456 s).
 
-The trial failed where the cells are known to fail. At ss_cold ``clk_e`` does not run in the
-rising anchor's transient at the logic's first trims (206, 138), so the range trim's figures are
-missing, and c2c and vcdl lose ``clk_o`` at 40 µA as before. At sf the logic ends at trims 143 and
-100 with a span of 685.6 ps and a largest step of 19.4 ps, but the falling path offset measured at
-those trims is +177.7 ps, 21.2 ps more than the logic ran on, and the falling anchor ends 23.0 ps
-late, more than two trim steps of 2.0 ps.
+The range trim of ``2c77a71`` took half as much again. At ss_cold, ff_hot_low, ss_rc_low and
+ff_rc_high its phase_cmp deck alone took 162 to 228 s against 92 to 129 s in the sweep, although
+that deck's cells did not change. The cause was not examined.
 
-Sweep of bae6a10
+A trial of commit ``ebe665f`` at ss_cold and sf alone, one run at a time, took 601 and 744 CPU s
+for the whole crossing. The SAR on transistors of the sweep of ``bae6a10`` took 1570 to 2190 s a
+crossing for the range trim alone.
+
+Sweep of a3600cb
 ----------------
+
+This is the sweep of commit ``a3600cb`` (schematic), run by ``make crossings`` two runs at a time.
+Its cells carry the strobe delay work since the earlier sweep: the bias cell on an n-diffusion
+resistor with a triode NMOS, rx_dq's trim sinks at W 1.5 µm, the line with symmetric loads, its
+replica loop and a 12 µm swing reference resistor, dq_match on the line's cells, idac steering
+every bit between its output and a dump, phase_cmp deciding on edges and the gate's stronger ck800
+spine. idac's floors were still 56 units (trim_base) and 30 double units (trim_fs), and the anchor
+runs kept device bypass.
+
+The c2c and vcdl testbenches sweep the line current from 40 to 190 µA and judge duty and spacing
+where the line's own delay lies within 560 to 1400 ps, the span that holds t0 and t63 at every
+corner. dq_match runs on the current at which the line's delay is 625 ps, so its delays are those
+of a trimmed line at code 0. The range trim rows come from the logic on the model of the line and
+DAC measured at the crossing. The locked corners were not run with this runner. A dash marks a
+figure that the run did not print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - sf
+     - fs
+   * - pad_esd capacitance (fF)
+     - 180 to 220
+     - 223
+     - 179
+     - 206
+     - 196
+     - 191
+     - 208
+   * - odt at 0.4 V (Ω)
+     - 48 to 72
+     - 65.6
+     - 56.1
+     - 56.9
+     - 62.7
+     - 59.3
+     - 60.0
+   * - bias output current (µA)
+     - 14 to 26
+     - 18.6
+     - 21.4
+     - 22.4
+     - 18.3
+     - 20.7
+     - 20.4
+   * - rx_dq delay, single-ended / differential (ps)
+     - at most 250
+     - 228 / 251
+     - 171 / 190
+     - 196 / 221
+     - 173 / 187
+     - 195 / 212
+     - 182 / 200
+   * - rx_dq peak gain
+     - at least 40
+     - 113
+     - 32
+     - 75
+     - 68
+     - 78
+     - 74
+   * - rx_dq output at VREF + 25 mV (V)
+     - a rail
+     - 1.71
+     - 0.94
+     - 1.65
+     - 1.86
+     - 1.76
+     - 1.78
+   * - rx_dq single-ended trip, out / out_b (mV)
+     - inside ±25
+     - −1 / −2
+     - 22 / 22
+     - 1 / 1
+     - 0 / −2
+     - 5 / 3
+     - −6 / −6
+   * - rx_dq trim at codes 0 / 31 (mV)
+     - ±60
+     - 66 / −61
+     - 111 / −114
+     - 99 / −98
+     - 71 / −66
+     - 85 / −79
+     - 79 / −77
+   * - rx_dq / rx_dqs supply current (mA)
+     - 1.0 each
+     - 0.81 / 0.97
+     - 1.15 / 1.35
+     - 1.07 / 1.31
+     - 0.91 / 1.09
+     - 0.95 / 1.15
+     - 1.01 / 1.22
+   * - rx_dqs duty-cycle error (ps)
+     - at most 15
+     - 13.9
+     - 15.2
+     - 16.5
+     - 8.3
+     - 9.6
+     - 10.5
+   * - vref_dac code 0 / 63 (V)
+     - 0.08 / 0.33
+     - 0.077 / 0.320
+     - 0.075 / 0.311
+     - 0.077 / 0.318
+     - 0.083 / 0.345
+     - 0.080 / 0.332
+     - 0.080 / 0.332
+   * - vref_dac settling to 1 mV (ns)
+     - at most 100
+     - 61
+     - 43
+     - 46
+     - 60
+     - 51
+     - 54
+   * - dq_match delay rise / fall at t0 (ps)
+     -
+     - 498 / 499
+     - 437 / 467
+     - 502 / 530
+     - 415 / 431
+     - 455 / 464
+     - 433 / 460
+   * - deskew range (ps)
+     - at least 240 at ff (limit 200)
+     - 1052
+     - 434
+     - 538
+     - 694
+     - 664
+     - 586
+   * - deskew largest step (ps)
+     - at most 12 at ss (limit 20)
+     - 17.7
+     - 7.2
+     - 9.0
+     - 11.5
+     - 11.0
+     - 9.8
+   * - slicer aperture (ps)
+     - at most 40
+     - 38.7
+     - 30.0
+     - 37.8
+     - 20.3
+     - 26.2
+     - 33.1
+   * - slicer clock to q (ps)
+     - at most 250 at ss
+     - 210
+     - 162
+     - 215
+     - 132
+     - 163
+     - 170
+   * - deser words (77, 178)
+     - 77, 178
+     - 77, 178
+     - 77, 178
+     - 77, 178
+     - 77, 178
+     - 77, 178
+     - 77, 178
+   * - deser even hold margin (ps)
+     - above 0
+     - 155
+     - 105
+     - 162
+     - 81
+     - 107
+     - 120
+   * - dqs_gate code 7 / 8 open (half cycles)
+     -
+     - 9.5 / 10.4
+     - 9.2 / 10.2
+     - 9.5 / 10.4
+     - 9.2 / 10.1
+     - 9.3 / 10.3
+     - 9.3 / 10.2
+   * - dqs_gate pulses passed at code 7 / 8
+     - 9 at the code that training picks
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+   * - phase_cmp offset rise / fall at 50 % duty (ps)
+     - at most 5
+     - −1.9 / −1.9
+     - 1.0 / 1.0
+     - 1.3 / 1.3
+     - −0.7 / −0.7
+     - −0.1 / −0.1
+     - 0.1 / 0.1
+   * - phase_cmp largest offset rise / fall, 30 to 70 % duty (ps)
+     - at most 5
+     - 1.9 / 1.9
+     - 1.0 / 1.0
+     - 2.2 / 2.2
+     - 0.7 / 0.7
+     - 0.1 / 0.1
+     - 0.1 / 0.1
+   * - c2c duty-cycle error, line at 560 to 1400 ps (ps)
+     - at most 10
+     - 6.4
+     - 6.1
+     - 6.3
+     - 1.9
+     - 4.9
+     - 3.8
+   * - c2c duty-cycle error, 40 to 190 µA (ps)
+     -
+     - 37.4
+     - 6.1
+     - 7.2
+     - 2.2
+     - 5.2
+     - 3.8
+   * - c2c clk_e to clk_o spacing error, line at 560 to 1400 ps (ps)
+     - ±25
+     - 9.6
+     - 8.4
+     - 10.2
+     - 6.3
+     - 8.3
+     - 8.3
+   * - vcdl duty-cycle error, line at 560 to 1400 ps (ps)
+     -
+     - 48.1
+     - 34.8
+     - 36.1
+     - 28.8
+     - 31.4
+     - 36.6
+   * - vcdl clk_e to clk_o spacing error, line at 560 to 1400 ps (ps)
+     - ±25
+     - 18.5
+     - 11.0
+     - 20.9
+     - 6.6
+     - 10.2
+     - 7.8
+   * - trims found (trim_base, trim_fs)
+     - neither 0 nor 255
+     - —
+     - 0, 128
+     - 55, 72
+     - 72, 50
+     - 100, 88
+     - 45, 36
+   * - line t0 / t63 after range trim (ps)
+     - 625 / 1250
+     - — / —
+     - 473 / 1202
+     - 664 / 1276
+     - 625 / 1263
+     - 640 / 1248
+     - 641 / 1274
+   * - line span (ps)
+     - 562.5 to 687.5
+     - —
+     - 728.5
+     - 611.7
+     - 637.9
+     - 608.0
+     - 633.1
+   * - largest line step (ps)
+     - at most 25
+     - —
+     - 36.0
+     - 22.7
+     - 19.9
+     - 22.4
+     - 20.8
+   * - path offset rise / fall (ps)
+     -
+     - — / —
+     - 0.8 / −17.4
+     - −26.9 / −40.1
+     - −12.2 / 0.3
+     - 9.5 / −13.8
+     - −20.9 / −15.4
+   * - anchor error rise / fall (ps)
+     - two trim steps
+     - — / —
+     - −46.6 / −168.4
+     - 0.3 / 0.4
+     - 0.3 / 0.0
+     - 7.6 / 1.4
+     - 3.0 / 0.4
+   * - trim step at the rising / falling anchor (ps)
+     -
+     - — / —
+     - 4.8 / 0.7
+     - 4.0 / 1.0
+     - 3.7 / 1.6
+     - 3.5 / 1.1
+     - 4.1 / 1.6
+   * - t63 at trim_base 0 / 255 (ps)
+     -
+     - — / —
+     - 1202 / 622
+     - 1539 / 821
+     - 1587 / 810
+     - 1727 / 884
+     - 1495 / 764
+   * - t0 at trim_fs 0 / 255 (ps)
+     -
+     - — / —
+     - 621 / 408
+     - 754 / 552
+     - 725 / 430
+     - 768 / 517
+     - 708 / 442
+
+What failed
+~~~~~~~~~~~
+
+The runner failed the sweep on the range trim at three crossings. Every cell testbench ran and
+printed all of its figures.
+
+- **ss_cold stopped in its last anchor run.** After two passes the logic ended at trim_base 185
+  and trim_fs 128. The anchor run at those trims started, with device bypass, from an operating
+  point that held the line's reference at 1.69 V instead of the 0.79 V at which Mref and Rref
+  settle. Both line outputs rose to vdd and ``clk_e`` never ran, so every range trim figure is
+  missing. The anchor runs now go without device bypass.
+- **ff_hot_low raised range_fail at trim_base 0.** The line with its new loads needs about 45 µA
+  for the rising anchor there, less than the 47.0 µA that idac's 56-unit floor gives at trim_base 0
+  and code 63. Code 63 at trim_base 0 gave only 1201.6 ps against a target of 1248.2 ps, and code
+  0 at trim_fs 0 gave 620.7 ps against 641.4 ps, so neither anchor was in reach. The span
+  (728.5 ps), the largest step (36.0 ps) and both anchor errors fail with it. The lower floors of
+  ``2c77a71`` mend this.
+- **sf ended 7.6 ps from its rising anchor**, more than two trim steps of 3.5 ps. The logic ended
+  at (100, 88) with a span of 608.0 ps, but the rising path offset measured at the final trims was
+  4.8 ps larger than the one that the logic's last range trim ran on. On ``2c77a71`` sf ends at
+  (118, 106) with anchor errors of −1.7 and +0.6 ps.
+
+The cell testbenches miss these budgets:
+
+- rx_dq at ff_hot_low has a peak gain of 31.8 against at least 40, and ``out`` reaches only 0.94 V
+  at VREF + 25 mV. The gain is lost in all three stages (the pair and loads, the stage into
+  ``high_b`` and the output inverter) on fast devices at 105 °C and 1.71 V. Not mended.
+- rx_dq's differential delay at ss_cold is 251.1 ps against 250 ps. The wider trim sinks added
+  about 4 ps.
+- The rx_dqs duty-cycle error is 15.2 ps at ff_hot_low and 16.5 ps at ss_rc_low, against 15 ps.
+  The earlier sweep had 24.5 and 28.5 ps on the old bias cell.
+- Pad capacitance of 223 fF at ss_cold and 179 fF at ff_hot_low, against 180 to 220 fF, as before.
+- The largest deskew step is 17.7 ps at ss_cold, against the plan's 12 ps. The limit of 20 ps
+  holds.
+- rx_dqs draws more than 1.0 mA at every crossing but ss_cold (1.35 mA at ff_hot_low), and rx_dq at
+  ff_hot_low, ss_rc_low and fs (1.15 mA at ff_hot_low).
+
+The line's own duty error in the vcdl testbench is 28.8 to 48.1 ps where the line is in use. It
+comes from the gate's output stage, whose ``out`` lags ``out_b`` by one inverter, and is not
+mended. At 40 µA at ss_cold, where the line's delay is about 1.8 ns and outside the trims' range,
+it reaches 229 ps in the vcdl testbench and c2c's duty error 37.4 ps.
+
+Against the earlier sweep, the bias current now lies within 18.3 to 22.4 µA, and ``clk_o``
+switches at every current at ss_cold in both the c2c and the vcdl testbench. c2c's duty error is
+at most 6.4 ps and its spacing error at most 10.2 ps where the line is in use. The gate at ss_cold
+opens code 8 at 10.4 half cycles, as at the other crossings, and code 7 passes exactly the nine
+burst pulses at every crossing. rx_dq's trim reaches ±60 mV at every crossing (+66 and −61 mV at
+ss_cold), rx_dq trips within ±25 mV at ff_hot_low (+22 mV), and dq_match's rise and fall agree
+within 31 ps. The pad, ODT, VREF DAC, deskew, slicer and deserialiser figures are those of the
+earlier sweep. phase_cmp's offset is at most 2.2 ps at any crossing and clk_e duty of 30 to 70 %.
+
+Range trim of 2c77a71
+---------------------
+
+On commit ``2c77a71`` idac's trim_base floor went from 56 to 52 units and its trim_fs floor from
+30 to 26 double units, and the dump floors follow them, so that both anchors at ff_hot_low lie
+inside the trims. The anchor runs on this commit go without device bypass. The range trim alone
+ran at the six crossings, two runs at a time, and every crossing passed with no failure listed.
+The figures come from the logic on the model of the line and DAC measured on the schematic at each
+crossing. A margin is the distance of a window end from its target in trim steps at that end,
+computed on the same model from the run's measured tables and the path offsets at the final trims.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - sf
+     - fs
+   * - range_fail
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trims found (trim_base, trim_fs)
+     - neither 0 nor 255
+     - 200, 146
+     - 6, 22
+     - 72, 90
+     - 88, 66
+     - 118, 106
+     - 62, 52
+   * - line t0 / t63 (ps)
+     -
+     - 668.2 / 1276.8
+     - 624.5 / 1257.3
+     - 660.9 / 1271.0
+     - 625.0 / 1264.8
+     - 636.7 / 1240.7
+     - 642.1 / 1270.1
+   * - line span (ps)
+     - 562.5 to 687.5
+     - 608.6
+     - 632.8
+     - 610.1
+     - 639.7
+     - 604.0
+     - 627.9
+   * - largest line step (ps)
+     - at most 25
+     - 21.7
+     - 21.4
+     - 23.0
+     - 20.1
+     - 22.4
+     - 20.9
+   * - path offset rise / fall at the final trims (ps)
+     -
+     - −24.1 / −40.2
+     - −5.3 / −1.1
+     - −19.7 / −38.3
+     - −13.8 / +1.9
+     - +7.7 / −11.0
+     - −20.3 / −16.1
+   * - anchor error rise / fall (ps)
+     - two trim steps
+     - +0.7 / +1.4
+     - +3.1 / −0.6
+     - +2.6 / −1.1
+     - +0.3 / +1.2
+     - −1.7 / +0.6
+     - −0.1 / +1.2
+   * - trim step at the rising / falling anchor (ps)
+     -
+     - 2.74 / 0.96
+     - 5.22 / 1.88
+     - 3.85 / 0.96
+     - 3.72 / 1.73
+     - 3.44 / 1.05
+     - 4.22 / 1.68
+   * - t63 at trim_base 0 / 255 (ps)
+     -
+     - 2262.6 / 1143.3
+     - 1289.3 / 639.6
+     - 1628.6 / 843.9
+     - 1672.7 / 835.7
+     - 1837.8 / 910.3
+     - 1594.4 / 783.8
+   * - t0 at trim_fs 0 / 255 (ps)
+     -
+     - 879.3 / 587.6
+     - 670.2 / 416.2
+     - 785.8 / 555.5
+     - 770.7 / 436.1
+     - 800.2 / 523.5
+     - 747.0 / 449.1
+   * - rising margin at trim_base 0 / 255 (steps)
+     -
+     - 110 / 61
+     - 6 / 555
+     - 56 / 299
+     - 72 / 256
+     - 82 / 196
+     - 49 / 331
+   * - falling margin at trim_fs 0 / 255 (steps)
+     -
+     - 97 / 137
+     - 20 / 532
+     - 64 / 268
+     - 53 / 325
+     - 74 / 203
+     - 43 / 393
+   * - code 63 current at trim_base 0 / at the trims found (µA)
+     -
+     - 34.4 / 65.2
+     - 43.7 / 44.9
+     - 44.6 / 58.5
+     - 37.9 / 52.9
+     - 41.1 / 63.2
+     - 41.1 / 52.5
+
+At ff_hot_low the logic ends at trim_base 6, and t63 at trim_base 0 lies 6 trim steps (about
+35 ps) over its target, the smallest margin at any crossing. At ss_cold, code 63 at trim_base 0
+now gives 34.4 µA, below the 35 µA from which the line is usable, but the logic ends at trim_base
+200 (65.2 µA) there and its search starts at 128.
+
+Neither run used the cells as merged. The cell testbenches were not run again on the new floors
+or on the line's faster replica loop of commit ``890ea4e`` (its DC table moved by less
+than 1 %), which the vcdl, c2c and dq_match testbenches carry. The range trim was not run again
+with anchor runs of 12 periods, since both runs above read each anchor from a transient of five
+periods after the first two.
+
+Earlier sweep of bae6a10
+------------------------
 
 This is the sweep of commit ``bae6a10`` on the cells before the strobe delay was changed for the
 crossings. Its range trim rows come from the SAR on transistors that the runner no longer runs.
-The results table will be refilled from the sweep on the changed cells.
+The sweep of ``a3600cb`` above supersedes it, and it is kept for comparison.
 
 The sweep took 16 500 CPU seconds for the six crossings, three runs at a time, against 10 082 s
 for the sweep of commit ``1808752``. The range trim search took 11 028 s of it (1570 to 2190 s a
