@@ -869,6 +869,13 @@ span 766 ps, no range failure). What fails on ``bae6a10``:
   a gain of 31 at ff_hot_low and at +20 mV at ss_rc_low, and the rx_dqs duty error is 24.5 and
   28.5 ps. Open.
 
+- **What the later sweeps mended.** On the cells of ``a3600cb`` (symmetric loads, phase_cmp on
+  edges, steering idac) ``clk_o`` ran at every crossing and c2c's duty error stayed within budget
+  where the line's delay lies in 560 to 1400 ps. The range trim still failed at ss_cold (a false
+  operating point, below), at ff_hot_low (the trim_base floor, below) and at sf (an anchor 7.6 ps
+  from its target). On ``2c77a71`` the range trim passed at all six crossings (corner crossings
+  note). The cell testbenches have not run on the merged cells since.
+
 Delay line with symmetric loads
 -------------------------------
 
