@@ -161,23 +161,24 @@ and jitter stated above, with parameters that the same bench measured at the sam
 | Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.71 | 9.83 | 12.16 | at most 12 at tt (stretch) | schematic, lane |
 | PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.800 UI, 10.43 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
 
-The logic bench (RTL in Icarus around the model, no corner) ran 28 cases on the parameter sets in
+The logic bench (RTL in Icarus around the model, no corner) ran 30 cases on the parameter sets in
 `tests/cases`, which `make cases` wrote from the blocks bench of the clean-clone CI run of
 `b7a93b0`, one of them on a second build with three-stage synchronisers. It ended with no failed
 check outside two listed misses, `recal_follows_drift` (60 ps of DQ drift on three seeds, two of
 which end 14 ps from the eye centre against a 10 ps code) and `droop_moves_model` (no committed
-set gives the model a supply sensitivity), each in `signoff/pending` with its figure. The reset
-test read the 273 output bits at every cycle in reset and after it with no X or Z. Yosys
-synthesises `wandqs_byte` into 17 971 generic cells (4 381 flops) with no latch (`make rtl`). All
-three planted faults were caught: the logic's tracking majority, the rx_dq trim's MSB width (on
-the short `rx_trim` bench) and idac's full-scale mirror, the last through the model's row
-`line_range_model`.
+set gives the model a supply sensitivity), each in `signoff/pending` with its figure. The cases
+`stopped_clock_range_fail` and `range_trim_and_mirror` cover the range trim's check that `clk_o`
+runs and the Python mirror of its search. The reset test read the 273 output bits at every cycle
+in reset and after it with no X or Z. Yosys synthesises `wandqs_byte` into 18 088 generic cells
+(4 386 flops) with no latch (`make rtl`). All three planted faults were caught: the logic's
+tracking majority, the rx_dq trim's MSB width (on the short `rx_trim` bench) and idac's
+full-scale mirror, the last through the model's row `line_range_model`.
 
 The stock OpenROAD flow (`make flow-trial`, sky130hd, slow and fast Liberty with a 5 % derate, the
 word clock at 10 ns and the divided strobe at 5 ns, two threads) ran on the RTL of `f28c72a` to
-global route outside CI, beside the CI run of that commit, in about 11 minutes. The RTL of
-`8c34fcc` differs from it only in the offset search's busy, which reaches the sequencer as one bit
-instead of eight copies (18 131 generic cells in Yosys before, 17 971 after). The flow bench that routes the
+global route outside CI, beside the CI run of that commit, in about 11 minutes. The RTL has
+since gained the offset search's single busy bit and the range trim's clock probe (17 971 and
+then 18 088 generic cells in Yosys), and the trial has not run on it again. The flow bench that routes the
 logic and reports to signoff is not built, so the flow rows stay open.
 
 | Flow trial figure | Slow | Fast |
