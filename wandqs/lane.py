@@ -144,6 +144,9 @@ def lane_deck(env, codes, burst, probes, name):
         "xch near0 near1 near2 neart nearc far0 dq far2 dqs_t dqs_c 0 channel",
         "rfar0 far0 0 60\ncfar0 far0 0 200f\nrfar2 far2 0 60\ncfar2 far2 0 200f",
         loads(),
+        # From scratch the operating point put rx_dq's high node at 10.7 V at ss, so both receivers
+        # start near mid-supply.
+        f".nodeset v(xlane.xdq.xrx.high)={env.vdd / 2:.4g} v(xlane.xdqs.xrx.high)={env.vdd / 2:.4g}",
         # only the probes and the supply current are kept, for the two decks that run side by side
         ".save " + " ".join(probes) + " i(vdd)",
         ".control",
