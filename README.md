@@ -129,9 +129,10 @@ the clipped window. The benches treat any flag as a failed training.
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `8c34fcc`,
-which ended SIGNOFF OPEN with 27 of 30 rows met (the flow's three rows are not built) and all three
-planted faults caught. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `065f955`,
+which ended SIGNOFF OPEN with 25 of 30 rows met and 3 of 3 planted faults caught. The rows
+that it missed are in `signoff/pending` with their figures: the flow's three rows (not built),
+`trim_check` and `recal_centre_error`. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
 side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
 error-free bits say nothing about a low error rate. Model figures are estimates under the noise
 and jitter stated above, with parameters that the same bench measured at the same corner.
@@ -141,25 +142,25 @@ and jitter stated above, with parameters that the same bench measured at the sam
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
 | Deserialiser words received of 24 | 24 | 24 | 24 |  | schematic, lane |
 | Gate opened inside the preamble (tDQSCK) | 1 (2.5 ns) | 1 (3.5 ns) | 1 (1.5 ns) | 1 (project row) | schematic, lane |
-| Eye width at the slicer input (UI) | 0.837 | 0.846 | 0.842 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 4.8 | 3.5 | 7.3 | at most 20 | model and schematic, lane |
-| Line span at the logic's trims (ps) | 618.8 | 602.6 | 638.1 | 562.5 to 687.5 | schematic, blocks |
-| Line steps that decrease / largest step (ps) | 0 / 22.4 | 0 / 20.2 | 0 / 19.8 | 0 / at most 25 | schematic, blocks |
-| Anchors whose transistor flip lies over a step from the logic's trim | 0 | 0 | 0 | 0 (project row) | schematic, blocks |
-| Line span at the transistor comparator's flip trims (ps) | 625.7 | 605.5 | 649.3 | 562.5 to 687.5 (project row) | schematic table, blocks |
+| Eye width at the slicer input (UI) | 0.840 | 0.841 | 0.839 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 0.5 | 0.8 | 2.8 | at most 20 | model and schematic, lane |
+| Line span at the logic's trims (ps) | 634.4 | 612.3 | 654.2 | 562.5 to 687.5 | schematic, blocks |
+| Line steps that decrease / largest step (ps) | 0 / 22.2 | 0 / 23.9 | 0 / 20.8 | 0 / at most 25 | schematic, blocks |
+| Anchors where the transistor range trim ends over a step from the logic's | 0 | 0 | 1 | 0 (project row) | schematic, blocks |
+| Line span at the transistor range trim's trims (ps) | 631.8 | 612.4 | 629.8 | 562.5 to 687.5 (project row) | schematic table, blocks |
 | Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
 | Training time (µs) | 63.9 | 64.0 | 63.6 | at most 100 | model and RTL, blocks |
 | Tracking errors from 25 °C to the far end (bits checked) | 0 (1 024 000) | 0 (1 024 000) | 0 (1 013 760) | 0 (at least 10^6) | model and RTL, blocks |
-| Centre error with recalibration off at the far end (ps) | 91.8 | 98.0 | 59.9 | at least 40 (project row) | model and RTL, blocks |
+| Centre error with recalibration off at the far end (ps) | 104.0 | 73.3 | 65.6 | at least 40 (project row) | model and RTL, blocks |
 | Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
 | Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
-| Residual offset after trim, 30 samples (mV) | 0.8 to 4.3 | 1.1 to 5.6 | 0.7 to 4.6 |  | schematic, offset |
-| rx_dq trim carry error (LSB) | 0.008 | 0.007 | 0.010 | at most 0.5 (project row) | schematic, rx_trim |
+| Residual offset after trim, 30 samples (mV) | 0.9 to 5.8 | 0.9 to 7.2 | 0.7 to 6.1 |  | schematic, offset |
+| rx_dq trim carry error (LSB) | 0.013 | 0.018 | 0.009 | at most 0.5 (project row) | schematic, rx_trim |
 | range_fail of the logic's range trim on the model of the measured line | 0 | 0 | 0 | 0 (project row) | model from the schematic line, RTL, line |
-| Recalibration centre error (ps) |  | 36.4 | 21.4 | at most 40 | schematic, recal |
+| Recalibration centre error (ps) |  | 42.5 | 9.7 | at most 40 | schematic, recal |
 | Gate inside the preamble after recalibration |  | 1 | 1 | 1 (project row) | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 10.71 | 9.83 | 12.16 | at most 12 at tt (stretch) | schematic, lane |
-| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.800 UI, 10.43 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 12.01 | 10.82 | 13.56 | at most 12 at tt (stretch) | schematic, lane |
+| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.804 UI, 11.63 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
 
 The logic bench (RTL in Icarus around the model, no corner) ran 30 cases on the parameter sets in
 `tests/cases`, which `make cases` wrote from the blocks bench of the clean-clone CI run of
@@ -197,28 +198,28 @@ Diagnostics from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trims from the logic (trim_base, trim_fs), blocks | 109, 89 | 104, 102 | 70, 64 |
-| Transistor flip trims from the trim check | 109, 89 | 104, 102 | 70, 64 |
-| Anchor passes after the probe, blocks | 1 | 2 | 1 |
-| Line delay t0 / t63 at the logic's trims (ps) | 604 / 1223 | 629 / 1232 | 601 / 1239 |
-| Path offset at the rising / falling anchor, blocks (ps) | 29.7 / 27.5 | 24.3 / 3.4 | 9.9 / 31.8 |
-| phase_cmp offset in place, rising / falling (ps) | −2.4 / −0.2 | 0.1 / 0.6 | −2.0 / 0.1 |
-| phase_cmp offset in its own deck (ps) | 11.1 / 11.1 | 15.8 / 17.0 | 6.4 / 5.3 |
-| d at code 0 and deskew mid-code (UI) | −0.17 | −0.57 | +0.05 |
-| Tracking: windows, largest move (codes), centre error at the far end (ps) | 320, 1, 2.6 | 320, 1, 3.1 | 180, 1, 1.7 |
-| Centre error with the trims tracked and the re-centre off (ps) | 6.1 | 35.8 | 15.5 |
-| Codes from the logic in the lane (line, deskew, gate, VREF) | 32, 19, 5, 25 | 33, 8, 6, 28 | 30, 35, 3, 22 |
-| Path offset at the rising / falling anchor, lane (ps) | 29.7 / 27.5 | 25.4 / 3.7 | 9.9 / 31.8 |
-| Slicers' distance from the eye centre in the lane, even / odd (ps) | 9.1 / −14.9 | 11.9 / −16.2 | −2.4 / −8.6 |
-| Strobe duty error, clk_o spacing less one UI (ps) | −21.9 | −25.0 | −3.8 |
-| Recalibration, slicers from the eye centre, even / odd (ps) |  | −6.1 / −36.4 | 21.4 / 14.8 |
-| Line bench trims (trim_base, trim_fs) and model t0 / t63 (ps) | 115, 94; 586 / 1207 | 111, 110; 607 / 1210 | 73, 68; 584 / 1234 |
+| Trims from the logic (trim_base, trim_fs), blocks | 89, 72 | 104, 110 | 44, 41 |
+| Trims of the range trim on transistors, blocks | 88, 72 | 103, 111 | 45, 39 |
+| Anchor passes, blocks | 1 | 2 | 2 |
+| Line delay t0 / t63 at the logic's trims (ps) | 626 / 1260 | 652 / 1265 | 607 / 1261 |
+| Line swing at the slow end (mV) | 634 | 531 | 623 |
+| DAC settling of the slowest step to 1 ps (ns) | 6.0 | 6.6 | 4.7 |
+| Path offset at the rising / falling anchor, blocks (ps) | -11.9 / -9.9 | -20.4 / -38.3 | -6.6 / 4.0 |
+| phase_cmp offset in its own deck, rising / falling (ps) | -0.1 / 0.1 | -1.0 / -1.0 | 0.4 / 0.4 |
+| d at code 0 and deskew mid-code (UI) | -0.19 | -0.59 | +0.03 |
+| Centre error with the trims tracked and the re-centre off (ps) | 25.9 | 0.7 | 2.6 |
+| Codes from the logic in the lane (line, deskew, gate, VREF) | 32, 19, 5, 25 | 32, 6, 6, 28 | 30, 35, 3, 21 |
+| Slicers' distance from the eye centre in the lane, even / odd (ps) | 3.7 / -21.4 | 13.2 / -20.8 | -8.1 / -17.9 |
+| Strobe duty error, clk_o spacing less one UI (ps) | -23.0 | -31.4 | -8.2 |
+| Recalibration, slicers from the eye centre, even / odd (ps) |  | -8.8 / -42.5 | 9.7 / 0.3 |
+| Line bench trims (trim_base, trim_fs) and model t0 / t63 (ps) | 90, 71; 637 / 1261 | 103, 110; 664 / 1276 | 44, 41; 621 / 1258 |
 
-Every anchor of the blocks, lane and recal benches bracketed its flip in its last anchor run, and
-the blocks bench read the trim check from that run at every corner (no check deck ran). The line
-bench takes the comparator's offsets from its own deck (11.1, 15.8 to 17.0 and 5.3 to 6.4 ps at
-tt, ss and ff) and the path offsets from one waveform run an anchor, so its trims sit a few steps
-from the blocks bench's, whose comparator offsets are read in place.
+The anchor runs read each anchor's path offset from ck800's eighth to eleventh period of one
+transient, and phase_cmp's offsets come from its own deck, within about 1 ps of zero at every
+corner. The range trim on transistors ran its 16 trials in one transient at every corner and
+ended within one step of the logic's trims at tt and ss. At ff it ended at trim_fs 39 against
+the logic's 41, two steps of about 1.2 ps (`trim_check` in `signoff/pending`). The line bench reads the same comparator deck, so its trims sit within a
+step or two of the blocks bench's.
 
 `doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1110615`, whose codes
 and eye at tt are those of this run,
@@ -232,30 +233,29 @@ the last two again). `doc/channel_loss.png` is computed from the channel model b
 CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
 ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, run at a
 lower priority than the short benches', so every figure carries the machine's load. The budgets
-are the plan's, in CPU seconds, and every bench held its own in this run.
+are the plan's, in CPU seconds. The blocks bench at ff (2182 s) and the line bench at ff (392 s) went over
+theirs (`bench_cpu_budget` in `signoff/pending`).
 
-| Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at the slowest corner (CPU s) |
+| Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at ff (CPU s) |
 |---|---|---|---|---|---|
-| blocks (s) | 909 | 1287 | 1597 | 1800 | ff: falling and rising anchor runs (t−2 to t+3) 203 and 190 side by side, strobe deck 167 and 164 (far set) |
-| lane (s) | 927 | 1108 | 1412 | 1500 | ff: lane decks 371 and 370 side by side, strobe deck 164, anchor runs 142 and 134 |
-| lane at 1.866 Gb/s, stretch (s) | 968 |  |  |  | tt: lane decks 267 and 257 |
-| recal (s) |  | 1404 | 1609 | 1800 | ff: lane deck 383, anchor runs of the corner's set 178 and 160, its strobe deck 164 |
-| line (s) | 96 | 94 | 181 | 300 | ff: anchor decks 37 and 31, then 27 and 27, line table 24 |
-| offset, 30 samples (s) | 247 | 255 | 269 | 720 |  |
-| rx_trim (s) | 1.9 | 2.6 | 2.3 | 180 (a fault's bench) |  |
-| logic (s, no corner) | 132 |  |  | 180 |  |
+| blocks (s) | 1443 | 1675 | 2182 | 1800 | range_trim 572, strobe_timing 155, strobe_timing (far) 148 |
+| lane (s) | 890 | 977 | 1377 | 1500 | lane_1 360, lane_2 353, strobe_timing 138 |
+| recal (s) | — | 1280 | 1580 | 1800 | lane_recal 373, strobe_timing (corner) 149, strobe_timing (train) 107 |
+| line (s) | 231 | 216 | 392 | 300 | comparator 80, anchor_rise (model/anchors_1) 72, anchor_fall (model/anchors_2) 71 |
+| rx_trim (s) | 2 | 2 | 2 | 180 |  |
+| lane at 1.866 Gb/s, stretch (s) | 1026 |  |  |  |  |
+| offset, 30 samples (s) | 224 | 225 | 240 | 720 |  |
+| logic (s, no corner) | 122 |  |  | 180 |  |
 
-The sign-off run on a clean clone of `8c34fcc` with an empty HOME took 33.6 minutes of wall time on
-8 cores (2016 s): 25 s of pytest, 1825 s for the rows and 148 s for the three faults, whose line
-bench under the idac fault took 96, 95 and 146 CPU s at tt, ss and ff. The rows' benches add up to
-about 12 500 CPU s. This is within the 60 minutes that CI may take and misses the aim of 30. The
-run of `f28c72a` gave the same figures in 34.7 minutes, with the flow trial beside it. The
-clean-clone runs of `a53860d` and `1b67e00`, with the same benches but four-word training reads,
-took 52 and 50 minutes on the CI machine of their landing, and the same commit has taken 1338 s
-on one 8-core machine and 2932 s on another, so a time is only comparable within one machine. The
-figure stands in `signoff/pending` as `ci_time`. Each bench's `minutes` in `signoff/wandqs.toml`
-is 1.5 times its longest wall time over the CI runs of `b7a93b0` and `ad15cf6`, rounded up to half
-a minute.
+The sign-off run on a clean clone of `065f955` with an empty HOME took 40.5 minutes (2428 s) of wall time on
+8 cores: 2002 s for the rows and 390 s for the three faults. This is within the 60 minutes
+that CI may take and misses the aim of 30 (`ci_time` in `signoff/pending`). The run of
+`8c34fcc`, before the range trim on transistors, the settling deck and the line sweep over the
+whole DAC range, took 33.6 minutes. The same commit has taken 1338 s on one 8-core machine and
+2932 s on another, so a time is only comparable within one machine. Each bench's `minutes` in
+`signoff/wandqs.toml` is 1.5 times its longest wall time over the CI runs of `b7a93b0` and
+`ad15cf6`, rounded up to half a minute, except the line bench's, which ran out of 7 minutes at tt
+in the clean-clone run of `bf4d192` and has 12.
 
 ## Commands
 
