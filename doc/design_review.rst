@@ -302,7 +302,7 @@ the logic's repairs.
        saturation, and hangs its arrays on an 80 µA diode. The line's replica amplifier runs at
        five times its current with a damping resistor before the load gates. The line sweep steps
        its 64 codes in two transients.
-     - blocks figure ``dac_settle_ns``, 5.3 to 7.8 ns at the corners and crossings against 5 ns, so
+     - blocks figure ``dac_settle_ns``, 4.7 to 7.8 ns at the corners and crossings against 5 ns, so
        only partly mended (``dac_settling``)
    * - V10
      - The slicer's setup and hold searches and the comparator's offset search printed a window
