@@ -1176,13 +1176,24 @@ Range trim in one transient
   transient finished, but the error line failed the bench. Fix: an error printed before the first
   analysis counts as a failed operating point, so the deck runs again on the default solver without
   device bypass, and an error after it still fails the deck.
-- **KLU gave the lane at ss a false operating point.** In the clean-clone CI run of ``86e28b9`` both
-  lane decks at ss started with rx_dq's ``high`` node at 10.7 V and ``high_b`` at −6.0 V, with no
-  error printed. The receiver never switched, the slicer input stayed at its rails and the lane
-  bench stopped on "no data at the slicer input". The same deck on the default solver found
-  ``high`` at 0.64 V. Fix: a deck whose printed initial solution holds a subcircuit node below −1 V
-  or above 2.6 V counts as a failed operating point and takes its next attempt. Of every deck of
-  that CI run, only the two lane decks at ss were caught.
+- **The line sweep read a code before it had settled.** In the clean-clone CI run of ``bf4d192`` the
+  blocks bench stopped at every corner on "a code's delay still moves 2.35 ps at its read". The
+  read edge, the fourth after a code step, and the one before it differed by more than 1 ps at the
+  47 to 48 carry at tt, whose delay settled to 0.5 ps only at the fourth edge. Fix: each code is
+  read at the fifth edge (5.9 ns after its step) and checked against the fourth.
+- **The line bench ran out of time at tt.** In the same run the line bench, which now measures the
+  line over the whole DAC range, ran out of its 7 minutes at tt while it waited for ngspice slots
+  behind the long benches (96 to 196 CPU s at the corners). Its time-out is now 12 minutes.
+- **The lane at ss started from a false operating point.** In the clean-clone CI run of ``86e28b9``
+  both lane decks at ss started with rx_dq's ``high`` node at 10.7 V and ``high_b`` at −6.0 V, with
+  no error printed. The receiver never switched, the slicer input stayed at its rails and the lane
+  bench stopped on "no data at the slicer input". Attempt: a deck whose printed initial solution
+  holds a subcircuit node below −1 V or above 2.6 V counts as a failed operating point and takes
+  its next attempt (of every deck of that run, only the two lane decks at ss were caught). In the
+  run of ``546aea6`` the retry on the default solver found the same 10.7 V. Fix: the lane decks
+  start both receivers' ``high`` node at mid-supply with a node set, as the front-end testbench
+  does, and a short run found 0.64 V with KLU and with the default solver. The lane at ss then
+  passed in the clean-clone CI run of ``065f955``, and the check stays as a guard.
 - **The trim check missed with phase_cmp's own offsets.** Once the anchor runs read one transient
   each and phase_cmp's offsets came from its own deck, the clean-clone CI run of ``86e28b9`` missed
   ``trim_check`` at every corner: the range trim on transistors ended at (88, 72), (103, 111) and

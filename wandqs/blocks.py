@@ -1392,9 +1392,9 @@ def parameters(env, figures):
 
     Both anchors take the strobe deck's path offset at code 63, as the estimate that the logic's
     first range trim runs on, and trained_model replaces it with the offsets measured at the logic's
-    trims. phase_cmp's offsets are its own deck's; a set without them fails. Figures without the data path leave its delays
-    unknown (nan), which only the range trim and offset calibration can run on, until trained_model
-    measures them at the final trims.
+    trims. phase_cmp's offsets are its own deck's; a set without them fails. Figures without the
+    data path leave its delays unknown (nan), which only the range trim and offset calibration can
+    run on, until trained_model measures them at the final trims.
     """
     from wandqs import model
 

@@ -204,9 +204,9 @@ FALSE_LEVEL = (-1.0, 2.6)   # V: no node of a 1.71 to 1.89 V circuit lies outsid
 
 def false_operating_point(text):
     """The first subcircuit node of the printed initial transient solution that lies far outside
-    the supply, as (node, volts), or None. KLU once gave the lane at ss an operating point with a
-    receiver node at 10.7 V and raised no error, and the data path never switched. Top-level nodes
-    are left out, because some decks carry codes as node levels."""
+    the supply, as (node, volts), or None. Both KLU and the default solver once gave the lane at ss
+    an operating point with a receiver node at 10.7 V and raised no error, and the data path never
+    switched. Top-level nodes are left out, because some decks carry codes as node levels."""
     start = text.find("Initial Transient Solution")
     if start < 0:
         return None
