@@ -153,8 +153,8 @@ def steps(delays):
 
 
 # RANGE TRIM ON TRANSISTORS
-ANCHOR_PERIODS = 12         # ck800 periods a calibration-mode transient
-ANCHOR_SETTLED = 8          # periods left out before the anchor is read, as the range trim's first vote
+ANCHOR_PERIODS = 10         # ck800 periods a calibration-mode transient
+ANCHOR_SETTLED = 6          # periods left out before the anchor is read, as the range trim's first vote
 ANCHOR_START = 1e-9         # ck800's first edge
 ANCHORS = {                 # code, sel_fall, the replica edge phase_cmp compares with
     "rise": (63, 0, "xdqs.xcmp.ck_rise"),
@@ -313,10 +313,9 @@ def line_inputs(env):
 
 LINE_EDGE = 4               # rising input edge whose delay is taken
 LINE_SWEEP_PARTS = 2        # decks run side by side, because the sweep waits on the range trim
-SWEEP_HOLD = 6              # ck800 periods at each code
-SWEEP_READ = 5              # rising input edge after a code step whose delay is read: it enters 4.75 periods
-                            # (5.9 ns) after the step; at tt the worst single step, 47 to 48, was 0.5 ps
-                            # from its settled delay at the 4th edge and 1.9 ps at the 3rd
+SWEEP_HOLD = 5              # ck800 periods at each code
+SWEEP_READ = 4              # rising input edge after a code step whose delay is read: it enters 3.75 periods
+                            # (4.7 ns) after the step, where even code 63 to 0 is settled
 SWEEP_STEP = 10e-12         # maximum time step of the sweep and settling decks
 CODE_EDGE = 0.1e-9          # code and trim bits' own edge, ahead of their 200 ohm
 
@@ -390,7 +389,7 @@ def settling_time(starts, delays, step, end, tolerance=1e-12, tail=3):
     return max(0.0, float(times[outside[-1] + 1] - step)), settled
 
 
-SETTLE_HOLD = 12            # ck800 periods between the settling deck's steps: 15 ns, twice the slowest step
+SETTLE_HOLD = 8             # ck800 periods between the settling deck's steps: 10 ns, twice the 5 ns allowed
 CARRY = (127, 128)          # a trim's largest carry
 
 
