@@ -299,11 +299,13 @@ the logic's repairs.
      - The DAC's mirror gate line settles a step over 100 ns or more.
      - serious
      - idac steers its units between the line and dump diodes, so the mirrors never leave
-       saturation, and hangs its arrays on an 80 µA diode. The line's replica amplifier runs at
-       five times its current with a damping resistor before the load gates. The line sweep steps
-       its 64 codes in two transients.
-     - blocks figure ``dac_settle_ns``, 4.7 to 7.8 ns at the corners and crossings against 5 ns, so
-       only partly mended (``dac_settling``)
+       saturation, and hangs its arrays on a 60 µA diode. The line's diode and tails have L 0.25,
+       a quarter of the gate area on vbn, and its replica amplifier runs at four times its current
+       with a light mirror and a damping resistor before the load gates. The line sweep steps its
+       64 codes in two transients.
+     - blocks figure ``dac_settle_ns``, 4.09 ns at tt and ff; 5.34 ns at ss and 4.09 to 4.71 ns at
+       ss_cold and ff_hot_low in the settling deck alone, so only ss is still one edge over 5 ns
+       (``dac_settling``)
    * - V10
      - The slicer's setup and hold searches and the comparator's offset search printed a window
        end or a stale value when they never bracketed.

@@ -1211,6 +1211,14 @@ Range trim in one transient
   3. Anchor runs of 12 periods, read from the eighth, where the range trim takes its first vote
      (kept): met at tt (89, 72 against 88, 72) and ss (104, 110 against 103, 111), and missed at
      ff (44, 41 against 45, 39), where the search read two of four votes late at trim_fs 40.
+- **The trim check missed at tt on the faster line.** On ``4177de6`` (line tails at L 0.25, the range
+  trim's wait and the anchor runs two periods shorter) the blocks bench at tt ended the range trim on
+  transistors at (99, 74) against the logic's (101, 76), and met at ff (54, 50 against 54, 51). The
+  transistor search read every vote unanimously (trim_base 99 late, 100 early). The anchor runs'
+  offsets read from the sixth period and from the eighth agree within 0.05 ps, so the shorter
+  decks are not the cause. The logic moved both trims by two steps in its second anchor pass,
+  where the falling path offset went from +0.4 to −4.9 ps between the two passes' trims, and
+  ``trained_model`` stops after two passes. Open.
 
 Line current DAC
 ----------------
@@ -1310,7 +1318,80 @@ the line, c2c and the byte's clock load at 10 ps maximum step, unless a note say
   5. Five units with Rvbp at about 3.5 kΩ: 5.34 ns at tt and ff, but 8.5 ns at ss, where the low
      current end rings.
 
-  Open. A faster vbn needs the tail devices, the line diode or idac's output stage to change.
+  A faster vbn needed the tail devices, the line diode or idac's output stage to change (next note).
+- **vbn and the amplifier's mirror after the five-unit loop.** Probes of the settling deck showed
+  two causes in series. The line's delay follows vbp more than vbn, because a stage's delay is set
+  by its load's conductance, so vbp could only start once vbn and the replica had moved, and vbn
+  approached its level with a time constant of about 0.6 ns at tt and 0.8 ns at ss. Once vbn was
+  faster, the slow end rang at ss: the mirror Moc/Mod of five 12/0.5 units put about 0.5 pF on
+  ``om``, a pole near 200 MHz inside the loop's band.
+- **Fix** (``4177de6``).
+
+  * The line diode, the twelve tails, Mrt and Mot have L 0.25 at their old widths, a quarter of the
+    gate area on vbn at twice the W/L. vbn settles with a time constant of about 0.35 ns at tt and
+    0.45 ns at ss.
+  * The amplifier has four units (tail 2 I) with a 3/0.5 pair (was 2/1) and a 6/0.25 mirror (was
+    12/0.5). Rvbp is about 3.8 kΩ (L 3.0).
+  * idac's ×4 copy is a ×3 copy (60 µA into an nb diode of 75 units, so the unit current stays),
+    and the dump floors Mq0 and Mq1 have 26 units instead of 52. With the amplifier's half unit less,
+    this takes back most of the five-unit amplifier's energy: the lane bench of ``4177de6`` reads
+    11.93 pJ/b at tt, against 12.01 with five units and 11.86 before them.
+  * The decks that wait on the DAC are shorter: the range trim waits six ck800 periods before its
+    first vote (was eight), the anchor runs last 10 periods and read after six (were 12 and eight),
+    the line sweep holds each code five periods and reads the fourth edge (were six and the fifth),
+    and the settling deck holds each step eight periods (was 12).
+
+  .. list-table:: Settling to 1 ps of the line's delay (``dac_settle`` on the schematic at trim_base
+     73 and trim_fs 55, one deck a corner; the ss and ff columns are from ``4177de6``, the others
+     from the same line with idac's old copy and floors, which leave the code steps unchanged at ss;
+     the blocks bench read 4.09 ns at tt and ff at the logic's trims)
+     :header-rows: 1
+
+     * - Step
+       - tt
+       - ss
+       - ff
+       - ss_cold
+       - ff_hot_low
+     * - code 63 to 0
+       - 4.09 ns
+       - 5.34 ns
+       - 4.09 ns
+       - 4.71 ns
+       - 4.71 ns
+     * - code 0 to 63
+       - 4.09 ns
+       - 4.09 ns
+       - 3.46 ns
+       - 4.71 ns
+       - 4.09 ns
+     * - largest trim carry
+       - 3.46 ns
+       - 4.09 ns
+       - 2.84 ns
+       - 3.46 ns
+       - 3.46 ns
+
+  Attempts, each at tt unless named:
+
+  1. Tails and diode at W 1 / L 0.25: 5.3 ns. The diode's Vgs rose by 0.1 V, so its gm fell and vbn
+     gained only 15 %. At W 1 / L 0.5: 7.2 ns.
+  2. W 2 / L 0.25 with the amplifier of before: vbn settled in about 2 ns, but code 0 to 63 rang,
+     6.6 ns. W 3 / L 0.25 and W 2.8 / L 0.35: 6.0 ns.
+  3. Rvbp from L 2.2 to L 5: a smaller resistor rings after code 0 to 63, a larger one slows code 63
+     to 0 (7.2 to 6.0 ns).
+  4. Three units with Rvbp at L 3.3 to 4.5: 5.3 to 6.6 ns at tt and 6.6 to 7.8 ns at ss.
+  5. The 6/0.25 mirror: 6.6 ns at ss with three units, 5.3 ns with five.
+  6. The pair's gates straight on vrep and vlow, without the dividers: 5.3 ns at ss, but the loop
+     oscillated at ss_cold.
+  7. The replica at half width, to save 0.5 I: it rang at ss (9.7 ns).
+  8. Tails at L 0.18: 5.3 ns at ss, where code 0 to 63 then overshoots.
+  9. Four units, 3/0.5 pair and Rvbp at L 2.8, 2.9 and 3.0: at ss one falling edge 4.1 ns after
+     code 63 to 0 stays 0.8 to 1.2 ps off, and code 0 to 63 overshoots by 1.0 to 1.3 ps at the same
+     edge. L 3.0 is kept, which leaves code 0 to 63 inside.
+
+  Open at ss. The edge that enters 4.1 ns after code 63 to 0 is 1.2 ps off, so ss reads 5.3 ns.
+  Rvbp trades the two code steps there, and the next lever is vbn itself at ss.
 
 Strobe gate at ss and −20 °C
 ----------------------------

@@ -69,7 +69,7 @@ line. The model takes it, and the logic trains again, once more if a trim moved 
 step. The blocks bench also runs the range trim on the transistor strobe path in calibration
 mode, in one transient from one operating point: an ngspice control loop that mirrors the
 sequencer's search sets each trial's trims from the majority of four decisions of `late` after
-eight ck800 periods of settling. Its trims must lie within one step of the logic's on the model
+six ck800 periods of settling. Its trims must lie within one step of the logic's on the model
 (`trim_check`). The DRAM model drives the strobe 2.5 ns after the read command at tt, 3.5 ns at
 ss and 1.5 ns at ff, the middle and the two ends of the tDQSCK range, and the model's training
 uses the same figure.
