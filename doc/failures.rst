@@ -560,6 +560,40 @@ otherwise.
   moved the tt strobe deck's duty error at code 32 from -24.1 to -17.7 and -20.4 ps. The output
   stage alone is too weak a lever for the 28 ps at ss, so it was not kept; the cause lies in the
   line's stages, and is left to the line's first stage when the line is drawn.
+- **Strobe duty error from the gate's single-ended path.** Traced stage by stage in the strobe
+  timing deck at code 32 (schematic, trims from the blocks bench's own line table, run by hand on
+  the cells of ``7e0137c``), the duty error at ss builds up as follows: −3 ps at the pad, −4 ps
+  differential at rx_dqs, −29 ps differential at the gate's output, +3 ps more through the line
+  and −12 ps through c2c, for −38 ps at ``clk_e`` and ``clk_o``. The gate takes only ``in_b``, so its
+  output carries that node's single-ended duty (a high time 23 ps short at ss, against 4 ps
+  differentially) and the rise and fall difference of each CMOS stage after it. The line adds only
+  +3, +5 and +7 ps at ss, tt and ff, whether ``out`` lags ``out_b`` by 60 ps or not, so at code 32
+  the old output skew is not what sets the duty error. Its P 2u / N 3u last inverter had been
+  offsetting about 20 ps of the chain at ss.
+
+  The output stage is now a phase splitter from ``m``. ``out`` leaves through two inverters and
+  ``out_b`` through an always-on transmission gate and one inverter, all at P 2u and N 1u, so the
+  two cross within 13 ps of each other at ss (38 to 79 ps apart before). The PMOS of the NAND that
+  drives ``m`` went from 1 to 1.4 µm. phase_cmp's two replica copies and the c2c testbench's copy of
+  the multiplexer were changed alike. Attempts, all at ss unless stated:
+
+  1. Splitter alone: −44.8 ps, because the offset of the old last inverter was gone.
+  2. Splitter at P 4u and N 2u: −51.5 ps. A weak cross-coupled pair (0.42/0.42) on ``out`` and
+     ``out_b``: −47.3 ps.
+  3. The NAND's PMOS at 2 µm: +51.9 ps. ``m``'s high time moves about 60 ps between 1 and 2 µm at
+     ss, because its rise is the slowest edge of the chain there.
+  4. The NAND at P 2u and N 2u: −33.2 ps; at P 1.5u and N 1.5u: −37.9 ps; at P 2.5u and N 2u:
+     −11.0 ps; at P 3u and N 2u: +6.5 ps at ss, +8.3 at tt and +14.7 at ff, where ``n1``, which now
+     carries the larger gates, adds its own error.
+  5. The NAND at P 1.4u and N 1u, which is kept: +7.5, −6.2 and −5.8 ps at ss, tt and ff (−37.9,
+     −25.7 and −14.9 ps before).
+
+  At the crossings the same deck gives −29.9 ps at ss_cold, +48.7 ps at ff_hot_low and +26.0 ps at
+  ss_rc_low (−52.1, +30.7 and −19.7 ps before). These follow rx_dqs's single-ended duty, whose high
+  time is 18, 59 and 38 ps short on ``in_b`` there against about 4 ps differentially. A gate that
+  takes both rx_dqs outputs would remove that term. An example is a latch set by ``in_b`` and reset
+  by ``in`` through equal NOR gates, so both edges come from falling inputs. It needs a second
+  multiplexer for ``out_b`` and new replica copies in phase_cmp, and was not attempted.
 - **Common offset d.** The deskew's mid-code delay moves 482 ps from ff to ss, while the strobe path
   is anchored, so d spreads about 360 ps over the corners whatever is done to its mean. The new c2c
   adds 96 to 159 ps to the strobe path and the flat path offset removes the old 122 ps spread of t0,
