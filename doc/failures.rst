@@ -206,6 +206,9 @@ Lane
   replica loop of before ``890ea4e`` and 43.3 ps with idac's floors of before ``2c77a71``. The
   cause lies in the cells merged in ``bf4d192`` and is not isolated yet. The strobe's duty error
   at ss (−36.6 ps in the strobe deck) takes most of it.
+  The strobe's duty error came from the gate's single-ended path (strobe load, gate retiming and
+  path matching), and with the gate's phase splitter the recal bench reads 29.2 ps at ss and
+  5.8 ps at ff.
 
 Model
 -----
@@ -568,8 +571,8 @@ otherwise.
   output carries that node's single-ended duty (a high time 23 ps short at ss, against 4 ps
   differentially) and the rise and fall difference of each CMOS stage after it. The line adds only
   +3, +5 and +7 ps at ss, tt and ff, whether ``out`` lags ``out_b`` by 60 ps or not, so at code 32
-  the old output skew is not what sets the duty error. Its P 2u / N 3u last inverter had been
-  offsetting about 20 ps of the chain at ss.
+  the old output skew is not what sets the duty error. The old last inverter, at P 2u and N 3u,
+  had been offsetting about 20 ps of the chain at ss.
 
   The output stage is now a phase splitter from ``m``. ``out`` leaves through two inverters and
   ``out_b`` through an always-on transmission gate and one inverter, all at P 2u and N 1u, so the
@@ -594,6 +597,26 @@ otherwise.
   takes both rx_dqs outputs would remove that term. An example is a latch set by ``in_b`` and reset
   by ``in`` through equal NOR gates, so both edges come from falling inputs. It needs a second
   multiplexer for ``out_b`` and new replica copies in phase_cmp, and was not attempted.
+
+  With the splitter the blocks bench at ss (run by hand through ``signoff sim``, schematic) reads a
+  model duty error of +6.6 ps. The recal bench, run the same way, reads a centre error of 29.2 ps at
+  ss, with the even slicer 29.2 ps and the odd one 19.0 ps early (42.5 ps before), and 5.8 ps at ff
+  (9.7 ps before). Both anchors' path offsets at ss moved by about +29 ps, to +9.1 and −10.2 ps
+  (−19.6 and −39.7 ps before). The logic's trims then hold the line faster (trims 112 and 136,
+  ``t0`` 625 ps and ``t63`` 1238 ps, against 104 and 110 and a line bench reading of 664 and
+  1276 ps in the CI run of ``065f955``). Its slowest step, from code 62 to 63, grew from 23.9 to
+  25.35 ps, over the 25 ps of ``vcdl_step``. The old margin came from the replica's mismatch, not
+  from the line.
+
+  The vcdl testbench at ss, run by hand with its multiplexer copy changed to the splitter, gives a
+  rise and fall difference of 26.7, 12.3, 8.1 and 6.1 ps at 60, 90, 130 and 190 µA (36.6, 20.8,
+  15.6 and 13.8 ps with the old copy). The rest at low current lies in the line's first stage.
+
+  In the cell testbenches at ss_cold the gate opens codes 4, 7 and 8 at 6.42, 9.53 and 10.42 half
+  cycles as before, its delay from ``in`` to ``out`` is 355 ps (385 ps before), its power 488 µW
+  (470 µW) and its deck's CPU time 89 s (89 s). phase_cmp's offset is at most 1.9 ps at clk_e duty
+  of 30 to 70 %. c2c switches both clocks from 40 to 190 µA at all six crossings, with a duty error
+  of at most 5.9 ps where the line is in use.
 - **Common offset d.** The deskew's mid-code delay moves 482 ps from ff to ss, while the strobe path
   is anchored, so d spreads about 360 ps over the corners whatever is done to its mean. The new c2c
   adds 96 to 159 ps to the strobe path and the flat path offset removes the old 122 ps spread of t0,
