@@ -606,7 +606,8 @@ otherwise.
   ``t0`` 625 ps and ``t63`` 1238 ps, against 104 and 110 and a line bench reading of 664 and
   1276 ps in the CI run of ``065f955``). Its slowest step, from code 62 to 63, grew from 23.9 to
   25.35 ps, over the 25 ps of ``vcdl_step``. The old margin came from the replica's mismatch, not
-  from the line.
+  from the line. At tt the blocks bench reads a model duty error of −4.6 ps and a largest step of
+  22.7 ps (22.2 ps before), with path offsets of +23.1 and +15.8 ps.
 
   The vcdl testbench at ss, run by hand with its multiplexer copy changed to the splitter, gives a
   rise and fall difference of 26.7, 12.3, 8.1 and 6.1 ps at 60, 90, 130 and 190 µA (36.6, 20.8,
