@@ -206,6 +206,9 @@ Lane
   replica loop of before ``890ea4e`` and 43.3 ps with idac's floors of before ``2c77a71``. The
   cause lies in the cells merged in ``bf4d192`` and is not isolated yet. The strobe's duty error
   at ss (−36.6 ps in the strobe deck) takes most of it.
+  The strobe's duty error came from the gate's single-ended path (strobe load, gate retiming and
+  path matching), and with the gate's phase splitter the recal bench reads 29.2 ps at ss and
+  5.8 ps at ff.
 
 Model
 -----
@@ -560,6 +563,61 @@ otherwise.
   moved the tt strobe deck's duty error at code 32 from -24.1 to -17.7 and -20.4 ps. The output
   stage alone is too weak a lever for the 28 ps at ss, so it was not kept; the cause lies in the
   line's stages, and is left to the line's first stage when the line is drawn.
+- **Strobe duty error from the gate's single-ended path.** Traced stage by stage in the strobe
+  timing deck at code 32 (schematic, trims from the blocks bench's own line table, run by hand on
+  the cells of ``7e0137c``), the duty error at ss builds up as follows: −3 ps at the pad, −4 ps
+  differential at rx_dqs, −29 ps differential at the gate's output, +3 ps more through the line
+  and −12 ps through c2c, for −38 ps at ``clk_e`` and ``clk_o``. The gate takes only ``in_b``, so its
+  output carries that node's single-ended duty (a high time 23 ps short at ss, against 4 ps
+  differentially) and the rise and fall difference of each CMOS stage after it. The line adds only
+  +3, +5 and +7 ps at ss, tt and ff, whether ``out`` lags ``out_b`` by 60 ps or not, so at code 32
+  the old output skew is not what sets the duty error. The old last inverter, at P 2u and N 3u,
+  had been offsetting about 20 ps of the chain at ss.
+
+  The output stage is now a phase splitter from ``m``. ``out`` leaves through two inverters and
+  ``out_b`` through an always-on transmission gate and one inverter, all at P 2u and N 1u, so the
+  two cross within 13 ps of each other at ss (38 to 79 ps apart before). The PMOS of the NAND that
+  drives ``m`` went from 1 to 1.4 µm. phase_cmp's two replica copies and the c2c testbench's copy of
+  the multiplexer were changed alike. Attempts, all at ss unless stated:
+
+  1. Splitter alone: −44.8 ps, because the offset of the old last inverter was gone.
+  2. Splitter at P 4u and N 2u: −51.5 ps. A weak cross-coupled pair (0.42/0.42) on ``out`` and
+     ``out_b``: −47.3 ps.
+  3. The NAND's PMOS at 2 µm: +51.9 ps. ``m``'s high time moves about 60 ps between 1 and 2 µm at
+     ss, because its rise is the slowest edge of the chain there.
+  4. The NAND at P 2u and N 2u: −33.2 ps; at P 1.5u and N 1.5u: −37.9 ps; at P 2.5u and N 2u:
+     −11.0 ps; at P 3u and N 2u: +6.5 ps at ss, +8.3 at tt and +14.7 at ff, where ``n1``, which now
+     carries the larger gates, adds its own error.
+  5. The NAND at P 1.4u and N 1u, which is kept: +7.5, −6.2 and −5.8 ps at ss, tt and ff (−37.9,
+     −25.7 and −14.9 ps before).
+
+  At the crossings the same deck gives −29.9 ps at ss_cold, +48.7 ps at ff_hot_low and +26.0 ps at
+  ss_rc_low (−52.1, +30.7 and −19.7 ps before). These follow rx_dqs's single-ended duty, whose high
+  time is 18, 59 and 38 ps short on ``in_b`` there against about 4 ps differentially. A gate that
+  takes both rx_dqs outputs would remove that term. An example is a latch set by ``in_b`` and reset
+  by ``in`` through equal NOR gates, so both edges come from falling inputs. It needs a second
+  multiplexer for ``out_b`` and new replica copies in phase_cmp, and was not attempted.
+
+  With the splitter the blocks bench at ss (run by hand through ``signoff sim``, schematic) reads a
+  model duty error of +6.6 ps. The recal bench, run the same way, reads a centre error of 29.2 ps at
+  ss, with the even slicer 29.2 ps and the odd one 19.0 ps early (42.5 ps before), and 5.8 ps at ff
+  (9.7 ps before). Both anchors' path offsets at ss moved by about +29 ps, to +9.1 and −10.2 ps
+  (−19.6 and −39.7 ps before). The logic's trims then hold the line faster (trims 112 and 136,
+  ``t0`` 625 ps and ``t63`` 1238 ps, against 104 and 110 and a line bench reading of 664 and
+  1276 ps in the CI run of ``065f955``). Its slowest step, from code 62 to 63, grew from 23.9 to
+  25.35 ps, over the 25 ps of ``vcdl_step``. The old margin came from the replica's mismatch, not
+  from the line. At tt the blocks bench reads a model duty error of −4.6 ps and a largest step of
+  22.7 ps (22.2 ps before), with path offsets of +23.1 and +15.8 ps.
+
+  The vcdl testbench at ss, run by hand with its multiplexer copy changed to the splitter, gives a
+  rise and fall difference of 26.7, 12.3, 8.1 and 6.1 ps at 60, 90, 130 and 190 µA (36.6, 20.8,
+  15.6 and 13.8 ps with the old copy). The rest at low current lies in the line's first stage.
+
+  In the cell testbenches at ss_cold the gate opens codes 4, 7 and 8 at 6.42, 9.53 and 10.42 half
+  cycles as before, its delay from ``in`` to ``out`` is 355 ps (385 ps before), its power 488 µW
+  (470 µW) and its deck's CPU time 89 s (89 s). phase_cmp's offset is at most 1.9 ps at clk_e duty
+  of 30 to 70 %. c2c switches both clocks from 40 to 190 µA at all six crossings, with a duty error
+  of at most 5.9 ps where the line is in use.
 - **Common offset d.** The deskew's mid-code delay moves 482 ps from ff to ss, while the strobe path
   is anchored, so d spreads about 360 ps over the corners whatever is done to its mean. The new c2c
   adds 96 to 159 ps to the strobe path and the flat path offset removes the old 122 ps spread of t0,
