@@ -1346,3 +1346,12 @@ schematic, which sweep every gate code with a 20 ps maximum step.
   70 ps later. The push-out of the old cell hid this at ss. The model takes one gate latency,
   measured at code 7, so it places an even code's opening up to 70 ps late. Open. Picking ``rck``
   and ``rck_b`` from a phase splitter whose two outputs switch together would remove it.
+
+Bench CPU time
+--------------
+
+- **Device bypass in the strobe deck.** The strobe timing deck of the blocks bench at ff took 96
+  CPU s with device bypass beside KLU against 139 s without it (the deck of the clean-clone CI run
+  of ``065f955`` run alone in ngspice, both ways), but the line's delay in place moved by 1.7 ps and
+  c2c's delay by 0.9 ps, more than the 1 ps that a cut in run time may move a delay. The deck still
+  runs without bypass.

@@ -1,3 +1,4 @@
+import os
 import types
 from pathlib import Path
 
@@ -579,8 +580,9 @@ def test_slicer_setup_searched_from_zero_fails(monkeypatch):
 
 
 def test_comparator_offset_from_a_log_of_the_ss_deck(monkeypatch):
+    # the log is of a 150 ps window searched in 10 trials
     env = replayed(monkeypatch, "comparator_ss.log", 1.71)
-    rise, fall = blocks.comparator_offset(env)
+    rise, fall = blocks.comparator_offset(env, window=150e-12, trials=10)
     assert rise == pytest.approx(-1.3185e-12, abs=1e-15)
     assert fall == pytest.approx(-1.3185e-12, abs=1e-15)
 
@@ -589,7 +591,7 @@ def test_comparator_flip_beyond_a_narrow_window_fails(monkeypatch):
     # the flip lies 1.3 ps after the replica edge at ss, outside a window of 1 ps
     env = replayed(monkeypatch, "comparator_window_1ps_ss.log", 1.71)
     with pytest.raises(SimulationError, match="cmp_rise search never brackets"):
-        blocks.comparator_offset(env, window=1e-12)
+        blocks.comparator_offset(env, window=1e-12, trials=10)
 
 
 def search_result(trim_base, trim_fs, failed=0):
@@ -670,6 +672,25 @@ def test_anchor_deck_without_a_decision_fails(monkeypatch):
         blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor")
 
 
+# FIRST ANCHOR PASS
+def test_first_pass_takes_the_corner_offsets_at_its_own_temperature():
+    from wandqs import model
+
+    params = model.Parameters.nominal("ff")
+    env = types.SimpleNamespace(corner="ff", temp=-20.0)
+    first = blocks.first_pass_offsets(env, params)
+    assert (first.path_offset, first.path_offset_fall) == blocks.FIRST_PASS_OFFSETS["ff"]
+    assert blocks.first_pass_offsets(env, params, temp=25.0) is params
+
+
+def test_first_pass_keeps_the_offsets_of_a_corner_not_locked():
+    from wandqs import model
+
+    params = model.Parameters.nominal("tt")
+    env = types.SimpleNamespace(corner="ss_cold", temp=-20.0)
+    assert blocks.first_pass_offsets(env, params) is params
+
+
 # OPERATING POINT ERRORS
 def test_error_before_the_analysis_is_an_operating_point_failure():
     text = ("Error: 1.48709e+163, 2 out of range for ^\n    in line b.xmatch.xrpb.x0.brbody\n"
@@ -682,6 +703,32 @@ def test_error_in_the_transient_is_not_an_operating_point_failure():
     assert not spice.op_search_error(text, "Error: measure tran late_v failed")
     assert not spice.op_search_error("Error: no such vector\n", "Error: no such vector")
 
+
+def test_a_run_with_an_error_in_its_operating_point_search_stops_at_its_analysis(tmp_path):
+    import subprocess
+    import time
+
+    log = tmp_path / "deck.log"
+    script = ("echo 'Error: 2.22206e+157, 2 out of range for ^'; echo 'Doing analysis at TEMP = 25.000000'; "
+              "sleep 30")
+    began = time.monotonic()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["sh", "-c", script], stdout=handle, stderr=subprocess.STDOUT)
+        status, _ = spice.wait_for_run(process, log)
+    assert time.monotonic() - began < 10
+    assert os.waitstatus_to_exitcode(status) != 0
+
+
+def test_a_clean_run_is_waited_for(tmp_path):
+    import subprocess
+
+    log = tmp_path / "deck.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["sh", "-c", "echo 'Doing analysis at TEMP = 25.000000'; sleep 1; echo 'x = 1'"],
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        status, _ = spice.wait_for_run(process, log)
+    assert os.waitstatus_to_exitcode(status) == 0
+    assert "x = 1" in log.read_text()
 
 def op_table(rows):
     return ("Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n"

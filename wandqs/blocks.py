@@ -962,7 +962,7 @@ def anchor_trims(base, lsb, currents, delays, ui):
 
 
 # PHASE COMPARATOR
-def comparator_offset(env, temp=None, window=150e-12, trials=10):
+def comparator_offset(env, temp=None, window=37.5e-12, trials=8):
     """phase_cmp's flip point against its replica edge, for the rising and the falling anchor,
     searched within window of the replica edge.
 
@@ -1001,6 +1001,9 @@ def comparator_offset(env, temp=None, window=150e-12, trials=10):
     ]
     # a 20 ps step moves the flip by up to 2 ps, and 5 ps agrees with 2 ps at tt
     transient = f"tran 2p {stop:.4e} 0 5p"
+    # A trial stops soon after its read, because the level there is all it gives. Its maximum step
+    # is set, so the shorter run takes the same steps up to the read.
+    short_transient = "tran 2p $trial_stop 0 5p"
     threshold = env.vdd / 2
     control = []
     for edge, name, reference in ((0, "rise", "ck_rise"), (1, "fall", "ck_fall")):
@@ -1011,9 +1014,10 @@ def comparator_offset(env, temp=None, window=150e-12, trials=10):
             f"meas tran trep when v(xpc.{reference})={threshold:.4g} rise=3",
             f"let from = trep - {period / 2:.4e}",
             f"meas tran tin when v(in)={threshold:.4g} rise=1 from=from",
-            "let aligned = trep - tin", f"let read = trep + {period / 2:.4e}",
+            "let aligned = trep - tin", f"let read = trep + {period / 2:.4e}", "let trial_stop = read + 0.2e-9",
             f"let low = aligned - {window:.6g}", f"let high = aligned + {window:.6g}",
             "set aligned = \"$&aligned\"", "set read = \"$&read\"", "set low = \"$&low\"", "set high = \"$&high\"",
+            "set trial_stop = \"$&trial_stop\"",
             f"echo \"cmp_{name}_low = $low\"", f"echo \"cmp_{name}_high = $high\"",
             "destroy all",
         ]
@@ -1023,7 +1027,7 @@ def comparator_offset(env, temp=None, window=150e-12, trials=10):
                 "let middle = ($low + $high) / 2", "set middle = \"$&middle\"",
                 f"let edge = {start:.6e} + $middle", "set edge = \"$&edge\"",
                 f"alter @vin[pulse] = {input_pulse('$edge')}",
-                transient,
+                short_transient,
                 "meas tran level find v(late) at=$read",
                 f"echo \"cmp_{name}_point_{trial} = $middle\"", f"echo \"cmp_{name}_level_{trial} = $&level\"",
                 f"if level > {threshold:.4g}", "set high = \"$middle\"", "else", "set low = \"$middle\"", "end",
@@ -1438,7 +1442,21 @@ def dram_tdqsck(env):
 
 
 # THE LOGIC ON THE MODEL
-def trained_model(env, params, folder, tdqsck, temp=None, figures=None):
+# Both anchors' path offsets at each locked corner's trims (rising, falling), as measured in the
+# clean-clone CI run of 065f955, where the line and blocks benches agreed within 2.6 ps.
+FIRST_PASS_OFFSETS = {"tt": (-10.5e-12, -10.2e-12), "ss": (-20.7e-12, -38.5e-12), "ff": (-6.6e-12, 4.0e-12)}
+
+
+def first_pass_offsets(env, params, temp=None):
+    """params with the path offsets that the first range trim runs on: those last measured at this
+    corner where it is a locked one at its own temperature, otherwise those that params holds."""
+    if env.corner not in FIRST_PASS_OFFSETS or (temp is not None and temp != env.temp):
+        return params
+    rise, fall = FIRST_PASS_OFFSETS[env.corner]
+    return params.copy(path_offset=rise, path_offset_fall=fall)
+
+
+def trained_model(env, params, folder, tdqsck, temp=None, figures=None, first_offsets=False):
     """The logic's training on the model, with both anchors' path offsets measured on transistors at
     the trims that the logic found; returns the parameters, the training result and a record of each
     anchor pass.
@@ -1455,6 +1473,10 @@ def trained_model(env, params, folder, tdqsck, temp=None, figures=None):
     its delay follows the trims: at the trims that measure_blocks estimates, the lane's sampling
     points sat about 20 ps early at tt and 30 ps at ss. The range trim reads none of these delays,
     so the whole training keeps the trims, and the range trims before it run alone.
+
+    With first_offsets, the first range trim runs on the anchors' path offsets last measured at the
+    corner instead, so its trims usually lie within one step of the measured offsets' and one anchor
+    pass serves. Only the measured offsets reach the returned parameters.
     """
     from wandqs import model, training
 
@@ -1469,7 +1491,7 @@ def trained_model(env, params, folder, tdqsck, temp=None, figures=None):
 
     line = model.ByteModel(params, seed=1)
     line_delay = lambda code, at: float(line.line_delay(code, **at))
-    trained, trims = range_trims(params, "train_0")
+    trained, trims = range_trims(first_pass_offsets(env, params, temp) if first_offsets else params, "train_0")
     passes = []
     gmin = True
     for attempt in (1, 2):

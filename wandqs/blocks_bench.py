@@ -82,7 +82,7 @@ def main():
         first = blocks.measure_blocks(env, deskew=deskew_job, data_path=False)
         deskew = deskew_job.result()
         start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model",
-                                                      tdqsck, figures=first)
+                                                      tdqsck, figures=first, first_offsets=True)
         start.to_json(env.folder / "params.json")
         blocks.check_training(trained)
         trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}

@@ -41,7 +41,8 @@ def main():
     env = Environment()
     params = measured_line(env)
     spice.use_machine_pool()
-    params, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.dram_tdqsck(env))
+    params, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.dram_tdqsck(env),
+                                                  first_offsets=True)
     params.to_json(env.folder / "params.json")
 
     # the model's line at the trims that the logic found

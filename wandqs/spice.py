@@ -232,6 +232,32 @@ def op_search_error(text, line):
     return start is not None and text.find(line) < start.start()
 
 
+LOG_POLL = 0.5              # s between looks at a running deck's log
+LOG_HEAD = 4 << 20          # bytes of the log searched for the first analysis
+
+
+def wait_for_run(process, log):
+    """Waits for an ngspice run; returns its wait status and its own resource usage, which
+    RUSAGE_CHILDREN cannot give while decks run side by side.
+
+    A run that printed an error line while it searched for its operating point is stopped as soon
+    as its first analysis starts, because its waveforms will be discarded and the next attempt run.
+    """
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            return status, usage
+        with open(log, errors="replace") as handle:
+            head = handle.read(LOG_HEAD)
+        start = ANALYSIS_START.search(head)
+        if start:
+            if any(FATAL.search(line) and "warning" not in line.lower() for line in head[:start.start()].splitlines()):
+                process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            return status, usage
+        time.sleep(LOG_POLL)
+
+
 def run_once(deck_text, name, folder):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
@@ -241,8 +267,7 @@ def run_once(deck_text, name, folder):
         if POOLED:
             command = ["nice", "-n", str(POOL_NICE), *command]
         process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-        # wait4 gives this run's own CPU time, which RUSAGE_CHILDREN cannot while decks run side by side
-        _, status, usage = os.wait4(process.pid, 0)
+        status, usage = wait_for_run(process, log)
         process.returncode = os.waitstatus_to_exitcode(status)
     log_cost(folder, name, usage.ru_utime + usage.ru_stime, process.returncode)
     text = log.read_text(errors="replace")
