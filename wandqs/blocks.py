@@ -1443,7 +1443,9 @@ def dram_tdqsck(env):
 
 # THE LOGIC ON THE MODEL
 # Both anchors' path offsets at each locked corner's trims (rising, falling), as measured in the
-# clean-clone CI run of 065f955, where the line and blocks benches agreed within 2.6 ps.
+# clean-clone CI run of 065f955, where the line and blocks benches agreed within 2.6 ps. They only
+# place the first anchor pass, so a cell change that moves the offsets costs a second pass until
+# they are measured again.
 FIRST_PASS_OFFSETS = {"tt": (-10.5e-12, -10.2e-12), "ss": (-20.7e-12, -38.5e-12), "ff": (-6.6e-12, 4.0e-12)}
 
 

@@ -234,7 +234,7 @@ CPU seconds of each bench in the same run, and its costliest decks (from `decks.
 ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, run at a
 lower priority than the short benches', so every figure carries the machine's load. The budgets
 are the plan's, in CPU seconds. The blocks bench at ff (2182 s) and the line bench at ff (392 s) went over
-theirs (`bench_cpu_budget` in `signoff/pending`).
+theirs in this run (`bench_cpu_budget` in `signoff/pending`).
 
 | Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at ff (CPU s) |
 |---|---|---|---|---|---|
@@ -246,6 +246,21 @@ theirs (`bench_cpu_budget` in `signoff/pending`).
 | lane at 1.866 Gb/s, stretch (s) | 1026 |  |  |  |  |
 | offset, 30 samples (s) | 224 | 225 | 240 | 720 |  |
 | logic (s, no corner) | 122 |  |  | 180 |  |
+
+Since that run, the first range trim of the blocks and line benches starts from the anchors' path
+offsets last measured at the corner, so one anchor pass serves at every locked corner. The
+comparator deck searches a 75 ps window in 8 trials, each stopped after its read, at the same
+0.29 ps resolution, and a deck whose operating point search printed an error stops at its first
+analysis instead of running its transient. Runs of `signoff sim` on `292fd38`, one bench at a
+time on a machine shared with other runs, gave these CPU seconds:
+
+| Bench | tt | ss | ff | Budget at the slowest corner |
+|---|---|---|---|---|
+| blocks (s) | 1351 | 1494 | 1925 | 1800 |
+| line (s) | 215 | 172 | 230 | 300 |
+
+The blocks bench at ff is still over its budget. The range trim on transistors (549 s in that run)
+and the line sweep and settling decks (313 s) are the next cuts, once the DAC settles faster.
 
 The sign-off run on a clean clone of `065f955` with an empty HOME took 40.5 minutes (2428 s) of wall time on
 8 cores: 2002 s for the rows and 390 s for the three faults. This is within the 60 minutes
