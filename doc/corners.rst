@@ -96,8 +96,8 @@ transient of the strobe path an anchor at the trims that the logic found, and th
 again on them, for up to two passes. The trims can still move in the second pass, so both path
 offsets are measured once more at the final trims, and the anchor errors are taken with those.
 
-Each anchor transient runs 10 periods of ck800 and leaves out the first six before it reads the
-offset, as the range trim waits six periods before its first vote. At tt, ``clk_e`` still moves
+Each anchor transient runs 12 periods of ck800 and leaves out the first eight before it reads the
+offset, as the range trim waits eight periods before its first vote. At tt, ``clk_e`` still moves
 2 to 4 ps a period against the replica edge over the first four periods after the operating point.
 The anchor runs go without device bypass. With it, the last anchor run at ss_cold in the sweep of
 ``a3600cb`` started from an operating point with the line's reference at 1.69 V instead of 0.79 V,

@@ -1272,11 +1272,16 @@ Range trim in one transient
 - **The trim check missed at tt on the faster line.** On ``4177de6`` (line tails at L 0.25, the range
   trim's wait and the anchor runs two periods shorter) the blocks bench at tt ended the range trim on
   transistors at (99, 74) against the logic's (101, 76), and met at ff (54, 50 against 54, 51). The
-  transistor search read every vote unanimously (trim_base 99 late, 100 early). The anchor runs'
-  offsets read from the sixth period and from the eighth agree within 0.05 ps, so the shorter
-  decks are not the cause. The logic moved both trims by two steps in its second anchor pass,
-  where the falling path offset went from +0.4 to −4.9 ps between the two passes' trims, and
-  ``trained_model`` stops after two passes. Open.
+  logic moved both trims by two steps in its second anchor pass, where the falling path offset went
+  from +0.4 to −4.9 ps between the two passes' trims, and ``trained_model`` stops after two passes.
+  With the gate's phase splitter merged (``6d06386``) the blocks benches missed on trim_fs at all
+  three corners: (110, 90) against (110, 87) at tt, (120, 122) against (120, 120) at ss and
+  (62, 54) against (62, 50) at ff. The range trim deck of that ff run, rerun alone with the
+  eight-period wait of before, ended at (61, 53), within one step, and the tt deck at (109, 87),
+  still three steps out. The six-period wait was too short at ff, although the settling deck reads
+  4.1 ns there, so the range trim and the anchor runs went back to eight periods. At tt the logic's
+  second pass still moved trim_fs by three steps, because the first pass started from offsets
+  measured on the cells before the splitter. Open.
 
 Line current DAC
 ----------------

@@ -153,8 +153,8 @@ def steps(delays):
 
 
 # RANGE TRIM ON TRANSISTORS
-ANCHOR_PERIODS = 10         # ck800 periods a calibration-mode transient
-ANCHOR_SETTLED = 6          # periods left out before the anchor is read, as the range trim's first vote
+ANCHOR_PERIODS = 12         # ck800 periods a calibration-mode transient
+ANCHOR_SETTLED = 8          # periods left out before the anchor is read, as the range trim's first vote
 ANCHOR_START = 1e-9         # ck800's first edge
 ANCHORS = {                 # code, sel_fall, the replica edge phase_cmp compares with
     "rise": (63, 0, "xdqs.xcmp.ck_rise"),
@@ -1441,11 +1441,11 @@ def dram_tdqsck(env):
 
 
 # THE LOGIC ON THE MODEL
-# Both anchors' path offsets at each locked corner's trims (rising, falling), as measured in the
-# clean-clone CI run of 065f955, where the line and blocks benches agreed within 2.6 ps. They only
-# place the first anchor pass, so a cell change that moves the offsets costs a second pass until
-# they are measured again.
-FIRST_PASS_OFFSETS = {"tt": (-10.5e-12, -10.2e-12), "ss": (-20.7e-12, -38.5e-12), "ff": (-6.6e-12, 4.0e-12)}
+# Both anchors' path offsets at each locked corner's trims (rising, falling), as measured by the
+# blocks bench of 6d06386 at tt, ss and ff (signoff sim, the gate's phase splitter and the line's
+# L 0.25 tails). They only place the first anchor pass, so a cell change that moves the offsets
+# costs a second pass until they are measured again.
+FIRST_PASS_OFFSETS = {"tt": (20.0e-12, 12.6e-12), "ss": (9.0e-12, -9.8e-12), "ff": (18.0e-12, 13.6e-12)}
 
 
 def first_pass_offsets(env, params, temp=None):

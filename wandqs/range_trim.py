@@ -7,7 +7,7 @@ from wandqs.spice import COST_LOG, SimulationError
 TRIM_BITS = 8
 START = 0x80                # every search begins with its top bit set
 ANCHOR_ORDER = ("trim_base", "trim_fs")
-SETTLE_PERIODS = 6          # ck800 periods a trial waits before its first vote (7.5 ns at 1.6 Gb/s)
+SETTLE_PERIODS = 8          # ck800 periods a trial waits before its first vote (10 ns at 1.6 Gb/s)
 VOTES = 4                   # decisions of late a trial, one a ck800 period
 VOTE_LEAD = 0.05e-9         # late is read this long before a ck800 rising edge, where the anchor decks read it
 
