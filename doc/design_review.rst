@@ -300,8 +300,8 @@ the logic's repairs.
      - serious
      - idac steers its units between the line and dump diodes, so the mirrors never leave
        saturation, and hangs its arrays on a 60 µA diode. The line's diode and tails have L 0.25,
-       a quarter of the gate area on vbn, and its replica amplifier runs at four times its current
-       with a light mirror and a damping resistor before the load gates. The line sweep steps its
+       a quarter of the gate area on vbn, and its replica amplifier runs at twice the line's current
+       in four units with a light mirror and a damping resistor before the load gates. The line sweep steps its
        64 codes in two transients.
      - blocks figure ``dac_settle_ns``, 4.09 ns at tt and ff; 5.34 ns at ss and 4.09 to 4.71 ns at
        ss_cold and ff_hot_low in the settling deck alone, so only ss is still one edge over 5 ns
