@@ -1441,6 +1441,8 @@ def dram_tdqsck(env):
 
 
 # THE LOGIC ON THE MODEL
+ANCHOR_PASSES = 3           # the crossings sf and fs still moved trim_fs two and three steps in a second pass
+
 # Both anchors' path offsets at each locked corner's trims (rising, falling), as measured by the
 # blocks bench of 6d06386 at tt, ss and ff (signoff sim, the gate's phase splitter and the line's
 # L 0.25 tails). They only place the first anchor pass, so a cell change that moves the offsets
@@ -1465,9 +1467,10 @@ def trained_model(env, params, folder, tdqsck, temp=None, figures=None, first_of
     The range trim runs first on the offsets that params holds, phase_cmp's from its own deck. One
     transient an anchor at those trims then gives both path offsets, because the falling anchor's
     differs from the strobe deck's rising one by up to 20 ps at ss and ff. Where the measured offsets
-    move either trim by more than one step, the anchor runs and the range trim are repeated once, at
-    the new trims, and the second pass leaves gmin stepping out where it failed in both decks of the
-    first. Flags are left to the caller, because the line bench reports range_fail as its row.
+    move either trim by more than one step, the anchor runs and the range trim are repeated at the new
+    trims, up to ANCHOR_PASSES passes, and a later pass leaves gmin stepping out where it failed in
+    both decks of the one before. The falling offset follows trim_fs, so a first pass far from the
+    final trims can leave the second still two or three steps short. Flags are left to the caller, because the line bench reports range_fail as its row.
 
     With the block figures that params came from, the data path's delays are then measured at the
     final trims and the logic runs its whole training. dq_match runs on idac's code-0 current, so
@@ -1495,7 +1498,7 @@ def trained_model(env, params, folder, tdqsck, temp=None, figures=None, first_of
     trained, trims = range_trims(first_pass_offsets(env, params, temp) if first_offsets else params, "train_0")
     passes = []
     gmin = True
-    for attempt in (1, 2):
+    for attempt in range(1, ANCHOR_PASSES + 1):
         anchors = anchor_runs(moved(env, folder / f"anchors_{attempt}"), trims, line_delay, temp, gmin=gmin)
         gmin = not anchors["gmin_failed"]
         params = params.copy(path_offset=anchors["rise"], path_offset_fall=anchors["fall"])

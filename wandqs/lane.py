@@ -385,7 +385,7 @@ def main():
     # block figures, the model with its anchors measured at the logic's trims, and the logic's codes
     measured = blocks.measure_blocks(env, data_path=False)
     params, trained, passes = blocks.trained_model(env, blocks.parameters(env, measured), env.folder / "model",
-                                                   tdqsck, figures=measured)
+                                                   tdqsck, figures=measured, first_offsets=True)
     params.to_json(env.folder / "params.json")
     blocks.check_training(trained)
     codes = trained_codes(trained)
