@@ -384,7 +384,7 @@ def range_trim(name, folder):
     """The line bench's measurement at a crossing, then the logic's range trim on that model with
     the path offsets measured in place at its trims. Runs one ngspice deck at a time.
 
-    trained_model stops after its second anchor pass even where the trims moved again, so the
+    trained_model stops after its last anchor pass even where the trims moved again, so the
     path offsets are measured once more at the final trims, and the anchor errors are taken with
     those. An error beyond FAR_STEPS trim steps then shows a search that ended away from where the
     strobe path in place puts the anchor, whether the logic or the offsets it ran on put it there.
