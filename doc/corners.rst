@@ -91,10 +91,12 @@ The range trim is judged as the chip runs it, by the logic on the line measured 
 At each crossing we measure on transistors the DAC's currents against both trims, the line's
 delay against its bias current and phase_cmp's offsets from its own deck, as the line bench does
 at the locked corners. The logic's range trim (the RTL in Icarus) then runs on the model of that
-line and DAC. The path offsets outside the line are measured in place, one calibration-mode
-transient of the strobe path an anchor at the trims that the logic found, and the logic runs
-again on them, for up to two passes. The trims can still move in the second pass, so both path
-offsets are measured once more at the final trims, and the anchor errors are taken with those.
+line and DAC. Its first range trim runs with no path offset outside the line. Those offsets are
+then measured in place, one calibration-mode transient of the strobe path an anchor at the trims
+that the logic found, and the logic runs again on them. A pass of anchor runs and range trim is
+repeated at the new trims until neither trim moves by more than one step, for up to three passes.
+The trims can still move in the last pass, so both path offsets are measured once more at the
+final trims, and the anchor errors are taken with those.
 
 Each anchor transient runs 12 periods of ck800 and leaves out the first eight before it reads the
 offset, as the range trim waits eight periods before its first vote. At tt, ``clk_e`` still moves
@@ -133,6 +135,10 @@ for ss_cold and ss_rc_low, ff for ff_hot_low and ff_rc_high, and tt for sf and f
      - The larger of the two line steps beside the final trim_base (code 63) or trim_fs (code 0)
    * - ``t63_trim_base_0_ps``, ``t63_trim_base_255_ps``, ``t0_trim_fs_0_ps``, ``t0_trim_fs_255_ps``
      - Each search's window on the measured table, with the other trim at its final value
+   * - ``anchor_passes``
+     - The passes of anchor runs and range trim after the first range trim
+   * - ``last_trim_shift``
+     - The larger of the two trim moves in the last pass, in steps
 
 The window figures are printed and not checked. They show whether each target lies inside its
 trim, and how far the first trials sit from it. Note that phase_cmp reads the neighbouring edge
@@ -145,7 +151,8 @@ How a crossing fails
 --------------------
 
 The target exits non-zero when a run fails, prints an error or a figure without a number, or
-misses a figure that another crossing printed. The gate's testbench counts pulses past the last
+misses a figure that another crossing printed. A singular-matrix warning counts as an error, even
+where the operating point search then completes. The gate's testbench counts pulses past the last
 strobe edge on purpose, so a failed measurement is listed and does not by itself fail the sweep.
 
 The range trim fails its crossing on any of these:
@@ -162,6 +169,60 @@ The range trim fails its crossing on any of these:
 
 CPU time
 --------
+
+The sweep of commit ``292fa70`` ran every testbench and the range trim at the six crossings in
+9076 CPU s, six runs at a time. The range trim took 4475 s of it, about half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range trim (CPU s)
+     - Its anchor runs (CPU s)
+     - Other testbenches (CPU s)
+     - Whole crossing (CPU s)
+   * - ss_cold
+     - 713
+     - 423
+     - 741
+     - 1454
+   * - ff_hot_low
+     - 691
+     - 399
+     - 744
+     - 1435
+   * - ss_rc_low
+     - 711
+     - 418
+     - 741
+     - 1452
+   * - ff_rc_high
+     - 992
+     - 673
+     - 885
+     - 1877
+   * - sf
+     - 665
+     - 371
+     - 750
+     - 1415
+   * - fs
+     - 703
+     - 407
+     - 740
+     - 1443
+
+Every crossing made two anchor passes, so each ran three pairs of anchor transients with the final
+measurement, at 48 to 125 s a transient. The range trim's phase_cmp deck took 146 to 172 s a
+crossing, the DAC deck 56 to 81 s and the line table deck 49 to 88 s. The three range trims in
+Icarus took about 5 s a crossing. The range trim cost twice as much as in the sweep of ``a3600cb``,
+mainly because each anchor transient now runs 12 periods instead of seven and goes without device
+bypass. Its phase_cmp deck also took about half as much again at every crossing. The same deck on
+the same cells took 81 to 90 s in the rerun on commit ``29a10d4`` below, four runs at a time, and
+its anchor transients 46 to 65 s. The cause of the spread was not examined. The other testbenches
+cost about as much as before, 739 to 750 s a crossing and 885 s at ff_rc_high, with phase_cmp (259
+to 374 s), deskew (126 to 132 s), c2c (109 to 129 s) and dqs_gate (90 to 100 s) the longest.
+ff_rc_high again costs most, in its anchor runs (673 s) and phase_cmp (374 s).
 
 The sweep of commit ``a3600cb`` ran every testbench and the range trim at the six crossings in
 6617 CPU s, two runs at a time, and finished in about 50 minutes of wall time. The range trim
@@ -221,6 +282,588 @@ that deck's cells did not change. The cause was not examined.
 A trial of commit ``ebe665f`` at ss_cold and sf alone, one run at a time, took 601 and 744 CPU s
 for the whole crossing. The SAR on transistors of the sweep of ``bae6a10`` took 1570 to 2190 s a
 crossing for the range trim alone.
+
+Sweep of 292fa70
+----------------
+
+This is the sweep of commit ``292fa70`` (schematic), run by ``make crossings`` six runs at a time
+in 9076 CPU s. Its cells carry these changes since the sweep of ``a3600cb``:
+
+- idac's floors at 52 units (trim_base) and 26 double units (trim_fs), its dump floors at 26 units
+  and its bias copy at x3.
+- The line's diode and tails at L 0.25 µm, with a replica amplifier of four units (tail current
+  2 I) and a damping resistor before the load gates.
+- The gate's output stage as a phase splitter of equal depth, its NAND's PMOS at W 1.4 µm, with
+  phase_cmp's copies and those in the c2c and vcdl testbenches built alike.
+
+The range trim waited eight periods before its first vote, and each anchor transient ran 12 periods
+and was read from the eighth. This commit allowed at most two anchor passes. The c2c, vcdl and
+dq_match testbenches judge the line as in the sweep of ``a3600cb`` below. The pad, ODT, bias,
+receiver, VREF DAC, deskew, slicer and deserialiser cells did not change, and their figures are
+those of that sweep. The locked corners were not run with this runner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - sf
+     - fs
+   * - pad_esd capacitance (fF)
+     - 180 to 220
+     - 223
+     - 179
+     - 206
+     - 196
+     - 191
+     - 208
+   * - odt at 0.4 V (Ω)
+     - 48 to 72
+     - 65.6
+     - 56.1
+     - 56.9
+     - 62.7
+     - 59.3
+     - 60.0
+   * - bias output current (µA)
+     - 14 to 26
+     - 18.6
+     - 21.4
+     - 22.4
+     - 18.3
+     - 20.7
+     - 20.4
+   * - rx_dq delay, single-ended / differential (ps)
+     - at most 250
+     - 228 / 251
+     - 171 / 190
+     - 196 / 221
+     - 173 / 187
+     - 195 / 212
+     - 182 / 200
+   * - rx_dq peak gain
+     - at least 40
+     - 113
+     - 32
+     - 75
+     - 68
+     - 78
+     - 74
+   * - rx_dq output at VREF + 25 mV (V)
+     - a rail
+     - 1.71
+     - 0.94
+     - 1.65
+     - 1.86
+     - 1.76
+     - 1.78
+   * - rx_dq single-ended trip, out / out_b (mV)
+     - inside ±25
+     - −1 / −2
+     - 22 / 22
+     - 1 / 1
+     - 0 / −2
+     - 5 / 3
+     - −6 / −6
+   * - rx_dq trim at codes 0 / 31 (mV)
+     - ±60
+     - 66 / −61
+     - 111 / −114
+     - 99 / −98
+     - 71 / −66
+     - 85 / −79
+     - 79 / −77
+   * - rx_dq / rx_dqs supply current (mA)
+     - 1.0 each
+     - 0.81 / 0.97
+     - 1.15 / 1.35
+     - 1.07 / 1.31
+     - 0.91 / 1.09
+     - 0.95 / 1.15
+     - 1.01 / 1.22
+   * - rx_dqs duty-cycle error (ps)
+     - at most 15
+     - 13.9
+     - 15.2
+     - 16.5
+     - 8.3
+     - 9.6
+     - 10.5
+   * - vref_dac code 0 / 63 (V)
+     - 0.08 / 0.33
+     - 0.077 / 0.320
+     - 0.075 / 0.311
+     - 0.077 / 0.318
+     - 0.083 / 0.345
+     - 0.080 / 0.332
+     - 0.080 / 0.332
+   * - vref_dac settling to 1 mV (ns)
+     - at most 100
+     - 61
+     - 43
+     - 46
+     - 60
+     - 51
+     - 54
+   * - dq_match delay rise / fall at t0 (ps)
+     -
+     - 495 / 496
+     - 425 / 455
+     - 503 / 531
+     - 400 / 416
+     - 445 / 453
+     - 426 / 453
+   * - deskew range (ps)
+     - at least 240 at ff (limit 200)
+     - 1052
+     - 434
+     - 538
+     - 694
+     - 664
+     - 586
+   * - deskew largest step (ps)
+     - at most 12 at ss (limit 20)
+     - 17.7
+     - 7.2
+     - 9.0
+     - 11.5
+     - 11.0
+     - 9.8
+   * - slicer aperture (ps)
+     - at most 40
+     - 38.7
+     - 30.0
+     - 37.8
+     - 20.3
+     - 26.2
+     - 33.1
+   * - slicer clock to q (ps)
+     - at most 250 at ss
+     - 210
+     - 162
+     - 215
+     - 132
+     - 163
+     - 170
+   * - deser words (77, 178)
+     - 77, 178
+     - 77, 178
+     - 77, 178
+     - 77, 178
+     - 77, 178
+     - 77, 178
+     - 77, 178
+   * - deser even hold margin (ps)
+     - above 0
+     - 155
+     - 105
+     - 162
+     - 81
+     - 107
+     - 120
+   * - dqs_gate code 7 / 8 open (half cycles)
+     -
+     - 9.5 / 10.4
+     - 9.2 / 10.2
+     - 9.5 / 10.4
+     - 9.2 / 10.1
+     - 9.3 / 10.3
+     - 9.3 / 10.2
+   * - dqs_gate pulses passed at code 7 / 8
+     - 9 at the code that training picks
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+     - 9 / 10
+   * - phase_cmp offset rise / fall at 50 % duty (ps)
+     - at most 5
+     - −1.9 / −1.9
+     - 1.0 / 1.0
+     - 1.3 / 1.3
+     - −0.7 / −0.7
+     - −0.1 / −0.1
+     - 0.1 / 0.1
+   * - phase_cmp largest offset rise / fall, 30 to 70 % duty (ps)
+     - at most 5
+     - 1.9 / 1.9
+     - 1.0 / 1.0
+     - 1.9 / 2.2
+     - 0.7 / 0.7
+     - 0.1 / 0.1
+     - 0.1 / 0.1
+   * - c2c duty-cycle error, line at 560 to 1400 ps (ps)
+     - at most 10
+     - 5.5
+     - 5.4
+     - 5.4
+     - 1.7
+     - 4.5
+     - 3.5
+   * - c2c duty-cycle error, 40 to 190 µA (ps)
+     -
+     - 13.3
+     - 5.4
+     - 9.4
+     - 2.7
+     - 6.3
+     - 3.5
+   * - c2c clk_e to clk_o spacing error, line at 560 to 1400 ps (ps)
+     - ±25
+     - 8.8
+     - 8.3
+     - 9.7
+     - 6.3
+     - 7.7
+     - 8.2
+   * - vcdl duty-cycle error, line at 560 to 1400 ps (ps)
+     -
+     - 9.1
+     - 12.5
+     - 23.1
+     - 17.5
+     - 24.2
+     - 16.6
+   * - vcdl clk_e to clk_o spacing error, line at 560 to 1400 ps (ps)
+     - ±25
+     - 7.0
+     - 10.1
+     - 30.5
+     - 15.7
+     - 24.1
+     - 18.0
+
+Range trim of the sweep
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The range trim figures come from the logic on the model of the line and DAC measured on the
+schematic at each crossing, with the path offsets measured in place at the final trims. The first
+range trim ran with no path offset outside the line, so its trims moved by 4 to 10 steps in the
+first pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - sf
+     - fs
+   * - range_fail
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trims found (trim_base, trim_fs)
+     - neither 0 nor 255
+     - 230, 180
+     - 22, 34
+     - 87, 98
+     - 110, 83
+     - 142, 126
+     - 79, 63
+   * - trims of the first range trim and after each pass
+     -
+     - (223, 187), (230, 178), (230, 180)
+     - (15, 30), (23, 35), (22, 34)
+     - (84, 104), (87, 95), (87, 98)
+     - (105, 78), (109, 82), (110, 83)
+     - (133, 127), (143, 124), (142, 126)
+     - (76, 63), (80, 66), (79, 63)
+   * - anchor passes
+     -
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - trim move in the last pass (steps)
+     -
+     - 2
+     - 1
+     - 3
+     - 1
+     - 2
+     - 3
+   * - line t0 / t63 (ps)
+     -
+     - 630.3 / 1235.6
+     - 611.0 / 1220.7
+     - 629.2 / 1239.8
+     - 613.8 / 1236.2
+     - 622.5 / 1223.7
+     - 623.4 / 1239.6
+   * - line span (ps)
+     - 562.5 to 687.5
+     - 605.3
+     - 609.7
+     - 610.7
+     - 622.4
+     - 601.2
+     - 616.2
+   * - largest line step (ps)
+     - at most 25
+     - 22.1
+     - 20.9
+     - 22.9
+     - 19.8
+     - 22.3
+     - 20.9
+   * - path offset rise / fall at the final trims (ps)
+     -
+     - +17.4 / −3.9
+     - +29.0 / +10.7
+     - +11.3 / −6.3
+     - +15.6 / +11.5
+     - +28.9 / −0.5
+     - +16.5 / +8.0
+   * - path offset moved since the last range trim, rise / fall (ps)
+     -
+     - 0.0 / −0.6
+     - −0.7 / −3.0
+     - 0.0 / −0.7
+     - +0.3 / −0.8
+     - +0.1 / −2.7
+     - +3.6 / +5.9
+   * - anchor error rise / fall (ps)
+     -
+     - +1.1 / −0.5
+     - +0.7 / −2.3
+     - +2.4 / −0.8
+     - +1.1 / −0.4
+     - +2.4 / −3.2
+     - +6.3 / +6.6
+   * - trim step at the rising / falling anchor (ps)
+     -
+     - 2.45 / 0.85
+     - 4.60 / 1.80
+     - 3.55 / 1.06
+     - 3.36 / 1.50
+     - 3.10 / 1.01
+     - 3.88 / 1.58
+   * - anchor error rise / fall (trim steps)
+     - at most 2
+     - +0.5 / −0.6
+     - +0.2 / −1.3
+     - +0.7 / −0.7
+     - +0.3 / −0.3
+     - +0.8 / −3.1
+     - +1.6 / +4.2
+   * - t63 at trim_base 0 / 255 (ps)
+     -
+     - 2383 / 1177
+     - 1331 / 673
+     - 1667 / 852
+     - 1707 / 881
+     - 1890 / 956
+     - 1640 / 811
+   * - t0 at trim_fs 0 / 255 (ps)
+     -
+     - 872 / 578
+     - 681 / 411
+     - 776 / 521
+     - 777 / 450
+     - 806 / 526
+     - 748 / 444
+
+What failed
+~~~~~~~~~~~
+
+The runner failed the sweep on four runs, the range trim at sf and fs and the c2c and vcdl
+testbenches at ff_rc_high. Every run printed all of its figures.
+
+- **sf ended 3.2 ps early on its falling anchor**, more than two trim steps of 1.0 ps. The second
+  pass moved trim_fs from 124 to 126. The falling path offset measured at the final trims
+  (142, 126) was 2.7 ps lower than the one that the last range trim ran on, measured at
+  (143, 124). Less that move, the logic ended 0.5 ps from the anchor.
+- **fs ended 6.6 ps late on its falling anchor**, more than two trim steps of 1.6 ps, and 6.3 ps
+  late on its rising anchor (1.6 steps of 3.9 ps). trim_fs went from 63 to 66 in the first pass
+  and back to 63 in the second. The falling offset was +7.0 ps at (76, 63) in the first pass,
+  +2.1 ps at (80, 66) in the second and +8.0 ps at the final trims (79, 63). At fs the falling
+  offset thus moves with the trims by about as much as they move the line's delay at code 0, and
+  the passes swing between the two values of trim_fs. Less the offsets' move since the last range
+  trim (+3.6 and +5.9 ps), the logic ended within +2.7 ps (rising) and +0.7 ps (falling) of the
+  anchors. The rerun on ``29a10d4`` below shows the swing going on in a third pass.
+- **c2c and vcdl at ff_rc_high** printed a singular-matrix warning at the line's replica nodes
+  (``xline.lowmid`` in c2c, ``xline.repmid`` in vcdl) while ngspice searched for the operating
+  point, at 60 µA in c2c and at 40 and 60 µA in vcdl. Both kinds of gmin stepping failed there,
+  and source stepping completed. The figures at those currents follow those at the currents beside
+  them (c2c's duty errors at 40, 60 and 90 µA are −2.7, −1.7 and −1.7 ps on ``clk_e``), but the
+  vcdl testbench's worst spacing error where the line is in use (15.7 ps) is the one at 60 µA.
+  Five of the six anchor transients of the range trim at ff_rc_high show the same warning, at
+  ``xdqs.xline.lowmid`` and ``xmatch.repmid``, in deck logs that the runner does not read. No other
+  crossing shows it. The cause was not examined.
+
+The runs also list failed measurements, which do not fail the sweep: the gate's past the last
+strobe edge at every crossing, and dq_match's line edge at 70 µA at ss_cold, which lies beyond the
+run. The dq_match figures come from the currents around a line delay of 625 ps and do not use it.
+
+The cell testbenches miss these budgets:
+
+- The vcdl testbench's spacing error is 30.5 ps at ss_rc_low, against ±25 ps, at 60 µA, where the
+  line's delay is 1257 ps. sf reaches 24.1 ps at the same current. With the phase splitter the
+  spacing error grew at every crossing but ss_cold and ff_hot_low (20.9 to 30.5 ps at ss_rc_low,
+  6.6 to 15.7 ps at ff_rc_high), while the c2c testbench's stays within 9.7 ps. Not examined.
+- rx_dq at ff_hot_low has a peak gain of 31.8 against at least 40, and ``out`` reaches only 0.94 V
+  at VREF + 25 mV, as before. Not mended.
+- rx_dq's differential delay at ss_cold is 251.1 ps against 250 ps.
+- The rx_dqs duty-cycle error is 15.2 ps at ff_hot_low and 16.5 ps at ss_rc_low, against 15 ps.
+- Pad capacitance of 223 fF at ss_cold and 179 fF at ff_hot_low, against 180 to 220 fF.
+- The largest deskew step is 17.7 ps at ss_cold, against the plan's 12 ps. The limit of 20 ps
+  holds.
+- rx_dqs draws more than 1.0 mA at every crossing but ss_cold (1.35 mA at ff_hot_low), and rx_dq
+  at ff_hot_low, ss_rc_low and fs (1.15 mA at ff_hot_low).
+
+The phase splitter mended most of the line's duty error. In the vcdl testbench it is now 9.1 to
+24.2 ps where the line is in use, against 28.8 to 48.1 ps in the sweep of ``a3600cb``, and 114 ps
+at 40 µA at ss_cold, against 229 ps. c2c's duty error is 1.7 to 5.5 ps where the line is in use and
+13.3 ps at most over every current (37.4 ps before, at ss_cold), and its spacing error is at most
+9.7 ps. dq_match's rise and fall differ by at most 30 ps. The gate is unchanged at this precision:
+code 7 passes exactly the nine burst pulses at every crossing, and code 8 opens at 10.1 to 10.4
+half cycles. phase_cmp's offset is at most 2.2 ps at any crossing and clk_e duty of 30 to 70 %. The
+range trim found trims inside both ends at every crossing, with spans of 601 to 622 ps and largest
+steps of 19.8 to 22.9 ps.
+
+Range trim on 29a10d4
+~~~~~~~~~~~~~~~~~~~~~
+
+Commit ``29a10d4`` repeats the anchor passes until neither trim moves by more than one step, for
+up to three passes. Its cells are those of ``292fa70``. The range trim alone ran on it at
+ss_cold, ss_rc_low, sf and fs, four runs at a time, in 2334 CPU s (571 to 597 s a crossing). Its
+decks repeated the sweep's trims and offsets through the second pass. The figures come from the
+logic on the model of the line and DAC measured on the schematic at each crossing, with the path
+offsets measured in place at the final trims.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ss_rc_low
+     - sf
+     - fs
+   * - range_fail
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trims found (trim_base, trim_fs)
+     - neither 0 nor 255
+     - 230, 179
+     - 87, 98
+     - 142, 122
+     - 80, 66
+   * - trims of the first range trim and after each pass
+     -
+     - (223, 187), (230, 178), (230, 180), (230, 179)
+     - (84, 104), (87, 95), (87, 98), (87, 98)
+     - (133, 127), (143, 124), (142, 126), (142, 122)
+     - (76, 63), (80, 66), (79, 63), (80, 66)
+   * - anchor passes
+     -
+     - 3
+     - 3
+     - 3
+     - 3
+   * - trim move in the last pass (steps)
+     -
+     - 1
+     - 0
+     - 4
+     - 3
+   * - line t0 / t63 (ps)
+     -
+     - 631.2 / 1235.6
+     - 629.2 / 1239.8
+     - 626.5 / 1223.7
+     - 618.0 / 1235.8
+   * - line span (ps)
+     - 562.5 to 687.5
+     - 604.4
+     - 610.7
+     - 597.2
+     - 617.8
+   * - largest line step (ps)
+     - at most 25
+     - 22.0
+     - 22.9
+     - 22.0
+     - 21.1
+   * - path offset rise / fall at the final trims (ps)
+     -
+     - +17.4 / −3.4
+     - +11.3 / −6.3
+     - +28.4 / +1.5
+     - +13.0 / +2.1
+   * - path offset moved since the last range trim, rise / fall (ps)
+     -
+     - 0.0 / +0.5
+     - 0.0 / 0.0
+     - −0.5 / +2.0
+     - −3.6 / −5.9
+   * - anchor error rise / fall (ps)
+     -
+     - +1.1 / +0.8
+     - +2.4 / −0.8
+     - +1.9 / +2.9
+     - −1.1 / −4.8
+   * - trim step at the rising / falling anchor (ps)
+     -
+     - 2.45 / 0.85
+     - 3.55 / 1.06
+     - 3.10 / 1.02
+     - 3.85 / 1.55
+   * - anchor error rise / fall (trim steps)
+     - at most 2
+     - +0.5 / +1.0
+     - +0.7 / −0.7
+     - +0.6 / +2.9
+     - −0.3 / −3.1
+   * - t63 at trim_base 0 / 255 (ps)
+     -
+     - 2383 / 1177
+     - 1667 / 852
+     - 1890 / 956
+     - 1640 / 811
+   * - t0 at trim_fs 0 / 255 (ps)
+     -
+     - 872 / 578
+     - 776 / 521
+     - 806 / 526
+     - 747 / 444
+
+The runner failed sf and fs again, on the falling anchor:
+
+- **fs ended 4.8 ps early on its falling anchor**, 3.1 trim steps of 1.5 ps, at (80, 66). The
+  third pass took trim_fs back to 66, so it went 63, 66, 63 and 66 over the four range trims. The
+  falling offset is the same at the same trims in both runs (+2.1 ps at (80, 66)), so the swing
+  does not come from scatter in the anchor runs. From (79, 63) to (80, 66) the falling offset drops
+  by 5.9 ps and the model's t0 by 5.5 ps, so the anchor measured in place moves twice as far as
+  the logic expects, and each pass overshoots to the other trims. More passes would not settle fs.
+- **sf ended 2.9 ps late on its falling anchor**, 2.9 trim steps of 1.0 ps, at (142, 122). The
+  third pass moved trim_fs from 126 to 122, four steps, and the falling offset at the new trims was
+  2.0 ps above the one that the pass ran on. The four falling offsets that sf measured (+1.2, +2.2,
+  −0.5 and +1.5 ps at trim_fs 127, 124, 126 and 122) do not follow trim_fs in one direction, and
+  they spread over 2.7 ps, more than the two-step limit of 2.0 ps.
+- ss_cold and ss_rc_low settled, with a last move of one step and none, and both anchors within
+  one trim step.
+
+Why the falling offset depends on the trims at sf and fs was not examined.
+
 
 Sweep of a3600cb
 ----------------
