@@ -618,6 +618,14 @@ otherwise.
   (470 µW) and its deck's CPU time 89 s (89 s). phase_cmp's offset is at most 1.9 ps at clk_e duty
   of 30 to 70 %. c2c switches both clocks from 40 to 190 µA at all six crossings, with a duty error
   of at most 5.9 ps where the line is in use.
+
+  Merged with the line's faster settling (``6d06386``), the blocks bench at ss reads a largest step
+  of 23.6 ps, within ``vcdl_step``, and the recal bench at ss a centre error of 21.4 ps. The lane at
+  tt reads 12.08 pJ/b against the stretch limit of 12 (11.93 on the faster line before the
+  splitter). Its trims are 109 and 91 against 89 and 72 in the CI run of ``065f955``, because the
+  path offsets moved about +30 ps and the line runs at more current for the same anchors. The
+  energy is taken to follow the line's current, which was not isolated from the splitter's own
+  power. Open (energy_stretch).
 - **Common offset d.** The deskew's mid-code delay moves 482 ps from ff to ss, while the strobe path
   is anchored, so d spreads about 360 ps over the corners whatever is done to its mean. The new c2c
   adds 96 to 159 ps to the strobe path and the flat path offset removes the old 122 ps spread of t0,
@@ -1212,6 +1220,19 @@ Range trim at the crossings
   t0 at trim_fs 0 lies 20 steps over their targets, and every crossing passes. At ss_cold, code 63
   at trim_base 0 now gives 34.4 µA, below the 35 µA from which the line is usable, but the range
   trim there ends at trim_base 200 (65 µA).
+- **The falling anchor swings at sf and fs after the gate's phase splitter.** In the sweep of
+  ``292fa70`` the range trim failed at sf (falling anchor −3.1 trim steps from its target after a
+  second pass that moved trim_fs two steps) and at fs (+4.2 steps, three). With up to three passes
+  (``29a10d4``) ss_cold and ss_rc_low settled, but fs swung between trim_fs 63 and 66: from one to
+  the other the falling path offset fell 5.9 ps while the model's t0 fell 5.5 ps, so the measured
+  anchor hardly moved with trim_fs and every pass overshot. At sf the falling offsets at four
+  trim_fs values spread over 2.7 ps in no order. Not mended: why the falling anchor in place stops
+  following trim_fs there is not examined (crossed_corners_strobe).
+- **Singular matrix at the line's replica nodes at ff_rc_high.** The c2c and vcdl testbenches of
+  the same sweep print a singular-matrix warning at ``xline.lowmid`` and ``xline.repmid`` while
+  ngspice searches for the operating point at 40 and 60 µA, after gmin stepping fails. Source
+  stepping then finds it and every figure is printed, but the runner fails a run with that
+  warning. The same warning is in five of the six anchor transients at that crossing. Not mended.
 
 Range trim in one transient
 ---------------------------
@@ -1281,7 +1302,10 @@ Range trim in one transient
   still three steps out. The six-period wait was too short at ff, although the settling deck reads
   4.1 ns there, so the range trim and the anchor runs went back to eight periods. At tt the logic's
   second pass still moved trim_fs by three steps, because the first pass started from offsets
-  measured on the cells before the splitter. Open.
+  measured on the cells before the splitter. With the first pass started from the offsets of the
+  merged cells (``29a10d4``) one pass served at tt, and the search on transistors ended at
+  (107, 89) against the logic's (109, 91), two steps on each anchor. Open: the model's anchors and
+  the transistor search disagree by two to four steps of about 1 ps, which is not isolated.
 
 Line current DAC
 ----------------
@@ -1399,10 +1423,11 @@ the line, c2c and the byte's clock load at 10 ps maximum step, unless a note say
     and the dump floors Mq0 and Mq1 have 26 units instead of 52. With the amplifier's half unit less,
     this takes back most of the five-unit amplifier's energy: the lane bench of ``4177de6`` reads
     11.93 pJ/b at tt, against 12.01 with five units and 11.86 before them.
-  * The decks that wait on the DAC are shorter: the range trim waits six ck800 periods before its
-    first vote (was eight), the anchor runs last 10 periods and read after six (were 12 and eight),
-    the line sweep holds each code five periods and reads the fourth edge (were six and the fifth),
-    and the settling deck holds each step eight periods (was 12).
+  * The decks that wait on the DAC are shorter: the line sweep holds each code five periods and
+    reads the fourth edge (were six and the fifth), and the settling deck holds each step eight
+    periods (was 12). The range trim's wait and the anchor runs were cut to six and 10 periods as
+    well and went back to eight and 12, because the range trim at ff then ended three trim_fs steps
+    from where the eight-period wait ends it (the trim check missed at tt on the faster line).
 
   .. list-table:: Settling to 1 ps of the line's delay (``dac_settle`` on the schematic at trim_base
      73 and trim_fs 55, one deck a corner; the ss and ff columns are from ``4177de6``, the others
