@@ -292,9 +292,10 @@ the logic's repairs.
        ``clk_e`` with a mutex between two pulse-set latches, whatever its duty. idac's trim floors
        sit below the slowest anchor, so both anchors lie inside the trims at every crossing, and
        the range trim raises ``range_fail`` when ``clk_o`` stops.
-     - the crossings' range trim at all six crossings (``doc/corners.rst``); project rows
-       ``trim_check`` and ``line_range_model``; logic case ``stopped_clock_range_fail``; the
-       floor at ss_cold stays open (``crossed_corners_strobe``)
+     - the crossings' range trim in the sweep of ``292fa70`` (``doc/corners.rst``), which passes at
+       four crossings and fails at sf and fs on the falling anchor (``crossed_corners_strobe``);
+       project rows ``trim_check`` and ``line_range_model``; logic case
+       ``stopped_clock_range_fail``
    * - V9
      - The DAC's mirror gate line settles a step over 100 ns or more.
      - serious
