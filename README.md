@@ -129,10 +129,11 @@ the clipped window. The benches treat any flag as a failed training.
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `065f955`,
-which ended SIGNOFF OPEN with 25 of 30 rows met and 3 of 3 planted faults caught. The rows
-that it missed are in `signoff/pending` with their figures: the flow's three rows (not built),
-`trim_check` and `recal_centre_error`. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `72ac0da`,
+which met 26 of 31 items and caught 3 of 3 planted faults. It ended SIGNOFF FAIL on one item only:
+`signoff/pending` still listed `vcdl_step`, which that run met at every corner, so the row was
+taken off the list in `e06dd18`. The rows that it missed are in `signoff/pending` with their
+figures: the flow's three rows (not built) and `trim_check`. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
 side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
 error-free bits say nothing about a low error rate. Model figures are estimates under the noise
 and jitter stated above, with parameters that the same bench measured at the same corner.
@@ -142,25 +143,25 @@ and jitter stated above, with parameters that the same bench measured at the sam
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
 | Deserialiser words received of 24 | 24 | 24 | 24 |  | schematic, lane |
 | Gate opened inside the preamble (tDQSCK) | 1 (2.5 ns) | 1 (3.5 ns) | 1 (1.5 ns) | 1 (project row) | schematic, lane |
-| Eye width at the slicer input (UI) | 0.840 | 0.841 | 0.839 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 0.5 | 0.8 | 2.8 | at most 20 | model and schematic, lane |
-| Line span at the logic's trims (ps) | 634.4 | 612.3 | 654.2 | 562.5 to 687.5 | schematic, blocks |
-| Line steps that decrease / largest step (ps) | 0 / 22.2 | 0 / 23.9 | 0 / 20.8 | 0 / at most 25 | schematic, blocks |
-| Anchors where the transistor range trim ends over a step from the logic's | 0 | 0 | 1 | 0 (project row) | schematic, blocks |
-| Line span at the transistor range trim's trims (ps) | 631.8 | 612.4 | 629.8 | 562.5 to 687.5 (project row) | schematic table, blocks |
+| Eye width at the slicer input (UI) | 0.844 | 0.826 | 0.838 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 0.9 | 5.5 | 10.0 | at most 20 | model and schematic, lane |
+| Line span at the logic's trims (ps) | 625.1 | 613.1 | 626.7 | 562.5 to 687.5 | schematic, blocks |
+| Line steps that decrease / largest step (ps) | 0 / 22.1 | 0 / 23.6 | 0 / 19.9 | 0 / at most 25 | schematic, blocks |
+| Anchors where the transistor range trim ends over a step from the logic's | 2 | 1 | 1 | 0 (project row) | schematic, blocks |
+| Line span at the transistor range trim's trims (ps) | 625.1 | 606.5 | 630.8 | 562.5 to 687.5 (project row) | schematic table, blocks |
 | Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
 | Training time (µs) | 63.9 | 64.0 | 63.6 | at most 100 | model and RTL, blocks |
 | Tracking errors from 25 °C to the far end (bits checked) | 0 (1 024 000) | 0 (1 024 000) | 0 (1 013 760) | 0 (at least 10^6) | model and RTL, blocks |
-| Centre error with recalibration off at the far end (ps) | 104.0 | 73.3 | 65.6 | at least 40 (project row) | model and RTL, blocks |
+| Centre error with recalibration off at the far end (ps) | 102.7 | 78.2 | 68.4 | at least 40 (project row) | model and RTL, blocks |
 | Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
 | Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
 | Residual offset after trim, 30 samples (mV) | 0.9 to 5.8 | 0.9 to 7.2 | 0.7 to 6.1 |  | schematic, offset |
 | rx_dq trim carry error (LSB) | 0.013 | 0.018 | 0.009 | at most 0.5 (project row) | schematic, rx_trim |
 | range_fail of the logic's range trim on the model of the measured line | 0 | 0 | 0 | 0 (project row) | model from the schematic line, RTL, line |
-| Recalibration centre error (ps) |  | 42.5 | 9.7 | at most 40 | schematic, recal |
+| Recalibration centre error (ps) |  | 13.5 | 7.4 | at most 40 | schematic, recal |
 | Gate inside the preamble after recalibration |  | 1 | 1 | 1 (project row) | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 12.01 | 10.82 | 13.56 | at most 12 at tt (stretch) | schematic, lane |
-| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.804 UI, 11.63 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 12.08 | 10.85 | 13.59 | at most 12 at tt (stretch) | schematic, lane |
+| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.818 UI, 11.81 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
 
 The logic bench (RTL in Icarus around the model, no corner) ran 30 cases on the parameter sets in
 `tests/cases`, which `make cases` wrote from the blocks bench of the clean-clone CI run of
@@ -198,34 +199,35 @@ Diagnostics from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trims from the logic (trim_base, trim_fs), blocks | 89, 72 | 104, 110 | 44, 41 |
-| Trims of the range trim on transistors, blocks | 88, 72 | 103, 111 | 45, 39 |
-| Anchor passes, blocks | 1 | 2 | 2 |
-| Line delay t0 / t63 at the logic's trims (ps) | 626 / 1260 | 652 / 1265 | 607 / 1261 |
-| Line swing at the slow end (mV) | 634 | 531 | 623 |
-| DAC settling of the slowest step to 1 ps (ns) | 6.0 | 6.6 | 4.7 |
-| Path offset at the rising / falling anchor, blocks (ps) | -11.9 / -9.9 | -20.4 / -38.3 | -6.6 / 4.0 |
-| phase_cmp offset in its own deck, rising / falling (ps) | -0.1 / 0.1 | -1.0 / -1.0 | 0.4 / 0.4 |
-| d at code 0 and deskew mid-code (UI) | -0.19 | -0.59 | +0.03 |
-| Centre error with the trims tracked and the re-centre off (ps) | 25.9 | 0.7 | 2.6 |
-| Codes from the logic in the lane (line, deskew, gate, VREF) | 32, 19, 5, 25 | 32, 6, 6, 28 | 30, 35, 3, 21 |
-| Slicers' distance from the eye centre in the lane, even / odd (ps) | 3.7 / -21.4 | 13.2 / -20.8 | -8.1 / -17.9 |
-| Strobe duty error, clk_o spacing less one UI (ps) | -23.0 | -31.4 | -8.2 |
-| Recalibration, slicers from the eye centre, even / odd (ps) |  | -8.8 / -42.5 | 9.7 / 0.3 |
-| Line bench trims (trim_base, trim_fs) and model t0 / t63 (ps) | 90, 71; 637 / 1261 | 103, 110; 664 / 1276 | 44, 41; 621 / 1258 |
+| Trims from the logic (trim_base, trim_fs), blocks | 109, 91 | 120, 122 | 62, 53 |
+| Trims of the range trim on transistors, blocks | 107, 89 | 120, 120 | 61, 56 |
+| Anchor passes, blocks | 1 | 1 | 1 |
+| Line delay t0 / t63 at the logic's trims (ps) | 602 / 1227 | 626 / 1239 | 603 / 1229 |
+| Line swing at the slow end (mV) | 676 | 560 | 649 |
+| DAC settling of the slowest step to 1 ps (ns) | 4.09 | 5.34 | 4.09 |
+| Path offset at the rising / falling anchor, blocks (ps) | 18.1 / 13.3 | 9.0 / -9.2 | 17.2 / 13.4 |
+| phase_cmp offset in its own deck, rising / falling (ps) | -0.1 / 0.1 | -1.3 / -1.3 | 0.4 / 0.4 |
+| d at code 0 and deskew mid-code (UI) | -0.19 | -0.60 | +0.06 |
+| Centre error with the trims tracked and the re-centre off (ps) | 17.9 | 10.6 | 0.5 |
+| Codes from the logic in the lane (line, deskew, gate, VREF) | 31, 19, 5, 25 | 32, 7, 6, 29 | 30, 35, 3, 22 |
+| Slicers' distance from the eye centre in the lane, even / odd (ps) | -10.5 / -15.1 | -15.0 / -6.5 | 1.8 / -1.7 |
+| Strobe duty error, clk_o spacing less one UI (ps) | -2.1 | 10.8 | -1.8 |
+| Recalibration, slicers from the eye centre, even / odd (ps) |  | -13.5 / -4.9 | 7.4 / 3.9 |
+| Line bench trims (trim_base, trim_fs) and model t0 / t63 (ps) | 109, 91; 612 / 1234 | 120, 122; 636 / 1245 | 62, 53; 612 / 1234 |
 
 The anchor runs read each anchor's path offset from ck800's eighth to eleventh period of one
-transient, and phase_cmp's offsets come from its own deck, within about 1 ps of zero at every
-corner. The range trim on transistors ran its 16 trials in one transient at every corner and
-ended within one step of the logic's trims at tt and ss. At ff it ended at trim_fs 39 against
-the logic's 41, two steps of about 1.2 ps (`trim_check` in `signoff/pending`). The line bench reads the same comparator deck, so its trims sit within a
-step or two of the blocks bench's.
+transient, and phase_cmp's offsets come from its own deck, within about 1.3 ps of zero at every
+corner. The first range trim of the blocks, line and lane benches starts from the path offsets last
+measured at the corner, so one anchor pass served everywhere. The range trim on transistors ran its
+16 trials in one transient at every corner and ended two trim steps from the logic's at tt (both
+anchors), ss and ff (trim_fs), against the one step that `trim_check` allows (`signoff/pending`).
+The gate's output is now a phase splitter, which moved both path offsets about +30 ps, so the
+logic's trims hold the line at more current than in earlier runs.
 
-`doc/eye_tt.png` is the slicer input of the tt lane run of the CI run of `1110615`, whose codes
-and eye at tt are those of this run,
-`doc/bathtub_tt.png` the model's margin scan and `doc/training_tt.png` the training trace of the
-logic in its blocks bench at tt from the CI run of `f28c72a`, whose figures are those of this run (`make plots` with `RUN` set to a run folder draws
-the last two again). `doc/channel_loss.png` is computed from the channel model by
+`doc/eye_tt.png` is the slicer input of the tt lane run, `doc/bathtub_tt.png` the model's margin
+scan and `doc/training_tt.png` the training trace of the logic in its blocks bench at tt, all
+three from the same CI run of `72ac0da` (`make plots` with `RUN` set to a run folder draws the
+last two again, and `python3 -m wandqs.plots eye` the first). `doc/channel_loss.png` is computed from the channel model by
 `channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
 
 ### CPU time
@@ -233,44 +235,27 @@ the last two again). `doc/channel_loss.png` is computed from the channel model b
 CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
 ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, run at a
 lower priority than the short benches', so every figure carries the machine's load. The budgets
-are the plan's, in CPU seconds. The blocks bench at ff (2182 s) and the line bench at ff (392 s) went over
-theirs in this run (`bench_cpu_budget` in `signoff/pending`).
+are the plan's, in CPU seconds. The blocks bench at ff (2041 s) went over its budget in this run
+(`bench_cpu_budget` in `signoff/pending`).
 
 | Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at ff (CPU s) |
 |---|---|---|---|---|---|
-| blocks (s) | 1443 | 1675 | 2182 | 1800 | range_trim 572, strobe_timing 155, strobe_timing (far) 148 |
-| lane (s) | 890 | 977 | 1377 | 1500 | lane_1 360, lane_2 353, strobe_timing 138 |
-| recal (s) | — | 1280 | 1580 | 1800 | lane_recal 373, strobe_timing (corner) 149, strobe_timing (train) 107 |
-| line (s) | 231 | 216 | 392 | 300 | comparator 80, anchor_rise (model/anchors_1) 72, anchor_fall (model/anchors_2) 71 |
-| rx_trim (s) | 2 | 2 | 2 | 180 |  |
-| lane at 1.866 Gb/s, stretch (s) | 1026 |  |  |  |  |
-| offset, 30 samples (s) | 224 | 225 | 240 | 720 |  |
-| logic (s, no corner) | 122 |  |  | 180 |  |
+| blocks (s) | 1397 | 1557 | 2041 | 1800 | range_trim 567, strobe_timing 179, strobe_timing (far) 175 |
+| lane (s) | 880 | 933 | 1301 | 1500 | lane_1 380, lane_2 363, strobe_timing 170 |
+| recal (s) | — | 1413 | 1736 | 1800 | lane_recal 303, strobe_timing (corner) 182, strobe_timing (train) 116 |
+| line (s) | 192 | 190 | 287 | 300 | anchor_fall 86, anchor_rise 73, comparator 69 |
+| rx_trim (s) | 2 | 3 | 2 | 180 |  |
+| lane at 1.866 Gb/s, stretch (s) | 939 |  |  |  |  |
+| offset, 30 samples (s) | 221 | 215 | 253 | 720 |  |
+| logic (s, no corner) | 159 |  |  | 180 |  |
 
-Since that run, the first range trim of the blocks and line benches starts from the anchors' path
-offsets last measured at the corner, so one anchor pass serves at every locked corner. The
-comparator deck searches a 75 ps window in 8 trials, each stopped after its read, at the same
-0.29 ps resolution, and a deck whose operating point search printed an error stops at its first
-analysis instead of running its transient. Runs of `signoff sim` on `292fd38`, one bench at a
-time on a machine shared with other runs, gave these CPU seconds:
-
-| Bench | tt | ss | ff | Budget at the slowest corner |
-|---|---|---|---|---|
-| blocks (s) | 1351 | 1494 | 1925 | 1800 |
-| line (s) | 215 | 172 | 230 | 300 |
-
-The blocks bench at ff is still over its budget. The range trim on transistors (549 s in that run)
-and the line sweep and settling decks (313 s) are the next cuts, once the DAC settles faster.
-
-The sign-off run on a clean clone of `065f955` with an empty HOME took 40.5 minutes (2428 s) of wall time on
-8 cores: 2002 s for the rows and 390 s for the three faults. This is within the 60 minutes
-that CI may take and misses the aim of 30 (`ci_time` in `signoff/pending`). The run of
-`8c34fcc`, before the range trim on transistors, the settling deck and the line sweep over the
-whole DAC range, took 33.6 minutes. The same commit has taken 1338 s on one 8-core machine and
-2932 s on another, so a time is only comparable within one machine. Each bench's `minutes` in
-`signoff/wandqs.toml` is 1.5 times its longest wall time over the CI runs of `b7a93b0` and
-`ad15cf6`, rounded up to half a minute, except the line bench's, which ran out of 7 minutes at tt
-in the clean-clone run of `bf4d192` and has 12.
+The sign-off run on a clean clone of `72ac0da` with an empty HOME took 38.5 minutes (2310 s) of
+wall time on 8 cores: 1994 s for the rows and 279 s for the three faults. This is within the 60
+minutes that CI may take and misses the aim of 30 (`ci_time` in `signoff/pending`). Commit
+`c7cc93f` has taken 1338 s on one 8-core machine and 2932 s on another, so a time is only comparable
+within one machine. Each bench's `minutes` in `signoff/wandqs.toml` is 1.5 times its longest wall
+time over the CI runs of `b7a93b0` and `ad15cf6`, rounded up to half a minute, except the line
+bench's, which ran out of 7 minutes at tt in the clean-clone run of `bf4d192` and has 12.
 
 ## Commands
 
