@@ -304,9 +304,9 @@ the logic's repairs.
        a quarter of the gate area on vbn, and its replica amplifier runs at twice the line's current
        in four units with a light mirror and a damping resistor before the load gates. The line sweep steps its
        64 codes in two transients.
-     - blocks figure ``dac_settle_ns``, 4.09 ns at tt and ff; 5.34 ns at ss and 4.09 to 4.71 ns at
-       ss_cold and ff_hot_low in the settling deck alone, so only ss is still one edge over 5 ns
-       (``dac_settling``)
+     - blocks figure ``dac_settle_ns``, 4.09 ns at tt and ff and 5.34 ns at ss in the clean-clone
+       CI run of ``72ac0da``, and 4.71 ns at ss_cold and ff_hot_low in the settling deck alone, so
+       only ss is still one edge over 5 ns (``dac_settling``)
    * - V10
      - The slicer's setup and hold searches and the comparator's offset search printed a window
        end or a stale value when they never bracketed.
