@@ -1470,7 +1470,8 @@ def trained_model(env, params, folder, tdqsck, temp=None, figures=None, first_of
     move either trim by more than one step, the anchor runs and the range trim are repeated at the new
     trims, up to ANCHOR_PASSES passes, and a later pass leaves gmin stepping out where it failed in
     both decks of the one before. The falling offset follows trim_fs, so a first pass far from the
-    final trims can leave the second still two or three steps short. Flags are left to the caller, because the line bench reports range_fail as its row.
+    final trims can leave the second still two or three steps short. Flags are left to the caller,
+    because the line bench reports range_fail as its row.
 
     With the block figures that params came from, the data path's delays are then measured at the
     final trims and the logic runs its whole training. dq_match runs on idac's code-0 current, so

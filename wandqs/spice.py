@@ -224,6 +224,10 @@ def false_operating_point(text):
     return None
 
 
+def fatal_lines(text):
+    return [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+
+
 def op_search_error(text, line):
     """Whether an error line came while ngspice searched for the operating point, before its first
     analysis. A first Newton pass at ff overflowed a resistor body's expression there and gmin
@@ -249,9 +253,9 @@ def wait_for_run(process, log):
             return status, usage
         with open(log, errors="replace") as handle:
             head = handle.read(LOG_HEAD)
-        start = ANALYSIS_START.search(head)
-        if start:
-            if any(FATAL.search(line) and "warning" not in line.lower() for line in head[:start.start()].splitlines()):
+        if ANALYSIS_START.search(head):
+            fatal = fatal_lines(head)
+            if fatal and op_search_error(head, fatal[0]):
                 process.kill()
             _, status, usage = os.wait4(process.pid, 0)
             return status, usage
@@ -271,7 +275,7 @@ def run_once(deck_text, name, folder):
         process.returncode = os.waitstatus_to_exitcode(status)
     log_cost(folder, name, usage.ru_utime + usage.ru_stime, process.returncode)
     text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+    fatal = fatal_lines(text)
     if process.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit {process.returncode}"
         if OPERATING_POINT.search(text) or (fatal and op_search_error(text, fatal[0])):
