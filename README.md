@@ -60,19 +60,53 @@ The blocks, lane and recal benches measure the model's parameters on the transis
 their own corner, then run the real RTL in Icarus under cocotb with the model in the loop. The
 lane takes its codes from the logic's registers and runs once on transistors with them.
 
-Every code on transistors comes from the logic, the two range trims included. phase_cmp decides
-on the rising edge of `clk_e` against the replica edge, so its offsets come from its own deck,
-driven through c2c's output stage into the byte's load. After the first training, the strobe
-path runs in calibration mode at the logic's trims, one transient for each anchor (code 63 on
-ck800's rising edge, code 0 with `sel_fall`), and the waveforms give the path offset outside the
-line. The model takes it, and the logic trains again, once more if a trim moved by more than a
-step. The blocks bench also runs the range trim on the transistor strobe path in calibration
-mode, in one transient from one operating point: an ngspice control loop that mirrors the
-sequencer's search sets each trial's trims from the majority of four decisions of `late` after
-six ck800 periods of settling. Its trims must lie within one step of the logic's on the model
-(`trim_check`). The DRAM model drives the strobe 2.5 ns after the read command at tt, 3.5 ns at
-ss and 1.5 ns at ff, the middle and the two ends of the tDQSCK range, and the model's training
-uses the same figure.
+The range trim runs on the model first, and the strobe path on transistors then gives the model its
+anchors. The blocks, lane and line benches start the logic's first range trim from the path offsets
+that the blocks bench of `6d06386` measured at each locked corner (`FIRST_PASS_OFFSETS`), and the
+recal bench from the strobe timing deck's path offset at code 63. The strobe path then runs in
+calibration mode at the logic's trims, one transient of 12 ck800 periods for each anchor (code 63
+on ck800's rising edge, code 0 with `sel_fall`), without device bypass, and the path offset outside
+the line is read from the eighth period on. phase_cmp's own offsets come from its own deck, which
+drives it through a copy of c2c's output stage into the byte's load. The model takes both path
+offsets and the logic runs its range trim again. We repeat this anchor pass while either trim moves
+by more than one step, up to three passes (`ANCHOR_PASSES`), and after the third the last trims
+are kept even if they moved. In the blocks, lane and recal benches the data path deck then runs at
+the final trims and the logic runs its whole training once on the result.
+
+The blocks bench also runs the sequencer's range trim on the transistor strobe path in calibration
+mode, in one transient from one operating point (`range_trim.py`). An ngspice control loop sets
+each trial's trims from the majority of its votes of `late`, and the bench replays the printed
+decisions through the Python mirror of the search. The final trims must lie within one step of the
+logic's on the model (project row `trim_check`). This deck keeps device bypass, which saves about a
+third of its CPU time, and its trial is shorter than the sequencer's:
+
+| Range trim trial | Transistor deck (`range_trim.py`) | Sequencer (`wandqs_sequencer`) |
+|---|---|---|
+| Wait after the trims move | 8 ck800 periods (`SETTLE_PERIODS`, 10 ns) | 8 word cycles (`TRIM_SETTLE`, 80 ns) |
+| Path of `late` to a vote | read in the deck 50 ps before a ck800 rising edge | two-flop synchroniser (`SYNC_STAGES` 2), so the first vote samples `late` 70 ns after the trims move |
+| Votes | 4 (`VOTES`), one a ck800 period, 11.25 to 15 ns after the step | 16 (`VOTES`), one a word cycle, 70 to 220 ns after the step |
+| Decided late on | 3 or 4 of 4 | 9 or more of 16 |
+| Trial length | 12 ck800 periods (15 ns) | 25 word cycles (250 ns) |
+
+A few transistor decks still run at codes picked in Python rather than by the logic:
+
+- The strobe timing deck (blocks, lane and recal benches, and the blocks bench's tracking sets) runs
+  at trims that Python fits to the DAC and line tables with no path offset (`anchor_trims`). It
+  steps from calibration mode at code 63 to one read at line code 32 (`STROBE_CODE`) with gate
+  code 7 (`STROBE_GATE_CODE`), and drives the strobe at a tDQSCK of 2.5 ns at every corner behind a
+  3 tCK static preamble. The model's strobe delays, duty error and gate latency come from it.
+- The data path deck of the blocks bench's tracking sets (the far end of the ramp, and its 25 °C
+  start at ss and ff) runs at trims that Python estimates from the same tables with the strobe
+  deck's path offset and phase_cmp's offsets added. The trained sets measure the data path at the
+  logic's final trims.
+- The offset bench picks its VREF code in Python, the code nearest the pad's mid level, and finds
+  each sample's receiver trim with a Python mirror of `wandqs_offset_cal` at 2 settling cycles and
+  5 votes, where the byte builds that module with 8 and 16. The RTL runs through `d_cosim` on the
+  first sample of each corner with the same 2 and 5 and must agree with the mirror.
+
+Elsewhere the DRAM model drives the strobe 2.5 ns after the read command at tt, 3.5 ns at ss and
+1.5 ns at ff, the middle and the two ends of the tDQSCK range, and the model's training uses the
+same figure.
 
 ## Registers
 
@@ -303,7 +337,7 @@ the same sample (design failures, "A test on a VREF still starting up").
 | `benches/` | block testbenches and the DRAM driver model |
 | `rtl/` | the byte's logic, one SystemVerilog module a file |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the logic |
-| `wandqs/` | benches (blocks, lane, recal, line, offset, logic), block measurements, model, training harness, plots |
+| `wandqs/` | benches (blocks, lane, recal, line, offset, rx_trim, logic), block measurements, model, training harness, plots |
 | `tests/` | pytest, the cocotb cases and reset test (`tests/logic/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, failures, corner crossings, plots |
