@@ -36,8 +36,11 @@ not built yet.
      - dq_match on the code-32 current: code 32 is not mid-range, the sweep sees one edge and
        centres 47 to 97 ps early or on the neighbouring bit.
      - serious
-     - dq_match on the code-0 current; d at deskew mid-code within ±0.1 UI at every corner.
-     - blocks bench prints ``d_offset_ui``; rows ``eye_width`` and ``prbs_errors``
+     - dq_match on the code-0 current; d at deskew mid-code within ±0.1 UI at every corner. Met at
+       ff only. The deskew aims every bit at line code 32 and so takes d.
+     - ``blocks.d_offset_ui``: −0.19, −0.60 and +0.06 UI at tt, ss and ff in the clean-clone CI run
+       of ``72ac0da``; rows ``eye_width`` (``lane.eye_width_ui``) and ``prbs_errors``
+       (``lane.bit_errors``)
    * - R4
      - A gate that closes a fixed time after the command cannot fit tDQSCK from 1.5 to 3.5 ns; it
        either cuts the last bits or stays open into high impedance, where rx_dqs chatters.
@@ -62,8 +65,11 @@ not built yet.
    * - R7
      - A 5-bit deskew needs 7.7 ps steps at ff and reaches 16.5 to 21 ps at ss before the carry.
      - serious
-     - 6-bit deskew, range at least 240 ps at ff, step at most 12 ps at ss.
-     - rows ``deskew_range`` and ``deskew_step`` (blocks bench)
+     - 6-bit deskew, range at least 240 ps at ff, step at most 12 ps at ss. The step at ss is
+       16.9 ps, over the plan's 12 ps and within the specification's 20 ps.
+     - rows ``deskew_range`` and ``deskew_step`` (``blocks.deskew_range_ps``,
+       ``blocks.deskew_max_step_ps``): 379 ps at ff and 16.9 ps at ss in the clean-clone CI run of
+       ``72ac0da``
    * - R8
      - CI cost about 190 CPU minutes against 30 minutes on 8 cores.
      - serious (CI)
@@ -132,8 +138,9 @@ tDQSCK. The changes that followed are U1 to U6, from a second reading of the cha
      - serious
      - ``byte_strobe_load`` (seven more slicers on each clock, seven deser clock buffers and the
        byte's route) sits inside ``dqs_path`` and in the line sweep; c2c is resized for it.
-     - lane figures ``strobe_duty_ps`` and ``energy_pj_per_bit``, blocks figures
-       ``path_offset_ps`` and ``vcdl_max_step_ps``, every corner
+     - ``lane.strobe_duty_ps``, ``lane.energy_pj_per_bit``, ``blocks.path_offset_rise_ps``,
+       ``blocks.path_offset_fall_ps`` and ``blocks.vcdl_max_step_ps``, every corner (the single
+       ``path_offset_ps`` is gone)
    * - T2
      - The sampling point at ss lay 28 ps from the eye centre after centring, leaving 12 ps of the
        40 ps recalibration limit.
@@ -202,7 +209,9 @@ tDQSCK. The changes that followed are U1 to U6, from a second reading of the cha
      - An unloaded replica leaves about 240 ps of path offset with the byte on c2c.
      - minor
      - phase_cmp's replica c2c carries the byte's clock load.
-     - blocks figure ``path_offset_ps``
+     - ``blocks.path_offset_rise_ps`` and ``blocks.path_offset_fall_ps`` (18.1 / 13.3, 9.0 / −9.2
+       and 17.2 / 13.4 ps at tt, ss and ff) and ``blocks.vcdl_max_step_ps`` (22.1, 23.6 and
+       19.9 ps), clean-clone CI run of ``72ac0da``
 
 Review of the logic, model and corners
 --------------------------------------
@@ -226,11 +235,15 @@ the logic's repairs.
      - The line rows were measured at trims from a scripted transistor SAR while the lane ran at the
        logic's trims, and nothing compared the two.
      - serious
-     - The blocks, lane and recal benches take both trims from the logic on the model. The blocks
-       bench sweeps the line at those trims and reads the transistor comparator at t−1 to t+2 of
-       each. The transistor SAR is gone.
-     - rows ``vcdl_span``, ``vcdl_step``, ``vcdl_monotonic`` at the logic's trims; project rows
-       ``trim_check`` and ``vcdl_span_at_flip``
+     - The blocks, lane and recal benches take both trims from the logic on the model, and the
+       line sweep, settling deck, anchor runs and lanes run at them. The strobe timing deck still
+       runs at trims that Python fits to the DAC and line tables. The reading at t−1 to t+2 is
+       gone: since X3 and Y5 the blocks bench runs the sequencer's search on the transistor strobe
+       path in one transient, and its final trims must lie within one step of the logic's.
+     - rows ``vcdl_span``, ``vcdl_step`` and ``vcdl_monotonic`` (``blocks.vcdl_span_ps``,
+       ``blocks.vcdl_max_step_ps``, ``blocks.vcdl_negative_steps``) at the logic's trims; project
+       rows ``trim_check`` (``blocks.trim_check_misses``) and ``vcdl_span_at_flip``
+       (``blocks.vcdl_flip_span_ps``)
    * - V2
      - The tracking ramp covered 10 °C, traffic ran only after each window, and the row read 0
        errors with recalibration off.
@@ -351,17 +364,17 @@ the logic's repairs.
    * - W3
      - The budget table did not add up and no deck's cost was known.
      - serious (CI)
-     - Every ngspice run logs its deck and CPU time in ``decks.log`` of its bench folder; the lane
-       runs as two decks side by side; faults sit on short benches. The data path deck runs once a
-       set, at the logic's final trims; a probe transient an anchor gives both path offsets before
-       the anchor runs; the long benches of a run draw their ngspice runs from one pool of ten slots;
-       each bench's ``minutes`` is 1.5 times its longest wall time in the CI runs of ``b7a93b0``
-       and ``ad15cf6``; the pool's runs yield the processor to the short benches, and the line
-       bench's second anchor pass leaves out the gmin stepping that fails at ff. The CI runs of
-       ``b7a93b0``, ``1110615`` and ``a53860d`` took 53, 57 and 52 minutes against 73 for
-       ``ac19e30``. The clean-clone run of ``f28c72a`` took 34.7 minutes on the project's 8-core
-       machine, with every bench within its budget.
-     - CI wall time and the CPU table in the README; ``ci_time`` in ``signoff/pending``
+     - Every ngspice run logs its deck and CPU time in ``decks.log`` of its bench folder, and every
+       bench prints its CPU time. The lane runs as two decks side by side and faults sit on short
+       benches. The data path deck runs once for each trained set, at the logic's final trims. In
+       the blocks, lane and line benches the first range trim starts from the path offsets last
+       measured at the corner, so one anchor pass usually serves, and a later pass leaves out gmin stepping where it failed in both decks
+       of the one before. The long benches draw their ngspice runs from one pool of ten slots at
+       nice 10. Each bench's ``minutes`` is 1.5 times its longest wall time in the CI runs of
+       ``b7a93b0`` and ``ad15cf6`` (12 for the line bench).
+     - ``cpu_time_s`` of every bench and ``blocks.transistor_search_cpu_s``. In the clean-clone CI
+       run of ``72ac0da`` the blocks bench took 2041 CPU s at ff against its 1800
+       (``bench_cpu_budget``) and CI 38.5 minutes against the aim of 30 (``ci_time``)
 
 Review of the benches
 ---------------------
