@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wandqs import blocks, measure, spice
+from wandqs import anchoring, blocks, decks, front_end, measure, spice, strobe_path
 from wandqs.spice import MEASURE, SimulationError
 
 UI = 625e-12
@@ -27,18 +27,18 @@ def test_paired_delays_takes_the_start_nearest_the_expected_delay():
     starts = np.arange(10) * 1.25e-9
     ends = starts[3:6] + 1.30e-9
     # a 1.3 ns delay is more than one period, and the expected delay picks the right edge
-    assert blocks.paired_delays(starts, ends, 1.25e-9) == pytest.approx(np.full(3, 1.30e-9))
-    assert blocks.paired_delays(starts, ends, 0.0) == pytest.approx(np.full(3, 0.05e-9))
+    assert measure.paired_delays(starts, ends, 1.25e-9) == pytest.approx(np.full(3, 1.30e-9))
+    assert measure.paired_delays(starts, ends, 0.0) == pytest.approx(np.full(3, 0.05e-9))
 
 
 def test_paired_delays_without_edges_fails():
     with pytest.raises(ValueError):
-        blocks.paired_delays([], [1e-9], 0.0)
+        measure.paired_delays([], [1e-9], 0.0)
 
 
 def test_steps_of_a_line_with_one_backward_step():
     delays = np.array([0.0, 10.0, 30.0, 25.0, 40.0]) * 1e-12
-    span, largest, negative = blocks.steps(delays)
+    span, largest, negative = measure.steps(delays)
     assert span == pytest.approx(40e-12)
     assert largest == pytest.approx(20e-12)
     assert negative == 1
@@ -54,8 +54,8 @@ def test_falling_anchor_offset_counts_from_the_edge_that_entered_the_line():
     waves = {"time": time, "clk_e": clock(time, entered + line + offset, period),
              "reference": clock(time, entered + period / 2, period)}
     env = types.SimpleNamespace(vdd=VDD)
-    assert blocks.anchor_offset(env, waves, line, 3e-9, UI) == pytest.approx(offset, abs=1e-12)
-    assert blocks.anchor_offset(env, waves, line, 3e-9, 0.0) == pytest.approx(offset - UI, abs=1e-12)
+    assert strobe_path.anchor_offset(env, waves, line, 3e-9, UI) == pytest.approx(offset, abs=1e-12)
+    assert strobe_path.anchor_offset(env, waves, line, 3e-9, 0.0) == pytest.approx(offset - UI, abs=1e-12)
 
 
 def test_anchor_offset_is_what_lies_beyond_the_line():
@@ -66,10 +66,10 @@ def test_anchor_offset_is_what_lies_beyond_the_line():
     reference = clock(time, 0.5e-9 + 0.15e-9, period)
     clk_e = clock(time, 0.5e-9 + 0.15e-9 + line + offset, period)
     waves = {"time": time, "clk_e": clk_e, "reference": reference}
-    assert blocks.anchor_offset(types.SimpleNamespace(vdd=VDD), waves, line, 3e-9) == pytest.approx(offset, abs=1e-12)
+    assert strobe_path.anchor_offset(types.SimpleNamespace(vdd=VDD), waves, line, 3e-9) == pytest.approx(offset, abs=1e-12)
     # the sign follows the clock, not the order of the arguments
     late_reference = {"time": time, "clk_e": clk_e, "reference": clock(time, 0.5e-9 + 0.15e-9 + 2 * offset, period)}
-    assert blocks.anchor_offset(types.SimpleNamespace(vdd=VDD), late_reference, line, 3e-9) == pytest.approx(-offset, abs=1e-12)
+    assert strobe_path.anchor_offset(types.SimpleNamespace(vdd=VDD), late_reference, line, 3e-9) == pytest.approx(-offset, abs=1e-12)
 
 
 # RECEIVER PATH
@@ -98,9 +98,9 @@ def receiver_record(rise, fall, extra=0.0):
 
 def test_burst_delays_gives_rise_and_fall_apart():
     record, _ = receiver_record(1.30e-9, 1.42e-9)
-    assert blocks.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
+    assert front_end.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
     record, _ = receiver_record(1.42e-9, 1.30e-9)
-    assert blocks.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.42e-9, 1.30e-9), abs=3e-12)
+    assert front_end.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.42e-9, 1.30e-9), abs=3e-12)
 
 
 def test_burst_delays_is_the_median_over_the_edges_after_the_start():
@@ -108,7 +108,7 @@ def test_burst_delays_is_the_median_over_the_edges_after_the_start():
     after = 5e-9
     rise = np.median([delay for high, edge, delay in delays if high and edge > after])
     fall = np.median([delay for high, edge, delay in delays if not high and edge > after])
-    assert blocks.burst_delays(record, 0.2, after, UI) == pytest.approx((rise, fall), abs=3e-12)
+    assert front_end.burst_delays(record, 0.2, after, UI) == pytest.approx((rise, fall), abs=3e-12)
 
 
 def slowed(record, delays, index, extra):
@@ -124,14 +124,14 @@ def test_burst_delays_leaves_a_slow_first_edge_out():
     record, delays = receiver_record(1.30e-9, 1.42e-9)
     assert delays[0][1] < 5e-9
     record = slowed(record, delays, 0, 200e-12)
-    assert blocks.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
+    assert front_end.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
 
 
 def test_burst_delays_with_a_slow_settled_edge_fails():
     record, delays = receiver_record(1.30e-9, 1.42e-9)
     index = next(number for number, (_, edge, _) in enumerate(delays) if edge > 20e-9)
     with pytest.raises(SimulationError, match="do not agree"):
-        blocks.burst_delays(slowed(record, delays, index, 200e-12), 0.2, 5e-9, UI)
+        front_end.burst_delays(slowed(record, delays, index, 200e-12), 0.2, 5e-9, UI)
 
 
 def test_burst_delays_with_a_missing_slicer_edge_fails():
@@ -140,14 +140,14 @@ def test_burst_delays_with_a_missing_slicer_edge_fails():
     time = record["time"]
     record["slice"][(time >= edge + delay) & (time < delays[11][1] + delays[11][2])] *= -1
     with pytest.raises(SimulationError):
-        blocks.burst_delays(record, 0.2, 5e-9, UI)
+        front_end.burst_delays(record, 0.2, 5e-9, UI)
 
 
 def test_burst_delays_with_an_inverted_slicer_fails():
     record, _ = receiver_record(1.3e-9, 1.3e-9)
     record["slice"] = -record["slice"]
     with pytest.raises(SimulationError):
-        blocks.burst_delays(record, 0.2, 5e-9, UI)
+        front_end.burst_delays(record, 0.2, 5e-9, UI)
 
 
 # CHANNEL
@@ -155,7 +155,7 @@ def test_pulse_record_starts_at_the_launch_and_drops_the_baseline():
     time = np.arange(0, 10e-9, 1e-12)
     level = 0.01 + 0.3 * ((time > 1.4e-9) & (time < 2.0e-9))
     step, length = 5e-12, 6e-9
-    pulse = blocks.pulse_record({"time": time, "dq": level}, 1e-9, length, step)
+    pulse = front_end.pulse_record({"time": time, "dq": level}, 1e-9, length, step)
     assert pulse.size == round(length / step)
     assert pulse[0] == pytest.approx(0.0)
     assert np.argmax(pulse > 0.15) * step == pytest.approx(0.4e-9, abs=step)
@@ -164,7 +164,7 @@ def test_pulse_record_starts_at_the_launch_and_drops_the_baseline():
 def test_pulse_record_shorter_than_its_window_fails():
     time = np.arange(0, 3e-9, 1e-12)
     with pytest.raises(SimulationError):
-        blocks.pulse_record({"time": time, "dq": np.zeros_like(time)}, 1e-9, 6e-9, 5e-12)
+        front_end.pulse_record({"time": time, "dq": np.zeros_like(time)}, 1e-9, 6e-9, 5e-12)
 
 
 # DAC AND LINE
@@ -172,7 +172,7 @@ def test_dac_fit_leaves_out_the_second_solution():
     codes = np.arange(0, 256, 5)
     currents = 33e-6 + 0.12e-6 * codes
     currents[[3, 17]] = 1.99e-3
-    offset, slope = blocks.dac_fit(codes, currents)
+    offset, slope = strobe_path.dac_fit(codes, currents)
     assert offset == pytest.approx(33e-6, rel=1e-6)
     assert slope == pytest.approx(0.12e-6, rel=1e-6)
 
@@ -184,18 +184,18 @@ def test_dac_fit_leaves_out_the_second_solution():
 ])
 def test_dac_fit_refuses_a_bad_table(currents):
     with pytest.raises(SimulationError):
-        blocks.dac_fit(np.arange(0, 256, 5), currents)
+        strobe_path.dac_fit(np.arange(0, 256, 5), currents)
 
 
 def test_dc_table_garbled_fails(tmp_path):
     (tmp_path / "dac_base.txt").write_text(" v-sweep i(vmeter)\n 0 1e-5\n 5 oops\n")
     with pytest.raises(SimulationError):
-        blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_base")
+        strobe_path.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_base")
 
 
 def test_dc_table_missing_fails(tmp_path):
     with pytest.raises(SimulationError):
-        blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_base")
+        strobe_path.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_base")
 
 
 def test_anchor_trims_put_the_codes_on_one_and_two_ui():
@@ -203,7 +203,7 @@ def test_anchor_trims_put_the_codes_on_one_and_two_ui():
     lsb = np.array([0.3e-6, 4e-9])
     currents = np.geomspace(20e-6, 400e-6, 30)
     constant = 1250e-12 * 60e-6          # 1/I line: 2 UI at 60 uA
-    trim_base, trim_fs = blocks.anchor_trims(base, lsb, currents, constant / currents, UI)
+    trim_base, trim_fs = strobe_path.anchor_trims(base, lsb, currents, constant / currents, UI)
     assert trim_base == 150             # 30 + 0.2 * 150 = 60 uA
     full = 30e-6 + 0.2e-6 * trim_base + 63 * (0.3e-6 + 4e-9 * trim_fs)
     assert constant / full == pytest.approx(UI, rel=0.01)
@@ -215,7 +215,7 @@ def test_anchor_trims_with_an_offset_hold_the_line_short():
     currents = np.geomspace(20e-6, 400e-6, 30)
     constant = 1250e-12 * 60e-6
     offset = 40e-12
-    trim_base, trim_fs = blocks.anchor_trims(base, lsb, currents, constant / currents + offset, UI)
+    trim_base, trim_fs = strobe_path.anchor_trims(base, lsb, currents, constant / currents + offset, UI)
     assert constant / (30e-6 + 0.2e-6 * trim_base) == pytest.approx(2 * UI - offset, abs=3e-12)
     full = 30e-6 + 0.2e-6 * trim_base + 63 * (0.3e-6 + 4e-9 * trim_fs)
     assert constant / full == pytest.approx(UI - offset, abs=3e-12)
@@ -224,10 +224,10 @@ def test_anchor_trims_with_an_offset_hold_the_line_short():
 def test_line_table_with_a_slipped_edge_fails():
     currents = np.geomspace(30e-6, 150e-6, 8)
     delays = 75e-15 / currents
-    blocks.check_line_table(currents, delays)
+    strobe_path.check_line_table(currents, delays)
     delays[2] += 2 * UI
     with pytest.raises(SimulationError):
-        blocks.check_line_table(currents, delays)
+        strobe_path.check_line_table(currents, delays)
 
 
 def test_pick_delays_follows_the_line_across_a_slipped_edge():
@@ -237,8 +237,8 @@ def test_pick_delays_follows_the_line_across_a_slipped_edge():
     # the slow end slipped by one edge, so its middle candidate is a period short
     candidates = np.stack([delays - period, delays, delays + period], axis=1)
     candidates[:2] = np.stack([delays[:2] - 2 * period, delays[:2] - period, delays[:2]], axis=1)
-    assert blocks.pick_delays(currents, candidates, period) == pytest.approx(delays)
-    assert blocks.pick_delays(currents[::-1], candidates[::-1], period) == pytest.approx(delays[::-1])
+    assert strobe_path.pick_delays(currents, candidates, period) == pytest.approx(delays)
+    assert strobe_path.pick_delays(currents[::-1], candidates[::-1], period) == pytest.approx(delays[::-1])
 
 
 def settling_line(step, settle_ps=20.0, tau=1e-9, period=2 * UI, stop=40e-9, before=1000e-12, after=1000e-12):
@@ -254,14 +254,14 @@ def test_settling_time_is_the_first_edge_that_stays_within_a_ps():
     # every 1.25 ns, so the one at 4.0 ns is the first inside the band
     step = 10.75e-9
     starts, delays = settling_line(step)
-    settle, settled = blocks.settling_time(starts, delays, step, 40e-9)
+    settle, settled = strobe_path.settling_time(starts, delays, step, 40e-9)
     assert settle == pytest.approx(4.0e-9)
     assert settled == pytest.approx(1000e-12, abs=1e-15)
 
 
 def test_settling_time_of_a_line_that_never_leaves_the_band_is_zero():
     starts, delays = settling_line(10e-9, settle_ps=0.5)
-    assert blocks.settling_time(starts, delays, 10e-9, 40e-9)[0] == 0.0
+    assert strobe_path.settling_time(starts, delays, 10e-9, 40e-9)[0] == 0.0
 
 
 def test_settling_time_counts_an_edge_that_leaves_the_band_again():
@@ -269,13 +269,13 @@ def test_settling_time_counts_an_edge_that_leaves_the_band_again():
     delays = delays.copy()
     late = np.flatnonzero(starts > 16e-9)[0]
     delays[late] += 2e-12
-    assert blocks.settling_time(starts, delays, 10e-9, 40e-9)[0] == pytest.approx(starts[late + 1] - 10e-9)
+    assert strobe_path.settling_time(starts, delays, 10e-9, 40e-9)[0] == pytest.approx(starts[late + 1] - 10e-9)
 
 
 def test_settling_time_still_moving_at_the_next_step_fails():
     starts, delays = settling_line(10e-9, tau=20e-9)
     with pytest.raises(ValueError):
-        blocks.settling_time(starts, delays, 10e-9, 30e-9)
+        strobe_path.settling_time(starts, delays, 10e-9, 30e-9)
 
 
 def line_record(delays, period=2 * UI, first=1e-9, step=1e-12):
@@ -294,7 +294,7 @@ def line_record(delays, period=2 * UI, first=1e-9, step=1e-12):
 def test_edge_delays_pairs_the_kth_output_edge_with_the_kth_input_edge():
     # a delay beyond one period must still pair with its own input edge
     delays = np.array([1300, 1300, 1310, 1320, 1330, 1330]) * 1e-12
-    starts, read = blocks.edge_delays(line_record(delays), "rising")
+    starts, read = strobe_path.edge_delays(line_record(delays), "rising")
     assert read == pytest.approx(delays[:read.size], abs=0.2e-12)
     assert starts[0] == pytest.approx(1e-9 + 10e-12, abs=1e-12)
 
@@ -304,13 +304,13 @@ def test_edge_delays_of_a_line_that_stopped_fails():
     record["line_p"] = np.where(record["time"] > 5e-9, 0.0, record["line_p"])
     record["line_n"] = VDD - record["line_p"]
     with pytest.raises(SimulationError):
-        blocks.edge_delays(record, "rising")
+        strobe_path.edge_delays(record, "rising")
 
 
 def test_sweep_reads_take_the_read_edge_after_each_step():
     period = 2 * UI
-    hold = blocks.SWEEP_HOLD * period
-    times, stop = blocks.sweep_schedule(types.SimpleNamespace(ui=UI), [0, 1, 2])
+    hold = strobe_path.SWEEP_HOLD * period
+    times, stop = strobe_path.sweep_schedule(types.SimpleNamespace(ui=UI), [0, 1, 2])
     assert times[1] == pytest.approx(1e-9 + 2 * hold + period / 4)
     starts = 1e-9 + np.arange(int((stop - 1e-9) / period)) * period
     delays = np.full(starts.size, 700e-12)
@@ -318,20 +318,20 @@ def test_sweep_reads_take_the_read_edge_after_each_step():
     delays[starts > times[2]] = 720e-12
     # the edge right after the second step is still moving, the read edges are not
     delays[np.flatnonzero(starts > times[1])[0]] = 705e-12
-    reads, changes = blocks.sweep_reads(starts, delays, times, stop, hold)
+    reads, changes = strobe_path.sweep_reads(starts, delays, times, stop, hold)
     assert reads == pytest.approx([700e-12, 710e-12, 720e-12])
     assert changes == pytest.approx([0, 0, 0], abs=1e-18)
-    read = np.flatnonzero(starts > times[1])[blocks.SWEEP_READ - 1]
-    assert starts[read] - times[1] == pytest.approx((blocks.SWEEP_READ - 0.25) * period)
+    read = np.flatnonzero(starts > times[1])[strobe_path.SWEEP_READ - 1]
+    assert starts[read] - times[1] == pytest.approx((strobe_path.SWEEP_READ - 0.25) * period)
 
 
 def test_trim_fit_sign_and_offset():
-    trims = np.array(blocks.RX_TRIMS)
+    trims = np.array(front_end.RX_TRIMS)
     thresholds = 0.203 - 3.9e-3 * (trims - 16)
-    step, offset = blocks.trim_fit(trims, thresholds, 0.2)
+    step, offset = front_end.trim_fit(trims, thresholds, 0.2)
     assert step == pytest.approx(3.9e-3)
     assert offset == pytest.approx(3e-3)
-    step, _ = blocks.trim_fit(trims, 0.2 + 3.9e-3 * (trims - 16), 0.2)
+    step, _ = front_end.trim_fit(trims, 0.2 + 3.9e-3 * (trims - 16), 0.2)
     assert step == pytest.approx(-3.9e-3)
 
 
@@ -359,7 +359,7 @@ def strobe_record(env, schedule, delays):
     record["reference"] = np.where(calibration, reference, 0.0)
     record["clk_e"] = np.where(calibration, clock(time, 0.2e-9 + delays["line_63"] + delays["offset"], period),
                                np.where(time < schedule.first_bit, 0.0, record["clk_e"]))
-    opened = schedule.command + blocks.STROBE_GATE_CODE * UI + delays["latency"]
+    opened = schedule.command + strobe_path.STROBE_GATE_CODE * UI + delays["latency"]
     record["gate_open"] = VDD * (time > opened)
     record["pre"] = VDD * (time > opened)
     return record
@@ -367,12 +367,12 @@ def strobe_record(env, schedule, delays):
 
 def test_strobe_figures_recover_every_delay():
     env = types.SimpleNamespace(ui=UI, vdd=VDD)
-    schedule = blocks.StrobeSchedule(env)
+    schedule = strobe_path.StrobeSchedule(env)
     delays = {"flight": 0.40e-9, "arrival": 0.2e-9, "to_line": 0.42e-9, "line": 0.83e-9, "c2c": 0.35e-9,
               "duty": -40e-12, "line_63": 1.25e-9, "offset": 25e-12, "latency": 0.7e-9}
     record = strobe_record(env, schedule, delays)
     # the DQ edge 70 ps behind the pair's own flight adds to nothing but the strobe delays from the pad
-    figures = blocks.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, edge_delay=0.47e-9)
+    figures = strobe_path.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, edge_delay=0.47e-9)
     assert figures["dqs_flight"] == pytest.approx(0.40e-9, abs=2e-12)
     assert figures["strobe_arrival"] == pytest.approx(0.2e-9 - 70e-12, abs=2e-12)
     assert figures["strobe_to_line"] == pytest.approx(0.42e-9 - 70e-12, abs=2e-12)
@@ -387,13 +387,13 @@ def test_strobe_figures_recover_every_delay():
 
 def test_strobe_figures_with_a_gate_that_never_opens_fails():
     env = types.SimpleNamespace(ui=UI, vdd=VDD)
-    schedule = blocks.StrobeSchedule(env)
+    schedule = strobe_path.StrobeSchedule(env)
     delays = {"flight": 0.40e-9, "arrival": 0.2e-9, "to_line": 0.42e-9, "line": 0.83e-9, "c2c": 0.35e-9,
               "duty": 0.0, "line_63": 1.25e-9, "offset": 0.0, "latency": 0.7e-9}
     record = strobe_record(env, schedule, delays)
     record["gate_open"] = np.zeros_like(record["time"])
     with pytest.raises(SimulationError, match="gate"):
-        blocks.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, 0.47e-9)
+        strobe_path.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, 0.47e-9)
 
 
 # PARAMETERS
@@ -402,7 +402,7 @@ def synthetic_figures():
     return {
         "temp": 25.0, "pulse": (5e-12, victim, np.zeros_like(victim)), "pad_low": 0.0, "pad_high": 0.39,
         "vref_levels": 0.08 + 0.004 * np.arange(64),
-        "receiver": {"thresholds": 0.2 - 3.9e-3 * (np.array(blocks.RX_TRIMS) - 16), "vref": 0.2, "gain": 100.0},
+        "receiver": {"thresholds": 0.2 - 3.9e-3 * (np.array(front_end.RX_TRIMS) - 16), "vref": 0.2, "gain": 100.0},
         "slicer": (-8e-12, 38e-12), "comparator": (-2e-12, -1e-12),
         "deskew": 0.6e-9 + 7e-12 * np.arange(64), "rx_delay_rise": 1.39e-9, "rx_delay_fall": 1.41e-9,
         "line_current": np.geomspace(33e-6, 150e-6, 16), "dac_base": np.array([33e-6, 0.12e-6]),
@@ -453,23 +453,23 @@ def test_d_offset_is_strobe_less_dq():
 
 def test_dc_table_reads_each_step_end(tmp_path):
     # each trim code's current is 1 uA a code above 30 uA, and 0 before the second table starts
-    start = blocks.dac_step_ends(1)[0] + blocks.DAC_STEP_TIME / 8 - blocks.DAC_STEP_TIME
-    time = np.linspace(0, start + blocks.DAC_TABLE_TIME + 10e-9, 40001)
-    index = np.floor((time - start) / blocks.DAC_STEP_TIME).astype(int)
-    codes = blocks.DAC_CODES[np.clip(index, 0, blocks.DAC_CODES.size - 1)]
+    start = strobe_path.dac_step_ends(1)[0] + strobe_path.DAC_STEP_TIME / 8 - strobe_path.DAC_STEP_TIME
+    time = np.linspace(0, start + strobe_path.DAC_TABLE_TIME + 10e-9, 40001)
+    index = np.floor((time - start) / strobe_path.DAC_STEP_TIME).astype(int)
+    codes = strobe_path.DAC_CODES[np.clip(index, 0, strobe_path.DAC_CODES.size - 1)]
     current = np.where(index >= 0, 30e-6 + 1e-6 * codes, 0.0)
     rows = "\n".join(f"{t:.9e} {i:.6e}" for t, i in zip(time, current))
     (tmp_path / "dac_currents.txt").write_text("time current\n" + rows + "\n")
-    codes_read, currents = blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_currents", 1)
-    assert np.array_equal(codes_read, blocks.DAC_CODES)
-    assert currents == pytest.approx(30e-6 + 1e-6 * blocks.DAC_CODES, rel=1e-9)
+    codes_read, currents = strobe_path.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_currents", 1)
+    assert np.array_equal(codes_read, strobe_path.DAC_CODES)
+    assert currents == pytest.approx(30e-6 + 1e-6 * strobe_path.DAC_CODES, rel=1e-9)
 
 
 def test_dc_table_short_transient_fails(tmp_path):
     rows = "\n".join(f"{t:.9e} 3e-05" for t in np.linspace(0, 100e-9, 11))
     (tmp_path / "dac_currents.txt").write_text("time current\n" + rows + "\n")
     with pytest.raises(SimulationError):
-        blocks.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_currents", 0)
+        strobe_path.dc_table(types.SimpleNamespace(folder=tmp_path), "dac_currents", 0)
 
 
 def ramp_record(threshold, delay=2e-9, gain_width=0.003):
@@ -483,7 +483,7 @@ def ramp_record(threshold, delay=2e-9, gain_width=0.003):
 
 def test_ramp_switching_point_cancels_the_delay():
     record, up, down = ramp_record(0.2131)
-    threshold, gain = blocks.ramp_switching_point(record, 0.2, up, down)
+    threshold, gain = front_end.ramp_switching_point(record, 0.2, up, down)
     assert threshold == pytest.approx(0.2131, abs=2e-4)
     assert gain == pytest.approx(1.8 / (4 * 0.003), rel=0.05)
 
@@ -491,7 +491,7 @@ def test_ramp_switching_point_cancels_the_delay():
 def test_ramp_switching_point_without_a_crossing_fails():
     record, up, down = ramp_record(0.5)
     with pytest.raises(SimulationError):
-        blocks.ramp_switching_point(record, 0.2, up, down)
+        front_end.ramp_switching_point(record, 0.2, up, down)
 
 
 # BISECTIONS
@@ -519,16 +519,16 @@ def log_values(name):
     return values
 
 
-def replayed(monkeypatch, name, vdd):
-    """An environment for the decks whose ngspice run returns a stored log's values."""
+def replayed(monkeypatch, module, name, vdd):
+    """An environment for the module's decks whose ngspice run returns a stored log's values."""
     values = log_values(name)
-    monkeypatch.setattr(blocks, "run", lambda text, deck_name, folder, **options: (values, "", 0))
+    monkeypatch.setattr(module, "run", lambda text, deck_name, folder, **options: (values, "", 0))
     return types.SimpleNamespace(vdd=vdd, ui=UI, header="header.spice", netlist="cells.spice", folder=Path("."))
 
 
 def test_bisection_ends_on_the_trials_around_the_crossing():
     values = searched("cmp_rise", -150e-12, 150e-12, 8, 40e-12)
-    lower, upper = blocks.bisection(values, "cmp_rise", -150e-12, 150e-12, 8, VDD / 2)
+    lower, upper = decks.bisection(values, "cmp_rise", -150e-12, 150e-12, 8, VDD / 2)
     assert values[f"cmp_rise_point_{lower}"] < 40e-12 < values[f"cmp_rise_point_{upper}"]
     assert values[f"cmp_rise_point_{upper}"] - values[f"cmp_rise_point_{lower}"] == pytest.approx(300e-12 / 2 ** 8)
 
@@ -537,61 +537,61 @@ def test_bisection_ends_on_the_trials_around_the_crossing():
 def test_bisection_that_never_brackets_fails(crossing, end):
     values = searched("setup", -150e-12, 150e-12, 12, crossing)
     with pytest.raises(SimulationError, match=f"never brackets.*{end} end"):
-        blocks.bisection(values, "setup", -150e-12, 150e-12, 12, VDD / 2)
+        decks.bisection(values, "setup", -150e-12, 150e-12, 12, VDD / 2)
 
 
 def test_bisection_with_a_missing_trial_fails():
     values = searched("hold", -150e-12, 150e-12, 12, 40e-12)
     del values["hold_level_7"]
     with pytest.raises(SimulationError, match="trial 7"):
-        blocks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
+        decks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
 
 
 def test_bisection_with_a_stale_point_fails():
     values = searched("hold", -150e-12, 150e-12, 12, 40e-12)
     values["hold_point_5"] = values["hold_point_4"]
     with pytest.raises(SimulationError, match="trial 5.*not the middle"):
-        blocks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
+        decks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
 
 
 def test_bisection_with_more_trials_than_expected_fails():
     values = searched("hold", -150e-12, 150e-12, 13, 40e-12)
     with pytest.raises(SimulationError, match="more than 12"):
-        blocks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
+        decks.bisection(values, "hold", -150e-12, 150e-12, 12, VDD / 2)
 
 
 def test_bisection_without_a_window_fails():
     with pytest.raises(SimulationError, match="no window"):
-        blocks.bisection({}, "cmp_fall", None, 150e-12, 8, VDD / 2)
+        decks.bisection({}, "cmp_fall", None, 150e-12, 8, VDD / 2)
 
 
 def test_slicer_aperture_from_a_log_of_the_tt_deck(monkeypatch):
-    env = replayed(monkeypatch, "slicer_aperture_tt.log", VDD)
-    setup, hold = blocks.slicer_aperture(env)
+    env = replayed(monkeypatch, front_end, "slicer_aperture_tt.log", VDD)
+    setup, hold = front_end.slicer_aperture(env)
     assert setup == pytest.approx(-35.544e-12, abs=1e-15)
     assert hold == pytest.approx(37.497e-12, abs=1e-15)
 
 
 def test_slicer_setup_searched_from_zero_fails(monkeypatch):
     # every setup trial read high, and the old deck printed the lower end's lead (-8.3 ps) as setup
-    env = replayed(monkeypatch, "slicer_setup_from_zero_tt.log", VDD)
+    env = replayed(monkeypatch, front_end, "slicer_setup_from_zero_tt.log", VDD)
     with pytest.raises(SimulationError, match="setup search never brackets.*lower end"):
-        blocks.slicer_aperture(env, setup_window=(0.0, 150e-12))
+        front_end.slicer_aperture(env, setup_window=(0.0, 150e-12))
 
 
 def test_comparator_offset_from_a_log_of_the_ss_deck(monkeypatch):
     # the log is of a 150 ps window searched in 10 trials
-    env = replayed(monkeypatch, "comparator_ss.log", 1.71)
-    rise, fall = blocks.comparator_offset(env, window=150e-12, trials=10)
+    env = replayed(monkeypatch, strobe_path, "comparator_ss.log", 1.71)
+    rise, fall = strobe_path.comparator_offset(env, window=150e-12, trials=10)
     assert rise == pytest.approx(-1.3185e-12, abs=1e-15)
     assert fall == pytest.approx(-1.3185e-12, abs=1e-15)
 
 
 def test_comparator_flip_beyond_a_narrow_window_fails(monkeypatch):
     # the flip lies 1.3 ps after the replica edge at ss, outside a window of 1 ps
-    env = replayed(monkeypatch, "comparator_window_1ps_ss.log", 1.71)
+    env = replayed(monkeypatch, strobe_path, "comparator_window_1ps_ss.log", 1.71)
     with pytest.raises(SimulationError, match="cmp_rise search never brackets"):
-        blocks.comparator_offset(env, window=1e-12, trials=10)
+        strobe_path.comparator_offset(env, window=1e-12, trials=10)
 
 
 def search_result(trim_base, trim_fs, failed=0):
@@ -600,14 +600,14 @@ def search_result(trim_base, trim_fs, failed=0):
 
 def test_trim_check_passes_within_one_step():
     trims = {"trim_base": 100, "trim_fs": 80}
-    assert blocks.trim_check(None, trims, search_result(101, 79))["misses"] == 0
-    assert blocks.trim_check(None, trims, search_result(102, 80))["misses"] == 1
-    assert blocks.trim_check(None, trims, search_result(97, 83))["misses"] == 2
+    assert anchoring.trim_check(None, trims, search_result(101, 79))["misses"] == 0
+    assert anchoring.trim_check(None, trims, search_result(102, 80))["misses"] == 1
+    assert anchoring.trim_check(None, trims, search_result(97, 83))["misses"] == 2
 
 
 def test_trim_check_counts_a_failed_search_at_both_anchors():
     trims = {"trim_base": 100, "trim_fs": 80}
-    assert blocks.trim_check(None, trims, search_result(100, 80, failed=1))["misses"] == 2
+    assert anchoring.trim_check(None, trims, search_result(100, 80, failed=1))["misses"] == 2
 
 
 def test_machine_pool_holds_at_most_its_slots(monkeypatch, tmp_path):
@@ -640,15 +640,15 @@ def test_machine_pool_holds_at_most_its_slots(monkeypatch, tmp_path):
 
 # GMIN STEPPING IN THE ANCHOR DECKS
 def fake_anchor_run(monkeypatch, log):
-    """blocks.run stood in for by a run whose log holds log; returns the deck texts run."""
+    """strobe_path.run stood in for by a run whose log holds log; returns the deck texts run."""
     texts = []
 
     def run(text, name, folder, **options):
         texts.append(text)
         return {"late": VDD}, log, 0
 
-    monkeypatch.setattr(blocks, "run", run)
-    monkeypatch.setattr(blocks, "calibration_body", lambda env, trims, temp=None: ["* body"])
+    monkeypatch.setattr(strobe_path, "run", run)
+    monkeypatch.setattr(strobe_path, "calibration_body", lambda env, trims, temp=None: ["* body"])
     return texts
 
 
@@ -659,17 +659,17 @@ ANCHOR_TRIMS = {"trim_base": 100, "trim_fs": 80}
 def test_anchor_decks_leave_gmin_stepping_out_only_when_asked(monkeypatch):
     texts = fake_anchor_run(monkeypatch, "Warning: True gmin stepping failed\n")
     logs = []
-    assert blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor", logs=logs) == {"rise": True, "fall": True}
-    assert len(logs) == 2 and not any(blocks.NO_GMIN in text for text in texts)
-    blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor", gmin=False)
-    assert all(blocks.NO_GMIN in text for text in texts[2:]) and len(texts) == 4
+    assert strobe_path.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor", logs=logs) == {"rise": True, "fall": True}
+    assert len(logs) == 2 and not any(strobe_path.NO_GMIN in text for text in texts)
+    strobe_path.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor", gmin=False)
+    assert all(strobe_path.NO_GMIN in text for text in texts[2:]) and len(texts) == 4
 
 
 def test_anchor_deck_without_a_decision_fails(monkeypatch):
     fake_anchor_run(monkeypatch, "")
-    monkeypatch.setattr(blocks, "run", lambda text, name, folder, **options: ({}, "", 0))
+    monkeypatch.setattr(strobe_path, "run", lambda text, name, folder, **options: ({}, "", 0))
     with pytest.raises(SimulationError, match="no decision"):
-        blocks.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor")
+        strobe_path.anchor_decks(ANCHOR_ENV, ANCHOR_TRIMS, "anchor")
 
 
 # FIRST ANCHOR PASS
@@ -678,9 +678,9 @@ def test_first_pass_takes_the_corner_offsets_at_its_own_temperature():
 
     params = model.Parameters.nominal("ff")
     env = types.SimpleNamespace(corner="ff", temp=-20.0)
-    first = blocks.first_pass_offsets(env, params)
-    assert (first.path_offset, first.path_offset_fall) == blocks.FIRST_PASS_OFFSETS["ff"]
-    assert blocks.first_pass_offsets(env, params, temp=25.0) is params
+    first = anchoring.first_pass_offsets(env, params)
+    assert (first.path_offset, first.path_offset_fall) == anchoring.FIRST_PASS_OFFSETS["ff"]
+    assert anchoring.first_pass_offsets(env, params, temp=25.0) is params
 
 
 def test_first_pass_keeps_the_offsets_of_a_corner_not_locked():
@@ -688,7 +688,7 @@ def test_first_pass_keeps_the_offsets_of_a_corner_not_locked():
 
     params = model.Parameters.nominal("tt")
     env = types.SimpleNamespace(corner="ss_cold", temp=-20.0)
-    assert blocks.first_pass_offsets(env, params) is params
+    assert anchoring.first_pass_offsets(env, params) is params
 
 
 # OPERATING POINT ERRORS

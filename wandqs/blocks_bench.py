@@ -1,6 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
 
-from wandqs import blocks, range_trim, spice
+from wandqs import anchoring, blocks, decks, front_end, measure, range_trim, spice, strobe_path
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
 DROOP = 0.01                # supply droop over the tracking ramp
@@ -23,10 +23,10 @@ def tracking_sets(env, first, start):
     difference between the two anchors' path offsets, so the ends need no anchor runs.
     """
     far = far_temperature(env.temp)
-    drooped = blocks.moved(env, "far", vdd=env.vdd * (1 - DROOP))
+    drooped = decks.moved(env, "far", vdd=env.vdd * (1 - DROOP))
     ends = {"end": (drooped, far)}
     if env.temp != RAMP_START:
-        ends["start"] = (blocks.moved(env, "start"), RAMP_START)
+        ends["start"] = (decks.moved(env, "start"), RAMP_START)
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
         jobs = {key: pool.submit(blocks.measure_blocks, set_env, temp, deskew=first["deskew"], reference=first,
                                  comparator=(start.cmp_offset, start.cmp_offset_fall))
@@ -64,42 +64,42 @@ def search_span(params, search):
     from wandqs import model
 
     line = model.ByteModel(params, seed=1)
-    trims = {key: search[key] for key in blocks.ANCHOR_KEYS.values()}
+    trims = {key: search[key] for key in strobe_path.ANCHOR_KEYS.values()}
     return float(line.line_delay(63, **trims) - line.line_delay(0, **trims))
 
 
 def main():
     env = Environment()
-    tdqsck = blocks.dram_tdqsck(env)
-    blocks.allow_runs(BENCH_SLOTS)
+    tdqsck = anchoring.dram_tdqsck(env)
+    decks.allow_runs(BENCH_SLOTS)
     spice.use_machine_pool()
 
     # block figures at the corner, the logic's trims on their model, and the range trim on transistors,
     # which needs no figure and runs beside them
     with ThreadPoolExecutor(max_workers=2) as pool:
-        search_job = pool.submit(range_trim.search, blocks.moved(env, "range_trim"))
-        deskew_job = pool.submit(blocks.deskew_sweep, env)
+        search_job = pool.submit(range_trim.search, decks.moved(env, "range_trim"))
+        deskew_job = pool.submit(front_end.deskew_sweep, env)
         first = blocks.measure_blocks(env, deskew=deskew_job, data_path=False)
         deskew = deskew_job.result()
-        start, trained, passes = blocks.trained_model(env, blocks.parameters(env, first), env.folder / "model",
-                                                      tdqsck, figures=first, first_offsets=True)
+        start, trained, passes = anchoring.trained_model(env, blocks.parameters(env, first), env.folder / "model",
+                                                         tdqsck, figures=first, first_offsets=True)
         start.to_json(env.folder / "params.json")
-        blocks.check_training(trained)
+        anchoring.check_training(trained)
         trims = {"trim_base": int(trained["trim_base"]), "trim_fs": int(trained["trim_fs"])}
-        check = blocks.trim_check(env, trims, search_job.result())
+        check = anchoring.trim_check(env, trims, search_job.result())
 
     # the line the lane uses, the DAC's settling and the tracking ramp's sets
     with ThreadPoolExecutor(max_workers=3) as pool:
-        line_job = pool.submit(blocks.line_sweep, env, dict(trims, code=0))
-        settle_job = pool.submit(blocks.dac_settle, env, trims)
+        line_job = pool.submit(strobe_path.line_sweep, env, dict(trims, code=0))
+        settle_job = pool.submit(strobe_path.dac_settle, env, trims)
         sets_job = pool.submit(tracking_sets, env, first, start)
         line, swing = line_job.result()
         settle, settle_steps = settle_job.result()
         tracking_start, end = sets_job.result()
     end.to_json(env.folder / "params_far.json")
 
-    span, max_step, negative = blocks.steps(line)
-    skew_range, skew_step, skew_negative = blocks.steps(deskew)
+    span, max_step, negative = measure.steps(line)
+    skew_range, skew_step, skew_negative = measure.steps(deskew)
     strobe = first["strobe"]
     figures = {
         "vcdl_span_ps": span * 1e12, "vcdl_negative_steps": negative, "vcdl_max_step_ps": max_step * 1e12,
@@ -107,7 +107,8 @@ def main():
         "deskew_negative_steps": skew_negative,
         "vcdl_t0_ps": line[0] * 1e12, "vcdl_t63_ps": line[-1] * 1e12,
         "vcdl_swing_slow_mv": swing * 1e3, "dac_settle_ns": settle * 1e9,
-        "dac_unsettled_steps": sum(time > 0.99 * blocks.SETTLE_HOLD * 2 * env.ui for time in settle_steps.values()),
+        "dac_unsettled_steps": sum(time > 0.99 * strobe_path.SETTLE_HOLD * 2 * env.ui
+                                   for time in settle_steps.values()),
         "trim_base": trims["trim_base"], "trim_fs": trims["trim_fs"],
         "trim_check_misses": check["misses"],
         "transistor_trim_base": check["trim_base"], "transistor_trim_fs": check["trim_fs"],
@@ -132,8 +133,8 @@ def main():
         model_slicer_offset_mv=start.slicer_offset * 1e3, rx_gain=first["receiver"]["gain"],
         model_line_in_situ_error_ps=(strobe["line_in_situ"] - blocks.table_delay(
             start.line_current, start.line_delay,
-            blocks.dac_codes(start.dac_base)[first["trims"]["trim_base"]]
-            + (63 - blocks.STROBE_CODE) * blocks.dac_codes(start.dac_lsb)[first["trims"]["trim_fs"]])) * 1e12,
+            strobe_path.dac_codes(start.dac_base)[first["trims"]["trim_base"]]
+            + (63 - strobe_path.STROBE_CODE) * strobe_path.dac_codes(start.dac_lsb)[first["trims"]["trim_fs"]])) * 1e12,
         tracking_start_temp_c=tracking_start.temp, far_temp_c=end.temp, far_vdd_v=end.vdd,
         far_rx_delay_rise_ps=end.rx_delay_rise * 1e12, far_strobe_to_line_ps=end.strobe_to_line * 1e12,
     )

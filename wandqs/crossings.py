@@ -327,21 +327,6 @@ def crossing_environment(name, folder, build=ROOT / "build"):
     })
 
 
-def measured_line(env, locked):
-    """The locked corner's parameters with the DAC, the line and the comparator measured at the
-    crossing on transistors, and no path offset yet."""
-    from wandqs import blocks, model
-
-    comparator = blocks.comparator_offset(env)
-    base, lsb = blocks.dac_currents(env)
-    currents = blocks.table_currents(base, lsb)
-    delays = blocks.line_table(env, currents)
-    return model.Parameters.nominal(locked).copy(
-        ui=env.ui, vdd=env.vdd, temp=env.temp, dac_base=base, dac_lsb=lsb, line_current=currents,
-        line_delay=delays, path_offset=0.0, path_offset_fall=0.0,
-        cmp_offset=comparator[0], cmp_offset_fall=comparator[1])
-
-
 def trim_step(delay, trim):
     """The larger of the two line steps beside a trim."""
     return max(abs(delay(min(trim + 1, 255)) - delay(trim)), abs(delay(trim) - delay(max(trim - 1, 0))))
@@ -351,7 +336,7 @@ def trim_figures(params, result, logic=None):
     """The range trim's figures from the logic's result on the model of the measured line. params
     holds the path offsets measured at the logic's final trims, logic those that the logic ran on
     where they differ."""
-    from wandqs import blocks, model
+    from wandqs import measure, model
 
     logic = params if logic is None else logic
     line = model.ByteModel(params, seed=1)
@@ -361,7 +346,7 @@ def trim_figures(params, result, logic=None):
         return float(line.line_delay(code, trim_base=trim_base, trim_fs=trim_fs))
 
     codes = line.line_delay(range(model.CODES), base, full)
-    span, step_max, negative = blocks.steps(codes)
+    span, step_max, negative = measure.steps(codes)
     rise_error = delay(63) + params.path_offset + params.cmp_offset - 2 * params.ui
     fall_error = delay(0) + params.path_offset_fall + params.cmp_offset_fall - params.ui
     picoseconds = {
@@ -389,22 +374,22 @@ def range_trim(name, folder):
     those. An error beyond FAR_STEPS trim steps then shows a search that ended away from where the
     strobe path in place puts the anchor, whether the logic or the offsets it ran on put it there.
     """
-    from wandqs import blocks, model
+    from wandqs import anchoring, decks, model, strobe_path
     from wandqs.spice import report
 
-    blocks.allow_runs(1)
+    decks.allow_runs(1)
     env = crossing_environment(name, folder)
     locked = NEAREST_LOCKED[named(name)["process"]]
     print(f"note: the figures that the range trim does not read are those of the locked corner {locked}",
           flush=True)
-    params = measured_line(env, locked)
+    params = anchoring.measured_line(env, locked)
     try:
-        logic, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.TDQSCK[locked])
+        logic, result, passes = anchoring.trained_model(env, params, env.folder / "model", anchoring.TDQSCK[locked])
         logic.to_json(env.folder / "params.json")
         line = model.ByteModel(logic, seed=1)
         trims = {key: int(result[key]) for key in ("trim_base", "trim_fs")}
-        final = blocks.anchor_runs(blocks.moved(env, "final"), trims,
-                                   lambda code, at: float(line.line_delay(code, **at)))
+        final = strobe_path.anchor_runs(decks.moved(env, "final"), trims,
+                                        lambda code, at: float(line.line_delay(code, **at)))
     except RuntimeError:
         last_trims(env.folder / "model")
         raise

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from wandqs import blocks, measure, spice
+from wandqs import anchoring, blocks, decks, measure, spice
 from wandqs.spice import Environment, SimulationError, bus_nodes, cpu_time, includes, pwl, report, run_bench
 
 # BURST
@@ -14,10 +14,10 @@ DECK_BITS = 64              # PRBS7 bits a lane deck
 SPARE_BITS = 16
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 VICTIM_SEED = 0x7F
-T_COMMAND = blocks.T_COMMAND  # read command, on a ck800 rising edge
+T_COMMAND = decks.T_COMMAND  # read command, on a ck800 rising edge
 PREAMBLE_TCK = 2
 POSTAMBLE_TCK = 1.5
-EDGE = blocks.EDGE
+EDGE = decks.EDGE
 LANE_STEP = 5e-12           # output grid
 MAX_STEP = 30e-12
 LANE_BIT = 0                # the byte's bit whose codes the transistor lane takes
@@ -123,10 +123,10 @@ def lane_deck(env, codes, burst, probes, name):
         f".option rshunt={R_SHUNT:.0e}",
         f"vdd vdd 0 {env.vdd}",
         lane_instance(),
-        blocks.code_sources(env, codes),
+        decks.code_sources(env, codes),
         "vcal cal_s 0 0\nrcal cal_s cal 200",
         f"vodt odt_s 0 {env.vdd}\nrodt odt_s odt_en 200",
-        blocks.clock_source(env, 0.0),
+        decks.clock_source(env, 0.0),
         "vcal_en cal_en_s 0 0\nrcal_en cal_en_s cal_en 200",
         "vsel sel_s 0 0\nrsel sel_s sel_fall 200",
         f"vread read_s 0 {pwl(read_times, [0, env.vdd, 0], EDGE)}\nrread read_s read_en 200",
@@ -177,10 +177,10 @@ PROBES = {
 
 
 def run_lane(env, codes, burst, name):
-    """One lane deck through blocks.run, so it holds one of the bench's ngspice slots; returns the
+    """One lane deck through decks.run, so it holds one of the bench's ngspice slots; returns the
     probes' waves and the energy per bit over the burst's window."""
     deck = lane_deck(env, codes, burst, list(PROBES.values()), name)
-    values, _, _ = blocks.run(deck, name, env.folder)
+    values, _, _ = decks.run(deck, name, env.folder)
     if "charge" not in values:
         raise SimulationError(f"{name}: no supply charge measured")
     try:
@@ -247,7 +247,7 @@ def eye(env, runs, aperture_centre):
             if not len(during):
                 raise SimulationError(f"deck {number}: no {clock} edge at the slicers during the burst")
             samples[clock].append(during)
-        spacing.append(blocks.paired_delays(rising["clk_e"], samples["clk_o"][-1], env.ui))
+        spacing.append(measure.paired_delays(rising["clk_e"], samples["clk_o"][-1], env.ui))
         paths.append(float(path))
         stops.append(float(stop))
 
@@ -380,14 +380,14 @@ def model_sampling(params, trained, bursts, tdqsck):
 def main():
     env = Environment()
     spice.use_machine_pool()
-    tdqsck = blocks.dram_tdqsck(env)
+    tdqsck = anchoring.dram_tdqsck(env)
 
     # block figures, the model with its anchors measured at the logic's trims, and the logic's codes
     measured = blocks.measure_blocks(env, data_path=False)
-    params, trained, passes = blocks.trained_model(env, blocks.parameters(env, measured), env.folder / "model",
-                                                   tdqsck, figures=measured, first_offsets=True)
+    params, trained, passes = anchoring.trained_model(env, blocks.parameters(env, measured), env.folder / "model",
+                                                      tdqsck, figures=measured, first_offsets=True)
     params.to_json(env.folder / "params.json")
-    blocks.check_training(trained)
+    anchoring.check_training(trained)
     codes = trained_codes(trained)
     (env.folder / "codes.json").write_text(json.dumps(codes, indent=1))
     bursts = lane_bursts(env, tdqsck)

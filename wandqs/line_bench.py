@@ -11,43 +11,23 @@ the range trim does not read (channel, receiver, gate) are the corner's typed-in
 which the rest of training runs on.
 """
 
-from concurrent.futures import ThreadPoolExecutor
-
-from wandqs import blocks, spice
+from wandqs import anchoring, measure, spice
 from wandqs.spice import Environment, cpu_time, report, run_bench
-
-
-def measured_line(env):
-    """Parameters of the corner with the DAC, the line and the comparator measured now on
-    transistors, and no path offset yet."""
-    from wandqs import model
-
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        comparator = pool.submit(blocks.comparator_offset, env)
-        base, lsb = blocks.dac_currents(env)
-        currents = blocks.table_currents(base, lsb)
-        delays = blocks.line_table(env, currents)
-        cmp_rise, cmp_fall = comparator.result()
-    # the typed-in figures exist for the locked corners only, and any other corner fails here
-    nominal = model.Parameters.nominal(env.corner)
-    return nominal.copy(ui=env.ui, vdd=env.vdd, temp=env.temp, dac_base=base, dac_lsb=lsb,
-                        line_current=currents, line_delay=delays, path_offset=0.0, path_offset_fall=0.0,
-                        cmp_offset=cmp_rise, cmp_offset_fall=cmp_fall)
 
 
 def main():
     from wandqs import model
 
     env = Environment()
-    params = measured_line(env)
+    params = anchoring.measured_line(env)
     spice.use_machine_pool()
-    params, result, passes = blocks.trained_model(env, params, env.folder / "model", blocks.dram_tdqsck(env),
-                                                  first_offsets=True)
+    params, result, passes = anchoring.trained_model(env, params, env.folder / "model", anchoring.dram_tdqsck(env),
+                                                     first_offsets=True)
     params.to_json(env.folder / "params.json")
 
     # the model's line at the trims that the logic found
     line = model.ByteModel(params, seed=1).line_delay(range(model.CODES), result["trim_base"], result["trim_fs"])
-    span, max_step, negative = blocks.steps(line)
+    span, max_step, negative = measure.steps(line)
     report({
         "range_fail": int(bool(result.get("range_fail"))),
         "trim_base": int(result["trim_base"]), "trim_fs": int(result["trim_fs"]),

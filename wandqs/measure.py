@@ -137,6 +137,26 @@ def eye_width(times, ui):
     return width, centre
 
 
+def paired_delays(starts, ends, expected):
+    """Each end crossing less the start crossing nearest to it minus the expected delay."""
+    starts = np.sort(np.asarray(starts, dtype=float))
+    ends = np.asarray(ends, dtype=float)
+    if starts.size == 0 or ends.size == 0:
+        raise ValueError("no crossings to pair")
+    delays = []
+    for end in ends:
+        index = int(np.argmin(np.abs(starts - (end - expected))))
+        delays.append(end - starts[index])
+    return np.array(delays)
+
+
+# DELAY TABLES
+
+def steps(delays):
+    difference = np.diff(delays)
+    return float(delays[-1] - delays[0]), float(difference.max()), int((difference < 0).sum())
+
+
 # SAMPLING AND COMPARISON
 
 def sample_words(t, clock, bits, threshold, delay):

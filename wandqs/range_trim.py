@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from wandqs import blocks
+from wandqs import decks, strobe_path
 from wandqs.spice import COST_LOG, SimulationError
 
 TRIM_BITS = 8
@@ -59,14 +59,14 @@ def control(env, settle=SETTLE_PERIODS, votes=VOTES):
     """
     period = 2 * env.ui
     length = trial_length(env, settle, votes)
-    first_end = blocks.ANCHOR_START - VOTE_LEAD + length
+    first_end = strobe_path.ANCHOR_START - VOTE_LEAD + length
     stop = first_end + 2 * TRIM_BITS * length
     return [
         f"let trial = 0\nlet anchor = 0\nlet bit = {START}\nlet trimb = {START}\nlet trimf = {START}",
         "let failed = 0\nlet running = 1",
         f"let tend = {first_end:.6e}",
         "stop when time > $&tend",
-        f"tran {blocks.PRINT_STEP:.1e} {stop:.6e} 0 {blocks.MAX_STEP:.1e}",
+        f"tran {decks.PRINT_STEP:.1e} {stop:.6e} 0 {decks.MAX_STEP:.1e}",
         "while running > 0.5",
 
         # votes
@@ -102,13 +102,13 @@ def control(env, settle=SETTLE_PERIODS, votes=VOTES):
         "if anchor > 0.5\nlet running = 0\nend",
         "if running > 0.5",
         f"let anchor = 1\nlet bit = {START}\nlet trimf = {START}",
-        *blocks.alter_bus(env, "code", 0),
+        *decks.alter_bus(env, "code", 0),
         f"alter vsel dc = {env.vdd:.4g}",
         "end",
         "end",
         "if running > 0.5",
-        *blocks.alter_bus(env, "trim_base", "trimb"),
-        *blocks.alter_bus(env, "trim_fs", "trimf"),
+        *decks.alter_bus(env, "trim_base", "trimb"),
+        *decks.alter_bus(env, "trim_fs", "trimf"),
         "let trial = trial + 1",
         f"let tend = tend + {length:.6e}",
         "delete all",
@@ -125,8 +125,8 @@ def control(env, settle=SETTLE_PERIODS, votes=VOTES):
 def search_deck(env, temp=None, settle=SETTLE_PERIODS, votes=VOTES):
     # device bypass costs a third less CPU here; a wrong operating point would show as a search
     # far from the logic's trims, which the trim check counts as a miss
-    body = blocks.calibration_body(env, {"trim_base": START, "trim_fs": START}, temp, bypass=True)
-    return blocks.deck("range trim on the strobe path in one transient", body, control(env, settle, votes))
+    body = strobe_path.calibration_body(env, {"trim_base": START, "trim_fs": START}, temp, bypass=True)
+    return decks.deck("range trim on the strobe path in one transient", body, control(env, settle, votes))
 
 
 # RUN
@@ -171,7 +171,7 @@ def check_trials(trials, values):
 def search(env, temp=None, settle=SETTLE_PERIODS, votes=VOTES, name="range_trim"):
     """The range trim as the sequencer runs it, on the transistor strobe path in one transient from
     one operating point; returns both final trims, range_fail, the trials and the deck's CPU time."""
-    values, log, _ = blocks.run(search_deck(env, temp, settle, votes), name, env.folder)
+    values, log, _ = decks.run(search_deck(env, temp, settle, votes), name, env.folder)
     trials = read_trials(log, votes)
     trims, failed = check_trials(trials, values)
     return {**trims, "range_fail": int(failed), "trials": trials, "cpu_s": deck_cpu(env.folder, name)}

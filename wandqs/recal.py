@@ -1,7 +1,7 @@
 import json
 from concurrent.futures import ThreadPoolExecutor
 
-from wandqs import blocks, lane, spice
+from wandqs import anchoring, blocks, decks, lane, spice
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
 TRAIN_TEMP = 25.0
@@ -18,9 +18,9 @@ def model_set(env, figures, folder, tdqsck, temp):
     """The model of one block set with its anchors measured at the trims that the logic finds on it."""
     if hasattr(figures, "result"):
         figures = figures.result()
-    params, trained, passes = blocks.trained_model(env, blocks.parameters(env, figures), folder, tdqsck, temp,
-                                                   figures=figures)
-    blocks.check_training(trained)
+    params, trained, passes = anchoring.trained_model(env, blocks.parameters(env, figures), folder, tdqsck, temp,
+                                                      figures=figures)
+    anchoring.check_training(trained)
     return params, passes
 
 
@@ -28,7 +28,7 @@ def main():
     from wandqs import training
 
     env = Environment()
-    tdqsck = blocks.dram_tdqsck(env)
+    tdqsck = anchoring.dram_tdqsck(env)
     spice.use_machine_pool()
 
     # block figures at 25 C, and at the corner's temperature with the supply drooped
@@ -39,11 +39,11 @@ def main():
     # hold 0.1 to 0.95 GB and a lane deck 1.65 GB; two readings during the CI run of 1b7f804, with
     # both recal benches at four decks, showed 10 and 12 GB of the machine's 23 GB in use. A 48-bit lane
     # deck at tt holds 1.63 GB with every vector saved and 1.41 GB with its probes alone.
-    blocks.allow_runs(RECAL_PARALLEL)
+    decks.allow_runs(RECAL_PARALLEL)
     # Each set's model is trained as soon as its figures are in, so the 25 C set's anchor runs and
     # logic runs overlap the corner's block decks.
-    drooped = blocks.moved(env, "corner", vdd=env.vdd * (1 - DROOP))
-    train_env = blocks.moved(env, "train")
+    drooped = decks.moved(env, "corner", vdd=env.vdd * (1 - DROOP))
+    train_env = decks.moved(env, "train")
     with ThreadPoolExecutor(max_workers=2) as pool:
         trained_job = pool.submit(blocks.measure_blocks, train_env, TRAIN_TEMP, data_path=False)
         start_job = pool.submit(model_set, train_env, trained_job, train_env.folder / "model", tdqsck, TRAIN_TEMP)

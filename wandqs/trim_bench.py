@@ -1,6 +1,6 @@
 import numpy as np
 
-from wandqs import blocks
+from wandqs import front_end
 from wandqs.offset import pad_high
 from wandqs.spice import Environment, cpu_time, report, run_bench
 
@@ -10,7 +10,7 @@ CARRY = (15, 16)            # the MSB turns on and the four lower bits turn off
 
 def switching_points(env, vref):
     """The input level where rx_dq's outputs cross at each trim code, one slow ramp up and down each."""
-    thresholds = blocks.receiver_trim(env, vref, trims=CODES, name="rx_trim")["thresholds"]
+    thresholds = front_end.receiver_trim(env, vref, trims=CODES, name="rx_trim")["thresholds"]
     return dict(zip(CODES, thresholds))
 
 
@@ -24,7 +24,7 @@ def carry_figures(points, vref):
     if not np.all(np.isfinite(levels)):
         raise ValueError(f"switching points are not finite ({levels})")
 
-    step, _ = blocks.trim_fit(CODES, levels, vref)
+    step, _ = front_end.trim_fit(CODES, levels, vref)
     if step <= 0:
         raise ValueError(f"the switching point does not fall as the trim code rises (step {step * 1e3:.3g} mV)")
     carry = points[CARRY[0]] - points[CARRY[1]]

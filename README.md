@@ -303,7 +303,7 @@ the same sample (design failures, "A test on a VREF still starting up").
 | `benches/` | block testbenches and the DRAM driver model |
 | `rtl/` | the byte's logic, one SystemVerilog module a file |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the logic |
-| `wandqs/` | benches (blocks, lane, recal, line, offset, logic), block measurements, model, training harness, plots |
+| `wandqs/` | benches (blocks, lane, recal, line, offset, logic), deck helpers (`decks`), block measurements (`front_end`, `strobe_path`), the model's parameters (`blocks`), anchoring and training on the model (`anchoring`), model, training harness, plots |
 | `tests/` | pytest, the cocotb cases and reset test (`tests/logic/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, failures, corner crossings, plots |
