@@ -39,90 +39,216 @@ def test_environment_reads_the_corner(tmp_path):
     assert env.vdrv == 0.633
 
 
-# SAMPLING
-def test_circular_mean_across_the_ui_boundary():
-    times = np.array([10 * UI - 10e-12, 20 * UI + 30e-12])
-    assert lane.circular_mean(times, UI) == pytest.approx(10e-12, abs=1e-15)
-    assert lane.circular_mean(times[::-1], UI) == pytest.approx(10e-12, abs=1e-15)
+# EYE AND SAMPLING
+ENV = type("Env", (), {"vdd": 1.8, "ui": UI})()
+BITS = np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0])
+PATH = 1.0e-9               # DRAM to slicer input
+HIGH = 0.8                  # clock high time in UI, so a falling edge folds elsewhere than a rising one
+APERTURE = 20e-12
 
 
-def test_wrap_keeps_sign():
-    assert lane.wrap(0.4 * UI, UI) == pytest.approx(0.4 * UI)
-    assert lane.wrap(0.6 * UI, UI) == pytest.approx(-0.4 * UI)
-    assert lane.wrap(-0.6 * UI, UI) == pytest.approx(0.4 * UI)
-
-
-class EyeBurst:
+class DeckBurst:
     first_bit = 5e-9
-    bits = list(range(64))
 
-    def bit_time(self, index):
-        return self.first_bit + index * UI
-
-    @property
-    def last_edge(self):
-        return self.bit_time(len(self.bits))
+    def __init__(self, bits):
+        self.bits = np.asarray(bits)
 
 
-def eye_waves(early_even, late_odd, centre=UI / 2, aperture=0.0, data_shift=0.0):
-    """Slicer input crossing at every bit boundary, and clocks whose sampling points sit early_even
-    and late_odd from the eye centre; data_shift moves the data alone."""
-    time = np.arange(0, 60e-9, 2e-12)
-    burst = EyeBurst()
-    path = 1.0e-9
-    data = burst.first_bit + path + data_shift
-    slice_wave = np.where(time < data, -1.0, np.sign(np.sin(np.pi * (time - data) / UI)))
-    even = burst.first_bit + path + centre - aperture - early_even
-    odd = burst.first_bit + path + centre - aperture + UI + late_odd
-    clock = lambda first: 1.8 * ((np.mod(time - first, 2 * UI) < UI) & (time >= first))
-    return burst, {"time": time, "slice": slice_wave, "clk_e": clock(even), "clk_o": clock(odd)}
+def ramps(time, steps, low, high, edge=40e-12):
+    """A wave from low that moves linearly to each step's level over edge, centred on its time."""
+    wave = np.full(time.size, float(low))
+    level = float(low)
+    for when, target in steps:
+        target = high if target else low
+        wave = np.where(time >= when - edge / 2, level + (target - level) * np.clip((time - when) / edge + 0.5, 0, 1),
+                        wave)
+        level = target
+    return wave
+
+
+def synthetic_deck(bits=BITS, late_first=0.0, shifts=None, even=0.0, odd=0.0, even_edges=None, odd_edges=None):
+    """A deck whose slicer input crosses at START + k UI for each transition at boundary k (plus
+    shifts[k]), the first edge out of the idle bus late_first later, and whose slicers sample bit k at
+    START + (k + 0.5) UI plus even or odd (plus that clock's own edge shifts) once the aperture
+    centre is added."""
+    burst = DeckBurst(bits)
+    start = burst.first_bit + PATH
+    bounds = measure.transitions(bits)
+    shifts = np.zeros(len(bits) + 1) if shifts is None else np.asarray(shifts)
+    times = start + bounds * UI + shifts[bounds]
+    times[0] += late_first
+    levels = np.concatenate([[0], bits, [0]])[bounds + 1]
+    time = np.arange(0, start + (len(bits) + 6) * UI, 1e-12)
+
+    def clock(offset, count, extra):
+        extra = np.zeros(count) if extra is None else np.asarray(extra)
+        rises = start + (2 * np.arange(count) + offset + 0.5) * UI - APERTURE + extra
+        steps = sorted([(rise, 1) for rise in rises] + [(rise + HIGH * UI, 0) for rise in rises])
+        return ramps(time, steps, 0.0, 1.8)
+
+    # one edge beyond the burst on each clock, as the postamble gives
+    periods = len(bits) // 2 + 1
+    waves = {"time": time, "slice": ramps(time, zip(times, levels), -0.2, 0.2),
+             "clk_e": clock(0, periods, even + (np.zeros(periods) if even_edges is None else even_edges)),
+             "clk_o": clock(1, periods, odd + (np.zeros(periods) if odd_edges is None else odd_edges))}
+    return burst, waves
+
+
+def test_eye_of_a_narrow_first_bit():
+    """The first edge out of the idle bus 150 ps late: bit 0 is 150 ps narrow, the eye 150 ps
+    narrower and its centre 75 ps later than the settled eye's."""
+    late = 150e-12
+    opening = lane.burst_eye(ENV, [synthetic_deck(late_first=late, even=10e-12, odd=-20e-12)], APERTURE)
+    assert opening["width"] == pytest.approx(UI - late, abs=1e-12)
+    assert opening["first_word_width"] == pytest.approx(UI - late, abs=1e-12)
+    assert opening["first_word_shift"] == pytest.approx(late / 2, abs=1e-12)
+    assert opening["clk_e"] == pytest.approx(10e-12 - late / 2, abs=1e-12)
+    assert opening["clk_o"] == pytest.approx(-20e-12 - late / 2, abs=1e-12)
+    assert opening["error"] == pytest.approx(-20e-12 - late / 2, abs=1e-12)
+    assert opening["margin"] == pytest.approx((UI - late) / 2 - 20e-12 - late / 2, abs=1e-12)
+    assert opening["left_margin"] == pytest.approx(UI / 2 + 10e-12 - late, abs=1e-12)
+    assert (opening["left_bit"], opening["left_deck"]) == (0, 1)
+    assert opening["right_margin"] == pytest.approx(UI / 2 - 10e-12, abs=1e-12)
+    assert opening["right_bit"] % 2 == 0
+    assert opening["spacing"] == pytest.approx(np.full(len(BITS) // 2, UI - 30e-12), abs=1e-12)
+    assert opening["spacing_error"] == pytest.approx(-30e-12, abs=1e-12)
+    assert opening["missing_edges"] == opening["extra_edges"] == opening["unsampled_bits"] == 0
+
+
+def test_eye_figures_name_the_bits():
+    opening = lane.burst_eye(ENV, [synthetic_deck(late_first=150e-12)], APERTURE)
+    figures = lane.eye_figures(ENV, opening)
+    assert figures["eye_width_ui"] == pytest.approx(1 - 150e-12 / UI, abs=0.002)
+    assert figures["bit_margin_left_ps"] == pytest.approx(312.5 - 150, abs=1)
+    assert figures["bit_margin_left_bit"] == 0
+    assert figures["first_word_centre_shift_ps"] == pytest.approx(75, abs=1)
+
+
+def test_first_word_and_settled_eyes_split_at_bit_16():
+    """Boundary 20 crosses 100 ps early: the settled eye loses it, the first word does not."""
+    shifts = np.zeros(len(BITS) + 1)
+    shifts[20] = -100e-12
+    opening = lane.burst_eye(ENV, [synthetic_deck(shifts=shifts)], APERTURE)
+    assert opening["width"] == pytest.approx(UI - 100e-12, abs=1e-12)
+    assert opening["first_word_width"] == pytest.approx(UI, abs=1e-12)
+    assert opening["first_word_shift"] == pytest.approx(50e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("edge", [0, -1])
+def test_worst_slicer_edge_first_or_last(edge):
+    periods = len(BITS) // 2
+    odd_edges = np.zeros(periods + 1)
+    odd_edges[range(periods)[edge]] = 35e-12
+    opening = lane.burst_eye(ENV, [synthetic_deck(even=-20e-12, odd=5e-12, odd_edges=odd_edges)], APERTURE)
+    assert opening["clk_o"] == pytest.approx(40e-12, abs=1e-12)
+    assert opening["clk_e"] == pytest.approx(-20e-12, abs=1e-12)
+    assert opening["clk_o_mean"] == pytest.approx(5e-12 + 35e-12 / periods, abs=1e-12)
+    assert opening["error"] == pytest.approx(40e-12, abs=1e-12)
+    period = range(periods)[edge]
+    assert opening["spacing_period"] == period
+    assert opening["spacing_error"] == pytest.approx(60e-12, abs=1e-12)
 
 
 @pytest.mark.parametrize("even, odd", [(10e-12, 30e-12), (30e-12, 10e-12)])
 def test_eye_takes_the_worse_slicer(even, odd):
-    burst, waves = eye_waves(even, odd, aperture=20e-12)
-    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
-    opening = lane.eye(env, [(burst, waves)], aperture_centre=20e-12)
-    assert opening["clk_e"] == pytest.approx(-even, abs=2e-12)
-    assert opening["clk_o"] == pytest.approx(odd, abs=2e-12)
-    assert abs(opening["error"]) == pytest.approx(max(even, odd), abs=2e-12)
-    assert opening["duty"] == pytest.approx(even + odd, abs=2e-12)
-    assert opening["margin"] == pytest.approx(opening["width"] / 2 - max(even, odd), abs=2e-12)
+    opening = lane.burst_eye(ENV, [synthetic_deck(even=-even, odd=odd)], APERTURE)
+    assert opening["clk_e"] == pytest.approx(-even, abs=1e-12)
+    assert opening["clk_o"] == pytest.approx(odd, abs=1e-12)
+    assert abs(opening["error"]) == pytest.approx(max(even, odd), abs=1e-12)
+    assert opening["margin"] == pytest.approx(UI / 2 - max(even, odd), abs=1e-12)
 
 
-def test_eye_without_data_fails():
-    burst, waves = eye_waves(0.0, 0.0)
-    waves["slice"] = np.full_like(waves["time"], -1.0)
-    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
-    with pytest.raises(Exception):
-        lane.eye(env, [(burst, waves)], 0.0)
+@pytest.mark.parametrize("boundary, side, bit", [(1, "right", 0), (30, "right", 29), (3, "left", 3), (28, "left", 28)])
+def test_worst_bit_margin_first_or_last(boundary, side, bit):
+    """One crossing 120 ps early narrows the bit it ends on the right, or 120 ps late the bit it
+    begins on the left."""
+    shifts = np.zeros(len(BITS) + 1)
+    shifts[boundary] = -120e-12 if side == "right" else 120e-12
+    opening = lane.burst_eye(ENV, [synthetic_deck(shifts=shifts)], APERTURE)
+    assert opening[f"{side}_margin"] == pytest.approx(UI / 2 - 120e-12, abs=1e-12)
+    assert opening[f"{side}_bit"] == bit
+    other = "left" if side == "right" else "right"
+    assert opening[f"{other}_margin"] == pytest.approx(UI / 2, abs=1e-12)
 
 
-def test_eye_pools_the_decks():
-    """Deck two's data 40 ps late: the pooled eye is 40 ps narrower and its centre 20 ps later."""
-    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
-    runs = [eye_waves(10e-12, 30e-12), eye_waves(10e-12, 30e-12, data_shift=40e-12)]
-    opening = lane.eye(env, runs, 0.0)
-    assert opening["width"] == pytest.approx(UI - 40e-12, abs=3e-12)
-    assert opening["clk_e"] == pytest.approx(-10e-12 - 20e-12, abs=2e-12)
-    assert opening["clk_o"] == pytest.approx(30e-12 - 20e-12, abs=2e-12)
-    assert opening["duty"] == pytest.approx(40e-12, abs=2e-12)
+@pytest.mark.parametrize("worse", [1, 2])
+def test_decks_pool_and_report_the_worse_deck(worse):
+    narrow, wide = synthetic_deck(late_first=150e-12, odd=40e-12), synthetic_deck(late_first=50e-12)
+    runs = [narrow, wide] if worse == 1 else [wide, narrow]
+    opening = lane.burst_eye(ENV, runs, APERTURE)
+    assert opening["width"] == pytest.approx(UI - 150e-12, abs=1e-12)
+    assert opening["left_deck"] == worse and opening["left_bit"] == 0
+    assert opening["left_margin"] == pytest.approx(UI / 2 - 150e-12, abs=1e-12)
+    assert opening["spacing"] == pytest.approx(np.full(len(BITS) // 2, UI + 40e-12), abs=1e-12)
     assert len(opening["stops"]) == 2
-    assert opening["paths"][1] - opening["paths"][0] == pytest.approx(40e-12, abs=3e-12)
+
+
+def test_a_falling_clock_edge_is_not_a_sampling_instant():
+    """The clocks' high time is 0.8 UI, so reading falling edges would move both slicers by 0.3 UI
+    against a rising edge one UI later."""
+    opening = lane.burst_eye(ENV, [synthetic_deck()], APERTURE)
+    assert abs(opening["clk_e"]) < 1e-12 and abs(opening["clk_o"]) < 1e-12
+    burst, waves = synthetic_deck()
+    waves["clk_e"], waves["clk_o"] = 1.8 - waves["clk_e"], 1.8 - waves["clk_o"]
+    inverted = lane.burst_eye(ENV, [(burst, waves)], APERTURE)
+    assert inverted["clk_e"] == pytest.approx((HIGH - 1) * UI, abs=1e-12)
+
+
+def test_a_late_slicer_reads_positive_and_narrows_the_right_margin():
+    opening = lane.burst_eye(ENV, [synthetic_deck(even=60e-12, odd=60e-12)], APERTURE)
+    assert opening["clk_e"] == pytest.approx(60e-12, abs=1e-12)
+    assert opening["right_margin"] == pytest.approx(UI / 2 - 60e-12, abs=1e-12)
+    assert opening["left_margin"] == pytest.approx(UI / 2 + 60e-12, abs=1e-12)
+
+
+def test_a_swallowed_bit_is_counted():
+    """Bits 1 and 2 of 1 0 1 ... at the DRAM arrive as one long 1 at the slicer input."""
+    bits = BITS.copy()
+    bits[:4] = [1, 0, 1, 0]
+    burst, waves = synthetic_deck(bits)
+    time = waves["time"]
+    high = (time > burst.first_bit + PATH + 0.5 * UI) & (time < burst.first_bit + PATH + 2.5 * UI)
+    waves["slice"] = np.where(high, 0.2, waves["slice"])
+    opening = lane.burst_eye(ENV, [(burst, waves)], APERTURE)
+    assert opening["missing_edges"] == 2
 
 
 def test_eye_needs_a_deck():
-    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
     with pytest.raises(SimulationError):
-        lane.eye(env, [], 0.0)
+        lane.burst_eye(ENV, [], APERTURE)
 
 
 def test_eye_fails_on_a_deck_without_data():
-    env = type("Env", (), {"vdd": 1.8, "ui": UI})()
-    burst, waves = eye_waves(0.0, 0.0)
-    waves["slice"] = np.full_like(waves["time"], -1.0)
+    burst, waves = synthetic_deck()
+    waves["slice"] = np.full_like(waves["time"], -0.2)
     with pytest.raises(SimulationError, match="deck 2"):
-        lane.eye(env, [eye_waves(0.0, 0.0), (burst, waves)], 0.0)
+        lane.burst_eye(ENV, [synthetic_deck(), (burst, waves)], APERTURE)
+
+
+def test_eye_fails_on_a_stopped_clock():
+    burst, waves = synthetic_deck()
+    waves["clk_o"] = np.zeros_like(waves["time"])
+    with pytest.raises(SimulationError, match="clk_o"):
+        lane.burst_eye(ENV, [(burst, waves)], APERTURE)
+
+
+def test_eye_fails_on_a_burst_that_opens_on_a_zero():
+    burst, waves = synthetic_deck()
+    burst.bits = 1 - burst.bits
+    with pytest.raises(SimulationError, match="open on a 1"):
+        lane.burst_eye(ENV, [(burst, waves)], APERTURE)
+
+
+def test_eye_fails_on_a_garbled_wave():
+    burst, waves = synthetic_deck()
+    waves["slice"][5000] = np.nan
+    with pytest.raises(ValueError):
+        lane.burst_eye(ENV, [(burst, waves)], APERTURE)
+
+
+def test_eye_fails_on_decks_of_different_lengths():
+    with pytest.raises(SimulationError, match="strobe periods"):
+        lane.burst_eye(ENV, [synthetic_deck(), synthetic_deck(BITS[:-2])], APERTURE)
 
 
 def test_trained_codes_take_the_lane_bit():
@@ -162,15 +288,12 @@ class WordBurst:
         self.first_bit = 0.9e-9
 
 
-ENV = type("Env", (), {"vdd": 1.8})()
-
-
 def test_words_counts_every_word_when_aligned():
     bits = lane.burst_bits()
     result = lane.words(ENV, WordBurst(bits), deserialiser_waves(bits, 0))
     assert result["bit_errors"] == 0
     assert result["bits_compared"] == 128
-    assert result["words_received"] == result["words_expected"] == 20
+    assert result["words_received"] == result["words_expected"] == 18
 
 
 def test_words_shifted_by_one_bit_show_as_errors():
@@ -184,7 +307,7 @@ def test_words_at_the_predicted_slip_match():
     bits = lane.burst_bits()
     result = lane.words(ENV, WordBurst(bits), deserialiser_waves(bits, 1), slip=-1)
     assert result["bit_errors"] == 0
-    assert result["words_received"] == 20
+    assert result["words_received"] == 18
 
 
 def test_words_count_an_injected_error():
@@ -193,39 +316,39 @@ def test_words_count_an_injected_error():
     damaged[40] ^= 1
     result = lane.words(ENV, WordBurst(bits), deserialiser_waves(damaged, 0))
     assert result["bit_errors"] == 1
-    assert result["words_received"] == 19
+    assert result["words_received"] == 17
 
 
 def deck_records(skips=(0, 0)):
     return [lane.words(ENV, WordBurst(lane.burst_bits(first, lane.DECK_BITS)),
                        deserialiser_waves(lane.burst_bits(first, lane.DECK_BITS), skip))
-            for first, skip in zip((0, lane.DECK_BITS), skips)]
+            for first, skip in zip((lane.FIRST_BIT, lane.FIRST_BIT + lane.DECK_BITS), skips)]
 
 
 def test_two_decks_add_up_to_the_whole_burst():
     records = deck_records()
     assert [record["bits_compared"] for record in records] == [64, 64]
     total = lane.combined_words(records, 2)
-    assert total == {"bit_errors": 0, "bits_compared": 128, "words_expected": 24, "words_received": 24}
+    assert total == {"bit_errors": 0, "bits_compared": 128, "words_expected": 20, "words_received": 20}
 
 
 def test_a_slipped_word_in_deck_two_counts_in_the_total():
     records = deck_records(skips=(0, 1))
     total = lane.combined_words(records, 2)
-    assert records[0]["words_received"] == 12
-    assert total["words_received"] < 15
+    assert records[0]["words_received"] == 10
+    assert total["words_received"] < 13
     assert total["bit_errors"] == records[1]["bit_errors"] > 10
     assert total["bits_compared"] == 128
 
 
 def test_an_injected_error_in_deck_one_counts_once():
-    bits = lane.burst_bits(0, lane.DECK_BITS)
+    bits = lane.burst_bits(lane.FIRST_BIT, lane.DECK_BITS)
     damaged = bits.copy()
     damaged[20] ^= 1
     first = lane.words(ENV, WordBurst(bits), deserialiser_waves(damaged, 0))
     total = lane.combined_words([first, deck_records()[1]], 2)
     assert total["bit_errors"] == 1
-    assert total["words_received"] == 23
+    assert total["words_received"] == 19
 
 
 @pytest.mark.parametrize("change", ["short", "none", "empty", "partial"])
@@ -265,40 +388,48 @@ def test_first_word_edge_needs_the_eighth_strobe_edge():
 
 
 # STIMULUS
-def test_burst_has_lead_in_prbs_and_a_spare_word():
+def test_burst_is_prbs_from_its_first_bit_and_a_spare_word():
     bits = lane.burst_bits()
-    assert len(bits) == 16 + 128 + 16
-    assert list(bits[:16]) == lane.LEAD_IN
-    assert list(bits[16:16 + 127]) == list(measure.prbs7(127, lane.VICTIM_SEED))
+    assert len(bits) == 128 + 16
+    assert bits[0] == 1
+    sequence = measure.prbs7(lane.FIRST_BIT + 144, lane.VICTIM_SEED)
+    assert list(bits) == list(sequence[lane.FIRST_BIT:])
+
+
+def test_a_burst_that_would_open_on_a_zero_fails():
+    with pytest.raises(ValueError, match="open on a 1"):
+        lane.burst_bits(0, 64)
 
 
 def test_decks_carry_the_prbs_bits_in_turn():
     env = type("Env", (), {"ui": UI})()
     bursts = lane.lane_bursts(env, 2.5e-9)
-    victim = measure.prbs7(lane.PRBS_BITS + lane.SPARE_BITS, lane.VICTIM_SEED)
+    victim = measure.prbs7(lane.FIRST_BIT + lane.PRBS_BITS + lane.SPARE_BITS, lane.VICTIM_SEED)[lane.FIRST_BIT:]
     assert len(bursts) == 2
     compared = []
     for burst in bursts:
-        assert list(burst.bits[:16]) == lane.LEAD_IN
-        assert len(burst.bits) == 16 + lane.DECK_BITS + lane.SPARE_BITS
+        assert list(burst.bits[:2]) == [1, 0]
+        assert len(burst.bits) == lane.DECK_BITS + lane.SPARE_BITS
         compared += list(burst.bits[list(lane.compare_window(len(burst.bits)))])
     assert compared == list(victim[:128])
+    assert sorted(set(np.tile(np.arange(127), 2)[lane.FIRST_BIT:lane.FIRST_BIT + 128])) == list(range(127))
     assert list(bursts[1].bits[-16:]) == list(victim[128:144])
     assert bursts[0].first_bit == bursts[1].first_bit
 
 
 def test_deck_two_keeps_the_neighbours_of_one_long_burst():
     whole = lane.aggressor_bits(len(lane.burst_bits()))
-    second = lane.aggressor_bits(16 + lane.DECK_BITS + lane.SPARE_BITS, lane.DECK_BITS)
-    # victim bit 64 + j sits at index 16 + 64 + j of the long burst and 16 + j of deck two
+    second = lane.aggressor_bits(lane.DECK_BITS + lane.SPARE_BITS, lane.FIRST_BIT + lane.DECK_BITS)
+    # victim bit 64 + j of the long burst is bit j of deck two
     for long, deck in zip(whole, second):
-        assert list(deck[16:80]) == list(long[80:144])
+        assert list(deck[:80]) == list(long[64:144])
+        assert not np.array_equal(deck[:80], lane.burst_bits(lane.FIRST_BIT + lane.DECK_BITS, lane.DECK_BITS))
 
 
 def test_burst_follows_the_tdqsck():
     env = type("Env", (), {"ui": UI})()
-    early = lane.Burst(env, lane.burst_bits(0, 64), 1.5e-9)
-    late = lane.Burst(env, lane.burst_bits(0, 64), 3.5e-9)
+    early = lane.Burst(env, lane.burst_bits(lane.FIRST_BIT, 64), 1.5e-9)
+    late = lane.Burst(env, lane.burst_bits(lane.FIRST_BIT, 64), 3.5e-9)
     assert late.first_bit - early.first_bit == pytest.approx(2e-9)
     assert early.preamble == pytest.approx(lane.T_COMMAND + 1.5e-9)
 
@@ -306,7 +437,7 @@ def test_burst_follows_the_tdqsck():
 def test_lane_deck_saves_only_the_probes_and_the_supply(tmp_path):
     env = Environment(environment(tmp_path))
     codes = {"vref": 25, "trim": 16, "skew": 17, "gate": 5, "code": 33, "trim_base": 109, "trim_fs": 90}
-    burst = lane.Burst(env, lane.burst_bits(0, 64), 2.5e-9)
+    burst = lane.Burst(env, lane.burst_bits(lane.FIRST_BIT, 64), 2.5e-9)
     deck = lane.lane_deck(env, codes, burst, list(lane.PROBES.values()), "lane_2")
     saves = [line for line in deck.splitlines() if line.startswith(".save")]
     assert saves == [".save " + " ".join(lane.PROBES.values()) + " i(vdd)"]
@@ -359,4 +490,22 @@ def test_recal_burst_is_short_and_whole_words():
     bits = recal.short_burst()
     assert len(bits) % 16 == 0
     assert len(bits) < len(lane.burst_bits())
-    assert list(bits[:16]) == lane.LEAD_IN
+    assert list(bits) == list(lane.burst_bits(lane.FIRST_BIT, recal.RECAL_BITS))
+    assert bits[0] == 1
+
+
+# EYE PLOT
+def test_eye_plot_reads_what_the_lane_saves(tmp_path):
+    from wandqs import plots
+
+    runs = [synthetic_deck(late_first=150e-12), synthetic_deck()]
+    opening = lane.burst_eye(ENV, runs, APERTURE)
+    lane.save_eye(ENV, runs, opening, tmp_path / "eye.npz")
+    plots.eye(tmp_path, tmp_path / "eye.png")
+    assert (tmp_path / "eye.png").stat().st_size > 0
+
+    saved = dict(np.load(tmp_path / "eye.npz"))
+    saved["origin"] = saved["origin"][:1]
+    np.savez(tmp_path / "eye.npz", **saved)
+    with pytest.raises(ValueError, match="origins"):
+        plots.eye(tmp_path, tmp_path / "eye.png")

@@ -4,7 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from wandqs.measure import compare_bits, crossings, eye_width, prbs7, read_wrdata, sample_words
+from wandqs.measure import (bit_margins, burst_edges, compare_bits, crossings, eye_width, largest_magnitude, prbs7,
+                            read_wrdata, sample_words, sampled_bits, smallest, strobe_spacing, transitions, wrap)
 
 UI = 625e-12
 
@@ -298,3 +299,118 @@ def test_compare_bits_bad_input_raises():
         compare_bits(sent, np.where(sent, 1.8, 0.0), slice(0, 10))
     with pytest.raises(ValueError):
         compare_bits(sent, sent, [0, 25])
+
+
+# BURST FROM THE IDLE BUS
+
+def test_transitions_count_the_idle_bus_on_both_sides():
+    assert list(transitions([1, 0, 0, 1, 1])) == [0, 1, 3, 5]
+    assert list(transitions([1, 1, 0])) == [0, 2]
+    with pytest.raises(ValueError):
+        transitions([1, 2, 0])
+
+
+def test_wrap_keeps_the_sign():
+    assert wrap(0.4 * UI, UI) == pytest.approx(0.4 * UI)
+    assert wrap(0.6 * UI, UI) == pytest.approx(-0.4 * UI)
+    assert wrap(-0.6 * UI, UI) == pytest.approx(0.4 * UI)
+    assert wrap(-0.1 * UI, UI) == pytest.approx(-0.1 * UI)
+
+
+START = 3.1e-9               # boundary 0's slot
+
+
+def burst_crossings(bits, late_first=0.0, shifts=None):
+    """Crossing times at each transition of bits, boundary k at START + k UI plus shifts[k]; the
+    first edge out of the idle bus late_first later."""
+    bounds = transitions(bits)
+    shifts = np.zeros(len(bits) + 1) if shifts is None else np.asarray(shifts)
+    times = START + bounds * UI + shifts[bounds]
+    times[0] += late_first
+    return bounds, times
+
+
+def test_burst_edges_map_a_late_first_edge_to_boundary_zero():
+    bits = [1, 0, 0, 1, 1, 0, 1, 0]
+    bounds, times = burst_crossings(bits, late_first=0.4 * UI)
+    result = burst_edges(times, bits, UI)
+    assert list(result["slots"]) == list(bounds)
+    assert np.allclose(result["edges"][bounds], times)
+    assert np.all(np.isnan(np.delete(result["edges"], bounds)))
+    assert result["missing"] == result["extra"] == 0
+    # the crossings fill 0 to 0.4 UI, so their middle lies 0.2 UI after boundary 0's slot
+    assert result["origin"] == pytest.approx(START + 0.2 * UI, abs=1e-15)
+
+
+def test_burst_edges_count_a_swallowed_bit_and_a_glitch():
+    bits = [1, 0, 1, 0, 0, 1, 1, 0]
+    bounds, times = burst_crossings(bits)
+    swallowed = np.delete(times, [2, 3])
+    result = burst_edges(swallowed, bits, UI)
+    assert result["missing"] == 2 and result["extra"] == 0
+    assert np.isnan(result["edges"][2]) and np.isnan(result["edges"][3])
+    glitch = np.sort(np.append(times, START + 6 * UI + 10e-12))
+    result = burst_edges(glitch, bits, UI)
+    assert result["missing"] == 0 and result["extra"] == 1
+
+
+def test_burst_edges_refuse_bad_input():
+    bits = [1, 0, 1, 0]
+    _, times = burst_crossings(bits)
+    with pytest.raises(ValueError, match="open on a 1"):
+        burst_edges(times, [0, 1, 0, 1], UI)
+    with pytest.raises(ValueError):
+        burst_edges(times[::-1], bits, UI)
+    with pytest.raises(ValueError):
+        burst_edges(times[:1], bits, UI)
+    with pytest.raises(ValueError):
+        burst_edges(np.append(times, np.nan), bits, UI)
+
+
+def test_sampled_bits_follow_the_origin():
+    origin = START + 0.2 * UI
+    instants = origin + np.array([-0.1, 0.5, 1.5, 7.9, 8.1]) * UI
+    assert list(sampled_bits(instants, origin, UI, 8)) == [-1, 0, 1, 7, -1]
+
+
+def test_bit_margins_of_a_narrow_first_bit():
+    # bit 0 begins 150 ps late; each bit sampled 300 ps after its nominal start
+    edges = START + np.arange(5) * UI
+    edges[0] += 150e-12
+    edges[2] = np.nan
+    samples = START + np.arange(4) * UI + 300e-12
+    left, right = bit_margins(edges, samples)
+    assert left[0] == pytest.approx(150e-12) and left[1] == pytest.approx(300e-12)
+    assert right[0] == pytest.approx(UI - 300e-12)
+    assert np.isnan(left[2]) and np.isnan(right[1])
+    assert smallest(left) == (pytest.approx(150e-12), 0)
+    with pytest.raises(ValueError):
+        bit_margins(edges[:-1], samples)
+
+
+@pytest.mark.parametrize("values, index", [([-3.0, 5.0, 4.0], 0), ([4.0, 5.0, np.nan, -3.0], 3)])
+def test_smallest_in_both_orders(values, index):
+    assert smallest(values) == (min(v for v in values if not np.isnan(v)), index)
+
+
+@pytest.mark.parametrize("values, expected", [([-30.0, 20.0, 5.0], (-30.0, 0)), ([5.0, 20.0, -30.0], (-30.0, 2)),
+                                              ([30.0, -20.0], (30.0, 0)), ([-20.0, 30.0], (30.0, 1))])
+def test_largest_magnitude_keeps_its_sign_in_both_orders(values, expected):
+    assert largest_magnitude(values) == expected
+
+
+def test_worst_picks_refuse_empty_input():
+    with pytest.raises(ValueError):
+        smallest([np.nan, np.nan])
+    with pytest.raises(ValueError):
+        largest_magnitude([])
+
+
+def test_strobe_spacing_takes_the_next_odd_edge():
+    even = np.array([1.0, 2.25, 3.5]) * 1e-9
+    odd = np.array([0.4, 1.61, 2.9, 4.2]) * 1e-9
+    assert strobe_spacing(even, odd) == pytest.approx(np.array([0.61, 0.65, 0.7]) * 1e-9)
+    # swapped clocks give the other half of each period
+    assert strobe_spacing(odd[1:3], even) == pytest.approx(np.array([0.64, 0.6]) * 1e-9)
+    with pytest.raises(ValueError):
+        strobe_spacing(even, odd[:2])

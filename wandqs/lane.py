@@ -8,10 +8,10 @@ from wandqs import anchoring, blocks, decks, measure, spice
 from wandqs.spice import Environment, SimulationError, bus_nodes, cpu_time, includes, pwl, report, run_bench
 
 # BURST
-LEAD_IN = [1, 0] * 8
 PRBS_BITS = 128
 DECK_BITS = 64              # PRBS7 bits a lane deck
 SPARE_BITS = 16
+FIRST_BIT = 30              # PRBS7 position of deck one's first bit
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 VICTIM_SEED = 0x7F
 T_COMMAND = decks.T_COMMAND  # read command, on a ck800 rising edge
@@ -29,21 +29,24 @@ def prbs_segment(seed, first, count):
     return measure.prbs7(first + count, seed)[first:]
 
 
-def burst_bits(first=0, count=PRBS_BITS):
-    """The victim's bits in one deck: the lead-in, PRBS7 bits first to first + count, and a spare
-    word on which the sequence runs on."""
-    return np.concatenate([LEAD_IN, prbs_segment(VICTIM_SEED, first, count + SPARE_BITS)]).astype(int)
+def burst_bits(first=FIRST_BIT, count=PRBS_BITS):
+    """The victim's bits in one deck: PRBS7 bits first to first + count from the burst's first bit,
+    and a spare word on which the sequence runs on."""
+    bits = prbs_segment(VICTIM_SEED, first, count + SPARE_BITS).astype(int)
+    if bits[0] != 1:
+        raise ValueError(f"a burst must open on a 1 after the idle bus; PRBS7 bit {first} is a 0")
+    return bits
 
 
-def aggressor_bits(count, first=0):
-    """The aggressors over a deck of count bits whose PRBS7 part starts at bit first. They start
-    first bits into their sequences, so each compared bit sees the neighbours it has in one long burst."""
+def aggressor_bits(count, first=FIRST_BIT):
+    """The aggressors over a deck of count bits that starts at PRBS7 bit first. They start first
+    bits into their sequences, so each bit sees the neighbours it has in one long burst."""
     return [prbs_segment(seed, first, count) for seed in AGGRESSOR_SEEDS]
 
 
 def compare_window(count):
-    """Positions of the PRBS7 bits in a deck of count bits."""
-    return range(len(LEAD_IN), count - SPARE_BITS)
+    """Positions of the compared bits in a deck of count bits: all but the spare word."""
+    return range(0, count - SPARE_BITS)
 
 
 # CONTROLS
@@ -195,8 +198,10 @@ def run_lane(env, codes, burst, name):
 
 
 def lane_bursts(env, tdqsck):
-    """The PRBS7 bits in decks of DECK_BITS, each its own read burst behind the lead-in."""
-    return [Burst(env, burst_bits(first, DECK_BITS), tdqsck, first) for first in range(0, PRBS_BITS, DECK_BITS)]
+    """The PRBS7 bits in decks of DECK_BITS, each its own read burst from the idle bus. With
+    FIRST_BIT at 30 both decks open on a lone 1, the narrowest first bit."""
+    return [Burst(env, burst_bits(FIRST_BIT + offset, DECK_BITS), tdqsck, FIRST_BIT + offset)
+            for offset in range(0, PRBS_BITS, DECK_BITS)]
 
 
 def run_decks(env, codes, bursts, name):
@@ -211,56 +216,126 @@ def run_decks(env, codes, bursts, name):
 
 
 # EYE AND SAMPLING
-def circular_mean(times, period):
-    angles = 2 * np.pi * np.mod(times, period) / period
-    return float(np.mod(np.angle(np.exp(1j * angles).mean()) / (2 * np.pi) * period, period))
+FIRST_WORD = 16             # bits of the burst's first word, as the widen and the FIFO hand it on
 
 
-def wrap(value, period):
-    return (value + period / 2) % period - period / 2
+def deck_timing(env, burst, waves, aperture_centre, number):
+    """One deck's slicer-input crossings mapped onto its bit boundaries, and each slicer's sampling
+    instants (rising mid-rail crossing plus the slicer's aperture centre) on the bits they fall in."""
+    time = waves["time"]
+    crossings = measure.crossings(time, waves["slice"], 0.0)
+    crossings = crossings[crossings > burst.first_bit]
+    if crossings.size < 2:
+        raise SimulationError(f"deck {number}: no data at the slicer input")
+    try:
+        deck = measure.burst_edges(crossings, burst.bits, env.ui)
+    except ValueError as error:
+        raise SimulationError(f"deck {number}: {error}") from None
+    deck["crossings"] = crossings
+
+    count = len(burst.bits)
+    samples = np.full(count, np.nan)
+    for clock in ("clk_e", "clk_o"):
+        instants = measure.crossings(time, waves[clock], env.vdd / 2, edge="rising") + aperture_centre
+        bits = measure.sampled_bits(instants, deck["origin"], env.ui, count)
+        inside = bits >= 0
+        if not np.any(inside):
+            raise SimulationError(f"deck {number}: no {clock} edge samples the burst")
+        for bit, instant in zip(bits[inside], instants[inside]):
+            if not np.isnan(samples[bit]):
+                raise SimulationError(f"deck {number}: bit {bit} is sampled twice")
+            samples[bit] = instant
+        deck[clock] = instants[inside]
+        deck[f"{clock}_all"] = instants
+    deck["samples"] = samples
+    deck["left"], deck["right"] = measure.bit_margins(deck["edges"], samples)
+    try:
+        deck["spacing"] = measure.strobe_spacing(deck["clk_e"], deck["clk_o_all"])
+    except ValueError as error:
+        raise SimulationError(f"deck {number}: {error}") from None
+    return deck
 
 
-def eye(env, runs, aperture_centre):
-    """Eye at the slicer input over the bursts of every deck in runs, a list of (burst, waves), and
-    where each slicer samples it: its own clock crossing plus the slicer's aperture centre.
+def burst_eye(env, runs, aperture_centre):
+    """The eye at the slicer input over every bit of the bursts in runs, a list of (burst, waves), and
+    where the slicers sample it, from the first edge out of the idle bus.
 
     The decks are pooled on their own time axes, which line up because every deck's burst starts
-    at the same instant after its read command.
+    at the same instant after its read command. Distances are instants folded at the UI less the
+    whole burst's eye centre; the margins are the pooled width's half less the larger distance.
     """
     if not runs:
         raise SimulationError("no lane deck to take the eye from")
-    inside, spacing, paths, stops = [], [], [], []
-    samples = {"clk_e": [], "clk_o": []}
-    for number, (burst, waves) in enumerate(runs, 1):
-        time = waves["time"]
-        crossings = measure.crossings(time, waves["slice"], 0.0)
-        if not len(crossings):
-            raise SimulationError(f"deck {number}: no data at the slicer input")
-        path = crossings[0] - burst.bit_time(0)
-        start = burst.bit_time(4) + path
-        stop = burst.last_edge + path
-        inside.append(crossings[(crossings > start) & (crossings < stop)])
-        rising = {}
-        for clock in ("clk_e", "clk_o"):
-            rising[clock] = measure.crossings(time, waves[clock], env.vdd / 2, edge="rising")
-            during = rising[clock][(rising[clock] > start) & (rising[clock] < stop)]
-            if not len(during):
-                raise SimulationError(f"deck {number}: no {clock} edge at the slicers during the burst")
-            samples[clock].append(during)
-        spacing.append(measure.paired_delays(rising["clk_e"], samples["clk_o"][-1], env.ui))
-        paths.append(float(path))
-        stops.append(float(stop))
+    timings = [deck_timing(env, burst, waves, aperture_centre, number)
+             for number, (burst, waves) in enumerate(runs, 1)]
+    ui = env.ui
 
-    width, centre = measure.eye_width(np.concatenate(inside), env.ui)
-    result = {"width": width, "centre": centre, "paths": paths, "stops": stops}
+    def pooled(pick):
+        return np.concatenate([deck["crossings"][pick(deck["slots"])] for deck in timings])
+
+    width, centre = measure.eye_width(pooled(lambda slots: slots >= 0), ui)
+    first_width, first_centre = measure.eye_width(pooled(lambda slots: slots <= FIRST_WORD), ui)
+    _, settled_centre = measure.eye_width(pooled(lambda slots: slots >= FIRST_WORD), ui)
+    result = {"width": width, "centre": centre, "first_word_width": first_width,
+              "first_word_shift": float(measure.wrap(first_centre - settled_centre, ui)),
+              "missing_edges": sum(deck["missing"] for deck in timings),
+              "extra_edges": sum(deck["extra"] for deck in timings),
+              "unsampled_bits": sum(int(np.count_nonzero(np.isnan(deck["samples"]))) for deck in timings),
+              "origins": [deck["origin"] for deck in timings]}
+
+    # each slicer's distance from the centre, over every edge
     for clock in ("clk_e", "clk_o"):
-        result[clock] = wrap(circular_mean(np.concatenate(samples[clock]) + aperture_centre, env.ui) - centre, env.ui)
-    result["duty"] = float(np.median(np.concatenate(spacing))) - env.ui
-    result["sample_phase"] = circular_mean(np.concatenate(samples["clk_e"] + samples["clk_o"]) + aperture_centre,
-                                           env.ui)
+        distances = measure.wrap(np.concatenate([deck[clock] for deck in timings]) - centre, ui)
+        result[clock] = measure.largest_magnitude(distances)[0]
+        result[f"{clock}_mean"] = float(np.mean(distances))
+        result[f"{clock}_distances"] = [measure.wrap(deck[clock] - centre, ui) for deck in timings]
     result["error"] = max((result["clk_e"], result["clk_o"]), key=abs)
     result["margin"] = width / 2 - abs(result["error"])
+
+    # every bit's own margin
+    for side in ("left", "right"):
+        worst = [measure.smallest(deck[side]) if np.any(~np.isnan(deck[side])) else (np.inf, -1)
+                 for deck in timings]
+        number = int(np.argmin([value for value, _ in worst]))
+        if worst[number][1] < 0:
+            raise SimulationError(f"no bit has a {side} margin")
+        result[f"{side}_margin"], result[f"{side}_bit"] = worst[number]
+        result[f"{side}_deck"] = number + 1
+
+    # strobe spacing by period, the deck farthest from a UI
+    periods = {deck["spacing"].size for deck in timings}
+    if len(periods) != 1:
+        raise SimulationError(f"the decks hold different numbers of strobe periods: {sorted(periods)}")
+    table = np.stack([deck["spacing"] for deck in timings])
+    farthest = np.argmax(np.abs(table - ui), axis=0)
+    result["spacing"] = table[farthest, np.arange(table.shape[1])]
+    result["spacing_error"], result["spacing_period"] = measure.largest_magnitude(result["spacing"] - ui)
+    result["stops"] = [deck["origin"] + len(burst.bits) * ui for deck, (burst, _) in zip(timings, runs)]
     return result
+
+
+def eye_figures(env, opening):
+    """The figures that the lane and recal benches print from burst_eye."""
+    ps = 1e12
+    return {
+        "eye_width_ui": opening["width"] / env.ui,
+        "first_word_eye_ui": opening["first_word_width"] / env.ui,
+        "first_word_centre_shift_ps": opening["first_word_shift"] * ps,
+        "bit_margin_left_ps": opening["left_margin"] * ps, "bit_margin_left_bit": opening["left_bit"],
+        "bit_margin_left_deck": opening["left_deck"],
+        "bit_margin_right_ps": opening["right_margin"] * ps, "bit_margin_right_bit": opening["right_bit"],
+        "bit_margin_right_deck": opening["right_deck"],
+        "slicer_edges_missing": opening["missing_edges"], "slicer_edges_extra": opening["extra_edges"],
+        "bits_unsampled": opening["unsampled_bits"],
+    }
+
+
+def save_eye(env, runs, opening, path):
+    """The slicer input of every deck with the eye's frame, for the eye plot."""
+    distances = {clock: np.concatenate(opening[f"{clock}_distances"]) for clock in ("clk_e", "clk_o")}
+    np.savez(path, time=runs[0][1]["time"], slice=np.stack([waves["slice"] for _, waves in runs]),
+             ui=env.ui, origin=np.array(opening["origins"]), bits=len(runs[0][0].bits), first_word=FIRST_WORD,
+             centre=opening["centre"], width=opening["width"], even=distances["clk_e"], odd=distances["clk_o"])
 
 
 # WORDS
@@ -395,24 +470,26 @@ def main():
 
     # the transistor lane with those codes, two decks side by side
     runs, energy = run_decks(env, codes, bursts, "lane")
-    opening = eye(env, runs, params.aperture_centre)
+    opening = burst_eye(env, runs, params.aperture_centre)
     try:
         result = combined_words([words(env, burst, waves, slip=predicted["slip"]) for burst, waves in runs],
                                 len(bursts))
     except ValueError as error:
         raise SimulationError(f"deserialiser words: {error}") from None
-    np.savez(env.folder / "eye.npz", time=runs[0][1]["time"], slice=np.stack([waves["slice"] for _, waves in runs]),
-             ui=env.ui, path=np.array(opening["paths"]), first_bit=bursts[0].first_bit, bits=len(bursts[0].bits),
-             sample_phase=opening["sample_phase"])
+    save_eye(env, runs, opening, env.folder / "eye.npz")
 
     lane_margin = opening["margin"]
     figures = dict(
         bit_errors=result["bit_errors"], bits_compared=result["bits_compared"],
         words_received=result["words_received"], words_expected=result["words_expected"],
-        eye_width_ui=opening["width"] / env.ui, energy_pj_per_bit=energy * 1e12,
+        **eye_figures(env, opening),
+        energy_pj_per_bit=energy * 1e12,
         sample_error_ps=abs(opening["error"]) * 1e12,
         sample_error_even_ps=opening["clk_e"] * 1e12, sample_error_odd_ps=opening["clk_o"] * 1e12,
-        strobe_duty_ps=opening["duty"] * 1e12,
+        sample_error_even_mean_ps=opening["clk_e_mean"] * 1e12,
+        sample_error_odd_mean_ps=opening["clk_o_mean"] * 1e12,
+        spacing_error_ps=opening["spacing_error"] * 1e12, spacing_error_period=opening["spacing_period"] + 1,
+        **{f"spacing_{period:02d}_ps": spacing * 1e12 for period, spacing in enumerate(opening["spacing"], 1)},
         margin_ps=lane_margin * 1e12, model_margin_ps=predicted["margin"] * 1e12,
         model_eye_width_ui=predicted["width"] / env.ui,
         margin_error_pct=abs(predicted["margin"] - lane_margin) / abs(lane_margin) * 100,

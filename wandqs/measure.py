@@ -157,6 +157,104 @@ def steps(delays):
     return float(delays[-1] - delays[0]), float(difference.max()), int((difference < 0).sum())
 
 
+# BURST FROM THE IDLE BUS
+
+def wrap(value, period):
+    """value folded into [-period / 2, period / 2)."""
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
+
+
+def transitions(bits):
+    """Boundaries at which the level changes, the idle bus (0) taken before and after the bits.
+    Boundary k begins bit k and ends bit k - 1; boundary len(bits) ends the last bit."""
+    bits = _bits("bits", bits)
+    return np.flatnonzero(np.diff(np.concatenate([[0], bits, [0]])) != 0)
+
+
+def burst_edges(times, bits, ui):
+    """The slicer-input crossing at each bit boundary of a burst that leaves the idle bus on a 1.
+
+    times are the crossings from the burst's first edge on. Each goes to the boundary nearest to it
+    in the frame of the burst's own eye, because its crossings fill less than a UI however late the
+    first edge is, and the first crossing is boundary 0. Returns edges (one a boundary, NaN where none
+    landed), slots (each crossing's boundary), origin (where boundary 0's crossings centre), missing
+    (transitions with no crossing) and extra (crossings on a boundary with no transition, or a second
+    crossing on one).
+    """
+    bits = _bits("bits", bits)
+    if bits.size == 0 or bits[0] != 1:
+        raise ValueError("a burst from the idle bus must open on a 1")
+    times = _vector("crossing times", times)
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("crossing times do not increase")
+    width, centre = eye_width(times, ui)
+
+    middle = centre + ui / 2
+    slots = np.round((times - middle) / ui).astype(int)
+    origin = middle + slots[0] * ui
+    slots -= slots[0]
+
+    expected = np.zeros(bits.size + 1, dtype=bool)
+    expected[transitions(bits)] = True
+    edges = np.full(bits.size + 1, np.nan)
+    extra = 0
+    for time, slot in zip(times, slots):
+        if slot > bits.size or not expected[slot] or not np.isnan(edges[slot]):
+            extra += 1
+            continue
+        edges[slot] = time
+    missing = int(np.count_nonzero(expected & np.isnan(edges)))
+    return {"edges": edges, "slots": slots, "origin": float(origin), "missing": missing, "extra": extra}
+
+
+def sampled_bits(instants, origin, ui, count):
+    """The bit of a burst that each sampling instant falls in, -1 outside bits 0 to count - 1. Bit k
+    runs from origin + k UI to origin + (k + 1) UI, origin being the middle of the first edge's
+    crossings as burst_edges gives it."""
+    instants = _vector("sampling instants", instants)
+    index = np.floor((instants - origin) / ui).astype(int)
+    return np.where((index >= 0) & (index < count), index, -1)
+
+
+def bit_margins(edges, samples):
+    """Each bit's left margin (its instant less the crossing that begins it) and right margin (the
+    crossing that ends it less its instant); NaN where the boundary has no crossing or the bit no
+    instant."""
+    edges = np.asarray(edges, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if edges.ndim != 1 or samples.ndim != 1 or edges.size != samples.size + 1:
+        raise ValueError(f"{samples.size} bits need {samples.size + 1} boundaries, got {edges.size}")
+    return samples - edges[:-1], edges[1:] - samples
+
+
+def smallest(values):
+    """The smallest value that is not NaN, and its index (the first on a tie)."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.any(~np.isnan(values)):
+        raise ValueError("no value to take the smallest of")
+    index = int(np.nanargmin(values))
+    return float(values[index]), index
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude with its sign, and its index (the first on a tie)."""
+    values = _vector("values", values)
+    if values.size == 0:
+        raise ValueError("no value to take the largest of")
+    index = int(np.argmax(np.abs(values)))
+    return float(values[index]), index
+
+
+def strobe_spacing(even, odd):
+    """For each even rising edge, the first odd rising edge after it less that edge."""
+    even = _vector("even edges", even)
+    odd = np.sort(_vector("odd edges", odd))
+    after = np.searchsorted(odd, even, side="right")
+    if even.size == 0 or np.any(after >= odd.size):
+        raise ValueError("an even edge has no odd edge after it")
+    return odd[after] - even
+
+
 # SAMPLING AND COMPARISON
 
 def sample_words(t, clock, bits, threshold, delay):

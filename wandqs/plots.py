@@ -26,28 +26,41 @@ def eye(folder, output):
     ui = float(data["ui"])
     time = data["time"]
     decks = np.atleast_2d(data["slice"])
-    paths = np.atleast_1d(data["path"])
-    if len(paths) != len(decks):
-        raise ValueError(f"{folder}: {len(decks)} lane decks with {len(paths)} path delays")
+    origins = np.atleast_1d(data["origin"])
+    if len(origins) != len(decks):
+        raise ValueError(f"{folder}: {len(decks)} lane decks with {len(origins)} burst origins")
+    bits = int(data["bits"])
+    first_word = int(data["first_word"])
+    centre = float(data["centre"])
+    width = float(data["width"])
 
-    # two UI wide traces, centred on the sampling phase, one deck at a time
+    # two UI wide traces centred on the whole burst's eye centre, the first word drawn over the rest
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
-    offset = float(data["sample_phase"]) - ui
-    for wave, path in zip(decks, paths):
-        start = float(data["first_bit"]) + float(path) + 4 * ui
-        stop = float(data["first_bit"]) + float(path) + int(data["bits"]) * ui
-        inside = (time > start) & (time < stop)
-        phase = np.mod(time[inside] - offset, 2 * ui)
-        values = wave[inside]
-        breaks = np.where(np.diff(phase) < 0)[0] + 1
-        for piece_time, piece_value in zip(np.split(phase, breaks), np.split(values, breaks)):
-            axes.plot((piece_time - ui) * 1e12, piece_value, color="tab:blue", linewidth=0.5, alpha=0.5)
-    axes.axvline(0, color="tab:red", linewidth=1, label="sampling instant (clk_e, clk_o)")
-    axes.set_xlabel("time from the sampling instant (ps)")
+    parts = (("bits 16 on", first_word - 0.5, bits + 0.5, "tab:blue"),
+             ("first word", -0.5, first_word + 0.5, "tab:orange"))
+    for label, begin, end, colour in parts:
+        for number, (wave, origin) in enumerate(zip(decks, origins)):
+            inside = (time > origin + begin * ui) & (time < origin + end * ui)
+            phase = np.mod(time[inside] - centre + ui, 2 * ui) - ui
+            values = wave[inside]
+            breaks = np.where(np.diff(phase) < 0)[0] + 1
+            for piece, (piece_time, piece_value) in enumerate(zip(np.split(phase, breaks), np.split(values, breaks))):
+                axes.plot(piece_time * 1e12, piece_value, color=colour, linewidth=0.5, alpha=0.6,
+                          label=label if number == 0 and piece == 0 else None)
+
+    # the eye and each slicer's instants
+    axes.axvspan(-width / 2 * 1e12, width / 2 * 1e12, color="tab:green", alpha=0.12,
+                 label=f"eye, whole burst ({width / ui:.3f} UI)")
+    low = float(np.min(decks))
+    for name, colour in (("even", "tab:red"), ("odd", "tab:purple")):
+        instants = np.atleast_1d(data[name]) * 1e12
+        axes.plot(instants, np.full(instants.size, low), "|", color=colour, markersize=10,
+                  label=f"{name} slicer instants")
+    axes.set_xlabel("time from the whole burst's eye centre (ps)")
     axes.set_ylabel("out_p - out_n (V)")
     axes.set_title(f"{Path(folder).name}: deskew output (slicer input), schematic lane run, "
-                   f"{len(decks)} x {int(data['bits'])} bits")
-    axes.legend(loc="upper right", fontsize=8)
+                   f"{len(decks)} x {bits} bits from the idle bus", fontsize=9)
+    axes.legend(loc="upper right", fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

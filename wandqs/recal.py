@@ -7,11 +7,11 @@ from wandqs.spice import Environment, cpu_time, report, run_bench
 TRAIN_TEMP = 25.0
 DROOP = 0.01
 RECAL_PARALLEL = 4          # ngspice decks at a time, for the two sets of block figures together
-RECAL_BITS = 64             # PRBS7 bits of the short burst, behind the lead-in
+RECAL_BITS = 64             # PRBS7 bits of the short burst, from the idle bus
 
 
 def short_burst():
-    return lane.burst_bits(0, RECAL_BITS)
+    return lane.burst_bits(lane.FIRST_BIT, RECAL_BITS)
 
 
 def model_set(env, figures, folder, tdqsck, temp):
@@ -66,15 +66,18 @@ def main():
     (env.folder / "codes.json").write_text(json.dumps(codes, indent=1))
 
     # the final codes on the transistor lane at the corner, short burst
-    burst = lane.Burst(env, short_burst(), tdqsck)
+    burst = lane.Burst(env, short_burst(), tdqsck, lane.FIRST_BIT)
     waves, _ = lane.run_lane(env, codes, burst, "lane_recal")
     runs = [(burst, waves)]
-    opening = lane.eye(env, runs, end.aperture_centre)
+    opening = lane.burst_eye(env, runs, end.aperture_centre)
+    lane.save_eye(env, runs, opening, env.folder / "eye.npz")
     figures = {
         "centre_error_ps": abs(opening["error"]) * 1e12,
         "centre_error_even_ps": opening["clk_e"] * 1e12,
         "centre_error_odd_ps": opening["clk_o"] * 1e12,
-        "eye_width_ui": opening["width"] / env.ui,
+        "centre_error_even_mean_ps": opening["clk_e_mean"] * 1e12,
+        "centre_error_odd_mean_ps": opening["clk_o_mean"] * 1e12,
+        **lane.eye_figures(env, opening),
         "windows": int(result["windows"]),
         "largest_move_codes": int(result["largest_move"]),
         "vcdl_code": codes["code"], "trim_base": codes["trim_base"], "trim_fs": codes["trim_fs"],
