@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNERS := tt ss ff
 PYTHON ?= python3
 
-.PHONY: all deps netlists corners test signoff lane-tt cell rtl logic crossings plots cases clean
+.PHONY: all deps netlists corners test signoff lane-tt lane-1866 cell rtl logic crossings plots cases clean
 
 all: netlists corners
 
@@ -69,6 +69,25 @@ cases:
 lane-tt: deps all
 	signoff sim signoff/wandqs.toml lane --corner tt
 	$(PYTHON) -m wandqs.plots eye build/signoff/wandqs.sim.lane/spec/lane/tt doc/eye_tt.png
+
+# lane at 1.866 Gb/s at ss and ff, outside CI, each corner in its own run folder; a corner whose
+# bench stopped is recorded with the reason and fails the target once both have run
+LANE_1866 := build/lane-1866
+LANE_1866_FIGURES := bit_errors|bits_compared|eye_width_ui|first_word_eye_ui|bit_margin_left_ps|bit_margin_right_ps
+lane-1866: deps all
+	@mkdir -p $(LANE_1866)
+	@echo "# lane at 1.866 Gb/s on transistors (schematic), $$(git rev-parse --short HEAD)" > $(LANE_1866)/results.txt
+	@failed=0; for corner in ss ff; do \
+	  out=$(LANE_1866)/$$corner; \
+	  echo "signoff sim signoff/wandqs.toml lane --corner $$corner --at bitrate=1.866e9 --out $$out"; \
+	  signoff sim signoff/wandqs.toml lane --corner $$corner --at bitrate=1.866e9 --out $$out > $$out.log 2>&1; \
+	  status=$$?; bench=$$(ls $$out/spec/lane/*/command.log 2>/dev/null | head -n 1); \
+	  { echo; echo "## $$corner (signoff sim exit $$status)"; \
+	    if [ -n "$$bench" ]; then grep -E '^($(LANE_1866_FIGURES)) = ' $$bench || echo "no figures printed"; \
+	    else echo "no bench output"; fi; \
+	    cat $$bench $$out.log 2>/dev/null | grep -m 1 'bench failed' | sed 's/^/stopped: /'; } >> $(LANE_1866)/results.txt; \
+	  if [ $$status -ne 0 ] || grep -q 'bench failed' $$bench $$out.log 2>/dev/null; then failed=1; fi; \
+	done; cat $(LANE_1866)/results.txt; exit $$failed
 
 clean:
 	rm -rf build
