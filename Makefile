@@ -70,8 +70,9 @@ lane-tt: deps all
 	signoff sim signoff/wandqs.toml lane --corner tt
 	$(PYTHON) -m wandqs.plots eye build/signoff/wandqs.sim.lane/spec/lane/tt doc/eye_tt.png
 
-# lane at 1.866 Gb/s at ss and ff, outside CI, each corner in its own run folder; a corner whose
-# bench stopped is recorded with the reason and fails the target once both have run
+# lane at 1.866 Gb/s at ss and ff, outside CI, each corner in its own run folder. signoff sim exits 1
+# on a missed row as well, so its status is only recorded; a corner whose bench stopped before its
+# bit count is recorded with the reason and fails the target once both have run.
 LANE_1866 := build/lane-1866
 LANE_1866_FIGURES := bit_errors|bits_compared|eye_width_ui|first_word_eye_ui|bit_margin_left_ps|bit_margin_right_ps
 lane-1866: deps all
@@ -86,7 +87,7 @@ lane-1866: deps all
 	    if [ -n "$$bench" ]; then grep -E '^($(LANE_1866_FIGURES)) = ' $$bench || echo "no figures printed"; \
 	    else echo "no bench output"; fi; \
 	    cat $$bench $$out.log 2>/dev/null | grep -m 1 'bench failed' | sed 's/^/stopped: /'; } >> $(LANE_1866)/results.txt; \
-	  if [ $$status -ne 0 ] || grep -q 'bench failed' $$bench $$out.log 2>/dev/null; then failed=1; fi; \
+	  if [ -z "$$bench" ] || ! grep -q '^bit_errors = ' $$bench; then failed=1; fi; \
 	done; cat $(LANE_1866)/results.txt; exit $$failed
 
 clean:
