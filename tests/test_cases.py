@@ -82,3 +82,12 @@ def test_a_set_of_another_corner_fails(generated):
         cases.measured("tt", path.parent)
     with pytest.raises(ValueError):
         cases.measured("sf", path.parent)
+
+
+@pytest.mark.parametrize("name", ["rx_rise_delays", "strobe_edge_error"])
+def test_a_set_without_the_start_up_tables_fails(generated, name):
+    path, data = generated
+    del data["parameters"][name]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=name):
+        cases.load(path)

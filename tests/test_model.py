@@ -744,3 +744,259 @@ def test_only_the_data_path_may_be_left_unmeasured():
         Parameters.nominal("tt").copy(strobe_to_line=float("nan"))
     with pytest.raises(ValueError, match="not finite"):
         Parameters.nominal("tt").copy(rx_delay_rise=float("inf"))
+
+
+# BURSTS FROM THE IDLE BUS
+
+def test_a_burst_restarts_after_an_idle_bus_only():
+    byte = ByteModel(Parameters.nominal("tt"), 0)
+    idle = byte.idle_bits()
+    assert idle == math.ceil(byte.params.pulse_victim.size * byte.params.pulse_dt / UI)
+    patterns = np.zeros((8, 40), dtype=int)
+    patterns[:, [2, 3]] = 1
+    patterns[2, 4 + idle - 1] = 1                    # one low bit short of idle
+    patterns[5, 4 + idle] = 1                        # idle long enough
+    starts = byte.lane_starts(patterns)
+    assert np.flatnonzero(starts[0]).tolist() == [2]
+    assert np.flatnonzero(starts[2]).tolist() == [2]
+    assert np.flatnonzero(starts[5]).tolist() == [2, 4 + idle]
+    positions = byte.lane_positions(patterns)
+    assert positions[0, :4].tolist() == [-1, -1, 0, 1]
+    assert positions[5, 4 + idle] == 0 and positions[2, 4 + idle - 1] == idle + 1
+    # lane 2's late 1 keeps the byte in its first read, so the strobe restarts nowhere
+    assert byte.bursts(patterns) == [(0, 5 + idle)]
+    patterns[2, 4 + idle - 1] = 0
+    assert byte.bursts(patterns) == [(0, 4), (4 + idle, 5 + idle)]
+    # low bits ahead of the first data stay in the first read
+    assert byte.bursts(np.roll(patterns, 2 * idle, axis=1)) == [(0, 4 + 2 * idle), (4 + 3 * idle, 5 + 3 * idle)]
+
+
+def test_reads_laid_end_to_end_split_into_bursts():
+    byte = ByteModel(Parameters.nominal("tt"), 0)
+    idle = byte.idle_bits()
+    burst = default_patterns(8, 33)
+    burst[:, -3:] = 0
+    patterns = np.concatenate([burst, np.zeros((8, idle + 1), dtype=int), burst], axis=1)
+    second = burst.shape[1] + idle + 1
+    # the low bits that end the first burst run into the idle bus, and those that end the last
+    # are fewer than an idle bus, so they stay in it
+    assert byte.bursts(patterns) == [(0, 30), (second, second + 33)]
+
+
+# RECEIVER DELAY BY POSITION
+
+def test_receiver_table_reads_between_points_and_settles_beyond():
+    params = Parameters.nominal("tt").copy(rx_rise_positions=[0, 2, 6], rx_rise_delays=[1.3e-9, 1.1e-9, 1.05e-9])
+    delays = model.receiver_delay(params, "rise", [-1, 0, 1, 2, 4, 6, 7, 100])
+    expected = [params.rx_delay_rise, 1.3e-9, 1.2e-9, 1.1e-9, 1.075e-9, 1.05e-9, params.rx_delay_rise,
+                params.rx_delay_rise]
+    assert np.allclose(delays, expected, rtol=0, atol=1e-18)
+    assert np.all(model.receiver_delay(params, "fall", [0, 3]) == params.rx_delay_fall)
+
+
+@pytest.mark.parametrize("bit, first_rise", [(1, 0), (0, 6)])
+def test_a_late_first_rising_edge_moves_that_crossing_only(bit, first_rise):
+    """Lane 1 (PRBS7 seed 0x35) starts on a 1, lane 0 (seed 0x7F) on six 0s, where the idle bus lasts
+    and its first edge begins bit 6."""
+    params = quiet(Parameters.nominal("tt"))
+    patterns = default_patterns(8, 254)
+    assert patterns[bit, first_rise] == 1 and not patterns[bit, :first_rise].any()
+    before = ByteModel(params, 1, offsets=np.zeros(8)).crossings(bit, patterns)
+    late = params.copy(rx_rise_positions=[0], rx_rise_delays=[params.rx_delay_rise + 100e-12])
+    after = ByteModel(late, 1, offsets=np.zeros(8)).crossings(bit, patterns)
+    assert after.size == before.size
+    assert after[0] - before[0] == pytest.approx(100e-12, abs=1e-16)
+    assert np.array_equal(after[1:], before[1:])
+    assert before[0] == pytest.approx(first_rise * UI + ByteModel(params, 1).edge_delay + params.rx_delay_rise,
+                                      abs=0.3 * UI)
+
+
+def test_a_late_first_edge_narrows_the_eye_by_the_expected_amount():
+    from wandqs.measure import eye_width
+
+    params = quiet(Parameters.nominal("tt"))
+    patterns = default_patterns(8, 254)
+    byte = ByteModel(params, 1, offsets=np.zeros(8))
+    eye = byte.sampling(1, patterns)
+    delay = 150e-12
+    byte.params = params.copy(rx_rise_positions=[0], rx_rise_delays=[params.rx_delay_rise + delay])
+    late = byte.sampling(1, patterns)
+
+    # the first crossing lands inside the old opening, which it splits
+    moved = (eye["crossings"][0] + delay) % UI
+    into = (moved - eye["left"]) % UI
+    assert 0 < into < eye["width"]
+    assert late["width"] == pytest.approx(max(into, eye["width"] - into), abs=1e-15)
+    assert late["width"] < eye["width"] - 50e-12
+    assert late["width"] == pytest.approx(eye_width(late["crossings"], UI)[0], abs=1e-15)
+
+
+def test_the_position_restarts_at_each_burst():
+    params = quiet(Parameters.nominal("tt"))
+    byte = ByteModel(params, 1, offsets=np.zeros(8))
+    idle = byte.idle_bits()
+    burst = default_patterns(8, 32)
+    patterns = np.concatenate([burst, np.zeros((8, idle + 1), dtype=int), burst], axis=1)
+    before = byte.crossings(1, patterns)
+    byte.params = params.copy(rx_rise_positions=[0], rx_rise_delays=[params.rx_delay_rise + 100e-12])
+    moved = byte.crossings(1, patterns) - before
+    assert np.count_nonzero(np.abs(moved) > 1e-15) == 2
+    assert np.allclose(moved[np.abs(moved) > 1e-15], 100e-12, rtol=0, atol=1e-16)
+
+
+def test_a_first_edge_too_late_for_its_bit_is_read_wrong_in_every_burst():
+    params = quiet(Parameters.nominal("tt"))
+    byte = ByteModel(params, 1, offsets=np.zeros(8))
+    byte.set_codes(gate_code=byte.gate_in_preamble(TDQSCK))
+    byte.centre()
+    patterns = default_patterns(8, 64)
+    assert np.array_equal(byte.read_burst(patterns, TDQSCK), patterns)
+
+    # each lane's first 1 reaches the slicer only after its sampling instant
+    byte.params = params.copy(rx_rise_positions=[0], rx_rise_delays=[params.rx_delay_rise + 0.7 * UI])
+    first = [int(np.argmax(lane)) for lane in patterns]
+    wrong = np.argwhere(byte.read_burst(patterns, TDQSCK) != patterns)
+    assert wrong.tolist() == [[lane, bit] for lane, bit in enumerate(first)]
+    idle = np.zeros((8, byte.idle_bits() + 1), dtype=int)
+    twice = np.concatenate([patterns, idle, patterns], axis=1)
+    wrong = np.argwhere(byte.read_burst(twice, TDQSCK) != twice)
+    second = 64 + idle.shape[1]
+    assert wrong.tolist() == sorted([[lane, bit] for lane, bit in enumerate(first)]
+                                    + [[lane, second + bit] for lane, bit in enumerate(first)])
+
+
+def test_direct_pad_sum_equals_the_periodic_one():
+    byte = ByteModel(Parameters.nominal("ss"), 0)
+    patterns = default_patterns(8, model.BLOCK + 40)
+    phases = np.array([[[0.2 * UI, 1.7 * UI]] * 8, [[-0.6 * UI, 3.1 * UI]] * 8])
+    voltage, slope = byte.pad_levels(patterns, phases)
+    slots = np.array([0, 1, 5, model.BLOCK, model.BLOCK + 39])
+    direct, direct_slope = byte.pad_levels_at(patterns, slots, phases[:, :, slots % 2], chunk=2)
+    assert np.allclose(direct, voltage[:, :, slots], rtol=0, atol=1e-12)
+    assert np.allclose(direct_slope, slope[:, :, slots], rtol=1e-9, atol=1e-3)
+
+
+# STROBE EDGES BY PERIOD
+
+def test_strobe_table_moves_its_own_edges_and_restarts_with_each_burst():
+    params = quiet(Parameters.nominal("tt"))
+    byte = ByteModel(params, 1)
+    settled = byte.sample_times(12)[0]
+    byte.params = params.copy(strobe_edge_error=[10e-12, -30e-12, 5e-12])
+    moved = byte.sample_times(12, starts=[0, 7])[0]
+    assert np.allclose((moved - settled)[:7], [10e-12, -30e-12, 5e-12, 0, 0, 0, 0], rtol=0, atol=1e-16)
+    # slot 7 starts a burst, so clk_e samples it
+    odd_to_even = -params.duty_error
+    expected = np.array([10e-12, -30e-12, 5e-12, 0, 0]) + np.array([1, -1, 1, -1, 1]) * odd_to_even
+    assert np.allclose((moved - settled)[7:], expected, rtol=0, atol=1e-16)
+
+
+def centred_with_duty(duty, table=()):
+    byte = centred("tt", duty_error=duty)
+    byte.params = byte.params.copy(strobe_edge_error=list(table))
+    return byte
+
+
+@pytest.mark.parametrize("table, slicer, shift", [
+    ([0.0, -30e-12], "odd", -30e-12),               # the worst edge first
+    ([0.0, 0.0, 0.0, -8e-12, 0.0, -30e-12], "odd", -30e-12),     # and last in the table
+    ([30e-12], "even", 30e-12),
+    ([0.0, 0.0, 8e-12, 0.0, 30e-12], "even", 30e-12),
+])
+def test_an_early_or_late_first_edge_moves_that_slicer_worst_distance(table, slicer, shift):
+    """The duty error puts clk_o 20 ps early and clk_e 20 ps late of the centre, so an early clk_o
+    or a late clk_e edge becomes its slicer's worst."""
+    settled = centred_with_duty(-40e-12).sampling(4)
+    eye = centred_with_duty(-40e-12, table).sampling(4)
+    other = "even" if slicer == "odd" else "odd"
+    assert np.sign(settled[slicer]["error"]) == np.sign(shift)
+    assert eye[slicer]["error"] - settled[slicer]["error"] == pytest.approx(shift, abs=1e-16)
+    assert eye[other]["error"] == pytest.approx(settled[other]["error"], abs=1e-16)
+    assert eye["width"] == settled["width"]
+    assert eye["margin"] == pytest.approx(eye["width"] / 2 - abs(eye[slicer]["error"]), abs=1e-16)
+    assert eye[slicer]["earliest"] <= eye[slicer]["mean"] <= eye[slicer]["latest"]
+
+
+@pytest.mark.parametrize("slicer, table", [("odd", [0.0, 30e-12]), ("even", [-30e-12])])
+def test_an_edge_towards_the_centre_leaves_the_worst_settled(slicer, table):
+    settled = centred_with_duty(-40e-12).sampling(4)
+    eye = centred_with_duty(-40e-12, table).sampling(4)
+    assert eye[slicer]["error"] == pytest.approx(settled[slicer]["error"], abs=1e-16)
+    assert eye[slicer]["mean"] != pytest.approx(settled[slicer]["mean"], abs=1e-15)
+
+
+def test_every_strobe_edge_of_the_burst_is_counted():
+    byte = centred("tt")
+    eye = byte.sampling(2, default_patterns(8, 100))
+    assert eye["even"]["edges"] == 50 and eye["odd"]["edges"] == 50
+
+
+def test_centring_takes_the_middle_of_the_earliest_and_latest_instant():
+    byte = centred_with_duty(0.0, [0.0, -60e-12])
+    eye = byte.sampling(3)
+    earliest = min(eye[name]["earliest"] for name in ("even", "odd"))
+    latest = max(eye[name]["latest"] for name in ("even", "odd"))
+    assert earliest == pytest.approx(eye["odd"]["error"]) and latest - earliest > 55e-12
+    assert model.eye_offset(eye, UI) == pytest.approx((earliest + latest) / 2, abs=1e-16)
+    byte.centre()
+    assert abs(model.eye_offset(byte.sampling(3), UI)) < 8e-12
+
+
+def test_without_tables_the_centre_offset_is_the_slicers_mean():
+    eye = centred("tt", duty_error=30e-12).sampling(5)
+    assert model.eye_offset(eye, UI) == pytest.approx((eye["even"]["error"] + eye["odd"]["error"]) / 2, abs=1e-16)
+
+
+# START-UP TABLES IN FILES AND RAMPS
+
+def test_tables_survive_the_json_round_trip(tmp_path):
+    params = Parameters.nominal("ff").copy(rx_rise_positions=[0, 1, 4], rx_rise_delays=[1.2e-9, 1.1e-9, 1.0e-9],
+                                           rx_fall_positions=[1], rx_fall_delays=[1.05e-9],
+                                           strobe_edge_error=[42e-12, -32e-12])
+    params.to_json(tmp_path / "ff.json")
+    loaded = Parameters.from_json(tmp_path / "ff.json")
+    for name in ("rx_rise_positions", "rx_rise_delays", "rx_fall_positions", "rx_fall_delays", "strobe_edge_error"):
+        assert np.array_equal(getattr(loaded, name), getattr(params, name))
+
+
+@pytest.mark.parametrize("changes", [
+    {"rx_rise_positions": [0, 1], "rx_rise_delays": [1e-9]},
+    {"rx_fall_positions": [0, 2, 2], "rx_fall_delays": [1e-9, 1e-9, 1e-9]},
+    {"rx_fall_positions": [3, 1], "rx_fall_delays": [1e-9, 1e-9]},
+    {"rx_rise_positions": [-1, 0], "rx_rise_delays": [1e-9, 1e-9]},
+    {"rx_rise_positions": [0], "rx_rise_delays": [0.0]},
+    {"rx_rise_positions": [0], "rx_rise_delays": [float("nan")]},
+    {"rx_fall_positions": [float("inf")], "rx_fall_delays": [1e-9]},
+    {"strobe_edge_error": [0.0, 0.5 * UI]},
+    {"strobe_edge_error": [float("nan")]},
+    {"strobe_edge_error": 10e-12},
+])
+def test_bad_start_up_tables_fail(changes):
+    with pytest.raises(ValueError):
+        Parameters.nominal("tt").copy(**changes)
+
+
+@pytest.mark.parametrize("name", ["rx_rise_positions", "rx_fall_delays", "strobe_edge_error"])
+def test_a_set_without_a_start_up_table_fails(tmp_path, name):
+    path = tmp_path / "p.json"
+    Parameters.nominal("tt").to_json(path)
+    data = json.loads(path.read_text())
+    del data[name]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=name):
+        Parameters.from_json(path)
+
+
+def test_interpolate_reads_both_tables_on_every_point():
+    cold = Parameters.nominal("tt").copy(rx_rise_positions=[0, 4], rx_rise_delays=[1.4e-9, 1.2e-9],
+                                         strobe_edge_error=[40e-12])
+    hot = cold.copy(rx_delay_rise=1.0e-9, rx_rise_positions=[2], rx_rise_delays=[1.6e-9],
+                    strobe_edge_error=[20e-12, -10e-12, 6e-12])
+    middle = interpolate(cold, hot, 0.5)
+    assert middle.rx_rise_positions.tolist() == [0, 2, 4]
+    # hot is settled at 0 and 4 (before its first point it reads that point, past its last it settles)
+    cold_points = np.array([1.4e-9, 1.3e-9, 1.2e-9])
+    hot_points = np.array([1.6e-9, 1.6e-9, 1.0e-9])
+    assert np.allclose(middle.rx_rise_delays, (cold_points + hot_points) / 2, rtol=0, atol=1e-18)
+    assert np.allclose(middle.strobe_edge_error, [30e-12, -5e-12, 3e-12], rtol=0, atol=1e-18)
+    assert middle.rx_fall_positions.size == 0

@@ -121,6 +121,28 @@ def test_training_on_tt(tmp_path):
     assert result["trace"]["reads"] and result["trace"]["decisions"]
 
 
+def trained_byte(params, folder):
+    result = training.train(params, folder, seed=3)
+    assert result["trained"]
+    model = ByteModel(params, seed=1, offsets=[0.0] * 8)
+    model.set_codes(vcdl_code=result["code"], trim_base=result["trim_base"], trim_fs=result["trim_fs"],
+                    skew_code=result["skew"], vref_code=result["vref"], rx_trim=result["trim"])
+    return model
+
+
+def test_training_centres_on_the_whole_burst(tmp_path):
+    """An 80 ps early first clk_o edge takes the earliest instant 80 ps ahead of the settled ones, so
+    the settled centring leaves the middle of the instants 40 ps early."""
+    params = Parameters.nominal("tt")
+    early = params.copy(strobe_edge_error=[0.0, -80e-12])
+    settled = trained_byte(params, tmp_path / "settled")
+    whole = trained_byte(early, tmp_path / "whole")
+    assert abs(training.sampling_offset(settled)) < 8e-12
+    settled.params = early
+    assert training.sampling_offset(settled) < -30e-12
+    assert abs(training.sampling_offset(whole)) < 10e-12
+
+
 def test_short_line_flagged(tmp_path):
     result = training.train(Parameters.nominal("tt").short_line(), tmp_path, seed=3)
     assert result["range_fail"] and not result["trained"]

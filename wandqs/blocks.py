@@ -138,6 +138,9 @@ def parameters(env, figures):
         pad_low=figures["pad_low"], pad_high=figures["pad_high"],
         vref_levels=figures["vref_levels"],
         rx_delay_rise=figures.get("rx_delay_rise", math.nan), rx_delay_fall=figures.get("rx_delay_fall", math.nan),
+        # the receiver path and strobe decks give settled figures only so far, so the set holds the
+        # settled timing from the first bit
+        rx_rise_positions=[], rx_rise_delays=[], rx_fall_positions=[], rx_fall_delays=[], strobe_edge_error=[],
         deskew_delay=figures["deskew"],
         rx_trim_step=abs(trim_step), rx_offset_sigma=RX_OFFSET_SIGMA,
         strobe_to_line=strobe_to_line, c2c_delay=strobe["c2c_delay"], duty_error=strobe["duty_error"],

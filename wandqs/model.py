@@ -36,12 +36,17 @@ class Parameters:
     the victim's step response.
 
     Receiver delays run from the pad crossing the receiver's threshold to the slicer input crossing
-    zero, through rx_dq, dq_match and the deskew at mid-code, as medians over a PRBS7 burst.
-    deskew_delay holds 64 delays and is used relative to its own mid-code entry. Strobe delays run
-    from the DQS pad crossing (strobe_to_line to the line input, strobe_arrival to the gate's DQS_c
-    sense). strobe_to_line also holds what the line takes in place beyond its table delay.
-    aperture_centre is counted from the slicer clock's mid-rail crossing, and duty_error is positive
-    when clk_o is late.
+    zero, through rx_dq, dq_match and the deskew at mid-code. rx_delay_rise and rx_delay_fall are
+    the settled delays, medians over a PRBS7 burst after its eighth bit. The rx_rise and rx_fall
+    tables give the delay of an edge by its bit position from the first bit of its burst (the edge
+    that begins bit k sits at position k), read linearly between their points and equal to the
+    settled delay beyond the last one. deskew_delay holds 64 delays and is used relative to its own
+    mid-code entry. Strobe delays run from the DQS pad crossing (strobe_to_line to the line input,
+    strobe_arrival to the gate's DQS_c sense). strobe_to_line also holds what the line takes in
+    place beyond its table delay. aperture_centre is counted from the slicer clock's mid-rail
+    crossing, and duty_error is positive when clk_o is late. These give the settled strobe, and
+    strobe_edge_error[k] moves strobe edge k of a burst (clk_e for even k, clk_o for odd) from its
+    settled instant; edges past the table are settled.
 
     line_current must rise, and line_delay is read from it in log-log. dac_base and dac_lsb hold
     either [offset, slope a code] or one current for each of the 256 trim codes, so that the line
@@ -68,6 +73,10 @@ class Parameters:
     # receiver path
     rx_delay_rise: float        # s, pad rising through the threshold to slicer input, deskew mid-code
     rx_delay_fall: float        # s, the same for a falling pad
+    rx_rise_positions: np.ndarray  # bit positions from the burst's first bit, rising
+    rx_rise_delays: np.ndarray  # s, rising edge delay at those positions
+    rx_fall_positions: np.ndarray  # the same for falling edges
+    rx_fall_delays: np.ndarray  # s
     deskew_delay: np.ndarray    # s, 64 deskew delays
     rx_trim_step: float         # V, input-referred offset a receiver trim code
     rx_offset_sigma: float      # V, per-bit receiver offset spread
@@ -76,6 +85,7 @@ class Parameters:
     strobe_to_line: float       # s, DQS pad edge to line input (rx_dqs, gate)
     c2c_delay: float            # s, line output to clk_e
     duty_error: float           # s, clk_o - clk_e - UI at the code in use
+    strobe_edge_error: np.ndarray  # s, strobe edge k of a burst against its settled instant
     line_current: np.ndarray    # A, line bias current table
     line_delay: np.ndarray      # s, line delay at line_current
     dac_base: np.ndarray        # A, I_base against trim_base
@@ -132,6 +142,17 @@ class Parameters:
         for name in ("dac_base", "dac_lsb"):
             if getattr(self, name).size not in (2, RANGE_TRIM_CODES):
                 raise ValueError(f"{name} must hold [offset, slope] or {RANGE_TRIM_CODES} currents")
+        for sense in ("rise", "fall"):
+            positions = getattr(self, f"rx_{sense}_positions")
+            delays = getattr(self, f"rx_{sense}_delays")
+            if positions.size != delays.size:
+                raise ValueError(f"rx_{sense}_positions and rx_{sense}_delays must be equally long")
+            if np.any(positions < 0) or np.any(np.diff(positions) <= 0):
+                raise ValueError(f"rx_{sense}_positions must rise from 0 or later")
+            if np.any(delays <= 0):
+                raise ValueError(f"rx_{sense}_delays must be positive")
+        if np.any(np.abs(self.strobe_edge_error) >= self.ui / 2):
+            raise ValueError("strobe_edge_error must stay within half a UI, or the edge is paired with the wrong bit")
 
     # FILES
     def to_json(self, path):
@@ -179,7 +200,8 @@ class Parameters:
 
 
 ARRAY_FIELDS = {"pulse_victim", "pulse_aggressor", "vref_levels", "deskew_delay", "line_current",
-                "line_delay", "dac_base", "dac_lsb"}
+                "line_delay", "dac_base", "dac_lsb", "rx_rise_positions", "rx_rise_delays",
+                "rx_fall_positions", "rx_fall_delays", "strobe_edge_error"}
 FIXED_LENGTHS = {"vref_levels": CODES, "deskew_delay": CODES}
 # the data path's delays follow the range trim, so a set may hold nan for them until they are
 # measured at the logic's trims; only the range trim and offset calibration run on such a set
@@ -232,12 +254,39 @@ def interpolate(a, b, fraction):
         if other[name].size != getattr(a, name).size:
             other[name] = dac_table(other[name])
             a = a.copy(**{name: dac_table(getattr(a, name))})
+    for sense in ("rise", "fall"):
+        key = f"rx_{sense}_positions"
+        if other[key].size != getattr(a, key).size or np.any(other[key] != getattr(a, key)):
+            positions = np.union1d(getattr(a, key), other[key])
+            other[key] = positions
+            other[f"rx_{sense}_delays"] = receiver_delay(b, sense, positions)
+            a = a.copy(**{key: positions, f"rx_{sense}_delays": receiver_delay(a, sense, positions)})
+    length = max(a.strobe_edge_error.size, other["strobe_edge_error"].size)
+    other["strobe_edge_error"] = _padded(other["strobe_edge_error"], length)
+    a = a.copy(strobe_edge_error=_padded(a.strobe_edge_error, length))
 
     values = {}
     for field in dataclasses.fields(Parameters):
         start = getattr(a, field.name)
         values[field.name] = start + fraction * (other[field.name] - start)
     return Parameters(**values)
+
+
+def receiver_delay(params, sense, positions):
+    """Receiver delay of edges at the given bit positions from their burst's first bit, sense "rise"
+    or "fall". A negative position (no burst yet) and one past the table take the settled delay."""
+    table = getattr(params, f"rx_{sense}_positions")
+    delays = getattr(params, f"rx_{sense}_delays")
+    positions = np.asarray(positions, dtype=float)
+    result = np.full(positions.shape, getattr(params, f"rx_delay_{sense}"))
+    if table.size:
+        inside = (positions >= 0) & (positions <= table[-1])
+        result[inside] = np.interp(positions[inside], table, delays)
+    return result
+
+
+def _padded(values, length):
+    return np.concatenate([values, np.zeros(length - values.size)])
 
 
 def loglog(x, table_x, table_y):
@@ -333,16 +382,21 @@ def nominal(corner):
     # d is the clk_e crossing at code 0 less the slicer input crossing at deskew mid-code
     rx_delay = figures["strobe_to_line"] + figures["t0"] + figures["c2c_delay"] - figures["d"] * ui
     half = figures["rise_minus_fall"] / 2
+
+    # The nominal sets carry no start-up tables, so their first edges and strobe periods are the
+    # settled ones; the measured sets hold both.
+    empty = np.zeros(0)
     return Parameters(
         ui=ui, vdd=figures["vdd"], temp=figures["temp"],
         pulse_dt=5e-12, pulse_victim=victim, pulse_aggressor=aggressor,
         pad_low=0.0, pad_high=figures["pad_high"],
         vref_levels=0.08 + 0.004 * np.arange(CODES),
         rx_delay_rise=rx_delay + half, rx_delay_fall=rx_delay - half,
+        rx_rise_positions=empty, rx_rise_delays=empty, rx_fall_positions=empty, rx_fall_delays=empty,
         deskew_delay=deskew - deskew[MID_CODE],
         rx_trim_step=3.9e-3, rx_offset_sigma=10e-3,
         strobe_to_line=figures["strobe_to_line"], c2c_delay=figures["c2c_delay"],
-        duty_error=figures["duty_error"],
+        duty_error=figures["duty_error"], strobe_edge_error=empty,
         line_current=line_current, line_delay=constant / line_current,
         dac_base=np.array([DAC_FLOOR, DAC_BASE_STEP]),
         dac_lsb=np.array([lsb - DAC_LSB_SLOPE * figures["trim_fs"], DAC_LSB_SLOPE]),
@@ -537,14 +591,75 @@ class ByteModel:
         table = self.params.deskew_delay
         return table[self.codes["skew_code"]] - table[MID_CODE] + self.skew
 
-    def sample_times(self, count, shift=0.0):
-        """Sampling instant of strobe edge k for k < count, jitter left out; odd edges are clk_o's."""
+    def sample_times(self, count, shift=0.0, starts=(0,)):
+        """Sampling instant of every bit slot below count, jitter left out, as [bits, count].
+
+        Slot n is sampled by the strobe edge at its position k from the last burst start at or before
+        it (starts, in slots), clk_e's for even k and clk_o's for odd, moved by strobe_edge_error[k].
+        """
         p = self.params
         index = np.arange(count)
+        position = self._positions_from(np.asarray(sorted(starts)), index)
+        error = np.zeros(count)
+        inside = (position >= 0) & (position < p.strobe_edge_error.size)
+        error[inside] = p.strobe_edge_error[position[inside]]
         base = (index * p.ui + self._edge_delay + p.strobe_to_line + float(self.line_delay())
                 + p.c2c_delay + p.aperture_centre + shift)
-        base = base + (index % 2) * p.duty_error
+        base = base + (position % 2) * p.duty_error + error
         return np.broadcast_to(base, (self.bits, count)).copy()
+
+    @staticmethod
+    def _positions_from(starts, index):
+        """Slots counted from the last start at or before each, -1 before the first."""
+        last = np.searchsorted(starts, index, side="right") - 1
+        return np.where(last >= 0, index - starts[np.maximum(last, 0)], -1)
+
+    # BURSTS
+    def idle_bits(self):
+        """Low bits after which the bus counts as idle: the length of the channel's pulse response."""
+        p = self.params
+        return math.ceil(p.pulse_victim.size * p.pulse_dt / p.ui)
+
+    def lane_starts(self, patterns):
+        """[bits, n], True where a lane's burst starts: a 1 after at least idle_bits low bits, the
+        bits before the pattern counting as low."""
+        ones = np.asarray(patterns) != 0
+        count = ones.shape[1]
+        index = np.arange(count)
+        last_one = np.maximum.accumulate(np.where(ones, index, -count - self.idle_bits()), axis=1)
+        before = np.concatenate([np.full((ones.shape[0], 1), -count - self.idle_bits()), last_one[:, :-1]], axis=1)
+        return ones & (index - before - 1 >= self.idle_bits())
+
+    def lane_positions(self, patterns):
+        """[bits, n], each slot's bit position from its own lane's burst start, -1 before it."""
+        starts = self.lane_starts(patterns)
+        index = np.arange(starts.shape[1])
+        last = np.maximum.accumulate(np.where(starts, index, -1), axis=1)
+        return np.where(last >= 0, index - last, -1)
+
+    def bursts(self, patterns):
+        """Read bursts of the byte in patterns [bits, n], as (first, end) slots.
+
+        A read starts at slot 0 and again at a 1 that follows an idle bus on every lane after
+        earlier data, which is where the strobe restarts. Each burst ends after its last 1, or at
+        the pattern's end when fewer than idle_bits low bits follow that.
+        """
+        patterns = np.asarray(patterns)
+        count = patterns.shape[1]
+        any_lane = patterns.any(axis=0)[None, :]
+        ones = np.flatnonzero(any_lane[0])
+        firsts = [0] + [int(n) for n in np.flatnonzero(self.lane_starts(any_lane)[0]) if ones.size and n > ones[0]]
+        result = []
+        for number, first in enumerate(firsts):
+            end = firsts[number + 1] if number + 1 < len(firsts) else count
+            ones = np.flatnonzero(any_lane[0, first:end])
+            if not ones.size:
+                continue
+            last = first + int(ones[-1]) + 1
+            if end - last >= self.idle_bits() or number + 1 < len(firsts):
+                end = last
+            result.append((first, end))
+        return result
 
     def strobe_jitter(self, count):
         """Random time error of strobe edges 0 to count - 1, one draw an edge for the whole byte."""
@@ -598,6 +713,46 @@ class ByteModel:
         levels = levels[:, :, :count]
         return levels[:kinds] + p.pad_low, levels[kinds:]
 
+    def pad_levels_at(self, patterns, slots, phases, chunk=BLOCK):
+        """Pad voltage and its slope for every bit at slot slots[j]'s start plus phases[e, bit, j],
+        as [E, bits, J] twice, the direct sum that pad_levels takes for periodic phases."""
+        p = self.params
+        patterns = np.asarray(patterns, dtype=float)
+        slots = np.asarray(slots, dtype=int)
+        phases = np.asarray(phases, dtype=float)
+        bits, count = patterns.shape
+        kinds = phases.shape[0]
+        neighbours = np.zeros_like(patterns)
+        neighbours[1:] += patterns[:-1]
+        neighbours[:-1] += patterns[1:]
+        sources = np.stack([patterns, neighbours])
+        voltage = np.zeros((kinds, bits, slots.size))
+        slope = np.zeros_like(voltage)
+        if not slots.size:
+            return voltage + p.pad_low, slope
+
+        # the pulses share one even time grid, so a tap is read by its index rather than searched for
+        tables = np.stack([p.pulse_victim, p.pulse_aggressor, self._victim_slope, self._aggressor_slope])
+        tables = np.concatenate([tables, np.zeros((4, 1))], axis=1)
+        last = p.pulse_victim.size - 1
+        span = p.pulse_victim.size * p.pulse_dt
+        lags = np.arange(math.floor(-np.max(phases) / p.ui) - 1, math.ceil((span - np.min(phases)) / p.ui) + 2)
+        for first in range(0, slots.size, chunk):
+            part = slice(first, first + chunk)
+            where = (phases[:, :, part, None] + lags * p.ui) / p.pulse_dt
+            sample = np.floor(where)
+            fraction = where - sample
+            sample = np.where((sample >= 0) & (sample <= last), sample, last + 1).astype(int)
+            following = np.minimum(sample + 1, last + 1)
+            source = slots[part, None] - lags
+            inside = (source >= 0) & (source < count)
+            history = np.where(inside, sources[:, :, np.clip(source, 0, max(count - 1, 0))], 0.0)
+            for result, (own, neighbour) in ((voltage, (0, 1)), (slope, (2, 3))):
+                for table, weight in zip((own, neighbour), history):
+                    taps = tables[table, sample] * (1 - fraction) + tables[table, following] * fraction
+                    result[:, :, part] += np.sum(taps * weight[None], axis=3)
+        return voltage + p.pad_low, slope
+
     def read_burst(self, patterns, tdqsck, shift=0.0):
         """Bits the deserialisers deliver for one burst, patterns [bits, n] of 0 and 1.
 
@@ -621,18 +776,38 @@ class ByteModel:
 
         # slicer input before, at and after the instant, through the rise and the fall delay
         half = p.aperture_width / 2
-        start = self.sample_times(2, shift)
-        delays = np.array([p.rx_delay_rise, p.rx_delay_fall])
+        points = np.array([-half, 0.0, half])
         cal = self.codes["rx_cal"].astype(bool)
-        if np.all(np.isfinite(delays)):
-            phases = (start[None, None, :, :] - self.path_shift()[None, None, :, None]
-                      - delays[:, None, None, None] + np.array([-half, 0.0, half])[None, :, None, None])
+        settled = np.array([p.rx_delay_rise, p.rx_delay_fall])
+        if np.all(np.isfinite(settled)):
+            starts = [first for first, _ in self.bursts(patterns)] or [0]
+            times = self.sample_times(count, shift, starts)
+            rise, fall = self.decision_delays(patterns)
+            periodic = self.sample_times(2, shift)[:, :2]
+            phases = (periodic[None, None, :, :] - self.path_shift()[None, None, :, None]
+                      - settled[:, None, None, None] + points[None, :, None, None])
             phases = phases - np.arange(2) * p.ui
             voltage, slope = self.pad_levels(patterns, phases.reshape(6, self.bits, 2))
+
+            # Slots whose instant or delays differ from the settled ones (the burst's first edges,
+            # a burst that starts on an odd slot) are summed again one by one.
+            index = np.arange(count)
+            position = self._positions_from(np.asarray(starts), index)
+            special = ((position < p.strobe_edge_error.size) | (position % 2 != index % 2)
+                       | np.any((rise != settled[0]) | (fall != settled[1]), axis=0))
+            slots = np.flatnonzero(special)
+            if slots.size:
+                delays = np.stack([rise[:, slots], fall[:, slots]])
+                own = times[:, slots] - slots * p.ui - self.path_shift()[:, None]
+                phases = own[None, None] - delays[:, None] + points[None, :, None, None]
+                voltage[:, :, slots], slope[:, :, slots] = self.pad_levels_at(
+                    patterns, slots, phases.reshape(6, self.bits, slots.size))
+            both = rise >= fall
         elif np.all(cal):
             # the range trim and offset calibration run before the data path is measured, and
             # receivers in calibration mode read VREF below, so the pad is not needed
             voltage = slope = np.zeros((6, self.bits, count))
+            both = np.ones((self.bits, count), dtype=bool)
         else:
             raise ValueError("the data path's delays are not measured yet, so only receivers in calibration mode can decide")
 
@@ -641,7 +816,7 @@ class ByteModel:
         noise = self.rng.normal(0.0, p.noise_rms, (self.bits, count))
         threshold = self.threshold()[:, None] + noise
         high = (voltage + slope * jitter > threshold).reshape(2, 3, self.bits, count)
-        state = high[0] & high[1] if p.rx_delay_rise >= p.rx_delay_fall else high[0] | high[1]
+        state = np.where(both, high[0] & high[1], high[0] | high[1])
         before, middle, after = state
         coin = self.rng.integers(0, 2, (self.bits, count)).astype(bool)
         decided = np.where(before == after, middle, coin)
@@ -653,6 +828,23 @@ class ByteModel:
 
         received = decided.astype(np.int8)
         return self._gate(received, tdqsck)
+
+    def decision_delays(self, patterns):
+        """Rise and fall delays through which each slot's decision reads the pad, [bits, n] each.
+
+        A 1 reads its own rising edge and the falling edge that ends it, a 0 its own falling edge and
+        the rising edge that ends it, each at its position in the lane's burst.
+        """
+        patterns = np.asarray(patterns)
+        count = patterns.shape[1]
+        extended = np.concatenate([patterns, np.zeros((self.bits, 1), dtype=patterns.dtype)], axis=1)
+        positions = self.lane_positions(extended)
+        own, ending = positions[:, :count], positions[:, 1:]
+        ones = patterns == 1
+        p = self.params
+        rise = np.where(ones, receiver_delay(p, "rise", own), receiver_delay(p, "rise", ending))
+        fall = np.where(ones, receiver_delay(p, "fall", ending), receiver_delay(p, "fall", own))
+        return rise, fall
 
     def gate_shift(self, tdqsck):
         """Bits by which the gate moves the received stream: -1 for the spurious edge in front of a
@@ -681,7 +873,12 @@ class ByteModel:
 
     # EYE
     def crossings(self, bit, patterns):
-        """Slicer-input crossings of one bit for patterns [bits, n], noise and jitter left out."""
+        """Slicer-input crossings of one bit for patterns [bits, n], noise and jitter left out.
+
+        Each pad crossing takes the receiver delay of its edge's position in the lane's burst. The
+        edge that begins bit k crosses the pad near k UI plus the channel's edge delay, which names
+        its position.
+        """
         p = self.params
         if not np.all(np.isfinite([p.rx_delay_rise, p.rx_delay_fall])):
             raise ValueError("the data path's delays are not measured yet")
@@ -689,7 +886,7 @@ class ByteModel:
         steps = 64
         phase = (np.arange(steps) + 0.5) / steps * p.ui
         threshold = self.threshold()[:, None]
-        extended = np.concatenate([patterns, np.zeros((self.bits, 8))], axis=1)
+        extended = np.concatenate([patterns, np.zeros((self.bits, 8), dtype=patterns.dtype)], axis=1)
         phases = np.broadcast_to(phase[:, None, None], (steps, self.bits, 1))
         voltage = self.pad_levels(extended, phases)[0][:, bit, :].T.ravel() - threshold[bit]
         times = (np.arange(extended.shape[1])[:, None] * p.ui + phase[None, :]).ravel()
@@ -700,26 +897,31 @@ class ByteModel:
         fraction = voltage[index] / (voltage[index] - voltage[index + 1])
         pad = times[index] + fraction * (times[index + 1] - times[index])
         rising = above[index + 1]
-        result = [pad[rising] + p.rx_delay_rise, pad[~rising] + p.rx_delay_fall]
-        return np.sort(np.concatenate(result)) + self.path_shift()[bit]
+
+        edge = np.clip(np.round((pad - self._edge_delay) / p.ui).astype(int), 0, extended.shape[1] - 1)
+        position = self.lane_positions(extended)[bit, edge]
+        delay = np.where(rising, receiver_delay(p, "rise", position), receiver_delay(p, "fall", position))
+        return np.sort(pad + delay) + self.path_shift()[bit]
 
     def sampling(self, bit, patterns=None):
-        """Eye of one bit at the slicer input and where each slicer samples it.
+        """Eye of one bit at the slicer input over every crossing, and where each slicer samples it.
 
         Returns width, and centre, left and right as phases (times folded at the UI, counted from
-        bit 0's launch at the DRAM), the slicer-input crossings as times, and for "even" and "odd"
-        the sample phase, the error from its own bit's eye centre, the margin (the smaller distance
-        to the two eye edges, negative outside the eye) and the slip (+1 when the slicer takes the
-        next bit). "margin" is the worse of the two slicers. PRBS7 on every bit by default. A VREF
-        that some bits never cross gives a width of 0.
+        bit 0's launch at the DRAM), and the slicer-input crossings as times. "even" and "odd" hold,
+        over every strobe edge of that slicer in every burst of patterns: the distance of largest
+        magnitude from the eye centre, sign kept ("error"), the mean, earliest and latest distance,
+        the margin left by the largest distance (negative outside the eye), the sample phase of
+        the last edge, the edge count, and the slip that most of its edges share (+1 when they take
+        the next bit). Distances are counted against that slip, so an edge that samples another bit
+        shows beyond half a UI. "margin" is the worse of the two slicers. PRBS7 on every bit by default.
+        A VREF that some bits never cross gives a width of 0.
         """
         p = self.params
         if patterns is None:
             patterns = default_patterns(self.bits, 254)
         patterns = np.asarray(patterns)
         crossings = self.crossings(bit, patterns)
-        skip = crossings > 8 * p.ui
-        width, centre = _eye(crossings[skip], p.ui)
+        width, centre = _eye(crossings, p.ui)
 
         # a bit whose pulse never reaches VREF leaves no crossing, so the eye is closed
         transitions = np.count_nonzero(np.diff(np.concatenate([[0], patterns[bit], [0]])))
@@ -729,15 +931,28 @@ class ByteModel:
         # bit 0's eye lies half a UI after its own start at the slicer input
         start = self._edge_delay + 0.5 * (p.rx_delay_rise + p.rx_delay_fall) + self.path_shift()[bit]
         centre_zero = start + p.ui / 2 + _wrap(centre - (start + p.ui / 2), p.ui)
-        times = self.sample_times(2)[bit]
+        bursts = self.bursts(patterns) or [(0, patterns.shape[1])]
+        times = self.sample_times(patterns.shape[1], starts=[first for first, _ in bursts])[bit]
+        offsets = {"even": [], "odd": []}
+        for first, end in bursts:
+            slots = np.arange(first, end)
+            for name, parity in (("even", 0), ("odd", 1)):
+                mine = slots[(slots - first) % 2 == parity]
+                offsets[name].append(times[mine] - centre_zero - mine * p.ui)
         result = {"width": width, "centre": centre_zero % p.ui, "left": (centre_zero - width / 2) % p.ui,
                   "right": (centre_zero + width / 2) % p.ui, "crossings": crossings}
-        for name, time in zip(("even", "odd"), times):
-            offset = time - centre_zero - (1 if name == "odd" else 0) * p.ui
-            slip = round(offset / p.ui)
-            error = offset - slip * p.ui
-            result[name] = {"sample": time % p.ui, "error": error, "margin": width / 2 - abs(error),
-                            "slip": slip}
+        for name in ("even", "odd"):
+            offset = np.concatenate(offsets[name])
+            if not offset.size:
+                raise ValueError(f"no {name} strobe edge in the burst")
+            slips, counts = np.unique(np.round(offset / p.ui).astype(int), return_counts=True)
+            slip = int(slips[np.argmax(counts)])
+            distance = offset - slip * p.ui
+            worst = float(distance[np.argmax(np.abs(distance))])
+            result[name] = {"sample": float(offset[-1] + centre_zero) % p.ui, "error": worst,
+                            "mean": float(np.mean(distance)), "earliest": float(np.min(distance)),
+                            "latest": float(np.max(distance)), "margin": width / 2 - abs(worst),
+                            "slip": slip, "edges": int(offset.size)}
         result["margin"] = min(result["even"]["margin"], result["odd"]["margin"])
         return result
 
@@ -768,16 +983,20 @@ class ByteModel:
         for offset in offsets:
             received = self.read_burst(patterns, tdqsck, shift=offset)
             errors.append(int(np.count_nonzero(received[bit] != patterns[bit])))
-            worst = min(eye["width"] / 2 - abs(eye[name]["error"] + offset) for name in ("even", "odd"))
-            margins.append(worst)
+            farthest = max(abs(eye[name][side] + offset) for name in ("even", "odd") for side in ("earliest", "latest"))
+            margins.append(eye["width"] / 2 - farthest)
         return {"offsets": np.asarray(offsets, dtype=float), "errors": np.array(errors),
                 "margins": np.array(margins), "bits": bits, "width": eye["width"]}
 
 
 # HELPERS
 def eye_offset(eye, ui):
-    """The mean of a bit's even and odd sampling errors from sampling(), a slip counted as whole UI."""
-    return float(np.mean([eye[name]["error"] + eye[name]["slip"] * ui for name in ("even", "odd")]))
+    """The middle of a bit's earliest and latest sampling instant from its eye centre over both
+    slicers, from sampling(), a slip counted as whole UI. A centring that sets it to zero leaves the
+    same margin on both sides, as the logic's sweep does by taking the middle of the two edges."""
+    earliest = min(eye[name]["earliest"] + eye[name]["slip"] * ui for name in ("even", "odd"))
+    latest = max(eye[name]["latest"] + eye[name]["slip"] * ui for name in ("even", "odd"))
+    return float((earliest + latest) / 2)
 
 
 def _wrap(value, period):

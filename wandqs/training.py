@@ -679,8 +679,9 @@ class Harness:
 
 
 def sampling_offset(model):
-    """The byte's mean sampling point less its eye centre, in s, at the model's codes, as the mean
-    that ByteModel.centre() sets to zero. A closed eye has no centre, so it fails."""
+    """The byte's sampling instants less its eye centre, in s, at the model's codes: the mean over
+    the bits of the middle of each bit's earliest and latest instant in the burst, which
+    ByteModel.centre() sets to zero. A closed eye has no centre, so it fails."""
     offsets = []
     for bit in range(model.bits):
         eye = model.sampling(bit)
