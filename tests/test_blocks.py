@@ -96,11 +96,16 @@ def receiver_record(rise, fall, extra=0.0):
     return {"time": time, "dq": pad, "slice": slicer}, delays
 
 
+def settled_delays(record, after=5e-9):
+    result = front_end.burst_delays(record, 0.2, after, UI)
+    return result["rx_delay_rise"], result["rx_delay_fall"]
+
+
 def test_burst_delays_gives_rise_and_fall_apart():
     record, _ = receiver_record(1.30e-9, 1.42e-9)
-    assert front_end.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
+    assert settled_delays(record) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
     record, _ = receiver_record(1.42e-9, 1.30e-9)
-    assert front_end.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.42e-9, 1.30e-9), abs=3e-12)
+    assert settled_delays(record) == pytest.approx((1.42e-9, 1.30e-9), abs=3e-12)
 
 
 def test_burst_delays_is_the_median_over_the_edges_after_the_start():
@@ -108,7 +113,7 @@ def test_burst_delays_is_the_median_over_the_edges_after_the_start():
     after = 5e-9
     rise = np.median([delay for high, edge, delay in delays if high and edge > after])
     fall = np.median([delay for high, edge, delay in delays if not high and edge > after])
-    assert front_end.burst_delays(record, 0.2, after, UI) == pytest.approx((rise, fall), abs=3e-12)
+    assert settled_delays(record, after) == pytest.approx((rise, fall), abs=3e-12)
 
 
 def slowed(record, delays, index, extra):
@@ -120,11 +125,41 @@ def slowed(record, delays, index, extra):
     return record
 
 
-def test_burst_delays_leaves_a_slow_first_edge_out():
+def test_burst_delays_leaves_a_slow_first_edge_out_of_the_medians_only():
     record, delays = receiver_record(1.30e-9, 1.42e-9)
     assert delays[0][1] < 5e-9
     record = slowed(record, delays, 0, 200e-12)
-    assert front_end.burst_delays(record, 0.2, 5e-9, UI) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
+    result = front_end.burst_delays(record, 0.2, 5e-9, UI)
+    assert (result["rx_delay_rise"], result["rx_delay_fall"]) == pytest.approx((1.30e-9, 1.42e-9), abs=3e-12)
+    assert result["rx_rise_delays"][0] == pytest.approx(1.50e-9, abs=3e-12)
+    assert result["rx_rise_delays"][1:] == pytest.approx([1.30e-9] * (len(result["rx_rise_delays"]) - 1), abs=3e-12)
+    assert result["rx_fall_delays"] == pytest.approx([1.42e-9] * len(result["rx_fall_delays"]), abs=3e-12)
+
+
+@pytest.mark.parametrize("sense, index", [("fall", 0), ("rise", 5), ("fall", 30)])
+def test_burst_delays_by_position_from_the_first_bit(sense, index):
+    """PRBS7 from seed 0x7F starts on six 0s after the idle line, so its first 1 is position 0.
+    One slow edge, early or late in the burst, shows at its own position and nowhere else."""
+    record, delays = receiver_record(1.30e-9, 1.42e-9, extra=3e-12)
+    bits = np.concatenate([measure.prbs7(127, 0x7F), [0]])
+    first = int(np.argmax(bits))
+    starts = [position for position in range(first, bits.size) if bits[position] != bits[position - 1]]
+    high = 1 if sense == "rise" else 0
+    edges = [number for number, (level, _, _) in enumerate(delays) if level == high]
+    record = slowed(record, delays, edges[index], 100e-12)
+    result = front_end.burst_delays(record, 0.2, 60e-9, UI)
+    positions = [position - first for position in starts if bits[position] == high]
+    assert result[f"rx_{sense}_positions"] == positions
+    expected = [delays[number][2] + (100e-12 if count == index else 0.0) for count, number in enumerate(edges)]
+    assert result[f"rx_{sense}_delays"] == pytest.approx(expected, abs=3e-12)
+
+
+def test_burst_delays_from_a_falling_first_edge_fails():
+    record, _ = receiver_record(1.3e-9, 1.3e-9)
+    record["dq"] = 0.4 - record["dq"]
+    record["slice"] = -record["slice"]
+    with pytest.raises(SimulationError, match="does not start"):
+        front_end.burst_delays(record, 0.2, 5e-9, UI)
 
 
 def test_burst_delays_with_a_slow_settled_edge_fails():
@@ -385,6 +420,71 @@ def test_strobe_figures_recover_every_delay():
     assert figures["gate_pre"] == 1
 
 
+def pulse_train(time, rises, high, vdd=VDD, edge=20e-12):
+    """High pulses of width high from each rise, with clock()'s linear edges."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / edge, 0, 1) - np.clip((time - rise - high) / edge, 0, 1)
+    return vdd * level
+
+
+STROBE_DELAYS = {"flight": 0.40e-9, "arrival": 0.2e-9, "to_line": 0.42e-9, "line": 0.83e-9, "c2c": 0.35e-9,
+                 "duty": -40e-12, "line_63": 1.25e-9, "offset": 25e-12, "latency": 0.7e-9}
+
+
+@pytest.mark.parametrize("errors", [{0: 50e-12, 1: -30e-12}, {1: 12e-12, 2: -20e-12, 31: 9e-12}])
+def test_strobe_figures_give_each_first_edge_against_its_settled_instant(errors):
+    env = types.SimpleNamespace(ui=UI, vdd=VDD)
+    schedule = strobe_path.StrobeSchedule(env)
+    delays = STROBE_DELAYS
+    record = strobe_record(env, schedule, delays)
+    time = record["time"]
+    period = 2 * UI
+    # clock() crosses mid-rail 10 ps after it starts, and so does pulse_train
+    settled = schedule.first_bit + delays["flight"] + delays["to_line"] + delays["line"] + delays["c2c"] - 10e-12
+    for name, shift in (("clk_e", 0.0), ("clk_o", UI + delays["duty"])):
+        count = strobe_path.STROBE_BITS // 2 + 2
+        edges = [settled + shift + k * period + errors.get(2 * k + (name == "clk_o"), 0.0) for k in range(count)]
+        read = time >= schedule.first_bit
+        record[name] = np.where(read, pulse_train(time, edges, UI), record[name])
+    figures = strobe_path.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, edge_delay=0.47e-9)
+    expected = [errors.get(k, 0.0) for k in range(2 * strobe_path.STROBE_PERIODS)]
+    assert figures["edge_error"] == pytest.approx(expected, abs=2e-12)
+    assert figures["c2c_delay"] == pytest.approx(0.35e-9, abs=2e-12)
+    assert figures["duty_error"] == pytest.approx(-40e-12, abs=2e-12)
+
+
+def test_strobe_figures_with_a_missing_first_edge_fail():
+    env = types.SimpleNamespace(ui=UI, vdd=VDD)
+    schedule = strobe_path.StrobeSchedule(env)
+    record = strobe_record(env, schedule, STROBE_DELAYS)
+    time = record["time"]
+    first = schedule.first_bit + 0.4e-9 + 0.42e-9 + 0.83e-9 + 0.35e-9 + UI - 40e-12
+    record["clk_o"] = np.where((time > first - UI / 2) & (time < first + UI + 30e-12), 0.0, record["clk_o"])
+    with pytest.raises(SimulationError, match="clk_o"):
+        strobe_path.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, 0.47e-9)
+
+
+@pytest.mark.parametrize("latency", [2.8e-9, -1.5e-9])
+def test_strobe_figures_with_a_gate_open_outside_the_preamble_fail(latency):
+    env = types.SimpleNamespace(ui=UI, vdd=VDD)
+    schedule = strobe_path.StrobeSchedule(env)
+    record = strobe_record(env, schedule, dict(STROBE_DELAYS, latency=latency))
+    with pytest.raises(SimulationError, match="preamble"):
+        strobe_path.strobe_figures(env, record, schedule, 1.25e-9, 0.8e-9, 0.47e-9)
+
+
+def test_strobe_deck_runs_the_lane_preamble_with_the_gate_inside_it():
+    """The lane's static preamble is 2 tCK; the gate code at 2.5 ns opens 1.6 to 1.7 ns into it with
+    the gate latency, DQS flight and strobe arrival of the parameter sets from the CI run of b7a93b0
+    at tt, ss and ff."""
+    schedule = strobe_path.StrobeSchedule(types.SimpleNamespace(ui=UI))
+    assert schedule.first_bit - schedule.preamble == pytest.approx(4 * UI)
+    for latency, arrival in ((1.615e-9, 0.601e-9), (1.726e-9, 0.644e-9), (1.537e-9, 0.560e-9)):
+        opened = strobe_path.STROBE_GATE_CODE * UI + latency - (strobe_path.STROBE_TDQSCK + arrival)
+        assert 0.25 * 2 * UI < opened < 1.75 * 2 * UI
+
+
 def test_strobe_figures_with_a_gate_that_never_opens_fails():
     env = types.SimpleNamespace(ui=UI, vdd=VDD)
     schedule = strobe_path.StrobeSchedule(env)
@@ -405,10 +505,13 @@ def synthetic_figures():
         "receiver": {"thresholds": 0.2 - 3.9e-3 * (np.array(front_end.RX_TRIMS) - 16), "vref": 0.2, "gain": 100.0},
         "slicer": (-8e-12, 38e-12), "comparator": (-2e-12, -1e-12),
         "deskew": 0.6e-9 + 7e-12 * np.arange(64), "rx_delay_rise": 1.39e-9, "rx_delay_fall": 1.41e-9,
+        "rx_rise_positions": [0.0, 6.0], "rx_rise_delays": [1.6e-9, 1.42e-9], "rx_fall_positions": [1.0],
+        "rx_fall_delays": [1.38e-9],
         "line_current": np.geomspace(33e-6, 150e-6, 16), "dac_base": np.array([33e-6, 0.12e-6]),
         "dac_lsb": np.array([0.32e-6, 4e-9]),
         "strobe": {"strobe_to_line": 0.42e-9, "line_excess": 12e-12, "c2c_delay": 0.35e-9, "duty_error": -50e-12,
-                   "path_offset": 15e-12, "gate_latency": 0.7e-9, "strobe_arrival": 0.2e-9},
+                   "path_offset": 15e-12, "gate_latency": 0.7e-9, "strobe_arrival": 0.2e-9,
+                   "edge_error": [52e-12, -35e-12, 10e-12]},
     }
 
 
@@ -427,6 +530,19 @@ def test_parameters_map_the_block_figures():
     assert params.duty_error == pytest.approx(-50e-12)
     assert params.strobe_to_line == pytest.approx(0.432e-9)
     assert params.temp == 25.0
+    assert params.rx_rise_positions.tolist() == [0.0, 6.0] and params.rx_rise_delays.tolist() == [1.6e-9, 1.42e-9]
+    assert params.rx_fall_positions.tolist() == [1.0] and params.rx_fall_delays.tolist() == [1.38e-9]
+    assert params.strobe_edge_error.tolist() == [52e-12, -35e-12, 10e-12]
+
+
+def test_parameters_without_the_data_path_leave_it_unmeasured():
+    figures = synthetic_figures()
+    figures["line_delay"] = 53e-15 / figures["line_current"]
+    for name in front_end.RECEIVER_FIELDS:
+        del figures[name]
+    params = blocks.parameters(types.SimpleNamespace(ui=UI, vdd=VDD), figures)
+    assert np.isnan(params.rx_delay_rise) and np.isnan(params.rx_delay_fall)
+    assert params.rx_rise_positions.size == params.rx_fall_delays.size == 0
 
 
 def test_parameters_with_a_missing_figure_fail():

@@ -865,15 +865,26 @@ def test_a_first_edge_too_late_for_its_bit_is_read_wrong_in_every_burst():
                                     + [[lane, second + bit] for lane, bit in enumerate(first)])
 
 
-def test_direct_pad_sum_equals_the_periodic_one():
-    byte = ByteModel(Parameters.nominal("ss"), 0)
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_single_slots_read_the_pad_as_the_periodic_sum(corner):
+    byte = ByteModel(Parameters.nominal(corner), 0)
     patterns = default_patterns(8, model.BLOCK + 40)
-    phases = np.array([[[0.2 * UI, 1.7 * UI]] * 8, [[-0.6 * UI, 3.1 * UI]] * 8])
-    voltage, slope = byte.pad_levels(patterns, phases)
+    step = UI / model.GRID_STEPS
     slots = np.array([0, 1, 5, model.BLOCK, model.BLOCK + 39])
-    direct, direct_slope = byte.pad_levels_at(patterns, slots, phases[:, :, slots % 2], chunk=2)
-    assert np.allclose(direct, voltage[:, :, slots], rtol=0, atol=1e-12)
-    assert np.allclose(direct_slope, slope[:, :, slots], rtol=1e-9, atol=1e-3)
+    for phases, tolerance in ((np.array([[[7 * step, 45 * step]] * 8, [[-19 * step, 99 * step]] * 8]), 1e-12),
+                              (np.array([[[0.21 * UI, 1.73 * UI]] * 8, [[-0.61 * UI, 3.09 * UI]] * 8]), 0.5e-3)):
+        voltage, slope = byte.pad_levels(patterns, phases)
+        single, single_slope = byte.pad_levels_at(patterns, slots, phases[:, :, slots % 2])
+        assert np.allclose(single, voltage[:, :, slots], rtol=0, atol=tolerance)
+        assert np.allclose(single_slope, slope[:, :, slots], rtol=0, atol=0.05 * np.max(np.abs(slope)))
+
+
+def test_single_slots_before_and_after_the_pattern():
+    byte = ByteModel(Parameters.nominal("tt"), 0)
+    patterns = np.ones((8, 4), dtype=int)
+    level, slope = byte.pad_levels_at(patterns, np.array([0, 30]), np.full((1, 8, 2), [-0.5 * UI, 0.0]))
+    assert np.allclose(level[0, :, 0], byte.params.pad_low) and np.allclose(slope[0, :, 0], 0.0)
+    assert np.allclose(level[0, :, 1], byte.params.pad_low, atol=1e-6)
 
 
 # STROBE EDGES BY PERIOD

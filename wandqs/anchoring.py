@@ -105,8 +105,7 @@ def trained_model(env, params, folder, tdqsck, temp=None, figures=None, first_of
         if shift <= 1:
             break
     if figures is not None:
-        rise, fall = receiver_delays(moved(env, folder / "data_path"), figures["vref"], trims, figures["temp"])
-        params = params.copy(rx_delay_rise=rise, rx_delay_fall=fall)
+        params = params.copy(**receiver_delays(moved(env, folder / "data_path"), figures["vref"], trims, figures["temp"]))
         trained = training.train(params, folder / "train_data", tdqsck=tdqsck, offsets=zeros)
     return params, trained, passes
 

@@ -5,8 +5,8 @@ import numpy as np
 
 from wandqs import model
 from wandqs.decks import PARALLEL, PRINT_STEP
-from wandqs.front_end import (RX_TRIMS, deskew_sweep, pad_levels, pulse_response, receiver_delays, receiver_trim,
-                              slicer_aperture, trim_fit, vref_levels)
+from wandqs.front_end import (RECEIVER_FIELDS, RX_TRIMS, deskew_sweep, pad_levels, pulse_response, receiver_delays,
+                              receiver_trim, slicer_aperture, trim_fit, vref_levels)
 from wandqs.strobe_path import (STROBE_CODE, anchor_trims, comparator_offset, dac_codes, dac_currents, line_table,
                                 strobe_figures, strobe_timing, table_currents)
 
@@ -100,7 +100,7 @@ def measure_blocks(env, temp=None, deskew=None, reference=None, comparator=None,
     # on their code-0 current. They hold the line short of its anchor by the path and comparator offsets.
     offset = figures["strobe"]["path_offset"] + float(np.mean(figures["comparator"]))
     match_trims = dict(zip(("trim_base", "trim_fs"), anchor_trims(base, lsb, currents, delays + offset, env.ui)))
-    figures["rx_delay_rise"], figures["rx_delay_fall"] = receiver_delays(env, vref, match_trims, temp)
+    figures.update(receiver_delays(env, vref, match_trims, temp))
     return figures
 
 
@@ -122,8 +122,8 @@ def parameters(env, figures):
     Both anchors take the strobe deck's path offset at code 63, as the estimate that the logic's
     first range trim runs on, and trained_model replaces it with the offsets measured at the logic's
     trims. phase_cmp's offsets are its own deck's; a set without them fails. Figures without the
-    data path leave its delays unknown (nan), which only the range trim and offset calibration can
-    run on, until trained_model measures them at the final trims.
+    data path leave its delays unknown (nan, with no first-edge tables), which only the range trim
+    and offset calibration can run on, until trained_model measures them at the final trims.
     """
     step, victim, aggressor = figures["pulse"]
     trim_step, systematic = trim_fit(RX_TRIMS, figures["receiver"]["thresholds"], figures["receiver"]["vref"])
@@ -132,18 +132,21 @@ def parameters(env, figures):
 
     # the model reads the line from its table, so the line's excess in place goes with the path ahead of it
     strobe_to_line = strobe["strobe_to_line"] + strobe["line_excess"]
+    if "rx_delay_rise" in figures:
+        receiver = {name: figures[name] for name in RECEIVER_FIELDS}
+    else:
+        receiver = dict(rx_delay_rise=math.nan, rx_delay_fall=math.nan, rx_rise_positions=[], rx_rise_delays=[],
+                        rx_fall_positions=[], rx_fall_delays=[])
     return model.Parameters(
         ui=env.ui, vdd=env.vdd, temp=figures["temp"],
         pulse_dt=step, pulse_victim=victim, pulse_aggressor=aggressor,
         pad_low=figures["pad_low"], pad_high=figures["pad_high"],
         vref_levels=figures["vref_levels"],
-        rx_delay_rise=figures.get("rx_delay_rise", math.nan), rx_delay_fall=figures.get("rx_delay_fall", math.nan),
-        # the receiver path and strobe decks give settled figures only so far, so the set holds the
-        # settled timing from the first bit
-        rx_rise_positions=[], rx_rise_delays=[], rx_fall_positions=[], rx_fall_delays=[], strobe_edge_error=[],
+        **receiver,
         deskew_delay=figures["deskew"],
         rx_trim_step=abs(trim_step), rx_offset_sigma=RX_OFFSET_SIGMA,
         strobe_to_line=strobe_to_line, c2c_delay=strobe["c2c_delay"], duty_error=strobe["duty_error"],
+        strobe_edge_error=strobe["edge_error"],
         line_current=figures["line_current"], line_delay=figures["line_delay"],
         dac_base=figures["dac_base"], dac_lsb=figures["dac_lsb"],
         path_offset=strobe["path_offset"], cmp_offset=figures["comparator"][0],

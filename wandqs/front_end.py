@@ -169,23 +169,27 @@ def trim_fit(trims, thresholds, vref):
 
 
 RECEIVER_SEEDS = (0x7F, 0x35, 0x4B)   # victim, then its two neighbours
+RECEIVER_FIRST_BIT = 30     # a lone 1 on the victim, where the lane's first deck opens too
 PRBS7_PERIOD = 127
 RECEIVER_TAIL = 4e-9        # the slicer input trails the pad by up to 2.1 ns at ss
+RECEIVER_FIELDS = ("rx_delay_rise", "rx_delay_fall", "rx_rise_positions", "rx_rise_delays",
+                   "rx_fall_positions", "rx_fall_delays")
 
 
 def receiver_delays(env, vref, trims, temp=None):
     """Pad crossing VREF to slicer input crossing, through rx_dq, dq_match on idac's code-0 current
-    and the deskew at mid-code, driven through the channel with one PRBS7 period on the victim and
-    on both neighbours.
+    and the deskew at mid-code, driven through the channel from the idle bus with one PRBS7 period
+    on the victim and on both neighbours; the model's receiver fields as burst_delays gives them.
 
     The path is faster after a short run than after a long one (16 ps between one bit and seven,
-    rising at tt), while the model gives every edge the same delay. The median over PRBS7 edges
-    keeps the model's eye centre on the lane's, where runs of eight bits gave only the slowest
-    edges. The slicers are not clocked here, which leaves the path about 5 ps fast at tt.
+    rising at tt). The settled delays are medians over PRBS7 edges, which keep the model's eye
+    centre on the lane's, where runs of eight bits gave only the slowest edges. The slicers are not
+    clocked here, which leaves the path about 5 ps fast at tt.
     """
     start = 1e-9
     times = [0.0] + [start + index * env.ui for index in range(PRBS7_PERIOD + 1)]
-    patterns = [[0, *measure.prbs7(PRBS7_PERIOD, seed), 0] for seed in RECEIVER_SEEDS]
+    patterns = [[0, *measure.prbs7(RECEIVER_FIRST_BIT + PRBS7_PERIOD, seed)[RECEIVER_FIRST_BIT:], 0]
+                for seed in RECEIVER_SEEDS]
     stop = times[-1] + RECEIVER_TAIL
     body = [
         header(env, temp, channel=True, driver=True),
@@ -218,17 +222,23 @@ def receiver_delays(env, vref, trims, temp=None):
 
 
 def burst_delays(record, vref, after, ui):
-    """Median rising and falling delay from the pad crossing VREF to the slicer input crossing zero.
+    """The model's receiver fields from a burst that starts on a 1 out of the idle bus: the median
+    rising and falling delay from the pad crossing VREF to the slicer input crossing zero, and the
+    delay of every edge by its bit position from the burst's first bit.
 
     Pad and slicer input both start low, so the k-th pad crossing of each sense pairs with the k-th
-    slicer crossing of that sense. Edges whose pad crossing comes before after are paired but left
-    out of the medians and of the check that the delays agree: at ss and 25 C the first rising
-    edge out of the idle line is 110 ps slower than the rest.
+    slicer crossing of that sense. An edge's position is its pad crossing's distance from the first
+    rising one in whole UI. Edges whose pad crossing comes before after are left out of the medians
+    and of the check that the delays agree: at ss the first rising edge out of the idle bus reaches
+    the slicer input about 220 ps later than the settled ones.
     """
     time = record["time"]
-    result = []
-    for edge in ("rising", "falling"):
-        pad = measure.crossings(time, record["dq"], vref, edge=edge)
+    pads = {edge: measure.crossings(time, record["dq"], vref, edge=edge) for edge in ("rising", "falling")}
+    if not pads["rising"].size or (pads["falling"].size and pads["falling"][0] < pads["rising"][0]):
+        raise SimulationError("receiver path: the burst does not start on a rising pad edge")
+    result = {}
+    for edge, sense in (("rising", "rise"), ("falling", "fall")):
+        pad = pads[edge]
         slicer = measure.crossings(time, record["slice"], 0.0, edge=edge)
         if pad.size != slicer.size or not np.any(pad > after):
             raise SimulationError(f"receiver path: {pad.size} {edge} pad edges against {slicer.size} at the slicer")
@@ -236,8 +246,13 @@ def burst_delays(record, vref, after, ui):
         settled = delays[pad > after]
         if np.any(delays <= 0) or np.ptp(settled) > ui / 4:
             raise SimulationError(f"receiver path: {edge} delays do not agree ({delays})")
-        result.append(float(np.median(settled)))
-    return tuple(result)
+        positions = np.round((pad - pads["rising"][0]) / ui)
+        if np.any(np.diff(positions) < 2):
+            raise SimulationError(f"receiver path: two {edge} pad edges less than two UI apart ({positions})")
+        result[f"rx_delay_{sense}"] = float(np.median(settled))
+        result[f"rx_{sense}_positions"] = positions.tolist()
+        result[f"rx_{sense}_delays"] = delays.tolist()
+    return result
 
 
 # DESKEW

@@ -601,12 +601,18 @@ def comparator_offset(env, temp=None, window=37.5e-12, trials=8):
 
 # STROBE TIMING
 STROBE_CAL_PERIODS = 6      # ck800 periods in calibration mode before the read
-STROBE_PREAMBLE_TCK = 3     # long static preamble, so one gate code opens inside it at every corner
-STROBE_GATE_CODE = 7
+# The channel still settles from the static preamble over the first periods, so their edges depend
+# on its length: at tt the first clk_e and clk_o edges lay +38 and -42 ps off their settled instants
+# after 3 tCK and +32 and -30 ps after 2 tCK. The deck runs the lane's 2 tCK. Gate code 5 opens it
+# 1.6 to 1.7 ns in at tt, ss and ff, and stays odd as before, because odd codes open 45 to 70 ps later
+# than even ones.
+STROBE_PREAMBLE_TCK = 2
+STROBE_GATE_CODE = 5
 STROBE_CODE = 32
 STROBE_TDQSCK = 2.5e-9
 STROBE_BITS = 48
 STROBE_SETTLE_BITS = 8      # the strobe's duty at the pad wanders for the first bits after the preamble
+STROBE_PERIODS = 16         # periods from the first whose edges the model takes one by one, two words
 STROBE_PROBES = {
     "dqs_t": "dqs_t", "dqs_c": "dqs_c", "rx_p": "xdqs.rx_p", "rx_n": "xdqs.rx_n",
     "gate_p": "xdqs.gate_p", "gate_n": "xdqs.gate_n", "line_p": "xdqs.line_p", "line_n": "xdqs.line_n",
@@ -737,6 +743,18 @@ def strobe_figures(env, record, schedule, line_delay_63, line_delay_code, edge_d
     except ValueError as error:
         raise SimulationError(f"strobe timing: {error}") from None
 
+    # every edge of the first periods against its settled instant, which the stages' medians give
+    settled = figures["strobe_to_line"] + figures["line_in_situ"] + figures["c2c_delay"]
+    errors = []
+    for clock, shift in (("clk_e", 0.0), ("clk_o", ui + figures["duty_error"])):
+        expected = schedule.first_bit + 2 * ui * np.arange(STROBE_PERIODS) + settled + shift
+        edges = inside(rising(clock), expected[0] - ui / 2, expected[-1] + ui / 2)
+        if edges.size != STROBE_PERIODS or np.any(np.abs(edges - expected) >= ui / 2):
+            raise SimulationError(f"strobe timing: {edges.size} {clock} edges in the first {STROBE_PERIODS} periods, "
+                                  f"not one within half a UI of each settled instant")
+        errors.append(edges - expected)
+    figures["edge_error"] = np.ravel(np.column_stack(errors)).tolist()
+
     for name in ("strobe_arrival", "strobe_to_line"):
         figures[name] -= edge_delay
     figures["line_excess"] = figures["line_in_situ"] - line_delay_code
@@ -744,6 +762,9 @@ def strobe_figures(env, record, schedule, line_delay_63, line_delay_code, edge_d
     opened = inside(rising("gate_open"), schedule.command, schedule.first_bit + schedule.tck)
     if opened.size == 0:
         raise SimulationError("strobe timing: the gate never opened")
+    first_edge = inside(differential("rx_p", "rx_n"), schedule.preamble + schedule.tck / 2, schedule.last_edge)
+    if not first_edge.size or opened[0] > first_edge[0] or opened[0] < schedule.preamble:
+        raise SimulationError("strobe timing: the gate opened outside the static preamble")
     figures["gate_latency"] = float(opened[0] - command)
     figures["gate_pre"] = int(float(np.interp(schedule.last_edge, time, record["pre"])) > vdd / 2)
     return figures

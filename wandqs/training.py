@@ -1,5 +1,6 @@
 """The byte's logic in Icarus under cocotb, with the model of the analog side in the loop."""
 
+import contextlib
 import json
 import math
 import os
@@ -10,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from wandqs import model as bytemodel
+from wandqs import spice
 from wandqs.measure import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -788,7 +790,10 @@ def _run(kind, params, folder, seed, end=None, **config):
     job = {"kind": kind, "folder": str(folder), "seed": int(seed), "result": str(result_path), **config}
     (folder / "job.json").write_text(json.dumps(job, default=_plain))
     runner = build(folder)
-    simulate(runner, folder, "wandqs.training", {"WANDQS_JOB": str(folder / "job.json")})
+
+    # a pooled bench's Icarus runs share the machine's slots with its ngspice runs
+    with spice.machine_slot() if spice.POOLED else contextlib.nullcontext():
+        simulate(runner, folder, "wandqs.training", {"WANDQS_JOB": str(folder / "job.json")})
     if not result_path.is_file():
         raise RuntimeError(f"the {kind} run wrote no result; see {folder / 'sim.log'}")
     result = json.loads(result_path.read_text())
