@@ -91,3 +91,11 @@ def test_a_set_without_the_start_up_tables_fails(generated, name):
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError, match=name):
         cases.load(path)
+
+
+@pytest.mark.parametrize("corner", cases.CORNERS)
+def test_committed_sets_hold_the_first_edges(corner):
+    params = cases.measured(corner)
+    assert params.rx_rise_positions[0] == 0 and params.rx_rise_positions.size > 20
+    assert params.rx_fall_positions[0] > 0 and params.rx_fall_positions.size > 20
+    assert params.strobe_edge_error.size == 32
