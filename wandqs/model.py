@@ -761,7 +761,9 @@ class ByteModel:
         """Bits the deserialisers deliver for one burst, patterns [bits, n] of 0 and 1.
 
         Decision k is taken on strobe edge k, whatever bit the sampling instant falls into, so a
-        wrong centring shows as a slipped stream. A gate that opens after the first data edge loses
+        wrong centring shows as a slipped stream. The bus is idle before the pattern, so its first
+        edges and strobe periods take the start-up tables, and so does a burst after an idle gap
+        inside it (see bursts and lane_starts). A gate that opens after the first data edge loses
         the edges before it, and one that opens before the preamble lets the idle strobe chatter,
         which is taken as one spurious edge in front. Without the static preamble the strobe idles
         until the first data edge, so a gate open before that edge chatters too. The gate's close is
