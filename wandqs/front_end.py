@@ -184,7 +184,9 @@ def receiver_delays(env, vref, trims, temp=None):
     The path is faster after a short run than after a long one (16 ps between one bit and seven,
     rising at tt). The settled delays are medians over PRBS7 edges, which keep the model's eye
     centre on the lane's, where runs of eight bits gave only the slowest edges. The slicers are not
-    clocked here, which leaves the path about 5 ps fast at tt.
+    clocked here, which leaves the path about 5 ps fast at tt. The first edges are taken at deskew
+    mid-code only, while the deskew's switched-off loads float and add to them by a share that
+    depends on the code, so a lane at a low deskew code can see later first edges than the model.
     """
     start = 1e-9
     times = [0.0] + [start + index * env.ui for index in range(PRBS7_PERIOD + 1)]
@@ -229,8 +231,8 @@ def burst_delays(record, vref, after, ui):
     Pad and slicer input both start low, so the k-th pad crossing of each sense pairs with the k-th
     slicer crossing of that sense. An edge's position is its pad crossing's distance from the first
     rising one in whole UI. Edges whose pad crossing comes before after are left out of the medians
-    and of the check that the delays agree: at ss the first rising edge out of the idle bus reaches
-    the slicer input about 220 ps later than the settled ones.
+    and of the check that the delays agree: at ss the first rising edge out of the idle bus reached
+    the slicer input 126 ps later than the settled median in the blocks run of c1b4687.
     """
     time = record["time"]
     pads = {edge: measure.crossings(time, record["dq"], vref, edge=edge) for edge in ("rising", "falling")}
