@@ -87,10 +87,14 @@ async def harness(dut, params, seed=1, **options):
 
 
 def centring_error(model, bit):
-    """Mean of the even and odd slicers' distance from the eye centre, and the worse margin."""
+    """Middle of the earliest and latest sampling instant from the eye centre, and the worse margin.
+
+    The instants spread over the burst's start-up, so each slicer's error is its farthest instant and
+    not its centre; the centring is judged on the middle of the spread, as the sweep centres it.
+    """
     eye = model.sampling(bit)
-    errors = [eye[name]["error"] + eye[name]["slip"] * model.params.ui for name in ("even", "odd")]
-    return float(np.mean(errors)), float(eye["margin"]), [eye[name]["slip"] for name in ("even", "odd")]
+    offset = bytemodel.eye_offset(eye, model.params.ui)
+    return offset, float(eye["margin"]), [eye[name]["slip"] for name in ("even", "odd")]
 
 
 def check_centring(checks, bench, tolerance_codes=1.0, label=""):
