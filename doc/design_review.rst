@@ -380,8 +380,8 @@ Review of the benches
 ---------------------
 
 The benches that judge the lane's own trims and DRAM timing were reviewed when they landed. Of that
-review, X3 and Y5 bear on the range trim and are mended here. The rest bear on the read front end
-from the burst's first bit and come with it.
+review, X3 and Y5 bear on the range trim, and X1, X4, X5 and Y1 on the read path from the burst's
+first bit. X2 and Y2 to Y4, the strobe's start-up, go with the strobe path.
 
 .. list-table::
    :header-rows: 1
@@ -413,6 +413,90 @@ from the burst's first bit and come with it.
        the logic's. The anchor runs take one transient an anchor, for the path offsets, without
        device bypass, and phase_cmp's offsets come from its own deck in every bench.
      - project row ``trim_check``; the CPU table in the README
+   * - X1
+     - The lane compared bits only after a 16-bit 1010 lead-in and took the eye from the fifth bit,
+       so it reported 0.826 UI at ss while the eye from the burst's first edge was 0.448 UI.
+     - serious
+     - Every lane and recal deck carries PRBS7 from its first bit after the preamble, opening on a
+       lone 1, and the eye, both slicers, every bit's margin and the strobe spacing are taken over
+       every bit and period. The deskew's switched-off loads, which floated after an idle bus and
+       made the first rising edge 184 ps late at ss, are held on their stage nodes.
+     - rows ``eye_width``, ``prbs_errors`` and ``recal_centre_error`` on the whole burst; lane
+       figures ``first_word_eye_ui``, ``first_word_centre_shift_ps``, ``bit_margin_left_ps``,
+       ``bit_margin_right_ps`` and ``spacing_NN_ps``; tests ``test_eye_of_a_narrow_first_bit``,
+       ``test_bit_margins_of_a_narrow_first_bit`` and the worst-first and worst-last cases
+   * - X4
+     - The 1.866 Gb/s lane at ss stopped in its receiver-path check, and nothing recorded the
+       stretch figures away from tt.
+     - minor
+     - ``make lane-1866`` runs that lane at ss and ff and writes a results file. After the
+       deskew's fix the ss lane stops earlier, in the logic's training, on ``deskew_saturated``.
+     - ``make lane-1866``; pending row ``stretch_1866_ss``
+   * - X5
+     - Three logic cases missed on parameter sets measured in CI, with causes not examined.
+     - minor
+     - With the model sampling from the idle bus the cases were run again on sets of the blocks
+       bench. Four cases that expect the settled eye fail and are listed with their figures, and
+       ``recal_follows_drift`` stays listed.
+     - the logic bench's listed misses in ``signoff/pending``
+   * - Y1
+     - The model held median receiver delays and settled strobe constants and sampled from the ninth
+       UI, so the logic centred on the settled eye, about 100 ps from the whole burst's centre at ss.
+     - serious
+     - The model holds every edge's delay by its bit position from the burst's first bit and the
+       strobe's edge times for the first 16 periods, both measured at the corner, and samples from
+       the first bit, so the logic trains on the whole burst's eye.
+     - rows ``model_agreement`` and ``recal_centre_error``; tests
+       ``test_a_late_first_edge_narrows_the_eye_by_the_expected_amount``,
+       ``test_an_early_or_late_first_edge_moves_that_slicer_worst_distance`` and
+       ``test_burst_delays_by_position_from_the_first_bit``
+
+Review of the strobe delay at every crossing
+--------------------------------------------
+
+The landing of the strobe delay at every crossing was reviewed by its clean-clone CI run, by short
+runs of the line's decks at both ends of its current and by reading the notes against the code.
+Z6 to Z8 and Z13 come with the read path. Z1 to Z5 and Z9 to Z12, the line's bias, its settling
+and the range trim deck, go with the strobe path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z6
+     - The README's range-trim paragraph and rows R3, R7, T1, U6, V1 and W3 stated timings, passes
+       and figures that the code no longer has.
+     - minor
+     - Each states what the code does or names a figure that a bench prints today, and the README
+       lists the decks that still run at codes picked in Python.
+     - reading of the README and this table against the code
+   * - Z7
+     - The failure notes held about 168 notes in 1526 lines, with about 15 failures told again
+       across 45 notes.
+     - minor
+     - One note a failure, with its figure, cause, fix or pending key and run. Notes that keep
+       recorded attempts list them one a line. The corner crossings note is not shortened yet.
+     - reading of the failure notes
+   * - Z8
+     - One module held deck text, every block's measurements, the model's assembly and the
+       training orchestration, and imported the range trim deck, which imported it back.
+     - minor
+     - Deck text, front-end measurements, strobe and line measurements, the model's parameters and
+       the anchoring and training sit in modules of their own, with no import cycle and one
+       ``measured_line``.
+     - the blocks bench at tt before and after the split: 60 of 60 figures equal
+   * - Z13
+     - dq_match copies the line's replica at code 0's current, where the replica amplifier is at
+       its limit at ss_cold, so mending the replica reopens the DQ front end.
+     - serious at ss_cold
+     - dq_match's bias stays as it is in the read path work, and its replica changes with the
+       line's in the strobe path work.
+     - the lane's whole-burst figures in the strobe path work's CI run
 
 Figures against the plan
 ------------------------

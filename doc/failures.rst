@@ -96,9 +96,20 @@ Sampling, deserialiser and gate
 - **Deskew ISI.** Four chain nodes with up to 16 units each had a 450 ps time constant at ss, and
   rise and fall drifted 100 ps apart. Eight nodes with at most eight units each hold it to 11 ps.
 - **Deskew carry step.** With uniform units the step at code 32 was 13.2 ps at ss. The lower bits'
-  units were lengthened by 1.5 % and 0.5 %, which gives 11.65 ps.
+  units were lengthened by 1.5 % and 0.5 %, which gave 11.65 ps. The off-state fix below sized the
+  cell again, and the largest step became 16.9 ps at ss with 380 ps of range at ff. One 1.055 µm MIM
+  unit with its own switch for every bit now gives 11.93 ps at ss and 244 ps at ff (deskew testbench
+  of ``f34f512``), under 2 % inside both design targets, because a small MIM unit changes 1.72 times
+  from ss to ff.
 - **Deskew power.** Units of 1 × 1.5 µm with 1.95 µm drivers drew 0.37 mW. Units of 1 × 1 µm with
   1.27/2.54 µm drivers draw 0.26 mW, with the range and step still met.
+- **Deskew off state after an idle bus.** The first rising edge of a read reached the slicer input
+  184, 93 and 43 ps after the settled edges at ss, tt and ff, and the whole burst's eye was 0.561 UI
+  at ss (receiver path probe at the lane's deskew codes). A switched-off MIM plate floated. After
+  the idle bus the first falling edge pushed it to about −0.64 V, so its off switch conducted in
+  reverse and the stage carried the load its code had switched off. Each unit now has a PMOS from
+  its stage node to its plate, on while the unit is off, so an off plate follows its node. The
+  excess is 18, 17 and 14 ps and the eye 0.813 UI at ss in the same probe (``f34f512``).
 - **Gate close at ss.** At ss the gate closed 190 ps after the strobe lines went undriven and passed
   one chatter pulse, because the gate's own latency spread 465 ps from ff to ss. A retiming
   flip-flop on ck800 now follows the gate's tap. Clocked at first from ``ck`` and ``ck_b``, which
@@ -113,6 +124,33 @@ Sampling, deserialiser and gate
 
 Lane
 ----
+
+- **Eye judged after a lead-in.** The lane compared bits after a 16-bit 1010 lead-in, took the eye
+  from the fifth bit and the sampling points as means, and reported 0.844, 0.826 and 0.838 UI in
+  the CI run of ``6a1e675``, while the eye from the burst's first edge was 0.629, 0.448 and
+  0.696 UI. The lead-in hid the idle bus's first bits. Every deck now carries PRBS7 from its first
+  bit after the preamble, opening on a lone 1, and every bit, edge and period counts. On the tree
+  of ``58ac20b`` the whole burst's eye is 0.741, 0.718 and 0.742 UI, and the first word's centre
+  lies −1.0, +5.8 and +1.8 ps from the settled eye's.
+- **Slicers off the whole burst's eye centre.** With the lane judged from the first bit and the
+  model still sampling the settled eye, the slicers sat 54 to 116 ps early at every corner,
+  ``margin_error_pct`` read 156, 1260 and 48 % and the recal bench 101.7 ps at ss (runs of
+  ``bba4a78``). The model now takes the start-up tables (Model from the idle bus), and the same
+  benches read 4.9, 15.4 and 6.9 % and 31.2 ps at ss, but 46.8 ps at ff, where the even slicer's
+  mean lies 16.3 ps from the centre and its first edge about 31 ps later than settled
+  (``wandqs:spec:recal_centre_error``, with the strobe's start-up).
+- **rx_dq 1010 duty and first edge.** Settled, a 1010 pattern's high minus low time at the slicer
+  input is +12.9, +18.3 and −20.9 ps at tt, ss and ff against ±15 ps (receiver path probe of
+  ``f34f512``, trim 16). It follows rx_dq's offset at that trim on the channel's slow edges and its
+  direct-drive rise and fall skew (−10.5, +6.2, +12.9 ps at ss, tt, ff) in the feedback and output
+  inverters, which move in opposite directions over the corners. Resizing them traded the spread
+  for a 45 to 54 ps skew or a 313 ps delay at ss. Its first edge also moves about ±15 ps with the
+  depth of the idle input below VREF. Not mended (``dq_duty_1010``).
+- **Lane receiver trim from the model's offset draw.** The lane's rx_dq trim is the logic's trim of
+  the lane's bit on the model, which draws a 10 mV random offset for that bit, while rx_dq's own
+  offset at mid-trim is measured and not carried. The transistor lane then runs rx_dq off its
+  null (trim 14 at ss, about +7 mV), which moves the 1010 high minus low time by about 60 ps at
+  ss. Not mended (``rx_trim_model_offset``).
 
 - **Gate opened after the first strobe edge.** The gate code added the gate's own latency to the
   target instead of subtracting it, so at tt the gate opened 160 ps after the first rising strobe
@@ -179,6 +217,16 @@ Lane
 
 Model
 -----
+
+- **Model from the idle bus.** The model held the receiver as median delays from the eighth bit and
+  the strobe as settled constants, and sampled from the ninth UI, so the logic centred on the
+  settled eye. It now holds every edge's delay by its bit position from the burst's first bit
+  (first rising edge +77.3, +126.1 and +45.9 ps late at tt, ss and ff on the old deskew in the
+  blocks runs of ``c1b4687``, +20.6, +21.2 and +13.7 ps after its fix in those of ``58ac20b``) and
+  the strobe's first 16 periods, and it samples from the first bit. On the
+  sets of the blocks runs of ``58ac20b`` four logic cases that expected the settled eye fail and
+  stand as listed misses (``logic_miss_edge_outside_sweep``, ``logic_miss_skew_on_ff``,
+  ``logic_miss_deskew_saturated``, ``logic_miss_vref_clipped``).
 
 - **Nominal eye too open.** The first nominal pulse, a single pole of 150 ps behind 250 ps of
   flight, gave eyes of 0.90, 0.77 and 0.94 UI at tt, ss and ff against the lane's 0.813, 0.700 and
@@ -500,7 +548,12 @@ otherwise.
   1.866 Gb/s and ss, outside the rows. The retimed gate opened 2.2 ns after its launch edge, past
   the lane bench's window of two clock periods, and the bench stopped with "no strobe at the gate,
   or the gate never opened". The window and the first-pass latency guess (0.7 ns) predate the
-  retiming flip-flop. At 1.6 Gb/s the gate latency at ss is 1.72 ns.
+  retiming flip-flop. At 1.6 Gb/s the gate latency at ss is 1.72 ns. With the window mended, the
+  ss lane stopped in its receiver-path check (32 rising pad edges against 31 at the slicer, lane
+  run of ``6615f90``), and after the deskew's off-state fix it stops earlier, in the logic's
+  training on the model, which raises ``deskew_saturated`` (lane run on the tree of ``58ac20b``).
+  The cause at that rate is not examined (``stretch_1866_ss``). At ff the same run reads 0 errors
+  of 128 bits.
 
 Block measurements
 ------------------
@@ -536,7 +589,11 @@ Block measurements
   pad alternate 665 and 589 ps after the static preamble and approach 625 ps only slowly, with the
   channel's low-frequency tail, so ``clk_o`` came 144 ps early on the first cycle and 39 ps on the
   eighth, and a 16-bit burst gave −57 ps of duty error at tt. The deck now carries 48 bits and takes
-  its delays from bit 8 on. The model holds one duty figure for the whole burst.
+  its delays from bit 8 on. The model now holds the edge times of ``clk_e`` and ``clk_o`` in the
+  burst's first 16 periods against their settled instants, from that deck with the lane's 2 tCK
+  preamble (first edges +31.1/−28.5 ps at tt). In the lanes of ``58ac20b`` the first period's
+  spacing is 557.2, 574.3 and 562.3 ps at tt, ss and ff and settles over about 15 periods
+  (``strobe_duty_error``).
 - **Model's strobe 70 ps late against the transistor lane.** The first tt parameters counted the
   strobe delays from the DQS pad crossing, while the model places that crossing at the DQ victim's
   step response crossing mid-swing (472 ps after launch at tt against 402 ps for our DQS pair). A
@@ -618,6 +675,7 @@ Block measurements
   ``8c34fcc``  33.6
   ``f28c72a``  34.7
   ``72ac0da``  38.5     1994 s of rows, 279 s of faults, blocks bench at ff 2041 CPU s
+  ``e530837``  34.0     1799 s of rows, 192 s of faults, blocks bench at ff 1944 CPU s
   ===========  =======  =====================================================================
 
   A CI time compares only within one machine, because the same commit (``c7cc93f``) took 1338 s
@@ -728,7 +786,9 @@ Range trim at the logic's trims
 - **A slow first edge failed the receiver path at ss and 25 °C.** The tracking ramp's sets at ss
   (25 °C, and 105 °C at 1.693 V) gave a first rising delay 110 to 130 ps above the rest out of the
   idle line, and the check that every delay agrees within a quarter UI stopped the bench. The first
-  edges are left out of the medians, and now of that check too.
+  edges were left out of the medians and of that check. The cause was the deskew's floating off
+  loads (Deskew off state after an idle bus), and the model now takes every edge's delay by its
+  position from the first bit, so the first edges are no longer dropped.
 - **Sampling points early after the anchors were measured apart.** With both anchors measured in
   place, the recal bench at ss put both slicers early (−29.9 and −60.4 ps, ``recal_centre_error``
   60.4 ps against 40), and the lane at tt put them at −9.2 and −33.8 ps against +14.2 and −7.9 ps

@@ -52,7 +52,11 @@ clock is stopped.
 The model (`wandqs/model.py`) sums shifted pulse responses of the channel for every bit, with
 crosstalk from its neighbours, and samples them at each slicer's instant through the line's delay
 against its DAC current, the deskew table, the receiver's rise and fall delays, the strobe's duty
-error and the slicer's aperture. It adds seeded random jitter of 3 ps rms on each strobe edge,
+error and the slicer's aperture. Every read starts from the idle bus, where ODT holds DQ and both
+strobe lines at 0 V, so the model holds the receiver's crossing delays by the edge's bit position
+from the burst's first bit and the strobe's edge times period by period from the first, both
+measured on transistors at the corner, and it samples and takes the eye from the first bit. The
+logic therefore centres and trains VREF on the whole burst's eye. It adds seeded random jitter of 3 ps rms on each strobe edge,
 shared by the eight bits that sample on it, 2 mV rms of noise on each decision, 2 ps rms on each
 phase comparator decision and a 10 mV spread of receiver offsets, because the devices are silent
 in a transient simulation. Every error count from the model is an estimate under those terms.
@@ -93,8 +97,10 @@ A few transistor decks still run at codes picked in Python rather than by the lo
 - The strobe timing deck (blocks, lane and recal benches, and the blocks bench's tracking sets) runs
   at trims that Python fits to the DAC and line tables with no path offset (`anchor_trims`). It
   steps from calibration mode at code 63 to one read at line code 32 (`STROBE_CODE`) with gate
-  code 7 (`STROBE_GATE_CODE`), and drives the strobe at a tDQSCK of 2.5 ns at every corner behind a
-  3 tCK static preamble. The model's strobe delays, duty error and gate latency come from it.
+  code 5 (`STROBE_GATE_CODE`), and drives the strobe at a tDQSCK of 2.5 ns at every corner behind
+  the lane's 2 tCK static preamble, failing if the gate opens outside it. The model's strobe
+  delays, duty error and gate latency come from it, and so do the edge times of `clk_e` and `clk_o`
+  in the first 16 periods against their settled instants (`strobe_edge_error`).
 - The data path deck of the blocks bench's tracking sets (the far end of the ramp, and its 25 °C
   start at ss and ff) runs at trims that Python estimates from the same tables with the strobe
   deck's path offset and phase_cmp's offsets added. The trained sets measure the data path at the
@@ -163,51 +169,80 @@ the clipped window. The benches treat any flag as a failed training.
 ## Results
 
 Figures on the schematics: no block is drawn yet, so nothing here comes from an extracted layout.
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `72ac0da`,
-which met 26 of 31 items and caught 3 of 3 planted faults. It ended SIGNOFF FAIL on one item only:
-`signoff/pending` still listed `vcdl_step`, which that run met at every corner, so the row was
-taken off the list in `e06dd18`. The rows that it missed are in `signoff/pending` with their
-figures: the flow's three rows (not built) and `trim_check`. Each lane runs 128 bits of PRBS7 through the channel as two decks side by
-side, each with its own read command, preamble, 16 lead-in bits and a spare word, so 128
-error-free bits say nothing about a low error rate. Model figures are estimates under the noise
-and jitter stated above, with parameters that the same bench measured at the same corner.
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit `e530837`
+with an empty HOME, which met 25 of 30 items and caught 3 of 3 planted faults, and ended SIGNOFF
+OPEN. The five items it missed are in `signoff/pending` with their figures: the flow's three rows
+(not built), `trim_check` and `recal_centre_error` at ff. Each lane runs 128 bits of PRBS7 through
+the channel as two decks side by side, each its own read from the idle bus with its own read
+command, preamble and a spare word. Every bit is compared from the first bit after the preamble,
+and the eye, both slicers' sampling instants, every bit's own margin and the strobe spacing are
+taken over every bit and strobe period from the first. 128 error-free bits say nothing about a low
+error rate. Model figures are estimates under the noise and jitter stated above, with parameters
+that the same bench measured at the same corner.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0 (at least 127) | schematic, lane |
-| Deserialiser words received of 24 | 24 | 24 | 24 |  | schematic, lane |
+| Deserialiser words received of 20 | 20 | 20 | 20 |  | schematic, lane |
 | Gate opened inside the preamble (tDQSCK) | 1 (2.5 ns) | 1 (3.5 ns) | 1 (1.5 ns) | 1 (project row) | schematic, lane |
-| Eye width at the slicer input (UI) | 0.844 | 0.826 | 0.838 | at least 0.5 | schematic, lane |
-| Sampling margin, model against transistors (%) | 0.9 | 5.5 | 10.0 | at most 20 | model and schematic, lane |
+| Eye width at the slicer input, whole burst (UI) | 0.741 | 0.718 | 0.742 | at least 0.5 | schematic, lane |
+| Sampling margin, model against transistors (%) | 4.9 | 15.4 | 6.9 | at most 20 | model and schematic, lane |
 | Line span at the logic's trims (ps) | 625.1 | 613.1 | 626.7 | 562.5 to 687.5 | schematic, blocks |
 | Line steps that decrease / largest step (ps) | 0 / 22.1 | 0 / 23.6 | 0 / 19.9 | 0 / at most 25 | schematic, blocks |
 | Anchors where the transistor range trim ends over a step from the logic's | 2 | 1 | 1 | 0 (project row) | schematic, blocks |
 | Line span at the transistor range trim's trims (ps) | 625.1 | 606.5 | 630.8 | 562.5 to 687.5 (project row) | schematic table, blocks |
-| Deskew range / largest step (ps) | 618 / 10.3 | 992 / 16.9 | 379 / 6.6 | at least 200 / at most 20 | schematic, blocks |
+| Deskew range / largest step (ps) | 428 / 7.1 | 715 / 11.9 | 244 / 4.0 | at least 200 / at most 20 | schematic, blocks |
 | Training time (µs) | 63.9 | 64.0 | 63.6 | at most 100 | model and RTL, blocks |
 | Tracking errors from 25 °C to the far end (bits checked) | 0 (1 024 000) | 0 (1 024 000) | 0 (1 013 760) | 0 (at least 10^6) | model and RTL, blocks |
-| Centre error with recalibration off at the far end (ps) | 102.7 | 78.2 | 68.4 | at least 40 (project row) | model and RTL, blocks |
+| Centre error with recalibration off at the far end (ps) | 105.3 | 75.0 | 67.3 | at least 40 (project row) | model and RTL, blocks |
 | Short line flagged by range_fail | 1 | 1 | 1 | at least 1 | model and RTL, blocks |
 | Wrong decisions at VREF ±25 mV, worst of 30 samples | 0 | 0 | 0 | 0 | schematic, offset |
 | Residual offset after trim, 30 samples (mV) | 0.9 to 5.8 | 0.9 to 7.2 | 0.7 to 6.1 |  | schematic, offset |
 | rx_dq trim carry error (LSB) | 0.013 | 0.018 | 0.009 | at most 0.5 (project row) | schematic, rx_trim |
 | range_fail of the logic's range trim on the model of the measured line | 0 | 0 | 0 | 0 (project row) | model from the schematic line, RTL, line |
-| Recalibration centre error (ps) |  | 13.5 | 7.4 | at most 40 | schematic, recal |
+| Recalibration centre error, farthest instant of either slicer (ps) |  | 31.2 | 46.8 | at most 40 | schematic, recal |
 | Gate inside the preamble after recalibration |  | 1 | 1 | 1 (project row) | schematic, recal |
-| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 12.08 | 10.85 | 13.59 | at most 12 at tt (stretch) | schematic, lane |
-| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.818 UI, 11.81 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
+| Energy, DQ bit and strobe path with the byte's clock load (pJ/b) | 12.05 | 10.85 | 13.58 | at most 12 at tt (stretch) | schematic, lane |
+| PRBS7 bit errors at 1.866 Gb/s (bits compared) | 0 (128), eye 0.712 UI, 11.66 pJ/b |  |  | 0 at tt (stretch) | schematic, lane |
+
+The first bits of a read are the front end's worst case, so the lane prints the first word's
+figures beside the whole burst's. The first word (bits 0 to 15) sets the whole burst's eye at every
+corner, and its centre lies within 6 ps of the settled eye's (bits 16 on).
+
+| Whole burst against first word, lane | tt | ss | ff | Target |
+|---|---|---|---|---|
+| Eye, whole burst / first word (UI) | 0.741 / 0.741 | 0.718 / 0.718 | 0.742 / 0.742 | at least 0.55 |
+| First word's eye centre less the settled eye's (ps) | −1.0 | +5.8 | +1.8 | within ±25 |
+| Even slicer from the eye centre, farthest / mean (ps) | +25.2 / −3.6 | −27.5 / −23.5 | +39.5 / +8.3 | within ±20 |
+| Odd slicer from the eye centre, farthest / mean (ps) | −43.2 / −10.6 | −42.9 / −17.7 | −24.4 / +2.2 | within ±20 |
+| Worst bit's own margin, left (bit) / right (bit) (ps) | 252 (4) / 207 (0) | 224 (4) / 217 (0) | 266 (4) / 194 (0) | at least 100 each |
+| Strobe spacing, first period / period 2 / period 40 (ps) | 557 / 586 / 624 | 574 / 605 / 638 | 562 / 591 / 624 | 625 ± 25 settled |
+| Sampling margin, transistors / model (ps) | 188 / 198 | 181 / 209 | 192 / 179 |  |
+
+The slicers' farthest instants come from the strobe's first periods, whose `clk_e` to `clk_o`
+spacing starts 50 to 68 ps short of a UI and settles over about 15 periods. That start-up and the
+recalibration centre error at ff are left to the strobe path work (`strobe_duty_error`,
+`recal_centre_error` in `signoff/pending`). A settled 1010 pattern's high and low times at the
+slicer input differ by +12.9, +18.3 and −20.9 ps at tt, ss and ff against ±15 ps in the receiver
+path deck of `f34f512`, from rx_dq (`dq_duty_1010`).
+
+The 1.866 Gb/s lane at ss and ff (`make lane-1866` runs both; the figures here come from `signoff
+sim signoff/wandqs.toml lane --corner ss` and `--corner ff` on the tree of `58ac20b`, which run the
+bitrate 1.866e9 case as well): at ff 0 errors in 128 bits with an eye of 0.709 UI and 13.02 pJ/b.
+At ss the bench stops before its transistor run, because the logic's training on the model raises
+`deskew_saturated` (`stretch_1866_ss`).
 
 The logic bench (RTL in Icarus around the model, no corner) ran 30 cases on the parameter sets in
-`tests/cases`, which `make cases` wrote from the blocks bench of the clean-clone CI run of
-`b7a93b0`, one of them on a second build with three-stage synchronisers. It ended with no failed
-check outside two listed misses, `recal_follows_drift` (60 ps of DQ drift on three seeds, two of
-which end 14 ps from the eye centre against a 10 ps code) and `droop_moves_model` (no committed
-set gives the model a supply sensitivity), each in `signoff/pending` with its figure. The cases
-`stopped_clock_range_fail` and `range_trim_and_mirror` cover the range trim's check that `clk_o`
-runs and the Python mirror of its search. The reset test read the 273 output bits at every cycle
-in reset and after it with no X or Z. Yosys synthesises `wandqs_byte` into 18 088 generic cells
-(4 386 flops) with no latch (`make rtl`). All three planted faults were caught: the logic's
-tracking majority, the rx_dq trim's MSB width (on the short `rx_trim` bench) and idac's
+`tests/cases`, which `make cases` wrote from `signoff sim` blocks runs at tt, ss and ff on the tree
+of `58ac20b`, one case on a second build with three-stage synchronisers. It ended with no failed
+check outside six listed misses, each in `signoff/pending` with its figures: `recal_follows_drift`
+and `droop_moves_model` as before, and four cases that expect the settled eye and fail now that
+the model samples from the idle bus (`edge_outside_sweep`, `skew_on_ff`, `deskew_saturated`,
+`vref_clipped`). The cases `stopped_clock_range_fail` and `range_trim_and_mirror` cover the range
+trim's check that `clk_o` runs and the Python mirror of its search. The reset test read the 273
+output bits at every cycle in reset and after it with no X or Z. Yosys synthesises `wandqs_byte`
+into 18 088 generic cells with no latch (`make rtl`). All three planted faults were caught: the
+logic's tracking majority, the rx_dq trim's MSB width (on the short `rx_trim` bench) and idac's
 full-scale mirror, the last through the model's row `line_range_model`.
 
 The stock OpenROAD flow (`make flow-trial`, sky130hd, slow and fast Liberty with a 5 % derate, the
@@ -241,50 +276,45 @@ Diagnostics from the same run:
 | DAC settling of the slowest step to 1 ps (ns) | 4.09 | 5.34 | 4.09 |
 | Path offset at the rising / falling anchor, blocks (ps) | 18.1 / 13.3 | 9.0 / -9.2 | 17.2 / 13.4 |
 | phase_cmp offset in its own deck, rising / falling (ps) | -0.1 / 0.1 | -1.3 / -1.3 | 0.4 / 0.4 |
-| d at code 0 and deskew mid-code (UI) | -0.19 | -0.60 | +0.06 |
-| Centre error with the trims tracked and the re-centre off (ps) | 17.9 | 10.6 | 0.5 |
-| Codes from the logic in the lane (line, deskew, gate, VREF) | 31, 19, 5, 25 | 32, 7, 6, 29 | 30, 35, 3, 22 |
-| Slicers' distance from the eye centre in the lane, even / odd (ps) | -10.5 / -15.1 | -15.0 / -6.5 | 1.8 / -1.7 |
-| Strobe duty error, clk_o spacing less one UI (ps) | -2.1 | 10.8 | -1.8 |
-| Recalibration, slicers from the eye centre, even / odd (ps) |  | -13.5 / -4.9 | 7.4 / 3.9 |
+| d at code 0 and deskew mid-code (UI) | -0.05 | -0.38 | +0.13 |
+| Centre error with the trims tracked and the re-centre off (ps) | 19.1 | 12.4 | 2.0 |
+| Codes from the logic in the lane (line, deskew, gate, VREF, rx trim) | 32, 25, 5, 24, 15 | 31, 9, 6, 28, 14 | 30, 46, 3, 21, 16 |
+| Recalibration, slicers from the eye centre, farthest even / odd (ps) |  | +19.1 / -31.2 | +46.8 / +14.5 |
 | Line bench trims (trim_base, trim_fs) and model t0 / t63 (ps) | 109, 91; 612 / 1234 | 120, 122; 636 / 1245 | 62, 53; 612 / 1234 |
 
-The anchor runs read each anchor's path offset from ck800's eighth to eleventh period of one
-transient, and phase_cmp's offsets come from its own deck, within about 1.3 ps of zero at every
-corner. The first range trim of the blocks, line and lane benches starts from the path offsets last
-measured at the corner, so one anchor pass served everywhere. The range trim on transistors ran its
-16 trials in one transient at every corner and ended two trim steps from the logic's at tt (both
-anchors), ss and ff (trim_fs), against the one step that `trim_check` allows (`signoff/pending`).
-The gate's output is now a phase splitter, which moved both path offsets about +30 ps, so the
-logic's trims hold the line at more current than in earlier runs.
+The range trim on transistors ran its 16 trials in one transient at every corner and ended two
+trim steps from the logic's at tt (both anchors) and ss (trim_fs) and three at ff (trim_fs),
+against the one step that `trim_check` allows (`signoff/pending`). The deskew's off loads now
+follow their stage nodes, which shortened its delay at mid-code, so d moved from −0.19, −0.60 and
++0.06 UI to the figures above.
 
 `doc/eye_tt.png` is the slicer input of the tt lane run, `doc/bathtub_tt.png` the model's margin
 scan and `doc/training_tt.png` the training trace of the logic in its blocks bench at tt, all
-three from the same CI run of `72ac0da` (`make plots` with `RUN` set to a run folder draws the
-last two again, and `python3 -m wandqs.plots eye` the first). `doc/channel_loss.png` is computed from the channel model by
-`channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
+three from the same CI run of `e530837` (`make plots` with `RUN` set to a run folder draws the
+last two again, and `python3 -m wandqs.plots eye` the first). `doc/channel_loss.png` is computed
+from the channel model by `channel/make_channel.py`. The corner crossings are in `doc/corners.rst`.
 
 ### CPU time
 
 CPU seconds of each bench in the same run, and its costliest decks (from `decks.log`). The benches
 ran eight at a time on 8 cores and drew their ngspice runs from one pool of ten slots, run at a
 lower priority than the short benches', so every figure carries the machine's load. The budgets
-are the plan's, in CPU seconds. The blocks bench at ff (2041 s) went over its budget in this run
+are the plan's, in CPU seconds. The blocks bench at ff (1944 s) went over its budget in this run
 (`bench_cpu_budget` in `signoff/pending`).
 
 | Bench | tt | ss | ff | Budget at the slowest corner | Costliest decks at ff (CPU s) |
 |---|---|---|---|---|---|
-| blocks (s) | 1397 | 1557 | 2041 | 1800 | range_trim 567, strobe_timing 179, strobe_timing (far) 175 |
-| lane (s) | 880 | 933 | 1301 | 1500 | lane_1 380, lane_2 363, strobe_timing 170 |
-| recal (s) | — | 1413 | 1736 | 1800 | lane_recal 303, strobe_timing (corner) 182, strobe_timing (train) 116 |
-| line (s) | 192 | 190 | 287 | 300 | anchor_fall 86, anchor_rise 73, comparator 69 |
-| rx_trim (s) | 2 | 3 | 2 | 180 |  |
-| lane at 1.866 Gb/s, stretch (s) | 939 |  |  |  |  |
-| offset, 30 samples (s) | 221 | 215 | 253 | 720 |  |
-| logic (s, no corner) | 159 |  |  | 180 |  |
+| blocks (s) | 1350 | 1610 | 1944 | 1800 | range_trim 584, strobe_timing 190, strobe_timing 133 |
+| lane (s) | 800 | 849 | 1227 | 1500 | lane_1 324, lane_2 309, strobe_timing 191 |
+| recal (s) | — | 1416 | 1645 | 1800 | lane_recal 280, strobe_timing 157, strobe_timing 118 |
+| line (s) | 151 | 154 | 274 | 300 | anchor_fall 93, anchor_rise 72, comparator 58 |
+| rx_trim (s) | 2 | 2 | 2 | 180 |  |
+| lane at 1.866 Gb/s, stretch (s) | 895 |  |  |  |  |
+| offset, 30 samples (s) | 206 | 196 | 226 | 720 |  |
+| logic (s, no corner) | 162 |  |  | 180 |  |
 
-The sign-off run on a clean clone of `72ac0da` with an empty HOME took 38.5 minutes (2310 s) of
-wall time on 8 cores: 1994 s for the rows and 279 s for the three faults. This is within the 60
+The sign-off run on a clean clone of `e530837` with an empty HOME took 34.0 minutes (2037 s) of
+wall time on 8 cores: 1799 s for the rows and 192 s for the three faults. This is within the 60
 minutes that CI may take and misses the aim of 30 (`ci_time` in `signoff/pending`). Commit
 `c7cc93f` has taken 1338 s on one 8-core machine and 2932 s on another, so a time is only comparable
 within one machine. Each bench's `minutes` in `signoff/wandqs.toml` is 1.5 times its longest wall
@@ -301,7 +331,8 @@ Run the tests (pytest, then the whole sign-off run):
 
     make test
 
-`make cell CELL=<bench> CORNER=<tt|ss|ff>` runs one block testbench from `benches/cells/`,
+`make lane-1866` runs the lane at 1.866 Gb/s at ss and ff (outside CI) and writes
+`build/lane-1866/results.txt`, `make cell CELL=<bench> CORNER=<tt|ss|ff>` runs one block testbench from `benches/cells/`,
 `make crossings` runs all of them once at the corner crossings (outside CI), `make rtl` synthesises
 the logic, prints its generic cell and flop counts and fails on a latch, `make logic` runs the logic
 bench, `make flow-trial` runs the stock OpenROAD flow on the logic to global route outside CI and
