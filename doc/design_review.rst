@@ -138,7 +138,7 @@ tDQSCK. The changes that followed are U1 to U6, from a second reading of the cha
      - serious
      - ``byte_strobe_load`` (seven more slicers on each clock, seven deser clock buffers and the
        byte's route) sits inside ``dqs_path`` and in the line sweep; c2c is resized for it.
-     - ``lane.strobe_duty_ps``, ``lane.energy_pj_per_bit``, ``blocks.path_offset_rise_ps``,
+     - ``lane.spacing_error_ps``, ``lane.energy_pj_per_bit``, ``blocks.path_offset_rise_ps``,
        ``blocks.path_offset_fall_ps`` and ``blocks.vcdl_max_step_ps``, every corner (the single
        ``path_offset_ps`` is gone)
    * - T2
@@ -171,14 +171,14 @@ tDQSCK. The changes that followed are U1 to U6, from a second reading of the cha
      - minor
      - dq_match's output interlocked; the gate's output inverter skewed against the line's slow
        falling edges.
-     - row ``eye_width`` at ss; lane figure ``strobe_duty_ps``
+     - row ``eye_width`` at ss; lane figures ``spacing_error_ps`` and ``spacing_NN_ps``
    * - U1
      - The lane's sampling point was the mean of the two clocks, so a duty error hid one slicer
        up to 43 ps from the centre at ss.
      - serious
-     - Each slicer is judged at its own point and ``sample_error_ps`` is the worse of the two; the
-       model carries the duty error.
-     - lane figures ``sample_error_ps`` and ``strobe_duty_ps``
+     - Each slicer is judged at its own instants and ``sample_error_ps`` is the farthest instant of
+       either over the whole burst; the model carries the duty error and the strobe's first periods.
+     - lane figures ``sample_error_even_ps``, ``sample_error_odd_ps`` and ``spacing_error_ps``
    * - U2
      - Driving the line with exactly complementary edges makes its duty row read zero by symmetry.
      - serious
