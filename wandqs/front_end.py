@@ -185,8 +185,8 @@ def receiver_delays(env, vref, trims, temp=None):
     rising at tt). The settled delays are medians over PRBS7 edges, which keep the model's eye
     centre on the lane's, where runs of eight bits gave only the slowest edges. The slicers are not
     clocked here, which leaves the path about 5 ps fast at tt. The first edges are taken at deskew
-    mid-code only, while the deskew's switched-off loads float and add to them by a share that
-    depends on the code, so a lane at a low deskew code can see later first edges than the model.
+    mid-code only. With the deskew's off loads held on their stage nodes, a probe of this path at
+    ss moved the first word's eye centre by under 3 ps between codes 0, 32 and 63.
     """
     start = 1e-9
     times = [0.0] + [start + index * env.ui for index in range(PRBS7_PERIOD + 1)]

@@ -1,5 +1,4 @@
 import json
-import math
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -432,7 +431,8 @@ def model_sampling(params, trained, bursts, tdqsck):
     """
     from wandqs import model
 
-    idle = np.zeros(math.ceil(params.pulse_victim.size * params.pulse_dt / params.ui) + 1, dtype=int)
+    byte = model.ByteModel(params, seed=1, bits=3, offsets=np.zeros(3))
+    idle = np.zeros(byte.idle_bits() + 1, dtype=int)
     rows = [[], [], []]
     for burst in bursts:
         aggressors = aggressor_bits(len(burst.bits), burst.first)
@@ -440,7 +440,6 @@ def model_sampling(params, trained, bursts, tdqsck):
             row += [np.asarray(bits, dtype=int), idle]
     patterns = np.array([np.concatenate(row[:-1]) for row in rows])
 
-    byte = model.ByteModel(params, seed=1, bits=3, offsets=np.zeros(3))
     codes = trained_codes(trained)
     byte.set_codes(vcdl_code=codes["code"], trim_base=codes["trim_base"], trim_fs=codes["trim_fs"],
                    gate_code=codes["gate"], vref_code=codes["vref"], skew_code=codes["skew"], rx_trim=codes["trim"])
