@@ -209,7 +209,7 @@ Lane
      transistor receiver has no such offset. ``training.recalibrate`` now takes the offsets, and
      the recal bench runs the model with zero offsets as the lane does.
   2. The clean-clone CI run of ``86e28b9`` read 43.2 ps (odd slicer 43.2, even 9.4 ps early),
-     against 36.4 ps in the CI run of ``8c34fcc``. Runs by hand with the other two anchor methods,
+     against 36.4 ps in the CI run of ``8c34fcc``. Runs outside CI with the other two anchor methods,
      the replica loop of before ``890ea4e`` and idac's floors of before ``2c77a71`` gave 42.9 to
      43.6 ps. The strobe's duty error at ss (−36.6 ps in the strobe deck) took most of it, and with
      the gate's phase splitter the recal bench reads 29.2 ps at ss and 5.8 ps at ff (Strobe duty
@@ -497,7 +497,7 @@ otherwise.
 - **Strobe duty error from the gate's single-ended path.** Near code 63 at ss ``clk_o`` landed 65 ps
   late against a 25 ps budget, and the lanes of the CI run of ``bae6a10`` read −15.9, −28.1 and
   −5.7 ps of strobe duty error at tt, ss and ff. Traced stage by stage in the strobe timing deck at
-  code 32 (run by hand on the cells of ``7e0137c``), the −38 ps at ss build up as −3 ps at the pad,
+  code 32 (run outside CI on the cells of ``7e0137c``), the −38 ps at ss build up as −3 ps at the pad,
   −4 ps at rx_dqs, −29 ps at the gate, +3 ps through the line and −12 ps through c2c. The gate
   takes only ``in_b``, so its output carries that node's single-ended duty (a high time 23 ps short
   at ss) and the rise and fall difference of each CMOS stage after it, and its ``out`` lagged
