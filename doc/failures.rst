@@ -677,6 +677,7 @@ Block measurements
   ``72ac0da``  38.5     1994 s of rows, 279 s of faults, blocks bench at ff 2041 CPU s
   ``e530837``  34.0     1799 s of rows, 192 s of faults, blocks bench at ff 1944 CPU s
   ``565ee4a``  30.4     1599 s of rows, 187 s of faults, the same code as ``e530837``
+  ``e2fd720``  29.6     1545 s of rows, 193 s of faults, the same figures as ``e530837``
   ===========  =======  =====================================================================
 
   A CI time compares only within one machine, because the same commit (``c7cc93f``) took 1338 s

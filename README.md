@@ -317,7 +317,9 @@ The sign-off run on a clean clone of `e530837` with an empty HOME took 34.0 minu
 wall time on 8 cores: 1799 s for the rows and 192 s for the three faults. This is within the 60
 minutes that CI may take and misses the aim of 30 (`ci_time` in `signoff/pending`). A second
 clean-clone run on `565ee4a`, which changes only documents and pending text, took 30.4 minutes
-(1826 s) and gave all 1454 figures other than CPU times equal. Commit
+(1826 s) and gave all 1454 figures other than CPU times equal, and a third on `e2fd720`, which
+reuses the model's idle gap in the lane's model run, took 29.6 minutes (1774 s) with the same
+figures. Commit
 `c7cc93f` has taken 1338 s on one 8-core machine and 2932 s on another, so a time is only comparable
 within one machine. Each bench's `minutes` in `signoff/wandqs.toml` is 1.5 times its longest wall
 time over the CI runs of `b7a93b0` and `ad15cf6`, rounded up to half a minute, except the line
