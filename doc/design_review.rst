@@ -450,6 +450,12 @@ first bit. X2 and Y2 to Y4, the strobe's start-up, go with the strobe path.
        ``test_a_late_first_edge_narrows_the_eye_by_the_expected_amount``,
        ``test_an_early_or_late_first_edge_moves_that_slicer_worst_distance`` and
        ``test_burst_delays_by_position_from_the_first_bit``
+   * - AA1
+     - README omitted the read postamble and ck800's drive: a 0.5 tCK postamble drops a read's last
+       byte; ck800 from a kit buf_4 puts the largest step at ss over 25 ps.
+     - minor
+     - README states both.
+     - reading of the README
 
 Review of the strobe delay at every crossing
 --------------------------------------------

@@ -17,11 +17,19 @@ ck800 ─ replica of the gate multiplexer and c2c ─ phase_cmp (clk_e against i
 bias ─ rx_dq, rx_dqs, idac
 ```
 
-The range trim runs in a refresh window with the strobe gate in calibration mode, so the line carries
-ck800. A successive-approximation search of `trim_base` at code 63 lines `clk_e` up with the next
-rising edge of ck800, and a search of `trim_fs` at code 0 lines it up with the falling edge half a
-period earlier. The line then spans one UI over its 64 codes at every corner, so a code is a fixed
-fraction of a UI.
+The range trim runs in a refresh window with the strobe gate in calibration mode, so the line
+carries ck800. A successive-approximation search of `trim_base` at code 63 lines `clk_e` up with the
+next rising edge of ck800, and a search of `trim_fs` at code 0 lines it up with the falling edge
+half a period earlier. The line then spans one UI over its 64 codes at every corner, so a code is a
+fixed fraction of a UI. These anchors, and the strobe delay's figures below, hold for ck800 as every
+strobe path, range trim and lane deck drives it: an ideal pulse of 50 ps edges (0 to 100 %) and 50 %
+duty behind 50 ohm. With that drive the transistor search at ss ends at `trim_fs` 120 against the
+logic's 122, and the line's largest step at ss at the logic's trims is 23.6 ps (blocks bench, CI run
+of `e530837`, schematic). The trim compares `clk_e` with replicas of ck800's edges, so a slower or
+uneven ck800 edge moves the falling anchor: in a run of the strobe path at ss outside the benches,
+with ck800 from a kit `sky130_fd_sc_hd__buf_4`, the search ends at a higher `trim_fs`, the line runs
+at more full-scale current, and its largest step at ss exceeds the specification's 25 ps. No bench
+drives ck800 from a cell, so CI does not check this.
 
 ## Training
 
@@ -111,8 +119,12 @@ A few transistor decks still run at codes picked in Python rather than by the lo
   first sample of each corner with the same 2 and 5 and must agree with the mirror.
 
 Elsewhere the DRAM model drives the strobe 2.5 ns after the read command at tt, 3.5 ns at ss and
-1.5 ns at ff, the middle and the two ends of the tDQSCK range, and the model's training uses the
-same figure.
+1.5 ns at ff, the middle and the two ends of the tDQSCK range, and the model's training uses the same
+figure. The DRAM model, in the lane and recal decks and in the Python model, sends its reads with
+the 2 tCK static preamble (one logic case leaves it out) and the 1.5 tCK read postamble, and the
+lane needs that postamble: the deserialiser loads a burst's last byte on the strobe cycle that the
+postamble puts after the last bit (design review, R5), so with LPDDR4's 0.5 tCK read postamble the
+last byte of each read is not loaded.
 
 ## Registers
 
