@@ -325,17 +325,22 @@ are the plan's, in CPU seconds. The blocks bench at ff (1944 s) went over its bu
 | offset, 30 samples (s) | 206 | 196 | 226 | 720 |  |
 | logic (s, no corner) | 162 |  |  | 180 |  |
 
-The sign-off run on a clean clone of `e530837` with an empty HOME took 34.0 minutes (2037 s) of
-wall time on 8 cores: 1799 s for the rows and 192 s for the three faults. This is within the 60
-minutes that CI may take and misses the aim of 30 (`ci_time` in `signoff/pending`). A second
-clean-clone run on `565ee4a`, which changes only documents and pending text, took 30.4 minutes
-(1826 s) and gave all 1454 figures other than CPU times equal, and a third on `e2fd720`, which
-reuses the model's idle gap in the lane's model run, took 29.6 minutes (1774 s) with the same
-figures. Commit
-`c7cc93f` has taken 1338 s on one 8-core machine and 2932 s on another, so a time is only comparable
-within one machine. Each bench's `minutes` in `signoff/wandqs.toml` is 1.5 times its longest wall
-time over the CI runs of `b7a93b0` and `ad15cf6`, rounded up to half a minute, except the line
-bench's, which ran out of 7 minutes at tt in the clean-clone run of `bf4d192` and has 12.
+The sign-off run on a clean clone of `e530837` with an empty HOME took 34.0 minutes (2037 s) of wall
+time on 8 cores: 1799 s for the rows and 192 s for the three faults. This is within the 60 minutes
+that CI may take and misses the aim of 30 (`ci_time` in `signoff/pending`). A second clean-clone run
+on `565ee4a`, which changes only documents and pending text, took 30.4 minutes (1826 s) and gave all
+1454 figures other than CPU times equal, and a third on `e2fd720`, which reuses the model's idle gap
+in the lane's model run, took 29.6 minutes (1774 s) with the same figures. A fourth, on `6690edd`,
+which changes only the README and the design review, took 41.2 minutes (2474 s: 2172 s for the rows,
+253 s for the faults) and ended SIGNOFF OPEN on the same five items; the lane, recal and blocks
+figures compared with the tables above (eyes, margins, slicers, spacing, energy, centre errors,
+trims, largest step) were equal. Its CPU times were higher: blocks 1532, 1836 and 2240 s, lane 873,
+966 and 1323 s, recal 1589 and 1859 s, so blocks at ss and ff and recal at ff went over their
+budgets (`bench_cpu_budget`). Commit `c7cc93f` has taken 1338 s on one 8-core machine and 2932 s on
+another, so a time is only comparable within one machine. Each bench's `minutes` in
+`signoff/wandqs.toml` is 1.5 times its longest wall time over the CI runs of `b7a93b0` and
+`ad15cf6`, rounded up to half a minute, except the line bench's, which ran out of 7 minutes at tt in
+the clean-clone run of `bf4d192` and has 12.
 
 ## Commands
 
